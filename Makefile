@@ -1,0 +1,30 @@
+# Midrune
+CONFIG := signoff/midrune.toml
+CORNER ?= tt
+BENCH ?= loop
+
+.PHONY: test signoff sim loop-steps plots clean
+
+test:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Settling runs at tt with the stand-ins swapped for transistors one group at a time
+STEPS := oscdiv osc div none
+STEP_US ?= 1.2
+loop-steps: $(addprefix loop-step-,$(STEPS))
+
+loop-step-%:
+	mkdir -p build && LOOP_STANDIN=$* LOOP_ONLY=settle LOOP_SETTLE_US=$(STEP_US) signoff sim $(CONFIG) loop --corner tt --out build/steps/$* \
+	  > build/steps-$*.log 2>&1; tail -n 20 build/steps/$*/spec/loop/tt/command.log build/steps-$*.log
+
+plots:
+	python3 doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+"""ngspice runner shared by the command benches"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FATAL = re.compile(r"(?im)^.*(error|singular matrix|timestep too small|could not find|no such|aborted).*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def header():
+    """Corner header and cell netlist that signoff hands a command bench."""
+    paths = []
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(key)
+        if not value or not Path(value).is_file():
+            raise SimulationError(f"{key} is not set to a readable file")
+        paths.append(value)
+    return "".join(f".include {p}\n" for p in paths)
+
+
+def workdir():
+    path = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def run(deck_text, name, folder=None, timeout=3600):
+    """Write deck NAME.sp into FOLDER, run ngspice on one thread, return the log text."""
+    folder = Path(folder or workdir())
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder / (name + '.log')}")
+    bad = [m.group(0) for m in FATAL.finditer(text) if "warning" not in m.group(0).lower()]
+    if bad:
+        raise SimulationError(f"{name}: {bad[0].strip()}")
+    return text
+
+
+def figures(text):
+    """Every 'name = number' line of a log, the last one of each name winning."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def need(found, *names):
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SimulationError(f"measure did not run: {', '.join(missing)}")
+    return [found[n] for n in names]
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file written with 'set wr_singlescale'; returns time and COLUMNS vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform file {path}")
+    data = np.loadtxt(path, skiprows=1 if not _numeric(path) else 0)
+    if data.ndim != 2 or data.shape[1] != columns + 1:
+        raise SimulationError(f"{path}: expected {columns + 1} columns, found {data.shape}")
+    return data[:, 0], [data[:, k + 1] for k in range(columns)]
+
+
+def _numeric(path):
+    with open(path) as handle:
+        first = handle.readline().split()
+    try:
+        [float(x) for x in first]
+        return True
+    except ValueError:
+        return False

@@ -1,0 +1,34 @@
+* Behavioural stand-ins for the oscillator and the dividers
+
+* Oscillator and full divider in one: DIV from the integrated excess phase.
+* Only the excess phase over fnom/32 is integrated, so the node stays small and keeps its precision.
+.subckt oscdiv_behav VCTRL DIV VDD VSS f0=4e9 kv=110e6 v0=0.85 kv2=0 fnom=4e9 ratio=32 phase0=0 rout=200
+bfreq VSS phx i = 6.283185307*(({f0}+{kv}*(v(VCTRL)-{v0})+{kv2}*(v(VCTRL)-{v0})^2)-{fnom})/{ratio}
+cphx phx VSS 1 ic={phase0}
+rleak phx VSS 1e12
+bdiv divi VSS v = 0.5*v(VDD)*(1+tanh(8*sin(6.283185307*{fnom}/{ratio}*time+v(phx))))
+rout divi DIV {rout}
+.ends oscdiv_behav
+
+* Oscillator alone: differential sine on the tank nodes from the same phase integrator
+.subckt osc_behav TP TN VCTRL VDD VSS f0=4e9 kv=110e6 v0=0.85 kv2=0 fnom=4e9 amp=0.5 vcm=0.6 rout=100
+bfreq VSS phx i = 6.283185307*(({f0}+{kv}*(v(VCTRL)-{v0})+{kv2}*(v(VCTRL)-{v0})^2)-{fnom})
+cphx phx VSS 1
+rleak phx VSS 1e12
+bp tpi VSS v = {vcm}+{amp}*sin(6.283185307*{fnom}*time+v(phx))
+bn tni VSS v = {vcm}-{amp}*sin(6.283185307*{fnom}*time+v(phx))
+rp tpi TP {rout}
+rn tni TN {rout}
+.ends osc_behav
+
+* Divider by RATIO from a differential input, with a rail-to-rail output behind ROUT
+.subckt div_behav INP INN OUT VDD VSS ratio=32 rout=200
+bdiff diff VSS v = v(INP)-v(INN)
+aadc [diff] [clk] adc_div
+adiv clk q fdiv
+adac [q] [outi] dac_div
+rout outi OUT {rout}
+.model adc_div adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=1e-12 fall_delay=1e-12)
+.model fdiv d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+.model dac_div dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
+.ends div_behav

@@ -1,0 +1,49 @@
+# Midrune
+
+Midrune is a 4.0 GHz integer-N LC charge-pump PLL on SKY130 that clocks the PHY of a wide stacked-memory interface. It multiplies a 125 MHz reference by 32. Its oscillator is an NMOS cross-coupled pair on a centre-tapped coil whose common-mode resonance sits at twice the oscillation frequency, so second-harmonic current cannot flow through the pair and its flicker noise is not upconverted. A 4-bit MIM bank and an AC-coupled pfet varactor tune it. Every analog block is a hand-written SPICE subcircuit on the PDK's devices, and the loop is closed in ngspice.
+
+## Block diagram
+
+```
+REF 125 MHz ──> pfd ──UP/DN──> cp ──> lpf ──VCTRL──> vco_core + vco_source + coil ──> outbuf ──> OUTP/OUTN (spine)
+                 ^                     ^   │                      │ 4 GHz
+                 │ DIV 125 MHz         │   └──> dac (string, tap switch, comparator) ──CMP──> logic
+                 │                     │                          v
+               div8 <── cml2cmos <── cml_div2_2g <── cml_div2_4g <┘
+bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the dac comparator and outbuf
+```
+
+| Folder | Contents |
+|---|---|
+| `ip/` | one subcircuit a block, and `pll_top.sp` connecting them with estimated wire loads |
+| `models/` | the coil model, the spine load and the behavioural stand-ins of the two-run scheme |
+| `benches/` | ngspice decks and the Python command benches |
+| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `tests/` | pytest known-answer tests of every measurement the benches make |
+| `doc/` | datasheet, design review table, design notes and plots |
+
+## Results
+
+RESULTS_TABLE
+
+Figures marked schematic come from the transistor netlists with estimated wire loads. No block is drawn yet, so no figure is extracted. The loop figures come from the two-run scheme described in `doc/notes/loop-run-time.md`: `lock_error_ps` is from the settling run, in which a stand-in fitted to the transistor free runs at the same corner replaces the oscillator and dividers, and `power_mw` is from the ten-cycle check run of the whole transistor deck. Rows not met or not built are listed in `signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Python 3.11, GNU make, and the `signoff` command installed on this machine. `signoff` judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+
+## Running it
+
+On a fresh machine, the sign-off run is:
+
+```
+python3 -m pip install -r requirements.txt && signoff run signoff/midrune.toml
+```
+
+and the tests are:
+
+```
+python3 -m pip install -r requirements.txt && make test
+```
+
+`.ci/run` does both, then prints `signoff/pending`. One bench at one corner, while designing, is `make sim BENCH=osc CORNER=ss_hot`.

@@ -1,0 +1,52 @@
+# Midrune datasheet
+
+Midrune multiplies a 125 MHz reference by 32 to a 4.000 GHz differential CML clock for a memory PHY's clock spine. The oscillator is an NMOS cross-coupled pair on a centre-tapped coil, topped by a pfet current source with a large centre-tap capacitor. The coil's coupling and the common-mode capacitance place the common-mode resonance at twice the oscillation frequency, which blocks second-harmonic current in the pair. A 4-bit MIM bank selects one of 16 overlapping bands and an AC-coupled pfet varactor tunes within the band. Two CML divide-by-2 stages, a CML-to-CMOS converter and a static divide-by-8 return the clock to a tristate PFD and a current-steering charge pump with a third-order passive filter.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V ±5% |
+| REF | in | 125 MHz CMOS reference |
+| OUTP, OUTN | out | 4.0 GHz CML clock into the spine |
+| BANK0 to BANK3 | in | bank code, 0 is the lowest band |
+| DAC0 to DAC3 | in | precharge and tracking tap, 0.4 V + 0.06 V x code (ratiometric to VDD) |
+| DAC_EN | in | DAC string and comparator on |
+| DAC_DRIVE | in | tap switch onto the filter (precharge) |
+| ICP0 to ICP2 | in | pump current, 155 uA + 40 uA x code (315 uA at code 4, at 1.8 V) |
+| CP_EN, CP_HIZ | in | pump on, pump output high impedance |
+| PFD_RSTN | in | low holds the PFD clear and gates REF at its input |
+| VCO_EN | in | oscillator, dividers and output buffer on |
+| DIV_RSTN | in | synchronous reset of div8, released on a REF edge |
+| BIAS_EN | in | bias generator on |
+| CMP | out | high when VCTRL is above the selected tap |
+| DIV | out | divided clock, 125 MHz in lock |
+| VCTRL | out | control voltage, for test only |
+
+The logic that drives these pins (`midrune_ctrl`) is not built yet. Until it is, the benches drive them from sources behind 1 kohm.
+
+## Enables by state
+
+DAC_DRIVE is separate from DAC_EN, so the string can feed the comparator in lock while the tap switch stays open and the pump alone steers VCTRL.
+
+| State | BIAS_EN | VCO_EN | DIV_RSTN | PFD_RSTN | CP_EN | CP_HIZ | DAC_EN | DAC_DRIVE |
+|---|---|---|---|---|---|---|---|---|
+| Reset and standby | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| Bias start | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| Oscillator start and precharge | 1 | 1 | 0 | 0 | 1 | 1 | 1 | 1 |
+| Bank search | 1 | 1 | 1 | 0 | 1 | 1 | 1 | 1 |
+| Acquisition and lock | 1 | 1 | 1 | 1 | 1 | 0 | 1 | 0 |
+
+On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are released together with DAC_DRIVE on the next falling REF edge. div8 resets to state 3, so DIV first rises on the first 1 GHz edge that samples DIV_RSTN high. The loop bench drives the acquisition and lock row.
+
+## Performance
+
+PERFORMANCE_TABLE
+
+## Figure sources
+
+Every figure above names its bench. All come from schematic netlists (the PDK's devices with estimated wire loads and junction areas). No block is drawn yet, so no figure is extracted. The loop figures use the two-run scheme of the loop bench. `lock_error_ps` comes from the settling run, in which the oscillator and dividers are the `oscdiv_behav` stand-in with the frequency and gain that the transistor free runs measured at that corner, and PFD, pump, filter, DAC and bias are transistors. `power_mw` comes from the check run, ten REF cycles of the whole transistor deck started in lock. The noise, jitter, bandwidth, margin, relock and spur rows need the phase-domain model and the spur and pn benches, which are not built yet, so they have no figure here.
+
+## Plots
+
+`tuning_tt.png` and `lock_tt.png` are written by `doc/plots.py` from a sign-off run's bench folders (`make plots`).
