@@ -84,8 +84,8 @@ def deck(title, top, vdd, code, vctrl, stop, step, release_div, ref_first, relea
         "vsup vdd 0 {vdd}",
     ]
 
-    # reference behind its driver's impedance
-    lines.append(f"vref refs 0 pulse(0 {{vdd}} {ref_first % T_REF:.6e} 100p 100p "
+    # reference behind its driver's impedance, its edge centred on REF_FIRST
+    lines.append(f"vref refs 0 pulse(0 {{vdd}} {(ref_first - 50e-12) % T_REF:.6e} 100p 100p "
                  f"{T_REF / 2 - 100e-12:.6e} {T_REF:.6e})")
     lines.append("rref refs ref 100")
 

@@ -2,17 +2,19 @@
 
 * Oscillator and full divider in one: DIV from the integrated excess phase.
 * Only the excess phase over fnom/32 is integrated, so the node stays small and keeps its precision.
+* Feed the integrator only after time zero, because at the operating point its current
+* would set the phase to that current times the leak resistance.
 .subckt oscdiv_behav VCTRL DIV VDD VSS f0=4e9 kv=110e6 v0=0.85 kv2=0 fnom=4e9 ratio=32 phase0=0 rout=200
-bfreq VSS phx i = 6.283185307*(({f0}+{kv}*(v(VCTRL)-{v0})+{kv2}*(v(VCTRL)-{v0})^2)-{fnom})/{ratio}
-cphx phx VSS 1 ic={phase0}
+bfreq VSS phx i = time > 1e-15 ? 6.283185307*(({f0}+{kv}*(v(VCTRL)-{v0})+{kv2}*(v(VCTRL)-{v0})^2)-{fnom})/{ratio} : 0
+cphx phx VSS 1
 rleak phx VSS 1e12
-bdiv divi VSS v = 0.5*v(VDD)*(1+tanh(8*sin(6.283185307*{fnom}/{ratio}*time+v(phx))))
+bdiv divi VSS v = 0.5*v(VDD)*(1+tanh(8*sin(6.283185307*{fnom}/{ratio}*time+v(phx)+{phase0})))
 rout divi DIV {rout}
 .ends oscdiv_behav
 
 * Oscillator alone: differential sine on the tank nodes from the same phase integrator
 .subckt osc_behav TP TN VCTRL VDD VSS f0=4e9 kv=110e6 v0=0.85 kv2=0 fnom=4e9 amp=0.5 vcm=0.6 rout=100
-bfreq VSS phx i = 6.283185307*(({f0}+{kv}*(v(VCTRL)-{v0})+{kv2}*(v(VCTRL)-{v0})^2)-{fnom})
+bfreq VSS phx i = time > 1e-15 ? 6.283185307*(({f0}+{kv}*(v(VCTRL)-{v0})+{kv2}*(v(VCTRL)-{v0})^2)-{fnom}) : 0
 cphx phx VSS 1
 rleak phx VSS 1e12
 bp tpi VSS v = {vcm}+{amp}*sin(6.283185307*{fnom}*time+v(phx))
