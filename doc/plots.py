@@ -43,7 +43,7 @@ def lock(table, out):
     top.plot(time, data[:, 1] * 1e12, marker=".", ms=2, lw=0.8)
     top.axhspan(-50, 50, color="0.9", zorder=0)
     top.set_ylabel("DIV - REF (ps)")
-    top.set_title("Lock from a 400 ps step at tt (loop bench, settling run)")
+    top.set_title("Lock from a 400 ps step at tt (settling run, oscillator stand-in)")
     bottom.plot(time, data[:, 2], lw=0.8)
     bottom.set_ylabel("VCTRL (V)")
     bottom.set_xlabel("time after PFD release (us)")

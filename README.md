@@ -24,7 +24,22 @@ bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the da
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run` of commit fbadd30 (schematic netlists, 2026-12-20). Rows whose bench or model is not built yet have no figure and stand in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench and source |
+|---|---|---|---|---|---|
+| band_low | at most 3.90 GHz | 3.681 | 3.529 | 3.819 | osc, schematic |
+| band_high | at least 4.10 GHz | 4.258 | 4.164 | 4.334 | osc, schematic |
+| band_overlap | at least 0.333 | 0.572 | 0.564 | 0.556 | osc, schematic |
+| startup_gain | at least 2.5 | 4.25 | 2.88 | 5.90 | osc, schematic |
+| cm_ratio_low | at least 1.8 | 2.032 | 2.004 | 2.041 | tank, schematic |
+| cm_ratio_high | at most 2.2 | 2.094 | 2.057 | 2.117 | tank, schematic |
+| out_swing | at least 600 mVpp | 981 | 1015 | 913 | out, schematic |
+| out_duty | 45 to 55% | 50.00 | 50.00 | 49.99 | out, schematic |
+| lock_typical, lock_corners | at most 50 ps | 35.9 | 38.7 | 15.9 | loop settling run, schematic with the oscillator and divider stand-in |
+| power | at most 36 mW at tt | 26.4 | (24.0) | (30.8) | loop check run, schematic, whole transistor loop |
+
+Other figures of the same run: the loop's free runs put 4.000 GHz at code 9 and 0.993 V (tt), code 13 and 0.722 V (ss_hot) and code 6 and 0.813 V (ff_cold), with oscillator gains of 121, 111 and 85 MHz/V and free-run errors of +0.04, -0.26 and +0.02 MHz. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 36.5, 39.0 and 37.4 mV from a 100 ps REF lead. The varactor network loads VCTRL with 422 to 437 fF (tank bench).
 
 Figures marked schematic come from the transistor netlists with estimated wire loads. No block is drawn yet, so no figure is extracted. The loop figures come from the two-run scheme described in `doc/notes/loop-run-time.md`: `lock_error_ps` is from the settling run, in which a stand-in fitted to the transistor free runs at the same corner replaces the oscillator and dividers, and `power_mw` is from the ten-cycle check run of the whole transistor deck. Rows not met or not built are listed in `signoff/pending`, which CI prints.
 

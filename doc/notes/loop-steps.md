@@ -1,0 +1,16 @@
+# Closing the loop one block group at a time
+
+The loop was first closed with the oscillator and the whole divider chain as the `oscdiv_behav` stand-in, then with each group swapped back to transistors, keeping the PFD, pump, filter, DAC and bias as transistors throughout. Every run starts at tt from the preset that the transistor free runs found (code 9, VCTRL 0.9934 V, 120.9 MHz/V, free-run error +0.03 MHz) with REF about 350 ps early. The targets are `make loop-step-oscdiv`, `loop-step-osc`, `loop-step-div` and `loop-step-none` (settling run only, length set by `STEP_US`). These runs are schematic and are not part of CI.
+
+| Stand-ins | Oscillator | Dividers | Length | Lock error, last 20 cycles | Static offset | Settled within 50 ps after | CPU time |
+|---|---|---|---|---|---|---|---|
+| oscdiv | stand-in | stand-in | 0.8 us | 50.1 ps | -47.0 ps | 0.65 us (drifting) | 163 s |
+| div | transistors | stand-in | 1.2 us | 24.7 ps | -18.4 ps | 0.85 us | 2482 s |
+| osc | stand-in | transistors | STEP_OSC | | | | |
+| none | transistors | transistors | STEP_NONE | | | | |
+
+The oscdiv row is an early run of the settling deck with a REF edge 50 ps later than intended, which the bench has since corrected. In every run the phase error crosses zero about 0.15 us after release, undershoots to about -75 ps and then decays with the Rz Cz time constant (about 0.47 us), so 0.8 us is too short to judge the 50 ps limit. The sign-off loop bench therefore runs its settling run for 1.6 us.
+
+The sign-off loop bench of commit fbadd30 ran the oscdiv settling run for 1.6 us with the corrected REF edge: 403 ps initial error, 35.9 ps lock error over the last 20 cycles and a settled offset of -35.2 ps at tt.
+
+A first all-transistor run of 1.2 us was stopped by the bench's 60-minute limit.
