@@ -6,7 +6,7 @@ The loop was first closed with the oscillator and the whole divider chain as the
 |---|---|---|---|---|---|---|---|
 | oscdiv | stand-in | stand-in | 0.8 us | 50.1 ps | -47.0 ps | 0.65 us (drifting) | 163 s |
 | div | transistors | stand-in | 1.2 us | 24.7 ps | -18.4 ps | 0.85 us | 2482 s |
-| osc | stand-in | transistors | STEP_OSC | | | | |
+| osc | stand-in | transistors | 1.0 us | 31.5 ps | -29.5 ps | 0.50 us | 1802 s |
 | none | transistors | transistors | STEP_NONE | | | | |
 
 The oscdiv row is an early run of the settling deck with a REF edge 50 ps later than intended, which the bench has since corrected. In every run the phase error crosses zero about 0.15 us after release, undershoots to about -75 ps and then decays with the Rz Cz time constant (about 0.47 us), so 0.8 us is too short to judge the 50 ps limit. The sign-off loop bench therefore runs its settling run for 1.6 us.
