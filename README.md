@@ -41,6 +41,8 @@ The figures below come from one whole `signoff run` of commit fbadd30 (schematic
 
 Other figures of the same run: the loop's free runs put 4.000 GHz at code 9 and 0.993 V (tt), code 13 and 0.722 V (ss_hot) and code 6 and 0.813 V (ff_cold), with oscillator gains of 121, 111 and 85 MHz/V and free-run errors of +0.04, -0.26 and +0.02 MHz. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 36.5, 39.0 and 37.4 mV from a 100 ps REF lead. The varactor network loads VCTRL with 422 to 437 fF (tank bench).
 
+Outside CI, the whole loop was also run on transistors alone at tt for 0.8 us from a 400 ps step (`make loop-step-none`, schematic). It locked with 28.7 ps over the last 20 cycles and a settled offset of -27.0 ps, in 2113 s of CPU time. `doc/notes/loop-steps.md` records this and the runs with one group of blocks as a stand-in.
+
 Figures marked schematic come from the transistor netlists with estimated wire loads. No block is drawn yet, so no figure is extracted. The loop figures come from the two-run scheme described in `doc/notes/loop-run-time.md`: `lock_error_ps` is from the settling run, in which a stand-in fitted to the transistor free runs at the same corner replaces the oscillator and dividers, and `power_mw` is from the ten-cycle check run of the whole transistor deck. Rows not met or not built are listed in `signoff/pending`, which CI prints.
 
 ## Tools
