@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Closed-loop bench"""
 import argparse
+import json
 import os
+import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +24,29 @@ STEP_PS = 400.0
 FREE_PERIODS = 3
 CHECK_CYCLES = 10
 CHECK_LEAD_PS = 100.0
+MID_VCTRL = 0.85
+SETTLE_US = 2.2
+WINDOW = (0.3, 1.4)
+
+# logic ports, MSB first, as the cosimulation wrapper packs them
+LOGIC_INPUTS = (["ref", "rst_n", "standby"] + [f"reg_addr{k}" for k in range(3, -1, -1)]
+                + [f"reg_wdata{k}" for k in range(7, -1, -1)] + ["reg_we", "cmp", "div"])
+LOGIC_OUTPUTS = ([f"reg_rdata{k}" for k in range(7, -1, -1)] + ["lock", "cal_fail"]
+                 + [f"bank{k}" for k in range(3, -1, -1)] + [f"dac{k}" for k in range(3, -1, -1)]
+                 + ["dac_en", "dac_drive"] + [f"icp{k}" for k in range(2, -1, -1)]
+                 + ["cp_en", "cp_hiz", "pfd_rstn", "vco_en", "div_rstn", "bias_en"])
+LOGIC_DRIVEN = set(LOGIC_OUTPUTS[10:])
+STATUS, CTRL, BANK, DAC, ICP = 1, 0, 2, 3, 4
+CTRL_PRESET = 0b111101
+RESET_CYCLES = 2
+FIRST_WRITE = 6
+PREROLL_CYCLES = 160
+
+# The first lock window is never exact because div8 is released one REF cycle into it, so
+# LOCK needs one window more than LOCKCFG (4 after reset). The logic run lasts that long.
+LOCK_WINDOW_CYCLES = 64
+LOCKCFG_RESET = 4
+LOCK_CYCLES = (LOCKCFG_RESET + 1) * LOCK_WINDOW_CYCLES + 16
 
 OSCILLATOR = ("xcoil", "xcore", "xsource")
 DIVIDERS = ("xdiv4", "xdiv2", "xc2c", "xdiv8")
@@ -37,6 +63,54 @@ TERMINATIONS = {
 }
 
 
+class LoopCheckError(spice.SimulationError):
+    pass
+
+
+# tuning fit and pump code
+
+def tuning_fit(points):
+    """Quadratic f(v) through the free-run points, as (a, b, c) of a v^2 + b v + c."""
+    points = sorted(points)
+    volts = np.array([v for v, _ in points], dtype=float)
+    hz = np.array([f for _, f in points], dtype=float)
+    if volts.size < 3 or np.unique(volts).size != volts.size:
+        raise spice.SimulationError(f"need three free runs at distinct VCTRL for the tuning fit, got {volts}")
+    if not np.all(np.isfinite(hz)) or np.any(np.diff(hz) <= 0):
+        raise spice.SimulationError("free-run frequencies do not rise with VCTRL: "
+                                    + ", ".join(f"{v:.3f} V {f / 1e9:.5f} GHz" for v, f in points))
+    return tuple(np.polyfit(volts, hz, 2)) if volts.size > 3 else tuple(np.linalg.solve(
+        np.vander(volts, 3), hz))
+
+
+def fit_slope(fit, vctrl):
+    a, b, _ = fit
+    return 2 * a * vctrl + b
+
+
+def fit_vctrl(fit, frequency, window=WINDOW):
+    """VCTRL where the fit gives FREQUENCY, on its rising branch inside WINDOW."""
+    a, b, c = fit
+    roots = np.roots([a, b, c - frequency]) if abs(a) > 0 else np.array([(frequency - c) / b])
+    found = [r.real for r in np.atleast_1d(roots)
+             if abs(r.imag) < 1e-9 and window[0] <= r.real <= window[1] and fit_slope(fit, r.real) > 0]
+    if not found:
+        raise spice.SimulationError(f"no VCTRL in {window[0]} to {window[1]} V reaches "
+                                    f"{frequency / 1e9:.4f} GHz on the fitted tuning curve")
+    return float(min(found, key=lambda v: abs(v - MID_VCTRL)))
+
+
+def pump_code(f_low, f_high):
+    """Counts at the two calibration taps and the pump code that the logic's table gives."""
+    from model import calibration, counts
+    low = counts.count(f_low, calibration.WINDOW, RATIO, F_REF)
+    high = counts.count(f_high, calibration.WINDOW, RATIO, F_REF)
+    return {"count_low": low, "count_high": high, "difference": high - low,
+            "code": calibration.icp_code(high - low)}
+
+
+# netlists
+
 def top_netlist(standin, fit=None):
     """pll_top with stand-in instance lines swapped in by name."""
     lines = (ROOT / "ip" / "pll_top.sp").read_text().splitlines()
@@ -47,13 +121,15 @@ def top_netlist(standin, fit=None):
     if standin in ("div", "oscdiv"):
         drop.update(DIVIDERS)
         extra += TERMINATIONS["div"]
+    shape = ""
+    if fit:
+        shape = f"f0={fit['f0']:.6e} kv={fit['kv']:.6e} kv2={fit.get('kv2', 0.0):.6e} v0={fit['v0']:.6f}"
     if standin == "oscdiv":
         drop.add("xout")
         extra += TERMINATIONS["out"]
-        extra.append(f"xoscdiv VCTRL div VDD VSS oscdiv_behav f0={fit['f0']:.6e} kv={fit['kv']:.6e} "
-                     f"v0={fit['v0']:.6f} phase0={fit.get('phase0', 0.0):.6f}")
+        extra.append(f"xoscdiv VCTRL DIV_RSTN div VDD VSS oscdiv_behav {shape} phase0={fit.get('phase0', 0.0):.6f}")
     if standin == "osc":
-        extra.append(f"xosc tp tn VCTRL VDD VSS osc_behav f0={fit['f0']:.6e} kv={fit['kv']:.6e} v0={fit['v0']:.6f}")
+        extra.append(f"xosc tp tn VCTRL VDD VSS osc_behav {shape}")
     if standin == "div":
         extra.append("xdivb tp tn div VDD VSS div_behav ratio=32")
     kept = [line for line in lines if not line.split() or line.split()[0].lower() not in drop]
@@ -69,12 +145,83 @@ def pwl_step(low, high, moment, edge=100e-12):
     return f"pwl(0 {low} {moment:.6e} {low} {moment + edge:.6e} {high})"
 
 
-def deck(title, top, vdd, code, vctrl, stop, step, release_div, ref_first, release_pfd, save, method="trap"):
-    """One transient of the loop; the PFD and pump stay held while RELEASE_PFD is None."""
-    bits = [(code >> k) & 1 for k in range(4)]
-    tap = int(np.clip(round((vctrl - 0.4) / 0.06), 0, 15))
+def tap_voltage(tap, vdd):
+    """DAC tap level, ratiometric to the supply as the string is."""
+    return (0.4 + 0.06 * tap) * vdd / 1.8
+
+
+def nearest_tap(vctrl, vdd=1.8):
+    return int(np.clip(round((vctrl * 1.8 / vdd - 0.4) / 0.06), 0, 15))
+
+
+def bit_pwl(changes, vdd, edge=100e-12):
+    """PWL text for a logic level that takes each (time, level) of CHANGES in turn, from level 0."""
+    points, level = ["0 0"], 0
+    for moment, new in changes:
+        if new != level:
+            points.append(f"{moment:.6e} {level * vdd:g} {moment + edge:.6e} {new * vdd:g}")
+            level = new
+    return f"pwl({' '.join(points)})"
+
+
+def register_writes(writes, first_edge):
+    """Bus levels for WRITES, (address, data) pairs on consecutive REF edges from FIRST_EDGE.
+
+    Each write holds the bus from the falling REF edge before its rising edge to the one after.
+    The address then rests on STATUS so that REG_RDATA shows LOCK and LOL.
+    """
+    changes = {name: [] for name in LOGIC_INPUTS[3:16]}
+    moments = [first_edge + k * T_REF - T_REF / 2 for k in range(len(writes) + 1)]
+    for (address, data), moment in zip(writes + [(STATUS, 0)], moments):
+        for k in range(4):
+            changes[f"reg_addr{k}"].append((moment, (address >> k) & 1))
+        for k in range(8):
+            changes[f"reg_wdata{k}"].append((moment, (data >> k) & 1))
+        changes["reg_we"].append((moment, int(moment < moments[-1])))
+    return changes
+
+
+def logic_lines(vdd, library, state, ref_first):
+    """midrune_ctrl in the loop through d_cosim; the bench writes the preset codes on its register port."""
+    first_edge = ref_first % T_REF
+    writes = [(BANK, state["code"]), (DAC, state["tap"]), (ICP, state["icp"]), (CTRL, CTRL_PRESET)]
+    changes = register_writes(writes, first_edge + FIRST_WRITE * T_REF)
+    changes["rst_n"] = [(first_edge + (RESET_CYCLES - 0.5) * T_REF, 1)]
+    changes["standby"] = []
+    lines = ["* logic inputs behind 1 kohm, REF, CMP and DIV from the loop"]
+    for name, moments in changes.items():
+        lines.append(f"vl_{name} {name}_s 0 {bit_pwl(moments, vdd)}")
+        lines.append(f"rl_{name} {name}_s {name} 1k")
+    lines += [
+        f"aadc [{' '.join(LOGIC_INPUTS)}] [{' '.join('d_' + n for n in LOGIC_INPUTS)}] logic_in",
+        f"alogic [{' '.join('d_' + n for n in LOGIC_INPUTS)}] [{' '.join('q_' + n for n in LOGIC_OUTPUTS)}] "
+        "midrune_ctrl",
+        f"adac [{' '.join('q_' + n for n in LOGIC_OUTPUTS)}] [{' '.join(n + '_s' for n in LOGIC_OUTPUTS)}] logic_out",
+        f".model logic_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model midrune_ctrl d_cosim(simulation=\"./{library}\" delay=10e-12)",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise=20e-12 t_fall=20e-12)",
+        "* logic outputs behind 1 kohm",
+    ]
+    for name in LOGIC_OUTPUTS:
+        lines.append(f"rq_{name} {name}_s {name} 1k")
+        if name not in LOGIC_DRIVEN:
+            lines.append(f"cq_{name} {name} 0 5f")
+    return lines
+
+
+def deck(title, top, vdd, state, stop, step, release_div, ref_first, release_pfd, save, method="trap",
+         logic=None):
+    """One transient of the loop; the PFD and pump stay held while RELEASE_PFD is None.
+
+    STATE holds the bank code, the pump code, the DAC tap and VCTRL. With DRIVE set the DAC holds
+    the filter at its tap and VCTRL is left to the operating point. With LOGIC, the name of the
+    cosimulation library, midrune_ctrl drives every control from reset instead.
+    """
+    bits = [(state["code"] >> k) & 1 for k in range(4)]
+    tap = state.get("tap", nearest_tap(state.get("vctrl") or MID_VCTRL, vdd))
     taps = [(tap >> k) & 1 for k in range(4)]
-    icp = [0, 0, 1]
+    icp = [(state["icp"] >> k) & 1 for k in range(3)]
+    drive = int(state.get("drive", False))
     lines = [
         f"* {title}",
         spice.header(),
@@ -89,29 +236,38 @@ def deck(title, top, vdd, code, vctrl, stop, step, release_div, ref_first, relea
                  f"{T_REF / 2 - 100e-12:.6e} {T_REF:.6e})")
     lines.append("rref refs ref 100")
 
+    if logic:
+        lines += logic_lines(vdd, logic, {**state, "tap": tap}, ref_first)
+
     # lock-state controls behind logic output impedance
-    statics = {f"bank{k}": bits[k] for k in range(4)}
-    statics.update({f"dac{k}": taps[k] for k in range(4)})
-    statics.update({f"icp{k}": icp[k] for k in range(3)})
-    statics.update({"dac_en": 1, "dac_drive": 0, "cp_en": 1, "vco_en": 1, "bias_en": 1})
+    statics = {} if logic else {f"bank{k}": bits[k] for k in range(4)}
+    if not logic:
+        statics.update({f"dac{k}": taps[k] for k in range(4)})
+        statics.update({f"icp{k}": icp[k] for k in range(3)})
+        statics.update({"dac_en": 1, "dac_drive": drive, "cp_en": 1, "vco_en": 1, "bias_en": 1})
     for name, level in statics.items():
         lines.append(f"v{name} {name}_s 0 dc {level * vdd}")
         lines.append(f"r{name} {name}_s {name} 1k")
 
     # wake sequence: divider release, then PFD and pump on a falling REF edge
-    lines.append(f"vdiv_rstn div_rstn_s 0 {pwl_step(0, vdd, release_div)}")
-    lines.append("rdiv_rstn div_rstn_s div_rstn 1k")
-    lines.append(f"vpfd_rstn pfd_rstn_s 0 {pwl_step(0, vdd, release_pfd)}")
-    lines.append("rpfd_rstn pfd_rstn_s pfd_rstn 1k")
-    lines.append(f"vcp_hiz cp_hiz_s 0 {pwl_step(vdd, 0, release_pfd)}")
-    lines.append("rcp_hiz cp_hiz_s cp_hiz 1k")
+    if not logic:
+        lines.append(f"vdiv_rstn div_rstn_s 0 {pwl_step(0, vdd, release_div)}")
+        lines.append("rdiv_rstn div_rstn_s div_rstn 1k")
+        lines.append(f"vpfd_rstn pfd_rstn_s 0 {pwl_step(0, vdd, release_pfd)}")
+        lines.append("rpfd_rstn pfd_rstn_s pfd_rstn 1k")
+        lines.append(f"vcp_hiz cp_hiz_s 0 {pwl_step(vdd, 0, release_pfd)}")
+        lines.append("rcp_hiz cp_hiz_s cp_hiz 1k")
 
     lines += [
         "xpll ref outp outn bank0 bank1 bank2 bank3 dac0 dac1 dac2 dac3 dac_en dac_drive",
         "+ icp0 icp1 icp2 cp_en cp_hiz pfd_rstn vco_en div_rstn bias_en cmp div vctrl vdd 0 pll_top",
         "xspine outp outn 0 spine_load",
         "ccmp cmp 0 5f",
-        f".ic v(xpll.vcp)={vctrl} v(xpll.vcz)={vctrl} v(vctrl)={vctrl}",
+    ]
+    if not drive:
+        vctrl = state["vctrl"]
+        lines.append(f".ic v(xpll.vcp)={vctrl} v(xpll.vcz)={vctrl} v(vctrl)={vctrl}")
+    lines += [
         ".ic v(xpll.tp)=0.65 v(xpll.tn)=0.55",
         f".options method={method} klu",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
@@ -127,68 +283,142 @@ def deck(title, top, vdd, code, vctrl, stop, step, release_div, ref_first, relea
     return "\n".join(lines) + "\n"
 
 
-def free_run(args, code, vctrl, tag):
+# free runs and preset
+
+def free_run(args, state, tag):
     """Whole transistor deck with the pump held; frequency from the first DIV periods."""
     release = args.release_div_ns * 1e-9
     stop = release + (FREE_PERIODS + 1.5) * T_REF
     name = f"free_{tag}"
-    text = deck(name, args.transistor_top, args.vdd, code, vctrl, stop, args.step_ps * 1e-12, release,
-                1e-9, None, "v(div)")
+    text = deck(name, args.transistor_top, args.vdd, state, stop, args.step_ps * 1e-12, release,
+                1e-9, None, "v(div) v(vctrl)")
+    started = time.time()
     spice.run(text, name, args.dir)
-    t, (div,) = spice.read_wrdata(Path(args.dir) / f"{name}.txt", 1)
+    t, (div, vctrl) = spice.read_wrdata(Path(args.dir) / f"{name}.txt", 2)
     edges = phase.crossings(t, div, args.vdd / 2, rising=True)
     edges = edges[edges > release]
     if edges.size < FREE_PERIODS + 1:
         raise spice.SimulationError(f"{name}: only {edges.size} DIV edges after release")
     frequency = RATIO / np.mean(phase.periods(edges[:FREE_PERIODS + 1]))
-    spice.log(f"free run code {code}, VCTRL {vctrl:.4f} V: {frequency / 1e9:.5f} GHz")
-    return frequency, edges
+    level = float(np.mean(vctrl[(t >= edges[0]) & (t <= edges[FREE_PERIODS])]))
+    spice.log(f"free run code {state['code']}, VCTRL {level:.4f} V"
+              f"{' (DAC tap %d)' % state['tap'] if state.get('drive') else ''}: {frequency / 1e9:.5f} GHz, "
+              f"{time.time() - started:.0f} s")
+    return {"frequency": frequency, "edges": edges, "vctrl": level}
+
+
+def parallel(jobs, calls):
+    """Run CALLS, each a function of no argument, in up to JOBS threads; results in order."""
+    if jobs <= 1 or len(calls) <= 1:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
+def gain_runs(args, code):
+    """Free runs at the two calibration taps with the DAC driving the filter, as the logic counts them."""
+    from model import calibration
+    taps = (calibration.LOW_TAP, calibration.HIGH_TAP)
+    runs = parallel(args.jobs, [
+        lambda tap=tap: free_run(args, {"code": code, "icp": 4, "tap": tap, "drive": True}, f"c{code}_tap{tap}")
+        for tap in taps])
+    low, high = runs
+    chosen = pump_code(low["frequency"], high["frequency"])
+    spice.log(f"gain calibration: taps {taps[0]} and {taps[1]} at {low['vctrl']:.4f} and {high['vctrl']:.4f} V, "
+              f"counts {chosen['count_low']} and {chosen['count_high']}, difference {chosen['difference']}, "
+              f"pump code {chosen['code']}")
+    return {"taps": taps, "low": low, "high": high, **chosen}
 
 
 def preset(args):
-    """Bank code and VCTRL for 4.000 GHz from free runs of the same deck at the same step."""
-    code, v_mid = args.code, 0.85
+    """Bank code, pump code and VCTRL for 4.000 GHz from free runs of the same deck at the same step."""
+    code = args.code
     tried = {}
     for _ in range(6):
-        f_mid, _ = free_run(args, code, v_mid, f"c{code}_mid")
-        tried[code] = f_mid
-        move = int(np.round((F_TARGET - f_mid) / (args.band_mhz * 1e6)))
+        tried[code] = free_run(args, {"code": code, "icp": 4, "vctrl": MID_VCTRL}, f"c{code}_mid")["frequency"]
+        move = int(np.round((F_TARGET - tried[code]) / (args.band_mhz * 1e6)))
         if move == 0 or not 0 <= code + move <= 15 or code + move in tried:
             break
         code += move
-    f_mid = tried[code]
-    v_side = 1.0 if f_mid < F_TARGET else 0.7
-    f_side, _ = free_run(args, code, v_side, f"c{code}_side")
-    kv = (f_side - f_mid) / (v_side - v_mid)
-    if kv <= 0:
-        raise spice.SimulationError(f"oscillator gain not positive at code {code}: {kv / 1e6:.1f} MHz/V")
+    gain = gain_runs(args, code)
 
-    vctrl = v_mid + (F_TARGET - f_mid) / kv
+    # quadratic through the mid run and both taps, then Newton on the free runs
+    fit = tuning_fit([(MID_VCTRL, tried[code]), (gain["low"]["vctrl"], gain["low"]["frequency"]),
+                      (gain["high"]["vctrl"], gain["high"]["frequency"])])
+    vctrl = fit_vctrl(fit, F_TARGET)
     for attempt in range(3):
-        if not 0.3 <= vctrl <= 1.4:
-            raise spice.SimulationError(f"preset VCTRL {vctrl:.3f} V is outside the window at code {code}")
-        frequency, edges = free_run(args, code, vctrl, f"c{code}_v{attempt}")
-        error = frequency - F_TARGET
+        run = free_run(args, {"code": code, "icp": gain["code"], "vctrl": vctrl}, f"c{code}_v{attempt}")
+        error = run["frequency"] - F_TARGET
         if abs(error) < 0.3e6:
             break
-        vctrl -= error / kv
+        vctrl -= error / fit_slope(fit, vctrl)
+        if not WINDOW[0] <= vctrl <= WINDOW[1]:
+            raise spice.SimulationError(f"preset VCTRL {vctrl:.3f} V is outside the window at code {code}")
+    kv = fit_slope(fit, vctrl)
+    if kv <= 0:
+        raise spice.SimulationError(f"oscillator gain not positive at code {code}: {kv / 1e6:.1f} MHz/V")
     spice.log(f"preset: code {code}, VCTRL {vctrl:.4f} V, free-run error {error / 1e6:+.3f} MHz, "
-              f"gain {kv / 1e6:.1f} MHz/V")
-    return {"code": code, "vctrl": vctrl, "frequency": frequency, "error": error, "edges": edges, "kv": kv}
+              f"gain {kv / 1e6:.1f} MHz/V, curvature {fit[0] / 1e6:+.1f} MHz/V^2, pump code {gain['code']}")
+    return {"code": code, "vctrl": vctrl, "frequency": run["frequency"], "error": error, "edges": run["edges"],
+            "kv": kv, "kv2": fit[0], "icp": gain["code"], "gain": gain}
+
+
+# loop runs
+
+def cosim_library(args):
+    """Copy of the logic's cosimulation library in the run folder, loaded as ./NAME."""
+    source = Path(os.environ.get("LOOP_COSIM_LIB", ROOT / "build" / "cosim" / "midrune_cosim.so"))
+    if not source.is_file():
+        raise spice.SimulationError(f"no cosimulation library {source}; build it with make cosim")
+    target = Path(args.dir) / "midrune_cosim.so"
+    shutil.copyfile(source, target)
+    return target.stem
+
+
+def standin_frequency(start, vctrl):
+    """Frequency of the fitted stand-in at VCTRL."""
+    offset = vctrl - start["vctrl"]
+    return start["frequency"] + start["kv"] * offset + start["kv2"] * offset ** 2
+
+
+def logic_status(t, levels, vdd, release, moment=None):
+    """LOCK, LOL and the tracked DAC code at MOMENT (the end of the run), and when LOCK first rose after RELEASE."""
+    moment = t[-1] if moment is None else moment
+    high = {name: bool(np.interp(moment, t, values) > vdd / 2) for name, values in levels.items()}
+    code = sum(int(high[f"dac{k}"]) << k for k in range(4))
+    rises = phase.crossings(t, levels["lock"], vdd / 2)
+    rises = rises[rises > release]
+    return {"lock": int(high["lock"]), "lol": int(high["reg_rdata1"]), "dac_code": code,
+            "lock_us": (rises[0] - release) * 1e6 if rises.size else -1.0}
 
 
 def settling_run(args, start, standin="oscdiv"):
-    """Settling from a 400 ps phase step, with stand-ins fitted to the transistor free runs."""
-    fit = {"f0": start["frequency"], "kv": start["kv"], "v0": start["vctrl"], "phase0": 0.0}
+    """Settling from a 400 ps phase step, with stand-ins fitted to the transistor free runs.
+
+    With the logic in the loop the run starts at reset, the bench writes the bank code, the DAC
+    tap nearest the preset and the pump code on the register port, and the logic's own sequence
+    precharges the filter and releases the divider, the PFD and the pump.
+    """
+    fit = {"f0": start["frequency"], "kv": start["kv"], "kv2": start["kv2"], "v0": start["vctrl"], "phase0": 0.0}
     top = Path(args.dir) / f"pll_top_{standin}.sp"
     top.write_text(top_netlist(standin, fit))
+    state = {"code": start["code"], "icp": start["icp"], "vctrl": start["vctrl"]}
+    logic = cosim_library(args) if args.logic else None
+    if logic:
+        state["tap"] = nearest_tap(start["vctrl"], args.vdd)
+        state["vctrl"] = tap_voltage(state["tap"], args.vdd)
     if standin == "oscdiv":
         # the stand-in's DIV rises at every multiple of the REF period
         first_div, step, method, release_div = 3 * T_REF, args.settle_step_ps, "gear", 1e-9
+        if logic:
+            first_div = T_REF
+    elif logic:
+        raise spice.SimulationError("the logic runs in the loop with the oscdiv stand-in only")
     else:
         release_div = args.release_div_ns * 1e-9
         name = f"free_{standin}"
-        text = deck(name, top, args.vdd, start["code"], start["vctrl"], release_div + 5.5 * T_REF,
+        text = deck(name, top, args.vdd, state, release_div + 5.5 * T_REF,
                     args.step_ps * 1e-12, release_div, 1e-9, None, "v(div)")
         spice.run(text, name, args.dir)
         t, (div,) = spice.read_wrdata(Path(args.dir) / f"{name}.txt", 1)
@@ -198,13 +428,41 @@ def settling_run(args, start, standin="oscdiv"):
     ref_first = first_div - STEP_PS * 1e-12
     release = ref_first - T_REF / 2
     stop = ref_first + args.settle_us * 1e-6
+    if logic:
+        stop = ref_first + PREROLL_CYCLES * T_REF + max(args.settle_us * 1e-6, LOCK_CYCLES * T_REF)
     name = f"settle_{standin}"
-    text = deck(name, top, args.vdd, start["code"], start["vctrl"], stop, step * 1e-12,
-                release_div, ref_first, release, "v(ref) v(div) v(vctrl)", method=method)
-    wall = time.time()
-    spice.run(text, name, args.dir, timeout=args.timeout_s)
-    spice.log(f"settling run with stand-in {standin}: {time.time() - wall:.0f} s")
-    t, (ref, div, vctrl) = spice.read_wrdata(Path(args.dir) / f"{name}.txt", 3)
+    save = ["v(ref)", "v(div)", "v(vctrl)"]
+    watched = ["pfd_rstn", "lock", "reg_rdata1", "dac3", "dac2", "dac1", "dac0"]
+    if logic:
+        save += [f"v({net})" for net in watched]
+    text = deck(name, top, args.vdd, state, stop, step * 1e-12,
+                release_div, ref_first, release, " ".join(save), method=method, logic=logic)
+    started = time.time()
+    log = spice.run(text, name, args.dir, timeout=args.timeout_s)
+    seconds = time.time() - started
+    if logic and "cannot open" in log.lower():
+        raise spice.SimulationError(f"{name}: ngspice could not load the logic library")
+    spice.log(f"settling run with stand-in {standin}{' and the logic from reset' if logic else ''}: {seconds:.0f} s")
+    t, columns = spice.read_wrdata(Path(args.dir) / f"{name}.txt", len(save))
+    ref, div, vctrl = columns[:3]
+
+    # release of the PFD and pump, from the logic when it runs
+    status = None
+    if logic:
+        levels = dict(zip(watched, columns[3:]))
+        rises = phase.crossings(t, levels["pfd_rstn"], args.vdd / 2)
+        if rises.size == 0:
+            raise spice.SimulationError(f"{name}: the logic never released the PFD")
+        release = float(rises[0])
+        if stop - release < args.settle_us * 1e-6 - 2 * T_REF:
+            raise spice.SimulationError(f"{name}: PFD released at {release * 1e6:.3f} us, too late for "
+                                        f"{args.settle_us} us of settling")
+
+        # read the codes a quarter cycle before the end, clear of the last REF edge
+        status = logic_status(t, levels, args.vdd, release, stop - T_REF / 4)
+        spice.log(f"logic: PFD released at {release * 1e6:.3f} us, VCTRL {np.interp(release, t, vctrl):.4f} V "
+                  f"(tap {state['tap']}); at the end LOCK {status['lock']}, LOL {status['lol']}, "
+                  f"DAC code {status['dac_code']}, LOCK first rose {status['lock_us']:.3f} us after release")
 
     # pair REF and DIV edges at the PFD inputs
     ref_edges = phase.crossings(t, ref, args.vdd / 2)
@@ -212,16 +470,25 @@ def settling_run(args, start, standin="oscdiv"):
     first_ref = phase.first_after(ref_edges, release)
     first = phase.first_after(div_edges, release)
     ref_times, errors = phase.phase_errors(ref_edges, div_edges, first_ref, first)
+    kept = ref_times <= ref_times[0] + args.settle_us * 1e-6
+    ref_times, errors = ref_times[kept], errors[kept]
     control = np.interp(ref_times, t, vctrl)
     np.savetxt(Path(args.dir) / f"phase_error_{standin}.txt", np.column_stack([ref_times, errors, control]),
                header=f"settling run, stand-in {standin}: REF edge (s), DIV minus REF (s), VCTRL (V)")
     settle = phase.settling_time(ref_times, errors, 50e-12)
+    frequency_error = (standin_frequency(start, float(np.interp(release, t, vctrl))) - F_TARGET
+                       if logic else start["error"])
     return {
         "initial_ps": errors[0] * 1e12,
         "lock_ps": phase.lock_error(errors, 20) * 1e12,
         "offset_ps": float(np.mean(errors[-20:])) * 1e12,
         "settle_us": (settle - ref_times[0]) * 1e6 if settle is not None else -1.0,
         "cycles": errors.size,
+        "errors": errors,
+        "seconds": seconds,
+        "release_us": release * 1e6,
+        "frequency_error": frequency_error,
+        "logic": status,
     }
 
 
@@ -232,11 +499,13 @@ def check_run(args, start):
     release = ref_first - T_REF / 2
     stop = ref_first + (CHECK_CYCLES - 0.5) * T_REF
     name = "check"
-    text = deck(name, args.transistor_top, args.vdd, start["code"], start["vctrl"], stop, args.step_ps * 1e-12,
+    state = {"code": start["code"], "icp": start["icp"], "vctrl": start["vctrl"]}
+    text = deck(name, args.transistor_top, args.vdd, state, stop, args.step_ps * 1e-12,
                 release_div, ref_first, release, "v(ref) v(div) v(vctrl) v(xpll.tp) v(xpll.tn) vsup#branch")
-    wall = time.time()
+    started = time.time()
     spice.run(text, name, args.dir, timeout=args.timeout_s)
-    spice.log(f"transistor check run: {time.time() - wall:.0f} s")
+    seconds = time.time() - started
+    spice.log(f"transistor check run: {seconds:.0f} s")
     t, (ref, div, vctrl, tp, tn, supply) = spice.read_wrdata(Path(args.dir) / f"{name}.txt", 6)
 
     # DIV edges in the window and tank cycles between them
@@ -261,6 +530,9 @@ def check_run(args, start):
         "initial_ps": errors[0] * 1e12,
         "rise_mv": (after - before) * 1e3,
         "power_mw": power * 1e3,
+        "errors": errors,
+        "seconds": seconds,
+        "ns_simulated": (stop - release_div) * 1e9,
     }
 
 
@@ -272,82 +544,219 @@ def average_power(t, current, vdd, start, stop):
     return -charge * vdd / (t[window][-1] - t[window][0])
 
 
-def main():
+# model comparison
+
+def model_loop(parameters, start):
+    """The model's loop with the free-run gain and the chosen code's pump current."""
+    from model import transient
+    return transient.Loop.from_parameters(parameters, parameters["icp_codes"][start["icp"]], start["kv"])
+
+
+def compare_settling(parameters, start, errors, frequency_error):
+    """Largest model gap over the settling run, offset removed, as a share of the 400 ps step."""
+    from model import agreement
+    found = agreement.compare(model_loop(parameters, start), errors, frequency_error, STEP_PS * 1e-12)
+    return found["model_error_pct"], found
+
+
+def compare_check(parameters, start, errors, offset):
+    """Largest model gap over the check run, less the settling run's OFFSET, as a share of its first error."""
+    from model import transient
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise spice.SimulationError(f"need at least three finite check-run errors, got {errors.size}")
+    measured = errors - offset
+    if abs(measured[0]) < 10e-12:
+        raise spice.SimulationError(f"check run starts {measured[0] * 1e12:.1f} ps from lock, too close to compare")
+
+    # The first pump pulse has already moved the first measured error, so shift the model's
+    # starting phase until its own first error matches.
+    loop = model_loop(parameters, start)
+    begin = measured[0]
+    for _ in range(6):
+        model = transient.run(loop, begin, start["error"], errors.size)
+        miss = measured[0] - model.errors[0]
+        if abs(miss) < 1e-19:
+            break
+        begin += miss
+    gap = np.abs(model.errors - measured)
+    return 100 * float(np.max(gap)) / abs(measured[0]), model.errors
+
+
+# whole bench
+
+def settings(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, default=9, help="first bank code of the free-run search")
     parser.add_argument("--band-mhz", type=float, default=44.0, help="expected band step for the search")
     parser.add_argument("--step-ps", type=float, default=5.0)
     parser.add_argument("--settle-step-ps", type=float, default=20.0)
     parser.add_argument("--release-div-ns", type=float, default=20.0)
-    parser.add_argument("--settle-us", type=float, default=float(os.environ.get("LOOP_SETTLE_US", 1.6)))
-    parser.add_argument("--preset", type=float, nargs=3, metavar=("CODE", "VCTRL", "KV_MHZ_V"),
-                        help="skip the search: one free run at this code and VCTRL, with this gain")
+    parser.add_argument("--settle-us", type=float, default=float(os.environ.get("LOOP_SETTLE_US", SETTLE_US)))
+    parser.add_argument("--no-logic", dest="logic", action="store_false",
+                        default=os.environ.get("LOOP_LOGIC", "1") != "0",
+                        help="drive the settling run's controls from sources instead of midrune_ctrl")
     parser.add_argument("--only", choices=["settle", "check"], default=os.environ.get("LOOP_ONLY"),
                         help="run one of the two loop runs")
     parser.add_argument("--standin", choices=["oscdiv", "osc", "div", "none"],
                         default=os.environ.get("LOOP_STANDIN", "oscdiv"),
                         help="what replaces transistors in the settling run")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_JOBS", 2)),
+                        help="ngspice processes side by side")
     parser.add_argument("--timeout-s", type=float, default=3300)
-    args = parser.parse_args()
+    parser.add_argument("--parameters", help="model parameters from a JSON file instead of the block runs")
+    args = parser.parse_args(argv)
     args.vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
     args.dir = str(spice.workdir())
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    spice.log(f"loop bench at {corner}, {args.vdd} V")
+    args.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    args.development = (bool(args.only or args.parameters) or args.standin != "oscdiv" or not args.logic
+                        or args.settle_us < SETTLE_US)
+    return args
 
-    args.transistor_top = Path(args.dir) / "pll_top_run.sp"
-    args.transistor_top.write_text(top_netlist("none"))
 
-    if args.preset:
-        code, vctrl, kv = int(args.preset[0]), args.preset[1], args.preset[2] * 1e6
-        frequency, edges = free_run(args, code, vctrl, f"c{code}_given")
-        start = {"code": code, "vctrl": vctrl, "frequency": frequency, "error": frequency - F_TARGET,
-                 "edges": edges, "kv": kv}
-    else:
-        start = preset(args)
-    empty_settle = {"initial_ps": 0.0, "lock_ps": -1.0, "offset_ps": 0.0, "settle_us": -1.0, "cycles": 0}
-    empty_check = {"div_edges": 0, "ratio_min": 0, "ratio_max": 0, "initial_ps": 0.0, "rise_mv": 0.0,
-                   "power_mw": -1.0}
-    settle = settling_run(args, start, args.standin) if args.only != "check" else empty_settle
-    check = check_run(args, start) if args.only != "settle" else empty_check
-    spice.log(f"settling: initial {settle['initial_ps']:.1f} ps over {settle['cycles']} cycles; "
-              f"check: {check['div_edges']} DIV edges, {check['ratio_min']} to {check['ratio_max']} "
-              f"tank cycles each, VCTRL {check['rise_mv']:+.1f} mV")
+def loop_figures(start, settle, check):
+    gain = start["gain"]
+    return {
+        "free_error_mhz": start["error"] / 1e6,
+        "bank_code": start["code"],
+        "vctrl_preset_v": start["vctrl"],
+        "kv_mhz_v": start["kv"] / 1e6,
+        "kv2_mhz_v2": start["kv2"] / 1e6,
+        "icp_code": start["icp"],
+        "gain_tap_low_v": gain["low"]["vctrl"],
+        "gain_tap_high_v": gain["high"]["vctrl"],
+        "gain_low_ghz": gain["low"]["frequency"] / 1e9,
+        "gain_high_ghz": gain["high"]["frequency"] / 1e9,
+        "gain_count_low": gain["count_low"],
+        "gain_count_high": gain["count_high"],
+        "gain_difference": gain["difference"],
+        "initial_error_ps": settle["initial_ps"],
+        "static_offset_ps": settle["offset_ps"],
+        "settle_us": settle["settle_us"],
+        "lock_error_ps": settle["lock_ps"],
+        "settle_cpu_s": settle["seconds"],
+        "release_us": settle.get("release_us", 0.0),
+        "settle_frequency_error_mhz": settle.get("frequency_error", 0.0) / 1e6,
+        "check_div_edges": check["div_edges"],
+        "check_ratio_min": check["ratio_min"],
+        "check_ratio_max": check["ratio_max"],
+        "check_initial_ps": check["initial_ps"],
+        "check_vctrl_rise_mv": check["rise_mv"],
+        "check_cpu_s": check["seconds"],
+        "power_mw": check["power_mw"],
+    }
 
-    print(f"free_error_mhz = {start['error'] / 1e6:.4f}")
-    print(f"bank_code = {start['code']}")
-    print(f"vctrl_preset_v = {start['vctrl']:.4f}")
-    print(f"kv_mhz_v = {start['kv'] / 1e6:.2f}")
-    print(f"initial_error_ps = {settle['initial_ps']:.2f}")
-    print(f"static_offset_ps = {settle['offset_ps']:.2f}")
-    print(f"settle_us = {settle['settle_us']:.4f}")
-    print(f"lock_error_ps = {settle['lock_ps']:.2f}")
-    print(f"check_div_edges = {check['div_edges']}")
-    print(f"check_ratio_min = {check['ratio_min']}")
-    print(f"check_ratio_max = {check['ratio_max']}")
-    print(f"check_initial_ps = {check['initial_ps']:.2f}")
-    print(f"check_vctrl_rise_mv = {check['rise_mv']:.3f}")
-    print(f"power_mw = {check['power_mw']:.3f}")
 
+def loop_checks(start, check):
     failures = []
     if abs(start["error"]) > PRESET_LIMIT_MHZ * 1e6:
         failures.append(f"free-run preset {start['error'] / 1e6:+.2f} MHz from target")
+    if check is None:
+        return failures
     if not check["ratio_min"] == check["ratio_max"] == RATIO:
         failures.append(f"DIV periods hold {check['ratio_min']} to {check['ratio_max']} tank cycles")
     if check["div_edges"] < CHECK_CYCLES - 1:
         failures.append(f"only {check['div_edges']} DIV edges in {CHECK_CYCLES} REF cycles")
     if check["rise_mv"] <= 0:
         failures.append("pump correction has the wrong sign")
+    return failures
+
+
+def simulate(args, parameters):
+    """Preset, gain runs, the two loop runs side by side and the model comparison; returns figures."""
+    started = time.time()
+    spice.log(f"loop bench at {args.corner}, {args.vdd} V, up to {args.jobs} ngspice processes")
+    args.transistor_top = Path(args.dir) / "pll_top_run.sp"
+    args.transistor_top.write_text(top_netlist("none"))
+
+    start = preset(args)
+    calls = []
+    if args.only != "check":
+        calls.append(lambda: settling_run(args, start, args.standin))
+    if args.only != "settle":
+        calls.append(lambda: check_run(args, start))
+    results = parallel(args.jobs, calls)
+    settle = results[0] if args.only != "check" else None
+    check = results[-1] if args.only != "settle" else None
+
+    empty_settle = {"initial_ps": 0.0, "lock_ps": -1.0, "offset_ps": 0.0, "settle_us": -1.0, "cycles": 0,
+                    "seconds": 0.0}
+    empty_check = {"div_edges": 0, "ratio_min": 0, "ratio_max": 0, "initial_ps": 0.0, "rise_mv": 0.0,
+                   "power_mw": -1.0, "seconds": 0.0}
+    figures = loop_figures(start, settle or empty_settle, check or empty_check)
+    if settle and settle["logic"]:
+        figures.update({f"logic_{name}": value for name, value in settle["logic"].items()})
+    if settle and settle["logic"] and check:
+        # the check run cannot afford the logic's sequence from reset, so report what it would cost
+        figures["check_logic_cost_s"] = settle["release_us"] * 1e3 * check["seconds"] / check["ns_simulated"]
+        spice.log(f"check run: its controls come from sources; the logic's {settle['release_us']:.2f} us from "
+                  f"reset to release would add about {figures['check_logic_cost_s']:.0f} s of CPU")
+    if check:
+        spice.log(f"check: {check['div_edges']} DIV edges, {check['ratio_min']} to {check['ratio_max']} "
+                  f"tank cycles each, VCTRL {check['rise_mv']:+.1f} mV, "
+                  f"{check['seconds'] / check['ns_simulated']:.2f} s of CPU a simulated ns")
+
+    # compare with the model
+    spice.log(f"model comparison: pump code {start['icp']} ({parameters['icp_codes'][start['icp']] * 1e6:.1f} uA), "
+              f"free-run gain {start['kv'] / 1e6:.1f} MHz/V, frequency error {start['error'] / 1e6:+.3f} MHz; "
+              f"the model's detector takes pfd_gain_large {parameters['pfd_gain_large']:.3f} for the "
+              f"{STEP_PS:.0f} ps step and pfd_gain_small {parameters['pfd_gain_small']:.3f} near lock")
+    if settle:
+        figures["model_error_pct"], found = compare_settling(parameters, start, settle["errors"],
+                                                             settle["frequency_error"])
+        spice.log(f"settling run against the model: largest gap {found['gap_s'] * 1e12:.1f} ps at cycle "
+                  f"{found['gap_cycle']}, settled offset {found['offset_s'] * 1e12:+.1f} ps removed")
+    if check:
+        offset = settle["offset_ps"] * 1e-12 if settle else 0.0
+        figures["model_error_check_pct"], _ = compare_check(parameters, start, check["errors"], offset)
+        spice.log(f"check run against the model from its first error {check['initial_ps']:.1f} ps, "
+                  f"settled offset {offset * 1e12:+.1f} ps removed")
+    figures["loop_wall_s"] = time.time() - started
+    spice.log(f"loop bench done after {figures['loop_wall_s']:.0f} s")
+    return figures, loop_checks(start, check)
+
+
+def report(figures, failures, development):
+    """Print the figures and stop on a failed check or a development variant, else return them."""
     for failure in failures:
         spice.log(f"loop bench check failed: {failure}")
-    if args.only or args.standin != "oscdiv":
-        spice.log("a development variant of the loop bench was run: this is not a sign-off run")
-        return 4
-    return 3 if failures else 0
+    if not failures and not development:
+        return figures
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+    if failures:
+        raise LoopCheckError("; ".join(failures))
+    spice.log("a development variant of the loop bench was run: this is not a sign-off run")
+    raise SystemExit(4)
+
+
+def run(parameters, argv=()):
+    """Loop bench after the model's block runs at this corner; returns its figures."""
+    args = settings(list(argv))
+    figures, failures = simulate(args, parameters)
+    return report(figures, failures, args.development)
+
+
+def main():
+    args = settings()
+    if args.parameters:
+        spice.log(f"model parameters from {args.parameters}, not measured at this corner")
+        parameters = json.loads(Path(args.parameters).read_text())
+    else:
+        from benches import model
+        spice.log("measuring the blocks for the model first")
+        parameters = model.measure_blocks(Path(args.dir) / "blocks", args.vdd, args.corner, loop=True)
+    figures, failures = simulate(args, parameters)
+    report(figures, failures, args.development)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, phase.WaveformError) as error:
+    except (RuntimeError, ValueError, OSError) as error:
         spice.log(f"loop bench failed: {error}")
         sys.exit(2)

@@ -7,40 +7,38 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from tank import CODES, WINDOW, fixture  # noqa: E402
-from osc_measure import (centred_code, oscillation_frequency, overlaps, startup_gain,  # noqa: E402
-                         tuning_point, worst)
+from tank import CODES, WINDOW, fixture, kicked_transient  # noqa: E402
+from osc_measure import (centred_code, oscillation_frequency, overlaps, pair_devices,  # noqa: E402
+                         startup_gain, tuning_point, worst)
 
 STEP = 5e-12
 LENGTH = 16e-9
 SETTLED = 6e-9
 TARGET = 4.0e9
 TUNING = np.round(np.arange(0.55, 1.151, 0.1), 2)
-PAIR = ("m.xcore.xpairp.msky130_fd_pr__nfet_01v8", "m.xcore.xpairn.msky130_fd_pr__nfet_01v8")
+SWEEP = np.round(np.arange(0.4, 1.301, 0.1), 2)
 
 
 def transient_deck(code, vctrl):
     """Free-running transient from a kick, written to run.txt."""
-    return f"""oscillator at code {code} and VCTRL {vctrl} V
-{spice.header()}
-{fixture(vctrl, code)}
-* start-up kick
-ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
-
-.options method=trap
-.control
-set wr_singlescale
-save v(tp) v(tn) v(ct)
-tran {STEP:g} {LENGTH:g} 0 {STEP:g}
-wrdata run.txt v(tp) v(tn) v(ct)
-.endc
-.end
-"""
+    return kicked_transient(f"oscillator at code {code} and VCTRL {vctrl} V", vctrl, code,
+                            ("tp", "tn", "ct"), STEP, LENGTH)
 
 
-def startup_deck(code, vctrl):
-    """Operating point and differential admittance, written to ac.txt."""
-    gm = " + ".join(f"@{device}[gm]" for device in PAIR)
+def pair():
+    """Cross-coupled devices of vco_core in the netlist that signoff hands the bench."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise spice.SimulationError("SIGNOFF_NETLIST is not set to a readable file")
+    devices = pair_devices(Path(path).read_text())
+    sides = [sum(side == port for _, _, side in devices) for port in ("tp", "tn")]
+    spice.log(f"osc: pair of {sides[0]} devices driving TP and {sides[1]} driving TN in vco_core")
+    return devices
+
+
+def startup_deck(code, vctrl, devices):
+    """Operating point, gm of every pair device and differential admittance, written to ac.txt."""
+    probes = "\n".join(f"let gm{k} = @m.xcore.{probe}[gm]\nprint gm{k}" for k, (_, probe, _) in enumerate(devices))
     return f"""oscillator start-up at code {code} and VCTRL {vctrl} V
 {spice.header()}
 {fixture(vctrl, code)}
@@ -51,10 +49,10 @@ ixn 0 tn dc 0 ac 1 180
 .control
 set wr_singlescale
 op
-let gm = ({gm}) / 2
+{probes}
 let icore = i(vprobe)
 let vct = v(ct)
-print gm icore vct
+print icore vct
 ac lin 401 2.5e9 6.5e9
 let vre = real(v(tp) - v(tn))
 let vim = imag(v(tp) - v(tn))
@@ -91,9 +89,33 @@ def transients(runs, name, vdd, folder):
     return results
 
 
+def tuning_sweep(vdd, folder):
+    """Every code over the whole control window, written to tuning_points.csv."""
+    spice.log(f"osc: tuning sweep of 16 codes over {SWEEP[0]} to {SWEEP[-1]} V")
+    runs = [(code, vctrl) for code in CODES for vctrl in SWEEP]
+    results = transients(runs, "sweep", vdd, folder)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    lines = [f"# osc tuning sweep at {corner}, {vdd} V, {os.environ.get('SIGNOFF_TEMP', '?')} C",
+             "code,vctrl_v,frequency_ghz"]
+    lines += [f"{code},{vctrl:.2f},{frequency / 1e9:.5f}" for (code, vctrl), (frequency, _, _) in zip(runs, results)]
+    path = folder / "tuning_points.csv"
+    path.write_text("\n".join(lines) + "\n")
+    spice.log(f"osc: wrote {len(runs)} points to {path}")
+
+
 def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     folder = spice.workdir()
+    sweep = os.environ.get("OSC_SWEEP")
+    if sweep:
+        if sweep != "tuning":
+            raise ValueError(f"OSC_SWEEP={sweep} is not a sweep of this bench")
+        tuning_sweep(vdd, folder)
+        spice.log("a development variant of the osc bench was run: this is not a sign-off run")
+        return 4
+
+    # find the pair before the long runs, so a netlist without one fails at once
+    devices = pair()
 
     # run both ends of the window in every band
     spice.log("osc: 16 codes at both ends of the control window")
@@ -105,8 +127,8 @@ def main():
 
     # band rows
     shares = overlaps(low, high)
-    overlap, pair = worst(shares, lowest=True)
-    spice.log(f"osc: smallest overlap {overlap:.3f} between codes {pair} and {pair + 1}")
+    overlap, lowest_pair = worst(shares, lowest=True)
+    spice.log(f"osc: smallest overlap {overlap:.3f} between codes {lowest_pair} and {lowest_pair + 1}")
 
     # tune the band that centres 4 GHz
     code = centred_code(low, high, TARGET)
@@ -126,8 +148,12 @@ def main():
     currents = []
     for band in CODES:
         run_folder = folder / f"startup_{band}"
-        text = spice.run(startup_deck(band, WINDOW[0]), "startup", run_folder)
-        gm, current, vct = spice.need(spice.figures(text), "gm", "icore", "vct")
+        text = spice.run(startup_deck(band, WINDOW[0], devices), "startup", run_folder)
+        found = spice.figures(text)
+        current, vct = spice.need(found, "icore", "vct")
+
+        # sum every finger, then take the mean of the two sides
+        gm = sum(spice.need(found, *(f"gm{k}" for k in range(len(devices))))) / 2
         centre_tap_check(vct, vdd, f"start-up deck at code {band}")
         frequency_ac, (real, imaginary) = spice.read_wrdata(run_folder / "ac.txt", 2)
         gain = startup_gain(frequency_ac, 1.0 / (real + 1j * imaginary), gm)
@@ -149,11 +175,12 @@ def main():
     print(f"kv_mhz_v = {kv / 1e6:.2f}")
     print(f"kv_min_mhz_v = {np.min(slopes) / 1e6:.2f}")
     print(f"kv_max_mhz_v = {np.max(slopes) / 1e6:.2f}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimulationError, ValueError) as error:
         spice.log(f"osc: {error}")
         sys.exit(1)

@@ -1,4 +1,6 @@
 """Oscillator measurements"""
+import re
+
 import numpy as np
 
 
@@ -124,3 +126,112 @@ def tuning_point(control, frequency, target):
     k = int(np.argmax(brackets))
     voltage = control[k] + (target - frequency[k]) / slope[k]
     return voltage, slope[k]
+
+
+def _cards(text):
+    """Netlist cards with continuation lines joined and comments dropped."""
+    cards = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("$", 1)[0].split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise MeasureError(f"line {number}: continuation with nothing to continue")
+            cards[-1] = (cards[-1][0], cards[-1][1] + " " + line[1:].strip())
+            continue
+        cards.append((number, line))
+    return cards
+
+
+def _split_card(number, card):
+    """Name, positional fields and parameters of a device card."""
+    fields = re.sub(r"\s*=\s*", "=", card.lower()).split()
+    positional, parameters = [], {}
+    for field in fields:
+        if "=" in field:
+            key, _, value = field.partition("=")
+            if not key or not value or "=" in value:
+                raise MeasureError(f"line {number}: cannot read parameter '{field}'")
+            parameters[key] = value
+        elif parameters:
+            raise MeasureError(f"line {number}: '{field}' follows the parameters")
+        else:
+            positional.append(field)
+    if len(positional) < 3:
+        raise MeasureError(f"line {number}: device card too short: {card}")
+    return positional[0], positional[1:], parameters
+
+
+def _on(node, net):
+    """True when NODE is NET or one of its pieces after an RC extraction (NET__1)."""
+    return node == net or node.startswith(net + "__")
+
+
+def pair_devices(text, cell="vco_core", ports=("tp", "tn")):
+    """Cross-coupled nfets of CELL in a netlist, however named or split into fingers.
+
+    Every nfet whose gate is on one tank port and whose drain or source is on
+    the other counts, and the other diffusion must be on neither port. Returns
+    (instance, probe, side) for each, PROBE being the device's path under the
+    cell's instance and SIDE the port that its channel drives.
+    """
+    cell = cell.lower()
+    cards = _cards(text)
+    defined = {card.split()[1].lower() for _, card in cards
+               if card.lower().startswith(".subckt") and len(card.split()) > 1}
+    body, inside, found = [], False, 0
+    for number, card in cards:
+        words = card.lower().split()
+        if words[0] == ".subckt":
+            if inside:
+                raise MeasureError(f"line {number}: subcircuit inside {cell}")
+            if len(words) > 1 and words[1] == cell:
+                inside, found = True, found + 1
+                nodes = [w for w in words[2:] if "=" not in w]
+                missing = [p for p in ports if p not in nodes]
+                if missing:
+                    raise MeasureError(f"line {number}: {cell} has no port {', '.join(missing)}")
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if inside:
+            body.append((number, card))
+    if found != 1:
+        raise MeasureError(f"netlist defines {cell} {found} times")
+    if inside:
+        raise MeasureError(f"{cell} has no .ends")
+
+    devices = []
+    for number, card in body:
+        kind = card[0].lower()
+        if kind == ".":
+            continue
+        if kind not in "xm":
+            _split_card(number, card)
+            continue
+        name, fields, _ = _split_card(number, card)
+        model = fields[-1]
+        terminals = fields[:-1]
+        if kind == "x" and model in defined:
+            raise MeasureError(f"line {number}: {name} is a cell of the netlist, whose devices cannot be seen here")
+        if not model.startswith("sky130_fd_pr__nfet"):
+            continue
+        if len(terminals) != 4:
+            raise MeasureError(f"line {number}: nfet {name} has {len(terminals)} terminals")
+        drain, gate, source, _ = terminals
+        for side, other in (ports, ports[::-1]):
+            if not _on(gate, other):
+                continue
+            diffusions = [node for node in (drain, source) if _on(node, side)]
+            rest = [node for node in (drain, source) if not _on(node, side)]
+            if len(diffusions) == 1 and not any(_on(rest[0], port) for port in ports):
+                if not re.fullmatch(r"[a-z0-9_]+", name):
+                    raise MeasureError(f"line {number}: device name {name} cannot be probed")
+                probe = f"{name}.m{model}" if kind == "x" else name
+                devices.append((name, probe, side))
+    sides = {side for _, _, side in devices}
+    if sides != set(ports):
+        raise MeasureError(f"{cell} holds no cross-coupled nfet driving {', '.join(sorted(set(ports) - sides))}")
+    return devices

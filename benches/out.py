@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from div_measure import duty, swing  # noqa: E402
 from osc_measure import oscillation_frequency  # noqa: E402
-from tank import fixture  # noqa: E402
+from tank import kicked_transient  # noqa: E402
 
 STEP = 5e-12
 LENGTH = 16e-9
@@ -20,21 +20,8 @@ CODES = (6, 9, 12)
 
 def deck(code):
     """Tank, buffer and spine from a start-up kick, far-end nodes written to run.txt."""
-    return f"""output buffer at code {code} and VCTRL {VCTRL} V
-{spice.header()}
-{fixture(VCTRL, code)}
-* start-up kick
-ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
-
-.options method=trap
-.control
-set wr_singlescale
-save v(tp) v(tn) v(xspine.farp) v(xspine.farn)
-tran {STEP:g} {LENGTH:g} 0 {STEP:g}
-wrdata run.txt v(tp) v(tn) v(xspine.farp) v(xspine.farn)
-.endc
-.end
-"""
+    return kicked_transient(f"output buffer at code {code} and VCTRL {VCTRL} V", VCTRL, code,
+                            ("tp", "tn", "xspine.farp", "xspine.farn"), STEP, LENGTH)
 
 
 def main():

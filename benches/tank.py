@@ -72,6 +72,26 @@ rdac ibdac 0 20k
 """
 
 
+def kicked_transient(title, vctrl, code, nodes, step, length):
+    """Free-running transient of the fixture from a start-up kick, NODES written to run.txt."""
+    saved = " ".join(f"v({node})" for node in nodes)
+    return f"""{title}
+{spice.header()}
+{fixture(vctrl, code)}
+* start-up kick
+ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
+
+.options method=trap
+.control
+set wr_singlescale
+save {saved}
+tran {step:g} {length:g} 0 {step:g}
+wrdata run.txt {saved}
+.endc
+.end
+"""
+
+
 def deck(code, vctrl):
     """Differential and common-mode drive at one code and control voltage."""
     lines = []

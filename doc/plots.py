@@ -1,4 +1,4 @@
-"""Datasheet plots from the sign-off run's bench folders"""
+"""Datasheet plots from the bench folders of a sign-off run and the tuning sweep"""
 import argparse
 import re
 from pathlib import Path
@@ -9,25 +9,51 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-RUN = re.compile(r"code\s+(\d+) at ([0-9.]+) V: ([0-9.]+) GHz")
+SUMMARY = re.compile(r"^Not a sign-off\. (\w+) of vco_core\b", re.M)
 
 
-def tuning(log, out):
-    """Every band at both window ends, and the tuning curve of the band that centres 4 GHz."""
+def sweep_points(path):
+    """Points of the osc bench's tuning sweep by code, each a list of (VCTRL, GHz) in rising VCTRL."""
     points = {}
-    for code, vctrl, ghz in RUN.findall(Path(log).read_text()):
-        points.setdefault(int(code), []).append((float(vctrl), float(ghz)))
-    if len(points) != 16:
-        raise SystemExit(f"{log}: expected 16 bands, found {len(points)}")
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for code, values in sorted(points.items()):
-        values = sorted(set(values))
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 2 or lines[1] != "code,vctrl_v,frequency_ghz":
+        raise SystemExit(f"{path}: not a tuning sweep")
+    for number, line in enumerate(lines[2:], start=3):
+        fields = line.split(",")
+        try:
+            code, vctrl, ghz = int(fields[0]), float(fields[1]), float(fields[2])
+        except (ValueError, IndexError):
+            raise SystemExit(f"{path}, line {number}: cannot read '{line}'") from None
+        if len(fields) != 3 or not np.isfinite(ghz):
+            raise SystemExit(f"{path}, line {number}: cannot read '{line}'")
+        points.setdefault(code, []).append((vctrl, ghz))
+    if sorted(points) != list(range(16)):
+        raise SystemExit(f"{path}: expected codes 0 to 15, found {sorted(points)}")
+    counts = {len(values) for values in points.values()}
+    if len(counts) != 1 or counts.pop() < 3:
+        raise SystemExit(f"{path}: bands hold unequal or too few points")
+    return {code: sorted(values) for code, values in points.items()}
+
+
+def tuning(run, out):
+    """Every band from the simulated points of a tuning sweep."""
+    run = Path(run)
+    points = sweep_points(run / "spec" / "osc" / "tt" / "tuning_points.csv")
+    summary = SUMMARY.search(Path(f"{run}.log").read_text())
+    if not summary:
+        raise SystemExit(f"{run}.log: no summary line naming the netlist of vco_core")
+    source = summary.group(1).lower()
+    figure, axes = plt.subplots(figsize=(6, 4.2), dpi=100)
+    colours = plt.get_cmap("viridis")
+    for code, values in points.items():
         control, frequency = zip(*values)
-        axes.plot(control, frequency, marker="o" if len(values) > 2 else None, lw=1.5 if len(values) > 2 else 0.8)
+        axes.plot(control, frequency, marker="o", ms=2.5, lw=1, color=colours(code / 15))
+        axes.annotate(str(code), (control[-1], frequency[-1]), xytext=(3, -2), textcoords="offset points",
+                      fontsize=6, color=colours(code / 15))
     axes.axhspan(3.9, 4.1, color="0.9", zorder=0)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning, 16 bands at tt (osc bench, schematic)")
+    axes.set_title(f"Tuning of codes 0 to 15 at tt (make tuning, osc bench, {source})", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
     print(f"wrote {out}")
@@ -55,11 +81,14 @@ def lock(table, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/midrune/spec", help="spec folder of a sign-off run")
+    parser.add_argument("--tuning", default="build/tuning", help="run folder of make tuning")
+    parser.add_argument("--only", choices=["tuning", "lock"])
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
-    run = Path(args.run)
-    tuning(run / "osc" / "tt" / "command.log", Path(args.out) / "tuning_tt.png")
-    lock(run / "loop" / "tt" / "phase_error_oscdiv.txt", Path(args.out) / "lock_tt.png")
+    if args.only != "lock":
+        tuning(args.tuning, Path(args.out) / "tuning_tt.png")
+    if args.only != "tuning":
+        lock(Path(args.run) / "loop" / "tt" / "phase_error_oscdiv.txt", Path(args.out) / "lock_tt.png")
 
 
 if __name__ == "__main__":

@@ -4,11 +4,14 @@
 * Only the excess phase over fnom/32 is integrated, so the node stays small and keeps its precision.
 * Feed the integrator only after time zero, because at the operating point its current
 * would set the phase to that current times the leak resistance.
-.subckt oscdiv_behav VCTRL DIV VDD VSS f0=4e9 kv=110e6 v0=0.85 kv2=0 fnom=4e9 ratio=32 phase0=0 rout=200
-bfreq VSS phx i = time > 1e-15 ? 6.283185307*(({f0}+{kv}*(v(VCTRL)-{v0})+{kv2}*(v(VCTRL)-{v0})^2)-{fnom})/{ratio} : 0
+* While RSTN is low DIV is held low and the excess phase is frozen, so DIV restarts on the
+* fnom/32 grid at release whatever VCTRL did before, as div8 restarts from its reset state.
+.subckt oscdiv_behav VCTRL RSTN DIV VDD VSS f0=4e9 kv=110e6 v0=0.85 kv2=0 fnom=4e9 ratio=32 phase0=0 rout=200
+bfreq VSS phx i = time > 1e-15 ? (v(RSTN) > 0.5*v(VDD) ? 6.283185307*(({f0}+{kv}*(v(VCTRL)-{v0})+{kv2}*(v(VCTRL)-{v0})^2)-{fnom})/{ratio} : 0) : 0
 cphx phx VSS 1
 rleak phx VSS 1e12
-bdiv divi VSS v = 0.5*v(VDD)*(1+tanh(8*sin(6.283185307*{fnom}/{ratio}*time+v(phx)+{phase0})))
+bgate gate VSS v = min(max(2*v(RSTN)/v(VDD)-0.5, 0), 1)
+bdiv divi VSS v = 0.5*v(VDD)*(1+tanh(8*sin(6.283185307*{fnom}/{ratio}*time+v(phx)+{phase0})))*v(gate)
 rout divi DIV {rout}
 .ends oscdiv_behav
 

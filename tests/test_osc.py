@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from osc_measure import (MeasureError, centred_code, oscillation_frequency, overlaps,  # noqa: E402
-                         tuning_point, worst)
+                         pair_devices, tuning_point, worst)
 
 
 def sine(frequency, length=5e-9, step=1e-12, phase=0.3):
@@ -140,3 +140,70 @@ def test_tuning_point_rejects_a_falling_curve():
         tuning_point([0.4, 0.8, 1.2], [4.1e9, 4.0e9, 3.9e9], 4.0e9)
     with pytest.raises(MeasureError):
         tuning_point([0.4, 0.8], [3.8e9, 3.9e9], 4.0e9)
+
+
+SPLIT_CORE = """* extracted core
+.subckt other TP TN VSS
+X1 TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt vco_core TP TN VCTRL B0 B1 B2 B3 VDD VSS
+Xfinger_a TP TN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.6
++ as=0.7 ps=5.6 w=5 l=0.15
+XQ7 VSS TN TP__2 VSS sky130_fd_pr__nfet_01v8 w = 5 l = 0.15 $ drain and source swapped
+x_crossB tn tp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X12 gp0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10.2 l=0.15
+X13 TP TN TP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X14 TN VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X15 TN TP VSS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+X16 TP VSS sky130_fd_pr__cap_mim_m3_1 w=14.63 l=14.63
+C7 TP VSS 1.2f
+.ends
+"""
+
+
+def test_pair_found_however_named_or_split():
+    print("pair: three fingers under odd names, one with drain and source swapped")
+    devices = pair_devices(SPLIT_CORE)
+    assert devices == [
+        ("xfinger_a", "xfinger_a.msky130_fd_pr__nfet_01v8", "tp"),
+        ("xq7", "xq7.msky130_fd_pr__nfet_01v8", "tp"),
+        ("x_crossb", "x_crossb.msky130_fd_pr__nfet_01v8", "tn"),
+    ]
+
+
+def test_pair_of_model_cards_probes_the_card():
+    print("pair: M cards are probed by their own name")
+    text = """.subckt vco_core TP TN VSS
+M1 TP TN VSS VSS nfet_model w=5 l=0.15
+Mleft TP TN VSS VSS sky130_fd_pr__nfet_01v8__model.48 w=5 l=0.15
+Mright TN TP VSS VSS sky130_fd_pr__nfet_01v8__model.48 w=5 l=0.15
+.ends vco_core
+"""
+    assert pair_devices(text) == [("mleft", "mleft", "tp"), ("mright", "mright", "tn")]
+
+
+def test_pair_needs_both_sides():
+    print("pair: a core with no pair, or one side only, must fail")
+    with pytest.raises(MeasureError):
+        pair_devices(SPLIT_CORE.replace("TN TP__2", "TN gp0").replace("Xfinger_a TP", "Xfinger_a gp0")
+                     .replace("x_crossB tn", "x_crossB vctrl"))
+    with pytest.raises(MeasureError):
+        pair_devices(SPLIT_CORE.replace("x_crossB tn tp", "x_crossB tn vctrl"))
+
+
+def test_pair_rejects_a_garbled_netlist():
+    print("pair: garbled cards, a missing cell and hidden devices must fail")
+    garbled = [
+        SPLIT_CORE.replace("x_crossB tn tp vss vss", "x_crossB tn tp vss"),
+        SPLIT_CORE.replace("+ as=0.7", "+ as= ps=0.7"),
+        SPLIT_CORE.replace("w=10.2 l=0.15", "w=10.2 sky130_fd_pr__nfet_01v8"),
+        SPLIT_CORE.replace("C7 TP VSS 1.2f", "C7 TP"),
+        SPLIT_CORE.replace("vco_core", "vco_kore"),
+        SPLIT_CORE.rsplit(".ends", 1)[0],
+        SPLIT_CORE.replace("X16 TP VSS sky130_fd_pr__cap_mim_m3_1", "X16 TP TN VSS other"),
+        "+ w=1\n" + SPLIT_CORE,
+        "",
+    ]
+    for text in garbled:
+        with pytest.raises(MeasureError):
+            pair_devices(text)

@@ -1,0 +1,443 @@
+"""Oscillator phase noise from the impulse sensitivity function"""
+import importlib.util
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import isf  # noqa: E402
+import spice  # noqa: E402
+from osc_measure import oscillation_frequency, tuning_point  # noqa: E402
+from tank import fixture  # noqa: E402
+
+# Load the band tables by path, because benches/model.py shadows the model folder.
+_spec = importlib.util.spec_from_file_location("bands", Path(__file__).resolve().parents[1] / "model" / "bands.py")
+_bands = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_bands)
+BANDS = _bands.BANDS
+
+# transients, 200 steps a cycle where the phase is read
+STEP = 1.25e-12
+# The centre tap settles through its large capacitor with a time constant near 25 ns,
+# so the kicks wait until the amplitude is steady to within 0.5%.
+SETTLE = 60e-9
+KICKS = 16
+SPACING = 4e-9
+TAIL = 6e-9
+LENGTH = SETTLE + 2 * KICKS * SPACING + TAIL
+
+# Each kick is 1 mA for 5 ps, about 0.25% of the tank charge.
+CURRENT = 1e-3
+RAMP = 2.5e-12
+CHARGE = 2 * RAMP * CURRENT
+
+# The phase settles with a time constant near 2 ns at tt, slower than the 4 ns spacing allows, so
+# each kick's step is fitted with an exponential tail instead of waited out.
+GUARD = 1e-9
+TAUS = tuple(np.geomspace(0.5e-9, 10e-9, 31))
+
+# noise analyses
+POINTS = 16
+LOW = 1e6
+OFFSET = 1e6
+TARGET = 4.0e9
+
+# differential inductance of the coil model, 0.60 nH a half with k = 0.40
+COIL = 2 * 0.60e-9 * 1.40
+
+GROUPS = (
+    ("pair", ("xcore.xpairp", "xcore.xpairn")),
+    ("tail", ("xsource", "xbias")),
+    ("tank", ("xcoil", "xcore.xswg", "xcore.xswf", "xcore.xrg", "xcore.xrf", "xcore.xinv")),
+)
+SOURCES = ("pair", "tail", "tank", "other")
+
+# The filter's last section belongs to the loop filter, whose noise the loop model counts.
+EXCLUDED = ("rctl", "rnin")
+
+MOS_PARTS = {"id", "1overf", "rd", "rs", "rg", "rbpb", "rbpd", "rbps", "rbdb", "rbsb", "igs", "igd", "igb"}
+ENTRY = re.compile(r"^\s*onoise[._](\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+def transient_deck(code, vctrl, kicks=None):
+    """Free run from a start-up kick, with charge kicks into TP and TN when KICKS is given."""
+    sources = ""
+    if kicks is not None:
+        for node in ("tp", "tn"):
+            points = ["0 0"]
+            for moment in kicks[node]:
+                start = moment - 1.5 * RAMP
+                points += [f"{start:.9e} 0", f"{start + RAMP:.9e} {CURRENT:g}",
+                           f"{start + 2 * RAMP:.9e} {CURRENT:g}", f"{start + 3 * RAMP:.9e} 0"]
+            sources += f"iq{node} 0 {node} pwl({' '.join(points)})\n"
+    return f"""oscillator phase at code {code} and VCTRL {vctrl:.4f} V
+{spice.header()}
+{fixture(vctrl, code)}
+* start-up kick
+ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
+
+* charge kicks
+{sources}
+.options method=trap
+.control
+set wr_singlescale
+save v(tp) v(tn) v(ct)
+tran {STEP:g} {LENGTH:g} 0 {STEP:g}
+wrdata run.txt v(tp) v(tn) v(ct)
+.endc
+.end
+"""
+
+
+def noise_deck(code, vctrl, holds, frequency):
+    """Operating point and noise into the held tank nodes at each (v(tp), v(tn)) of HOLDS."""
+    lines = []
+    for index, (tp, tn) in enumerate(holds):
+        lines += [f"alter @vhtp[dc] = {tp:.6f}", f"alter @vhtn[dc] = {tn:.6f}", "op", "print v(ct) i(vprobe)"]
+        for band, at in (("high", frequency), ("low", LOW)):
+            for output in ("p", "n", "s"):
+                lines.append(f"noise v(o{output}) vnin lin 1 {at:.6g} {at:.6g} 1")
+                lines.append(f"print all > noise_{index}_{band}_{output}.txt")
+    control = "\n".join(lines)
+    return f"""oscillator noise into the held tank at code {code} and VCTRL {vctrl:.4f} V
+{spice.header()}
+{fixture(vctrl, code)}
+* tank nodes held at the waveform's values, CT left to the coil and the source
+vhtp tp 0 dc 0.6
+vhtn tn 0 dc 0.6
+
+* sensed currents into each node and into both
+hp op 0 vhtp 1
+hn on 0 vhtn 1
+hs1 os1 0 vhtp 1
+hs os os1 vhtn 1
+
+* noise input, kept apart from the circuit
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+def contributions(path):
+    """Total and flicker noise amplitude of each device in one 'print all' of a noise analysis."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"no noise listing {path}")
+    total, flicker = {}, {}
+    for line in path.read_text().splitlines():
+        match = ENTRY.match(line)
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name == "spectrum":
+            continue
+        if name.endswith("_1overf"):
+            flicker[name[:-7]] = value
+            continue
+        if name.endswith("_thermal"):
+            continue
+        if name.startswith("m."):
+            head, _, part = name.rpartition(".")
+            if part in MOS_PARTS:
+                if part == "1overf":
+                    flicker[head] = value
+                continue
+        total[name] = value
+    if not total:
+        raise spice.SimulationError(f"{path}: no device noise listed")
+    for name in flicker:
+        if name not in total:
+            raise spice.SimulationError(f"{path}: flicker of {name} without its total")
+    return {name: (total[name], flicker.get(name, 0.0)) for name in total}
+
+
+def instance(device):
+    """Instance path of a listed device, without the device letter and the kit's model name."""
+    path = re.sub(r"^[a-z]\.", "", device)
+    return re.sub(r"\.m?sky130_fd_pr__\w+$", "", path)
+
+
+def group(device):
+    path = instance(device)
+    if path in EXCLUDED:
+        return None
+    for name, prefixes in GROUPS:
+        if path.startswith(prefixes):
+            return name
+    return "other"
+
+
+def lock_point(corner, vdd, folder):
+    """Bank code and VCTRL for 4 GHz, from the band tables or, at another corner, from a short search."""
+    if corner in BANDS:
+        table = BANDS[corner]
+        vctrl, _ = tuning_point(np.array(table["curve_vctrl"]), np.array(table["curve_hz"]), TARGET)
+        return table["centre_code"], float(vctrl)
+    import osc
+    spice.log(f"pn: no band table for {corner}, searching the bank at 0.85 V")
+    low, high = 0, 15
+    frequency = {}
+    while low < high:
+        code = (low + high) // 2
+        (frequency[code], _, _), = osc.transients([(code, 0.85)], "search", vdd, folder)
+        if frequency[code] < TARGET:
+            low = code + 1
+        else:
+            high = code
+    code = low
+    codes = [c for c in (code - 1, code) if 0 <= c <= 15]
+    for c in codes:
+        if c not in frequency:
+            (frequency[c], _, _), = osc.transients([(c, 0.85)], "search", vdd, folder)
+    code = min(codes, key=lambda c: abs(frequency[c] - TARGET))
+    window = (0.55, 1.15)
+    ends = [r[0] for r in osc.transients([(code, v) for v in window], "search", vdd, folder)]
+    control = np.array([window[0], 0.85, window[1]])
+    tuned = np.array([ends[0], frequency[code], ends[1]])
+    vctrl, _ = tuning_point(control, tuned, TARGET)
+    return code, float(vctrl)
+
+
+def run_transient(deck, folder, name):
+    spice.run(deck, "phase", folder / name)
+    time, (tp, tn, ct) = spice.read_wrdata(folder / name / "run.txt", 3)
+    if time[-1] < 0.999 * LENGTH:
+        raise spice.SimulationError(f"{name} stopped at {time[-1]:.3g} s")
+    return time, tp - tn, tp, tn, ct
+
+
+def amplitude(time, differential, start, stop):
+    window = (time >= start) & (time < stop)
+    if np.count_nonzero(window) < 10:
+        raise isf.IsfError(f"no samples between {start:.3g} and {stop:.3g} s")
+    return float(np.max(differential[window]) - np.min(differential[window])) / 2
+
+
+def place_kicks(time, differential):
+    """Kick times for TP and TN, each node's 16 spread evenly over one period."""
+    rising, _ = isf.edges(time, differential)
+    kicks = {"tp": [], "tn": []}
+    for index in range(2 * KICKS):
+        node = "tp" if index % 2 == 0 else "tn"
+        share = (index // 2 + 0.5 * (index % 2)) / KICKS
+        moment = SETTLE + index * SPACING
+        edge = np.searchsorted(rising, moment)
+        if edge + 1 >= rising.size:
+            raise isf.IsfError("the reference run is too short for the kicks")
+        period = rising[edge + 1] - rising[edge]
+        kicks[node].append(rising[edge] + share * period)
+    return {node: np.array(values) for node, values in kicks.items()}
+
+
+def node_sensitivity(reference, kicked, frequency, kicks):
+    """Phase per charge of both tank nodes, at the reference's phase of each kick."""
+    ref_time, ref_diff = reference
+    kick_time, kick_diff = kicked
+    times, phases = isf.excess_phase(ref_time, ref_diff, kick_time, kick_diff, frequency)
+    moments = np.sort(np.concatenate([kicks["tp"], kicks["tn"]]))
+    steps, tau, residual = isf.kick_steps(times, phases, moments, GUARD, TAUS)
+    result = {}
+    for node in ("tp", "tn"):
+        index = np.searchsorted(moments, kicks[node])
+        at = isf.kick_phases(ref_time, ref_diff, kicks[node])
+        result[node] = (at, isf.sensitivity(steps[index], CHARGE))
+    return result, tau, residual, float(np.max(np.abs(steps)))
+
+
+def bias_points(time, differential, tp, tn):
+    """Phase and held node voltages at POINTS instants over the reference's last whole cycle."""
+    rising, _ = isf.edges(time, differential)
+    start, stop = rising[-2], rising[-1]
+    phases = 2 * np.pi * np.arange(POINTS) / POINTS
+    moments = start + (stop - start) * phases / (2 * np.pi)
+    holds = [(float(np.interp(m, time, tp)), float(np.interp(m, time, tn))) for m in moments]
+    return phases, holds
+
+
+def read_noise(folder, index, band):
+    """Per-device powers into TP, TN and both, as {device: (total, flicker)} for each."""
+    listing = {}
+    for output in ("p", "n", "s"):
+        listing[output] = contributions(folder / f"noise_{index}_{band}_{output}.txt")
+    names = set(listing["p"])
+    if set(listing["n"]) != names or set(listing["s"]) != names:
+        raise spice.SimulationError(f"noise listings at point {index} name different devices")
+    return listing
+
+
+def source_terms(folder, count, h_tp, h_tn):
+    """White and flicker terms of each source group, and each group's differential noise power."""
+    devices = {}
+    differential = {}
+    for index in range(count):
+        high = read_noise(folder, index, "high")
+        low = read_noise(folder, index, "low")
+        hp, hn = h_tp[index], h_tn[index]
+        for device in high["p"]:
+            name = group(device)
+            if name is None:
+                continue
+            record = devices.setdefault(device, {"white": [], "flicker": [], "base": []})
+            powers = [high[o][device][0] ** 2 for o in ("p", "n", "s")]
+            record["white"].append(float(isf.weighted_power(hp, hn, *powers)))
+            shares = differential.setdefault(name, np.zeros(count))
+            shares[index] += (2 * powers[0] + 2 * powers[1] - powers[2]) / 4
+
+            flicker = [low[o][device][1] ** 2 for o in ("p", "n", "s")]
+            record["flicker"].append(float(isf.signed_amplitude(hp, hn, *flicker)))
+
+            # Baseband noise of the source and its mirror reaches the tank only through the coil,
+            # so their thermal noise is also carried through the cycle's mean sensitivity.
+            if name == "tail":
+                thermal = [max(low[o][device][0] ** 2 - low[o][device][1] ** 2, 0.0) for o in ("p", "n", "s")]
+                record["base"].append(float(isf.signed_amplitude(hp, hn, *thermal)))
+
+    terms = {}
+    for device, record in devices.items():
+        white, flicker = isf.source_terms(record["white"], record["flicker"])
+        if record["base"]:
+            white += float(np.mean(record["base"]) ** 2)
+        total = terms.setdefault(group(device), [0.0, 0.0])
+        total[0] += white
+        total[1] += flicker
+    return ({name: tuple(value) for name, value in terms.items()},
+            {name: float(np.mean(values)) for name, values in differential.items()})
+
+
+def estimate(folder, vdd, code, vctrl):
+    """Phase-noise estimate at one bank code and VCTRL; every figure is an ISF and .noise estimate."""
+    folder = Path(folder)
+
+    # reference run
+    spice.log(f"pn: reference run at code {code}, VCTRL {vctrl:.4f} V, {LENGTH * 1e9:.0f} ns at {STEP * 1e12:g} ps")
+    ref_time, ref_diff, tp, tn, ct = run_transient(transient_deck(code, vctrl), folder, "reference")
+    frequency = oscillation_frequency(ref_time, ref_diff, SETTLE)
+    early = amplitude(ref_time, ref_diff, SETTLE - 1e-9, SETTLE)
+    late = amplitude(ref_time, ref_diff, LENGTH - 1e-9, LENGTH)
+    spice.log(f"pn: {frequency / 1e9:.4f} GHz, amplitude {early:.4f} V before the kicks, {late:.4f} V at the end")
+    if abs(frequency - TARGET) > 0.01 * TARGET:
+        raise isf.IsfError(f"code {code} at {vctrl:.3f} V runs at {frequency / 1e9:.4f} GHz, not near 4 GHz")
+    if abs(late - early) > 0.01 * late:
+        raise isf.IsfError(f"amplitude moved from {early:.4f} to {late:.4f} V over the kicks, not settled")
+
+    # kicked run
+    kicks = place_kicks(ref_time, ref_diff)
+    spice.log(f"pn: kicked run, {2 * KICKS} kicks of {CHARGE * 1e15:g} fC")
+    kick_time, kick_diff, *_ = run_transient(transient_deck(code, vctrl, kicks), folder, "kicked")
+    nodes, tau, residual, largest = node_sensitivity((ref_time, ref_diff), (kick_time, kick_diff), frequency, kicks)
+    spice.log(f"pn: tail time constant {tau * 1e9:.2f} ns, fit residual {residual * 1e6:.2f} urad "
+              f"against steps up to {largest * 1e3:.3f} mrad")
+
+    # ISF of TP, normalised to the side capacitance times the differential amplitude
+    side = 2 / ((2 * np.pi * frequency) ** 2 * COIL)
+    q_max = side * late
+    phase_tp, h_tp = nodes["tp"]
+    phase_tn, h_tn = nodes["tn"]
+    gamma_rms, gamma_dc = isf.gamma_figures(phase_tp, h_tp * q_max)
+    mirror = isf.periodic(phase_tn, h_tn, phase_tp + np.pi)
+    spice.log(f"pn: gamma rms {gamma_rms:.3f}, mean {gamma_dc:.3f}; TN against TP half a cycle on, "
+              f"rms difference {np.sqrt(np.mean((mirror - h_tp) ** 2)) * q_max:.3f}")
+
+    # noise into the held tank at each bias point
+    points, holds = bias_points(ref_time, ref_diff, tp, tn)
+    spice.log(f"pn: operating point and noise at {POINTS} points of the cycle")
+    text = spice.run(noise_deck(code, vctrl, holds, frequency), "noise", folder / "noise")
+    temperatures = {float(t) for t in TEMPERATURE.findall(text)}
+    if len(temperatures) != 1:
+        raise spice.SimulationError(f"noise log gives temperatures {sorted(temperatures)}")
+    temperature = temperatures.pop() + 273.15
+    hp = isf.periodic(phase_tp, h_tp, points)
+    hn = isf.periodic(phase_tn, h_tn, points)
+    terms, differential = source_terms(folder / "noise", POINTS, hp, hn)
+
+    # sum the sources
+    each, total = isf.total(terms, SOURCES, OFFSET, LOW)
+    corner = isf.flicker_corner(terms, LOW)
+
+    # Leeson check, with Rp from the tank's and loads' differential noise and F from the ISF sum
+    passive = differential["tank"] + differential["other"]
+    rp = 4 * isf.BOLTZMANN * temperature / passive
+    quality = rp / (2 * np.pi * frequency * COIL)
+    white_all = sum(t[0] for t in terms.values())
+    factor = white_all / (terms["tank"][0] + terms["other"][0])
+    check = isf.leeson(temperature, factor, late, rp, quality, frequency, OFFSET)
+
+    curve = np.geomspace(1e4, 1e8, 41)
+    rows = [[f] + [isf.phase_noise(*terms[s], f, LOW) for s in SOURCES] for f in curve]
+    table = np.array(rows)
+    with open(folder / "pn_sources.txt", "w") as handle:
+        handle.write("offset_hz " + " ".join(f"{s}_dbc" for s in SOURCES) + " total_dbc\n")
+        for row in table:
+            values = [10 * np.log10(v) for v in row[1:]]
+            handle.write(f"{row[0]:.6g} " + " ".join(f"{v:.3f}" for v in values)
+                         + f" {10 * np.log10(np.sum(row[1:])):.3f}\n")
+
+    name, _ = isf.dominant(each)
+    spice.log(f"pn: {isf.decibels(total):.2f} dBc/Hz at 1 MHz, dominated by {name}, flicker corner {corner / 1e3:.1f} kHz")
+    return {
+        "pn_1mhz": isf.decibels(total),
+        "flicker_corner": corner,
+        "sources": {s: isf.decibels(each[s]) for s in SOURCES},
+        "gamma_rms": gamma_rms,
+        "gamma_dc": gamma_dc,
+        "q_max": q_max,
+        "leeson": isf.decibels(check),
+        "factor": factor,
+        "amplitude": late,
+        "rp": rp,
+        "frequency": frequency,
+        "tau": tau,
+    }
+
+
+def oscillator_noise(folder, vdd, code, vctrl, detail=None):
+    """Phase noise at 1 MHz from 4 GHz (dBc/Hz) and flicker corner (Hz), both ISF and .noise estimates.
+
+    When DETAIL is a dict it receives every other figure of the estimate.
+    """
+    result = estimate(folder, vdd, code, vctrl)
+    if detail is not None:
+        detail.update(result)
+    return {"pn_1mhz": result["pn_1mhz"], "flicker_corner": result["flicker_corner"]}
+
+
+def main():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = spice.workdir()
+    code, vctrl = lock_point(corner, vdd, folder)
+    detail = {}
+    noise = oscillator_noise(folder, vdd, code, vctrl, detail)
+
+    # every figure below is an estimate from simulated sensitivities and .noise
+    print(f"pn_1mhz_dbc = {noise['pn_1mhz']:.2f}")
+    for source in SOURCES:
+        print(f"pn_{source}_dbc = {detail['sources'][source]:.2f}")
+    print(f"gamma_rms = {detail['gamma_rms']:.4f}")
+    print(f"gamma_dc = {detail['gamma_dc']:.4f}")
+    print(f"q_max_fc = {detail['q_max'] * 1e15:.1f}")
+    print(f"flicker_corner_khz = {noise['flicker_corner'] / 1e3:.2f}")
+    print(f"leeson_1mhz_dbc = {detail['leeson']:.2f}")
+    print(f"leeson_f = {detail['factor']:.3f}")
+    print(f"amplitude_v = {detail['amplitude']:.4f}")
+    print(f"rp_ohm = {detail['rp']:.1f}")
+    print(f"code_4g = {code}")
+    print(f"vctrl_4g_v = {vctrl:.4f}")
+    print(f"frequency_ghz = {detail['frequency'] / 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        spice.log(f"pn: {error}")
+        sys.exit(1)

@@ -1,0 +1,136 @@
+"""Model figures at one corner"""
+from . import calibration, coldstart, counts, loop, noise, relock, temperature, transient
+from .parameters import check
+
+TARGET_BW = 2.5e6
+RESET_CODE = 4
+
+
+def loop_rows(p, icp):
+    """Bandwidth and margin at the lowest and highest lock-point gain, and the worst of each."""
+    ends = {}
+    for end in ("low", "high"):
+        ends[end] = loop.figures(icp, p["pfd_gain_small"], p[f"kv_{end}"], p["n"], p["f_ref"],
+                                 p["rz"], p["cz"], p["cp"], p["r3"], p["c3"])
+    return {
+        "bw_low": ends["low"]["bw_hz"],
+        "bw_high": ends["high"]["bw_hz"],
+        "bw": farthest([ends["low"]["bw_hz"], ends["high"]["bw_hz"]], TARGET_BW),
+        "pm_low": ends["low"]["pm_deg"],
+        "pm_high": ends["high"]["pm_deg"],
+        "pm": min(ends["low"]["pm_deg"], ends["high"]["pm_deg"]),
+    }
+
+
+def farthest(values, target):
+    """Value farthest from TARGET, its sign kept; the first wins a tie."""
+    return max(values, key=lambda value: abs(value - target))
+
+
+def jitter_rows(p, icp):
+    """Jitter by source at the lock-point gain whose total is worst."""
+    results = [noise.jitter(p, icp, p[f"kv_{end}"]) for end in ("low", "high")]
+    return max(results, key=lambda result: result["total"])
+
+
+def relock_rows(p, icp):
+    """Relock and drift relock, each the longest over both gains and both signs of each error."""
+    rows = {"relock": 0.0, "drift_relock": 0.0}
+    drift = relock.drift_error(p["drift_hz_per_k"], p["lsb_hz"])
+    for end in ("low", "high"):
+        model = transient.Loop.from_parameters(p, icp, p[f"kv_{end}"])
+        rows["relock"] = max(rows["relock"], relock.worst(model, p["div8_release_error"], p["lsb_hz"])["time"])
+        rows["drift_relock"] = max(rows["drift_relock"],
+                                   relock.worst(model, p["div8_release_error"], drift)["time"])
+    return rows
+
+
+def cold_start_row(p, icp):
+    """Cold start at both gains and both signs of the release error.
+
+    Band 0 is counted when the search ends at code 0; without a band_code the longer path is taken.
+    """
+    band_zero = p.get("band_code", 0) == 0
+    residual = coldstart.residual_error(p["kv_curve"], p["n"] * p["f_ref"], p["vdd"])
+    longest = 0.0
+    for end in ("low", "high"):
+        model = transient.Loop.from_parameters(p, icp, p[f"kv_{end}"])
+        for sign in (1, -1):
+            time, _ = coldstart.cold_start(model, p["search_window"], band_zero, sign * p["div8_release_error"],
+                                           residual)
+            longest = max(longest, time)
+    return longest
+
+
+def temperature_rows(p, icp):
+    """Taps reached in a -40 to 125 C sweep; the lock range defaults to the curve's own lock point."""
+    curve = p["kv_curve"]
+    if "lock_vctrl" in p:
+        lock_range = p["lock_vctrl"]
+    else:
+        point = counts.curve_vctrl(curve, p["n"] * p["f_ref"])
+        lock_range = (point, point)
+    result = temperature.sweep(curve, p["drift_hz_per_k"], lock_range, vdd=p["vdd"])
+
+    # phase lag while the tank drifts at the fastest slew, at the lower gain
+    ramp = p["drift_hz_per_k"] * temperature.SLEW_K_PER_S
+    acceleration = p["pfd_gain_small"] * icp * p["kv_low"] / (p["n"] * (p["cz"] + p["cp"] + p["c3"]))
+    result["tracking"] = temperature.tracking_error(ramp, acceleration, p["n"] * p["f_ref"])
+    return result
+
+
+def evaluate(parameters):
+    """Every figure of the model at one corner, in the units of its name."""
+    p = check(parameters)
+
+    # pump code that the logic chooses, and the reset code
+    chosen = calibration.choose(p)
+    icp = chosen["icp"]
+    fixed = p["icp_codes"][RESET_CODE]
+
+    # loop rows
+    rows = loop_rows(p, icp)
+    rows_fixed = loop_rows(p, fixed)
+    jitter = jitter_rows(p, icp)
+    jitter_fixed = jitter_rows(p, fixed)
+
+    # time-domain rows
+    wake = relock_rows(p, icp)
+    wake_fixed = relock_rows(p, fixed)
+    start = cold_start_row(p, icp)
+    sweep = temperature_rows(p, icp)
+
+    return {
+        "icp_code": chosen["code"],
+        "icp_ua": icp * 1e6,
+        "gain_count_low": chosen["count_low"],
+        "gain_count_high": chosen["count_high"],
+        "gain_count_diff": chosen["difference"],
+        "bw_mhz": rows["bw"] / 1e6,
+        "bw_low_mhz": rows["bw_low"] / 1e6,
+        "bw_high_mhz": rows["bw_high"] / 1e6,
+        "pm_deg": rows["pm"],
+        "pm_low_deg": rows["pm_low"],
+        "pm_high_deg": rows["pm_high"],
+        "bw_fixed_code4_mhz": rows_fixed["bw"] / 1e6,
+        "bw_fixed_code4_low_mhz": rows_fixed["bw_low"] / 1e6,
+        "bw_fixed_code4_high_mhz": rows_fixed["bw_high"] / 1e6,
+        "pm_fixed_code4_deg": rows_fixed["pm"],
+        "jitter_ps": jitter["total"] * 1e12,
+        "jitter_pump_ps": jitter["pump"] * 1e12,
+        "jitter_filter_ps": jitter["filter"] * 1e12,
+        "jitter_bias_ps": jitter["bias"] * 1e12,
+        "jitter_osc_ps": jitter["osc"] * 1e12,
+        "jitter_ref_ps": jitter["ref"] * 1e12,
+        "jitter_fixed_code4_ps": jitter_fixed["total"] * 1e12,
+        "relock_us": wake["relock"] * 1e6,
+        "drift_relock_us": wake["drift_relock"] * 1e6,
+        "relock_fixed_code4_us": wake_fixed["relock"] * 1e6,
+        "cold_start_us": start * 1e6,
+        "temp_tap_min": sweep["tap_min"],
+        "temp_tap_max": sweep["tap_max"],
+        "temp_taps_inside": int(sweep["inside"]),
+        "temp_vctrl_min_v": sweep["vctrl_min"],
+        "temp_vctrl_max_v": sweep["vctrl_max"],
+        "temp_tracking_ps": sweep["tracking"] * 1e12,
+    }

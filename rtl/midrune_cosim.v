@@ -1,0 +1,51 @@
+// Midrune cosimulation wrapper
+
+// d_cosim takes one packed input and one packed output of up to 32 bits each, MSB first.
+// The bench in benches/loop.py lists its nodes in the same order, so change both together.
+module midrune_cosim (
+  input  wire [17:0] inputs,
+  output wire [28:0] outputs
+);
+
+  wire       REF;
+  wire       RST_N;
+  wire       STANDBY;
+  wire [3:0] REG_ADDR;
+  wire [7:0] REG_WDATA;
+  wire       REG_WE;
+  wire       CMP;
+  wire       DIV;
+
+  wire [7:0] REG_RDATA;
+  wire       LOCK;
+  wire       CAL_FAIL;
+  wire [3:0] BANK;
+  wire [3:0] DAC;
+  wire       DAC_EN;
+  wire       DAC_DRIVE;
+  wire [2:0] ICP;
+  wire       CP_EN;
+  wire       CP_HIZ;
+  wire       PFD_RSTN;
+  wire       VCO_EN;
+  wire       DIV_RSTN;
+  wire       BIAS_EN;
+
+  // Unpack the inputs
+  assign {REF, RST_N, STANDBY, REG_ADDR, REG_WDATA, REG_WE, CMP, DIV} = inputs;
+
+  // Pack the outputs
+  assign outputs = {REG_RDATA, LOCK, CAL_FAIL, BANK, DAC, DAC_EN, DAC_DRIVE, ICP, CP_EN, CP_HIZ,
+                    PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN};
+
+  midrune_ctrl ctrl (
+    .REF(REF), .RST_N(RST_N), .STANDBY(STANDBY),
+    .REG_ADDR(REG_ADDR), .REG_WDATA(REG_WDATA), .REG_WE(REG_WE), .REG_RDATA(REG_RDATA),
+    .CMP(CMP), .DIV(DIV),
+    .LOCK(LOCK), .CAL_FAIL(CAL_FAIL),
+    .BANK(BANK), .DAC(DAC), .DAC_EN(DAC_EN), .DAC_DRIVE(DAC_DRIVE),
+    .ICP(ICP), .CP_EN(CP_EN), .CP_HIZ(CP_HIZ), .PFD_RSTN(PFD_RSTN),
+    .VCO_EN(VCO_EN), .DIV_RSTN(DIV_RSTN), .BIAS_EN(BIAS_EN)
+  );
+
+endmodule

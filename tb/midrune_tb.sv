@@ -1,0 +1,969 @@
+`timescale 1ns/1ps
+// Midrune logic testbench
+module midrune_tb;
+
+  localparam real T_REF = 8.0;
+  localparam real TICK = 0.5;
+  localparam real C_FILTER = 51.4e-12;
+  localparam real R_ZERO = 9.3e3;
+  localparam real TAU_PRECHARGE = 60.0;
+  localparam real F_TARGET = 4.0e9;
+  localparam real MID_VCTRL = 0.88;
+
+  localparam int OFF = 0, BIAS = 1, PRECHARGE = 2, SEARCH = 3, GAIN = 4, PRESET = 5,
+                 ACQUIRE = 6, FAIL = 7, SLEEP = 8, IN_STANDBY = 9, WAKE = 10;
+  localparam int TT = 0, SS_HOT = 1, FF_COLD = 2;
+
+  // Logic under test
+  logic       REF = 1'b0;
+  logic       RST_N = 1'b1;
+  logic       STANDBY = 1'b0;
+  logic [3:0] REG_ADDR = 4'd9;
+  logic [7:0] REG_WDATA = 8'd0;
+  logic       REG_WE = 1'b0;
+  logic       CMP = 1'b0;
+  logic       DIV = 1'b0;
+
+  wire [7:0] REG_RDATA;
+  wire       LOCK, CAL_FAIL, DAC_EN, DAC_DRIVE, CP_EN, CP_HIZ, PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN;
+  wire [3:0] BANK, DAC;
+  wire [2:0] ICP;
+
+  midrune_ctrl dut (
+    .REF(REF), .RST_N(RST_N), .STANDBY(STANDBY), .REG_ADDR(REG_ADDR), .REG_WDATA(REG_WDATA),
+    .REG_WE(REG_WE), .CMP(CMP), .DIV(DIV), .REG_RDATA(REG_RDATA), .LOCK(LOCK), .CAL_FAIL(CAL_FAIL),
+    .BANK(BANK), .DAC(DAC), .DAC_EN(DAC_EN), .DAC_DRIVE(DAC_DRIVE), .ICP(ICP), .CP_EN(CP_EN),
+    .CP_HIZ(CP_HIZ), .PFD_RSTN(PFD_RSTN), .VCO_EN(VCO_EN), .DIV_RSTN(DIV_RSTN), .BIAS_EN(BIAS_EN)
+  );
+
+  always #(T_REF / 2) REF = ~REF;
+
+  // Band tables
+  real band_low [0:15];
+  real band_high [0:15];
+  real band_shape [0:90];
+  real kv_lock_low, kv_lock_high;
+
+  `include "bands.svh"
+
+  // Model settings of the case
+  int  corner = TT;
+  real shift_hz = 0.0;
+  real drift_hz = 0.0;
+  real gain_scale = 1.0;
+  real rail_low = 0.1;
+  real rail_high = 1.7;
+
+  // Model state
+  real     vctrl = 0.2;
+  real     theta = -0.125;
+  real     kick = 0.0;
+  int      pump_state = 0;
+  realtime charged_to = 0;
+  int      div_epoch = 0;
+  real     edge_delay;
+  logic    edge_level;
+  event    edge_due;
+
+  function automatic real tap(input int code);
+    return 0.4 + 0.06 * code;
+  endfunction
+
+  function automatic real shape_at(input real volts);
+    real position, fraction;
+    int  index;
+    if (volts <= 0.4) return 0.0;
+    if (volts >= 1.3) return 1.0;
+    position = (volts - 0.4) / SHAPE_STEP;
+    index = $rtoi(position);
+    if (index >= SHAPE_POINTS - 1) return 1.0;
+    fraction = position - index;
+    return band_shape[index] + fraction * (band_shape[index + 1] - band_shape[index]);
+  endfunction
+
+  function automatic real band_hz(input int code, input real volts);
+    return band_low[code] + (band_high[code] - band_low[code]) * shape_at(volts);
+  endfunction
+
+  // Oscillator frequency, with the tuning slope scaled about the search point
+  function automatic real vco_hz(input int code, input real volts);
+    real middle;
+    middle = band_hz(code, MID_VCTRL);
+    return middle + gain_scale * (band_hz(code, volts) - middle) + shift_hz + drift_hz;
+  endfunction
+
+  function automatic real vco_gain(input int code, input real volts);
+    return (vco_hz(code, volts + 0.005) - vco_hz(code, volts - 0.005)) / 0.01;
+  endfunction
+
+  function automatic real pump_amps();
+    return (155.0 + 40.0 * ICP) * 1e-6;
+  endfunction
+
+  // Pump charge into the filter, with the zero resistor's phase kick
+  task automatic charge(input real nanoseconds, input int direction);
+    real coulombs;
+    if (!(CP_EN && BIAS_EN && !CP_HIZ) || nanoseconds <= 0.0) return;
+    if (direction > 0 && vctrl >= rail_high) return;
+    if (direction < 0 && vctrl <= rail_low) return;
+    coulombs = direction * pump_amps() * nanoseconds * 1e-9;
+    kick = kick + vco_gain(BANK, vctrl) * R_ZERO * coulombs / 32.0;
+    vctrl = vctrl + coulombs / C_FILTER;
+    if (vctrl > rail_high) vctrl = rail_high;
+    if (vctrl < rail_low) vctrl = rail_low;
+  endtask
+
+  // Tristate PFD
+  task automatic pfd_edge(input bit from_ref);
+    if (!PFD_RSTN) begin
+      pump_state = 0;
+      return;
+    end
+    if (pump_state == (from_ref ? -1 : 1)) begin
+      charge($realtime - charged_to, pump_state);
+      pump_state = 0;
+    end else if (pump_state == 0) begin
+      pump_state = from_ref ? 1 : -1;
+      charged_to = $realtime;
+    end
+  endtask
+
+  always @(posedge REF) pfd_edge(1'b1);
+  always @(posedge DIV) pfd_edge(1'b0);
+  always @(negedge PFD_RSTN) pump_state = 0;
+
+  // Place one DIV edge inside the coming tick
+  always @(edge_due) begin : divider_output
+    int epoch;
+    epoch = div_epoch;
+    #(edge_delay);
+    if (epoch == div_epoch) DIV = edge_level;
+  end
+
+  // Advance the filter, comparator, oscillator and divider by one tick
+  always begin : model_tick
+    real step, next, boundary;
+    #(TICK);
+    if (pump_state != 0 && PFD_RSTN) begin
+      charge($realtime - charged_to, pump_state);
+      charged_to = $realtime;
+    end
+    if (DAC_EN && DAC_DRIVE && BIAS_EN)
+      vctrl = tap(DAC) + (vctrl - tap(DAC)) * $exp(-TICK / TAU_PRECHARGE);
+    CMP = DAC_EN && BIAS_EN && vctrl > tap(DAC);
+    if (VCO_EN && BIAS_EN && DIV_RSTN) begin
+      step = vco_hz(BANK, vctrl) * TICK * 1e-9 / 32.0 + kick;
+      kick = 0.0;
+      next = theta + step;
+      boundary = ($floor(theta * 2.0) + 1.0) / 2.0;
+      if (boundary <= next && step > 0.0) begin
+        edge_delay = (boundary - theta) / step * TICK;
+        if (edge_delay > TICK - 0.002) edge_delay = TICK - 0.002;
+        edge_level = boundary == $floor(boundary);
+        -> edge_due;
+      end
+      theta = next;
+      if (theta >= 1.0) theta = theta - 1.0;
+    end else begin
+      div_epoch = div_epoch + 1;
+      DIV = 1'b0;
+      theta = -0.125;
+      kick = 0.0;
+    end
+  end
+
+  // Pin event times
+  realtime div_released, pfd_released, hiz_released, drive_released, hiz_set, pfd_cleared;
+  realtime bias_on, bias_off, vco_on, vco_off, div_held, cp_off, dac_off, lock_rose;
+  int      lock_rises = 0;
+
+  always @(posedge DIV_RSTN) div_released = $realtime;
+  always @(negedge DIV_RSTN) div_held = $realtime;
+  always @(posedge PFD_RSTN) pfd_released = $realtime;
+  always @(negedge PFD_RSTN) pfd_cleared = $realtime;
+  always @(negedge CP_HIZ) hiz_released = $realtime;
+  always @(posedge CP_HIZ) hiz_set = $realtime;
+  always @(negedge DAC_DRIVE) drive_released = $realtime;
+  always @(posedge BIAS_EN) bias_on = $realtime;
+  always @(negedge BIAS_EN) bias_off = $realtime;
+  always @(posedge VCO_EN) vco_on = $realtime;
+  always @(negedge VCO_EN) vco_off = $realtime;
+  always @(negedge CP_EN) cp_off = $realtime;
+  always @(negedge DAC_EN) dac_off = $realtime;
+  always @(posedge LOCK) begin
+    lock_rose = $realtime;
+    lock_rises = lock_rises + 1;
+  end
+
+  // Bank pin changes during a search
+  realtime bank_changes [0:7];
+  int      bank_change_count = 0;
+
+  always @(BANK)
+    if (dut.seq.state == SEARCH && bank_change_count < 8) begin
+      bank_changes[bank_change_count] = $realtime;
+      bank_change_count = bank_change_count + 1;
+    end
+
+  // Print the model every 0.5 us with +trace
+  initial
+    if ($test$plusargs("trace"))
+      forever begin
+        #500;
+        $display("  t %0.1f us state %0d bank %0d dac %0d icp %0d vctrl %0.3f f %0.2f MHz lock %b", $realtime / 1000.0,
+                 state_now(), BANK, DAC, ICP, vctrl, (vco_hz(BANK, vctrl) - F_TARGET) / 1e6, LOCK);
+      end
+
+  // Case bookkeeping
+  int    failures = 0;
+  int    cases = 0;
+  string case_name;
+  string problems;
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    problems = "";
+    $display("case %s at %0.1f us", name, $realtime / 1000.0);
+  endtask
+
+  // Icarus returns an empty string from a string ternary, so these use if and else
+  task automatic expect_that(input bit condition, input string what);
+    if (condition) return;
+    if (problems.len() == 0) problems = what;
+    else                     problems = {problems, "; ", what};
+  endtask
+
+  task automatic end_case();
+    cases = cases + 1;
+    if (problems.len() == 0) begin
+      $display("PASS %s", case_name);
+    end else begin
+      failures = failures + 1;
+      $display("FAIL %s: %s", case_name, problems);
+    end
+  endtask
+
+  // Register access on REF
+  realtime write_edge;
+
+  task automatic write_reg(input int address, input int value);
+    @(negedge REF);
+    REG_ADDR = address[3:0];
+    REG_WDATA = value[7:0];
+    REG_WE = 1'b1;
+    write_edge = $realtime + T_REF / 2;
+    @(negedge REF);
+    REG_WE = 1'b0;
+    REG_ADDR = 4'd9;
+  endtask
+
+  task automatic read_reg(input int address, output int value);
+    REG_ADDR = address[3:0];
+    #0.01;
+    value = REG_RDATA;
+    REG_ADDR = 4'd9;
+  endtask
+
+  function automatic int state_now();
+    return dut.seq.state;
+  endfunction
+
+  task automatic wait_state(input int wanted, input real limit_ns, output bit reached);
+    realtime start;
+    start = $realtime;
+    reached = 1'b0;
+    while ($realtime - start < limit_ns) begin
+      @(posedge REF);
+      #0.1;
+      if (state_now() == wanted) begin
+        reached = 1'b1;
+        return;
+      end
+    end
+  endtask
+
+  task automatic wait_lock(input real limit_ns, output bit locked);
+    realtime start;
+    start = $realtime;
+    locked = 1'b0;
+    while ($realtime - start < limit_ns) begin
+      @(posedge REF);
+      #0.1;
+      if (LOCK) begin
+        locked = 1'b1;
+        return;
+      end
+    end
+  endtask
+
+  task automatic wait_cycles(input int count);
+    repeat (count) @(posedge REF);
+    #0.1;
+  endtask
+
+  // Reset the logic and the model
+  task automatic restart(input int corner_index);
+    corner = corner_index;
+    load_bands(corner_index);
+    shift_hz = 0.0;
+    drift_hz = 0.0;
+    gain_scale = 1.0;
+    rail_low = 0.1;
+    rail_high = 1.7;
+    STANDBY = 1'b0;
+    REG_WE = 1'b0;
+    @(posedge REF);
+    #2.3;
+    RST_N = 1'b0;
+    vctrl = 0.2;
+    wait_cycles(3);
+    #1.7;
+    RST_N = 1'b1;
+  endtask
+
+  task automatic cold_start(input int corner_index, output bit locked);
+    restart(corner_index);
+    wait_lock(45000.0, locked);
+  endtask
+
+  function automatic int centre_code();
+    int  best;
+    real error, best_error;
+    best = 0;
+    best_error = 1e12;
+    for (int code = 0; code < 16; code++) begin
+      error = (band_low[code] + band_high[code]) / 2.0 + shift_hz - F_TARGET;
+      if (error < 0) error = -error;
+      if (error < best_error) begin
+        best_error = error;
+        best = code;
+      end
+    end
+    return best;
+  endfunction
+
+  // Shift every band so that the target sits at a given frequency of the table
+  task automatic place_target(input real table_hz);
+    shift_hz = F_TARGET - table_hz;
+  endtask
+
+  function automatic int icp_for(input real difference);
+    if (difference >= 41) return 0;
+    if (difference >= 33) return 1;
+    if (difference >= 28) return 2;
+    if (difference >= 24) return 3;
+    if (difference >= 22) return 4;
+    if (difference >= 19) return 5;
+    if (difference >= 17) return 6;
+    return 7;
+  endfunction
+
+  function automatic real expected_difference(input int code);
+    return (vco_hz(code, tap(12)) - vco_hz(code, tap(3))) * 2.0 * 1024.0 * T_REF * 1e-9 / 32.0;
+  endfunction
+
+  function automatic bit parked();
+    return CP_HIZ && !PFD_RSTN && VCO_EN && BIAS_EN;
+  endfunction
+
+  function automatic bit gated();
+    return !BIAS_EN && !VCO_EN && !DIV_RSTN && !CP_EN && !DAC_EN && !DAC_DRIVE && CP_HIZ && !PFD_RSTN;
+  endfunction
+
+  function automatic bit reset_row();
+    return !BIAS_EN && !VCO_EN && !DIV_RSTN && !CP_EN && !DAC_EN && !DAC_DRIVE && CP_HIZ === 1'b1
+           && PFD_RSTN === 1'b0 && LOCK === 1'b0 && CAL_FAIL === 1'b0 && BANK === 4'd8 && DAC === 4'd8
+           && ICP === 3'd4;
+  endfunction
+
+  function automatic bit on_rising(input realtime moment);
+    real phase;
+    phase = moment - T_REF / 2 - T_REF * $floor((moment - T_REF / 2) / T_REF);
+    return phase < 0.01 || phase > T_REF - 0.01;
+  endfunction
+
+  function automatic bit near(input real a, input real b, input real tolerance);
+    return a - b <= tolerance && b - a <= tolerance;
+  endfunction
+
+  // Common checks after a release into acquisition
+  task automatic check_release(input string label);
+    expect_that(on_rising(div_released), $sformatf("%s div8 released at %0.3f ns, off a rising REF edge", label, div_released));
+    expect_that(near(pfd_released - div_released, T_REF / 2, 0.01),
+                $sformatf("%s PFD_RSTN rose %0.3f ns after div8", label, pfd_released - div_released));
+    expect_that(near(hiz_released - div_released, T_REF / 2, 0.01),
+                $sformatf("%s CP_HIZ fell %0.3f ns after div8", label, hiz_released - div_released));
+    expect_that(near(drive_released - div_released, T_REF / 2, 0.01),
+                $sformatf("%s DAC_DRIVE fell %0.3f ns after div8", label, drive_released - div_released));
+  endtask
+
+  task automatic check_locked(input string label);
+    real error_hz;
+    int  status;
+    error_hz = vco_hz(BANK, vctrl) - F_TARGET;
+    read_reg(1, status);
+    expect_that(status[3], {label, " CAL_DONE low"});
+    expect_that(!CAL_FAIL && !status[2], {label, " CAL_FAIL set"});
+    expect_that(near(error_hz, 0.0, 0.2e6), $sformatf("%s oscillator %0.3f MHz off target in lock", label, error_hz / 1e6));
+    expect_that(near(tap(DAC), vctrl, 0.061), $sformatf("%s tracked code %0d against VCTRL %0.3f V", label, DAC, vctrl));
+    expect_that(DAC_EN && !DAC_DRIVE && PFD_RSTN && !CP_HIZ && CP_EN && VCO_EN && DIV_RSTN && BIAS_EN,
+                {label, " enables differ from the acquisition row"});
+  endtask
+
+  // Cases
+  task automatic case_cold_start(input int corner_index);
+    bit      locked;
+    int      centre;
+    realtime released;
+    begin_case({"cold_start_", corner_name(corner_index)});
+    cold_start(corner_index, locked);
+    centre = centre_code();
+    expect_that(locked, "no LOCK within 45 us of reset");
+    if (locked) begin
+      expect_that(BANK >= centre - 1 && BANK <= centre + 1,
+                  $sformatf("band %0d chosen, centre band %0d", BANK, centre));
+      expect_that(near(vco_on - bias_on, 64 * T_REF, 0.01), $sformatf("bias led the oscillator by %0.1f ns", vco_on - bias_on));
+      check_release("");
+      check_locked("");
+      released = div_released;
+      $display("  band %0d, ICP %0d, DAC %0d, VCTRL %0.3f V, lock %0.2f us after release", BANK, ICP, DAC,
+               vctrl, (lock_rose - released) / 1000.0);
+    end
+    end_case();
+  endtask
+
+  task automatic case_gain_order(input real first_scale, input real second_scale);
+    bit  locked;
+    int  codes [0:1];
+    real scales [0:1];
+    real difference;
+    int  register_value;
+    scales[0] = first_scale;
+    scales[1] = second_scale;
+    begin_case($sformatf("gain_calibration_%0.2f_then_%0.2f", first_scale, second_scale));
+    for (int run = 0; run < 2; run++) begin
+      restart(TT);
+      gain_scale = scales[run];
+      wait_lock(45000.0, locked);
+      difference = expected_difference(BANK);
+      codes[run] = ICP;
+      read_reg(4, register_value);
+      expect_that(locked, $sformatf("no lock at gain scale %0.2f", scales[run]));
+      expect_that(register_value == ICP, "ICP register differs from the ICP pins");
+      expect_that(ICP == icp_for(difference) || ICP == icp_for(difference - 1.0) || ICP == icp_for(difference + 1.0),
+                  $sformatf("ICP %0d for a count difference of %0.1f", ICP, difference));
+      $display("  gain scale %0.2f: difference %0.1f counts, ICP %0d", scales[run], difference, ICP);
+    end
+    if (first_scale > second_scale) expect_that(codes[0] < codes[1], "higher gain did not get a lower pump code");
+    else                            expect_that(codes[0] > codes[1], "lower gain did not get a higher pump code");
+    end_case();
+  endtask
+
+  task automatic case_gain_out_of_range(input real scale);
+    bit reached, locked;
+    int status;
+    real difference;
+    begin_case($sformatf("gain_calibration_fails_at_scale_%0.2f", scale));
+    restart(TT);
+    gain_scale = scale;
+    wait_state(FAIL, 45000.0, reached);
+    difference = expected_difference(BANK);
+    expect_that(reached, $sformatf("calibration did not fail for a count difference of %0.1f", difference));
+    wait_cycles(20);
+    read_reg(1, status);
+    expect_that(CAL_FAIL && status[2], "CAL_FAIL low");
+    expect_that(!status[3], "CAL_DONE set on a failed gain calibration");
+    expect_that(ICP == 3'd4, $sformatf("ICP %0d after a failed gain calibration, 4 expected", ICP));
+    expect_that(parked(), "loop not parked");
+    expect_that(!LOCK, "LOCK set on a failed gain calibration");
+    $display("  gain scale %0.2f: difference %0.1f counts, ICP %0d", scale, difference, ICP);
+
+    // Recover once the gain is back
+    gain_scale = 1.0;
+    write_reg(0, 8'h11);
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock after recovery");
+    expect_that(!CAL_FAIL, "CAL_FAIL stayed after recovery");
+    end_case();
+  endtask
+
+  task automatic case_out_of_range(input bit above);
+    bit reached, locked;
+    int status;
+    if (above) begin_case("target_above_every_band");
+    else       begin_case("target_below_every_band");
+    restart(TT);
+    if (above) place_target(band_hz(15, MID_VCTRL) + 80e6);
+    else       place_target(band_hz(0, MID_VCTRL) - 80e6);
+    wait_state(FAIL, 30000.0, reached);
+    expect_that(reached, "calibration never failed");
+    wait_cycles(20);
+    read_reg(1, status);
+    expect_that(CAL_FAIL && status[2], "CAL_FAIL low");
+    expect_that(!status[3], "CAL_DONE set on a failed search");
+    expect_that(parked(), "loop not parked with the oscillator on");
+    expect_that(!LOCK, "LOCK set on a failed search");
+    wait_cycles(200);
+    expect_that(state_now() == FAIL && parked(), "parked state did not hold");
+
+    // Recover with the target back inside the bands
+    shift_hz = 0.0;
+    if (above) begin
+      write_reg(0, 8'h11);
+    end else begin
+      RST_N = 1'b0;
+      wait_cycles(2);
+      RST_N = 1'b1;
+    end
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock after recovery");
+    expect_that(!CAL_FAIL, "CAL_FAIL stayed after recovery");
+    if (locked) check_locked("recovered");
+    end_case();
+  endtask
+
+  task automatic case_band0_upper_half();
+    bit locked;
+    begin_case("target_in_band0_upper_half");
+    restart(TT);
+    place_target(band_hz(0, MID_VCTRL) + 0.3 * (band_hz(1, MID_VCTRL) - band_hz(0, MID_VCTRL)));
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock");
+    expect_that(BANK == 0, $sformatf("band %0d chosen, band 0 expected", BANK));
+    if (locked) check_locked("");
+    end_case();
+  endtask
+
+  task automatic case_boundary(input int code, input bit exact);
+    bit locked;
+    if (exact) begin_case($sformatf("target_on_band_%0d", code));
+    else       begin_case($sformatf("target_between_bands_%0d_%0d", code, code + 1));
+    restart(TT);
+    if (exact) place_target(band_hz(code, MID_VCTRL));
+    else       place_target((band_hz(code, MID_VCTRL) + band_hz(code + 1, MID_VCTRL)) / 2.0);
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock");
+    if (exact) expect_that(BANK == code, $sformatf("band %0d chosen", BANK));
+    else       expect_that(BANK == code || BANK == code + 1, $sformatf("band %0d chosen", BANK));
+    if (locked) check_locked("");
+    end_case();
+  endtask
+
+  task automatic case_slipping_loop();
+    bit      locked;
+    int      status, code_at_drop;
+    real     gain;
+    realtime start;
+    begin_case("slipping_loop");
+    cold_start(TT, locked);
+    expect_that(locked, "no first lock");
+    read_reg(1, status);
+    expect_that(!status[1], "LOL set before the slip");
+
+    // Rail the pump 20 mV above the lock point, 6 MHz short of target there
+    gain = vco_gain(BANK, vctrl);
+    rail_high = vctrl + 0.02;
+    drift_hz = -(gain * 0.02 + 6e6);
+    start = $realtime;
+    while (LOCK && $realtime - start < 60000.0) @(posedge REF);
+    #0.1;
+    code_at_drop = DAC;
+    read_reg(1, status);
+    expect_that(!LOCK, "LOCK held for 60 us on a slipping loop");
+    expect_that(status[1], "LOL not set");
+    expect_that(code_at_drop >= 1 && code_at_drop <= 14, $sformatf("LOCK fell with the code at %0d, not by the window", code_at_drop));
+    end_case();
+  endtask
+
+  task automatic case_drifted_lock_point();
+    bit locked, reached;
+    int status, first_bank;
+    begin_case("drifted_lock_point");
+    cold_start(TT, locked);
+    expect_that(locked, "no first lock");
+    first_bank = BANK;
+    drift_hz = -60e6;
+    wait_state(PRECHARGE, 20000.0, reached);
+    wait_cycles(2);
+    read_reg(1, status);
+    expect_that(reached, "no new search after the drift");
+    expect_that(status[1], "LOL not set");
+    expect_that(!LOCK, "LOCK held while the search reran");
+    wait_state(SEARCH, 2000.0, reached);
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock after the new search");
+    expect_that(BANK > first_bank, $sformatf("band %0d after drift, %0d before", BANK, first_bank));
+    if (locked) check_locked("relocked");
+    end_case();
+  endtask
+
+  task automatic case_rail_before_lock();
+    bit reached;
+    int status;
+    begin_case("code_at_end_before_lock");
+    restart(TT);
+    lock_rises = 0;
+    write_reg(2, 0);
+    write_reg(0, 8'h15);
+    wait_state(ACQUIRE, 30000.0, reached);
+    expect_that(reached, "no release with band 0 forced");
+    wait_state(PRECHARGE, 10000.0, reached);
+    wait_cycles(2);
+    read_reg(1, status);
+    expect_that(reached, "tracked code at its end did not rerun the search");
+    expect_that(status[1], "LOL not set");
+    expect_that(lock_rises == 0, "LOCK rose with the lock point outside the window");
+    end_case();
+  endtask
+
+  task automatic check_wake(input string label, input realtime fell, input int held_bank, input int held_dac);
+    bit locked;
+    wait_state(ACQUIRE, 1000.0, locked);
+    wait_cycles(2);
+    expect_that(locked, {label, " no release after wake"});
+    expect_that(BANK == held_bank, $sformatf("%s band %0d after wake, %0d held", label, BANK, held_bank));
+    expect_that(near(bias_on - fell, 28.0, 8.0), $sformatf("%s bias on %0.1f ns after STANDBY fell", label, bias_on - fell));
+    expect_that(div_released - fell > 376.0 && div_released - fell <= 384.01,
+                $sformatf("%s div8 released %0.3f ns after STANDBY fell", label, div_released - fell));
+    check_release(label);
+    wait_lock(6000.0, locked);
+    expect_that(locked, {label, " no LOCK within 6 us of wake"});
+    if (locked) check_locked(label);
+    $display("  %s: div8 released %0.1f ns after wake, LOCK %0.2f us after release", label,
+             div_released - fell, (lock_rose - div_released) / 1000.0);
+  endtask
+
+  task automatic case_standby(input real offset);
+    bit      locked, reached;
+    int      held_bank, held_dac, status;
+    realtime fell, entered;
+    begin_case($sformatf("standby_wake_%0.1f_ns_after_ref", offset));
+    cold_start(TT, locked);
+    expect_that(locked, "no first lock");
+    held_bank = BANK;
+    held_dac = DAC;
+
+    // Enter standby from lock
+    @(posedge REF);
+    #3.3;
+    STANDBY = 1'b1;
+    entered = $realtime;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(2);
+    read_reg(1, status);
+    expect_that(reached && status[4], "IN_STANDBY not set");
+    expect_that(gated(), "an enable stayed on in standby");
+    expect_that(hiz_set > entered && pfd_cleared > entered, "pump and PFD not parked on entry");
+    expect_that(hiz_set < vco_off && hiz_set < bias_off && hiz_set < div_held && hiz_set < cp_off && hiz_set < dac_off,
+                "enables gated before CP_HIZ was set");
+    expect_that(pfd_cleared < vco_off && pfd_cleared < div_held, "oscillator gated before the PFD was cleared");
+    expect_that(!LOCK, "LOCK held in standby");
+    wait_cycles(100);
+    expect_that(BANK == held_bank && DAC == held_dac, "codes moved in standby");
+
+    // Wake at the given offset from a rising REF edge
+    @(posedge REF);
+    #(offset);
+    STANDBY = 1'b0;
+    fell = $realtime;
+    check_wake("wake", fell, held_bank, held_dac);
+    end_case();
+  endtask
+
+  task automatic case_standby_register();
+    bit      locked, reached;
+    int      held_bank, held_dac;
+    realtime written;
+    begin_case("standby_by_register");
+    cold_start(TT, locked);
+    held_bank = BANK;
+    held_dac = DAC;
+    write_reg(0, 8'h13);
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(2);
+    expect_that(reached && gated(), "CTRL.STANDBY did not gate the loop");
+    wait_cycles(50);
+    write_reg(0, 8'h11);
+    written = write_edge;
+    wait_state(ACQUIRE, 1000.0, reached);
+    wait_cycles(2);
+    expect_that(reached, "no wake after clearing CTRL.STANDBY");
+    expect_that(near(div_released - written, 48 * T_REF, 0.01),
+                $sformatf("div8 released %0.1f ns after the write edge", div_released - written));
+    check_release("register wake");
+    wait_lock(6000.0, locked);
+    expect_that(locked, "no LOCK after register wake");
+    expect_that(BANK == held_bank, "band moved through standby");
+    end_case();
+  endtask
+
+  task automatic case_standby_during_search();
+    bit reached, locked;
+    int status;
+    begin_case("standby_during_search");
+    restart(TT);
+    wait_state(SEARCH, 2000.0, reached);
+    wait_cycles(300);
+    #2.1;
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(2);
+    read_reg(1, status);
+    expect_that(reached && gated(), "standby not entered from the search");
+    expect_that(!status[3], "CAL_DONE set during the search");
+    wait_cycles(30);
+    #5.2;
+    STANDBY = 1'b0;
+    wait_state(BIAS, 100.0, reached);
+    expect_that(reached, "wake did not restart from bias");
+    bank_change_count = 0;
+    wait_state(SEARCH, 2000.0, reached);
+    expect_that(reached, "no new search on wake");
+    wait_cycles(2);
+    expect_that(BANK == 8, $sformatf("new search began at band %0d", BANK));
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock after the new search");
+    if (locked) check_locked("");
+    end_case();
+  endtask
+
+  // Every register a write may reach, read back together, STATUS left out
+  task automatic snapshot(output logic [63:0] values);
+    int value;
+    values = '0;
+    for (int address = 0; address < 7; address++)
+      if (address != 1) begin
+        read_reg(address, value);
+        values[address*8 +: 8] = value[7:0];
+      end
+  endtask
+
+  // Writes of reserved addresses and out-of-range values, as address and data
+  localparam int BAD_WRITES = 11;
+  localparam logic [BAD_WRITES*12-1:0] BAD = {
+    4'd0, 8'h51,  4'd0, 8'h91,  4'd2, 8'h10,  4'd3, 8'h1F,  4'd4, 8'h08,  4'd5, 8'h21,
+    4'd6, 8'h00,  4'd6, 8'h10,  4'd7, 8'h05,  4'd9, 8'h02,  4'd13, 8'h01};
+
+  task automatic try_bad_writes(input string label);
+    logic [63:0] earlier, later;
+    int          status, state_before, address, value;
+    for (int k = 0; k < BAD_WRITES; k++) begin
+      address = BAD[(BAD_WRITES - 1 - k)*12 + 8 +: 4];
+      value = BAD[(BAD_WRITES - 1 - k)*12 +: 8];
+      write_reg(1, 8'h20);
+      snapshot(earlier);
+      state_before = state_now();
+      write_reg(address, value);
+      snapshot(later);
+      read_reg(1, status);
+      expect_that(status[5], $sformatf("%s write of 0x%02h to %0d did not set REG_ERR", label, value, address));
+      expect_that(earlier == later, $sformatf("%s write of 0x%02h to %0d changed a register", label, value, address));
+      expect_that(state_now() == state_before, $sformatf("%s write of 0x%02h to %0d changed the state", label, value, address));
+    end
+    write_reg(1, 8'h20);
+    read_reg(1, status);
+    expect_that(!status[5], {label, " REG_ERR did not clear"});
+  endtask
+
+  task automatic case_writes_during_search();
+    bit  reached, locked;
+    int  count_low, count_high, bank_register, search_register;
+    real spacing;
+    begin_case("register_writes_during_search");
+    restart(TT);
+    wait_state(SEARCH, 2000.0, reached);
+    bank_change_count = 0;
+    wait_cycles(20);
+    try_bad_writes("search");
+
+    // A longer window and a bank write take effect only after this search
+    write_reg(5, 8'h0D);
+    write_reg(2, 8'h03);
+    wait_state(GAIN, 20000.0, reached);
+    wait_cycles(2);
+    read_reg(7, count_low);
+    read_reg(8, count_high);
+    read_reg(2, bank_register);
+    read_reg(5, search_register);
+    spacing = bank_changes[2] - bank_changes[1];
+    expect_that(reached, "search did not finish");
+    expect_that(near(spacing, 266 * T_REF, 0.01), $sformatf("decisions %0.1f ns apart after the SEARCH write", spacing));
+    expect_that(near(count_high * 256 + count_low, 512, 24), $sformatf("last count %0d at the 256-cycle window", count_high * 256 + count_low));
+    expect_that(bank_register == BANK, $sformatf("BANK register %0d, search chose %0d", bank_register, BANK));
+    expect_that(search_register == 8'h0D, "SEARCH write lost");
+    wait_lock(30000.0, locked);
+    expect_that(locked, "no lock after the first search");
+
+    // The next search counts over 512 cycles
+    write_reg(0, 8'h10);
+    wait_cycles(4);
+    expect_that(state_now() == OFF && reset_row_enables(), "clearing EN did not park the loop");
+    bank_change_count = 0;
+    write_reg(0, 8'h11);
+    wait_state(GAIN, 40000.0, reached);
+    wait_cycles(2);
+    read_reg(7, count_low);
+    read_reg(8, count_high);
+    spacing = bank_changes[2] - bank_changes[1];
+    expect_that(near(spacing, 522 * T_REF, 0.01), $sformatf("decisions %0.1f ns apart at the 512-cycle window", spacing));
+    expect_that(near(count_high * 256 + count_low, 1024, 40), $sformatf("last count %0d at the 512-cycle window", count_high * 256 + count_low));
+    wait_lock(30000.0, locked);
+    expect_that(locked, "no lock after the 512-cycle search");
+    end_case();
+  endtask
+
+  function automatic bit reset_row_enables();
+    return !BIAS_EN && !VCO_EN && !DIV_RSTN && !CP_EN && !DAC_EN && !DAC_DRIVE && CP_HIZ && !PFD_RSTN;
+  endfunction
+
+  task automatic case_writes_during_standby();
+    bit      locked, reached;
+    int      held_bank, status, lock_windows;
+    realtime fell;
+    begin_case("register_writes_during_standby");
+    cold_start(TT, locked);
+    held_bank = BANK;
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    try_bad_writes("standby");
+    write_reg(6, 8);
+    write_reg(2, 8'h05);
+    wait_cycles(4);
+    read_reg(1, status);
+    read_reg(6, lock_windows);
+    expect_that(state_now() == IN_STANDBY && status[4] && gated(), "writes in standby left standby");
+    expect_that(lock_windows == 8, "LOCKCFG write lost in standby");
+    expect_that(BANK == held_bank, "held band moved in standby");
+    @(posedge REF);
+    #1.0;
+    STANDBY = 1'b0;
+    fell = $realtime;
+    wait_state(ACQUIRE, 1000.0, reached);
+    wait_lock(10000.0, locked);
+    expect_that(locked, "no lock after wake");
+    expect_that(BANK == held_bank, $sformatf("band %0d after wake, %0d held", BANK, held_bank));
+    expect_that(lock_rose - div_released >= 8 * 64 * T_REF,
+                $sformatf("LOCK %0.0f ns after release with LOCKCFG 8", lock_rose - div_released));
+    end_case();
+  endtask
+
+  // Reset from a given state
+  task automatic case_reset_in(input int target);
+    bit    reached, locked;
+    int    status, state_register;
+    string name;
+    case (target)
+      OFF: name = "off"; BIAS: name = "bias"; PRECHARGE: name = "precharge"; SEARCH: name = "search";
+      GAIN: name = "gain"; PRESET: name = "preset"; ACQUIRE: name = "acquire"; FAIL: name = "fail";
+      SLEEP: name = "sleep"; IN_STANDBY: name = "standby"; WAKE: name = "wake"; default: name = "unknown";
+    endcase
+    begin_case({"reset_in_", name});
+    restart(TT);
+    case (target)
+      OFF: begin
+        write_reg(0, 8'h10);
+        wait_state(OFF, 100.0, reached);
+      end
+      FAIL: begin
+        place_target(band_hz(15, MID_VCTRL) + 80e6);
+        wait_state(FAIL, 30000.0, reached);
+      end
+      SLEEP, IN_STANDBY: begin
+        wait_state(SEARCH, 2000.0, reached);
+        STANDBY = 1'b1;
+        wait_state(target, 100.0, reached);
+      end
+      WAKE: begin
+        wait_state(ACQUIRE, 30000.0, reached);
+        STANDBY = 1'b1;
+        wait_state(IN_STANDBY, 100.0, reached);
+        STANDBY = 1'b0;
+        wait_state(WAKE, 100.0, reached);
+      end
+      default: wait_state(target, 30000.0, reached);
+    endcase
+    expect_that(reached, "state never reached");
+
+    // Assert reset mid-cycle and look at once
+    #1.9;
+    RST_N = 1'b0;
+    #0.5;
+    read_reg(9, state_register);
+    read_reg(1, status);
+    expect_that(reset_row(), "outputs differ from the reset row");
+    expect_that(state_register == OFF && status == 0, $sformatf("state %0d, status 0x%02h in reset", state_register, status));
+    STANDBY = 1'b0;
+    shift_hz = 0.0;
+    wait_cycles(3);
+    #1.3;
+    RST_N = 1'b1;
+    wait_cycles(4);
+    expect_that(BIAS_EN && state_now() == BIAS, "no cold start after release");
+    end_case();
+  endtask
+
+  // Pick cases by name prefix with +only=NAME while working on one
+  string only = "";
+
+  function automatic bit selected(input string name);
+    if (only.len() == 0) return 1'b1;
+    if (name.len() < only.len()) return 1'b0;
+    return name.substr(0, only.len() - 1) == only;
+  endfunction
+
+  // Run every case
+  initial begin
+    $timeformat(-9, 1, " ns", 0);
+    if (!$value$plusargs("only=%s", only)) only = "";
+    $display("logic bench: %0d corners", CORNERS);
+    if (selected("cold_start")) begin
+      case_cold_start(TT);
+      case_cold_start(SS_HOT);
+      case_cold_start(FF_COLD);
+    end
+    if (selected("target")) begin
+      case_out_of_range(1'b1);
+      case_out_of_range(1'b0);
+      case_band0_upper_half();
+      case_boundary(0, 1'b0);
+      case_boundary(7, 1'b0);
+      case_boundary(14, 1'b0);
+      case_boundary(8, 1'b1);
+    end
+    if (selected("slipping")) case_slipping_loop();
+    if (selected("drifted")) case_drifted_lock_point();
+    if (selected("code_at_end")) case_rail_before_lock();
+    if (selected("standby")) begin
+      case_standby(0.4);
+      case_standby(7.6);
+      case_standby_register();
+      case_standby_during_search();
+    end
+    if (selected("register")) begin
+      case_writes_during_search();
+      case_writes_during_standby();
+    end
+    if (selected("gain")) begin
+      case_gain_order(1.45, 0.6);
+      case_gain_order(0.6, 1.45);
+      case_gain_out_of_range(0.3);
+      case_gain_out_of_range(-0.5);
+    end
+    if (selected("reset"))
+      for (int target = OFF; target <= WAKE; target++) case_reset_in(target);
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $display("logic bench finished");
+    $finish;
+  end
+
+  // Stop a run that hangs
+  initial begin
+    #20ms;
+    $display("FAIL bench_time_limit: still running at 20 ms of simulated time");
+    $display("cases = %0d", cases + 1);
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule

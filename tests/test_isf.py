@@ -1,0 +1,222 @@
+"""Known answers for the ISF phase-noise estimate"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import isf  # noqa: E402
+import pn  # noqa: E402
+
+FREQUENCY = 4.0e9
+OFFSET = 1e6
+
+
+def uniform(points=64):
+    return 2 * np.pi * np.arange(points) / points
+
+
+def kicked_sine(steps, kicks, tau=None, slow=0.0, length=None, step=1e-12, amplitude=0.6):
+    """Sine whose phase jumps by STEPS at KICKS; a share SLOW of each step arrives with time constant TAU."""
+    length = length or kicks[-1] + 2e-9
+    time = np.arange(0, length, step)
+    excess = np.zeros_like(time)
+    for size, moment in zip(steps, kicks):
+        after = time > moment
+        settled = np.ones_like(time)
+        if tau is not None:
+            settled = 1 - slow * np.exp(-(time - moment) / tau)
+        excess += np.where(after, size * settled, 0.0)
+    reference = amplitude * np.sin(2 * np.pi * FREQUENCY * time)
+    kicked = amplitude * np.sin(2 * np.pi * FREQUENCY * time + excess)
+    return time, reference, kicked
+
+
+# phase-noise sums
+
+def test_sinusoidal_isf_with_white_noise_gives_the_closed_form():
+    print("sum: ISF sin(x), white 1e-22 A^2/Hz, q_max 2 pC")
+    q_max, psd = 2e-12, 1e-22
+    h = np.sin(uniform()) / q_max
+    white, flicker = isf.source_terms(h ** 2 * psd, np.zeros(64))
+    expected = (1 / np.sqrt(2)) ** 2 * psd / (2 * q_max ** 2 * (2 * np.pi * OFFSET) ** 2)
+    assert isf.phase_noise(white, flicker, OFFSET, OFFSET) == pytest.approx(expected, rel=1e-9)
+    assert isf.decibels(expected) == pytest.approx(-128.00, abs=0.01)
+
+
+def test_isf_of_a_tank_matches_leeson():
+    print("sum: noiseless tank with ISF sin(x) against the Leeson form with F = 1")
+    temperature, resistance, capacitance, amplitude = 300.0, 400.0, 1e-12, 1.0
+    omega = 1 / np.sqrt(1e-9 * capacitance)
+    quality = omega * resistance * capacitance
+    h = np.sin(uniform()) / (capacitance * amplitude)
+    white, _ = isf.source_terms(h ** 2 * 4 * isf.BOLTZMANN * temperature / resistance, np.zeros(64))
+    estimate = isf.phase_noise(white, 0.0, OFFSET, OFFSET)
+    check = isf.leeson(temperature, 1.0, amplitude, resistance, quality, omega / (2 * np.pi), OFFSET)
+    assert estimate == pytest.approx(check, rel=1e-9)
+
+
+def test_flicker_corner_follows_the_mean_over_the_rms():
+    print("sum: ISF 0.3 + sin(x), equal flicker and white at 1 MHz")
+    x = uniform()
+    h = 0.3 + np.sin(x)
+    amplitude = np.ones_like(x)
+    terms = {"pair": isf.source_terms(h ** 2, h * amplitude)}
+    corner = isf.flicker_corner(terms, 1e6)
+    assert corner == pytest.approx(1e6 * 0.09 / 0.59, rel=1e-9)
+
+
+def test_flicker_adds_at_the_offset():
+    print("sum: white and flicker terms equal at the offset double the noise")
+    alone = isf.phase_noise(1.0, 0.0, OFFSET, OFFSET)
+    both = isf.phase_noise(1.0, 1.0, OFFSET, OFFSET)
+    assert both == pytest.approx(2 * alone)
+    assert isf.phase_noise(1.0, 1.0, 10 * OFFSET, OFFSET) == pytest.approx(1.1 * alone / 100)
+
+
+@pytest.mark.parametrize("order", [("pair", "tail"), ("tail", "pair")])
+def test_total_and_dominant_do_not_depend_on_order(order):
+    print(f"sum: sources in the order {order}")
+    values = {"pair": (4.0, 0.0), "tail": (1.0, 0.0)}
+    terms = {name: values[name] for name in order}
+    each, total = isf.total(terms, ("pair", "tail"), OFFSET, OFFSET)
+    assert total == pytest.approx(5.0 / (2 * np.pi * OFFSET) ** 2 / 2)
+    assert isf.dominant(each)[0] == "pair"
+
+
+def test_resistor_across_the_tank_adds_both_nodes():
+    print("weights: a resistor across TP and TN with h_tn = -h_tp")
+    power = isf.weighted_power(2.0, -2.0, 1.0, 1.0, 0.0)
+    assert power == pytest.approx(16.0)
+    assert isf.weighted_power(2.0, 2.0, 1.0, 1.0, 0.0) == pytest.approx(0.0)
+
+
+def test_signed_amplitude_keeps_each_node_sign():
+    print("weights: one node, both nodes in phase, both in opposition")
+    assert isf.signed_amplitude(3.0, 5.0, 4.0, 0.0, 4.0) == pytest.approx(6.0)
+    assert isf.signed_amplitude(3.0, 5.0, 1.0, 1.0, 4.0) == pytest.approx(8.0)
+    assert isf.signed_amplitude(3.0, 5.0, 1.0, 1.0, 0.0) == pytest.approx(-2.0)
+    assert isf.signed_amplitude(3.0, -5.0, 0.0, 4.0, 4.0) == pytest.approx(-10.0)
+
+
+# extraction
+
+def test_synthetic_kicks_give_back_the_isf_with_its_sign():
+    print("extraction: 16 kicks of known size on a 4 GHz sine")
+    period = 1 / FREQUENCY
+    kicks = 2e-9 + np.arange(16) * 1.5e-9 + np.arange(16) / 16 * period
+    truth = 2e-3 * np.cos(2 * np.pi * np.arange(16) / 16) - 0.5e-3
+    time, reference, kicked = kicked_sine(truth, kicks)
+    times, phases = isf.excess_phase(time, reference, time, kicked, FREQUENCY)
+    steps, tau, residual = isf.kick_steps(times, phases, kicks, 0.2e-9)
+    assert tau is None
+    assert steps == pytest.approx(truth, abs=2e-6)
+    at = isf.kick_phases(time, reference, kicks)
+    assert at == pytest.approx(2 * np.pi * np.arange(16) / 16, abs=1e-3)
+    h = isf.sensitivity(steps, 5e-15)
+    assert h[0] > 0 and h[8] < 0
+
+
+def test_kicks_with_a_slow_tail_settle_to_the_whole_step():
+    print("extraction: steps half arriving with a 2 ns tail, spaced 3 ns")
+    kicks = 2e-9 + np.arange(8) * 3e-9
+    truth = 1e-3 * np.array([1.0, -2.0, 0.5, 1.5, -1.0, 2.0, -0.5, 0.8])
+    time, reference, kicked = kicked_sine(truth, kicks, tau=2e-9, slow=0.5, length=kicks[-1] + 8e-9)
+    times, phases = isf.excess_phase(time, reference, time, kicked, FREQUENCY)
+    taus = tuple(np.geomspace(0.5e-9, 8e-9, 13))
+    steps, tau, _ = isf.kick_steps(times, phases, kicks, 0.3e-9, taus)
+    assert tau == pytest.approx(2e-9, rel=1e-6)
+    assert steps == pytest.approx(truth, abs=5e-6)
+
+
+def test_a_late_kick_is_read_as_a_lag():
+    print("extraction: crossings 0.1 ps late read as negative phase")
+    time = np.arange(0, 3e-9, 1e-12)
+    reference = np.sin(2 * np.pi * FREQUENCY * time)
+    kicked = np.sin(2 * np.pi * FREQUENCY * (time - 0.1e-12))
+    _, phases = isf.excess_phase(time, reference, time, kicked, FREQUENCY)
+    assert phases == pytest.approx(-2 * np.pi * FREQUENCY * 0.1e-12, rel=1e-3)
+
+
+def test_periodic_interpolation_wraps():
+    print("extraction: interpolation across 2 pi")
+    value = isf.periodic([0.5, 3.0, 6.0], [1.0, 2.0, 3.0], 2 * np.pi + 0.2)
+    share = (0.2 + 2 * np.pi - 6.0) / (0.5 + 2 * np.pi - 6.0)
+    assert value == pytest.approx(3.0 + share * (1.0 - 3.0))
+
+
+# bad inputs
+
+def test_waveform_without_crossings_raises():
+    print("bad input: flat waveform")
+    time = np.arange(0, 1e-9, 1e-12)
+    flat = np.full_like(time, 0.3)
+    with pytest.raises(isf.IsfError):
+        isf.excess_phase(time, flat, time, flat, FREQUENCY)
+
+
+def test_negative_psd_raises():
+    print("bad input: negative noise power")
+    with pytest.raises(isf.IsfError):
+        isf.weighted_power(1.0, 1.0, -1e-22, 1e-22, 1e-22)
+    with pytest.raises(isf.IsfError):
+        isf.source_terms([1.0, -1.0], [0.0, 0.0])
+
+
+def test_missing_source_raises():
+    print("bad input: tail source missing from the sum")
+    with pytest.raises(isf.IsfError):
+        isf.total({"pair": (1.0, 0.0)}, ("pair", "tail"), OFFSET, OFFSET)
+
+
+def test_kick_without_crossings_after_it_raises():
+    print("bad input: kick at the end of the record")
+    time, reference, kicked = kicked_sine([1e-3], [2e-9], length=2.1e-9)
+    times, phases = isf.excess_phase(time, reference, time, kicked, FREQUENCY)
+    with pytest.raises(isf.IsfError):
+        isf.kick_steps(times, phases, [2.05e-9], 0.2e-9)
+
+
+def test_non_finite_step_raises():
+    print("bad input: NaN step")
+    with pytest.raises(isf.IsfError):
+        isf.sensitivity([1e-3, np.nan], 5e-15)
+
+
+# noise listings
+
+LISTING = """frequency = 4.000000e+09
+onoise.m.xcore.xpairp.msky130_fd_pr__nfet_01v8 = 2.0e-11
+onoise.m.xcore.xpairp.msky130_fd_pr__nfet_01v8.id = 1.9e-11
+onoise.m.xcore.xpairp.msky130_fd_pr__nfet_01v8.1overf = 3.0e-12
+onoise_r.xcoil.rtop = 8.0e-12
+onoise_r.xcoil.rtop_1overf = 0.0e+00
+onoise_r.xcoil.rtop_thermal = 8.0e-12
+onoise_rctl = 1.0e-20
+onoise_spectrum = 2.2e-11
+"""
+
+
+def test_listing_is_read_per_device(tmp_path):
+    print("listing: one MOS, one resistor, one bench resistor")
+    path = tmp_path / "noise.txt"
+    path.write_text(LISTING)
+    found = pn.contributions(path)
+    assert found["m.xcore.xpairp.msky130_fd_pr__nfet_01v8"] == (2.0e-11, 3.0e-12)
+    assert found["r.xcoil.rtop"] == (8.0e-12, 0.0)
+    assert pn.group("m.xcore.xpairp.msky130_fd_pr__nfet_01v8") == "pair"
+    assert pn.group("r.xcoil.rtop") == "tank"
+    assert pn.group("m.xsource.xsource.msky130_fd_pr__pfet_01v8") == "tail"
+    assert pn.group("r.xcore.xriso.rbody") == "other"
+    assert pn.group("rctl") is None
+
+
+def test_garbled_or_missing_listing_raises(tmp_path):
+    print("listing: garbled and missing files")
+    path = tmp_path / "noise.txt"
+    path.write_text("onoise.m.xcore.xpairp = not a number\n")
+    with pytest.raises(Exception):
+        pn.contributions(path)
+    with pytest.raises(Exception):
+        pn.contributions(tmp_path / "absent.txt")

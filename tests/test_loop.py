@@ -1,0 +1,278 @@
+"""Known answers for the loop bench's own measurements"""
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import loop, spice
+
+
+def curve(v):
+    return 4.0e9 + 100e6 * (v - 0.9) + 20e6 * (v - 0.9) ** 2
+
+
+def test_tuning_fit_recovers_a_quadratic():
+    print("tuning fit: quadratic through three free runs")
+    fit = loop.tuning_fit([(0.58, curve(0.58)), (0.85, curve(0.85)), (1.12, curve(1.12))])
+    assert loop.fit_vctrl(fit, 4.0e9) == pytest.approx(0.9, abs=1e-6)
+    assert loop.fit_slope(fit, 0.9) == pytest.approx(100e6, rel=1e-6)
+    assert loop.fit_slope(fit, 1.1) == pytest.approx(108e6, rel=1e-6)
+    assert fit[0] == pytest.approx(20e6, rel=1e-6)
+
+
+def test_tuning_fit_takes_points_in_any_order():
+    print("tuning fit: points given high to low")
+    fit = loop.tuning_fit([(1.12, curve(1.12)), (0.58, curve(0.58)), (0.85, curve(0.85))])
+    assert loop.fit_vctrl(fit, curve(0.7)) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_tuning_fit_rejects_bad_runs():
+    print("tuning fit: falling, repeated or missing points must fail")
+    with pytest.raises(spice.SimulationError):
+        loop.tuning_fit([(0.58, 4.02e9), (0.85, 4.0e9), (1.12, 3.98e9)])
+    with pytest.raises(spice.SimulationError):
+        loop.tuning_fit([(0.85, 4.0e9), (0.85, 4.0e9), (1.12, 4.02e9)])
+    with pytest.raises(spice.SimulationError):
+        loop.tuning_fit([(0.58, 3.98e9), (1.12, 4.02e9)])
+    with pytest.raises(spice.SimulationError):
+        loop.tuning_fit([(0.58, 3.98e9), (0.85, float("nan")), (1.12, 4.02e9)])
+
+
+def test_target_outside_the_window_fails():
+    print("tuning fit: 4.2 GHz lies beyond the window")
+    fit = loop.tuning_fit([(0.58, curve(0.58)), (0.85, curve(0.85)), (1.12, curve(1.12))])
+    with pytest.raises(spice.SimulationError):
+        loop.fit_vctrl(fit, 4.2e9)
+
+
+def test_pump_code_from_the_count_difference():
+    print("pump code: 3.95 and 4.01 GHz count 2022 and 2053")
+    chosen = loop.pump_code(3.95e9, 4.01e9)
+    assert (chosen["count_low"], chosen["count_high"], chosen["difference"]) == (2022, 2053, 31)
+    assert chosen["code"] == 2
+
+
+def test_pump_code_follows_the_gain():
+    print("pump code: doubling the span lowers the code, swapping the taps gives the smallest current")
+    assert loop.pump_code(3.95e9, 4.07e9)["code"] == 0
+    assert loop.pump_code(3.98e9, 4.01e9)["code"] == 7
+    swapped = loop.pump_code(4.01e9, 3.95e9)
+    assert swapped["difference"] == -31
+    assert swapped["code"] == 7
+
+
+def test_pump_code_rejects_a_dead_oscillator():
+    print("pump code: zero frequency must fail")
+    with pytest.raises(ValueError):
+        loop.pump_code(0.0, 4.0e9)
+
+
+def test_tap_levels_follow_the_supply():
+    print("taps: ratiometric to VDD")
+    assert loop.tap_voltage(3, 1.8) == pytest.approx(0.58)
+    assert loop.tap_voltage(12, 1.71) == pytest.approx(1.12 * 0.95)
+    assert loop.nearest_tap(0.9934) == 10
+    assert loop.nearest_tap(0.9934 * 0.95, 1.71) == 10
+    assert loop.nearest_tap(2.0) == 15
+
+
+def test_register_writes_hold_the_bus_across_each_edge():
+    print("register port: BANK 9 then CTRL 61, then STATUS")
+    edge = 100e-9
+    changes = loop.register_writes([(loop.BANK, 9), (loop.CTRL, 61)], edge)
+    start = edge - loop.T_REF / 2
+
+    def level(name, moment):
+        value = 0
+        for when, new in changes[name]:
+            if when <= moment:
+                value = new
+        return value
+
+    def bus(moment, prefix, bits):
+        return sum(level(f"{prefix}{k}", moment) << k for k in range(bits))
+
+    assert level("reg_we", start - 1e-9) == 0
+    assert (bus(edge, "reg_addr", 4), bus(edge, "reg_wdata", 8), level("reg_we", edge)) == (2, 9, 1)
+    second = edge + loop.T_REF
+    assert (bus(second, "reg_addr", 4), bus(second, "reg_wdata", 8), level("reg_we", second)) == (0, 61, 1)
+    after = edge + 2 * loop.T_REF
+    assert (bus(after, "reg_addr", 4), level("reg_we", after)) == (loop.STATUS, 0)
+
+
+def test_bit_pwl_text():
+    print("register port: PWL with 100 ps edges")
+    text = loop.bit_pwl([(1e-9, 1), (2e-9, 1), (3e-9, 0)], 1.8)
+    assert text == "pwl(0 0 1.000000e-09 0 1.100000e-09 1.8 3.000000e-09 1.8 3.100000e-09 0)"
+
+
+def test_logic_status_reads_the_end_of_the_run():
+    print("logic status: LOCK rises 2.05 us after release, DAC code 10, LOL clear")
+    t = np.linspace(0, 4e-6, 4001)
+    levels = {
+        "lock": np.where(t > 3.05e-6, 1.8, 0.0),
+        "reg_rdata1": np.zeros_like(t),
+        "dac3": np.full_like(t, 1.8), "dac2": np.zeros_like(t),
+        "dac1": np.full_like(t, 1.8), "dac0": np.zeros_like(t),
+    }
+    status = loop.logic_status(t, levels, 1.8, 1.0e-6)
+    assert status == {"lock": 1, "lol": 0, "dac_code": 10, "lock_us": pytest.approx(2.05, abs=2e-3)}
+    levels["lock"] = np.zeros_like(t)
+    levels["reg_rdata1"] = np.full_like(t, 1.8)
+    status = loop.logic_status(t, levels, 1.8, 1.0e-6)
+    assert (status["lock"], status["lol"], status["lock_us"]) == (0, 1, -1.0)
+
+
+def test_logic_status_reads_clear_of_the_last_edge():
+    print("logic status: DAC code 10 read 2 ns before it steps to 11 on the last sample")
+    t = np.linspace(0, 4e-6, 4001)
+    late = np.where(t > 3.999e-6, 1.8, 0.0)
+    levels = {"lock": np.full_like(t, 1.8), "reg_rdata1": np.zeros_like(t),
+              "dac3": np.full_like(t, 1.8), "dac2": np.zeros_like(t),
+              "dac1": np.full_like(t, 1.8), "dac0": late}
+    assert loop.logic_status(t, levels, 1.8, 1.0e-6)["dac_code"] == 11
+    assert loop.logic_status(t, levels, 1.8, 1.0e-6, 4e-6 - 2e-9)["dac_code"] == 10
+
+
+def test_standin_frequency_matches_the_fit():
+    print("stand-in: f0 + kv dv + kv2 dv^2")
+    start = {"frequency": 4.0e9, "kv": 120e6, "kv2": -30e6, "vctrl": 0.99}
+    assert loop.standin_frequency(start, 0.99) == 4.0e9
+    assert loop.standin_frequency(start, 1.09) == pytest.approx(4.0e9 + 12e6 - 0.3e6)
+
+
+def test_average_power_of_a_known_current():
+    print("power: 10 mA from 1.8 V")
+    t = np.linspace(0, 10e-9, 101)
+    assert loop.average_power(t, np.full_like(t, -10e-3), 1.8, 2e-9, 8e-9) == pytest.approx(18e-3)
+    with pytest.raises(spice.SimulationError):
+        loop.average_power(t, np.full_like(t, -10e-3), 1.8, 20e-9, 30e-9)
+
+
+PARAMETERS = {"icp_codes": [155e-6 + 40e-6 * k for k in range(8)], "pfd_gain_small": 1.36,
+              "pfd_gain_large": 1.0, "n": 32, "f_ref": 125e6, "rz": 9.3e3, "cz": 50e-12, "cp": 1.4e-12,
+              "r3": 8e3, "c3": 0.83e-12}
+START = {"icp": 4, "kv": 120e6, "error": 0.0}
+
+
+def test_check_comparison_of_the_model_with_itself_is_zero():
+    print("check comparison: the model's own trajectory plus an offset")
+    from model import transient
+    model = transient.run(loop.model_loop(PARAMETERS, START), 100e-12, 0.0, 9)
+    percent, _ = loop.compare_check(PARAMETERS, START, model.errors - 30e-12, -30e-12)
+    assert percent == pytest.approx(0.0, abs=1e-6)
+
+
+def test_check_comparison_scales_with_the_gap():
+    print("check comparison: 20 ps off in the last cycle is 20 ps over the first error, either sign")
+    from model import transient
+    model = transient.run(loop.model_loop(PARAMETERS, START), 100e-12, 0.0, 9)
+
+    # the first pump pulse moves the first error a little below the 100 ps start
+    assert model.errors[0] == pytest.approx(100e-12, rel=1e-5)
+    for sign in (1, -1):
+        measured = model.errors.copy()
+        measured[-1] += sign * 20e-12
+        percent, _ = loop.compare_check(PARAMETERS, START, measured, 0.0)
+        assert percent == pytest.approx(100 * 20e-12 / model.errors[0], rel=1e-6)
+
+
+def test_check_comparison_rejects_short_or_flat_runs():
+    print("check comparison: two cycles, a NaN or a start at lock must fail")
+    with pytest.raises(spice.SimulationError):
+        loop.compare_check(PARAMETERS, START, [100e-12, 90e-12], 0.0)
+    with pytest.raises(spice.SimulationError):
+        loop.compare_check(PARAMETERS, START, [100e-12, np.nan, 80e-12], 0.0)
+    with pytest.raises(spice.SimulationError):
+        loop.compare_check(PARAMETERS, START, [-25e-12, -26e-12, -27e-12], -30e-12)
+
+
+def test_missing_cosimulation_library_fails(tmp_path, monkeypatch):
+    print("logic: a missing library must fail")
+    monkeypatch.setenv("LOOP_COSIM_LIB", str(tmp_path / "none.so"))
+
+    class Args:
+        dir = str(tmp_path)
+    with pytest.raises(spice.SimulationError):
+        loop.cosim_library(Args())
+
+
+def test_loop_checks_catch_a_wrong_count_and_sign():
+    print("checks: 31 tank cycles and a falling VCTRL both fail")
+    start = {"error": 0.1e6}
+    good = {"ratio_min": 32, "ratio_max": 32, "div_edges": 10, "rise_mv": 30.0}
+    assert loop.loop_checks(start, good) == []
+    assert len(loop.loop_checks(start, {**good, "ratio_min": 31})) == 1
+    assert len(loop.loop_checks(start, {**good, "rise_mv": -5.0})) == 1
+    assert len(loop.loop_checks({"error": 3e6}, good)) == 1
+
+
+RTL = Path(__file__).resolve().parents[1] / "rtl"
+
+
+def widths(text, keyword):
+    """Width of each signal declared with KEYWORD in Verilog TEXT."""
+    found = {}
+    for match in re.finditer(rf"\b{keyword}\s+(?:logic|wire)?\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", text):
+        msb, lsb, name = match.groups()
+        found[name] = int(msb) - int(lsb) + 1 if msb else 1
+    return found
+
+
+def bit_names(concatenation, sizes):
+    """Node names of a Verilog concatenation, MSB first, as the bench spells them."""
+    names = []
+    for signal in (word.strip() for word in concatenation.split(",")):
+        width = sizes[signal]
+        names += [signal.lower()] if width == 1 else [f"{signal.lower()}{k}" for k in range(width - 1, -1, -1)]
+    return names
+
+
+def wrapper_order():
+    text = (RTL / "midrune_cosim.v").read_text()
+    sizes = widths(text, "wire")
+    unpacked = re.search(r"assign\s*\{([^}]*)\}\s*=\s*inputs\s*;", text).group(1)
+    packed = re.search(r"assign\s+outputs\s*=\s*\{([^}]*)\}\s*;", text).group(1)
+    return sizes, bit_names(unpacked, sizes), bit_names(packed, sizes)
+
+
+def test_cosim_wrapper_packs_in_the_bench_order():
+    print("cosim: wrapper concatenations against LOGIC_INPUTS and LOGIC_OUTPUTS")
+    sizes, inputs, outputs = wrapper_order()
+    assert inputs == loop.LOGIC_INPUTS
+    assert outputs == loop.LOGIC_OUTPUTS
+    assert (sizes["inputs"], sizes["outputs"]) == (len(inputs), len(outputs)) == (18, 29)
+
+
+def test_cosim_bit_positions():
+    print("cosim: REF is input bit 17, DIV bit 0, LOCK output bit 20, BIAS_EN bit 0")
+    _, inputs, outputs = wrapper_order()
+
+    def bit(names, name):
+        return len(names) - 1 - names.index(name)
+    assert (bit(inputs, "ref"), bit(inputs, "reg_addr0"), bit(inputs, "reg_we"), bit(inputs, "div")) == (17, 11, 2, 0)
+    assert (bit(outputs, "reg_rdata7"), bit(outputs, "lock"), bit(outputs, "bank0"), bit(outputs, "dac0")) == (28, 20, 15, 11)
+    assert (bit(outputs, "icp2"), bit(outputs, "cp_hiz"), bit(outputs, "bias_en")) == (8, 4, 0)
+
+
+def test_cosim_wrapper_matches_the_logic_ports():
+    print("cosim: every port of midrune_ctrl has a wrapper wire of its width")
+    ports = {**widths((RTL / "midrune_ctrl.sv").read_text(), "input"),
+             **widths((RTL / "midrune_ctrl.sv").read_text(), "output")}
+    sizes, _, _ = wrapper_order()
+    assert len(ports) == 22
+    for name, width in ports.items():
+        assert sizes[name] == width, name
+
+
+def test_logic_lines_keep_the_port_order():
+    print("cosim: the d_cosim instance lists its nodes in LOGIC order and drives only pll_top pins")
+    lines = loop.logic_lines(1.8, "midrune_cosim", {"code": 9, "icp": 3, "tap": 10}, 7.6e-9)
+    instance = next(line for line in lines if line.startswith("alogic"))
+    inputs, outputs = re.findall(r"\[([^]]*)\]", instance)
+    assert inputs.split() == ["d_" + name for name in loop.LOGIC_INPUTS]
+    assert outputs.split() == ["q_" + name for name in loop.LOGIC_OUTPUTS]
+    assert 'simulation="./midrune_cosim"' in "\n".join(lines)
+    status = {name for name in loop.LOGIC_OUTPUTS if name.startswith("reg_rdata")} | {"lock", "cal_fail"}
+    assert loop.LOGIC_DRIVEN == set(loop.LOGIC_OUTPUTS) - status

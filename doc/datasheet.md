@@ -23,7 +23,45 @@ Midrune multiplies a 125 MHz reference by 32 to a 4.000 GHz differential CML clo
 | DIV | out | divided clock, 125 MHz in lock |
 | VCTRL | out | control voltage, for test only |
 
-The logic that drives these pins (`midrune_ctrl`) is not built yet. Until it is, the benches drive them from sources behind 1 kohm.
+The control logic `midrune_ctrl` (`rtl/`) drives these pins. Its own ports are REF, RST_N, STANDBY, the register write port (REG_ADDR[3:0], REG_WDATA[7:0], REG_WE) and the outputs REG_RDATA[7:0], LOCK and CAL_FAIL.
+
+## Control logic
+
+The logic runs on REF. After reset it turns the bias on, starts the oscillator with the filter precharged to DAC code 8, and runs a binary search of the bank that counts both edges of DIV over 256 REF cycles for each of four decisions. It then measures the oscillator gain with the same counter at DAC taps 3 and 12 (1024 REF cycles each) and chooses the pump code from the difference of the two counts, because the gain at the lock point spans 68 to 140 MHz/V over the corners and a fixed pump current cannot hold the bandwidth. A difference outside 12 to 48 counts (a stuck DAC or a reversed gain) raises CAL_FAIL and leaves ICP at 4. Finally it precharges the filter, releases div8 on a REF rising edge, and releases the PFD and pump on the next falling REF edge. In lock the comparator moves the tracked DAC code by one every 8 cycles.
+
+| Count difference d (taps 12 and 3) | 41 or more | 33 to 40 | 28 to 32 | 24 to 27 | 22 to 23 | 19 to 21 | 17 to 18 | 16 or less |
+|---|---|---|---|---|---|---|---|---|
+| ICP code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+| Pump current at 1.8 V | 155 uA | 195 uA | 235 uA | 275 uA | 315 uA | 355 uA | 395 uA | 435 uA |
+
+LOCK is set after the number of exact 64-cycle windows in LOCKCFG (falling DIV edges counted against REF) with the tracked code inside 1 to 14. Any window that is not exact sets LOL and clears LOCK. A tracked code that reaches 0 or 15 reruns the search. A target outside every band raises CAL_FAIL and parks the loop with the pump high-impedance. A write of CTRL with EN set then starts a new search, and clearing EN returns the logic to its off state from any state.
+
+### Registers
+
+Registers are written on the rising REF edge with REG_WE high. A write to a reserved address (10 to 15), or of a value with a reserved bit set or out of range, changes nothing and sets REG_ERR.
+
+| Address | Name | Bits | Reset | Description |
+|---|---|---|---|---|
+| 0 | CTRL | 0 EN, 1 STANDBY, 2 BANK_OVR, 3 DAC_OVR, 4 TRACK_EN, 5 ICP_OVR | 0x11 | EN starts the sequence. The override bits take BANK, DAC and ICP as written instead of the search, tracking and gain calibration |
+| 1 | STATUS | 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 CAL_DONE, 4 IN_STANDBY, 5 REG_ERR | 0x00 | LOL and REG_ERR are sticky and cleared by writing 1 |
+| 2 | BANK | 3:0 | 8 | bank code in use, or the override |
+| 3 | DAC | 3:0 | 8 | tracked DAC code, or the override |
+| 4 | ICP | 2:0 | 4 | pump code in use, or the override |
+| 5 | SEARCH | 0 window 256 or 512 cycles, 4:1 fail threshold in counts | 0x0C | count window and CAL_FAIL threshold |
+| 6 | LOCKCFG | 3:0, 1 to 15 | 4 | exact windows to LOCK |
+| 7, 8 | COUNT | 7:0 and 11:8 | 0 | last count of the search or the gain calibration |
+| 9 | STATE | 3:0 | 0 | sequencer state (0 off, 1 bias, 2 precharge, 3 search, 4 gain, 5 preset, 6 acquire and lock, 7 fail, 8 entering standby, 9 standby, 10 wake) |
+
+### Standby and wake
+
+STANDBY (the pin or the CTRL bit) freezes the bank, tracked DAC and pump codes, sets the pump high-impedance, clears the PFD, and then turns off the oscillator, dividers, pump, bias and DAC. On wake, the bias and oscillator start, the DAC precharges the filter to the held tracked code, div8 is released on the 48th REF rising edge after STANDBY falls (384 ns), and PFD_RSTN, CP_HIZ and DAC_DRIVE follow on the next falling REF edge. If the search had not finished before standby (CAL_DONE low), wake runs the whole cold-start sequence instead.
+
+| Wake step | Time after STANDBY falls |
+|---|---|
+| STANDBY synchronised, bias and oscillator on, DAC precharge | 16 ns |
+| div8 released on a REF rising edge | 384 ns |
+| PFD and pump released on the next falling REF edge | 388 ns |
+| phase error under 100 ps | see the relock row |
 
 ## Enables by state
 
