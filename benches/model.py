@@ -34,6 +34,8 @@ PFD_LARGE = (-300e-12, 300e-12)
 PUSH_CURRENT = 2e-6
 DRIFT_KELVIN = 40.0
 RELEASE_SHIFTS = tuple(k * 125e-12 for k in range(8))
+# A release close to a 1 GHz edge can leave div8 in another state, so wait a whole DIV period and more
+RELEASE_WAIT = 10e-9
 NOISE_BAND = (1e6, 3e6)
 HIGH_BAND = (10e6, 50e6)
 CODE_TRIES = 4
@@ -394,13 +396,18 @@ def tuning(folder, vdd, corner):
             "step": step, "count": count, "lock_vctrl": (low, high), "kv_low": kv_low, "kv_high": kv_high}
 
 
+def probed_fixture(vctrl, code, bypass):
+    """Oscillator fixture with a 0 V probe in the tail reference line."""
+    text = fixture(vctrl, code, bypass)
+    original = "xsource ctsource ibp "
+    if text.count(original) != 1:
+        raise spice.SimulationError("the oscillator fixture no longer has the expected source line")
+    return text.replace(original, "vibp ibpsrc ibp 0\nxsource ctsource ibpsrc ")
+
+
 def free_run_deck(code, vctrl, push=0.0, temperature=None):
     """Free run with a 0 V probe in the tail reference line and an optional extra sink on it."""
-    text = fixture(vctrl, code)
-    original = "xsource ctsource ibp en vdd 0 vco_source"
-    if original not in text:
-        raise spice.SimulationError("the oscillator fixture no longer has the expected source line")
-    text = text.replace(original, "xsource ctsource ibpsrc en vdd 0 vco_source\nvibp ibpsrc ibp 0")
+    text = probed_fixture(vctrl, code, bypass=True)
     hot = f".temp {temperature:g}" if temperature is not None else ""
     return f"""oscillator at code {code} and VCTRL {vctrl:.4f} V
 {spice.header()}
@@ -490,11 +497,7 @@ wrdata noise.txt onoise_spectrum
 
 
 def bias_noise_deck(code, vctrl):
-    text = fixture(vctrl, code)
-    original = "xsource ctsource ibp en vdd 0 vco_source"
-    if original not in text:
-        raise spice.SimulationError("the oscillator fixture no longer has the expected source line")
-    text = text.replace(original, "xsource ctsource ibpsrc en vdd 0 vco_source\nvibp ibpsrc ibp 0")
+    text = probed_fixture(vctrl, code, bypass=False)
     return f"""tail reference noise at code {code} and VCTRL {vctrl:.4f} V
 {spice.header()}
 {text}
@@ -582,7 +585,7 @@ def release_deck(vdd, shifts, settle):
     held.add("en", 1)
     runs = []
     for index, shift in enumerate(shifts):
-        runs += [f"alterparam release = {settle + shift:.6e}", "reset", f"tran 1p {settle + 4e-9:.6e} 0 5p",
+        runs += [f"alterparam release = {settle + shift:.6e}", "reset", f"tran 1p {settle + RELEASE_WAIT:.6e} 0 5p",
                  f"wrdata release{index}.txt v(div)"]
     control = "\n".join(runs)
     return f"""div8 release on a REF edge
@@ -640,9 +643,12 @@ def release_error(folder, vdd):
         if np.any(div[held] > vdd / 2):
             raise spice.SimulationError(f"release run {index}: DIV was high while div8 was held in reset")
         moment = settle + shift
-        (error,) = blocks.release_errors(t, div, vdd / 2, [moment])
+        (delay,) = blocks.release_errors(t, div, vdd / 2, [moment])
+        # the PFD pairs this edge with the nearer REF edge, so the error wraps into half a period
+        error = (delay + PERIOD / 2) % PERIOD - PERIOD / 2
         errors.append(error)
-        spice.log(f"  release {shift * 1e12:3.0f} ps into the cycle: first DIV edge {error * 1e12:.0f} ps after REF")
+        spice.log(f"  release {shift * 1e12:3.0f} ps into the cycle: first DIV edge {delay * 1e12:.0f} ps after REF, "
+                  f"phase error {error * 1e12:+.0f} ps")
     return blocks.worst_magnitude(errors), errors
 
 

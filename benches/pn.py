@@ -105,7 +105,7 @@ def noise_deck(code, vctrl, holds, frequency):
     control = "\n".join(lines)
     return f"""oscillator noise into the held tank at code {code} and VCTRL {vctrl:.4f} V
 {spice.header()}
-{fixture(vctrl, code)}
+{fixture(vctrl, code, bypass=False)}
 * tank nodes held at the waveform's values, CT left to the coil and the source
 vhtp tp 0 dc 0.6
 vhtn tn 0 dc 0.6

@@ -3,6 +3,7 @@ Oscillator tail start-up and bypass release
 .param quiet=0
 .param link={quiet > 0.5 ? 1e9 : 1e-3}
 .param dummy={quiet > 0.5 ? 160 : 1e9}
+.param parked={quiet > 0.5 ? 1e-3 : 1e9}
 
 * supplies, wake and release
 vdd vdd 0 {vdd}
@@ -11,7 +12,7 @@ vbyp byp 0 dc 0 pulse(0 {vdd} 24n 100p 100p 676n 200u)
 
 * oscillator at code 9 near 4 GHz
 xcoil tp tn ct coil
-xcore tp tn vcore b0 b1 b2 b3 vdd 0 vco_core
+xcore tp tn vcore b0 b1 b2 b3 en vdd 0 vco_core
 vctlprobe vctrl vcore 0
 xsource ctsource ibp en byp vdd 0 vco_source
 vprobe ctsource ctlink 0
@@ -23,10 +24,12 @@ vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 {vdd}
 
-* The quiet run parks the source on a resistor near the centre-tap voltage, so the
-* release can be followed for microseconds without the 4 GHz steps.
+* The quiet run parks the source on a resistor near the centre-tap voltage and turns the
+* dividers and buffer off, so the release can be followed for microseconds in long steps.
 rlink ctlink ct {link}
 rdummy ctlink 0 {dummy}
+rloaden en enload {link}
+rloadoff enload 0 {parked}
 
 * divider and buffer inputs with 150 um of met4 a side
 rwdp tp wdp 1.5
@@ -37,11 +40,11 @@ rwbp tp wbp 1.5
 rwbn tn wbn 1.5
 cwbp wbp 0 12f
 cwbn wbn 0 12f
-xdiv4 wdp wdn d4p d4n ibdiv4 en vdd 0 cml_div2_4g
-xdiv2 d4p d4n d2p d2n ibdiv2 en vdd 0 cml_div2_2g
+xdiv4 wdp wdn d4p d4n ibdiv4 enload vdd 0 cml_div2_4g
+xdiv2 d4p d4n d2p d2n ibdiv2 enload vdd 0 cml_div2_2g
 cd2p d2p 0 10f
 cd2n d2n 0 10f
-xbuf wbp wbn outp outn ibout en vdd 0 outbuf
+xbuf wbp wbn outp outn ibout enload vdd 0 outbuf
 xspine outp outn 0 spine_load
 
 * bias, enabled with the oscillator as on a wake
@@ -70,6 +73,7 @@ ce2 e2 0 1p
 set num_threads=1
 
 * wake with the bypass closed, released at 700 ns
+echo "tail_start: wake and release with the oscillator running"
 tran 2p 900n 0 5p
 meas tran i_final avg v(t2) from=650n to=700n
 meas tran e_final avg v(e2) from=650n to=700n
@@ -98,6 +102,7 @@ echo "amplitude_deviation_pct = $&amplitude_deviation_pct"
 echo "release_step_pct = $&release_step_pct"
 
 * same release with the source parked, followed for 10 us
+echo "tail_start: release with the source parked, 10 us"
 alterparam quiet=1
 reset
 tran 1n 10.7u 0 1n
@@ -108,6 +113,7 @@ let release_peak_pct = 100*max(q_max/q_closed - 1, 1 - q_min/q_closed)
 echo "release_peak_pct = $&release_peak_pct"
 
 * settled shift from leakage through the filter, bypass open against closed
+echo "tail_start: operating points with the bypass open and closed"
 op
 let q_open = i(vprobe)
 set open_value = "$&q_open"

@@ -12,7 +12,7 @@ WINDOW = (0.4, 1.3)
 SWEEPS = {"diff": (2.5e9, 6.5e9, 401), "cm": (5e9, 14e9, 451)}
 
 
-def fixture(vctrl, code):
+def fixture(vctrl, code, bypass=True):
     """Tank, core, source, bias and the product's loads, with VCTRL and bank code set."""
     bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
     return f"""
@@ -22,9 +22,9 @@ ven en 0 {{vdd}}
 
 * oscillator
 xcoil tp tn ct coil
-xcore tp tn vcore b0 b1 b2 b3 vdd 0 vco_core
+xcore tp tn vcore b0 b1 b2 b3 en vdd 0 vco_core
 vctlprobe vctrl vcore 0
-xsource ctsource ibp en vdd 0 vco_source
+xsource ctsource ibp en {"en" if bypass else "0"} vdd 0 vco_source
 vprobe ctsource ct 0
 
 * Start every operating point near the real one, because the solver can settle on a false one

@@ -19,7 +19,7 @@ First review
      - Phase margin fell to 52 to 54 degrees at ss_hot, because every R times C of the filter grows about 1.35 times there and the Cp pole moves in towards the crossover.
      - Serious
      - Rz 9.3 kohm, Cz 50 pF, Cp 1.4 pF, R3 8 kohm, C3 0.4 pF, Icp 315 uA, Kv 110 MHz/V.
-     - Not built yet: the loop model and its rows bandwidth and phase_margin. The filter values are built (bench ``lpf_values``).
+     - Rows bandwidth and phase_margin (bench ``model``), with the filter values that the model bench measures at each corner.
    * - R2
      - Oscillator benches without the divider and buffer inputs judged a tank the product never has.
      - Serious
@@ -39,12 +39,12 @@ First review
      - A preset taken at another time step started the loop 3 to 5 MHz off.
      - Serious
      - The loop bench takes its code and VCTRL from free runs of the same deck at the same 5 ps step, and prints the error.
-     - Loop bench figure free_error_mhz, which fails the bench above 2 MHz. Row model_agreement is not built yet.
+     - Loop bench figure free_error_mhz, which fails the bench above 2 MHz, and row model_agreement.
    * - R6
      - REF passed a buffer that DIV did not, which took the static phase offset to the 50 ps lock limit.
      - Serious
      - Identical input buffers on both PFD inputs, a 150 to 200 ps reset pulse and pump mismatch within 5%.
-     - Rows lock_typical and lock_corners (loop bench, static_offset_ps). The spur bench is not built yet.
+     - Rows lock_typical and lock_corners (loop bench, static_offset_ps), and the spur bench's static_offset_ps for every mismatch sample.
    * - R7
      - The tank's 0.6 V level left the pfet varactor outside inversion and the CML inputs without headroom.
      - Serious
@@ -54,27 +54,27 @@ First review
      - The PFD kept stale state through standby and paired each REF with the wrong DIV edge after wake.
      - Serious
      - PFD_RSTN holds the PFD clear and gates REF at its input. PFD_RSTN and CP_HIZ are released on the falling REF edge after div8.
-     - The loop bench releases the PFD and pump in that order. Not built yet: the logic's wake sequence, rows relock and standby_current.
+     - The logic bench's standby cases check the release order and times. Rows relock (bench ``model``) and standby_current (bench ``standby``).
    * - R9
      - LOCK stayed high while the loop slipped a cycle every few windows.
      - Serious
      - Loss of lock on any window that is not exact, and LOCK only while the tracked code is inside 1 to 14.
-     - Not built yet: the logic and its bench.
+     - Logic bench cases ``slipping_loop``, ``drifted_lock_point`` and ``code_at_end_before_lock``.
    * - R10
      - The bank search never counted band 0, so no target above every band raised CAL_FAIL.
      - Serious
      - Band 0 is counted whenever the decisions end there.
-     - Not built yet: the logic and its bench.
+     - Logic bench cases ``target_above_every_band``, ``target_below_every_band`` and ``target_in_band0_upper_half``.
    * - M1
      - The tracked DAC code is good to one LSB, not half.
      - Minor
      - The relock budget uses one LSB (7 MHz).
-     - Not built yet: row relock.
+     - Row relock (bench ``model``), which starts from one LSB of frequency error.
    * - M2
      - The phase-noise budget used 27 C values at ss_hot.
      - Minor
      - Rp 305 ohm and A 0.5 V at 125 C.
-     - Not built yet: row phase_noise.
+     - Row phase_noise (bench ``pn``) at every corner, with the corner's own temperature.
    * - M3
      - The budget line for pump, PFD, bias, DAC and comparator was low.
      - Minor
@@ -89,7 +89,7 @@ First review
      - Short search windows raise false calibration failures.
      - Minor
      - The SEARCH field offers 256 and 512 cycles only.
-     - Not built yet: the logic and its bench.
+     - Logic bench cases ``register_writes_during_search`` and ``register_writes_during_standby`` (bad values are refused).
 
 Second review
 -------------
@@ -107,12 +107,12 @@ Second review
      - Warming in lock moves VCTRL by about 0.3 V over the temperature range, so a part that calibrated cold near the top of the window reaches tap 15, raises loss of lock and reruns the search in normal operation.
      - Serious
      - The tank's drift must be compensated (for example through the varactor bias) so that VCTRL stays within taps 1 to 14 between any two temperatures of the range.
-     - Not built yet: a model case sweeping temperature in lock (pending row ``temperature_in_lock``).
+     - The model's temperature case (figures temp_tap_min and temp_tap_max of bench ``model``). The drift is not compensated yet, so the pending row ``temperature_in_lock`` stands (finding L3).
    * - S2
      - STANDBY during the bank search freezes a trial code, and wake has no search, so the loop rails with CAL_FAIL low.
      - Serious
      - Wake runs the whole search unless CAL_DONE was set before standby, and a tracked code at 0 or 15 after pump release reruns it whether or not LOCK is set.
-     - Not built yet: the logic bench case (pending row ``standby_during_search``).
+     - Logic bench cases ``standby_during_search`` and ``code_at_end_before_lock``.
    * - S3
      - One DAC_EN signal cannot select off, precharge and tracking, so the string could hold VCTRL in lock.
      - Serious
@@ -122,9 +122,119 @@ Second review
      - A divider reset to zero first rises 4 ns after release, not 1 ns, and the relock then overruns.
      - Serious
      - div8 resets to state 3, so OUT rises on the first CLK edge that samples RSTN high.
-     - div8 bench ``div_div8``. Not built yet: the worst starting error on transistors at each corner, used by the relock model (pending row ``div8_release_error``).
+     - div8 bench ``div_div8``, and the model bench's release runs at eight moments of the 1 GHz cycle at each corner, whose worst error the relock model takes. Those runs found a four-count slip, which is now mended (note on the divider release slip).
    * - S5
      - Bandwidth is judged at one lock point a corner, and a trimmed pump code can hide a miss of the delivered part.
      - Serious
      - Evaluate bandwidth, phase margin, jitter and relock at ICP's reset value and at the lowest and highest oscillator gain over every lock point the search can leave, and report the worst.
-     - Not built yet: the loop model (pending row ``gain_spread_rows``).
+     - Rows bandwidth, phase_margin, jitter and relock (bench ``model``), each the worst over the lowest and highest lock-point gain with the pump code that the logic's gain calibration chooses. The model bench also prints the figures at the fixed code 4 (``bw_fixed_code4_mhz``).
+
+Review of the first loop
+------------------------
+
+The landed netlists, benches and waveforms of the first closed loop were read as at a design review. Figures below are schematic and come from the model bench (``model``) unless another bench is named. The sign-off run that gives the figures of every row at every corner is named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Code
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the fixed 315 uA pump (ICP code 4) the closed-loop bandwidth at tt spans 2.93 to 3.93 MHz over the lowest and highest gain of the lock points that the search can leave (94 to 123 MHz/V), against 1.75 to 3.25 MHz. Over the corners the lock-point gain spans 77 to 140 MHz/V, so no fixed pump current meets the row.
+     - Serious
+     - The logic measures the oscillator gain itself: it counts both DIV edges over 1024 REF cycles with the filter precharged to DAC taps 3 and 12, and takes the pump code from the difference of the two counts (datasheet, control logic). The plan change had its own review (next table). The model evaluates bandwidth, margin, jitter and relock with the code that this calibration picks at each corner.
+     - Rows bandwidth and phase_margin at every corner. Logic bench cases ``gain_calibration_*``. The model bench prints the fixed-code figures (``bw_fixed_code4_*``) beside the rows.
+   * - L2
+     - The loop settled with a static phase offset of -35 to -38 ps at tt and ss_hot, against 15 ps in the plan. The pump's 1 to 3% current mismatch over the reset overlap explains about 5 ps.
+     - Serious
+     - See the note on the pump's static offset for the cause found and the fix.
+     - The spur bench's static_offset_ps for each of its 10 mismatch samples, and the loop bench's static_offset_ps. The remaining figure stands in ``signoff/pending`` (``loop_static_offset``) where it is still over 15 ps.
+   * - L3
+     - Warming in lock walks the tracked DAC code to its end. The tank drifts by -665 kHz/K at tt, -790 kHz/K at ss_hot and -480 kHz/K at ff_cold, so between calibration at one end of -40 to 125 C and operation at the other VCTRL would have to reach -1.1 to 2.4 V, far outside taps 1 to 14.
+     - Serious
+     - Not fixed. The drift is about the width of the control window, so the varactor bias would have to carry a temperature term of about 6 mV/K. The model's temperature case (figures ``temp_tap_min``, ``temp_tap_max``, ``temp_vctrl_min_v`` and ``temp_vctrl_max_v``, with the tracking lag at a 10 K/ms slew) shows the miss at every corner.
+     - Pending row ``temperature_in_lock``, with the model's figures.
+   * - L4
+     - The bias current spans 12 to 39 uA over crossed resistor corners, so the core's current and amplitude follow it.
+     - Minor
+     - The pn bench was run once at the lowest-current crossing (ss, -40 C, 1.71 V, resistors and capacitors high). It gives -106.9 dBc/Hz at 1 MHz, with the tail group at -107.6 dBc/Hz and the amplitude at 0.96 V, which misses the -108 dBc/Hz row by 1.1 dB.
+     - Listed case ``crossing_bias_spread`` in ``signoff/pending``.
+   * - L5
+     - The osc bench read the pair's gm by device name, which an extracted netlist renames.
+     - Minor
+     - The bench finds the pair in ``$SIGNOFF_NETLIST`` by terminal nets (gate on one tank port, drain or source on the other), whatever the names, and sums the gm of every device of each side. The start-up gain at tt is 4.251, as before.
+     - Row startup_gain (bench ``osc``), and the parser's tests in ``tests/test_osc.py``, including a pair split into 160 renamed devices.
+   * - L6
+     - ``doc/tuning_tt.png`` drew 15 of the 16 bands as straight lines between their window ends.
+     - Minor
+     - ``make tuning`` runs the osc bench over every code at ten VCTRL points from 0.4 to 1.3 V, and the plot draws those simulated points.
+     - ``doc/tuning_tt.png``.
+
+Review of the loop-gain calibration
+-----------------------------------
+
+The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bits, the 12-bit COUNT and the STATE register) was reviewed by a reviewer who had only the specification and the changed plan, working concrete cases. The plan gave no filter values, so the reviewer fitted a typical loop to the plan's figures for the corner cases. Codes C1 to C10 are the reviewer's R1 to R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Code
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The code is taken from the gain between taps 3 and 12, but the loop runs at the lock-point gain, 68 to 100 MHz/V at ff_cold. With PFD and Icp·Rz spread the reviewer's loop reached 1.75 MHz at ff_cold.
+     - Serious
+     - No change to the calibration. The model judges the rows at the lowest and highest lock-point gain with the code that the chord gives.
+     - Rows bandwidth and phase_margin at every corner (bench ``model``). At ff_cold the bandwidth is 2.32 to 3.06 MHz in the development run of the model bench.
+   * - C2
+     - The taps scale with VDD, which moves the measured chord by about 5% at the supply corners.
+     - Serious
+     - The model now scales every tap with the corner's supply (note on the tail noise count), so the code it takes is the one the chip takes at 1.71 and 1.89 V.
+     - Rows bandwidth and phase_margin at ss_hot and ff_cold.
+   * - C3
+     - A count window that is not locked to DIV reads each count one high or low, so d can be two counts off and the code one step off.
+     - Serious
+     - Not changed. The model prints the bandwidth with the count two either side (``bw_count_spread_low_mhz``, ``bw_count_spread_high_mhz``). At ss_hot the low end falls to 1.48 MHz in the development run.
+     - Listed case ``gain_count_quantisation`` in ``signoff/pending``.
+   * - C4
+     - A stuck DAC gives d = 0 and a reversed gain a negative d, and either would take an extreme pump code.
+     - Serious
+     - A difference outside 12 to 48 counts raises CAL_FAIL and keeps ICP at 4.
+     - Logic bench cases ``gain_calibration_fails_at_scale_0.30`` and ``gain_calibration_fails_at_scale_-0.50``.
+   * - C5
+     - A write of ICP during the calibration is overwritten, and DAC_OVR might disturb the counts.
+     - Serious
+     - Not changed. ICP_OVR is taken when a sequence starts, and with it set the written ICP is kept. The gain counts always use taps 3 and 12, whatever DAC_OVR holds.
+     - Logic bench case ``register_writes_during_search``.
+   * - C6
+     - Standby before CAL_DONE reruns the whole sequence on wake, and a drift in standby moves the lock point under the held pump code.
+     - Minor
+     - The rerun is the intended behaviour (S2). The drift case is evaluated by the drift relock only.
+     - Logic bench case ``standby_during_search``, stretch row drift_relock.
+   * - C7
+     - The filter may not settle to a quarter count within 40 cycles of a 0.54 V tap step.
+     - Minor
+     - The settling wait before each gain count is now 63 cycles (504 ns). Settling of that step on transistors was not simulated.
+     - Listed case ``gain_tap_settling`` in ``signoff/pending``.
+   * - C8
+     - The calibration adds 17 us, so cold start misses the 12 us stretch row.
+     - Minor
+     - Accepted. The model's cold start is 29.1 us.
+     - Stretch row cold_start, listed in ``signoff/pending``.
+   * - C9
+     - COUNT is read in two bytes and can tear, and the DIV counter is a clock domain of its own.
+     - Minor
+     - Not changed. COUNT changes only at the end of a count, so a read tears only if a count ends between the two reads. The DIV domain belongs to the logic's timing flow.
+     - Listed case ``count_read_tearing``. The flow rows are pending.
+   * - C10
+     - The plan gives no filter values at the corners.
+     - Note
+     - The model bench measures Rz, Cz, Cp, R3 and C3 and the loads on VCTRL at each corner and prints them (``rz_kohm`` and the rest).
+     - Bench ``model`` at every corner.

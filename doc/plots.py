@@ -1,5 +1,7 @@
 """Datasheet plots from the bench folders of a sign-off run and the tuning sweep"""
 import argparse
+import json
+import sys
 import re
 from pathlib import Path
 
@@ -78,17 +80,47 @@ def lock(table, out):
     print(f"wrote {out}")
 
 
+def phase_noise(parameters, corner, out):
+    """Output phase noise by source from the model, at the pump code that the logic chooses."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model import calibration, noise
+    from model.parameters import check
+    p = check(json.loads(Path(parameters).read_text()))
+    chosen = calibration.choose(p)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for kv, style in ((p["kv_low"], "--"), (p["kv_high"], "-")):
+        f, curves = noise.curves(p, chosen["icp"], kv)
+        for index, (name, level) in enumerate(curves.items()):
+            label = f"{name}" if style == "-" else None
+            axes.semilogx(f, level, style, color=f"C{index}", lw=1.0 if name != "total" else 1.8, label=label)
+    axes.set_ylim(-170, -80)
+    axes.set_xlabel("offset from 4 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise by source at {corner}, model, ICP code {chosen['code']}\n"
+                   "solid at the highest lock-point gain, dashed at the lowest")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/midrune/spec", help="spec folder of a sign-off run")
     parser.add_argument("--tuning", default="build/tuning", help="run folder of make tuning")
-    parser.add_argument("--only", choices=["tuning", "lock"])
+    parser.add_argument("--only", choices=["tuning", "lock", "noise"])
+    parser.add_argument("--noise-corner", default="ss_hot", help="corner of the phase-noise plot")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
-    if args.only != "lock":
+    if args.only in (None, "tuning"):
         tuning(args.tuning, Path(args.out) / "tuning_tt.png")
-    if args.only != "tuning":
+    if args.only in (None, "lock"):
         lock(Path(args.run) / "loop" / "tt" / "phase_error_oscdiv.txt", Path(args.out) / "lock_tt.png")
+    if args.only in (None, "noise"):
+        corner = args.noise_corner
+        phase_noise(Path(args.run) / "model" / corner / "parameters.json", corner,
+                    Path(args.out) / f"phase_noise_{corner}.png")
 
 
 if __name__ == "__main__":

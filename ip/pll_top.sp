@@ -5,8 +5,8 @@
 
 * oscillator
 xcoil tp tn ct coil
-xcore tp tn VCTRL BANK0 BANK1 BANK2 BANK3 VDD VSS vco_core
-xsource ct ibp_vco VCO_EN VDD VSS vco_source
+xcore tp tn VCTRL BANK0 BANK1 BANK2 BANK3 VCO_EN VDD VSS vco_core
+xsource ct ibp_vco VCO_EN DAC_DRIVE VDD VSS vco_source
 
 * divider chain
 xdiv4 tp tn d4p d4n ibn_div4 VCO_EN VDD VSS cml_div2_4g

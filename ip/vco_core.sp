@@ -1,6 +1,6 @@
 * LC oscillator core
 
-.subckt vco_core TP TN VCTRL B0 B1 B2 B3 VDD VSS
+.subckt vco_core TP TN VCTRL B0 B1 B2 B3 EN VDD VSS
 
 * cross-coupled pair
 xpairp TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd=23.2 ps=33.2  $ 400 um for a start-up gain above 2.5 in band 0 at ss_hot with the bank on
@@ -117,7 +117,8 @@ xrfn3 fn3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 * varactor bias from VDD
 xrdivtop VDD vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=6  $ string top, 0.9 of VDD on vbias2
 xrdivmid vbias2 vbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=9  $ string middle, 0.75 of VDD on vbias1
-xrdivbot vbias1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45  $ string bottom, about 33 uA through the string
+xrdivbot vbias1 vfoot VSS sky130_fd_pr__res_high_po w=0.35 l=45  $ string bottom, about 33 uA through the string
+xdivsw vfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ opens the string in standby, small against the 46 kohm leg
 xcbias1 vbias1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ quiets the string against supply noise
 xcbias2 vbias2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ as cbias1
 

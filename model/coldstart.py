@@ -5,6 +5,8 @@ from . import calibration, counts, transient
 RESET_RELEASE = 2
 BIAS = 64
 PRECHARGE = 40
+SEARCH_SETTLE = 8
+GAIN_SETTLE = 63
 DECISIONS = 4
 LOCK_WINDOW = 64
 LOCK_WINDOWS = 4
@@ -15,11 +17,11 @@ CYCLES = 1500
 def sequence(window, band_zero):
     """Steps from reset to the release of div8, in REF cycles."""
     steps = [("reset release", RESET_RELEASE), ("bias", BIAS), ("precharge", PRECHARGE)]
-    steps += [(f"decision {k + 1}", window) for k in range(DECISIONS)]
+    steps += [(f"decision {k + 1}", SEARCH_SETTLE + window) for k in range(DECISIONS)]
     if band_zero:
-        steps.append(("band 0 count", window))
-    steps += [("gain precharge, low tap", PRECHARGE), ("gain count, low tap", calibration.WINDOW),
-              ("gain precharge, high tap", PRECHARGE), ("gain count, high tap", calibration.WINDOW),
+        steps.append(("band 0 count", SEARCH_SETTLE + window))
+    steps += [("gain settle, low tap", GAIN_SETTLE), ("gain count, low tap", calibration.WINDOW),
+              ("gain settle, high tap", GAIN_SETTLE), ("gain count, high tap", calibration.WINDOW),
               ("final precharge", PRECHARGE)]
     return steps
 

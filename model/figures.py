@@ -33,15 +33,28 @@ def jitter_rows(p, icp):
     return max(results, key=lambda result: result["total"])
 
 
+def relock_or_bound(model, phase_error, frequency_error):
+    """Worst relock time, or the run's length when the loop has not settled by its end.
+
+    A loop that never settles (a broken filter, say) must still give a figure, and the
+    run's length is a lower bound of its relock time.
+    """
+    try:
+        return relock.worst(model, phase_error, frequency_error)["time"], True
+    except relock.SettleError:
+        return relock.PFD_RELEASE + relock.CYCLES / model.f_ref, False
+
+
 def relock_rows(p, icp):
     """Relock and drift relock, each the longest over both gains and both signs of each error."""
-    rows = {"relock": 0.0, "drift_relock": 0.0}
+    rows = {"relock": 0.0, "drift_relock": 0.0, "settled": True}
     drift = relock.drift_error(p["drift_hz_per_k"], p["lsb_hz"])
     for end in ("low", "high"):
         model = transient.Loop.from_parameters(p, icp, p[f"kv_{end}"])
-        rows["relock"] = max(rows["relock"], relock.worst(model, p["div8_release_error"], p["lsb_hz"])["time"])
-        rows["drift_relock"] = max(rows["drift_relock"],
-                                   relock.worst(model, p["div8_release_error"], drift)["time"])
+        for name, frequency_error in (("relock", p["lsb_hz"]), ("drift_relock", drift)):
+            time, settled = relock_or_bound(model, p["div8_release_error"], frequency_error)
+            rows[name] = max(rows[name], time)
+            rows["settled"] = rows["settled"] and settled
     return rows
 
 
@@ -56,8 +69,13 @@ def cold_start_row(p, icp):
     for end in ("low", "high"):
         model = transient.Loop.from_parameters(p, icp, p[f"kv_{end}"])
         for sign in (1, -1):
-            time, _ = coldstart.cold_start(model, p["search_window"], band_zero, sign * p["div8_release_error"],
-                                           residual)
+            try:
+                time, _ = coldstart.cold_start(model, p["search_window"], band_zero, sign * p["div8_release_error"],
+                                               residual)
+            except transient.TransientError:
+                # no lock within the run, so its length stands as a lower bound
+                steps = coldstart.sequence(p["search_window"], band_zero)
+                time = (sum(c for _, c in steps) + coldstart.CYCLES) / p["f_ref"]
             longest = max(longest, time)
     return longest
 
@@ -94,6 +112,10 @@ def evaluate(parameters):
     jitter = jitter_rows(p, icp)
     jitter_fixed = jitter_rows(p, fixed)
 
+    # bandwidth if the count lands two counts either side, as an asynchronous window can
+    spread = [loop_rows(p, p["icp_codes"][calibration.icp_code(chosen["difference"] + k)])
+              for k in (-2, 2)]
+
     # time-domain rows
     wake = relock_rows(p, icp)
     wake_fixed = relock_rows(p, fixed)
@@ -116,6 +138,9 @@ def evaluate(parameters):
         "bw_fixed_code4_low_mhz": rows_fixed["bw_low"] / 1e6,
         "bw_fixed_code4_high_mhz": rows_fixed["bw_high"] / 1e6,
         "pm_fixed_code4_deg": rows_fixed["pm"],
+        "bw_count_spread_low_mhz": min(r["bw_low"] for r in spread) / 1e6,
+        "bw_count_spread_high_mhz": max(r["bw_high"] for r in spread) / 1e6,
+        "pm_count_spread_deg": min(r["pm"] for r in spread),
         "jitter_ps": jitter["total"] * 1e12,
         "jitter_pump_ps": jitter["pump"] * 1e12,
         "jitter_filter_ps": jitter["filter"] * 1e12,
@@ -126,6 +151,7 @@ def evaluate(parameters):
         "relock_us": wake["relock"] * 1e6,
         "drift_relock_us": wake["drift_relock"] * 1e6,
         "relock_fixed_code4_us": wake_fixed["relock"] * 1e6,
+        "relock_settled": int(wake["settled"]),
         "cold_start_us": start * 1e6,
         "temp_tap_min": sweep["tap_min"],
         "temp_tap_max": sweep["tap_max"],

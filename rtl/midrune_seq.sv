@@ -66,7 +66,7 @@ module midrune_seq (
   localparam logic [11:0] BIAS_CYCLES      = 12'd64;
   localparam logic [11:0] PRECHARGE_CYCLES = 12'd40;
   localparam logic [5:0]  SEARCH_SETTLE    = 6'd8;
-  localparam logic [5:0]  GAIN_SETTLE      = 6'd40;
+  localparam logic [5:0]  GAIN_SETTLE      = 6'd63;
   localparam logic [10:0] GAIN_LENGTH      = 11'd1024;
   localparam logic [3:0]  MID_CODE         = 4'd8;
   localparam logic [3:0]  GAIN_LOW_TAP     = 4'd3;

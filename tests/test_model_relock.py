@@ -84,3 +84,16 @@ def test_drift_error_adds_one_lsb():
     print("40 K of 200 kHz/K plus 7 MHz is 15 MHz, for either sign of drift")
     assert relock.drift_error(-200e3, 7e6) == pytest.approx(15e6)
     assert relock.drift_error(200e3, 7e6) == pytest.approx(15e6)
+
+
+def test_unsettled_relock_gives_a_bound_not_a_crash():
+    print("with Rz a twentieth of its value the loop rings: relock reports the run's length and relock_settled = 0")
+    import json
+    from pathlib import Path
+    from model.figures import evaluate
+    sample = json.loads((Path(__file__).parent / "cases" / "model_params_tt.json").read_text())
+    sample["rz"] = sample["rz"] / 20
+    result = evaluate(sample)
+    assert result["pm_deg"] < 20
+    assert result["relock_settled"] == 0
+    assert result["relock_us"] == pytest.approx(0.388 + 1500 * 8e-3)

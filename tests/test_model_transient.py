@@ -102,9 +102,10 @@ def test_start_beyond_half_a_period_raises():
 
 
 def test_cold_start_sequence_of_a_locked_loop():
-    print("cold start: 3298 cycles of sequence, half a cycle, then four windows")
+    print("cold start: 3376 cycles of sequence (2 + 64 + 40 + 4 x (8 + 256) + 2 x (63 + 1024) + 40), "
+          "half a cycle, then four windows")
     total, steps = coldstart.cold_start(loop_at(), 256, False, 0.0, 0.0)
-    assert sum(c for _, c in steps) == 3298
-    assert total == pytest.approx((3298 + 0.5 + 0.5 + 256) * T_REF)
+    assert sum(c for _, c in steps) == 3376
+    assert total == pytest.approx((3376 + 0.5 + 0.5 + 256) * T_REF)
     with_zero, steps = coldstart.cold_start(loop_at(), 256, True, 0.0, 0.0)
-    assert with_zero - total == pytest.approx(256 * T_REF)
+    assert with_zero - total == pytest.approx(264 * T_REF)

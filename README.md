@@ -16,6 +16,9 @@ bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the da
 | Folder | Contents |
 |---|---|
 | `ip/` | one subcircuit a block, and `pll_top.sp` connecting them with estimated wire loads |
+| `rtl/` | the control logic `midrune_ctrl` in SystemVerilog, and the wrapper that cosimulates it in ngspice |
+| `tb/` | the logic's self-checking testbench and its reset test, with the band table generated from the model |
+| `model/` | the phase-domain loop model: loop algebra, noise by source, relock, cold start and temperature |
 | `models/` | the coil model, the spine load and the behavioural stand-ins of the two-run scheme |
 | `benches/` | ngspice decks and the Python command benches |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
@@ -47,14 +50,14 @@ Figures marked schematic come from the transistor netlists with estimated wire l
 
 ## Tools
 
-The project needs ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Python 3.11, GNU make, and the `signoff` command installed on this machine. `signoff` judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Python 3.11, GNU make, and the `signoff` command installed on this machine. `make cosim` builds the logic's cosimulation library for the loop bench with `ngspice vlnggen`, and must run before `signoff run`. `signoff` judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Running it
 
 On a fresh machine, the sign-off run is:
 
 ```
-python3 -m pip install -r requirements.txt && signoff run signoff/midrune.toml
+python3 -m pip install -r requirements.txt && make cosim && signoff run signoff/midrune.toml
 ```
 
 and the tests are:

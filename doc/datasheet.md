@@ -52,6 +52,8 @@ Registers are written on the rising REF edge with REG_WE high. A write to a rese
 | 7, 8 | COUNT | 7:0 and 11:8 | 0 | last count of the search or the gain calibration |
 | 9 | STATE | 3:0 | 0 | sequencer state (0 off, 1 bias, 2 precharge, 3 search, 4 gain, 5 preset, 6 acquire and lock, 7 fail, 8 entering standby, 9 standby, 10 wake) |
 
+The tank drifts by -480 to -790 kHz/K over the corners. The model assumes that the temperature changes by at most 10 K/ms in lock. The drift is not compensated yet, so a part calibrated at one end of -40 to 125 C can run its tracked DAC code to 0 or 15 at the other end, which raises LOL and reruns the search.
+
 ### Standby and wake
 
 STANDBY (the pin or the CTRL bit) freezes the bank, tracked DAC and pump codes, sets the pump high-impedance, clears the PFD, and then turns off the oscillator, dividers, pump, bias and DAC. On wake, the bias and oscillator start, the DAC precharges the filter to the held tracked code, div8 is released on the 48th REF rising edge after STANDBY falls (384 ns), and PFD_RSTN, CP_HIZ and DAC_DRIVE follow on the next falling REF edge. If the search had not finished before standby (CAL_DONE low), wake runs the whole cold-start sequence instead.
@@ -65,7 +67,7 @@ STANDBY (the pin or the CTRL bit) freezes the bank, tracked DAC and pump codes, 
 
 ## Enables by state
 
-DAC_DRIVE is separate from DAC_EN, so the string can feed the comparator in lock while the tap switch stays open and the pump alone steers VCTRL.
+DAC_DRIVE is separate from DAC_EN, so the string can feed the comparator in lock while the tap switch stays open and the pump alone steers VCTRL. DAC_DRIVE also closes the bypass of the oscillator's tail-bias filter, so the tail current settles within 250 ns at wake and the filter (a 4 Mohm line into the tail's gate) is active only in lock, where it removes the reference current's noise.
 
 | State | BIAS_EN | VCO_EN | DIV_RSTN | PFD_RSTN | CP_EN | CP_HIZ | DAC_EN | DAC_DRIVE |
 |---|---|---|---|---|---|---|---|---|
