@@ -601,8 +601,7 @@ def settings(argv=None):
     parser.add_argument("--standin", choices=["oscdiv", "osc", "div", "none"],
                         default=os.environ.get("LOOP_STANDIN", "oscdiv"),
                         help="what replaces transistors in the settling run")
-    # signoff gives each bench and corner one core, so the two loop runs go one after the other
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_JOBS", 1)),
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_JOBS", 2)),
                         help="ngspice processes side by side")
     parser.add_argument("--timeout-s", type=float, default=3300)
     parser.add_argument("--parameters", help="model parameters from a JSON file instead of the block runs")

@@ -43,6 +43,17 @@ TRIES = 8
 CURRENT_SKEW = 2.2e-9
 
 
+def free_frequency(code, vctrl, folder):
+    """Free-running frequency of one bank code at one VCTRL."""
+    name = f"osc_{code}_{vctrl:.3f}".replace(".", "p")
+    spice.run(kicked_transient(f"oscillator at code {code} and VCTRL {vctrl:.3f} V", vctrl, code,
+                               ("tp", "tn"), OSC_STEP, OSC_LENGTH), "osc", folder / name)
+    t, (tp, tn) = spice.read_wrdata(folder / name / "run.txt", 2)
+    if t[-1] < 0.999 * OSC_LENGTH:
+        raise spice.SimulationError(f"{name} stopped at {t[-1]:.3g} s")
+    return oscillation_frequency(t, tp - tn, OSC_SETTLED)
+
+
 def lock_point(corner, vdd, folder):
     """Bank code, lock VCTRL and oscillator gain from pairs of free-running transients."""
     table = BANDS.get(corner)
@@ -56,13 +67,7 @@ def lock_point(corner, vdd, folder):
         points = (centre - SPAN, centre + SPAN)
         found = []
         for vctrl in points:
-            name = f"osc_{code}_{vctrl:.3f}".replace(".", "p")
-            spice.run(kicked_transient(f"oscillator at code {code} and VCTRL {vctrl:.3f} V", vctrl, code,
-                                       ("tp", "tn"), OSC_STEP, OSC_LENGTH), "osc", folder / name)
-            t, (tp, tn) = spice.read_wrdata(folder / name / "run.txt", 2)
-            if t[-1] < 0.999 * OSC_LENGTH:
-                raise spice.SimulationError(f"{name} stopped at {t[-1]:.3g} s")
-            found.append(oscillation_frequency(t, tp - tn, OSC_SETTLED))
+            found.append(free_frequency(code, vctrl, folder))
             spice.log(f"spur: code {code} at {vctrl:.3f} V runs at {found[-1] / 1e9:.5f} GHz")
         kv = (found[1] - found[0]) / (points[1] - points[0])
         if kv <= 0:
@@ -101,17 +106,6 @@ print pin_g pin_b
     if impedance.real < 0 or impedance.imag >= 0:
         raise spice.SimulationError(f"control pin is not a lossy capacitance: {impedance:.4g} ohm")
     return impedance.real, -1 / (2 * np.pi * F_REF * impedance.imag)
-
-
-def free_frequency(code, vctrl, folder):
-    """Free-running frequency of one bank code at one VCTRL."""
-    name = f"osc_{code}_{vctrl:.3f}".replace(".", "p")
-    spice.run(kicked_transient(f"oscillator at code {code} and VCTRL {vctrl:.3f} V", vctrl, code,
-                               ("tp", "tn"), OSC_STEP, OSC_LENGTH), "osc", folder / name)
-    t, (tp, tn) = spice.read_wrdata(folder / name / "run.txt", 2)
-    if t[-1] < 0.999 * OSC_LENGTH:
-        raise spice.SimulationError(f"{name} stopped at {t[-1]:.3g} s")
-    return oscillation_frequency(t, tp - tn, OSC_SETTLED)
 
 
 def pump_code(code, vdd, folder):
@@ -287,11 +281,15 @@ def main():
     ref_edges = crossings(t, ref, vdd / 2)
     div_edges = crossings(t, div, vdd / 2)
     ref_edges = ref_edges[(ref_edges > start) & (ref_edges < stop)]
-    div_edges = div_edges[(div_edges > start - T_REF / 2) & (div_edges < stop + T_REF / 2)]
-    if ref_edges.size != FFT_CYCLES or div_edges.size != FFT_CYCLES:
+    if ref_edges.size != FFT_CYCLES or div_edges.size < FFT_CYCLES:
         raise spice.SimulationError(f"found {ref_edges.size} REF and {div_edges.size} DIV edges "
                                     f"in {FFT_CYCLES} cycles")
-    pins = float(np.mean(div_edges - ref_edges))
+
+    # pair each REF edge with its nearest DIV edge, because a window edge can fall on a DIV edge
+    nearest = div_edges[np.abs(div_edges[None, :] - ref_edges[:, None]).argmin(axis=1)]
+    if np.any(np.abs(nearest - ref_edges) > T_REF / 4):
+        raise spice.SimulationError("a REF edge has no DIV edge within a quarter cycle")
+    pins = float(np.mean(nearest - ref_edges))
     offset = pins - residual / slope
     spur = spur_dbc(kv, amplitude, F_REF)
     spice.log(f"spur: {len(tried)} tries, residual {residual * 1e15:+.4f} fC a cycle, "
