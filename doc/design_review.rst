@@ -151,8 +151,8 @@ The landed netlists, benches and waveforms of the first closed loop were read as
    * - L2
      - The loop settled with a static phase offset of -35 to -38 ps at tt and ss_hot, against 15 ps in the plan. The pump's 1 to 3% current mismatch over the reset overlap explains about 5 ps.
      - Serious
-     - See the note on the pump's static offset for the cause found and the fix.
-     - The spur bench's static_offset_ps for each of its 10 mismatch samples, and the loop bench's static_offset_ps. The remaining figure stands in ``signoff/pending`` (``loop_static_offset``) where it is still over 15 ps.
+     - Cause found with a short bench (``benches/offset.sp``): most of it is the oscillator stand-in's slow DIV edge (about 350 ps), which the detector's input gates see 23.5 ps later than the 100 ps REF edge at tt. With div8 on transistors driving DIV the offset is -19.9 ps at tt and -14.3 ps at ss_hot. The rest is the pump's switch timing at the high tt lock point and the HIZ line kicked through its 1 kohm driver. A first fix (stronger detector input gates, a capacitor on HIZ) lost the UP current in two spur mismatch samples and was taken out (note on the static phase offset in lock).
+     - The spur bench's static_offset_ps for each of its 10 mismatch samples, and the loop bench's static_offset_ps. Pending row ``loop_static_offset``.
    * - L3
      - Warming in lock walks the tracked DAC code to its end. The tank drifts by -665 kHz/K at tt, -790 kHz/K at ss_hot and -480 kHz/K at ff_cold, so between calibration at one end of -40 to 125 C and operation at the other VCTRL would have to reach -1.1 to 2.4 V, far outside taps 1 to 14.
      - Serious
@@ -192,7 +192,7 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
      - The code is taken from the gain between taps 3 and 12, but the loop runs at the lock-point gain, 68 to 100 MHz/V at ff_cold. With PFD and Icp·Rz spread the reviewer's loop reached 1.75 MHz at ff_cold.
      - Serious
      - No change to the calibration. The model judges the rows at the lowest and highest lock-point gain with the code that the chord gives.
-     - Rows bandwidth and phase_margin at every corner (bench ``model``). At ff_cold the bandwidth is 2.32 to 3.06 MHz in the development run of the model bench.
+     - Rows bandwidth and phase_margin at every corner (bench ``model``). At ff_cold the bandwidth is 2.32 to 3.06 MHz (sign-off run named in the README).
    * - C2
      - The taps scale with VDD, which moves the measured chord by about 5% at the supply corners.
      - Serious
@@ -201,7 +201,7 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
    * - C3
      - A count window that is not locked to DIV reads each count one high or low, so d can be two counts off and the code one step off.
      - Serious
-     - Not changed. The model prints the bandwidth with the count two either side (``bw_count_spread_low_mhz``, ``bw_count_spread_high_mhz``). At ss_hot the low end falls to 1.48 MHz in the development run.
+     - Not changed. The model prints the bandwidth with the count two either side (``bw_count_spread_low_mhz``, ``bw_count_spread_high_mhz``). At ss_hot the low end falls to 1.48 MHz (sign-off run named in the README).
      - Listed case ``gain_count_quantisation`` in ``signoff/pending``.
    * - C4
      - A stuck DAC gives d = 0 and a reversed gain a negative d, and either would take an extreme pump code.
