@@ -22,9 +22,9 @@ A DC draw on VCTRL or VCZ is not a cause. The table lists what each block draws 
 
 ## First attempt, taken out
 
-The input NANDs of the detector were given 8 um series nfets and 2 um pfets instead of 1.3 um for both, which puts their threshold at 0.41 of VDD so that a slow edge is seen nearly as early as a fast one, and the pump was given a 0.5 pF MIM capacitor from HIZ to VSS, which holds the kick near 20 mV. On the offset bench this cut the offset with the stand-in's edge to -7.8 ps at tt and -1.7 ps at ss_hot.
+The input NANDs of the detector were given 8 um series nfets and 2 um pfets instead of 1.3 um for both, which puts their threshold at 0.41 of VDD so that a slow edge is seen nearly as early as a fast one, and the pump was given a 0.5 pF MIM capacitor from HIZ to VSS, which holds the kick near 20 mV. On the offset bench this cut the offset with the stand-in's edge to -7.8 ps at tt, -1.7 ps at ss_hot and +8.2 ps at ff_cold, with div8's edge to -10.6 ps, -2.5 ps and +1.8 ps, and with equal edges to -7.4 ps, +4.7 ps and -1.1 ps.
 
-In the first whole sign-off run with this change, which was stopped once this was seen, mismatch samples 1 and 10 of the spur bench read the pump's UP current as -0.05 and -0.07 uA in its hold runs, where samples 2 to 8 completed with a positive UP current, and the bench stopped. The same hold run of sample 1, repeated with the earlier detector and pump and nothing else changed, gave 198.5 uA at pump code 1 (a development run of that one deck, schematic, seed 1). The change was taken out, so the detector and pump are as they were before it, and the offset stands as listed in `signoff/pending`. The cause of the lost UP pulse was not found. A further attempt must be run over the spur bench's mismatch samples before it lands.
+In the first whole sign-off run with this change, which was stopped once this was seen, mismatch samples 1 and 10 of the spur bench read the pump's UP current as -0.05 and -0.07 uA in its hold runs, where samples 2 to 8 completed with a positive UP current, and the bench stopped. The same hold run of sample 1, repeated with the earlier detector and pump and nothing else changed, gave 198.5 uA at pump code 1 (a development run of that one deck, schematic, seed 1). The change was taken out, so the detector and pump are as they were before it, and the offset stands as listed in `signoff/pending`. The UP pulse was lost in the bench's start, not in the pump. The spur bench holds PFD_RSTN high from time zero, so the detector's starting state comes from the operating point. In sample 1 with the wider input gates the operating point has DN set, the first REF edge only clears it, and from then on each REF edge follows a DIV edge by 5.8 ns, so the hold run sees reset pulses where it expects a 2.2 ns UP pulse. The same deck with PFD_RSTN held low for its first nanosecond drives UP through the whole window. This was checked for sample 1 only. The change can land once the spur bench clears the detector at its start, as the offset bench does, and has been run over all its samples.
 
 ## Offset bench
 
@@ -46,7 +46,7 @@ To run it, you prepend the kit's models for the corner and the cells pfd, cp, lp
 
 ## Results
 
-The offset bench gave these figures with the detector and pump as they are (schematic, before the attempt). The ff_cold corner was not run.
+The offset bench gave these figures with the detector and pump as they are (schematic, before the attempt).
 
 | Corner | VCTRL | DIV edge | Offset |
 |---|---|---|---|
@@ -56,5 +56,8 @@ The offset bench gave these figures with the detector and pump as they are (sche
 | ss_hot | 0.72 V | copy of REF | +0.5 ps |
 | ss_hot | 0.72 V | stand-in | -35.2 ps |
 | ss_hot | 0.72 V | div8 | -14.3 ps |
+| ff_cold | 0.81 V | copy of REF | -5.0 ps |
+| ff_cold | 0.81 V | stand-in | -18.1 ps |
+| ff_cold | 0.81 V | div8 | -8.2 ps |
 
-With the stand-in's edge the bench reproduces the loop bench's settled offset within 3 ps. With the transistor div8 driving DIV, the offset that the product would settle at is -19.9 ps at tt and -14.3 ps at ss_hot, so most of the loop bench's figure comes from the stand-in's slow edge, and the remainder at tt is still over the 15 ps budget.
+With the stand-in's edge the bench reproduces the loop bench's settled offset within 3 ps at each corner. With the transistor div8 driving DIV, the offset that the product would settle at is -19.9 ps at tt and -14.3 ps at ss_hot, so most of the loop bench's figure comes from the stand-in's slow edge, and the remainder at tt is still over the 15 ps budget.
