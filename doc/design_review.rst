@@ -207,7 +207,7 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
      - A stuck DAC gives d = 0 and a reversed gain a negative d, and either would take an extreme pump code.
      - Serious
      - A difference outside 12 to 48 counts raises CAL_FAIL and keeps ICP at 4.
-     - Logic bench cases ``gain_calibration_fails_at_scale_0.30`` and ``gain_calibration_fails_at_scale_-0.50``.
+     - Logic bench cases ``gain_calibration_fails_at_scale_0.30`` and ``gain_calibration_fails_reversed_0.50``.
    * - C5
      - A write of ICP during the calibration is overwritten, and DAC_OVR might disturb the counts.
      - Serious
