@@ -81,27 +81,37 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 
 ## Performance
 
-Figures are from the `signoff run` of commit fbadd30, schematic. A dash marks a row whose bench or model is not built yet.
+Figures are from the `signoff run` of commit c16dce5 (2026-12-21), schematic. The README gives the same table with the sources.
 
-| Parameter | Limit | tt | ss_hot | ff_cold | Source |
+| Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
-| Lowest band, low end of VCTRL | at most 3.90 GHz | 3.681 | 3.529 | 3.819 | osc bench |
-| Highest band, high end of VCTRL | at least 4.10 GHz | 4.258 | 4.164 | 4.334 | osc bench |
-| Smallest band overlap | at least 0.333 band | 0.572 | 0.564 | 0.556 | osc bench |
-| Start-up gain, worst band | at least 2.5 | 4.25 | 2.88 | 5.90 | osc bench |
-| Common-mode over differential resonance | 1.8 to 2.2 | 2.032 to 2.094 | 2.004 to 2.057 | 2.041 to 2.117 | tank bench |
-| Oscillator gain at 4 GHz | | 121 MHz/V | 111 MHz/V | 85 MHz/V | loop bench free runs |
-| Centre-tap voltage | | 0.554 V | 0.542 V | 0.585 V | osc bench |
-| Spine far-end swing | at least 600 mVpp | 981 | 1015 | 913 | out bench |
-| Spine far-end duty | 45 to 55% | 50.00 | 50.00 | 49.99 | out bench |
-| Phase error, last 20 REF cycles | at most 50 ps | 35.9 | 38.7 | 15.9 | loop bench, settling run |
-| Settled phase offset | | -35.2 ps | -37.9 ps | -15.7 ps | loop bench, settling run |
-| Supply power in lock | at most 36 mW at tt | 26.4 mW | 24.0 mW | 30.8 mW | loop bench, check run |
-| Phase noise at 1 MHz | at most -108 dBc/Hz | - | - | - | pn bench, not built |
-| Integrated jitter | at most 1.5 ps | - | - | - | loop model, not built |
-| Bandwidth, phase margin | 1.75 to 3.25 MHz, 55 degrees | - | - | - | loop model, not built |
-| Reference spur | at most -42 dBc | - | - | - | spur bench, not built |
-| Relock from standby | at most 2 us | - | - | - | loop model, not built |
+| band_low | at most 3.9 GHz | 3.681 | 3.529 | 3.819 | osc, schematic |
+| band_high | at least 4.1 GHz | 4.258 | 4.165 | 4.334 | osc, schematic |
+| band_overlap | at least 0.333 | 0.5727 | 0.5646 | 0.5557 | osc, schematic |
+| startup_gain | at least 2.5 | 4.251 | 2.883 | 5.897 | osc, schematic |
+| cm_ratio_low | at least 1.8 | 2.032 | 2.004 | 2.041 | tank, schematic |
+| cm_ratio_high | at most 2.2 | 2.094 | 2.057 | 2.116 | tank, schematic |
+| phase_noise | at most -108 dBc/Hz | -112.8 | -110.3 | -114.9 | pn, schematic |
+| jitter | at most 1.5 ps | 0.4795 | 0.6583 | 0.3193 | model bench (model on schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4795 | 0.6583 | 0.3193 | model bench (model on schematic blocks) |
+| bandwidth | 1.75 to 3.25 MHz | 2.134 | 1.798 | 3.062 | model bench (model on schematic blocks) |
+| phase_margin | at least 55 deg | 60.84 | 59.31 | 59.87 | model bench (model on schematic blocks) |
+| relock | at most 2.0 us | 1.528 | 1.824 | 1.368 | model bench (model on schematic blocks) |
+| cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on schematic blocks) |
+| drift_relock (stretch) | at most 2.0 us | 1.632 | 2.088 | 1.376 | model bench (model on schematic blocks) |
+| ref_spur | at most -42 dBc | -50.21 (worst of 10) | - | - | spur, schematic, see below |
+| out_swing | at least 600 mVpp | 981.2 | 1015 | 912.6 | out, schematic |
+| out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, schematic |
+| standby_current (stretch) | at most 10 uA | 0.0158 | 0.2778 | 0.0051 | standby, schematic |
+| lock_typical | at most 50 ps | 40.91 | - | - | loop bench, schematic |
+| lock_corners | at most 50 ps | 40.91 | 38.45 | 17.81 | loop bench, schematic |
+| power | at most 36 mW | 26.38 | - | - | loop bench, schematic |
+| model_agreement | at most 20 % | 5.804 | 3.661 | 5.156 | loop bench, schematic |
+| logic_bench | at most 0 | 0 | - | - | logic bench (RTL), `signoff sim` of commit 884b748, see below |
+| logic_reset | at most 0 | 0 | - | - | logic bench (RTL), `signoff sim` of commit 884b748, see below |
+| flow_violations | at most 0 | - | - | - | not built |
+| setup_slack | at least 0 ns | - | - | - | not built |
+| hold_slack | at least 0 ns | - | - | - | not built |
 
 ## Figure sources
 
