@@ -6,7 +6,6 @@ import os
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -307,20 +306,11 @@ def free_run(args, state, tag):
     return {"frequency": frequency, "edges": edges, "vctrl": level}
 
 
-def parallel(jobs, calls):
-    """Run CALLS, each a function of no argument, in up to JOBS threads; results in order."""
-    if jobs <= 1 or len(calls) <= 1:
-        return [call() for call in calls]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(call) for call in calls]
-        return [future.result() for future in futures]
-
-
 def gain_runs(args, code):
     """Free runs at the two calibration taps with the DAC driving the filter, as the logic counts them."""
     from model import calibration
     taps = (calibration.LOW_TAP, calibration.HIGH_TAP)
-    runs = parallel(args.jobs, [
+    runs = spice.parallel([
         lambda tap=tap: free_run(args, {"code": code, "icp": 4, "tap": tap, "drive": True}, f"c{code}_tap{tap}")
         for tap in taps])
     low, high = runs
@@ -335,13 +325,21 @@ def preset(args):
     """Bank code, pump code and VCTRL for 4.000 GHz from free runs of the same deck at the same step."""
     code = args.code
     tried = {}
+    first = None
     for _ in range(6):
-        tried[code] = free_run(args, {"code": code, "icp": 4, "vctrl": MID_VCTRL}, f"c{code}_mid")["frequency"]
+        if not tried:
+            # the gain runs at the first code go side by side with its mid run, and are kept if it holds
+            mid, first = spice.parallel([
+                lambda: free_run(args, {"code": code, "icp": 4, "vctrl": MID_VCTRL}, f"c{code}_mid"),
+                lambda: gain_runs(args, code)])
+            tried[code] = mid["frequency"]
+        else:
+            tried[code] = free_run(args, {"code": code, "icp": 4, "vctrl": MID_VCTRL}, f"c{code}_mid")["frequency"]
         move = int(np.round((F_TARGET - tried[code]) / (args.band_mhz * 1e6)))
         if move == 0 or not 0 <= code + move <= 15 or code + move in tried:
             break
         code += move
-    gain = gain_runs(args, code)
+    gain = first if code == args.code else gain_runs(args, code)
 
     # quadratic through the mid run and both taps, then Newton on the free runs
     fit = tuning_fit([(MID_VCTRL, tried[code]), (gain["low"]["vctrl"], gain["low"]["frequency"]),
@@ -601,11 +599,13 @@ def settings(argv=None):
     parser.add_argument("--standin", choices=["oscdiv", "osc", "div", "none"],
                         default=os.environ.get("LOOP_STANDIN", "oscdiv"),
                         help="what replaces transistors in the settling run")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_JOBS", 2)),
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_JOBS", spice.JOBS)),
                         help="ngspice processes side by side")
     parser.add_argument("--timeout-s", type=float, default=3300)
     parser.add_argument("--parameters", help="model parameters from a JSON file instead of the block runs")
     args = parser.parse_args(argv)
+    if args.jobs != spice.JOBS:
+        spice.set_jobs(args.jobs)
     args.vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
     args.dir = str(spice.workdir())
     args.corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -675,7 +675,7 @@ def simulate(args, parameters):
         calls.append(lambda: settling_run(args, start, args.standin))
     if args.only != "settle":
         calls.append(lambda: check_run(args, start))
-    results = parallel(args.jobs, calls)
+    results = spice.parallel(calls)
     settle = results[0] if args.only != "check" else None
     check = results[-1] if args.only != "settle" else None
 

@@ -660,11 +660,19 @@ def measure_blocks(folder, vdd, corner, loop=False):
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     started = time.process_time()
 
-    up, down = pump_currents(folder, vdd)
-    icp = [(a + b) / 2 for a, b in zip(up, down)]
-    pfd = pfd_gains(folder, vdd, icp[ICP_RESET])
-    osc = tuning(folder, vdd, corner)
-    values, drawn, pins, wires = filter_values(folder, vdd, osc["code"], osc["vctrl"])
+    def detector():
+        up, down = pump_currents(folder, vdd)
+        icp = [(a + b) / 2 for a, b in zip(up, down)]
+        return up, down, icp, pfd_gains(folder, vdd, icp[ICP_RESET])
+
+    def oscillator():
+        osc = tuning(folder, vdd, corner)
+        return osc, filter_values(folder, vdd, osc["code"], osc["vctrl"])
+
+    # the three groups of block runs are independent, so they go side by side
+    (up, down, icp, pfd), (osc, filtered), (worst, errors) = spice.parallel(
+        [detector, oscillator, lambda: release_error(folder, vdd)])
+    values, drawn, pins, wires = filtered
 
     parameters = {
         "corner": corner,
@@ -695,17 +703,19 @@ def measure_blocks(folder, vdd, corner, loop=False):
         "resistor_temp": temperature + 273.15,
     }
 
-    worst, errors = release_error(folder, vdd)
     parameters["div8_release_error"] = worst
     parameters["div8_release_errors"] = errors
 
-    # noise and drift, which the loop comparison does not use
+    # noise and drift, which the loop comparison does not use, side by side
     if not loop:
-        moved = push_and_drift(folder, vdd, osc["code"], osc["vctrl"], temperature)
-        white, corner_hz, high = pump_noise(folder, vdd)
+        code, vctrl = osc["code"], osc["vctrl"]
+        moved, (white, corner_hz, high), bias, parameters["osc_noise"] = spice.parallel([
+            lambda: push_and_drift(folder, vdd, code, vctrl, temperature),
+            lambda: pump_noise(folder, vdd),
+            lambda: bias_noise(folder, vdd, code, vctrl),
+            lambda: oscillator_noise(folder, vdd, code, vctrl)])
         parameters["pump_noise"] = {"white": white, "flicker_corner": corner_hz, "duty": pfd["duty"]}
         parameters["pump_noise_high"] = high
-        bias = bias_noise(folder, vdd, osc["code"], osc["vctrl"])
         parameters["bias_noise"] = {"white": bias["at_1mhz"], "flicker_corner": 0.0, "push": moved["push"],
                                     "frequency": bias["frequency"], "density": bias["density"]}
         parameters["bias_noise_high"] = bias["high"]
@@ -713,7 +723,6 @@ def measure_blocks(folder, vdd, corner, loop=False):
         parameters["drift_hz_per_k"] = moved["drift"]
         parameters["f_lock_hz"] = moved["f_lock"]
         parameters["bias_reference"] = moved["reference"]
-        parameters["osc_noise"] = oscillator_noise(folder, vdd, osc["code"], osc["vctrl"])
 
     spice.log(f"model: block runs took {time.process_time() - started:.0f} s of this process's CPU "
               "(ngspice time is in the children)")

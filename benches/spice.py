@@ -3,6 +3,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +15,32 @@ FATAL = re.compile(r"(?im)^.*(error|singular matrix|timestep too small|could not
 
 class SimulationError(RuntimeError):
     pass
+
+
+# ngspice processes that one bench runs side by side. Each has its own folder and one thread;
+# signoff already runs several benches at once on the same cores, so the default stays small.
+JOBS = max(1, int(os.environ.get("BENCH_JOBS", "3")))
+_slots = threading.BoundedSemaphore(JOBS)
+
+
+def set_jobs(jobs):
+    """Bound the ngspice processes side by side to JOBS; call before any run starts."""
+    global JOBS, _slots
+    JOBS = max(1, int(jobs))
+    _slots = threading.BoundedSemaphore(JOBS)
+
+
+def parallel(calls):
+    """Run CALLS, each a function of no argument, side by side; results in order, first error raised.
+
+    The number of ngspice processes is bounded in run(), so calls may themselves call parallel().
+    """
+    calls = list(calls)
+    if len(calls) <= 1 or JOBS <= 1:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 def log(message):
@@ -42,10 +70,17 @@ def run(deck_text, name, folder=None, timeout=3600):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    init = folder / ".spiceinit"
+    content = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+    if not init.is_file() or init.read_text() != content:
+        # replaced whole, because runs side by side in one folder read it as they start
+        scratch = folder / f".spiceinit.{threading.get_ident()}"
+        scratch.write_text(content)
+        os.replace(scratch, init)
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
+        with _slots:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                    text=True, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
     text = result.stdout + result.stderr

@@ -35,11 +35,17 @@ ROUNDS = 4
 FIRST_EDGE = 4e-9
 EDGE = 100e-12
 SOURCE_OHMS = 100
-SEARCH_CYCLES = 3
+# The charge of the second cycle after the start is within 0.01 fC of the third's (tt, sample 1).
+SEARCH_CYCLES = 2
 SETTLE_CYCLES = 5
 FFT_CYCLES = 8
-TOLERANCE_PS = 0.1
+# the offset is corrected by the final run's residual charge, so the search may stop within a quarter ps
+TOLERANCE_PS = 0.25
 TRIES = 8
+RESET_END = 1e-9
+# Largest time step of the lock runs. A 4 ps step halved the time, but stopped with a time step
+# too small at the DIV edge of a -10 ps skew.
+MAX_STEP = 2e-12
 CURRENT_SKEW = 2.2e-9
 
 
@@ -130,10 +136,14 @@ def lock_deck(vdd, vlock, tap, load, skew, stop, hold, icp=4):
     taps = [(tap >> k) & 1 for k in range(4)]
     statics = {f"dac{k}": taps[k] for k in range(4)}
     statics.update({f"icp{k}": (icp >> k) & 1 for k in range(3)})
-    statics.update({"cp_en": 1, "cp_hiz": 0, "pfd_rstn": 1,
+    statics.update({"cp_en": 1, "cp_hiz": 0,
                     "dac_en": 1, "dac_drive": 0, "bias_en": 1})
     controls = "\n".join(f"v{name} {name}_s 0 dc {level * vdd}\nr{name} {name}_s {name} 1k"
                          for name, level in statics.items())
+    # The detector is cleared for the first nanosecond, as the logic clears it before releasing the
+    # pump, so that no sample starts from a state that the operating point happened to pick.
+    controls += (f"\nvpfd_rstn pfd_rstn_s 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + EDGE:g} {vdd})"
+                 "\nrpfd_rstn pfd_rstn_s pfd_rstn 1k")
     start = FIRST_EDGE - EDGE / 2
     return f"""PFD, pump, filter and DAC in lock
 {spice.header()}
@@ -189,7 +199,7 @@ vhold hold 0 {vlock:.6f}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6e} 0 2p
+tran 1p {stop:.6e} 0 {MAX_STEP:g}
 wrdata lock.txt v(ref) v(div) v(vctrl) i(vam)
 .endc
 .end
@@ -204,9 +214,10 @@ class Lock:
         self.icp = icp
         self.count = 0
 
-    def run(self, skew, cycles, hold=False):
-        self.count += 1
-        name = f"lock_{self.count}"
+    def run(self, skew, cycles, hold=False, name=None):
+        if name is None:
+            self.count += 1
+            name = f"lock_{self.count}"
         # run a quarter cycle past the last window, because the final time point can fall a rounding short of it
         stop = FIRST_EDGE + (cycles + 0.75) * T_REF
         text = lock_deck(self.vdd, self.vlock, self.tap, self.load, skew, stop, hold, self.icp)
@@ -216,24 +227,21 @@ class Lock:
             raise spice.SimulationError(f"{name} stopped at {t[-1]:.3g} s")
         return t, columns
 
-    def charges(self, skew, cycles):
+    def charges(self, skew, cycles, name=None):
         """Net pump charge in each REF cycle, each window centred on its REF edge."""
-        t, (_, _, _, current) = self.run(skew, cycles)
+        t, (_, _, _, current) = self.run(skew, cycles, name=name)
         edges = FIRST_EDGE + T_REF * np.arange(1, cycles + 1)
         windows = [(t >= edge - T_REF / 2) & (t <= edge + T_REF / 2) for edge in edges]
         return np.array([np.trapezoid(current[window], t[window]) for window in windows])
 
-    def pump_currents(self):
-        """Up and down currents with the pump output tied to the lock voltage."""
-        found = []
-        for sign in (1, -1):
-            t, (_, _, _, current) = self.run(sign * CURRENT_SKEW, 1, hold=True)
-            edge = FIRST_EDGE + T_REF - (CURRENT_SKEW if sign < 0 else 0)
-            window = (t >= edge + 0.8e-9) & (t <= edge + 1.8e-9)
-            if np.count_nonzero(window) < 20:
-                raise spice.SimulationError("too few samples in the pump current window")
-            found.append(sign * float(np.mean(current[window])))
-        return found
+    def pump_current(self, sign):
+        """Up (SIGN 1) or down (SIGN -1) current with the pump output tied to the lock voltage."""
+        t, (_, _, _, current) = self.run(sign * CURRENT_SKEW, 1, hold=True, name=f"hold_{'up' if sign > 0 else 'down'}")
+        edge = FIRST_EDGE + T_REF - (CURRENT_SKEW if sign < 0 else 0)
+        window = (t >= edge + 0.8e-9) & (t <= edge + 1.8e-9)
+        if np.count_nonzero(window) < 20:
+            raise spice.SimulationError("too few samples in the pump current window")
+        return sign * float(np.mean(current[window]))
 
 
 def main():
@@ -255,18 +263,23 @@ def main():
     spice.log(f"spur: gain calibration difference {difference}, pump code {icp}")
     lock = Lock(vdd, vlock, tap, load, folder, icp)
 
-    # pump currents of this sample
-    iup, idn = lock.pump_currents()
+    # pump currents of this sample, side by side with the search's first two skews
+    starts = (0.0, -10e-12)
+    iup, idn, *first = spice.parallel(
+        [lambda: lock.pump_current(1), lambda: lock.pump_current(-1)]
+        + [lambda skew=skew, index=index: lock.charges(skew, SEARCH_CYCLES, name=f"search_{index}")
+           for index, skew in enumerate(starts)])
     spice.log(f"spur: up {iup * 1e6:.2f} uA, down {idn * 1e6:.2f} uA")
+    ready = dict(zip(starts, first))
 
     # skew of zero net charge
     def evaluate(skew):
-        charges = lock.charges(skew, SEARCH_CYCLES)
+        charges = ready.pop(skew) if skew in ready else lock.charges(skew, SEARCH_CYCLES)
         spice.log(f"spur: skew {skew * 1e12:+.3f} ps, charge per cycle "
                   + ", ".join(f"{q * 1e15:+.4f}" for q in charges) + " fC")
         return charges[-1]
 
-    skew, tried = search_zero(evaluate, 0.0, -10e-12, TOLERANCE_PS * 1e-12 * (iup + idn) / 2, TRIES)
+    skew, tried = search_zero(evaluate, *starts, TOLERANCE_PS * 1e-12 * (iup + idn) / 2, TRIES)
     (s0, q0), (s1, q1) = sorted(tried[-2:])
     slope = (q1 - q0) / (s1 - s0)
 

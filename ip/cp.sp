@@ -13,6 +13,11 @@ xmpc1 icp1b ICP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 xmnc2 icp2b ICP2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static control
 xmpc2 icp2b ICP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static control
 
+* hold HIZ still against the steering gates
+* The HIZ gates of the two NORs kick HIZ by about 0.2 V through a 1 kohm logic driver, which
+* added 2 fC of up charge a cycle at tt. The capacitor keeps the kick near 20 mV.
+xchiz HIZ VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ about 0.5 pF, settles in 0.5 ns behind 1 kohm
+
 * bias lines from IBN
 xmnib IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58 $ 20 uA at a moderate overdrive, long for mirror accuracy
 xmnsw nbias EN IBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes a gate line only

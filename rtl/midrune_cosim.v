@@ -13,6 +13,7 @@ module midrune_cosim (
   wire [3:0] REG_ADDR;
   wire [7:0] REG_WDATA;
   wire       REG_WE;
+  wire       REG_RE;
   wire       CMP;
   wire       DIV;
 
@@ -34,13 +35,17 @@ module midrune_cosim (
   // Unpack the inputs
   assign {REF, RST_N, STANDBY, REG_ADDR, REG_WDATA, REG_WE, CMP, DIV} = inputs;
 
+  // Hold REG_RE high, because the packed input has no read strobe. The address on the bus is
+  // then read every cycle, and COUNT_HIGH returns the nibble of the last cycle on COUNT_LOW.
+  assign REG_RE = 1'b1;
+
   // Pack the outputs
   assign outputs = {REG_RDATA, LOCK, CAL_FAIL, BANK, DAC, DAC_EN, DAC_DRIVE, ICP, CP_EN, CP_HIZ,
                     PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN};
 
   midrune_ctrl ctrl (
     .REF(REF), .RST_N(RST_N), .STANDBY(STANDBY),
-    .REG_ADDR(REG_ADDR), .REG_WDATA(REG_WDATA), .REG_WE(REG_WE), .REG_RDATA(REG_RDATA),
+    .REG_ADDR(REG_ADDR), .REG_WDATA(REG_WDATA), .REG_WE(REG_WE), .REG_RE(REG_RE), .REG_RDATA(REG_RDATA),
     .CMP(CMP), .DIV(DIV),
     .LOCK(LOCK), .CAL_FAIL(CAL_FAIL),
     .BANK(BANK), .DAC(DAC), .DAC_EN(DAC_EN), .DAC_DRIVE(DAC_DRIVE),

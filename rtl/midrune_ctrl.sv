@@ -6,6 +6,7 @@ module midrune_ctrl (
   input  logic [3:0] REG_ADDR,
   input  logic [7:0] REG_WDATA,
   input  logic       REG_WE,
+  input  logic       REG_RE,
   input  logic       CMP,
   input  logic       DIV,
 
@@ -56,7 +57,7 @@ module midrune_ctrl (
 
   midrune_regs regs (
     .clk(REF), .rst_n(rst_n),
-    .addr(REG_ADDR), .wdata(REG_WDATA), .we(REG_WE), .rdata(REG_RDATA),
+    .addr(REG_ADDR), .wdata(REG_WDATA), .we(REG_WE), .re(REG_RE), .rdata(REG_RDATA),
     .en(en), .standby_bit(standby_bit), .bank_ovr(bank_ovr), .dac_ovr(dac_ovr),
     .track_en(track_en), .icp_ovr(icp_ovr), .bank_reg(bank_reg), .dac_reg(dac_reg),
     .icp_reg(icp_reg), .window_long(window_long), .fail_threshold(fail_threshold),

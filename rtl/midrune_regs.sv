@@ -6,6 +6,7 @@ module midrune_regs (
   input  logic [3:0]  addr,
   input  logic [7:0]  wdata,
   input  logic        we,
+  input  logic        re,
   output logic [7:0]  rdata,
 
   output logic        en,
@@ -43,6 +44,7 @@ module midrune_regs (
                          STATE = 4'd9;
 
   logic [11:0] count;
+  logic [3:0]  count_high_shadow;
   logic        valid;
   logic        lol, reg_err;
 
@@ -91,6 +93,13 @@ module midrune_regs (
       if (count_load)                      count <= count_value;
     end
 
+  // Capture the high nibble on a COUNT_LOW read
+  // COUNT_HIGH returns this copy, so a count that ends between the two reads cannot tear the
+  // pair. A count loaded on the read edge itself lands after the capture, as after the low byte.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                       count_high_shadow <= 4'h0;
+    else if (re && addr == COUNT_LOW) count_high_shadow <= count[11:8];
+
   // Sticky status bits, set ahead of clear
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -114,7 +123,7 @@ module midrune_regs (
       SEARCH:     rdata = {3'b000, fail_threshold, window_long};
       LOCKCFG:    rdata = {4'h0, lock_windows};
       COUNT_LOW:  rdata = count[7:0];
-      COUNT_HIGH: rdata = {4'h0, count[11:8]};
+      COUNT_HIGH: rdata = {4'h0, count_high_shadow};
       STATE:      rdata = {4'h0, state};
       default:    rdata = 8'h00;
     endcase

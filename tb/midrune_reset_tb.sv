@@ -12,6 +12,7 @@ module midrune_reset_tb;
   logic [3:0] REG_ADDR = 4'd0;
   logic [7:0] REG_WDATA = 8'd0;
   logic       REG_WE = 1'b0;
+  logic       REG_RE = 1'b0;
   logic       CMP = 1'b0;
   logic       DIV = 1'b0;
 
@@ -22,7 +23,7 @@ module midrune_reset_tb;
 
   midrune_ctrl dut (
     .REF(REF), .RST_N(RST_N), .STANDBY(STANDBY), .REG_ADDR(REG_ADDR), .REG_WDATA(REG_WDATA),
-    .REG_WE(REG_WE), .CMP(CMP), .DIV(DIV), .REG_RDATA(REG_RDATA), .LOCK(LOCK), .CAL_FAIL(CAL_FAIL),
+    .REG_WE(REG_WE), .REG_RE(REG_RE), .CMP(CMP), .DIV(DIV), .REG_RDATA(REG_RDATA), .LOCK(LOCK), .CAL_FAIL(CAL_FAIL),
     .BANK(BANK), .DAC(DAC), .DAC_EN(DAC_EN), .DAC_DRIVE(DAC_DRIVE), .ICP(ICP), .CP_EN(CP_EN),
     .CP_HIZ(CP_HIZ), .PFD_RSTN(PFD_RSTN), .VCO_EN(VCO_EN), .DIV_RSTN(DIV_RSTN), .BIAS_EN(BIAS_EN)
   );

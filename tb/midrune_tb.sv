@@ -21,6 +21,7 @@ module midrune_tb;
   logic [3:0] REG_ADDR = 4'd9;
   logic [7:0] REG_WDATA = 8'd0;
   logic       REG_WE = 1'b0;
+  logic       REG_RE = 1'b0;
   logic       CMP = 1'b0;
   logic       DIV = 1'b0;
 
@@ -31,7 +32,7 @@ module midrune_tb;
 
   midrune_ctrl dut (
     .REF(REF), .RST_N(RST_N), .STANDBY(STANDBY), .REG_ADDR(REG_ADDR), .REG_WDATA(REG_WDATA),
-    .REG_WE(REG_WE), .CMP(CMP), .DIV(DIV), .REG_RDATA(REG_RDATA), .LOCK(LOCK), .CAL_FAIL(CAL_FAIL),
+    .REG_WE(REG_WE), .REG_RE(REG_RE), .CMP(CMP), .DIV(DIV), .REG_RDATA(REG_RDATA), .LOCK(LOCK), .CAL_FAIL(CAL_FAIL),
     .BANK(BANK), .DAC(DAC), .DAC_EN(DAC_EN), .DAC_DRIVE(DAC_DRIVE), .ICP(ICP), .CP_EN(CP_EN),
     .CP_HIZ(CP_HIZ), .PFD_RSTN(PFD_RSTN), .VCO_EN(VCO_EN), .DIV_RSTN(DIV_RSTN), .BIAS_EN(BIAS_EN)
   );
@@ -258,9 +259,13 @@ module midrune_tb;
   endtask
 
   task automatic read_reg(input int address, output int value);
+    @(negedge REF);
     REG_ADDR = address[3:0];
-    #0.01;
+    REG_RE = 1'b1;
+    #(T_REF / 2 - 0.1);
     value = REG_RDATA;
+    @(negedge REF);
+    REG_RE = 1'b0;
     REG_ADDR = 4'd9;
   endtask
 
@@ -813,6 +818,40 @@ module midrune_tb;
     end_case();
   endtask
 
+  task automatic case_count_read_across_count_end();
+    bit      reached;
+    int      count_low, count_high, first_count, second_count, first_pair, second_pair;
+    realtime start;
+    begin_case("count_read_across_count_end");
+    restart(TT);
+    wait_state(GAIN, 20000.0, reached);
+    wait_cycles(2);
+    first_count = dut.regs.count;
+    read_reg(7, count_low);
+
+    // Let the first gain count end before COUNT_HIGH is read
+    start = $realtime;
+    while (dut.regs.count == first_count && $realtime - start < 20000.0) @(posedge REF);
+    #0.1;
+    second_count = dut.regs.count;
+    read_reg(8, count_high);
+    first_pair = count_high * 256 + count_low;
+    expect_that(reached, "search did not finish");
+    expect_that(second_count != first_count, "no count ended between the two reads");
+    expect_that(second_count[11:8] != first_count[11:8],
+                $sformatf("counts %0d and %0d share bits 11:8, so a torn pair would not show", first_count, second_count));
+    expect_that(first_pair == first_count,
+                $sformatf("pair read %0d across the end of a count, %0d before and %0d after", first_pair, first_count, second_count));
+
+    // A new pair reads the new count
+    read_reg(7, count_low);
+    read_reg(8, count_high);
+    second_pair = count_high * 256 + count_low;
+    expect_that(second_pair == second_count, $sformatf("next pair read %0d, count %0d", second_pair, second_count));
+    $display("  counts %0d then %0d, pairs read %0d then %0d", first_count, second_count, first_pair, second_pair);
+    end_case();
+  endtask
+
   function automatic bit reset_row_enables();
     return !BIAS_EN && !VCO_EN && !DIV_RSTN && !CP_EN && !DAC_EN && !DAC_DRIVE && CP_HIZ && !PFD_RSTN;
   endfunction
@@ -944,6 +983,7 @@ module midrune_tb;
       case_writes_during_search();
       case_writes_during_standby();
     end
+    if (selected("count")) case_count_read_across_count_end();
     if (selected("gain")) begin
       case_gain_order(1.45, 0.6);
       case_gain_order(0.6, 1.45);

@@ -261,7 +261,7 @@ def test_cosim_wrapper_matches_the_logic_ports():
     ports = {**widths((RTL / "midrune_ctrl.sv").read_text(), "input"),
              **widths((RTL / "midrune_ctrl.sv").read_text(), "output")}
     sizes, _, _ = wrapper_order()
-    assert len(ports) == 22
+    assert len(ports) == 23
     for name, width in ports.items():
         assert sizes[name] == width, name
 

@@ -23,7 +23,7 @@ Midrune multiplies a 125 MHz reference by 32 to a 4.000 GHz differential CML clo
 | DIV | out | divided clock, 125 MHz in lock |
 | VCTRL | out | control voltage, for test only |
 
-The control logic `midrune_ctrl` (`rtl/`) drives these pins. Its own ports are REF, RST_N, STANDBY, the register write port (REG_ADDR[3:0], REG_WDATA[7:0], REG_WE) and the outputs REG_RDATA[7:0], LOCK and CAL_FAIL.
+The control logic `midrune_ctrl` (`rtl/`) drives these pins. Its own ports are REF, RST_N, STANDBY, the register port (REG_ADDR[3:0], REG_WDATA[7:0], REG_WE, REG_RE) and the outputs REG_RDATA[7:0], LOCK and CAL_FAIL.
 
 ## Control logic
 
@@ -49,7 +49,7 @@ Registers are written on the rising REF edge with REG_WE high. A write to a rese
 | 4 | ICP | 2:0 | 4 | pump code in use, or the override |
 | 5 | SEARCH | 0 window 256 or 512 cycles, 4:1 fail threshold in counts | 0x0C | count window and CAL_FAIL threshold |
 | 6 | LOCKCFG | 3:0, 1 to 15 | 4 | exact windows to LOCK |
-| 7, 8 | COUNT | 7:0 and 11:8 | 0 | last count of the search or the gain calibration |
+| 7, 8 | COUNT | 7:0 and 11:8 | 0 | last count of the search or the gain calibration. Read address 7 first with REG_RE high, and address 8 then returns bits 11:8 of the same count |
 | 9 | STATE | 3:0 | 0 | sequencer state (0 off, 1 bias, 2 precharge, 3 search, 4 gain, 5 preset, 6 acquire and lock, 7 fail, 8 entering standby, 9 standby, 10 wake) |
 
 The tank drifts by -480 to -790 kHz/K over the corners. The model assumes that the temperature changes by at most 10 K/ms in lock. The drift is not compensated yet, so a part calibrated at one end of -40 to 125 C can run its tracked DAC code to 0 or 15 at the other end, which raises LOL and reruns the search.

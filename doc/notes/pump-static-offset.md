@@ -20,7 +20,7 @@ A DC draw on VCTRL or VCZ is not a cause. The table lists what each block draws 
 | DAC, filter switch | VCZ | 0.003 nA | 0.93 nA | -0.0003 nA |
 | Varactor network of vco_core | VCTRL | 0 | 0 | 0 |
 
-## First attempt, taken out
+## First attempt, taken out, then landed
 
 The input NANDs of the detector were given 8 um series nfets and 2 um pfets instead of 1.3 um for both, which puts their threshold at 0.41 of VDD so that a slow edge is seen nearly as early as a fast one, and the pump was given a 0.5 pF MIM capacitor from HIZ to VSS, which holds the kick near 20 mV. On the offset bench this cut the offset with the stand-in's edge to -7.8 ps at tt, -1.7 ps at ss_hot and +8.2 ps at ff_cold, with div8's edge to -10.6 ps, -2.5 ps and +1.8 ps, and with equal edges to -7.4 ps, +4.7 ps and -1.1 ps.
 
@@ -61,3 +61,7 @@ The offset bench gave these figures with the detector and pump as they are (sche
 | ff_cold | 0.81 V | div8 | -8.2 ps |
 
 With the stand-in's edge the bench reproduces the loop bench's settled offset within 3 ps at each corner. With the transistor div8 driving DIV, the offset that the product would settle at is -19.9 ps at tt and -14.3 ps at ss_hot, so most of the loop bench's figure comes from the stand-in's slow edge, and the remainder at tt is still over the 15 ps budget.
+
+## Second attempt, landed
+
+The spur bench now holds PFD_RSTN low for its first nanosecond, as the logic clears the detector before it releases the pump, and the same detector and pump change as in the first attempt went back in. In `signoff sim` of the spur bench at tt over its 10 mismatch samples (schematic, run folder build/dev/spur10) every sample read positive UP and DN currents (195 to 241 uA), the spur was -102.1 to -111.9 dBc, and the static offset was -16.7 to +3.4 ps. The loop bench at tt (`signoff sim`, schematic, build/dev/loop_tt) settled at -10.0 ps with the logic in the loop, against -40.7 ps before, and its lock error is 10.2 ps. The other corners are given by the sign-off run that the README names.
