@@ -662,13 +662,8 @@ def loop_checks(start, check):
     return failures
 
 
-def simulate(args, parameters):
-    """Preset, gain runs, the two loop runs side by side and the model comparison; returns figures."""
-    started = time.time()
-    spice.log(f"loop bench at {args.corner}, {args.vdd} V, up to {args.jobs} ngspice processes")
-    args.transistor_top = Path(args.dir) / "pll_top_run.sp"
-    args.transistor_top.write_text(top_netlist("none"))
-
+def transistor_runs(args):
+    """Preset and gain runs, then the settling and check runs side by side."""
     start = preset(args)
     calls = []
     if args.only != "check":
@@ -678,6 +673,22 @@ def simulate(args, parameters):
     results = spice.parallel(calls)
     settle = results[0] if args.only != "check" else None
     check = results[-1] if args.only != "settle" else None
+    return start, settle, check
+
+
+def simulate(args, parameters):
+    """Transistor runs and the model comparison; returns figures.
+
+    PARAMETERS is the model's parameter set, or a function that measures it. The runs do not
+    need it until the comparison, so a function goes side by side with them.
+    """
+    started = time.time()
+    spice.log(f"loop bench at {args.corner}, {args.vdd} V, up to {args.jobs} ngspice processes")
+    args.transistor_top = Path(args.dir) / "pll_top_run.sp"
+    args.transistor_top.write_text(top_netlist("none"))
+
+    measure = parameters if callable(parameters) else (lambda: parameters)
+    parameters, (start, settle, check) = spice.parallel([measure, lambda: transistor_runs(args)])
 
     empty_settle = {"initial_ps": 0.0, "lock_ps": -1.0, "offset_ps": 0.0, "settle_us": -1.0, "cycles": 0,
                     "seconds": 0.0}
@@ -745,8 +756,8 @@ def main():
         parameters = json.loads(Path(args.parameters).read_text())
     else:
         from benches import model
-        spice.log("measuring the blocks for the model first")
-        parameters = model.measure_blocks(Path(args.dir) / "blocks", args.vdd, args.corner, loop=True)
+        spice.log("measuring the blocks for the model beside the transistor runs")
+        parameters = lambda: model.measure_blocks(Path(args.dir) / "blocks", args.vdd, args.corner, loop=True)  # noqa: E731
     figures, failures = simulate(args, parameters)
     report(figures, failures, args.development)
     for name, value in figures.items():

@@ -351,6 +351,11 @@ def filter_values(folder, vdd, code, vctrl):
 
 # oscillator tuning
 
+def side_by_side(runs, name, vdd, folder):
+    """Oscillator transients of RUNS, each in its own folder, side by side."""
+    return spice.parallel([lambda run=run: transients([run], name, vdd, folder)[0] for run in runs])
+
+
 def find_band(folder, vdd, corner):
     """Ends of the window for the centred code and its neighbour toward the target."""
     try:
@@ -361,7 +366,7 @@ def find_band(folder, vdd, corner):
     ends = {}
     for _ in range(CODE_TRIES):
         spice.log(f"model: code {code} at both ends of the window")
-        runs = transients([(code, v) for v in WINDOW], "band", vdd, folder)
+        runs = side_by_side([(code, v) for v in WINDOW], "band", vdd, folder)
         ends[code] = (runs[0][0], runs[1][0])
         best, code = blocks.next_band(ends, TARGET, max(CODES))
         if code is None:
@@ -380,7 +385,7 @@ def band_step(ends, code):
 def tuning(folder, vdd, corner):
     code, ends = find_band(folder, vdd, corner)
     spice.log(f"model: code {code} centres {TARGET / 1e9:g} GHz, tuning curve over {TUNING[0]} to {TUNING[-1]} V")
-    curve = transients([(code, v) for v in TUNING], "tune", vdd, folder)
+    curve = side_by_side([(code, v) for v in TUNING], "tune", vdd, folder)
     control = np.concatenate(([WINDOW[0]], TUNING, [WINDOW[1]]))
     frequency = np.concatenate(([ends[code][0]], [r[0] for r in curve], [ends[code][1]]))
     vctrl, _ = tuning_point(control, frequency, TARGET)
@@ -815,15 +820,19 @@ def main():
     wall = time.time()
     spice.log(f"model bench at {corner}, {vdd} V{', then the loop' if args.loop else ''}")
 
-    parameters = measure_blocks(folder, vdd, corner, loop=args.loop)
-    (Path(folder) / "parameters.json").write_text(json.dumps(parameters, indent=1))
-    show(parameter_figures(parameters))
-    spice.log(f"model: block runs done after {time.time() - wall:.0f} s")
+    def blocks():
+        parameters = measure_blocks(folder, vdd, corner, loop=args.loop)
+        (Path(folder) / "parameters.json").write_text(json.dumps(parameters, indent=1))
+        show(parameter_figures(parameters))
+        spice.log(f"model: block runs done after {time.time() - wall:.0f} s")
+        return parameters
 
     if args.loop:
+        # the loop's transistor runs need no block figure until the comparison, so they start at once
         from benches import loop
-        figures = numeric(loop.run(parameters))
+        figures = numeric(loop.run(blocks))
     else:
+        parameters = blocks()
         evaluate = getattr(model_module("model"), "evaluate", None)
         if evaluate is None:
             raise spice.SimulationError("the model package has no evaluate()")

@@ -104,6 +104,8 @@ def tuning_sweep(vdd, folder):
 
 
 def main():
+    # yield the cores to the model and loop benches
+    spice.NICE = max(spice.NICE, 5)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     folder = spice.workdir()
     sweep = os.environ.get("OSC_SWEEP")

@@ -25,6 +25,8 @@ def deck(code):
 
 
 def main():
+    # yield the cores to the model and loop benches
+    spice.NICE = max(spice.NICE, 5)
     folder = spice.workdir()
     results = []
 

@@ -411,6 +411,8 @@ def oscillator_noise(folder, vdd, code, vctrl, detail=None):
 
 
 def main():
+    # yield the cores to the model and loop benches
+    spice.NICE = max(spice.NICE, 5)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = spice.workdir()

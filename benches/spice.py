@@ -20,7 +20,16 @@ class SimulationError(RuntimeError):
 # ngspice processes that one bench runs side by side. Each has its own folder and one thread;
 # signoff already runs several benches at once on the same cores, so the default stays small.
 JOBS = max(1, int(os.environ.get("BENCH_JOBS", "3")))
+
+# Niceness of the ngspice processes. The benches that end a sign-off run (model and loop) keep 0,
+# and the others raise it, so that the last long runs are not held up by the short ones.
+NICE = int(os.environ.get("BENCH_NICE", "0"))
 _slots = threading.BoundedSemaphore(JOBS)
+
+
+def _lower_priority():
+    if NICE > 0:
+        os.nice(NICE)
 
 
 def set_jobs(jobs):
@@ -80,7 +89,7 @@ def run(deck_text, name, folder=None, timeout=3600):
     try:
         with _slots:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                    text=True, timeout=timeout)
+                                    text=True, timeout=timeout, preexec_fn=_lower_priority)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
     text = result.stdout + result.stderr

@@ -37,8 +37,10 @@ EDGE = 100e-12
 SOURCE_OHMS = 100
 # The charge of the second cycle after the start is within 0.01 fC of the third's (tt, sample 1).
 SEARCH_CYCLES = 2
-SETTLE_CYCLES = 5
-FFT_CYCLES = 8
+# Over the ten tt samples of one sign-off run, 3 cycles of settling and 4 of window read the spur
+# within 0.08 dB of 5 and 8.
+SETTLE_CYCLES = 3
+FFT_CYCLES = 4
 # the offset is corrected by the final run's residual charge, so the search may stop within a quarter ps
 TOLERANCE_PS = 0.25
 TRIES = 8
@@ -245,6 +247,8 @@ class Lock:
 
 
 def main():
+    # yield the cores to the model and loop benches
+    spice.NICE = max(spice.NICE, 5)
     vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     seed = os.environ.get("SIGNOFF_SEED", "none")

@@ -98,6 +98,8 @@ def measure(args, t, ref, div, vctrl, supply, stop):
 
 
 def main():
+    # yield the cores to the model and loop benches
+    spice.NICE = max(spice.NICE, 5)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, default=9, help="bank code held through standby")
     parser.add_argument("--vctrl", type=float, default=0.85, help="VCTRL held on the filter at entry")

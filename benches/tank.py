@@ -136,6 +136,8 @@ def admittance(path, scale):
 
 
 def main():
+    # yield the cores to the model and loop benches
+    spice.NICE = max(spice.NICE, 5)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     folder = spice.workdir()
     ratios = []

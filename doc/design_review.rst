@@ -151,8 +151,8 @@ The landed netlists, benches and waveforms of the first closed loop were read as
    * - L2
      - The loop settled with a static phase offset of -35 to -38 ps at tt and ss_hot, against 15 ps in the plan. The pump's 1 to 3% current mismatch over the reset overlap explains about 5 ps.
      - Serious
-     - Cause found with a short bench (``benches/offset.sp``): most of it is the oscillator stand-in's slow DIV edge (about 350 ps), which the detector's input gates see 23.5 ps later than the 100 ps REF edge at tt. With div8 on transistors driving DIV the offset is -19.9 ps at tt and -14.3 ps at ss_hot. The rest is the pump's switch timing at the high tt lock point and the HIZ line kicked through its 1 kohm driver. A first fix (stronger detector input gates, a capacitor on HIZ) lost the UP current in two spur mismatch samples, because the spur bench starts the detector from its operating point (checked for one sample), and was taken out until that bench clears the detector first (note on the static phase offset in lock).
-     - The spur bench's static_offset_ps for each of its 10 mismatch samples, and the loop bench's static_offset_ps. Pending row ``loop_static_offset``.
+     - Cause found with a short bench (``benches/offset.sp``): most of it is the oscillator stand-in's slow DIV edge (about 350 ps), which the detector's input gates see 23.5 ps later than the 100 ps REF edge at tt. With div8 on transistors driving DIV the offset is -19.9 ps at tt and -14.3 ps at ss_hot. The rest is the pump's switch timing at the high tt lock point and the HIZ line kicked through its 1 kohm driver. The detector's input gates now have 8 um series nfets and 2 um pfets, so a slow edge is seen nearly as early as a fast one, and a 0.5 pF capacitor holds the pump's HIZ line. A first try of this change lost the UP current in two spur mismatch samples, because the spur bench started the detector from its operating point. The bench now clears the detector for its first nanosecond, and with that every one of its 10 samples at tt reads both pump currents and gives -102.1 to -111.9 dBc with offsets of -16.7 to +3.4 ps. In a whole ``.ci/run`` of commit 98838cc on a clean clone the loop settled at -10.0 ps at tt, -3.3 ps at ss_hot and +8.8 ps at ff_cold (note on the static phase offset in lock).
+     - The spur bench's static_offset_ps for each of its 10 mismatch samples, and the loop bench's static_offset_ps. Row lock_corners at every corner.
    * - L3
      - Warming in lock walks the tracked DAC code to its end. The tank drifts by -665 kHz/K at tt, -790 kHz/K at ss_hot and -480 kHz/K at ff_cold, so between calibration at one end of -40 to 125 C and operation at the other VCTRL would have to reach -1.1 to 2.4 V, far outside taps 1 to 14.
      - Serious

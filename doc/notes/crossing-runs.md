@@ -16,3 +16,32 @@ These cases stay open and are listed in `signoff/pending`:
 - The PFD's static offset at ss, -40 C, 1.71 V is -21.6 ps.
 
 The divider and pump blocks were not run with the passive corners reversed, because `signoff sim --at` sets only voltage, temperature and parameters.
+
+## New benches at the crossings
+
+The pn, model, spur, standby and loop benches were run once at four crossings with `signoff sim` of a development configuration that adds these corners to the sign-off one (schematic, with the sources of the commit that adds this section, run folder build/dev/xnew):
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot_low | ff | 1.71 V | 125 C | low |
+| ss_passive_low | ss | 1.71 V | 125 C | low |
+| ff_passive_high | ff | 1.89 V | -40 C | high |
+
+| Bench | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|
+| pn, phase noise at 1 MHz | -106.9 dBc/Hz | -115.5 dBc/Hz | -115.4 dBc/Hz | -110.1 dBc/Hz |
+| model, bandwidth and margin | stopped | stopped | 1.85 MHz, 59.7 deg | 3.24 MHz, 58.8 deg |
+| model, jitter and relock | stopped | stopped | 0.43 ps, 1.45 us | 0.52 ps, 1.74 us |
+| spur, two mismatch samples | -103.3 and -102.1 dBc | -108.5 and -105.2 dBc | -102.6 and -97.8 dBc | -115.3 and -112.6 dBc |
+| spur, static offset | -27.4 and -15.9 ps | +2.1 and +7.8 ps | -7.6 and +7.1 ps | -10.9 and +5.7 ps |
+| standby current | 0.004 uA | 7.16 uA | 0.28 uA | 0.006 uA |
+| loop, settling run with the logic | 39.3 ps lock error, -39.2 ps offset, LOCK 2.56 us after release | 11.3 ps, +11.1 ps, LOCK 2.56 us | not run | not run |
+
+The model bench stopped at ss_cold and ff_hot_low because a lock point that the band search can leave lies off the band's tuning curve. At ss_cold code 9 spans only 3.920 to 4.004 GHz over the whole 0.4 to 1.3 V window, and at ff_hot_low code 8 spans 3.965 to 4.027 GHz, so a search that ends a count and half a band step from the target can leave the loop at the edge of the control window. The logic then reruns the search when the tracked code reaches its end, but the bench cannot give the rows there. This is listed as `crossing_lock_range`.
+
+At ss_passive_low the model's bandwidth with the gain count two below its value is 1.64 MHz, under the 1.75 MHz row, as at ss_hot (`gain_count_quantisation`). At ff_passive_high the bandwidth is 3.24 MHz against the 3.25 MHz row.
+
+The spur bench's static offset at ss_cold reaches -27.4 ps in one sample, and the loop settles at -39.2 ps there, against the 15 ps budget, as the detector alone did there before (`crossing_pfd_offset`). The loop's lock error of 39.3 ps still meets the 50 ps of lock_corners.
+
+The loop bench at ss_cold and ff_hot_low ran its settling and check runs, and then stopped on the same lock-range error as the model bench, so its figures there were read from the settling run's phase-error file with the bench's own lock-error function. At ss_passive_low and ff_passive_high the loop bench was stopped during its preset to save time and gives no figure (listed under `crossing_new_benches`).
