@@ -325,21 +325,18 @@ def preset(args):
     """Bank code, pump code and VCTRL for 4.000 GHz from free runs of the same deck at the same step."""
     code = args.code
     tried = {}
-    first = None
+    gains = {}
     for _ in range(6):
-        if not tried:
-            # the gain runs at the first code go side by side with its mid run, and are kept if it holds
-            mid, first = spice.parallel([
-                lambda: free_run(args, {"code": code, "icp": 4, "vctrl": MID_VCTRL}, f"c{code}_mid"),
-                lambda: gain_runs(args, code)])
-            tried[code] = mid["frequency"]
-        else:
-            tried[code] = free_run(args, {"code": code, "icp": 4, "vctrl": MID_VCTRL}, f"c{code}_mid")["frequency"]
+        # the gain runs go side by side with each mid run, and are kept for the code that holds
+        mid, gains[code] = spice.parallel([
+            lambda: free_run(args, {"code": code, "icp": 4, "vctrl": MID_VCTRL}, f"c{code}_mid"),
+            lambda: gain_runs(args, code)])
+        tried[code] = mid["frequency"]
         move = int(np.round((F_TARGET - tried[code]) / (args.band_mhz * 1e6)))
         if move == 0 or not 0 <= code + move <= 15 or code + move in tried:
             break
         code += move
-    gain = first if code == args.code else gain_runs(args, code)
+    gain = gains[code]
 
     # quadratic through the mid run and both taps, then Newton on the free runs
     fit = tuning_fit([(MID_VCTRL, tried[code]), (gain["low"]["vctrl"], gain["low"]["frequency"]),
@@ -585,7 +582,8 @@ def compare_check(parameters, start, errors, offset):
 
 def settings(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--code", type=int, default=9, help="first bank code of the free-run search")
+    parser.add_argument("--code", type=int, default=None,
+                        help="first bank code of the free-run search (default: the band table's centre code)")
     parser.add_argument("--band-mhz", type=float, default=44.0, help="expected band step for the search")
     parser.add_argument("--step-ps", type=float, default=5.0)
     parser.add_argument("--settle-step-ps", type=float, default=20.0)
@@ -609,6 +607,9 @@ def settings(argv=None):
     args.vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
     args.dir = str(spice.workdir())
     args.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if args.code is None:
+        from model.bands import BANDS
+        args.code = BANDS.get(args.corner, BANDS["tt"])["centre_code"]
     args.development = (bool(args.only or args.parameters) or args.standin != "oscdiv" or not args.logic
                         or args.settle_us < SETTLE_US)
     return args

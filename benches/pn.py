@@ -29,6 +29,14 @@ SPACING = 4e-9
 TAIL = 6e-9
 LENGTH = SETTLE + 2 * KICKS * SPACING + TAIL
 
+# The kicks are timed from a preview run that stops 4 ns after settling, and are kept while no
+# two neighbouring phases on the reference lie more than three even spacings apart.
+PREVIEW = SETTLE + 4e-9
+# The frequency still moves after the preview, by about 0.1 cycle over the kicks at tt, so the
+# preview's kicks spread over a quarter cycle more than one, and the drift cannot open a gap.
+PREVIEW_SPAN = 1.25
+MAX_GAP = 3 * 2 * np.pi / (2 * KICKS)
+
 # Each kick is 1 mA for 5 ps, about 0.25% of the tank charge.
 CURRENT = 1e-3
 RAMP = 2.5e-12
@@ -63,7 +71,7 @@ ENTRY = re.compile(r"^\s*onoise[._](\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 
-def transient_deck(code, vctrl, kicks=None):
+def transient_deck(code, vctrl, kicks=None, length=LENGTH):
     """Free run from a start-up kick, with charge kicks into TP and TN when KICKS is given."""
     sources = ""
     if kicks is not None:
@@ -86,7 +94,7 @@ ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
 .control
 set wr_singlescale
 save v(tp) v(tn) v(ct)
-tran {STEP:g} {LENGTH:g} 0 {STEP:g}
+tran {STEP:g} {length:g} 0 {STEP:g}
 wrdata run.txt v(tp) v(tn) v(ct)
 .endc
 .end
@@ -207,10 +215,10 @@ def lock_point(corner, vdd, folder):
     return code, float(vctrl)
 
 
-def run_transient(deck, folder, name):
+def run_transient(deck, folder, name, length=LENGTH):
     spice.run(deck, "phase", folder / name)
     time, (tp, tn, ct) = spice.read_wrdata(folder / name / "run.txt", 3)
-    if time[-1] < 0.999 * LENGTH:
+    if time[-1] < 0.999 * length:
         raise spice.SimulationError(f"{name} stopped at {time[-1]:.3g} s")
     return time, tp - tn, tp, tn, ct
 
@@ -225,10 +233,26 @@ def amplitude(time, differential, start, stop):
 def place_kicks(time, differential):
     """Kick times for TP and TN, each node's 16 spread evenly over one period."""
     rising, _ = isf.edges(time, differential)
+    return kicks_at_edges(rising)
+
+
+def extended_edges(time, differential):
+    """Rising edges of a short run, carried on to the end of LENGTH at its last periods."""
+    rising, _ = isf.edges(time, differential)
+    recent = rising[rising >= SETTLE - 8e-9]
+    if recent.size < 9:
+        raise isf.IsfError("the preview run has too few edges after settling")
+    period = float(np.mean(np.diff(recent)))
+    count = int(np.ceil((LENGTH - rising[-1]) / period)) + 1
+    return np.concatenate([rising, rising[-1] + period * np.arange(1, count + 1)])
+
+
+def kicks_at_edges(rising, span=1.0):
+    """Kick times for TP and TN at even shares of SPAN periods between RISING edges."""
     kicks = {"tp": [], "tn": []}
     for index in range(2 * KICKS):
         node = "tp" if index % 2 == 0 else "tn"
-        share = (index // 2 + 0.5 * (index % 2)) / KICKS
+        share = span * (index // 2 + 0.5 * (index % 2)) / KICKS % 1.0
         moment = SETTLE + index * SPACING
         edge = np.searchsorted(rising, moment)
         if edge + 1 >= rising.size:
@@ -236,6 +260,13 @@ def place_kicks(time, differential):
         period = rising[edge + 1] - rising[edge]
         kicks[node].append(rising[edge] + share * period)
     return {node: np.array(values) for node, values in kicks.items()}
+
+
+def largest_gap(time, differential, kicks):
+    """Largest gap between the phases of all kicks on the reference, in radians."""
+    phases = np.sort(np.mod(isf.kick_phases(time, differential, np.concatenate([kicks["tp"], kicks["tn"]])),
+                            2 * np.pi))
+    return float(np.max(np.diff(np.concatenate([phases, [phases[0] + 2 * np.pi]]))))
 
 
 def node_sensitivity(reference, kicked, frequency, kicks):
@@ -317,9 +348,15 @@ def estimate(folder, vdd, code, vctrl):
     """Phase-noise estimate at one bank code and VCTRL; every figure is an ISF and .noise estimate."""
     folder = Path(folder)
 
-    # reference run
-    spice.log(f"pn: reference run at code {code}, VCTRL {vctrl:.4f} V, {LENGTH * 1e9:.0f} ns at {STEP * 1e12:g} ps")
-    ref_time, ref_diff, tp, tn, ct = run_transient(transient_deck(code, vctrl), folder, "reference")
+    # kicks timed from a short run, then the reference and kicked runs side by side
+    spice.log(f"pn: preview run at code {code}, VCTRL {vctrl:.4f} V, {PREVIEW * 1e9:.0f} ns at {STEP * 1e12:g} ps")
+    preview_time, preview_diff, *_ = run_transient(transient_deck(code, vctrl, length=PREVIEW), folder,
+                                                   "preview", PREVIEW)
+    kicks = kicks_at_edges(extended_edges(preview_time, preview_diff), PREVIEW_SPAN)
+    spice.log(f"pn: reference and kicked runs, {LENGTH * 1e9:.0f} ns, {2 * KICKS} kicks of {CHARGE * 1e15:g} fC")
+    (ref_time, ref_diff, tp, tn, ct), (kick_time, kick_diff, *_) = spice.parallel([
+        lambda: run_transient(transient_deck(code, vctrl), folder, "reference"),
+        lambda: run_transient(transient_deck(code, vctrl, kicks), folder, "kicked")])
     frequency = oscillation_frequency(ref_time, ref_diff, SETTLE)
     early = amplitude(ref_time, ref_diff, SETTLE - 1e-9, SETTLE)
     late = amplitude(ref_time, ref_diff, LENGTH - 1e-9, LENGTH)
@@ -329,10 +366,14 @@ def estimate(folder, vdd, code, vctrl):
     if abs(late - early) > 0.01 * late:
         raise isf.IsfError(f"amplitude moved from {early:.4f} to {late:.4f} V over the kicks, not settled")
 
-    # kicked run
-    kicks = place_kicks(ref_time, ref_diff)
-    spice.log(f"pn: kicked run, {2 * KICKS} kicks of {CHARGE * 1e15:g} fC")
-    kick_time, kick_diff, *_ = run_transient(transient_deck(code, vctrl, kicks), folder, "kicked")
+    # kick again from the reference where the preview's timing left the kicks bunched in phase
+    gap = largest_gap(ref_time, ref_diff, kicks)
+    if gap > MAX_GAP:
+        spice.log(f"pn: the kicks leave a {np.degrees(gap):.0f} degree gap; kicked run again from the reference")
+        kicks = place_kicks(ref_time, ref_diff)
+        kick_time, kick_diff, *_ = run_transient(transient_deck(code, vctrl, kicks), folder, "kicked_again")
+        gap = largest_gap(ref_time, ref_diff, kicks)
+    spice.log(f"pn: largest gap between kick phases {np.degrees(gap):.1f} degrees")
     nodes, tau, residual, largest = node_sensitivity((ref_time, ref_diff), (kick_time, kick_diff), frequency, kicks)
     spice.log(f"pn: tail time constant {tau * 1e9:.2f} ns, fit residual {residual * 1e6:.2f} urad "
               f"against steps up to {largest * 1e3:.3f} mrad")

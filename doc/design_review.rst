@@ -201,7 +201,7 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
    * - C3
      - A count window that is not locked to DIV reads each count one high or low, so d can be two counts off and the code one step off.
      - Serious
-     - Not changed. The model prints the bandwidth with the count two either side (``bw_count_spread_low_mhz``, ``bw_count_spread_high_mhz``). At ss_hot the low end falls to 1.48 MHz (sign-off run named in the README).
+     - Not changed. The model prints the bandwidth with the count two either side (``bw_count_spread_low_mhz``, ``bw_count_spread_high_mhz``). At ss_hot the low end falls to 1.50 MHz (sign-off run named in the README).
      - Listed case ``gain_count_quantisation`` in ``signoff/pending``.
    * - C4
      - A stuck DAC gives d = 0 and a reversed gain a negative d, and either would take an extreme pump code.

@@ -220,3 +220,40 @@ def test_garbled_or_missing_listing_raises(tmp_path):
         pn.contributions(path)
     with pytest.raises(Exception):
         pn.contributions(tmp_path / "absent.txt")
+
+
+# kick timing from the preview run
+
+def sine_run(frequency, length, step=1e-12, phase=0.3):
+    time = np.arange(0, length, step)
+    return time, 0.6 * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def test_preview_edges_carry_on_at_the_run_period():
+    time, value = sine_run(FREQUENCY * 1.002, pn.PREVIEW)
+    edges = pn.extended_edges(time, value)
+    full_time, full_value = sine_run(FREQUENCY * 1.002, pn.LENGTH)
+    rising, _ = isf.edges(full_time, full_value)
+    count = min(edges.size, rising.size)
+    assert np.max(np.abs(edges[:count] - rising[:count])) < 0.2e-12
+
+
+def test_preview_kicks_spread_evenly_on_the_reference():
+    time, value = sine_run(FREQUENCY * 0.998, pn.LENGTH)
+    preview = time <= pn.PREVIEW
+    kicks = pn.kicks_at_edges(pn.extended_edges(time[preview], value[preview]))
+    gap = pn.largest_gap(time, value, kicks)
+    assert gap == pytest.approx(2 * np.pi / (2 * pn.KICKS), rel=0.05)
+
+
+def test_bunched_kicks_show_a_wide_gap():
+    time, value = sine_run(FREQUENCY, pn.LENGTH)
+    moments = pn.SETTLE + np.arange(2 * pn.KICKS) * pn.SPACING
+    kicks = {"tp": moments[0::2], "tn": moments[1::2]}
+    assert pn.largest_gap(time, value, kicks) > pn.MAX_GAP
+
+
+def test_preview_too_short_fails():
+    time, value = sine_run(FREQUENCY, pn.SETTLE - 10e-9)
+    with pytest.raises(isf.IsfError):
+        pn.extended_edges(time, value)

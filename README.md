@@ -27,7 +27,7 @@ bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the da
 
 ## Results
 
-The figures below come from one whole `signoff run` of commit c16dce5 by `.ci/run` on a clean clone (2026-12-21). All are from schematic netlists with estimated wire loads, since no block is drawn yet. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted at that corner, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner or whose part is not built. Rows not met stand in `signoff/pending`.
+The figures below come from one whole `signoff run` of commit 1c89feb by `.ci/run` on a clean clone with an empty HOME (2026-12-21), which ended with SIGNOFF OPEN: every failure was on the pending list, and the three fault checks were caught. All are from schematic netlists with estimated wire loads, since no block is drawn yet. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted at that corner, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner or whose part is not built. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -38,30 +38,30 @@ The figures below come from one whole `signoff run` of commit c16dce5 by `.ci/ru
 | cm_ratio_low | at least 1.8 | 2.032 | 2.004 | 2.041 | tank, schematic |
 | cm_ratio_high | at most 2.2 | 2.094 | 2.057 | 2.116 | tank, schematic |
 | phase_noise | at most -108 dBc/Hz | -112.8 | -110.3 | -114.9 | pn, schematic |
-| jitter | at most 1.5 ps | 0.4795 | 0.6583 | 0.3193 | model bench (model on schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4795 | 0.6583 | 0.3193 | model bench (model on schematic blocks) |
-| bandwidth | 1.75 to 3.25 MHz | 2.134 | 1.798 | 3.062 | model bench (model on schematic blocks) |
-| phase_margin | at least 55 deg | 60.84 | 59.31 | 59.87 | model bench (model on schematic blocks) |
+| jitter | at most 1.5 ps | 0.4766 | 0.6526 | 0.32 | model bench (model on schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4766 | 0.6526 | 0.32 | model bench (model on schematic blocks) |
+| bandwidth | 1.75 to 3.25 MHz | 2.893 | 1.83 | 3.051 | model bench (model on schematic blocks) |
+| phase_margin | at least 55 deg | 60.77 | 59.12 | 59.86 | model bench (model on schematic blocks) |
 | relock | at most 2.0 us | 1.528 | 1.824 | 1.368 | model bench (model on schematic blocks) |
 | cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on schematic blocks) |
 | drift_relock (stretch) | at most 2.0 us | 1.632 | 2.088 | 1.376 | model bench (model on schematic blocks) |
-| ref_spur | at most -42 dBc | -50.21 (worst of 10) | - | - | spur, schematic, see below |
+| ref_spur | at most -42 dBc | -102.1 (worst of 10) | - | - | spur, schematic, see below |
 | out_swing | at least 600 mVpp | 981.2 | 1015 | 912.6 | out, schematic |
 | out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, schematic |
-| standby_current (stretch) | at most 10 uA | 0.0158 | 0.2778 | 0.0051 | standby, schematic |
-| lock_typical | at most 50 ps | 40.91 | - | - | loop bench, schematic |
-| lock_corners | at most 50 ps | 40.91 | 38.45 | 17.81 | loop bench, schematic |
+| standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, schematic |
+| lock_typical | at most 50 ps | 10.23 | - | - | loop bench, schematic |
+| lock_corners | at most 50 ps | 10.23 | 3.569 | 8.929 | loop bench, schematic |
 | power | at most 36 mW | 26.38 | - | - | loop bench, schematic |
-| model_agreement | at most 20 % | 5.804 | 3.661 | 5.156 | loop bench, schematic |
-| logic_bench | at most 0 | 0 | - | - | logic bench (RTL), `signoff sim` of commit 884b748, see below |
-| logic_reset | at most 0 | 0 | - | - | logic bench (RTL), `signoff sim` of commit 884b748, see below |
+| model_agreement | at most 20 % | 4.776 | 3.16 | 4.198 | loop bench, schematic |
+| logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
+| logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | - | - | - | not built |
 | setup_slack | at least 0 ns | - | - | - | not built |
 | hold_slack | at least 0 ns | - | - | - | not built |
 
-In that run the logic bench gave no value, because one case name held a minus sign that the bench's parser refuses, so the whole run ended with SIGNOFF FAIL. The case was renamed in commit 884b748, and `signoff sim` of the logic bench on that commit gave failures 0 and reset_unknowns 0 over 34 cases. The whole run was not repeated on that commit. The worst spur sample (10, -50.2 dBc) is not a valid lock: the spur bench starts the PFD from its operating point, and in that sample the hold run saw no DN pulse (0.005 uA) and the zero-charge search ended with 117 fC a cycle left, so the spur row's figure there is listed in `signoff/pending`. The other nine samples give -104.0 to -109.5 dBc and static offsets of -5.4 to -22.9 ps.
+The ten spur samples give -102.1 to -111.9 dBc and static offsets of -16.7 to +3.4 ps. The logic bench ran 35 cases with no failure and no unknown output after reset.
 
-Other figures of the same run, at tt, ss_hot and ff_cold in that order: the loop's free runs put 4.000 GHz at codes 9, 13, 6 and 0.999, 0.734, 0.816 V, with oscillator gains of 122, 100, 82 MHz/V and free-run errors of -0.02, +0.02, +0.02 MHz. The logic's gain calibration chose pump codes 2, 2, 3 from count differences of 29, 29, 26. The settling run settled with static offsets of -40.6, -38.1, -17.7 ps, the logic raised LOCK 2.56, 2.56, 2.56 us after the PFD's release and held its tracked DAC code at 11, 7, 7, with LOL 0, 0, 0. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 30.5, 29.4, 34.0 mV from a 100 ps REF lead, and the model followed it within 25.8, 33.4, 8.2 percent of its first error.
+Other figures of the same run, at tt, ss_hot and ff_cold in that order: the loop's free runs put 4.000 GHz at codes 9, 13, 6 and 0.999, 0.734, 0.816 V, with oscillator gains of 122, 100, 82 MHz/V and free-run errors of -0.01, +0.02, +0.05 MHz. The logic's gain calibration chose pump codes 2, 2, 3 from count differences of 29, 29, 26. The settling run settled with static offsets of -10.0, -3.3, +8.8 ps, the logic raised LOCK 2.56 us after the PFD's release at every corner and held its tracked DAC code at 11, 7, 7, with LOL 0. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 28.1, 26.7, 30.6 mV from a 100 ps REF lead, and the model followed it within 24.8, 38.8, 4.9 percent of its first error. The check run draws 26.4, 24.0 and 30.8 mW.
 
 Outside CI, the whole loop was also run on transistors alone at tt for 0.8 us from a 400 ps step (`make loop-step-none`, schematic). It locked with 28.7 ps over the last 20 cycles and a settled offset of -27.0 ps, in 2113 s of CPU time. `doc/notes/loop-steps.md` records this and the runs with one group of blocks as a stand-in.
 

@@ -81,7 +81,7 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 
 ## Performance
 
-Figures are from the `signoff run` of commit c16dce5 (2026-12-21), schematic. The README gives the same table with the sources.
+Figures are from the `signoff run` of commit 1c89feb by `.ci/run` on a clean clone (2026-12-21), schematic. The README gives the same table with the sources.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -92,23 +92,23 @@ Figures are from the `signoff run` of commit c16dce5 (2026-12-21), schematic. Th
 | cm_ratio_low | at least 1.8 | 2.032 | 2.004 | 2.041 | tank, schematic |
 | cm_ratio_high | at most 2.2 | 2.094 | 2.057 | 2.116 | tank, schematic |
 | phase_noise | at most -108 dBc/Hz | -112.8 | -110.3 | -114.9 | pn, schematic |
-| jitter | at most 1.5 ps | 0.4795 | 0.6583 | 0.3193 | model bench (model on schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4795 | 0.6583 | 0.3193 | model bench (model on schematic blocks) |
-| bandwidth | 1.75 to 3.25 MHz | 2.134 | 1.798 | 3.062 | model bench (model on schematic blocks) |
-| phase_margin | at least 55 deg | 60.84 | 59.31 | 59.87 | model bench (model on schematic blocks) |
+| jitter | at most 1.5 ps | 0.4766 | 0.6526 | 0.32 | model bench (model on schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4766 | 0.6526 | 0.32 | model bench (model on schematic blocks) |
+| bandwidth | 1.75 to 3.25 MHz | 2.893 | 1.83 | 3.051 | model bench (model on schematic blocks) |
+| phase_margin | at least 55 deg | 60.77 | 59.12 | 59.86 | model bench (model on schematic blocks) |
 | relock | at most 2.0 us | 1.528 | 1.824 | 1.368 | model bench (model on schematic blocks) |
 | cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on schematic blocks) |
 | drift_relock (stretch) | at most 2.0 us | 1.632 | 2.088 | 1.376 | model bench (model on schematic blocks) |
-| ref_spur | at most -42 dBc | -50.21 (worst of 10) | - | - | spur, schematic, see below |
+| ref_spur | at most -42 dBc | -102.1 (worst of 10) | - | - | spur, schematic, see below |
 | out_swing | at least 600 mVpp | 981.2 | 1015 | 912.6 | out, schematic |
 | out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, schematic |
-| standby_current (stretch) | at most 10 uA | 0.0158 | 0.2778 | 0.0051 | standby, schematic |
-| lock_typical | at most 50 ps | 40.91 | - | - | loop bench, schematic |
-| lock_corners | at most 50 ps | 40.91 | 38.45 | 17.81 | loop bench, schematic |
+| standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, schematic |
+| lock_typical | at most 50 ps | 10.23 | - | - | loop bench, schematic |
+| lock_corners | at most 50 ps | 10.23 | 3.569 | 8.929 | loop bench, schematic |
 | power | at most 36 mW | 26.38 | - | - | loop bench, schematic |
-| model_agreement | at most 20 % | 5.804 | 3.661 | 5.156 | loop bench, schematic |
-| logic_bench | at most 0 | 0 | - | - | logic bench (RTL), `signoff sim` of commit 884b748, see below |
-| logic_reset | at most 0 | 0 | - | - | logic bench (RTL), `signoff sim` of commit 884b748, see below |
+| model_agreement | at most 20 % | 4.776 | 3.16 | 4.198 | loop bench, schematic |
+| logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
+| logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | - | - | - | not built |
 | setup_slack | at least 0 ns | - | - | - | not built |
 | hold_slack | at least 0 ns | - | - | - | not built |

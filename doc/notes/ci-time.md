@@ -18,7 +18,8 @@ signoff starts the benches in the order of the locked rows, eight at a time, so 
 
 - The spur bench reads the search charge after two cycles instead of three, stops the search within a quarter picosecond and corrects the offset by the residual charge, settles for 3 cycles and reads the ripple over 4 instead of 5 and 8, and runs its pump-current runs beside its first two search runs. Over the ten tt samples of one sign-off run, 3 and 4 cycles read the spur within 0.08 dB of 5 and 8.
 - The model bench runs its detector, oscillator and divider-release groups side by side, then its drift, pump noise, bias noise and oscillator noise side by side, and its band and tuning transients side by side.
-- The loop bench starts its preset at once and measures the blocks for the model beside its transistor runs, because only the final comparison needs them. The preset's mid run goes beside the two gain-calibration runs.
+- The loop bench starts its preset at once and measures the blocks for the model beside its transistor runs, because only the final comparison needs them. Each free run at the mid voltage goes beside the two gain-calibration runs at the same code, and the search starts at the band table's centre code for the corner.
+- The pn estimate times its kicks from a 64 ns preview run and then runs the reference and the kicked run side by side. Where the kicks still bunch in phase it kicks again from the reference, as before.
 - The benches that do not end the run (osc, tank, pn, spur, out and standby) run ngspice at niceness 5, so the loop and model benches get the cores first.
 - Every bench bounds its own ngspice processes to three at a time (BENCH_JOBS). Each process has one thread.
 
@@ -26,4 +27,10 @@ No row, corner or sample was removed, and no limit changed.
 
 ## Results
 
-The run of commit 98838cc, with the first three changes but not the rest, took 2797 s in its sign-off step. The fault checks of that run were slowed by other simulations on the same machine and are not a fair figure.
+| Commit | Sign-off step | Fault checks | Whole `.ci/run` |
+|---|---|---|---|
+| 110563d (before) | 2406 s | not printed | 3774 s |
+| 98838cc (spur search, model groups) | 2797 s | slowed by other runs | not a fair figure |
+| 1c89feb (and the loop's order, niceness, spur windows) | 2520 s | 1087 s | 3655 s |
+
+signoff gives each fault check a share of the cores, so the fault on the filter's zero resistor runs its three model-bench corners two at a time, and the fault checks take two model-bench runs end to end. The model bench's longest step is the oscillator-noise estimate, which is why the pn estimate was split.
