@@ -27,7 +27,7 @@ bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the da
 
 ## Results
 
-The figures below come from one whole `signoff run` of commit 1c89feb by `.ci/run` on a clean clone with an empty HOME (2026-12-21), which ended with SIGNOFF OPEN: every failure was on the pending list, and the three fault checks were caught. All are from schematic netlists with estimated wire loads, since no block is drawn yet. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted at that corner, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner or whose part is not built. Rows not met stand in `signoff/pending`.
+The figures below come from one whole `signoff run` of commit 4605fe6 by `.ci/run` on a clean clone with an empty HOME (2026-12-21), which ended with SIGNOFF OPEN: every failure was on the pending list, and the three fault checks were caught. All are from schematic netlists with estimated wire loads, since no block is drawn yet. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted at that corner, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner or whose part is not built. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -37,9 +37,9 @@ The figures below come from one whole `signoff run` of commit 1c89feb by `.ci/ru
 | startup_gain | at least 2.5 | 4.251 | 2.883 | 5.897 | osc, schematic |
 | cm_ratio_low | at least 1.8 | 2.032 | 2.004 | 2.041 | tank, schematic |
 | cm_ratio_high | at most 2.2 | 2.094 | 2.057 | 2.116 | tank, schematic |
-| phase_noise | at most -108 dBc/Hz | -112.8 | -110.3 | -114.9 | pn, schematic |
-| jitter | at most 1.5 ps | 0.4766 | 0.6526 | 0.32 | model bench (model on schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4766 | 0.6526 | 0.32 | model bench (model on schematic blocks) |
+| phase_noise | at most -108 dBc/Hz | -112.8 | -110.4 | -114.9 | pn, schematic |
+| jitter | at most 1.5 ps | 0.4768 | 0.6525 | 0.3204 | model bench (model on schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4768 | 0.6525 | 0.3204 | model bench (model on schematic blocks) |
 | bandwidth | 1.75 to 3.25 MHz | 2.893 | 1.83 | 3.051 | model bench (model on schematic blocks) |
 | phase_margin | at least 55 deg | 60.77 | 59.12 | 59.86 | model bench (model on schematic blocks) |
 | relock | at most 2.0 us | 1.528 | 1.824 | 1.368 | model bench (model on schematic blocks) |

@@ -32,5 +32,6 @@ No row, corner or sample was removed, and no limit changed.
 | 110563d (before) | 2406 s | not printed | 3774 s |
 | 98838cc (spur search, model groups) | 2797 s | slowed by other runs | not a fair figure |
 | 1c89feb (and the loop's order, niceness, spur windows) | 2520 s | 1087 s | 3655 s |
+| 4605fe6 (and the pn preview, the loop's search start) | 2437 s | 888 s | 3370 s |
 
-signoff gives each fault check a share of the cores, so the fault on the filter's zero resistor runs its three model-bench corners two at a time, and the fault checks take two model-bench runs end to end. The model bench's longest step is the oscillator-noise estimate, which is why the pn estimate was split.
+signoff gives each fault check a share of the cores, so the fault on the filter's zero resistor runs its three model-bench corners two at a time, and the fault checks take two model-bench runs end to end. The model bench's longest step is the oscillator-noise estimate, which is why the pn estimate was split. The whole run is still about twice the 30-minute aim. The sign-off step ends with the loop bench, which starts about 16 minutes in, behind the spur samples, and then needs about 6 minutes of free runs and 11 to 13 minutes of settling run.
