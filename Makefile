@@ -3,7 +3,7 @@ CONFIG := signoff/midrune.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: test signoff sim loop-steps tuning plots clean
+.PHONY: test signoff sim loop-steps tuning plots drift-split clean
 
 test:
 	python3 -m pytest -q tests
@@ -32,6 +32,11 @@ tuning:
 
 plots:
 	python3 doc/plots.py --tuning $(TUNING_RUN)
+
+# Temperature drift split and the bounds of two compensations, from a finished model or sign-off run
+DRIFT_RUN ?= build/signoff/midrune/spec/model
+drift-split:
+	python3 benches/drift_split.py $(DRIFT_RUN)
 
 clean:
 	rm -rf build

@@ -46,6 +46,22 @@ def charge(time, current, start, stop):
     return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
 
 
+def settling_count_error(time, vctrl, start, stop, gain, ratio):
+    """Counts that an unsettled VCTRL adds to one gain count, against the level at the window's end.
+
+    The counter takes both DIV edges, so it counts 2 f / N a second:
+    error = (2 gain / N) * integral from START to STOP of (VCTRL(t) - VCTRL(STOP)) dt
+    """
+    if not np.isfinite(gain) or gain <= 0:
+        raise BlockError(f"oscillator gain must be positive, got {gain}")
+    if ratio <= 0:
+        raise BlockError(f"division ratio must be positive, got {ratio}")
+    time, vctrl = _waveform(time, vctrl)
+    settled = float(np.interp(stop, time, vctrl))
+    area = charge(time, vctrl - settled, start, stop)
+    return 2 * gain * area / ratio
+
+
 def charge_gain(skews, charges, icp):
     """Least-squares charge per unit of skew, over ICP, and the skew where the charge is zero."""
     skews = _vector(skews, "skews")

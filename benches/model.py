@@ -657,6 +657,103 @@ def release_error(folder, vdd):
     return blocks.worst_magnitude(errors), errors
 
 
+# filter settling at the gain calibration's tap steps
+
+GAIN_TAPS = (8, 3, 12)  # precharge code of the search, then the low and high gain taps
+GAIN_SETTLE_CYCLES = 63
+GAIN_COUNT_CYCLES = 1024
+GAIN_FIRST_STEP = 100e-9
+CENTRE_TAP_LEVEL = 0.55
+
+
+def gain_step_times():
+    """Moments of the two tap steps, one settling wait and one count apart."""
+    phase = (GAIN_SETTLE_CYCLES + GAIN_COUNT_CYCLES) * PERIOD
+    return GAIN_FIRST_STEP, GAIN_FIRST_STEP + phase
+
+
+def gain_tap_deck(vdd, code):
+    """DAC driving the filter through the gain taps, with the pump high-impedance and the core on VCTRL."""
+    held = Held(vdd)
+    for name, level in {"en": 1, "drive": 1, "hiz": 1, "hi": 1, "lo": 0, **code_levels("b", code, 4)}.items():
+        held.add(name, level)
+    first, second = gain_step_times()
+    end = second + (GAIN_SETTLE_CYCLES + GAIN_COUNT_CYCLES) * PERIOD
+    edge = 100e-12
+    taps = []
+    for bit in range(4):
+        levels = [((tap >> bit) & 1) * vdd for tap in GAIN_TAPS]
+        points = [(0.0, levels[0]), (first, levels[0]), (first + edge, levels[1]),
+                  (second, levels[1]), (second + edge, levels[2])]
+        pwl = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+        taps.append(f"vtap{bit} tap{bit}_s 0 pwl({pwl})")
+        taps.append(f"rtap{bit} tap{bit}_s tap{bit} 1k")
+    tap_lines = "\n".join(taps)
+    return f"""gain calibration tap steps {GAIN_TAPS[0]} to {GAIN_TAPS[1]} to {GAIN_TAPS[2]}
+{spice.header()}
+.options method=trap
+vdd vdd 0 {{vdd}}
+{held.text()}
+
+* DAC codes from the logic, 100 ps edges behind 1 kohm
+{tap_lines}
+
+* DAC, filter and the idle pump, with their bias
+xdac tap0 tap1 tap2 tap3 en drive vcz vctrl cmp ibdac vdd 0 dac
+ccmp cmp 0 5f
+xlpf vcp vcz vctrl 0 lpf
+xcp lo hi lo hi vcp icp0 icp1 icp2 en hiz ibcp vdd 0 cp
+vicp0 icp0 0 0
+vicp1 icp1 0 0
+vicp2 icp2 0 {{vdd}}
+{bias_block("bl", "ibcp", "ibdac")}
+
+* core on VCTRL, its tank held at the centre tap's level
+xcore tp tn vctrl b0 b1 b2 b3 en vdd 0 vco_core
+vtp tp 0 {CENTRE_TAP_LEVEL}
+vtn tn 0 {CENTRE_TAP_LEVEL}
+
+.control
+set wr_singlescale
+tran 1n {end:.6e} 0 1n
+wrdata run.txt v(vctrl) v(vcz)
+.endc
+.end
+"""
+
+
+def gain_tap_settling(folder, vdd, code):
+    """VCTRL through the gain taps; the count errors follow once the gain is known."""
+    spice.log(f"model: filter settling at the gain taps {GAIN_TAPS[1]} and {GAIN_TAPS[2]}")
+    run_folder = folder / "gain_taps"
+    spice.run(gain_tap_deck(vdd, code), "gain_taps", run_folder)
+    t, (vctrl, vcz) = spice.read_wrdata(run_folder / "run.txt", 2)
+    windows = []
+    for step, tap in zip(gain_step_times(), GAIN_TAPS[1:]):
+        start = step + GAIN_SETTLE_CYCLES * PERIOD
+        stop = start + GAIN_COUNT_CYCLES * PERIOD
+        if t[-1] < stop:
+            raise spice.SimulationError(f"gain tap run stopped at {t[-1]:.3g} s")
+        target = (0.4 + TAP_STEP * tap) * vdd / 1.8
+        final = float(np.interp(stop, t, vctrl))
+        if abs(final - target) > 0.03:
+            raise spice.SimulationError(f"tap {tap}: VCTRL ends at {final:.3f} V against the tap's {target:.3f} V")
+        residue = float(np.interp(start, t, vctrl)) - final
+        spice.log(f"  tap {tap}: VCTRL {final:.4f} V at the count's end, {residue * 1e3:+.2f} mV from it "
+                  f"when the count starts, VCZ {float(np.interp(stop, t, vcz)):.4f} V")
+        windows.append({"tap": tap, "start": start, "stop": stop, "residue": residue})
+    return t, vctrl, windows
+
+
+def gain_tap_errors(settling, gain):
+    """Worst settling residue at the count's start and worst count error, over both taps."""
+    t, vctrl, windows = settling
+    errors = [blocks.settling_count_error(t, vctrl, w["start"], w["stop"], gain, RATIO) for w in windows]
+    for w, error in zip(windows, errors):
+        spice.log(f"  tap {w['tap']}: count error {error:+.4f} counts at {gain / 1e6:.1f} MHz/V")
+    return (blocks.worst_magnitude([w["residue"] for w in windows]), blocks.worst_magnitude(errors))
+
+
 # whole set
 
 def measure_blocks(folder, vdd, corner, loop=False):
@@ -714,11 +811,13 @@ def measure_blocks(folder, vdd, corner, loop=False):
     # noise and drift, which the loop comparison does not use, side by side
     if not loop:
         code, vctrl = osc["code"], osc["vctrl"]
-        moved, (white, corner_hz, high), bias, parameters["osc_noise"] = spice.parallel([
+        moved, (white, corner_hz, high), bias, parameters["osc_noise"], settling = spice.parallel([
             lambda: push_and_drift(folder, vdd, code, vctrl, temperature),
             lambda: pump_noise(folder, vdd),
             lambda: bias_noise(folder, vdd, code, vctrl),
-            lambda: oscillator_noise(folder, vdd, code, vctrl)])
+            lambda: oscillator_noise(folder, vdd, code, vctrl),
+            lambda: gain_tap_settling(folder, vdd, code)])
+        parameters["gain_tap_residue"], parameters["gain_tap_count_error"] = gain_tap_errors(settling, osc["kv_high"])
         parameters["pump_noise"] = {"white": white, "flicker_corner": corner_hz, "duty": pfd["duty"]}
         parameters["pump_noise_high"] = high
         parameters["bias_noise"] = {"white": bias["at_1mhz"], "flicker_corner": 0.0, "push": moved["push"],
@@ -785,6 +884,8 @@ def parameter_figures(p):
         out["osc_pn_1mhz_dbc"] = p["osc_noise"]["pn_1mhz"]
         out["osc_pn_1mhz_all_dbc"] = p["osc_noise"]["pn_1mhz_all"]
         out["osc_flicker_corner_khz"] = p["osc_noise"]["flicker_corner"] / 1e3
+        out["gain_tap_residue_mv"] = p["gain_tap_residue"] * 1e3
+        out["gain_tap_count_error"] = p["gain_tap_count_error"]
     return out
 
 

@@ -156,8 +156,8 @@ The landed netlists, benches and waveforms of the first closed loop were read as
    * - L3
      - Warming in lock walks the tracked DAC code to its end. The tank drifts by -665 kHz/K at tt, -790 kHz/K at ss_hot and -480 kHz/K at ff_cold, so between calibration at one end of -40 to 125 C and operation at the other VCTRL would have to reach -1.1 to 2.4 V, far outside taps 1 to 14.
      - Serious
-     - Not fixed. The drift is about the width of the control window, so the varactor bias would have to carry a temperature term of about 6 mV/K. The model's temperature case (figures ``temp_tap_min``, ``temp_tap_max``, ``temp_vctrl_min_v`` and ``temp_vctrl_max_v``, with the tracking lag at a 10 K/ms slew) shows the miss at every corner.
-     - Pending row ``temperature_in_lock``, with the model's figures.
+     - Not fixed. Over the range the drift exceeds what the varactor can tune in one band. ``make drift-split`` splits it: holding the oscillator's reference current leaves -408, -553 and -166 kHz/K, and adding a temperature term of 3.37 mV/K on the varactor wells leaves +32, -77 and +148 kHz/K. Both bounds use ideal stand-ins, and both still take VCTRL outside taps 1 to 14 at ss_hot and ff_cold. No fixed term can hold every process corner, so the compensation has to be closed around the loop: a slow actuator, moved by the logic while the tracked code leaves the middle taps, with a reference current that has no temperature term. That changes the plan and is not built (note on temperature in lock). The model's temperature case (figures ``temp_tap_min``, ``temp_tap_max``, ``temp_vctrl_min_v`` and ``temp_vctrl_max_v``, with the tracking lag at a 10 K/ms slew) shows the miss at every corner.
+     - Pending row ``temperature_in_lock``, with the model's figures and the three bounded attempts.
    * - L4
      - The bias current spans 12 to 39 uA over crossed resistor corners, so the core's current and amplitude follow it.
      - Minor
@@ -201,7 +201,7 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
    * - C3
      - A count window that is not locked to DIV reads each count one high or low, so d can be two counts off and the code one step off.
      - Serious
-     - Not changed. The model prints the bandwidth with the count two either side (``bw_count_spread_low_mhz``, ``bw_count_spread_high_mhz``). At ss_hot the low end falls to 1.50 MHz (sign-off run named in the README).
+     - Not changed. The model prints the bandwidth with the count two either side (``bw_count_spread_low_mhz``, ``bw_count_spread_high_mhz``). At ss_hot the low end falls to 1.50 MHz (sign-off run named in the README). In the model, windows of 2048 and 4096 cycles only move which parts sit next to a threshold, and so do moved thresholds. The worst case needs the bandwidth at one code to span under about 1.55 to 1, against 1.63 to 1 at ss_hot (note on gain count quantisation).
      - Listed case ``gain_count_quantisation`` in ``signoff/pending``.
    * - C4
      - A stuck DAC gives d = 0 and a reversed gain a negative d, and either would take an extreme pump code.
@@ -221,8 +221,8 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
    * - C7
      - The filter may not settle to a quarter count within 40 cycles of a 0.54 V tap step.
      - Minor
-     - The settling wait before each gain count is now 63 cycles (504 ns). Settling of that step on transistors was not simulated.
-     - Listed case ``gain_tap_settling`` in ``signoff/pending``.
+     - The settling wait before each gain count is now 63 cycles (504 ns). The model bench's run ``gain_taps`` steps the DAC from code 8 to 3 and 3 to 12 on transistors, with DAC_DRIVE high, the filter, the idle pump and the core's VCTRL pin. It prints the VCTRL left when each count starts (``gain_tap_residue_mv``) and the counts that the remainder adds at the highest gain (``gain_tap_count_error``). A development run of that deck on the sign-off run's headers left 0.40 mV and 0.0003 counts at ss_hot, against a quarter count.
+     - Figures ``gain_tap_residue_mv`` and ``gain_tap_count_error`` of bench ``model`` at every corner.
    * - C8
      - The calibration adds 17 us, so cold start misses the 12 us stretch row.
      - Minor

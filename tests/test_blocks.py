@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from blocks import (BlockError, band_level, charge, charge_gain, gain_at, gain_range, lock_range, next_band,  # noqa: E402
-                    overlap_width, release_errors, sensitivity, white_and_corner, worst_magnitude)
+                    overlap_width, release_errors, sensitivity, settling_count_error, white_and_corner,
+                    worst_magnitude)
 
 
 def pulse(time, rise, fall, edge=20e-12, high=1.8):
@@ -279,3 +280,43 @@ def test_sensitivity_rejects_equal_inputs_and_garbage():
         sensitivity(4e9, 4.1e9, 20e-6, 20e-6)
     with pytest.raises(BlockError):
         sensitivity(4e9, np.nan, 20e-6, 22e-6)
+
+
+# count error of an unsettled gain tap
+
+def settling(time, final, amount, tau, step=0.0):
+    """VCTRL settling exponentially to FINAL from AMOUNT away after STEP."""
+    return final + amount * np.exp(-np.clip(time - step, 0, None) / tau)
+
+
+def test_settling_count_error_of_a_known_exponential():
+    print("count error: 10 mV left at the count's start, 100 ns time constant, 140 MHz/V, N 32")
+    time = np.arange(0, 9e-6, 1e-10)
+    vctrl = settling(time, 1.12, 0.01 * np.exp(0.5e-6 / 100e-9), 100e-9)
+    # 2 * 140e6 / 32 * 10 mV * 100 ns, the tail at the window's end being negligible
+    expected = 2 * 140e6 / 32 * 0.01 * 100e-9
+    assert settling_count_error(time, vctrl, 0.5e-6, 8.7e-6, 140e6, 32) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_count_error_keeps_the_sign_of_either_step():
+    print("count error: a falling step that is still above its tap counts high, a rising one low")
+    time = np.arange(0, 9e-6, 1e-10)
+    above = settling_count_error(time, settling(time, 0.58, 0.02, 200e-9), 0.5e-6, 8.7e-6, 100e6, 32)
+    below = settling_count_error(time, settling(time, 1.12, -0.02, 200e-9), 0.5e-6, 8.7e-6, 100e6, 32)
+    assert above > 0 > below
+    assert above == pytest.approx(-below, rel=1e-6)
+    assert above == pytest.approx(2 * 100e6 / 32 * 0.02 * 200e-9 * np.exp(-2.5), rel=1e-3)
+
+
+def test_settling_count_error_rejects_a_bad_gain_window_or_waveform():
+    print("count error: zero gain, a window off the waveform and NaN must fail")
+    time = np.arange(0, 9e-6, 1e-10)
+    vctrl = settling(time, 0.58, 0.01, 100e-9)
+    with pytest.raises(BlockError):
+        settling_count_error(time, vctrl, 0.5e-6, 8.7e-6, 0.0, 32)
+    with pytest.raises(BlockError):
+        settling_count_error(time, vctrl, 0.5e-6, 9.5e-6, 140e6, 32)
+    broken = vctrl.copy()
+    broken[100] = np.nan
+    with pytest.raises(BlockError):
+        settling_count_error(time, broken, 0.5e-6, 8.7e-6, 140e6, 32)

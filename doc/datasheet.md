@@ -52,7 +52,9 @@ Registers are written on the rising REF edge with REG_WE high. A write to a rese
 | 7, 8 | COUNT | 7:0 and 11:8 | 0 | last count of the search or the gain calibration. Read address 7 first with REG_RE high, and address 8 then returns bits 11:8 of the same count |
 | 9 | STATE | 3:0 | 0 | sequencer state (0 off, 1 bias, 2 precharge, 3 search, 4 gain, 5 preset, 6 acquire and lock, 7 fail, 8 entering standby, 9 standby, 10 wake) |
 
-The tank drifts by -480 to -790 kHz/K over the corners. The model assumes that the temperature changes by at most 10 K/ms in lock. The drift is not compensated yet, so a part calibrated at one end of -40 to 125 C can run its tracked DAC code to 0 or 15 at the other end, which raises LOL and reruns the search.
+The tank drifts by -480 to -790 kHz/K over the corners (model bench, sign-off run of commit 4605fe6). The model assumes that the temperature changes by at most 10 K/ms in lock. The drift is not compensated, so a part calibrated at one end of -40 to 125 C can run its tracked DAC code to 0 or 15 at the other end. That raises LOL and reruns the search. Between 30 and 65% of the drift comes from the rise of the reference current with temperature, and the rest from the tank. No fixed compensation holds every process corner, even in bounds built with ideal stand-ins (note on temperature in lock), so this stays pending.
+
+Before each gain count the DAC holds the new tap for 63 cycles. The model bench's transistor run of the tap steps (code 8 to 3 and 3 to 12) prints what is left of the step when the count starts (gain_tap_residue_mv) and the counts it adds (gain_tap_count_error), at every corner.
 
 ### Standby and wake
 
