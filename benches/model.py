@@ -194,12 +194,15 @@ def pfd_gains(folder, vdd, icp):
     skews = list(PFD_SMALL) + list(PFD_LARGE)
     spice.log(f"model: PFD charge at skews {', '.join(f'{s * 1e12:+.0f}' for s in skews)} ps")
     run_folder = folder / "pfd"
-    spice.run(pfd_deck(vdd, PUMP_VCTRL, skews), "pfd", run_folder)
+    # one process for each skew, side by side; the file of skew k is still skew{k}.txt
+    spice.parallel([lambda index=index, skew=skew: spice.run(
+        pfd_deck(vdd, PUMP_VCTRL, [skew]).replace("wrdata skew0.txt", f"wrdata skew{index}.txt"),
+        "pfd", run_folder / f"skew{index}") for index, skew in enumerate(skews)])
     charges = []
     width = None
     edge = 28e-9
     for index, skew in enumerate(skews):
-        t, (current, up, down) = spice.read_wrdata(run_folder / f"skew{index}.txt", 3)
+        t, (current, up, down) = spice.read_wrdata(run_folder / f"skew{index}" / f"skew{index}.txt", 3)
         if t[-1] < 0.999 * 34e-9:
             raise spice.SimulationError(f"PFD run at {skew * 1e12:+.0f} ps stopped at {t[-1]:.3g} s")
         charges.append(blocks.charge(t, current, edge - PERIOD / 2, edge + PERIOD / 2))
@@ -767,12 +770,24 @@ def measure_blocks(folder, vdd, corner, loop=False):
         icp = [(a + b) / 2 for a, b in zip(up, down)]
         return up, down, icp, pfd_gains(folder, vdd, icp[ICP_RESET])
 
+    def noise(code, vctrl):
+        # noise, drift and the gain taps need only the lock point, which the loop comparison does not use
+        return spice.parallel([
+            lambda: push_and_drift(folder, vdd, code, vctrl, temperature),
+            lambda: pump_noise(folder, vdd),
+            lambda: bias_noise(folder, vdd, code, vctrl),
+            lambda: oscillator_noise(folder, vdd, code, vctrl),
+            lambda: gain_tap_settling(folder, vdd, code)])
+
     def oscillator():
         osc = tuning(folder, vdd, corner)
-        return osc, filter_values(folder, vdd, osc["code"], osc["vctrl"])
+        code, vctrl = osc["code"], osc["vctrl"]
+        filtered, noisy = spice.parallel([lambda: filter_values(folder, vdd, code, vctrl),
+                                          lambda: None if loop else noise(code, vctrl)])
+        return osc, filtered, noisy
 
     # the three groups of block runs are independent, so they go side by side
-    (up, down, icp, pfd), (osc, filtered), (worst, errors) = spice.parallel(
+    (up, down, icp, pfd), (osc, filtered, noisy), (worst, errors) = spice.parallel(
         [detector, oscillator, lambda: release_error(folder, vdd)])
     values, drawn, pins, wires = filtered
 
@@ -808,15 +823,8 @@ def measure_blocks(folder, vdd, corner, loop=False):
     parameters["div8_release_error"] = worst
     parameters["div8_release_errors"] = errors
 
-    # noise and drift, which the loop comparison does not use, side by side
     if not loop:
-        code, vctrl = osc["code"], osc["vctrl"]
-        moved, (white, corner_hz, high), bias, parameters["osc_noise"], settling = spice.parallel([
-            lambda: push_and_drift(folder, vdd, code, vctrl, temperature),
-            lambda: pump_noise(folder, vdd),
-            lambda: bias_noise(folder, vdd, code, vctrl),
-            lambda: oscillator_noise(folder, vdd, code, vctrl),
-            lambda: gain_tap_settling(folder, vdd, code)])
+        moved, (white, corner_hz, high), bias, parameters["osc_noise"], settling = noisy
         parameters["gain_tap_residue"], parameters["gain_tap_count_error"] = gain_tap_errors(settling, osc["kv_high"])
         parameters["pump_noise"] = {"white": white, "flicker_corner": corner_hz, "duty": pfd["duty"]}
         parameters["pump_noise_high"] = high

@@ -231,8 +231,8 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
    * - C9
      - COUNT is read in two bytes and can tear, and the DIV counter is a clock domain of its own.
      - Minor
-     - A COUNT_LOW read with the read strobe REG_RE high captures bits 11:8, and COUNT_HIGH returns that copy, so a count that ends between the two reads cannot tear the pair. The DIV domain belongs to the logic's timing flow.
-     - Logic bench case ``count_read_across_count_end``. The flow rows are pending.
+     - A COUNT_LOW read with the read strobe REG_RE high captures bits 11:8, and COUNT_HIGH returns that copy, so a count that ends between the two reads cannot tear the pair. The flow's SDC times the DIV domain at 7 ns, the fastest that the bank search reaches, as a clock asynchronous to REF (note on the logic through the stock flow).
+     - Logic bench case ``count_read_across_count_end``. Rows flow_violations, setup_slack and hold_slack (bench ``flow``).
    * - C10
      - The plan gives no filter values at the corners.
      - Note

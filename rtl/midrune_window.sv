@@ -16,6 +16,13 @@ module midrune_window (
   phase_t      phase;
   logic [10:0] timer;
   logic [11:0] first;
+  logic [11:0] total_held;
+
+  // Hold the summed edge count for a cycle, so that its adder and the window's subtractor are not
+  // one path at the slow corner. Both ends of a window read it alike, so the window keeps its length.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) total_held <= '0;
+    else        total_held <= total;
 
   // Settle, then count edges over LENGTH cycles
   always_ff @(posedge clk or negedge rst_n)
@@ -38,7 +45,7 @@ module midrune_window (
             if (timer == {5'd0, settle} - 11'd1) begin
               phase <= COUNT;
               timer <= '0;
-              first <= total;
+              first <= total_held;
             end else begin
               timer <= timer + 11'd1;
             end
@@ -46,7 +53,7 @@ module midrune_window (
             if (timer == length - 11'd1) begin
               phase <= IDLE;
               done  <= 1'b1;
-              count <= total - first;
+              count <= total_held - first;
             end else begin
               timer <= timer + 11'd1;
             end

@@ -18,6 +18,7 @@ bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the da
 | `ip/` | one subcircuit a block, and `pll_top.sp` connecting them with estimated wire loads |
 | `rtl/` | the control logic `midrune_ctrl` in SystemVerilog, and the wrapper that cosimulates it in ngspice |
 | `tb/` | the logic's self-checking testbench and its reset test, with the band table generated from the model |
+| `flow/` | the logic through the kit's stock OpenROAD flow (sky130hd): its configuration, SDC, the per-corner timing script and the `flow` bench |
 | `model/` | the phase-domain loop model: loop algebra, noise by source, relock, cold start and temperature |
 | `models/` | the coil model, the spine load and the behavioural stand-ins of the two-run scheme |
 | `benches/` | ngspice decks and the Python command benches |
@@ -69,7 +70,7 @@ Figures marked schematic come from the transistor netlists with estimated wire l
 
 ## Tools
 
-The project needs ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Python 3.11, GNU make, and the `signoff` command installed on this machine. `make cosim` builds the logic's cosimulation library for the loop bench with `ngspice vlnggen`, and must run before `signoff run`. `signoff` judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Python 3.11, GNU make, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, KLayout, and the `signoff` command installed on this machine. `make cosim` builds the logic's cosimulation library for the loop bench with `ngspice vlnggen`, and must run before `signoff run`. `signoff` judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Running it
 
