@@ -1,0 +1,86 @@
+"""Results table of the README and the datasheet, from the folder of one whole sign-off run
+
+Reads each row of signoff/midrune.limits.toml, takes its figure from the bench's command.log at
+tt, ss_hot and ff_cold (the worst sample for a row with samples), and writes the table in place of
+the one in README.md and doc/datasheet.md. The text around the table, which names the run, is not
+touched. The tables that this writes are generated: rerun it on the run named above them.
+
+    python3 doc/results_table.py build/signoff/midrune/spec
+"""
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_hot", "ff_cold")
+HEADER = "| Row | Limit | tt | ss_hot | ff_cold | Bench and source |"
+LAST_ROW = "| hold_slack |"
+SOURCES = {"model": "model bench (model on schematic blocks)", "loop": "loop bench, schematic",
+           "logic": "logic bench (RTL)", "flow": "flow bench (OpenROAD, routed, 5% derate)"}
+
+
+def figure(spec, bench, folder, name):
+    log = spec / bench / folder / "command.log"
+    if not log.is_file():
+        return None
+    found = re.findall(rf"^{re.escape(name)} = (-?[0-9.eE+-]+)\s*$", log.read_text(), re.MULTILINE)
+    return float(found[-1]) if found else None
+
+
+def limit(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']} {unit}".strip()
+    if "min" in row:
+        return f"at least {row['min']} {unit}".strip()
+    return f"at most {row['max']} {unit}".strip()
+
+
+def table(spec):
+    limits = tomllib.loads((ROOT / "signoff" / "midrune.limits.toml").read_text())
+    lines = [HEADER, "|---|---|---|---|---|---|"]
+    for row in limits["spec"]:
+        bench, name = row["figure"].split(".")
+        cells = []
+        for corner in CORNERS:
+            if "corners" in row and corner not in row["corners"]:
+                cells.append("-")
+            elif row.get("samples"):
+                if corner != "tt":
+                    cells.append("-")
+                    continue
+                values = [figure(spec, bench, folder.name, name)
+                          for folder in sorted(spec.glob(f"{bench}/{corner}_sample_*"))]
+                values = [v for v in values if v is not None]
+                cells.append(f"{max(values):.4g} (worst of {len(values)})" if values else "-")
+            else:
+                value = figure(spec, bench, corner, name)
+                cells.append("-" if value is None else f"{value:.4g}")
+        source = SOURCES.get(bench, f"{bench}, schematic")
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {row['name']}{stretch} | {limit(row)} | {' | '.join(cells)} | {source} |")
+    return "\n".join(lines) + "\n"
+
+
+def replace(path, block):
+    text = path.read_text()
+    start = text.index(HEADER)
+    end = text.index("\n", text.index(LAST_ROW, start)) + 1
+    path.write_text(text[:start] + block + text[end:])
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit(__doc__)
+    spec = Path(sys.argv[1])
+    if not spec.is_dir():
+        raise SystemExit(f"no run folder {spec}")
+    block = table(spec)
+    for name in ("README.md", "doc/datasheet.md"):
+        replace(ROOT / name, block)
+    print(block, end="")
+
+
+if __name__ == "__main__":
+    main()

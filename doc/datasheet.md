@@ -81,6 +81,23 @@ DAC_DRIVE is separate from DAC_EN, so the string can feed the comparator in lock
 
 On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are released together with DAC_DRIVE on the next falling REF edge. div8 resets to state 3, so DIV first rises on the first 1 GHz edge that samples DIV_RSTN high. The loop bench drives the acquisition and lock row.
 
+## Logic implementation
+
+`midrune_ctrl` goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, sky130hd, bench `flow`), which repairs it at the slow and the fast corner. It is then timed alone at each corner with a 5% derate: slow is ss, 100 C, 1.60 V and fast is ff, -40 C, 1.95 V. REF is timed at 8 ns, and DIV at 7 ns as a clock asynchronous to REF. PFD_RSTN, CP_HIZ and DAC_DRIVE, released on the falling REF edge, must arrive 1 ns before the next rising edge. Every other output has a 2 ns output delay.
+
+| Figure | Value |
+|---|---|
+| Standard-cell area | 21,546 um2 |
+| Routing DRC, antenna and KLayout DRC violations | 0 |
+| Slew, capacitance and fanout violators, both corners | 0 |
+| Setup slack, slow / fast | +0.19 / +1.99 ns |
+| Hold slack, slow / fast | +0.33 / +0.08 ns |
+| Power, the flow's estimate at its default switching activity | 4.95 mW |
+
+These figures are from the flow bench in the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9. The flow's RC extraction is nominal only.
+
+The power row's 26.4 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 4.95 mW from the flow, the IP draws about 31.3 mW against the 36 mW row. That sum is not a simulated figure.
+
 ## Performance
 
 Figures are from the `signoff run` of commit 4605fe6 by `.ci/run` on a clean clone (2026-12-21), schematic. The README gives the same table with the sources.

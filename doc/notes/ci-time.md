@@ -23,6 +23,9 @@ signoff starts the benches in the order of the locked rows, eight at a time, so 
 - The benches that do not end the run (osc, tank, pn, spur, out and standby) run ngspice at niceness 5, so the loop and model benches get the cores first.
 - Every bench bounds its own ngspice processes to three at a time (BENCH_JOBS). Each process has one thread.
 
+- Later, the model bench starts its noise, drift and gain-tap runs as soon as its tuning runs have found the lock point, beside the detector and divider-release runs, instead of after them. It also runs its five PFD skews as five processes. At tt, run alone beside the flow bench, the model bench finished its block runs after 375 s, against 426 s in the sign-off run of commit 4605fe6. Its figures were unchanged.
+- The flow bench (OpenROAD) was added in the same change. Under `signoff sim` it took 9.7 minutes on about one core.
+
 No row, corner or sample was removed, and no limit changed.
 
 ## Results

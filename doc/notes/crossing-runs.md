@@ -15,7 +15,23 @@ These cases stay open and are listed in `signoff/pending`:
 - The bias current follows 1/(mobility x R squared) and spans 12 to 39 uA over the crossed resistor corners, so the oscillator core draws 2.6 to 8.6 mA there.
 - The PFD's static offset at ss, -40 C, 1.71 V is -21.6 ps.
 
-The divider and pump blocks were not run with the passive corners reversed, because `signoff sim --at` sets only voltage, temperature and parameters.
+The divider and pump blocks were not run with the passive corners reversed at first, because `signoff sim --at` sets only voltage, temperature and parameters. The pump and filter then ran reversed in the model and spur benches (below), and the dividers and the output buffer in the section after that.
+
+## Dividers and output buffer with the passives reversed
+
+The divider chain (`benches/div_chain.py` with DIV_SWEEP=0, that is the nominal 4 GHz run and the input capacitances), div8 (`benches/div_div8.sp`) and the output buffer into the spine (`benches/out_spine.sp`) were run once each with `signoff sim` of a development configuration. That configuration is the sign-off one with the corners below and these three benches added, schematic, on the sources of commit d213fe9, run folder build/dev/xdiv.
+
+| Figure | ss, 125 C, 1.71 V, res and cap low | ff, -40 C, 1.89 V, res and cap high |
+|---|---|---|
+| First stage swing a side, from 0.5 V a side at 4 GHz | 0.46 V | 0.98 V |
+| Second stage swing a side | 0.63 V | 1.50 V |
+| Converter output duty, DIV duty | 0.503, 0.500 | 0.490, 0.499 |
+| Chain delay, tank to DIV | 755 ps | 490 ps |
+| Input capacitance on the tank, a side | 27.2 fF | 30.7 fF |
+| div8 ratio, duty, first edge after release | 8, 0.500, edge 2 | 8, 0.499, edge 2 |
+| Output swing at the spine's far end (row at least 600 mVpp) | 757 mVpp | 1127 mVpp |
+
+The chain divides by 32 and the buffer holds its row at both. Nothing failed, so no case is listed for the dividers.
 
 ## New benches at the crossings
 
@@ -36,7 +52,9 @@ The pn, model, spur, standby and loop benches were run once at four crossings wi
 | spur, two mismatch samples | -103.3 and -102.1 dBc | -108.5 and -105.2 dBc | -102.6 and -97.8 dBc | -115.3 and -112.6 dBc |
 | spur, static offset | -27.4 and -15.9 ps | +2.1 and +7.8 ps | -7.6 and +7.1 ps | -10.9 and +5.7 ps |
 | standby current | 0.004 uA | 7.16 uA | 0.28 uA | 0.006 uA |
-| loop, settling run with the logic | 39.3 ps lock error, -39.2 ps offset, LOCK 2.56 us after release | 11.3 ps, +11.1 ps, LOCK 2.56 us | not run | not run |
+| loop, settling run with the logic | 39.3 ps lock error, -39.2 ps offset, LOCK 2.56 us after release | 11.3 ps, +11.1 ps, LOCK 2.56 us | 1.8 ps, -1.7 ps, LOCK 2.56 us | 12.0 ps, +11.6 ps, LOCK 2.56 us |
+| loop, model error on the settling run | - | - | 3.6% | 8.5% |
+| loop, check run power | - | - | 39.5 mW | 19.8 mW |
 
 The model bench stopped at ss_cold and ff_hot_low because a lock point that the band search can leave lies off the band's tuning curve. At ss_cold code 9 spans only 3.920 to 4.004 GHz over the whole 0.4 to 1.3 V window, and at ff_hot_low code 8 spans 3.965 to 4.027 GHz, so a search that ends a count and half a band step from the target can leave the loop at the edge of the control window. The logic then reruns the search when the tracked code reaches its end, but the bench cannot give the rows there. This is listed as `crossing_lock_range`.
 
@@ -45,3 +63,5 @@ At ss_passive_low the model's bandwidth with the gain count two below its value 
 The spur bench's static offset at ss_cold reaches -27.4 ps in one sample, and the loop settles at -39.2 ps there, against the 15 ps budget, as the detector alone did there before (`crossing_pfd_offset`). The loop's lock error of 39.3 ps still meets the 50 ps of lock_corners.
 
 The loop bench at ss_cold and ff_hot_low ran its settling and check runs, and then stopped on the same lock-range error as the model bench, so its figures there were read from the settling run's phase-error file with the bench's own lock-error function. At ss_passive_low and ff_passive_high the loop bench was stopped during its preset to save time and gives no figure (listed under `crossing_new_benches`).
+
+The loop bench at ss_passive_low and ff_passive_high was run later, with `signoff sim` of a development configuration that is the sign-off one with these corners and three divider benches added, schematic, on the sources of commit d213fe9 (run folder build/dev/xloop). Both settled and locked, with the logic's LOCK high and LOL low at the end and the tracked DAC code at 4 and 5. The chip's gain calibration chose pump codes 5 and 1. The check run at ss_passive_low draws 39.5 mW, above the 36 mW that the power row allows at tt, because the bias current, and with it the oscillator core's current, rises as the resistors fall (finding L4). This case is listed as `crossing_power`.
