@@ -28,7 +28,7 @@ bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the da
 
 ## Results
 
-The figures below come from one whole `signoff run` of commit 4605fe6 by `.ci/run` on a clean clone with an empty HOME (2026-12-21), which ended with SIGNOFF OPEN: every failure was on the pending list, and the three fault checks were caught. All are from schematic netlists with estimated wire loads, since no block is drawn yet. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted at that corner, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner or whose part is not built. Rows not met stand in `signoff/pending`.
+The figures below come from one whole `signoff run` of commit d16a4bd by `.ci/run` on a clean clone with an empty HOME (2026-12-21), which ended with SIGNOFF PASS: all 23 rows were met (the stretch rows gate nothing) and the three fault checks were caught. The lock check, which compares the project's copies with the locked originals outside the repository, read N/A in the clone and passed in the work tree (`signoff lock`). Apart from run times and the model bench's new gain-tap figures, every figure that the transistor benches and the model printed was the same, to the printed digit, as in the earlier run of commit 4605fe6 (31 command logs compared). The analog figures are from schematic netlists with estimated wire loads, since no block is drawn yet, and the flow rows from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted at that corner, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner or whose part is not built. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The figures below come from one whole `signoff run` of commit 4605fe6 by `.ci/ru
 | relock | at most 2.0 us | 1.528 | 1.824 | 1.368 | model bench (model on schematic blocks) |
 | cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on schematic blocks) |
 | drift_relock (stretch) | at most 2.0 us | 1.632 | 2.088 | 1.376 | model bench (model on schematic blocks) |
-| ref_spur | at most -42 dBc | -102.1 (worst of 10) | - | - | spur, schematic, see below |
+| ref_spur | at most -42 dBc | -102.1 (worst of 10) | - | - | spur, schematic |
 | out_swing | at least 600 mVpp | 981.2 | 1015 | 912.6 | out, schematic |
 | out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, schematic |
 | standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, schematic |
@@ -56,17 +56,17 @@ The figures below come from one whole `signoff run` of commit 4605fe6 by `.ci/ru
 | model_agreement | at most 20 % | 4.776 | 3.16 | 4.198 | loop bench, schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
-| flow_violations | at most 0 | - | - | - | not built |
-| setup_slack | at least 0 ns | - | - | - | not built |
-| hold_slack | at least 0 ns | - | - | - | not built |
+| flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
+| setup_slack | at least 0 ns | 0.1905 | - | - | flow bench (OpenROAD, routed, 5% derate) |
+| hold_slack | at least 0 ns | 0.0773 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 
 The ten spur samples give -102.1 to -111.9 dBc and static offsets of -16.7 to +3.4 ps. The logic bench ran 35 cases with no failure and no unknown output after reset.
 
 Other figures of the same run, at tt, ss_hot and ff_cold in that order: the loop's free runs put 4.000 GHz at codes 9, 13, 6 and 0.999, 0.734, 0.816 V, with oscillator gains of 122, 100, 82 MHz/V and free-run errors of -0.01, +0.02, +0.05 MHz. The logic's gain calibration chose pump codes 2, 2, 3 from count differences of 29, 29, 26. The settling run settled with static offsets of -10.0, -3.3, +8.8 ps, the logic raised LOCK 2.56 us after the PFD's release at every corner and held its tracked DAC code at 11, 7, 7, with LOL 0. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 28.1, 26.7, 30.6 mV from a 100 ps REF lead, and the model followed it within 24.8, 38.8, 4.9 percent of its first error. The check run draws 26.4, 24.0 and 30.8 mW.
 
-Outside CI, the whole loop was also run on transistors alone at tt for 0.8 us from a 400 ps step (`make loop-step-none`, schematic). It locked with 28.7 ps over the last 20 cycles and a settled offset of -27.0 ps, in 2113 s of CPU time. `doc/notes/loop-steps.md` records this and the runs with one group of blocks as a stand-in.
+Outside CI, the whole loop was also run on transistors alone at tt for 0.8 us from a 400 ps step (`make loop-step-none`, schematic). It locked with 28.7 ps over the last 20 cycles and a settled offset of -27.0 ps, in 2113 s of CPU time. The note "Closing the loop one block group at a time" in `doc/notes/` records this and the runs with one group of blocks as a stand-in.
 
-Figures marked schematic come from the transistor netlists with estimated wire loads. No block is drawn yet, so no figure is extracted. The loop figures come from the two-run scheme described in `doc/notes/loop-run-time.md`: `lock_error_ps` is from the settling run, in which a stand-in fitted to the transistor free runs at the same corner replaces the oscillator and dividers, and `power_mw` is from the ten-cycle check run of the whole transistor deck. Rows not met or not built are listed in `signoff/pending`, which CI prints.
+Figures marked schematic come from the transistor netlists with estimated wire loads. No analog block is drawn yet, so no analog figure is extracted. The table is written by `doc/results_table.py` from the run's folder. The loop figures come from the two-run scheme described in the note "Loop run time and the two-run scheme": `lock_error_ps` is from the settling run, in which a stand-in fitted to the transistor free runs at the same corner replaces the oscillator and dividers, and `power_mw` is from the ten-cycle check run of the whole transistor deck. Rows not met or not built are listed in `signoff/pending`, which CI prints.
 
 ## Tools
 

@@ -52,9 +52,9 @@ Registers are written on the rising REF edge with REG_WE high. A write to a rese
 | 7, 8 | COUNT | 7:0 and 11:8 | 0 | last count of the search or the gain calibration. Read address 7 first with REG_RE high, and address 8 then returns bits 11:8 of the same count |
 | 9 | STATE | 3:0 | 0 | sequencer state (0 off, 1 bias, 2 precharge, 3 search, 4 gain, 5 preset, 6 acquire and lock, 7 fail, 8 entering standby, 9 standby, 10 wake) |
 
-The tank drifts by -480 to -790 kHz/K over the corners (model bench, sign-off run of commit 4605fe6). The model assumes that the temperature changes by at most 10 K/ms in lock. The drift is not compensated, so a part calibrated at one end of -40 to 125 C can run its tracked DAC code to 0 or 15 at the other end. That raises LOL and reruns the search. Between 30 and 65% of the drift comes from the rise of the reference current with temperature, and the rest from the tank. No fixed compensation holds every process corner, even in bounds built with ideal stand-ins (note on temperature in lock), so this stays pending.
+The tank drifts by -480 to -790 kHz/K over the corners (model bench, sign-off runs of commits 4605fe6 and d16a4bd). The model assumes that the temperature changes by at most 10 K/ms in lock. The drift is not compensated, so a part calibrated at one end of -40 to 125 C can run its tracked DAC code to 0 or 15 at the other end. That raises LOL and reruns the search. Between 30 and 65% of the drift comes from the rise of the reference current with temperature, and the rest from the tank. No fixed compensation holds every process corner, even in bounds built with ideal stand-ins (note on temperature in lock), so this stays pending.
 
-Before each gain count the DAC holds the new tap for 63 cycles. The model bench's transistor run of the tap steps (code 8 to 3 and 3 to 12) prints what is left of the step when the count starts (gain_tap_residue_mv) and the counts it adds (gain_tap_count_error), at every corner.
+Before each gain count the DAC holds the new tap for 63 cycles. The model bench's transistor run of the tap steps (code 8 to 3 and 3 to 12) prints what is left of the step when the count starts (gain_tap_residue_mv) and the counts it adds (gain_tap_count_error), at every corner. In the sign-off run of commit d16a4bd these are 0.018, 0.40 and 0.0016 mV, and 0.00006, 0.0003 and 0.00008 counts, at tt, ss_hot and ff_cold, against a quarter count.
 
 ### Standby and wake
 
@@ -94,13 +94,13 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 | Hold slack, slow / fast | +0.33 / +0.08 ns |
 | Power, the flow's estimate at its default switching activity | 4.95 mW |
 
-These figures are from the flow bench in the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9. The flow's RC extraction is nominal only.
+These figures are from the flow bench in the sign-off run named under Performance (commit d16a4bd), and the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9 gave the same. The flow's RC extraction is nominal only.
 
 The power row's 26.4 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 4.95 mW from the flow, the IP draws about 31.3 mW against the 36 mW row. That sum is not a simulated figure.
 
 ## Performance
 
-Figures are from the `signoff run` of commit 4605fe6 by `.ci/run` on a clean clone (2026-12-21), schematic. The README gives the same table with the sources.
+Figures are from the `signoff run` of commit d16a4bd by `.ci/run` on a clean clone (2026-12-21): schematic for the analog rows, the routed logic for the flow rows. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -128,9 +128,9 @@ Figures are from the `signoff run` of commit 4605fe6 by `.ci/run` on a clean clo
 | model_agreement | at most 20 % | 4.776 | 3.16 | 4.198 | loop bench, schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
-| flow_violations | at most 0 | - | - | - | not built |
-| setup_slack | at least 0 ns | - | - | - | not built |
-| hold_slack | at least 0 ns | - | - | - | not built |
+| flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
+| setup_slack | at least 0 ns | 0.1905 | - | - | flow bench (OpenROAD, routed, 5% derate) |
+| hold_slack | at least 0 ns | 0.0773 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 
 ## Figure sources
 

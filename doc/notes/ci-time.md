@@ -23,7 +23,7 @@ signoff starts the benches in the order of the locked rows, eight at a time, so 
 - The benches that do not end the run (osc, tank, pn, spur, out and standby) run ngspice at niceness 5, so the loop and model benches get the cores first.
 - Every bench bounds its own ngspice processes to three at a time (BENCH_JOBS). Each process has one thread.
 
-- Later, the model bench starts its noise, drift and gain-tap runs as soon as its tuning runs have found the lock point, beside the detector and divider-release runs, instead of after them. It also runs its five PFD skews as five processes. At tt, run alone beside the flow bench, the model bench finished its block runs after 375 s, against 426 s in the sign-off run of commit 4605fe6. Its figures were unchanged.
+- Later, the model bench starts its noise, drift and gain-tap runs as soon as its tuning runs have found the lock point, beside the detector and divider-release runs, instead of after them. It also runs its five PFD skews as five processes. In the sign-off run of commit d16a4bd the model bench took 333 to 353 s at the three corners, against 435 to 467 s in the run of commit 4605fe6. In its fault check it took 330 to 345 s, against 435 to 461 s. Its figures were unchanged.
 - The flow bench (OpenROAD) was added in the same change. Under `signoff sim` it took 9.7 minutes on about one core.
 
 No row, corner or sample was removed, and no limit changed.
@@ -36,5 +36,6 @@ No row, corner or sample was removed, and no limit changed.
 | 98838cc (spur search, model groups) | 2797 s | slowed by other runs | not a fair figure |
 | 1c89feb (and the loop's order, niceness, spur windows) | 2520 s | 1087 s | 3655 s |
 | 4605fe6 (and the pn preview, the loop's search start) | 2437 s | 888 s | 3370 s |
+| d16a4bd (and the model's noise runs after its tuning, five PFD processes, the flow bench added) | 2326 s | 778 s | 3149 s |
 
-signoff gives each fault check a share of the cores, so the fault on the filter's zero resistor runs its three model-bench corners two at a time, and the fault checks take two model-bench runs end to end. The model bench's longest step is the oscillator-noise estimate, which is why the pn estimate was split. The whole run is still about twice the 30-minute aim. The sign-off step ends with the loop bench, which starts about 16 minutes in, behind the spur samples, and then needs about 6 minutes of free runs and 11 to 13 minutes of settling run.
+signoff gives each fault check a share of the cores, so the fault on the filter's zero resistor runs its three model-bench corners two at a time, and the fault checks take two model-bench runs end to end. The model bench's longest step is the oscillator-noise estimate, which is why the pn estimate was split. The whole run is still well above the 30-minute aim. The sign-off step ends with the loop bench, which starts about 16 minutes in, behind the spur samples, and then needs about 6 minutes of free runs and 11 to 13 minutes of settling run.
