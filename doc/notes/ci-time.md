@@ -23,7 +23,7 @@ signoff starts the benches in the order of the locked rows, eight at a time, so 
 - The benches that do not end the run (osc, tank, pn, spur, out and standby) run ngspice at niceness 5, so the loop and model benches get the cores first.
 - Every bench bounds its own ngspice processes to three at a time (BENCH_JOBS). Each process has one thread.
 
-- Later, the model bench starts its noise, drift and gain-tap runs as soon as its tuning runs have found the lock point, beside the detector and divider-release runs, instead of after them. It also runs its five PFD skews as five processes. In the sign-off run of commit d16a4bd the model bench took 333 to 353 s at the three corners, against 435 to 467 s in the run of commit 4605fe6. In its fault check it took 330 to 345 s, against 435 to 461 s. Its figures were unchanged.
+- Later, the model bench starts its noise, drift and gain-tap runs as soon as its tuning runs have found the lock point, beside the detector and divider-release runs, instead of after them. It also runs its five PFD skews as five processes. In the sign-off run of commit d16a4bd the model bench took 378, 371 and 421 s at tt, ss_hot and ff_cold, against 435, 412 and 415 s in the run of commit 4605fe6. In its fault check it took 349 to 425 s, against 435 to 461 s. Its figures were unchanged.
 - The flow bench (OpenROAD) was added in the same change. Under `signoff sim` it took 9.7 minutes on about one core.
 
 No row, corner or sample was removed, and no limit changed.
