@@ -132,6 +132,25 @@ Figures are from the `signoff run` of commit d16a4bd by `.ci/run` on a clean clo
 | setup_slack | at least 0 ns | 0.1905 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 | hold_slack | at least 0 ns | 0.0773 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 
+## Open items
+
+Every row of the specification is met in the sign-off run named above. The stretch rows for cold start and drift relock are missed, and they gate nothing. `signoff/pending` lists what is still open, with figures. In short:
+
+- Not drawn yet: the oscillator core's layout, its extracted netlist and its layout fault. Every analog figure is therefore schematic.
+- Temperature in lock: the tank drifts -480 to -790 kHz/K. A part calibrated at one end of -40 to 125 C can reach DAC code 0 or 15 at the other end. That reruns the band search and drops LOCK for a cold start's length. A fixed compensation cannot hold every process corner. One closed around the loop is not built.
+- The bandwidth with the gain count two counts off: 1.50 MHz at ss_hot. This is a self-made worst case of the gain calibration, and it needs a flatter oscillator gain.
+- Crossed corners that the three sign-off corners do not cover:
+  - At ss, -40 C, 1.71 V one band spans only 84 MHz and the tuning curve flattens above 1.15 V.
+  - The bias current spans 12 to 39 uA over crossed resistor corners, so phase noise is -106.9 dBc/Hz at the lowest-current crossing.
+  - The check run draws 39.5 mW at ss, 125 C, 1.71 V with resistors low.
+  - The static phase offset reaches -39 ps at ss, -40 C, 1.71 V.
+- Budgets of the plan that are missed while the rows hold:
+  - the div8 release error, up to 1.89 ns against 1 ns
+  - the PFD reset pulse, 124 to 221 ps against 150 to 200 ps
+  - the oscillator gain spread, 77 to 140 MHz/V
+  - the start-up gain target of 3, which is 2.88 at ss_hot
+- The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time.
+
 ## Figure sources
 
 Every figure above names its bench. All come from schematic netlists (the PDK's devices with estimated wire loads and junction areas). No block is drawn yet, so no figure is extracted. The loop figures use the two-run scheme of the loop bench. `lock_error_ps` comes from the settling run, in which the oscillator and dividers are the `oscdiv_behav` stand-in with the frequency and gain that the transistor free runs measured at that corner, PFD, pump, filter, DAC and bias are transistors, and `midrune_ctrl` drives every control through d_cosim. `power_mw` comes from the check run, ten REF cycles of the whole transistor deck started in lock, with its controls from sources. Jitter, bandwidth, phase margin, relock, drift relock and cold start are the phase-domain model's, which the model bench feeds with pump currents, PFD gain, filter values, tuning curve, noise and div8 release errors that it measures on the transistor blocks at the same corner. Phase noise is an estimate from the impulse sensitivity function and `.noise`, since ngspice has no periodic noise analysis.
