@@ -13,7 +13,7 @@ A part calibrated at one temperature must keep VCTRL between DAC taps 1 and 14 (
 | ff_cold, -40 to 0 C | -480 kHz/K | -166 kHz/K | 65% |
 
 - The reference current comes from the beta multiplier, which rises with temperature. At tt it goes from 19.9 uA to 22.4 uA over 40 K. The oscillator pushes at -4.5 GHz/mA of reference current (model bench, push_mhz_ma), so a larger tail current and a larger swing lower the frequency.
-- The rest is the tank itself. The coil's copper resistance rises by 0.39%/K, which lowers the resonance of a Q-of-10 tank by about 39 ppm/K (about -156 kHz/K). The pfet varactors' threshold falls with temperature, so their C-V curve slides along VCTRL. The tank bench's small-signal resonance at code 8 drifts by -125 kHz/K at 0.55 V, -277 kHz/K at 0.85 V and -399 kHz/K at 1.15 V between -40 and 125 C at tt. Those runs used ngspice with the sign-off run's tank fixture and a `.temp` line, run by hand.
+- The rest is the tank itself. The coil's copper resistance rises by 0.39%/K, which by f = f0 (1 - 1/(2 Q^2)) lowers the resonance of a Q-of-10 tank by about 39 ppm/K (about -156 kHz/K); this is a calculation, not a run. The pfet varactors' threshold falls with temperature, so their C-V curve slides along VCTRL. The tank bench's small-signal resonance at code 8 drifts by -125 kHz/K at 0.55 V, -277 kHz/K at 0.85 V and -399 kHz/K at 1.15 V between -40 and 125 C at tt. Those runs were ngspice decks of the sign-off run's tank fixture with a `.temp` line, run directly, outside any bench.
 
 ## Attempts
 
