@@ -18,7 +18,6 @@ temperature of -40 to 125 C.
     python3 benches/drift_split.py build/signoff/midrune/spec/model [K_mV_per_K ...]
 """
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -71,9 +70,7 @@ def frequency(folder, source, cells, temp, reference=None, shift=None):
         (folder / "cells.spice").write_text(netlist)
         deck = replace_once(deck, str(cells), str(folder / "cells.spice"), source)
     text = spice.run(deck, "osc", folder)
-    found = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", text)
-    if not found or any(abs(float(value) - temp) > 1e-6 for value in found):
-        raise spice.SimulationError(f"{folder}: ran at {found or 'an unknown temperature'}, not {temp:g} C")
+    spice.check_temperature(text, temp, str(folder))
     t, (tp, tn, current) = spice.read_wrdata(folder / "run.txt", 3)
     return oscillation_frequency(t, tp - tn, SETTLED), float(current[t >= SETTLED].mean())
 

@@ -139,14 +139,14 @@ def pump_currents(folder, vdd):
 
 # detector charge near and away from lock
 
-def pfd_deck(vdd, vctrl, skews):
+def pfd_deck(vdd, vctrl, skews, start=0):
     held = Held(vdd)
     held.add("en", 1)
     held.add("hiz", 0)
     for name, level in code_levels("icp", ICP_RESET, 3).items():
         held.add(name, level)
     runs = []
-    for index, skew in enumerate(skews):
+    for index, skew in enumerate(skews, start):
         runs += [f"alterparam skew = {skew:.6e}", "reset", "tran 1p 34n 0 2p",
                  f"wrdata skew{index}.txt i(vam) v(up) v(dn)"]
     control = "\n".join(runs)
@@ -194,10 +194,10 @@ def pfd_gains(folder, vdd, icp):
     skews = list(PFD_SMALL) + list(PFD_LARGE)
     spice.log(f"model: PFD charge at skews {', '.join(f'{s * 1e12:+.0f}' for s in skews)} ps")
     run_folder = folder / "pfd"
-    # one process for each skew, side by side; the file of skew k is still skew{k}.txt
+    # one process for each skew, side by side
     spice.parallel([lambda index=index, skew=skew: spice.run(
-        pfd_deck(vdd, PUMP_VCTRL, [skew]).replace("wrdata skew0.txt", f"wrdata skew{index}.txt"),
-        "pfd", run_folder / f"skew{index}") for index, skew in enumerate(skews)])
+        pfd_deck(vdd, PUMP_VCTRL, [skew], start=index), "pfd", run_folder / f"skew{index}")
+        for index, skew in enumerate(skews)])
     charges = []
     width = None
     edge = 28e-9
@@ -442,9 +442,7 @@ def free_run(folder, name, code, vctrl, push=0.0, temperature=None):
     run_folder = folder / name
     text = spice.run(free_run_deck(code, vctrl, push, temperature), "osc", run_folder)
     if temperature is not None:
-        found = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", text)
-        if not found or any(abs(float(value) - temperature) > 1e-6 for value in found):
-            raise spice.SimulationError(f"{name}: ran at {found or 'an unknown temperature'}, not {temperature:g} C")
+        spice.check_temperature(text, temperature, name)
     t, (tp, tn, reference) = spice.read_wrdata(run_folder / "run.txt", 3)
     if t[-1] < 0.999 * LENGTH:
         raise spice.SimulationError(f"{name}: stopped at {t[-1]:.3g} s")

@@ -52,6 +52,13 @@ def parallel(calls):
         return [future.result() for future in futures]
 
 
+def check_temperature(text, temperature, name):
+    """Fail unless every analysis in the ngspice log TEXT ran at TEMPERATURE in C."""
+    found = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", text)
+    if not found or any(abs(float(value) - temperature) > 1e-6 for value in found):
+        raise SimulationError(f"{name}: ran at {found or 'an unknown temperature'}, not {temperature:g} C")
+
+
 def log(message):
     print(message, file=sys.stderr, flush=True)
 
