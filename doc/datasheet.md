@@ -134,17 +134,17 @@ Figures are from the `signoff run` of commit d16a4bd by `.ci/run` on a clean clo
 
 ## Open items
 
-Every row of the specification is met in the sign-off run named above. The stretch rows for cold start and drift relock are missed, and they gate nothing. `signoff/pending` lists what is still open, with figures. In short:
+Every row of the specification is met in the sign-off run named above. The stretch rows for cold start and drift relock are missed, and they gate nothing. `signoff/pending` lists what is still open, with figures. In short (all figures schematic, with their runs):
 
 - Not drawn yet: the oscillator core's layout, its extracted netlist and its layout fault. Every analog figure is therefore schematic.
-- Temperature in lock: the tank drifts -480 to -790 kHz/K. A part calibrated at one end of -40 to 125 C can reach DAC code 0 or 15 at the other end. That reruns the band search and drops LOCK for a cold start's length. A fixed compensation cannot hold every process corner. One closed around the loop is not built.
-- The bandwidth with the gain count two counts off: 1.50 MHz at ss_hot. This is a self-made worst case of the gain calibration, and it needs a flatter oscillator gain.
-- Crossed corners that the three sign-off corners do not cover:
-  - At ss, -40 C, 1.71 V one band spans only 84 MHz and the tuning curve flattens above 1.15 V.
-  - The bias current spans 12 to 39 uA over crossed resistor corners, so phase noise is -106.9 dBc/Hz at the lowest-current crossing.
-  - The check run draws 39.5 mW at ss, 125 C, 1.71 V with resistors low.
-  - The static phase offset reaches -39 ps at ss, -40 C, 1.71 V.
-- Budgets of the plan that are missed while the rows hold:
+- Temperature in lock: the tank drifts -480 to -790 kHz/K (model bench, sign-off run named above). A part calibrated at one end of -40 to 125 C can reach DAC code 0 or 15 at the other end. That reruns the band search and drops LOCK for a cold start's length. A fixed compensation cannot hold every process corner. One closed around the loop is not built.
+- The bandwidth with the gain count two counts off: 1.50 MHz at ss_hot (model bench, sign-off run named above). This is a self-made worst case of the gain calibration, and it needs a flatter oscillator gain.
+- Crossed corners that the three sign-off corners do not cover. These come from development runs with `signoff sim`, listed in the note on the crossing-corner runs:
+  - At ss, -40 C, 1.71 V one band spans only 84 MHz (model bench) and the tuning curve flattens above 1.15 V (osc bench).
+  - The bias current spans 12 to 39 uA over crossed resistor corners, so phase noise is -106.9 dBc/Hz at the lowest-current crossing (pn bench, estimate).
+  - The check run draws 39.5 mW at ss, 125 C, 1.71 V with resistors low (loop bench).
+  - The static phase offset reaches -39 ps at ss, -40 C, 1.71 V (loop bench, settling run).
+- Budgets of the plan that are missed while the rows hold (model and osc benches, sign-off run named above):
   - the div8 release error, up to 1.89 ns against 1 ns
   - the PFD reset pulse, 124 to 221 ps against 150 to 200 ps
   - the oscillator gain spread, 77 to 140 MHz/V

@@ -1,6 +1,6 @@
 # Logic through the stock flow
 
-`flow/flow.py` (bench `flow`) runs the kit's stock OpenROAD flow on `midrune_ctrl` through `finish` and its KLayout DRC. It then times the routed design alone at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) with a 5% derate, in `flow/sta.tcl`. The SDC (`flow/midrune_ctrl.sdc`) times REF at 8 ns and DIV at 7 ns, the fastest that the bank search can reach, and treats the two clocks as asynchronous. The kit's Liberty gives no fanout limit, so the SDC sets 16. In the first run, without that limit, 16 buffers drove 20 to 41 loads.
+`flow/flow.py` (bench `flow`) runs the kit's stock OpenROAD flow on `midrune_ctrl` through `finish` and its KLayout DRC. It then times the routed design alone at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) with a 5% derate, in `flow/sta.tcl`. The SDC (`flow/midrune_ctrl.sdc`) times REF at 8 ns and DIV at 7 ns, the fastest that the bank search can reach, and treats the two clocks as asynchronous. The kit's Liberty gives no fanout limit, so the SDC sets 16. In the first run, without that limit, 16 buffers drove 20 to 41 loads. OpenSTA's `sta::max_fanout_violation_count` crashed OpenROAD (a segmentation fault) on the routed design with no fanout limit, and still did with the limit set. The timing script therefore counts the lines that `report_check_types -violators` marks VIOLATED for slew, capacitance and fanout.
 
 ## First run: 2.7 ns short at the slow corner
 
