@@ -221,7 +221,7 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
    * - C7
      - The filter may not settle to a quarter count within 40 cycles of a 0.54 V tap step.
      - Minor
-     - The settling wait before each gain count is now 63 cycles (504 ns). The model bench's run ``gain_taps`` steps the DAC from code 8 to 3 and 3 to 12 on transistors, with DAC_DRIVE high, the filter, the idle pump and the core's VCTRL pin. It prints the VCTRL left when each count starts (``gain_tap_residue_mv``) and the counts that the remainder adds at the highest gain (``gain_tap_count_error``). In the sign-off run of commit d16a4bd it left at most 0.40 mV and 0.0003 counts (ss_hot), against a quarter count.
+     - The settling wait before each gain count is now 63 cycles (504 ns). The model bench's run ``gain_taps`` steps the DAC from code 8 to 3 and 3 to 12 on transistors, with DAC_DRIVE high, the filter, the idle pump and the core's VCTRL pin. It prints the VCTRL left when each count starts (``gain_tap_residue_mv``) and the counts that the remainder adds at the highest gain (``gain_tap_count_error``). In the sign-off run of commit d16a4bd it left at most 0.40 mV and 0.0003 counts (ss_hot), against a quarter count. The bench starts its count 63 cycles after the step. The logic reads DIV through its two-flop synchroniser, the Gray decode and the window's hold register, so its count starts about 4 cycles earlier. Taken 59 cycles after the step, the same waveforms give at most 0.62 mV and 0.0004 counts. That figure was computed from the saved run; the bench still uses 63.
      - Figures ``gain_tap_residue_mv`` and ``gain_tap_count_error`` of bench ``model`` at every corner.
    * - C8
      - The calibration adds 17 us, so cold start misses the 12 us stretch row.
