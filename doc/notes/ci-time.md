@@ -37,5 +37,8 @@ No row, corner or sample was removed, and no limit changed.
 | 1c89feb (and the loop's order, niceness, spur windows) | 2520 s | 1087 s | 3655 s |
 | 4605fe6 (and the pn preview, the loop's search start) | 2437 s | 888 s | 3370 s |
 | d16a4bd (and the model's noise runs after its tuning, five PFD processes, the flow bench added) | 2326 s | 778 s | 3149 s |
+| 4e50ab3 (the same benches; one temperature check and the PFD deck's file numbering refactored) | 2751 s | 909 s | 3694 s |
 
 signoff gives each fault check a share of the cores, so the fault on the filter's zero resistor runs its three model-bench corners two at a time, and the fault checks take two model-bench runs end to end. The model bench's longest step is the oscillator-noise estimate, which is why the pn estimate was split. The whole run is still well above the 30-minute aim. The sign-off step ends with the loop bench, which starts about 16 minutes in, behind the spur samples, and then needs about 6 minutes of free runs and 11 to 13 minutes of settling run.
+
+The runs of d16a4bd and 4e50ab3 did the same simulations, yet took 3149 s and 3694 s on this machine, and the second is over the 60-minute limit. One whole run is therefore no proof of the margin. The run time has to come down further before the limit is safe.
