@@ -20,7 +20,7 @@ JOBS = int(os.environ.get("DIV_JOBS", "1"))
 
 CHAIN = """Divider chain at {frequency:.4g} Hz
 {header}
-.option method=trap
+.option method=trap klu
 .param amp={amplitude}
 
 * Supplies and 20 uA bias legs

@@ -5,6 +5,7 @@ import json
 import os
 import shutil
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -323,6 +324,11 @@ def gain_runs(args, code):
 
 def preset(args):
     """Bank code, pump code and VCTRL for 4.000 GHz from free runs of the same deck at the same step."""
+    return refine(args, search(args))
+
+
+def search(args):
+    """Bank code whose mid run lies nearest 4.000 GHz, its gain runs and the quadratic through the three."""
     code = args.code
     tried = {}
     gains = {}
@@ -341,6 +347,28 @@ def preset(args):
     # quadratic through the mid run and both taps, then Newton on the free runs
     fit = tuning_fit([(MID_VCTRL, tried[code]), (gain["low"]["vctrl"], gain["low"]["frequency"]),
                       (gain["high"]["vctrl"], gain["high"]["frequency"])])
+    return {"code": code, "gain": gain, "fit": fit}
+
+
+def fitted(found):
+    """Start of the settling run from the search alone: the quadratic's own 4.000 GHz point and gain.
+
+    The settling run's stand-in needs only the tuning curve, so it starts without the Newton runs,
+    which place the check run's REF edges on the transistor oscillator's own DIV edges.
+    """
+    fit, gain = found["fit"], found["gain"]
+    vctrl = fit_vctrl(fit, F_TARGET)
+    kv = fit_slope(fit, vctrl)
+    if kv <= 0:
+        raise spice.SimulationError(f"oscillator gain not positive at code {found['code']}: {kv / 1e6:.1f} MHz/V")
+    frequency = float(np.polyval(fit, vctrl))
+    return {"code": found["code"], "vctrl": vctrl, "frequency": frequency, "error": frequency - F_TARGET,
+            "edges": None, "kv": kv, "kv2": fit[0], "icp": gain["code"], "gain": gain}
+
+
+def refine(args, found):
+    """Newton steps on free runs from the quadratic's 4.000 GHz point, until within 0.3 MHz."""
+    code, fit, gain = found["code"], found["fit"], found["gain"]
     vctrl = fit_vctrl(fit, F_TARGET)
     for attempt in range(3):
         run = free_run(args, {"code": code, "icp": gain["code"], "vctrl": vctrl}, f"c{code}_v{attempt}")
@@ -636,6 +664,8 @@ def loop_figures(start, settle, check):
         "settle_us": settle["settle_us"],
         "lock_error_ps": settle["lock_ps"],
         "settle_cpu_s": settle["seconds"],
+        "standin_vctrl_v": settle["start"]["vctrl"] if "start" in settle else 0.0,
+        "standin_kv_mhz_v": settle["start"]["kv"] / 1e6 if "start" in settle else 0.0,
         "release_us": settle.get("release_us", 0.0),
         "settle_frequency_error_mhz": settle.get("frequency_error", 0.0) / 1e6,
         "check_div_edges": check["div_edges"],
@@ -664,17 +694,33 @@ def loop_checks(start, check):
 
 
 def transistor_runs(args):
-    """Preset and gain runs, then the settling and check runs side by side."""
-    start = preset(args)
+    """Bank search and gain runs; then the settling run beside the Newton runs and the check run.
+
+    The oscdiv settling run takes its stand-in from the search's quadratic; the other stand-ins
+    start from free runs of their own deck, so they wait for the Newton runs as the check run does.
+    """
+    found = search(args)
+    refined = {}
+    once = threading.Lock()
+
+    def newton():
+        with once:
+            if "start" not in refined:
+                refined["start"] = refine(args, found)
+        return refined["start"]
+
+    def settle():
+        start = fitted(found) if args.standin == "oscdiv" else newton()
+        return {**settling_run(args, start, args.standin), "start": start}
+
     calls = []
     if args.only != "check":
-        calls.append(lambda: settling_run(args, start, args.standin))
-    if args.only != "settle":
-        calls.append(lambda: check_run(args, start))
+        calls.append(settle)
+    calls.append(lambda: check_run(args, newton()) if args.only != "settle" else newton())
     results = spice.parallel(calls)
     settle = results[0] if args.only != "check" else None
     check = results[-1] if args.only != "settle" else None
-    return start, settle, check
+    return newton(), settle, check
 
 
 def simulate(args, parameters):
@@ -714,7 +760,7 @@ def simulate(args, parameters):
               f"the model's detector takes pfd_gain_large {parameters['pfd_gain_large']:.3f} for the "
               f"{STEP_PS:.0f} ps step and pfd_gain_small {parameters['pfd_gain_small']:.3f} near lock")
     if settle:
-        figures["model_error_pct"], found = compare_settling(parameters, start, settle["errors"],
+        figures["model_error_pct"], found = compare_settling(parameters, settle["start"], settle["errors"],
                                                              settle["frequency_error"])
         spice.log(f"settling run against the model: largest gap {found['gap_s'] * 1e12:.1f} ps at cycle "
                   f"{found['gap_cycle']}, settled offset {found['offset_s'] * 1e12:+.1f} ps removed")

@@ -180,7 +180,7 @@ cout out 0 20f
 cvctrl vctrl 0 440f
 
 .ic v(vcp)={vctrl} v(vcz)={vctrl} v(vctrl)={vctrl}
-.options method=trap
+.options method=trap klu
 
 .control
 set wr_singlescale
@@ -426,7 +426,7 @@ ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
 * extra reference current
 ipush ibpsrc 0 dc {push:g}
 
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 save v(tp) v(tn) i(vibp)
@@ -562,16 +562,54 @@ def bias_noise(folder, vdd, code, vctrl):
             "ratio": ratio, "at_1mhz": at_1mhz, "high": high}
 
 
-def oscillator_noise(folder, vdd, code, vctrl):
-    spice.log("model: oscillator noise from the pn bench")
+# The oscillator-noise estimate starts at the band table's lock point beside the tuning runs, and
+# is kept where the tuned lock point has the same code and lies within this of the table's VCTRL.
+NOISE_POINT_TOLERANCE = 5e-3
+
+
+def pn_bench():
     try:
         import pn
     except ImportError as error:
         raise spice.SimulationError(f"the pn bench cannot be imported: {error}") from error
-    if not hasattr(pn, "oscillator_noise"):
-        raise spice.SimulationError("benches/pn.py has no oscillator_noise()")
+    if not hasattr(pn, "oscillator_noise") or not hasattr(pn, "lock_point"):
+        raise spice.SimulationError("benches/pn.py has no oscillator_noise() or lock_point()")
+    return pn
+
+
+def table_lock_point(corner):
+    """Bank code and VCTRL of 4 GHz from the band table, or None at a corner that has none."""
+    if corner not in model_module("model.bands").BANDS:
+        return None
+    return pn_bench().lock_point(corner, None, None)
+
+
+def early_oscillator_noise(folder, vdd, point):
+    """The oscillator-noise estimate at POINT, (code, VCTRL), started before the tuning ends."""
+    code, vctrl = point
+    spice.log(f"model: oscillator noise started at the band table's lock point, code {code}, {vctrl:.4f} V")
+    return oscillator_noise(folder, vdd, code, vctrl)
+
+
+def tuned_oscillator_noise(folder, vdd, code, vctrl, early=None):
+    """The early estimate where its point matches the tuned lock point, else a run at the tuned point."""
+    if early is not None:
+        point = early["point"]
+        result = early["future"].result()
+        if point[0] == code and abs(point[1] - vctrl) <= NOISE_POINT_TOLERANCE:
+            spice.log(f"model: the tuned lock point, code {code} at {vctrl:.4f} V, is within "
+                      f"{NOISE_POINT_TOLERANCE * 1e3:g} mV of the table's {point[1]:.4f} V; its noise estimate stands")
+            return {**result, "code": point[0], "vctrl": point[1]}
+        spice.log(f"model: the tuned lock point, code {code} at {vctrl:.4f} V, is not the table's, code "
+                  f"{point[0]} at {point[1]:.4f} V; oscillator noise again at the tuned point")
+        return {**oscillator_noise(folder, vdd, code, vctrl, "pn_tuned"), "code": code, "vctrl": vctrl}
+    return {**oscillator_noise(folder, vdd, code, vctrl), "code": code, "vctrl": vctrl}
+
+
+def oscillator_noise(folder, vdd, code, vctrl, name="pn"):
+    spice.log("model: oscillator noise from the pn bench")
     detail = {}
-    result = pn.oscillator_noise(folder / "pn", vdd, code, vctrl, detail)
+    result = pn_bench().oscillator_noise(folder / name, vdd, code, vctrl, detail)
 
     # drop the tail group, because the bias source carries the tail's noise through the pushing
     sources = detail.get("sources")
@@ -597,7 +635,7 @@ def release_deck(vdd, shifts, settle):
     return f"""div8 release on a REF edge
 {spice.header()}
 .param release = {settle:.6e}
-.options method=trap
+.options method=trap klu
 vdd vdd 0 {{vdd}}
 {held.text()}
 
@@ -692,7 +730,7 @@ def gain_tap_deck(vdd, code):
     tap_lines = "\n".join(taps)
     return f"""gain calibration tap steps {GAIN_TAPS[0]} to {GAIN_TAPS[1]} to {GAIN_TAPS[2]}
 {spice.header()}
-.options method=trap
+.options method=trap klu
 vdd vdd 0 {{vdd}}
 {held.text()}
 
@@ -768,13 +806,22 @@ def measure_blocks(folder, vdd, corner, loop=False):
         icp = [(a + b) / 2 for a, b in zip(up, down)]
         return up, down, icp, pfd_gains(folder, vdd, icp[ICP_RESET])
 
+    # The oscillator-noise estimate is the longest run, so it starts at once at the band table's lock point.
+    early = None
+    point = None if loop else table_lock_point(corner)
+    if point is not None:
+        from concurrent.futures import ThreadPoolExecutor
+        background = ThreadPoolExecutor(1)
+        early = {"point": point, "future": background.submit(early_oscillator_noise, folder, vdd, point)}
+        background.shutdown(wait=False)
+
     def noise(code, vctrl):
         # noise, drift and the gain taps need only the lock point, which the loop comparison does not use
         return spice.parallel([
             lambda: push_and_drift(folder, vdd, code, vctrl, temperature),
             lambda: pump_noise(folder, vdd),
             lambda: bias_noise(folder, vdd, code, vctrl),
-            lambda: oscillator_noise(folder, vdd, code, vctrl),
+            lambda: tuned_oscillator_noise(folder, vdd, code, vctrl, early),
             lambda: gain_tap_settling(folder, vdd, code)])
 
     def oscillator():
@@ -890,6 +937,8 @@ def parameter_figures(p):
         out["osc_pn_1mhz_dbc"] = p["osc_noise"]["pn_1mhz"]
         out["osc_pn_1mhz_all_dbc"] = p["osc_noise"]["pn_1mhz_all"]
         out["osc_flicker_corner_khz"] = p["osc_noise"]["flicker_corner"] / 1e3
+        if "vctrl" in p["osc_noise"]:
+            out["osc_noise_vctrl_v"] = p["osc_noise"]["vctrl"]
         out["gain_tap_residue_mv"] = p["gain_tap_residue"] * 1e3
         out["gain_tap_count_error"] = p["gain_tap_count_error"]
     return out
@@ -921,6 +970,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--loop", action="store_true", help="go on to the loop bench after the block runs")
     args = parser.parse_args()
+    if not args.loop and "BENCH_JOBS" not in os.environ:
+        # the early oscillator-noise estimate holds two processes for most of the bench
+        spice.set_jobs(4)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = spice.workdir()

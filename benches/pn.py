@@ -27,7 +27,10 @@ SETTLE = 60e-9
 KICKS = 16
 SPACING = 4e-9
 TAIL = 6e-9
-LENGTH = SETTLE + 2 * KICKS * SPACING + TAIL
+# The 2 KICKS kicks go into KICK_RUNS kicked runs side by side, each spread over the whole cycle,
+# so that each run, and the reference, lasts only as long as its share of the kicks.
+KICK_RUNS = 2
+LENGTH = SETTLE + 2 * KICKS // KICK_RUNS * SPACING + TAIL
 
 # The kicks are timed from a preview run that stops 4 ns after settling, and are kept while no
 # two neighbouring phases on the reference lie more than three even spacings apart.
@@ -90,7 +93,7 @@ ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
 
 * charge kicks
 {sources}
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 save v(tp) v(tn) v(ct)
@@ -231,7 +234,7 @@ def amplitude(time, differential, start, stop):
 
 
 def place_kicks(time, differential):
-    """Kick times for TP and TN, each node's 16 spread evenly over one period."""
+    """Kick times of each kicked run, each node's 16 in all spread evenly over one period."""
     rising, _ = isf.edges(time, differential)
     return kicks_at_edges(rising)
 
@@ -248,40 +251,62 @@ def extended_edges(time, differential):
 
 
 def kicks_at_edges(rising, span=1.0):
-    """Kick times for TP and TN at even shares of SPAN periods between RISING edges."""
-    kicks = {"tp": [], "tn": []}
+    """Kick times for TP and TN at even shares of SPAN periods between RISING edges.
+
+    Returns one {node: times} for each of the KICK_RUNS kicked runs. The k-th pair of kicks, TP at
+    share k and TN half a share later, goes to run k mod KICK_RUNS, so each run covers the cycle.
+    """
+    runs = [{"tp": [], "tn": []} for _ in range(KICK_RUNS)]
     for index in range(2 * KICKS):
         node = "tp" if index % 2 == 0 else "tn"
         share = span * (index // 2 + 0.5 * (index % 2)) / KICKS % 1.0
-        moment = SETTLE + index * SPACING
+        run, position = (index // 2) % KICK_RUNS, (index // 2) // KICK_RUNS * 2 + index % 2
+        moment = SETTLE + position * SPACING
         edge = np.searchsorted(rising, moment)
         if edge + 1 >= rising.size:
             raise isf.IsfError("the reference run is too short for the kicks")
         period = rising[edge + 1] - rising[edge]
-        kicks[node].append(rising[edge] + share * period)
-    return {node: np.array(values) for node, values in kicks.items()}
+        runs[run][node].append(rising[edge] + share * period)
+    return [{node: np.array(values) for node, values in kicks.items()} for kicks in runs]
+
+
+def all_kicks(kicks):
+    """Every kick time of a list of runs, or of one run's {node: times}."""
+    runs = [kicks] if isinstance(kicks, dict) else list(kicks)
+    return np.concatenate([run[node] for run in runs for node in ("tp", "tn")])
 
 
 def largest_gap(time, differential, kicks):
-    """Largest gap between the phases of all kicks on the reference, in radians."""
-    phases = np.sort(np.mod(isf.kick_phases(time, differential, np.concatenate([kicks["tp"], kicks["tn"]])),
-                            2 * np.pi))
+    """Largest gap between the phases of all kicks of all runs on the reference, in radians."""
+    phases = np.sort(np.mod(isf.kick_phases(time, differential, all_kicks(kicks)), 2 * np.pi))
     return float(np.max(np.diff(np.concatenate([phases, [phases[0] + 2 * np.pi]]))))
 
 
 def node_sensitivity(reference, kicked, frequency, kicks):
-    """Phase per charge of both tank nodes, at the reference's phase of each kick."""
+    """Phase per charge of both tank nodes, at the reference's phase of each kick.
+
+    KICKED holds each kicked run's (time, differential) and KICKS each run's kick times. Returns the
+    phases and sensitivities of each node over all runs, the runs' time constants and worst residual,
+    and the largest step.
+    """
     ref_time, ref_diff = reference
-    kick_time, kick_diff = kicked
-    times, phases = isf.excess_phase(ref_time, ref_diff, kick_time, kick_diff, frequency)
-    moments = np.sort(np.concatenate([kicks["tp"], kicks["tn"]]))
-    steps, tau, residual = isf.kick_steps(times, phases, moments, GUARD, TAUS)
-    result = {}
-    for node in ("tp", "tn"):
-        index = np.searchsorted(moments, kicks[node])
-        at = isf.kick_phases(ref_time, ref_diff, kicks[node])
-        result[node] = (at, isf.sensitivity(steps[index], CHARGE))
-    return result, tau, residual, float(np.max(np.abs(steps)))
+    if len(kicked) != len(kicks) or not kicked:
+        raise isf.IsfError(f"{len(kicked)} kicked runs for {len(kicks)} sets of kicks")
+    result = {"tp": ([], []), "tn": ([], [])}
+    taus, residuals, largest = [], [], 0.0
+    for (kick_time, kick_diff), run in zip(kicked, kicks):
+        times, phases = isf.excess_phase(ref_time, ref_diff, kick_time, kick_diff, frequency)
+        moments = np.sort(all_kicks(run))
+        steps, tau, residual = isf.kick_steps(times, phases, moments, GUARD, TAUS)
+        for node in ("tp", "tn"):
+            index = np.searchsorted(moments, run[node])
+            result[node][0].append(isf.kick_phases(ref_time, ref_diff, run[node]))
+            result[node][1].append(isf.sensitivity(steps[index], CHARGE))
+        taus.append(tau)
+        residuals.append(residual)
+        largest = max(largest, float(np.max(np.abs(steps))))
+    nodes = {node: (np.concatenate(at), np.concatenate(h)) for node, (at, h) in result.items()}
+    return nodes, taus, max(residuals), largest
 
 
 def bias_points(time, differential, tp, tn):
@@ -353,10 +378,16 @@ def estimate(folder, vdd, code, vctrl):
     preview_time, preview_diff, *_ = run_transient(transient_deck(code, vctrl, length=PREVIEW), folder,
                                                    "preview", PREVIEW)
     kicks = kicks_at_edges(extended_edges(preview_time, preview_diff), PREVIEW_SPAN)
-    spice.log(f"pn: reference and kicked runs, {LENGTH * 1e9:.0f} ns, {2 * KICKS} kicks of {CHARGE * 1e15:g} fC")
-    (ref_time, ref_diff, tp, tn, ct), (kick_time, kick_diff, *_) = spice.parallel([
-        lambda: run_transient(transient_deck(code, vctrl), folder, "reference"),
-        lambda: run_transient(transient_deck(code, vctrl, kicks), folder, "kicked")])
+    spice.log(f"pn: reference and {KICK_RUNS} kicked runs, {LENGTH * 1e9:.0f} ns, {2 * KICKS} kicks of "
+              f"{CHARGE * 1e15:g} fC in all")
+
+    def kicked_runs(kicks, name):
+        return [lambda run=run, index=index: run_transient(transient_deck(code, vctrl, run), folder,
+                                                             f"{name}_{index}")[:2]
+                for index, run in enumerate(kicks)]
+
+    (ref_time, ref_diff, tp, tn, ct), *kicked = spice.parallel(
+        [lambda: run_transient(transient_deck(code, vctrl), folder, "reference")] + kicked_runs(kicks, "kicked"))
     frequency = oscillation_frequency(ref_time, ref_diff, SETTLE)
     early = amplitude(ref_time, ref_diff, SETTLE - 1e-9, SETTLE)
     late = amplitude(ref_time, ref_diff, LENGTH - 1e-9, LENGTH)
@@ -371,12 +402,13 @@ def estimate(folder, vdd, code, vctrl):
     if gap > MAX_GAP:
         spice.log(f"pn: the kicks leave a {np.degrees(gap):.0f} degree gap; kicked run again from the reference")
         kicks = place_kicks(ref_time, ref_diff)
-        kick_time, kick_diff, *_ = run_transient(transient_deck(code, vctrl, kicks), folder, "kicked_again")
+        kicked = spice.parallel(kicked_runs(kicks, "kicked_again"))
         gap = largest_gap(ref_time, ref_diff, kicks)
     spice.log(f"pn: largest gap between kick phases {np.degrees(gap):.1f} degrees")
-    nodes, tau, residual, largest = node_sensitivity((ref_time, ref_diff), (kick_time, kick_diff), frequency, kicks)
-    spice.log(f"pn: tail time constant {tau * 1e9:.2f} ns, fit residual {residual * 1e6:.2f} urad "
-              f"against steps up to {largest * 1e3:.3f} mrad")
+    nodes, taus, residual, largest = node_sensitivity((ref_time, ref_diff), kicked, frequency, kicks)
+    tau = float(np.mean(taus))
+    spice.log(f"pn: tail time constants {', '.join(f'{t * 1e9:.2f}' for t in taus)} ns, fit residual up to "
+              f"{residual * 1e6:.2f} urad against steps up to {largest * 1e3:.3f} mrad")
 
     # ISF of TP, normalised to the side capacitance times the differential amplitude
     side = 2 / ((2 * np.pi * frequency) ** 2 * COIL)

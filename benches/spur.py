@@ -73,10 +73,9 @@ def lock_point(corner, vdd, folder):
     for _ in range(ROUNDS):
         centre = float(np.clip(centre, WINDOW[0] + SPAN, WINDOW[1] - SPAN))
         points = (centre - SPAN, centre + SPAN)
-        found = []
-        for vctrl in points:
-            found.append(free_frequency(code, vctrl, folder))
-            spice.log(f"spur: code {code} at {vctrl:.3f} V runs at {found[-1] / 1e9:.5f} GHz")
+        found = spice.parallel([lambda vctrl=vctrl: free_frequency(code, vctrl, folder) for vctrl in points])
+        for vctrl, frequency in zip(points, found):
+            spice.log(f"spur: code {code} at {vctrl:.3f} V runs at {frequency / 1e9:.5f} GHz")
         kv = (found[1] - found[0]) / (points[1] - points[0])
         if kv <= 0:
             raise spice.SimulationError(f"oscillator gain at code {code} is {kv / 1e6:.1f} MHz/V")
@@ -118,10 +117,11 @@ print pin_g pin_b
 
 def pump_code(code, vdd, folder):
     """Pump code that the logic's gain calibration takes, from counts at DAC taps 3 and 12."""
+    taps = (calibration.LOW_TAP, calibration.HIGH_TAP)
+    voltages = [counts.tap_voltage(tap, vdd) for tap in taps]
+    frequencies = spice.parallel([lambda vctrl=vctrl: free_frequency(code, vctrl, folder) for vctrl in voltages])
     found = []
-    for tap in (calibration.LOW_TAP, calibration.HIGH_TAP):
-        vctrl = counts.tap_voltage(tap, vdd)
-        frequency = free_frequency(code, vctrl, folder)
+    for tap, vctrl, frequency in zip(taps, voltages, frequencies):
         found.append(counts.count(frequency, calibration.WINDOW, 32, F_REF))
         spice.log(f"spur: tap {tap} ({vctrl:.3f} V) runs at {frequency / 1e9:.5f} GHz, count {found[-1]}")
     difference = found[1] - found[0]
@@ -197,7 +197,7 @@ rhold vcp hold {{rhold}}
 vhold hold 0 {vlock:.6f}
 
 .ic v(vcp)={vlock:.6f} v(vcz)={vlock:.6f} v(vctrl)={vlock:.6f} v(vpin)={vlock:.6f}
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -229,9 +229,12 @@ class Lock:
             raise spice.SimulationError(f"{name} stopped at {t[-1]:.3g} s")
         return t, columns
 
-    def charges(self, skew, cycles, name=None):
-        """Net pump charge in each REF cycle, each window centred on its REF edge."""
-        t, (_, _, _, current) = self.run(skew, cycles, name=name)
+    def charges(self, skew, cycles, name=None, run=None):
+        """Net pump charge in each of the first CYCLES REF cycles, each window centred on its REF edge.
+
+        RUN, a (time, columns) pair of a run at SKEW at least CYCLES long, is read instead of a new run.
+        """
+        t, (_, _, _, current) = run if run is not None else self.run(skew, cycles, name=name)
         edges = FIRST_EDGE + T_REF * np.arange(1, cycles + 1)
         windows = [(t >= edge - T_REF / 2) & (t <= edge + T_REF / 2) for edge in edges]
         return np.array([np.trapezoid(current[window], t[window]) for window in windows])
@@ -257,13 +260,17 @@ def main():
     spice.log(f"spur bench at {corner}, {vdd} V, mismatch seed {seed}")
 
     # oscillator gain and lock point
-    code, vlock, kv = lock_point(corner, vdd, folder)
+    # the gain calibration's runs at the table's centre code go beside the lock point's runs,
+    # and run again only where the lock point moves to another code
+    table = BANDS.get(corner, BANDS["tt"])
+    (code, vlock, kv), guess = spice.parallel([lambda: lock_point(corner, vdd, folder),
+                                               lambda: pump_code(table["centre_code"], vdd, folder)])
     step = 0.06 * vdd / 1.8
     tap = int(np.clip(np.round((vlock - 0.4 * vdd / 1.8) / step), 0, 15))
     load = pin_load(code, vlock, folder)
     spice.log(f"spur: lock at code {code}, {vlock:.4f} V, {kv / 1e6:.1f} MHz/V, DAC tap {tap}, "
               f"pin load {load[0]:.0f} ohm and {load[1] * 1e15:.0f} fF")
-    icp, difference = pump_code(code, vdd, folder)
+    icp, difference = guess if code == table["centre_code"] else pump_code(code, vdd, folder)
     spice.log(f"spur: gain calibration difference {difference}, pump code {icp}")
     lock = Lock(vdd, vlock, tap, load, folder, icp)
 
@@ -276,9 +283,17 @@ def main():
     spice.log(f"spur: up {iup * 1e6:.2f} uA, down {idn * 1e6:.2f} uA")
     ready = dict(zip(starts, first))
 
-    # skew of zero net charge
+    # Skew of zero net charge. After the first two, each try runs as long as the ripple run, whose
+    # first cycles are the same simulation, so the try that ends the search is the ripple run.
+    cycles = SETTLE_CYCLES + FFT_CYCLES
+    whole = {}
+
     def evaluate(skew):
-        charges = ready.pop(skew) if skew in ready else lock.charges(skew, SEARCH_CYCLES)
+        if skew in ready:
+            charges = ready.pop(skew)
+        else:
+            whole[skew] = lock.run(skew, cycles)
+            charges = lock.charges(skew, SEARCH_CYCLES, run=whole[skew])
         spice.log(f"spur: skew {skew * 1e12:+.3f} ps, charge per cycle "
                   + ", ".join(f"{q * 1e15:+.4f}" for q in charges) + " fC")
         return charges[-1]
@@ -288,8 +303,7 @@ def main():
     slope = (q1 - q0) / (s1 - s0)
 
     # ripple at the zero-charge skew
-    cycles = SETTLE_CYCLES + FFT_CYCLES
-    t, (ref, div, vctrl, current) = lock.run(skew, cycles)
+    t, (ref, div, vctrl, current) = whole[skew] if skew in whole else lock.run(skew, cycles)
     start = FIRST_EDGE + (SETTLE_CYCLES + 0.5) * T_REF
     stop = start + FFT_CYCLES * T_REF
     amplitude = fundamental(t, vctrl, F_REF, start, stop)

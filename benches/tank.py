@@ -81,7 +81,7 @@ def kicked_transient(title, vctrl, code, nodes, step, length):
 * start-up kick
 ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
 
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 save {saved}

@@ -248,7 +248,7 @@ def test_preview_kicks_spread_evenly_on_the_reference():
 
 def test_bunched_kicks_show_a_wide_gap():
     time, value = sine_run(FREQUENCY, pn.LENGTH)
-    moments = pn.SETTLE + np.arange(2 * pn.KICKS) * pn.SPACING
+    moments = pn.SETTLE + np.arange(2 * pn.KICKS // pn.KICK_RUNS) * pn.SPACING
     kicks = {"tp": moments[0::2], "tn": moments[1::2]}
     assert pn.largest_gap(time, value, kicks) > pn.MAX_GAP
 
@@ -257,3 +257,27 @@ def test_preview_too_short_fails():
     time, value = sine_run(FREQUENCY, pn.SETTLE - 10e-9)
     with pytest.raises(isf.IsfError):
         pn.extended_edges(time, value)
+
+
+def test_kicks_split_into_runs_that_each_cover_the_cycle():
+    print("pn: the 32 kicks go into two runs of 16, each over the whole cycle and inside the run")
+    time, value = sine_run(FREQUENCY, pn.LENGTH)
+    rising, _ = isf.edges(time, value)
+    runs = pn.kicks_at_edges(rising)
+    assert len(runs) == pn.KICK_RUNS
+    assert sum(run[node].size for run in runs for node in ("tp", "tn")) == 2 * pn.KICKS
+    for run in runs:
+        moments = pn.all_kicks(run)
+        assert moments.size == 2 * pn.KICKS // pn.KICK_RUNS
+        assert moments.min() >= pn.SETTLE and moments.max() <= pn.LENGTH - pn.TAIL
+        # TP and TN alternate half a share apart, so one run's widest gap is a share and a half
+        assert pn.largest_gap(time, value, run) == pytest.approx(1.5 * 2 * np.pi / pn.KICKS, rel=0.05)
+    assert pn.largest_gap(time, value, runs) == pytest.approx(2 * np.pi / (2 * pn.KICKS), rel=0.05)
+
+
+def test_node_sensitivity_needs_a_run_for_each_set_of_kicks():
+    time, value = sine_run(FREQUENCY, pn.LENGTH)
+    rising, _ = isf.edges(time, value)
+    runs = pn.kicks_at_edges(rising)
+    with pytest.raises(isf.IsfError):
+        pn.node_sensitivity((time, value), [(time, value)], FREQUENCY, runs)

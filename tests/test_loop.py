@@ -142,6 +142,28 @@ def test_standin_frequency_matches_the_fit():
     assert loop.standin_frequency(start, 1.09) == pytest.approx(4.0e9 + 12e6 - 0.3e6)
 
 
+def test_fitted_start_is_the_quadratics_own_lock_point():
+    print("settling start from the search: 0.9 V, 100 MHz/V, 20 MHz/V^2 and the gain runs' pump code")
+    fit = loop.tuning_fit([(1.12, curve(1.12)), (0.58, curve(0.58)), (0.85, curve(0.85))])
+    start = loop.fitted({"code": 9, "fit": fit, "gain": {"code": 2}})
+    assert start["vctrl"] == pytest.approx(0.9, abs=1e-6)
+    assert start["kv"] == pytest.approx(100e6, rel=1e-6)
+    assert start["kv2"] == pytest.approx(20e6, rel=1e-6)
+    assert start["frequency"] == pytest.approx(4.0e9, abs=1.0)
+    assert abs(start["error"]) < 1.0
+    assert (start["code"], start["icp"]) == (9, 2)
+    # the stand-in built from it runs at the fit's frequency either side of the lock point
+    assert loop.standin_frequency(start, 1.0) == pytest.approx(curve(1.0), abs=1.0)
+    assert loop.standin_frequency(start, 0.7) == pytest.approx(curve(0.7), abs=1.0)
+
+
+def test_fitted_start_rejects_a_curve_without_the_target():
+    print("settling start: a fit that never reaches 4 GHz inside the window must fail")
+    fit = loop.tuning_fit([(0.58, 3.70e9), (0.85, 3.72e9), (1.12, 3.74e9)])
+    with pytest.raises(spice.SimulationError):
+        loop.fitted({"code": 0, "fit": fit, "gain": {"code": 4}})
+
+
 def test_average_power_of_a_known_current():
     print("power: 10 mA from 1.8 V")
     t = np.linspace(0, 10e-9, 101)

@@ -104,3 +104,20 @@ def test_mismatch_sign_and_size():
     print("320 uA up and 310 uA down is +3.17 percent, swapped it is -3.17")
     assert sm.mismatch_pct(320e-6, 310e-6) == pytest.approx(3.1746, rel=1e-4)
     assert sm.mismatch_pct(310e-6, 320e-6) == pytest.approx(-3.1746, rel=1e-4)
+
+
+def test_search_charge_of_a_longer_run_reads_its_first_cycles():
+    print("spur: a seven-cycle run read for two cycles gives the charges of its first two windows")
+    from benches import spur
+    lock = spur.Lock(1.8, 0.9, 8, (100.0, 1e-12), Path("."), 4)
+    t = np.linspace(0, spur.FIRST_EDGE + 7.75 * spur.T_REF, 200001)
+    # one 10 uA square pulse of 1 ns after each REF edge, the k-th scaled by k
+    current = np.zeros_like(t)
+    for k in range(1, 8):
+        edge = spur.FIRST_EDGE + k * spur.T_REF
+        current[(t >= edge) & (t < edge + 1e-9)] = k * 10e-6
+    run = (t, [t * 0, t * 0, t * 0, current])
+    charges = lock.charges(0.0, spur.SEARCH_CYCLES, run=run)
+    assert charges.shape == (spur.SEARCH_CYCLES,)
+    assert charges[0] == pytest.approx(10e-15, rel=1e-3)
+    assert charges[-1] == pytest.approx(20e-15, rel=1e-3)

@@ -26,6 +26,13 @@ signoff starts the benches in the order of the locked rows, eight at a time, so 
 - Later, the model bench starts its noise, drift and gain-tap runs as soon as its tuning runs have found the lock point, beside the detector and divider-release runs, instead of after them. It also runs its five PFD skews as five processes. In the sign-off run of commit d16a4bd the model bench took 378, 371 and 421 s at tt, ss_hot and ff_cold, against 435, 412 and 415 s in the run of commit 4605fe6. In its fault check it took 349 to 425 s, against 435 to 461 s. Its figures were unchanged.
 - The flow bench (OpenROAD) was added in the same change. Under `signoff sim` it took 9.7 minutes on about one core.
 
+- Later again, after the whole run of commit 4e50ab3 took 3694 s, over the limit:
+  - Every transient deck of the benches, not only the loop's, uses the KLU solver (noise, AC and operating-point decks keep the default). On decks copied from that run's folders it gave the same waveforms to the written digits and cut the time by 15 to 17 percent: a spur lock run from 90 to 77 s, 40 ns of the pn estimate's transient from 39.5 to 32.8 s, an osc band run from 4.5 to 3.8 s.
+  - The spur bench runs each search try after the first two as long as the ripple run, whose first cycles are the same simulation, so the try that ends the search is the ripple run and one run of each sample goes. Its lock-point and calibration free runs go side by side. In a development `signoff sim` of two tt samples (build/dev/spur1) every spur, offset, ripple and search figure equalled that of the run of 4e50ab3 except one ripple in the last digit, and a sample took 235 s. A try that read the pump currents at the first edge after the detector's clear, to shorten those runs, moved the down current of sample 1 from 195.5 to 198.8 uA; the first cycle is not the lock state, so the currents are read at the second edge as before.
+  - The model bench starts its oscillator-noise estimate at the band table's lock point at once, beside the tuning runs, and keeps it where the tuned lock point has the same code and lies within 5 mV (the note "Model transient run time" gives the figures). It runs four ngspice processes instead of three.
+  - The pn estimate puts its 32 kicks into two kicked runs of 130 ns side by side with the reference, instead of one of 194 ns (note on kick timing of the pn estimate).
+  - The loop bench starts its settling run as soon as the bank search and the gain calibration's free runs end, with the stand-in fitted to those three runs; the Newton free runs and the check run go beside it. A development `signoff sim` of the loop bench at tt (build/dev/loop1) took 878 s against 1273 s, with a lock error of 10.02 ps against 10.23, a settled offset of -9.9 ps against -10.0 and a model error of 3.7% against 4.8%; the stand-in's gain was 123.4 MHz/V against the Newton point's 122.4 MHz/V.
+
 No row, corner or sample was removed, and no limit changed.
 
 ## Results
