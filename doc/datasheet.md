@@ -94,25 +94,25 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 | Hold slack, slow / fast | +0.33 / +0.08 ns |
 | Power, the flow's estimate at its default switching activity | 4.95 mW |
 
-These figures are from the flow bench in the sign-off run named under Performance (commit d16a4bd), and the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9 gave the same. The flow's RC extraction is nominal only.
+These figures are from the flow bench in the sign-off run named under Performance (commit fc67eaa), and the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9 gave the same. The flow's RC extraction is nominal only.
 
 The power row's 26.4 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 4.95 mW from the flow, the IP draws about 31.3 mW against the 36 mW row. That sum is not a simulated figure.
 
 ## Performance
 
-Figures are from the `signoff run` of commit d16a4bd by `.ci/run` on a clean clone (2026-12-21): schematic for the analog rows, the routed logic for the flow rows. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
+Figures are from the `signoff run` of commit fc67eaa by `.ci/run` on a clean clone (2026-12-21): schematic for the analog rows, the routed logic for the flow rows. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
 | band_low | at most 3.9 GHz | 3.681 | 3.529 | 3.819 | osc, schematic |
 | band_high | at least 4.1 GHz | 4.258 | 4.165 | 4.334 | osc, schematic |
-| band_overlap | at least 0.333 | 0.5727 | 0.5646 | 0.5557 | osc, schematic |
+| band_overlap | at least 0.333 | 0.5727 | 0.5646 | 0.5558 | osc, schematic |
 | startup_gain | at least 2.5 | 4.251 | 2.883 | 5.897 | osc, schematic |
 | cm_ratio_low | at least 1.8 | 2.032 | 2.004 | 2.041 | tank, schematic |
 | cm_ratio_high | at most 2.2 | 2.094 | 2.057 | 2.116 | tank, schematic |
-| phase_noise | at most -108 dBc/Hz | -112.8 | -110.4 | -114.9 | pn, schematic |
-| jitter | at most 1.5 ps | 0.4768 | 0.6525 | 0.3204 | model bench (model on schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4768 | 0.6525 | 0.3204 | model bench (model on schematic blocks) |
+| phase_noise | at most -108 dBc/Hz | -112.8 | -110.4 | -115 | pn, schematic |
+| jitter | at most 1.5 ps | 0.4766 | 0.6526 | 0.3203 | model bench (model on schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4766 | 0.6526 | 0.3203 | model bench (model on schematic blocks) |
 | bandwidth | 1.75 to 3.25 MHz | 2.893 | 1.83 | 3.051 | model bench (model on schematic blocks) |
 | phase_margin | at least 55 deg | 60.77 | 59.12 | 59.86 | model bench (model on schematic blocks) |
 | relock | at most 2.0 us | 1.528 | 1.824 | 1.368 | model bench (model on schematic blocks) |
@@ -122,10 +122,10 @@ Figures are from the `signoff run` of commit d16a4bd by `.ci/run` on a clean clo
 | out_swing | at least 600 mVpp | 981.2 | 1015 | 912.6 | out, schematic |
 | out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, schematic |
 | standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, schematic |
-| lock_typical | at most 50 ps | 10.23 | - | - | loop bench, schematic |
-| lock_corners | at most 50 ps | 10.23 | 3.569 | 8.929 | loop bench, schematic |
+| lock_typical | at most 50 ps | 10.02 | - | - | loop bench, schematic |
+| lock_corners | at most 50 ps | 10.02 | 3.696 | 9.152 | loop bench, schematic |
 | power | at most 36 mW | 26.38 | - | - | loop bench, schematic |
-| model_agreement | at most 20 % | 4.776 | 3.16 | 4.198 | loop bench, schematic |
+| model_agreement | at most 20 % | 3.698 | 4.065 | 4.486 | loop bench, schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
@@ -161,11 +161,11 @@ At 1 MHz from 4 GHz the free-running oscillator gives, by source (pn bench, sche
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Tail current source and bias | -114.5 | -112.8 | -116.1 |
-| Tank | -119.2 | -115.5 | -123.2 |
-| Cross-coupled pair | -123.0 | -119.5 | -125.5 |
-| Other | -139.3 | -136.6 | -142.1 |
-| Total | -112.8 | -110.4 | -114.9 |
+| Tail current source and bias | -114.6 | -112.9 | -116.1 |
+| Tank | -119.1 | -115.5 | -123.3 |
+| Cross-coupled pair | -123.5 | -119.3 | -125.8 |
+| Other | -139.2 | -136.6 | -142.2 |
+| Total | -112.8 | -110.4 | -115.0 |
 
 These figures come from the pn bench in the sign-off run named above (dBc/Hz). `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
 

@@ -45,7 +45,10 @@ No row, corner or sample was removed, and no limit changed.
 | 4605fe6 (and the pn preview, the loop's search start) | 2437 s | 888 s | 3370 s |
 | d16a4bd (and the model's noise runs after its tuning, five PFD processes, the flow bench added) | 2326 s | 778 s | 3149 s |
 | 4e50ab3 (the same benches; one temperature check and the PFD deck's file numbering refactored) | 2751 s | 909 s | 3694 s |
+| fc67eaa (KLU everywhere, the spur's last try as its ripple run, the model's early noise estimate, two kicked pn runs, the settling run after the gain runs) | 2166 s | 509 s | 2713 s |
 
 signoff gives each fault check a share of the cores, so the fault on the filter's zero resistor runs its three model-bench corners two at a time, and the fault checks take two model-bench runs end to end. The model bench's longest step is the oscillator-noise estimate, which is why the pn estimate was split. The whole run is still well above the 30-minute aim. The sign-off step ends with the loop bench, which starts about 16 minutes in, behind the spur samples, and then needs about 6 minutes of free runs and 11 to 13 minutes of settling run.
 
 The runs of d16a4bd and 4e50ab3 did the same simulations, yet took 3149 s and 3694 s on this machine, and the second is over the 60-minute limit. One whole run is therefore no proof of the margin. The run time has to come down further before the limit is safe.
+
+In the run of commit fc67eaa the loop bench started 975 to 986 s in, against 1242 to 1394 s, and ended the sign-off step at 2166 s. Its first free runs took 322 to 351 s there, against about 150 s in a development run, because they share the cores with the same bench's block measurements at all three corners and with the last spur samples. The fault on the filter's zero resistor ran its three model-bench corners in 509 s in all. The whole run took 2713 s (45 minutes), 15 minutes under the limit and still 15 minutes over the aim.
