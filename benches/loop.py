@@ -7,6 +7,7 @@ import shutil
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -693,13 +694,16 @@ def loop_checks(start, check):
     return failures
 
 
-def transistor_runs(args):
+def transistor_runs(args, searched=None):
     """Bank search and gain runs; then the settling run beside the Newton runs and the check run.
 
     The oscdiv settling run takes its stand-in from the search's quadratic; the other stand-ins
     start from free runs of their own deck, so they wait for the Newton runs as the check run does.
+    SEARCHED, if given, is called once the search has ended.
     """
     found = search(args)
+    if searched is not None:
+        searched()
     refined = {}
     once = threading.Lock()
 
@@ -734,8 +738,14 @@ def simulate(args, parameters):
     args.transistor_top = Path(args.dir) / "pll_top_run.sp"
     args.transistor_top.write_text(top_netlist("none"))
 
+    # Measure the blocks for the model once the bank search has ended, so that its runs do not
+    # hold up the search's free runs, which the settling run waits for.
     measure = parameters if callable(parameters) else (lambda: parameters)
-    parameters, (start, settle, check) = spice.parallel([measure, lambda: transistor_runs(args)])
+    background = ThreadPoolExecutor(1)
+    measured = []
+    start, settle, check = transistor_runs(args, lambda: measured.append(background.submit(measure)))
+    parameters = (measured[0] if measured else background.submit(measure)).result()
+    background.shutdown()
 
     empty_settle = {"initial_ps": 0.0, "lock_ps": -1.0, "offset_ps": 0.0, "settle_us": -1.0, "cycles": 0,
                     "seconds": 0.0}
