@@ -3,7 +3,7 @@ CONFIG := signoff/midrune.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: test signoff sim loop-steps tuning plots drift-split clean
+.PHONY: test signoff sim layout extract layout-plot loop-steps tuning plots drift-split clean
 
 test:
 	python3 -m pytest -q tests
@@ -13,6 +13,25 @@ signoff:
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Oscillator core layout from its Magic script, written to build/layout/vco_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl </dev/null > magic.log 2>&1; \
+	  status=$$?; tail -n 5 magic.log; test $$status -eq 0 && test -s vco_core.gds
+
+# Extracted core with its fingers joined, the netlist that the benches simulate
+extract: build/layout/vco_core_merged.spice
+
+build/layout/vco_core_merged.spice: build/layout/vco_core.gds layout/merge_fingers.py
+	signoff extract signoff/vco_core.toml vco_core
+	python3 layout/merge_fingers.py build/extracted/vco_core.spice $@
+
+layout-plot: build/layout/vco_core.gds
+	$(PYTHON_EXE) doc/layout_plot.py build/layout/vco_core.gds doc/layout_vco_core.png
 
 # Settling runs at tt with the stand-ins swapped for transistors one group at a time
 STEPS := oscdiv osc div none

@@ -168,13 +168,13 @@ def _on(node, net):
     return node == net or node.startswith(net + "__")
 
 
-def pair_devices(text, cell="vco_core", ports=("tp", "tn")):
-    """Cross-coupled nfets of CELL in a netlist, however named or split into fingers.
+def cell_devices(text, cell="vco_core", ports=()):
+    """(name, terminals, model) of every device card of CELL in a netlist, lower case.
 
-    Every nfet whose gate is on one tank port and whose drain or source is on
-    the other counts, and the other diffusion must be on neither port. Returns
-    (instance, probe, side) for each, PROBE being the device's path under the
-    cell's instance and SIDE the port that its channel drives.
+    CELL must have every one of PORTS.
+
+    Resistor, capacitor and inductor cards give their two nodes and their letter as the model.
+    A card that instantiates another cell of the same netlist fails, because its devices cannot be seen.
     """
     cell = cell.lower()
     cards = _cards(text)
@@ -208,18 +208,31 @@ def pair_devices(text, cell="vco_core", ports=("tp", "tn")):
         kind = card[0].lower()
         if kind == ".":
             continue
-        if kind not in "xm":
-            _split_card(number, card)
-            continue
         name, fields, _ = _split_card(number, card)
-        model = fields[-1]
-        terminals = fields[:-1]
-        if kind == "x" and model in defined:
-            raise MeasureError(f"line {number}: {name} is a cell of the netlist, whose devices cannot be seen here")
+        if kind in "xm":
+            model, terminals = fields[-1], fields[:-1]
+            if kind == "x" and model in defined:
+                raise MeasureError(f"line {number}: {name} is a cell of the netlist, whose devices cannot be seen here")
+        else:
+            model, terminals = kind, fields[:2]
+        devices.append((name, terminals, model))
+    return devices
+
+
+def pair_devices(text, cell="vco_core", ports=("tp", "tn")):
+    """Cross-coupled nfets of CELL in a netlist, however named or split into fingers.
+
+    Every nfet whose gate is on one tank port and whose drain or source is on
+    the other counts, and the other diffusion must be on neither port. Returns
+    (instance, probe, side) for each, PROBE being the device's path under the
+    cell's instance and SIDE the port that its channel drives.
+    """
+    devices = []
+    for name, terminals, model in cell_devices(text, cell, ports):
         if not model.startswith("sky130_fd_pr__nfet"):
             continue
         if len(terminals) != 4:
-            raise MeasureError(f"line {number}: nfet {name} has {len(terminals)} terminals")
+            raise MeasureError(f"nfet {name} has {len(terminals)} terminals")
         drain, gate, source, _ = terminals
         for side, other in (ports, ports[::-1]):
             if not _on(gate, other):
@@ -228,8 +241,8 @@ def pair_devices(text, cell="vco_core", ports=("tp", "tn")):
             rest = [node for node in (drain, source) if not _on(node, side)]
             if len(diffusions) == 1 and not any(_on(rest[0], port) for port in ports):
                 if not re.fullmatch(r"[a-z0-9_]+", name):
-                    raise MeasureError(f"line {number}: device name {name} cannot be probed")
-                probe = f"{name}.m{model}" if kind == "x" else name
+                    raise MeasureError(f"device name {name} cannot be probed")
+                probe = f"{name}.m{model}" if name.startswith("x") else name
                 devices.append((name, probe, side))
     sides = {side for _, _, side in devices}
     if sides != set(ports):

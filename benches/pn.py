@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import isf  # noqa: E402
 import spice  # noqa: E402
-from osc_measure import oscillation_frequency, tuning_point  # noqa: E402
+from osc_measure import cell_devices, oscillation_frequency, pair_devices, tuning_point  # noqa: E402
 from tank import fixture  # noqa: E402
 
 # Load the band tables by path, because benches/model.py shadows the model folder.
@@ -59,11 +59,15 @@ TARGET = 4.0e9
 # differential inductance of the coil model, 0.60 nH a half with k = 0.40
 COIL = 2 * 0.60e-9 * 1.40
 
+# Devices of the fixture outside the core, by instance
 GROUPS = (
-    ("pair", ("xcore.xpairp", "xcore.xpairn")),
     ("tail", ("xsource", "xbias")),
-    ("tank", ("xcoil", "xcore.xswg", "xcore.xswf", "xcore.xrg", "xcore.xrf", "xcore.xinv")),
+    ("tank", ("xcoil",)),
 )
+CORE = "xcore"
+# The core's devices are grouped by their nets, because an extracted core renames them: the pair
+# by its cross-coupled nets, the bank's switches, inverters and plate resistors by the bank's own nets.
+BANK_NET = re.compile(r"(gp|gn|fp|fn|bb)[0-3](__\w+)?")
 SOURCES = ("pair", "tail", "tank", "other")
 
 # The filter's last section belongs to the loop filter, whose noise the loop model counts.
@@ -177,10 +181,45 @@ def instance(device):
     return re.sub(r"\.m?sky130_fd_pr__\w+$", "", path)
 
 
-def group(device):
+def core_groups(text):
+    """{device: group} of every device of vco_core in a netlist, from the nets it touches."""
+    pair = {name for name, _, _ in pair_devices(text)}
+    groups = {}
+    for name, terminals, _ in cell_devices(text, "vco_core"):
+        if name in pair:
+            groups[name] = "pair"
+        elif any(BANK_NET.fullmatch(node) for node in terminals):
+            groups[name] = "tank"
+        else:
+            groups[name] = "other"
+    return groups
+
+
+_core = {}
+
+
+def netlist_groups():
+    """core_groups() of the netlist that signoff hands the bench, read once."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise spice.SimulationError("SIGNOFF_NETLIST is not set to a readable file")
+    if path not in _core:
+        _core[path] = core_groups(Path(path).read_text())
+    return _core[path]
+
+
+def group(device, core=None):
+    """Source group of a device in a noise listing; None for the filter's part of the fixture."""
     path = instance(device)
     if path in EXCLUDED:
         return None
+    head, _, rest = path.partition(".")
+    if head == CORE:
+        core = netlist_groups() if core is None else core
+        name = rest.split(".")[0]
+        if name not in core:
+            raise spice.SimulationError(f"{device} is not a device of vco_core in the netlist")
+        return core[name]
     for name, prefixes in GROUPS:
         if path.startswith(prefixes):
             return name

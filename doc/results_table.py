@@ -16,7 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ff_cold")
 HEADER = "| Row | Limit | tt | ss_hot | ff_cold | Bench and source |"
 LAST_ROW = "| hold_slack |"
-SOURCES = {"model": "model bench (model on schematic blocks)", "loop": "loop bench, schematic",
+# Every analog bench holds vco_core, which is drawn and extracted; the other blocks are schematics.
+SOURCES = {"model": "model bench (model on the extracted core and schematic blocks)",
+           "loop": "loop bench, extracted core, other blocks schematic",
            "logic": "logic bench (RTL)", "flow": "flow bench (OpenROAD, routed, 5% derate)"}
 
 
@@ -57,7 +59,7 @@ def table(spec):
             else:
                 value = figure(spec, bench, corner, name)
                 cells.append("-" if value is None else f"{value:.4g}")
-        source = SOURCES.get(bench, f"{bench}, schematic")
+        source = SOURCES.get(bench, f"{bench}, extracted core, other blocks schematic")
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {limit(row)} | {' | '.join(cells)} | {source} |")
     return "\n".join(lines) + "\n"

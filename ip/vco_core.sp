@@ -7,8 +7,8 @@ xpairp TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd
 xpairn TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd=23.2 ps=33.2  $ matches xpairp
 
 * fixed tank capacitance
-xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=14.63 l=14.63  $ places the top band near 4.3 GHz at tt
-xcfixgn TN VSS sky130_fd_pr__cap_mim_m3_1 w=14.63 l=14.63  $ matches cfixgp
+xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ with the drawn wiring, places the top band near 4.2 GHz at tt and holds the common-mode ratio under 2.2
+xcfixgn TN VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ matches cfixgp
 
 * bank bit 0
 xinvp0 bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter, drives bias resistors only

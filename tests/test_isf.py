@@ -205,11 +205,61 @@ def test_listing_is_read_per_device(tmp_path):
     found = pn.contributions(path)
     assert found["m.xcore.xpairp.msky130_fd_pr__nfet_01v8"] == (2.0e-11, 3.0e-12)
     assert found["r.xcoil.rtop"] == (8.0e-12, 0.0)
-    assert pn.group("m.xcore.xpairp.msky130_fd_pr__nfet_01v8") == "pair"
-    assert pn.group("r.xcoil.rtop") == "tank"
-    assert pn.group("m.xsource.xsource.msky130_fd_pr__pfet_01v8") == "tail"
-    assert pn.group("r.xcore.xriso.rbody") == "other"
-    assert pn.group("rctl") is None
+    core = pn.core_groups(SCHEMATIC_CORE)
+    assert pn.group("m.xcore.xpairp.msky130_fd_pr__nfet_01v8", core) == "pair"
+    assert pn.group("r.xcoil.rtop", core) == "tank"
+    assert pn.group("m.xsource.xsource.msky130_fd_pr__pfet_01v8", core) == "tail"
+    assert pn.group("r.xcore.xriso.rbody", core) == "other"
+    assert pn.group("rctl", core) is None
+
+
+# a few cards of vco_core as drawn in the schematic, and the same devices renamed and split into
+# fingers as an extraction writes them
+SCHEMATIC_CORE = """.subckt vco_core TP TN VCTRL B0 B1 B2 B3 EN VDD VSS
+xpairp TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
+xpairn TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
+xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=14.63 l=14.63
+xinvn0 bb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
+xswgp0 gp0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10.2 l=0.15 nf=1
+xswf0 fp0 bb0 fn0 VSS sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 nf=1
+xrgp0 gp0 B0 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xriso VCTRL vgate VSS sky130_fd_pr__res_high_po w=0.35 l=5.5
+xvarp1 vwp1 vgate vwp1 vwp1 sky130_fd_pr__pfet_01v8_lvt w=16.6 l=0.5 nf=4
+.ends vco_core
+"""
+EXTRACTED_CORE = """.subckt vco_core TP TN VCTRL B0 B1 B2 B3 EN VDD VSS
+X0 TN TP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X1 VSS TP TN VSS sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X2 VSS TN TP VSS sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X3 bb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X4 gp0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10.2 l=0.15
+X5 fp0 bb0 fn0 VSS sky130_fd_pr__nfet_01v8 w=3.8 l=0.15
+X6 gp0 B0 VSS sky130_fd_pr__res_high_po_0p35 l=20
+X7 VCTRL vgate VSS sky130_fd_pr__res_high_po_0p35 l=5.5
+X8 vwp1 vgate vwp1 vwp1 sky130_fd_pr__pfet_01v8_lvt w=4.15 l=0.5
+X9 TP VSS sky130_fd_pr__cap_mim_m3_1 l=14.63 w=14.63
+Cw0 TP TN 5.5e-14
+Cw1 TP gp0 2.4e-15
+.ends
+"""
+
+
+def test_core_groups_follow_the_nets_not_the_names():
+    print("core groups: the schematic's and the extracted core's devices fall in the same groups")
+    schematic = pn.core_groups(SCHEMATIC_CORE)
+    extracted = pn.core_groups(EXTRACTED_CORE)
+    assert schematic["xpairp"] == schematic["xpairn"] == "pair"
+    assert {schematic[name] for name in ("xinvn0", "xswgp0", "xswf0", "xrgp0")} == {"tank"}
+    assert schematic["xriso"] == schematic["xvarp1"] == schematic["xcfixgp"] == "other"
+    assert [extracted[f"x{k}"] for k in range(10)] == ["pair"] * 3 + ["tank"] * 4 + ["other"] * 3
+    assert pn.group("m.xcore.x2.msky130_fd_pr__nfet_01v8", extracted) == "pair"
+    assert pn.group("r.xcore.x6.rsky130_fd_pr__res_high_po_0p35", extracted) == "tank"
+
+
+def test_a_core_device_missing_from_the_netlist_fails():
+    print("core groups: a listed core device that the netlist does not hold must fail")
+    with pytest.raises(Exception):
+        pn.group("m.xcore.x99.msky130_fd_pr__nfet_01v8", pn.core_groups(EXTRACTED_CORE))
 
 
 def test_garbled_or_missing_listing_raises(tmp_path):

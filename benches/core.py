@@ -1,0 +1,109 @@
+"""Common-mode resonance of the oscillator core"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+from osc_measure import MeasureError, resonance  # noqa: E402
+from tank import CODES, SWEEPS, WINDOW, admittance  # noqa: E402
+
+# The tail source is left out. An ideal current at the core's own operating current feeds the
+# centre tap, and an ideal capacitor stands for the source's 32 pF centre-tap capacitor, which
+# holds the tap at AC ground, so the common mode sees only the core and the coil.
+TAIL_CURRENT = 4.5e-3
+TAP_CAPACITANCE = 32e-12
+TARGET_RATIO = 2.0
+
+
+def deck(code, vctrl):
+    """Core and coil alone, driven differentially and in common mode at one code and VCTRL."""
+    bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
+    lines = []
+    for mode, (start, stop, points) in SWEEPS.items():
+        sign = "-" if mode == "diff" else "+"
+        lines.append(f"alter @ixn[acphase] = {180 if mode == 'diff' else 0}")
+        lines.append(f"ac lin {points} {start:g} {stop:g}")
+        lines.append(f"let vre = real(v(tp) {sign} v(tn))")
+        lines.append(f"let vim = imag(v(tp) {sign} v(tn))")
+        lines.append(f"wrdata {mode}.txt vre vim")
+    control = "\n".join(lines)
+    return f"""core and coil at code {code} and VCTRL {vctrl} V
+{spice.header()}
+
+* supplies, enable and control voltage
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vctl vctrl 0 {vctrl}
+
+* bank code
+{bits}
+
+* core and coil, the tail as an ideal current into the centre tap
+xcoil tp tn ct coil
+xcore tp tn vctrl b0 b1 b2 b3 en vdd 0 vco_core
+itail vdd ct dc {TAIL_CURRENT:g}
+cct ct vdd {TAP_CAPACITANCE:g}
+.nodeset v(tp)=0.7 v(tn)=0.7 v(ct)=0.7
+
+* drive, one ampere into each side
+ixp 0 tp dc 0 ac 1
+ixn 0 tn dc 0 ac 1 180
+
+.control
+set wr_singlescale
+op
+let vct = v(ct)
+print vct
+{control}
+.endc
+.end
+"""
+
+
+def farthest(ratios, target=TARGET_RATIO):
+    """The ratio farthest from TARGET and its index; the first one where two lie as far."""
+    values = np.asarray(ratios, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError("need at least one ratio")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"ratios must be finite and positive, got {values}")
+    index = int(np.argmax(np.abs(values - target)))
+    return float(values[index]), index
+
+
+def main():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder = spice.workdir()
+    ratios, labels = [], []
+    for vctrl in WINDOW:
+        spice.log(f"core: 16 codes at VCTRL {vctrl} V")
+        for code in CODES:
+            run_folder = folder / f"core_{code}_{vctrl:.1f}".replace(".", "p")
+            text = spice.run(deck(code, vctrl), "core", run_folder)
+            (vct,) = spice.need(spice.figures(text), "vct")
+            if not 0.2 < vct < vdd:
+                raise spice.SimulationError(f"code {code} at {vctrl} V: centre tap at {vct:.3g} V, the operating point is false")
+
+            # the summed voltage of the common-mode drive is twice the node voltage for two amperes
+            fd = resonance(*admittance(run_folder / "diff.txt", 1.0))
+            fc = resonance(*admittance(run_folder / "cm.txt", 4.0))
+            ratios.append(fc / fd)
+            labels.append(f"code {code} at {vctrl} V")
+            spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "
+                      f"ratio {fc / fd:.3f}, centre tap {vct:.3f} V")
+    value, index = farthest(ratios)
+    spice.log(f"core: ratio farthest from {TARGET_RATIO:g} is {value:.4f}, {labels[index]}")
+    print(f"ratio_worst = {value:.4f}")
+    print(f"ratio_min = {min(ratios):.4f}")
+    print(f"ratio_max = {max(ratios):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, ValueError) as error:
+        spice.log(f"core: {error}")
+        sys.exit(1)

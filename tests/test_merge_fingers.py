@@ -1,0 +1,62 @@
+"""Known answers for joining an extracted core's fingers"""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import merge_fingers as mf  # noqa: E402
+
+FINGERS = """* extracted
+.subckt core TP TN VSS
+X0 TN TP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.7 ps=5.0 w=5 l=0.15
+X1 VSS TP TN VSS sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.0 as=0.8 ps=5.3 w=5 l=0.15
+X2 TN TP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.7 ps=5.0 w=5 l=0.15
+X3 TP TN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.7 ps=5.0 w=5 l=0.15
+X4 TP TN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.7 ps=5.0 w=2
++ l=0.15
+X5 TP VSS sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+Cw0 TP TN 5e-15
+.ends
+"""
+
+
+def merged_cards(text):
+    out, fingers, devices = mf.merge(text)
+    return [line for line in out.splitlines() if line.startswith("Xmerged")], out, fingers, devices
+
+
+def test_fingers_on_the_same_nets_join_whichever_way_they_face():
+    print("merge: three fingers of one device, two of them facing the other way, become one card")
+    cards, _, fingers, devices = merged_cards(FINGERS)
+    assert (fingers, devices) == (5, 3)
+    first = cards[0].split()
+    assert first[1:6] == ["TN", "TP", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"]
+    values = dict(word.split("=") for word in first[6:])
+    assert float(values["w"]) == 15 and values["nf"] == "3"
+    # drain TN: 0.8 + 0.8 from the two fingers that face one way, 0.8 from the other's source
+    assert float(values["ad"]) == pytest.approx(2.4)
+    assert float(values["as"]) == pytest.approx(2.1)
+    assert float(values["pd"]) == pytest.approx(15.9)
+
+
+def test_other_gates_or_widths_stay_apart_and_other_cards_stay():
+    print("merge: a finger on another gate or of another width is another device; caps are kept")
+    cards, text, _, _ = merged_cards(FINGERS)
+    assert any(card.split()[1:3] == ["TP", "TN"] and "w=5 " in card for card in cards)
+    assert any(card.split()[1:3] == ["TP", "TN"] and "w=2 " in card for card in cards)
+    assert "X5 TP VSS sky130_fd_pr__cap_mim_m3_1 l=3 w=3" in text
+    assert "Cw0 TP TN 5e-15" in text
+    assert text.index("Xmerged0") < text.index(".ends")
+
+
+def test_garbled_input_fails():
+    print("merge: a bad parameter, a multi-finger card or a missing .ends must fail")
+    with pytest.raises(mf.MergeError):
+        mf.merge(".subckt c A B\nX0 A B A A sky130_fd_pr__nfet_01v8 w=five l=0.15\n.ends\n")
+    with pytest.raises(mf.MergeError):
+        mf.merge(".subckt c A B\nX0 A B A A sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2\n.ends\n")
+    with pytest.raises(mf.MergeError):
+        mf.merge(".subckt c A B\nX0 A B A A sky130_fd_pr__nfet_01v8 w=5 l=0.15\n")
+    with pytest.raises(mf.MergeError):
+        mf.merge("+ l=0.15\n")
