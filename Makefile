@@ -27,7 +27,7 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 extract: build/layout/vco_core_merged.spice
 
 build/layout/vco_core_merged.spice: build/layout/vco_core.gds layout/merge_fingers.py
-	signoff extract signoff/vco_core.toml vco_core
+	signoff extract -D extracted= signoff/vco_core.toml vco_core
 	python3 layout/merge_fingers.py build/extracted/vco_core.spice $@
 
 layout-plot: build/layout/vco_core.gds
