@@ -7,8 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from osc_measure import MeasureError, resonance  # noqa: E402
-from tank import CODES, SWEEPS, WINDOW, admittance  # noqa: E402
+from osc_measure import MeasureError  # noqa: E402
+from tank import CODES, WINDOW, resonances, sweep_lines  # noqa: E402
 
 # The tail source is left out. An ideal current at the core's own operating current feeds the
 # centre tap, and an ideal capacitor stands for the source's 32 pF centre-tap capacitor, which
@@ -21,15 +21,7 @@ TARGET_RATIO = 2.0
 def deck(code, vctrl):
     """Core and coil alone, driven differentially and in common mode at one code and VCTRL."""
     bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
-    lines = []
-    for mode, (start, stop, points) in SWEEPS.items():
-        sign = "-" if mode == "diff" else "+"
-        lines.append(f"alter @ixn[acphase] = {180 if mode == 'diff' else 0}")
-        lines.append(f"ac lin {points} {start:g} {stop:g}")
-        lines.append(f"let vre = real(v(tp) {sign} v(tn))")
-        lines.append(f"let vim = imag(v(tp) {sign} v(tn))")
-        lines.append(f"wrdata {mode}.txt vre vim")
-    control = "\n".join(lines)
+    control = "\n".join(sweep_lines())
     return f"""core and coil at code {code} and VCTRL {vctrl} V
 {spice.header()}
 
@@ -87,9 +79,7 @@ def main():
             if not 0.2 < vct < vdd:
                 raise spice.SimulationError(f"code {code} at {vctrl} V: centre tap at {vct:.3g} V, the operating point is false")
 
-            # the summed voltage of the common-mode drive is twice the node voltage for two amperes
-            fd = resonance(*admittance(run_folder / "diff.txt", 1.0))
-            fc = resonance(*admittance(run_folder / "cm.txt", 4.0))
+            fd, fc = resonances(run_folder)
             ratios.append(fc / fd)
             labels.append(f"code {code} at {vctrl} V")
             spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "

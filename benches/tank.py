@@ -92,8 +92,8 @@ wrdata run.txt {saved}
 """
 
 
-def deck(code, vctrl):
-    """Differential and common-mode drive at one code and control voltage."""
+def sweep_lines():
+    """Control lines of the differential and common-mode sweeps, written to diff.txt and cm.txt."""
     lines = []
     for mode, (start, stop, points) in SWEEPS.items():
         sign = "-" if mode == "diff" else "+"
@@ -102,6 +102,18 @@ def deck(code, vctrl):
         lines.append(f"let vre = real(v(tp) {sign} v(tn))")
         lines.append(f"let vim = imag(v(tp) {sign} v(tn))")
         lines.append(f"wrdata {mode}.txt vre vim")
+    return lines
+
+
+def resonances(folder):
+    """Differential and common-mode resonance of one run of the sweeps."""
+    # the summed voltage of the common-mode drive is twice the node voltage for two amperes
+    return resonance(*admittance(folder / "diff.txt", 1.0)), resonance(*admittance(folder / "cm.txt", 4.0))
+
+
+def deck(code, vctrl):
+    """Differential and common-mode drive at one code and control voltage."""
+    lines = sweep_lines()
 
     # load on the control pin, at a frequency inside the loop's band
     lines.append("alter @ixp[acmag] = 0")
@@ -152,9 +164,7 @@ def main():
             if not 0.2 < vct < vdd:
                 raise spice.SimulationError(f"code {code} at {vctrl} V: centre tap at {vct:.3g} V, the operating point is false")
 
-            # the summed voltage of the common-mode drive is twice the node voltage for two amperes
-            fd = resonance(*admittance(run_folder / "diff.txt", 1.0))
-            fc = resonance(*admittance(run_folder / "cm.txt", 4.0))
+            fd, fc = resonances(run_folder)
             ratios.append(fc / fd)
             spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "
                       f"ratio {fc / fd:.3f}, centre tap {vct:.3f} V")
