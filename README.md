@@ -16,6 +16,7 @@ bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the da
 | Folder | Contents |
 |---|---|
 | `ip/` | one subcircuit a block, and `pll_top.sp` connecting them with estimated wire loads |
+| `layout/` | the Magic script that draws `vco_core`, and the step that joins the fingers of its extracted netlist |
 | `rtl/` | the control logic `midrune_ctrl` in SystemVerilog, and the wrapper that cosimulates it in ngspice |
 | `tb/` | the logic's self-checking testbench and its reset test, with the band table generated from the model |
 | `flow/` | the logic through the kit's stock OpenROAD flow (sky130hd): its configuration, SDC, the per-corner timing script and the `flow` bench |
@@ -68,16 +69,24 @@ Outside CI, the whole loop was also run on transistors alone at tt for 0.8 us fr
 
 Figures marked schematic come from the transistor netlists with estimated wire loads. No analog block is drawn yet, so no analog figure is extracted. The table is written by `doc/results_table.py` from the run's folder. The loop figures come from the two-run scheme described in the note "Loop run time and the two-run scheme": `lock_error_ps` is from the settling run, in which a stand-in fitted to the transistor free runs at the same corner replaces the oscillator and dividers, and `power_mw` is from the ten-cycle check run of the whole transistor deck. Rows not met or not built are listed in `signoff/pending`, which CI prints.
 
+## Layout
+
+The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 115.1 um (10,234 um2, signoff's figure `vco_core.area_um2`).
+
+Magic's capacitance-only extraction gives 963 fF of wiring capacitance in all (`vco_core.wiring_fF`), of which each tank node carries 219 fF: 101 fF to VSS, 29 fF from TP to TN, 44 fF to the bank's plate nets and 41 fF to the varactor wells. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
+
+`doc/layout_vco_core.png` shows the cell (`make layout-plot`).
+
 ## Tools
 
-The project needs ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Python 3.11, GNU make, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, KLayout, and the `signoff` command installed on this machine. `make cosim` builds the logic's cosimulation library for the loop bench with `ngspice vlnggen`, and must run before `signoff run`. `signoff` judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Python 3.11, GNU make, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, Magic, Netgen, KLayout (and the klayout module of `$PYTHON_EXE` for the layout picture), and the `signoff` command installed on this machine. `make cosim` builds the logic's cosimulation library for the loop bench with `ngspice vlnggen`. `make layout` draws the oscillator core from `layout/vco_core.tcl` into build/layout/vco_core.gds, and `make extract` extracts it with `signoff extract` and joins its transistors' fingers (note "Fingers of the extracted core"). All three must run before `signoff run`. `signoff` judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Running it
 
 On a fresh machine, the sign-off run is:
 
 ```
-python3 -m pip install -r requirements.txt && make cosim && signoff run signoff/midrune.toml
+python3 -m pip install -r requirements.txt && make cosim layout extract && signoff run signoff/vco_core.toml && signoff run signoff/midrune.toml
 ```
 
 and the tests are:
@@ -86,4 +95,4 @@ and the tests are:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does both, then prints `signoff/pending`. One bench at one corner, while designing, is `make sim BENCH=osc CORNER=ss_hot`.
+`.ci/run` does both, signing off the core's own configuration before the whole PLL, then prints `signoff/pending`. One bench at one corner, while designing, is `make sim BENCH=osc CORNER=ss_hot`.

@@ -39,3 +39,5 @@ The first bus layout left 0.45 um between the bank bus and the TN metal5 bar bes
 A variant without the upper gate bar failed the LVS in `signoff extract` with 80 unmatched nets, each holding one gate. The generator contacts alternate fingers at the top and at the bottom, so both gate bars are needed.
 
 Two further options were measured and not kept. One strap for each net in each column gives 24.8 fF from TP to TN but feeds each 19.6 um drain bar from one point. Metal1 over 30% of each stripe instead of 45% saves about 1.2 fF from TP to TN and 4 fF to VSS but makes the drain current run further in the local interconnect.
+
+The schematic and the script now both use 9.5 um (note "Bands of the extracted core"), where `--only drc,lvs,pex` passes as well, with 963 fF of wiring capacitance in all and 219 fF on each tank node: 101 fF to VSS, 29 fF from TP to TN, 44 fF to the bank plates and 41 fF to the wells.
