@@ -29,45 +29,45 @@ bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the da
 
 ## Results
 
-The figures below come from one whole `signoff run` of commit fc67eaa by `.ci/run` on a clean clone with an empty HOME (2026-12-21, 2713 s), which ended with SIGNOFF PASS: all 23 rows were met (the stretch rows gate nothing) and the three fault checks were caught. The lock check, which compares the project's copies with the locked originals outside the repository, read N/A in the clone and passed in the work tree (`signoff lock`). Against the run of commit d16a4bd, that commit changed how some benches work to shorten the run (note "Sign-off run time"), so a few figures moved: the loop's settling run now takes its stand-in from the search's three free runs, the pn estimate kicks in two runs, and the model bench makes its oscillator-noise estimate at the band table's lock point. Lock errors moved by up to 0.2 ps, model errors by up to 1.3 points, phase noise by 0.04 dB at most and jitter by 0.2 fs. The spur, tank, osc, out, standby, logic and flow figures stayed the same to the printed digit, but for one spur sample's ripple in the last digit. The analog figures are from schematic netlists with estimated wire loads, since no block is drawn yet, and the flow rows from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted at that corner, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner or whose part is not built. Rows not met stand in `signoff/pending`.
+The figures below come from one whole run of `.ci/run` on commit b667c47 on a clean clone with an empty HOME (2026-12-21, 2448 s), which signed off the oscillator core's own configuration and then the whole PLL, both ending with SIGNOFF PASS. The core's row `core_cm_ratio` gave 2.159, 2.128 and 2.183 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. All 23 rows of the PLL were met (the stretch rows gate nothing), its sign-off step took 2005 s, and its two faults were caught in 385 s. The lock check, which compares the project's copies with the locked originals outside the repository, read N/A in the clone and passed in the work tree (`signoff lock`). Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined); the other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to free runs of the whole deck with the extracted core, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
-| band_low | at most 3.9 GHz | 3.681 | 3.529 | 3.819 | osc, schematic |
-| band_high | at least 4.1 GHz | 4.258 | 4.165 | 4.334 | osc, schematic |
-| band_overlap | at least 0.333 | 0.5727 | 0.5646 | 0.5558 | osc, schematic |
-| startup_gain | at least 2.5 | 4.251 | 2.883 | 5.897 | osc, schematic |
-| cm_ratio_low | at least 1.8 | 2.032 | 2.004 | 2.041 | tank, schematic |
-| cm_ratio_high | at most 2.2 | 2.094 | 2.057 | 2.116 | tank, schematic |
-| phase_noise | at most -108 dBc/Hz | -112.8 | -110.4 | -115 | pn, schematic |
-| jitter | at most 1.5 ps | 0.4766 | 0.6526 | 0.3203 | model bench (model on schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4766 | 0.6526 | 0.3203 | model bench (model on schematic blocks) |
-| bandwidth | 1.75 to 3.25 MHz | 2.893 | 1.83 | 3.051 | model bench (model on schematic blocks) |
-| phase_margin | at least 55 deg | 60.77 | 59.12 | 59.86 | model bench (model on schematic blocks) |
-| relock | at most 2.0 us | 1.528 | 1.824 | 1.368 | model bench (model on schematic blocks) |
-| cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on schematic blocks) |
-| drift_relock (stretch) | at most 2.0 us | 1.632 | 2.088 | 1.376 | model bench (model on schematic blocks) |
-| ref_spur | at most -42 dBc | -102.1 (worst of 10) | - | - | spur, schematic |
-| out_swing | at least 600 mVpp | 981.2 | 1015 | 912.6 | out, schematic |
-| out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, schematic |
-| standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, schematic |
-| lock_typical | at most 50 ps | 10.02 | - | - | loop bench, schematic |
-| lock_corners | at most 50 ps | 10.02 | 3.696 | 9.152 | loop bench, schematic |
-| power | at most 36 mW | 26.38 | - | - | loop bench, schematic |
-| model_agreement | at most 20 % | 3.698 | 4.065 | 4.486 | loop bench, schematic |
+| band_low | at most 3.9 GHz | 3.682 | 3.546 | 3.806 | osc, extracted core, other blocks schematic |
+| band_high | at least 4.1 GHz | 4.232 | 4.157 | 4.284 | osc, extracted core, other blocks schematic |
+| band_overlap | at least 0.333 | 0.4256 | 0.4118 | 0.3752 | osc, extracted core, other blocks schematic |
+| startup_gain | at least 2.5 | 4.204 | 2.866 | 5.834 | osc, extracted core, other blocks schematic |
+| cm_ratio_low | at least 1.8 | 2.081 | 2.068 | 2.086 | tank, extracted core, other blocks schematic |
+| cm_ratio_high | at most 2.2 | 2.16 | 2.131 | 2.174 | tank, extracted core, other blocks schematic |
+| phase_noise | at most -108 dBc/Hz | -115.9 | -112.4 | -116.7 | pn, extracted core, other blocks schematic |
+| jitter | at most 1.5 ps | 0.4588 | 0.6333 | 0.3116 | model bench (model on the extracted core and schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4588 | 0.6333 | 0.3116 | model bench (model on the extracted core and schematic blocks) |
+| bandwidth | 1.75 to 3.25 MHz | 2.021 | 1.805 | 2.855 | model bench (model on the extracted core and schematic blocks) |
+| phase_margin | at least 55 deg | 59.99 | 58.95 | 59.5 | model bench (model on the extracted core and schematic blocks) |
+| relock | at most 2.0 us | 1.56 | 1.824 | 1.4 | model bench (model on the extracted core and schematic blocks) |
+| cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on the extracted core and schematic blocks) |
+| drift_relock (stretch) | at most 2.0 us | 1.64 | 2.08 | 1.408 | model bench (model on the extracted core and schematic blocks) |
+| ref_spur | at most -42 dBc | -101.7 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
+| out_swing | at least 600 mVpp | 981.1 | 1012 | 913.8 | out, extracted core, other blocks schematic |
+| out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, extracted core, other blocks schematic |
+| standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 4.574 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 4.574 | 9.917 | 4.895 | loop bench, extracted core, other blocks schematic |
+| power | at most 36 mW | 26.36 | - | - | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 5.247 | 4.337 | 7.357 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 | setup_slack | at least 0 ns | 0.1905 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 | hold_slack | at least 0 ns | 0.0773 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 
-The ten spur samples give -102.1 to -111.9 dBc and static offsets of -16.7 to +3.4 ps. The logic bench ran 35 cases with no failure and no unknown output after reset.
+The ten spur samples give -101.7 to -110.8 dBc and static offsets of -9.3 to +13.4 ps. The logic bench ran 35 cases with no failure and no unknown output after reset.
 
-Other figures of the same run, at tt, ss_hot and ff_cold in that order: the loop's free runs put 4.000 GHz at codes 9, 13, 6 and 0.999, 0.734, 0.816 V, with oscillator gains of 122, 100, 82 MHz/V and free-run errors of -0.01, +0.02, +0.05 MHz. The settling run's stand-in, fitted to the search's three free runs, put it at 1.007, 0.728, 0.809 V with 123, 99, 82 MHz/V. The logic's gain calibration chose pump codes 2, 2, 3 from count differences of 29, 29, 26. The settling run settled with static offsets of -9.9, -3.3, +9.1 ps, the logic raised LOCK 2.56 us after the PFD's release at every corner and held its tracked DAC code at 11, 7, 7, with LOL 0. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 28.1, 26.7, 30.6 mV from a 100 ps REF lead, and the model followed it within 24.8, 38.8, 4.9 percent of its first error. The check run draws 26.4, 24.0 and 30.8 mW.
+Other figures of the same run, at tt, ss_hot and ff_cold in that order: the loop's free runs put 4.000 GHz at codes 10, 12, 7 and 0.819, 0.998, 0.902 V, with oscillator gains of 98, 137, 82 MHz/V and free-run errors of -0.26, +0.01, -0.06 MHz. The settling run's stand-in, fitted to the search's three free runs, put it at 0.819, 1.001, 0.909 V with 98, 137, 83 MHz/V. The logic's gain calibration chose pump codes 2, 2, 3 from count differences of 28, 28, 24. The settling run settled with static offsets of -4.4, -9.7, +4.8 ps, the logic raised LOCK 2.56 us after the PFD's release at every corner and held its tracked DAC code at 8, 10, 7, with LOL 0. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 29.5, 26.4, 33.9 mV from a 100 ps REF lead, and the model followed it within 20.6, 46.6, 6.7 percent of its first error. The check run draws 26.4, 24.0 and 30.7 mW.
 
 Outside CI, the whole loop was also run on transistors alone at tt for 0.8 us from a 400 ps step (`make loop-step-none`, schematic). It locked with 28.7 ps over the last 20 cycles and a settled offset of -27.0 ps, in 2113 s of CPU time. The note "Closing the loop one block group at a time" in `doc/notes/` records this and the runs with one group of blocks as a stand-in.
 
-Figures marked schematic come from the transistor netlists with estimated wire loads. No analog block is drawn yet, so no analog figure is extracted. The table is written by `doc/results_table.py` from the run's folder. The loop figures come from the two-run scheme described in the note "Loop run time and the two-run scheme": `lock_error_ps` is from the settling run, in which a stand-in fitted to the transistor free runs at the same corner replaces the oscillator and dividers, and `power_mw` is from the ten-cycle check run of the whole transistor deck. Rows not met or not built are listed in `signoff/pending`, which CI prints.
+The oscillator core's figures are from its extracted netlist, and the other analog blocks' from their transistor netlists with estimated wire loads. The table is written by `doc/results_table.py` from the run's folder. The loop figures come from the two-run scheme described in the note "Loop run time and the two-run scheme": `lock_error_ps` is from the settling run, in which a stand-in fitted to the transistor free runs at the same corner replaces the oscillator and dividers, and `power_mw` is from the ten-cycle check run of the whole transistor deck. Rows not met are listed in `signoff/pending`, which CI prints. signoff labels these rows "met on the schematic", because blocks other than the core are not drawn yet.
 
 ## Layout
 

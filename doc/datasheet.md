@@ -52,9 +52,9 @@ Registers are written on the rising REF edge with REG_WE high. A write to a rese
 | 7, 8 | COUNT | 7:0 and 11:8 | 0 | last count of the search or the gain calibration. Read address 7 first with REG_RE high, and address 8 then returns bits 11:8 of the same count |
 | 9 | STATE | 3:0 | 0 | sequencer state (0 off, 1 bias, 2 precharge, 3 search, 4 gain, 5 preset, 6 acquire and lock, 7 fail, 8 entering standby, 9 standby, 10 wake) |
 
-The tank drifts by -480 to -790 kHz/K over the corners (model bench, sign-off runs of commits 4605fe6 and d16a4bd). The model assumes that the temperature changes by at most 10 K/ms in lock. The drift is not compensated, so a part calibrated at one end of -40 to 125 C can run its tracked DAC code to 0 or 15 at the other end. That raises LOL and reruns the search. Between 30 and 65% of the drift comes from the rise of the reference current with temperature, and the rest from the tank. No fixed compensation holds every process corner, even in bounds built with ideal stand-ins (note on temperature in lock), so this stays pending.
+The tank drifts by -501 to -763 kHz/K over the corners with the extracted core (model bench, sign-off run named under Performance), against -480 to -790 kHz/K with the schematic core (sign-off runs of commits 4605fe6 and d16a4bd). The model assumes that the temperature changes by at most 10 K/ms in lock. The drift is not compensated, so a part calibrated at one end of -40 to 125 C can run its tracked DAC code to 0 or 15 at the other end. That raises LOL and reruns the search. Between 30 and 65% of the drift comes from the rise of the reference current with temperature, and the rest from the tank. No fixed compensation holds every process corner, even in bounds built with ideal stand-ins (note on temperature in lock), so this stays pending.
 
-Before each gain count the DAC holds the new tap for 63 cycles. The model bench's transistor run of the tap steps (code 8 to 3 and 3 to 12) prints what is left of the step when the count starts (gain_tap_residue_mv) and the counts it adds (gain_tap_count_error), at every corner. In the sign-off run of commit d16a4bd these are 0.018, 0.40 and 0.0016 mV, and 0.00006, 0.0003 and 0.00008 counts, at tt, ss_hot and ff_cold, against a quarter count.
+Before each gain count the DAC holds the new tap for 63 cycles. The model bench's transistor run of the tap steps (code 8 to 3 and 3 to 12) prints what is left of the step when the count starts (gain_tap_residue_mv) and the counts it adds (gain_tap_count_error), at every corner. In the sign-off run named under Performance these are 0.019, 0.40 and 0.0016 mV, and 0.00005, 0.0003 and 0.00007 counts, at tt, ss_hot and ff_cold, against a quarter count.
 
 ### Standby and wake
 
@@ -94,38 +94,38 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 | Hold slack, slow / fast | +0.33 / +0.08 ns |
 | Power, the flow's estimate at its default switching activity | 4.95 mW |
 
-These figures are from the flow bench in the sign-off run named under Performance (commit fc67eaa), and the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9 gave the same. The flow's RC extraction is nominal only.
+These figures are from the flow bench in the sign-off run named under Performance (commit b667c47), and the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9 gave the same. The flow's RC extraction is nominal only.
 
 The power row's 26.4 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 4.95 mW from the flow, the IP draws about 31.3 mW against the 36 mW row. That sum is not a simulated figure.
 
 ## Performance
 
-Figures are from the `signoff run` of commit fc67eaa by `.ci/run` on a clean clone (2026-12-21): schematic for the analog rows, the routed logic for the flow rows. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
+Figures are from the `signoff run` of commit b667c47 by `.ci/run` on a clean clone (2026-12-21): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
-| band_low | at most 3.9 GHz | 3.681 | 3.529 | 3.819 | osc, schematic |
-| band_high | at least 4.1 GHz | 4.258 | 4.165 | 4.334 | osc, schematic |
-| band_overlap | at least 0.333 | 0.5727 | 0.5646 | 0.5558 | osc, schematic |
-| startup_gain | at least 2.5 | 4.251 | 2.883 | 5.897 | osc, schematic |
-| cm_ratio_low | at least 1.8 | 2.032 | 2.004 | 2.041 | tank, schematic |
-| cm_ratio_high | at most 2.2 | 2.094 | 2.057 | 2.116 | tank, schematic |
-| phase_noise | at most -108 dBc/Hz | -112.8 | -110.4 | -115 | pn, schematic |
-| jitter | at most 1.5 ps | 0.4766 | 0.6526 | 0.3203 | model bench (model on schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4766 | 0.6526 | 0.3203 | model bench (model on schematic blocks) |
-| bandwidth | 1.75 to 3.25 MHz | 2.893 | 1.83 | 3.051 | model bench (model on schematic blocks) |
-| phase_margin | at least 55 deg | 60.77 | 59.12 | 59.86 | model bench (model on schematic blocks) |
-| relock | at most 2.0 us | 1.528 | 1.824 | 1.368 | model bench (model on schematic blocks) |
-| cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on schematic blocks) |
-| drift_relock (stretch) | at most 2.0 us | 1.632 | 2.088 | 1.376 | model bench (model on schematic blocks) |
-| ref_spur | at most -42 dBc | -102.1 (worst of 10) | - | - | spur, schematic |
-| out_swing | at least 600 mVpp | 981.2 | 1015 | 912.6 | out, schematic |
-| out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, schematic |
-| standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, schematic |
-| lock_typical | at most 50 ps | 10.02 | - | - | loop bench, schematic |
-| lock_corners | at most 50 ps | 10.02 | 3.696 | 9.152 | loop bench, schematic |
-| power | at most 36 mW | 26.38 | - | - | loop bench, schematic |
-| model_agreement | at most 20 % | 3.698 | 4.065 | 4.486 | loop bench, schematic |
+| band_low | at most 3.9 GHz | 3.682 | 3.546 | 3.806 | osc, extracted core, other blocks schematic |
+| band_high | at least 4.1 GHz | 4.232 | 4.157 | 4.284 | osc, extracted core, other blocks schematic |
+| band_overlap | at least 0.333 | 0.4256 | 0.4118 | 0.3752 | osc, extracted core, other blocks schematic |
+| startup_gain | at least 2.5 | 4.204 | 2.866 | 5.834 | osc, extracted core, other blocks schematic |
+| cm_ratio_low | at least 1.8 | 2.081 | 2.068 | 2.086 | tank, extracted core, other blocks schematic |
+| cm_ratio_high | at most 2.2 | 2.16 | 2.131 | 2.174 | tank, extracted core, other blocks schematic |
+| phase_noise | at most -108 dBc/Hz | -115.9 | -112.4 | -116.7 | pn, extracted core, other blocks schematic |
+| jitter | at most 1.5 ps | 0.4588 | 0.6333 | 0.3116 | model bench (model on the extracted core and schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4588 | 0.6333 | 0.3116 | model bench (model on the extracted core and schematic blocks) |
+| bandwidth | 1.75 to 3.25 MHz | 2.021 | 1.805 | 2.855 | model bench (model on the extracted core and schematic blocks) |
+| phase_margin | at least 55 deg | 59.99 | 58.95 | 59.5 | model bench (model on the extracted core and schematic blocks) |
+| relock | at most 2.0 us | 1.56 | 1.824 | 1.4 | model bench (model on the extracted core and schematic blocks) |
+| cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on the extracted core and schematic blocks) |
+| drift_relock (stretch) | at most 2.0 us | 1.64 | 2.08 | 1.408 | model bench (model on the extracted core and schematic blocks) |
+| ref_spur | at most -42 dBc | -101.7 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
+| out_swing | at least 600 mVpp | 981.1 | 1012 | 913.8 | out, extracted core, other blocks schematic |
+| out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, extracted core, other blocks schematic |
+| standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 4.574 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 4.574 | 9.917 | 4.895 | loop bench, extracted core, other blocks schematic |
+| power | at most 36 mW | 26.36 | - | - | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 5.247 | 4.337 | 7.357 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
@@ -134,38 +134,37 @@ Figures are from the `signoff run` of commit fc67eaa by `.ci/run` on a clean clo
 
 ## Open items
 
-Every row of the specification is met in the sign-off run named above. The stretch rows for cold start and drift relock are missed, and they gate nothing. `signoff/pending` lists what is still open, with figures. In short (all figures schematic, with their runs):
+Every row of the specification is met in the sign-off run named above. The stretch rows for cold start and drift relock are missed, and they gate nothing. `signoff/pending` lists what is still open, with figures. In short (figures of the sign-off run named above, on the extracted core, unless a development run is named):
 
-- Not drawn yet: the oscillator core's layout, its extracted netlist and its layout fault. Every analog figure is therefore schematic.
-- Temperature in lock: the tank drifts -480 to -790 kHz/K (model bench, sign-off run named above). A part calibrated at one end of -40 to 125 C can reach DAC code 0 or 15 at the other end. That reruns the band search and drops LOCK for a cold start's length. A fixed compensation cannot hold every process corner. One closed around the loop is not built.
-- The bandwidth with the gain count two counts off: 1.50 MHz at ss_hot (model bench, sign-off run named above). This is a self-made worst case of the gain calibration, and it needs a flatter oscillator gain.
-- Crossed corners that the three sign-off corners do not cover. These come from development runs with `signoff sim`, listed in the note on the crossing-corner runs:
+- Temperature in lock: the tank drifts -501 to -763 kHz/K (model bench). A part calibrated at one end of -40 to 125 C can reach DAC code 0 or 15 at the other end. That reruns the band search and drops LOCK for a cold start's length. A fixed compensation cannot hold every process corner. One closed around the loop is not built.
+- The bandwidth with the gain count two counts off: 1.48 MHz at ss_hot and 3.30 MHz at ff_cold (model bench). This is a self-made worst case of the gain calibration, and it needs a flatter oscillator gain.
+- Crossed corners that the three sign-off corners do not cover. These come from development runs with `signoff sim` on the schematic core, before it was drawn, listed in the note on the crossing-corner runs:
   - At ss, -40 C, 1.71 V one band spans only 84 MHz (model bench) and the tuning curve flattens above 1.15 V (osc bench).
   - The bias current spans 12 to 39 uA over crossed resistor corners, so phase noise is -106.9 dBc/Hz at the lowest-current crossing (pn bench, estimate).
   - The check run draws 39.5 mW at ss, 125 C, 1.71 V with resistors low (loop bench).
   - The static phase offset reaches -39 ps at ss, -40 C, 1.71 V (loop bench, settling run).
-- Budgets of the plan that are missed while the rows hold (model and osc benches, sign-off run named above):
+- Budgets of the plan that are missed while the rows hold (model and osc benches):
   - the div8 release error, up to 1.89 ns against 1 ns
   - the PFD reset pulse, 124 to 221 ps against 150 to 200 ps
-  - the oscillator gain spread, 77 to 140 MHz/V
-  - the start-up gain target of 3, which is 2.88 at ss_hot
+  - the oscillator gain spread, 72 to 135 MHz/V
+  - the start-up gain target of 3, which is 2.87 at ss_hot
 - The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time.
 
 ## Figure sources
 
-Every figure above names its bench. All come from schematic netlists (the PDK's devices with estimated wire loads and junction areas). No block is drawn yet, so no figure is extracted. The loop figures use the two-run scheme of the loop bench. `lock_error_ps` comes from the settling run, in which the oscillator and dividers are the `oscdiv_behav` stand-in with the frequency and gain that the transistor free runs measured at that corner, PFD, pump, filter, DAC and bias are transistors, and `midrune_ctrl` drives every control through d_cosim. `power_mw` comes from the check run, ten REF cycles of the whole transistor deck started in lock, with its controls from sources. Jitter, bandwidth, phase margin, relock, drift relock and cold start are the phase-domain model's, which the model bench feeds with pump currents, PFD gain, filter values, tuning curve, noise and div8 release errors that it measures on the transistor blocks at the same corner. Phase noise is an estimate from the impulse sensitivity function and `.noise`, since ngspice has no periodic noise analysis.
+Every figure above names its bench. The oscillator core is simulated from its extracted netlist (Magic's capacitance-only extraction, fingers joined), and every other analog block from its schematic netlist (the PDK's devices with estimated wire loads and junction areas). The loop figures use the two-run scheme of the loop bench. `lock_error_ps` comes from the settling run, in which the oscillator and dividers are the `oscdiv_behav` stand-in with the frequency and gain that the transistor free runs measured at that corner, PFD, pump, filter, DAC and bias are transistors, and `midrune_ctrl` drives every control through d_cosim. `power_mw` comes from the check run, ten REF cycles of the whole transistor deck started in lock, with its controls from sources. Jitter, bandwidth, phase margin, relock, drift relock and cold start are the phase-domain model's, which the model bench feeds with pump currents, PFD gain, filter values, tuning curve, noise and div8 release errors that it measures on the transistor blocks at the same corner. Phase noise is an estimate from the impulse sensitivity function and `.noise`, since ngspice has no periodic noise analysis.
 
 ## Phase noise by source
 
-At 1 MHz from 4 GHz the free-running oscillator gives, by source (pn bench, schematic, estimate):
+At 1 MHz from 4 GHz the free-running oscillator gives, by source (pn bench, extracted core, estimate):
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Tail current source and bias | -114.6 | -112.9 | -116.1 |
-| Tank | -119.1 | -115.5 | -123.3 |
-| Cross-coupled pair | -123.5 | -119.3 | -125.8 |
-| Other | -139.2 | -136.6 | -142.2 |
-| Total | -112.8 | -110.4 | -115.0 |
+| Tail current source and bias | -119.9 | -116.9 | -118.6 |
+| Tank | -119.8 | -116.0 | -123.7 |
+| Cross-coupled pair | -123.1 | -119.3 | -125.0 |
+| Other | -139.8 | -137.0 | -142.7 |
+| Total | -115.9 | -112.4 | -116.7 |
 
 These figures come from the pn bench in the sign-off run named above (dBc/Hz). `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
 
@@ -179,4 +178,4 @@ Magic's capacitance-only extraction gives 963 fF of wiring capacitance in all (`
 
 ## Plots
 
-`tuning_tt.png` (every code at ten VCTRL points from 0.4 to 1.3 V, `make tuning`, osc bench, schematic), `lock_tt.png` (phase error and VCTRL of the settling run, loop bench, sign-off run named above) and `phase_noise_ss_hot.png` (model) are generated by `doc/plots.py`. `make plots` writes them again from the last sign-off run and tuning sweep.
+`tuning_tt.png` (every code at ten VCTRL points from 0.4 to 1.3 V, `make tuning`, osc bench, still from the schematic core, before it was drawn), `lock_tt.png` (phase error and VCTRL of the settling run, loop bench, sign-off run named above) and `phase_noise_ss_hot.png` (model, sign-off run named above) are generated by `doc/plots.py`. `make plots` writes them again from the last sign-off run and tuning sweep. `layout_vco_core.png` is drawn from the layout by `doc/layout_plot.py` (`make layout-plot`).

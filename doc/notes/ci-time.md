@@ -46,9 +46,12 @@ No row, corner or sample was removed, and no limit changed.
 | d16a4bd (and the model's noise runs after its tuning, five PFD processes, the flow bench added) | 2326 s | 778 s | 3149 s |
 | 4e50ab3 (the same benches; one temperature check and the PFD deck's file numbering refactored) | 2751 s | 909 s | 3694 s |
 | fc67eaa (KLU everywhere, the spur's last try as its ripple run, the model's early noise estimate, two kicked pn runs, the settling run after the gain runs) | 2166 s | 509 s | 2713 s |
+| b667c47 (the block measurements after the loop's search; the extracted core with its fingers joined, its own sign-off and the band table of the extracted core) | 2005 s | 385 s | 2448 s |
 
 signoff gives each fault check a share of the cores, so the fault on the filter's zero resistor runs its three model-bench corners two at a time, and the fault checks take two model-bench runs end to end. The model bench's longest step is the oscillator-noise estimate, which is why the pn estimate was split. The whole run is still well above the 30-minute aim. The sign-off step ends with the loop bench, which starts about 16 minutes in, behind the spur samples, and then needs about 6 minutes of free runs and 11 to 13 minutes of settling run.
 
 The runs of d16a4bd and 4e50ab3 did the same simulations, yet took 3149 s and 3694 s on this machine, and the second is over the 60-minute limit. One whole run is therefore no proof of the margin. The run time has to come down further before the limit is safe.
 
 In the run of commit fc67eaa the loop bench started 975 to 986 s in, against 1242 to 1394 s, and ended the sign-off step at 2166 s. Its first free runs took 322 to 351 s there, against about 150 s in a development run, because they share the cores with the same bench's block measurements at all three corners and with the last spur samples. The fault on the filter's zero resistor ran its three model-bench corners in 509 s in all. The whole run took 2713 s (45 minutes), 15 minutes under the limit and still 15 minutes over the aim.
+
+With the drawn core, the benches simulate its extracted netlist. Magic extracts each transistor finger as a device, which made an oscillator transient 2.6 times slower, so the fingers are joined first (note "Fingers of the extracted core"). The run of commit 8ee42f6 still used the band table of the schematic core, whose lock points now lay 40 to 90 mV from the extracted core's, so the model bench ran its oscillator-noise estimate twice at two corners and the loop's search took an extra round at ff_cold. That run was stopped after about 37 minutes, in its loop benches, because it would have ended past the limit. The band table is now generated from the osc bench's logs of the extracted core (`model/bands_from_osc.py`). With that table, the run of commit 99092b8 took 2343 s, with 1798 s of sign-off, and failed only its faults check, on a patch that no longer applied (note "Fault in the core's schematic").
