@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from osc_measure import MeasureError  # noqa: E402
-from tank import CODES, WINDOW, resonances, sweep_lines  # noqa: E402
+from tank import CODES, WINDOW, driven, resonances, sweep_lines  # noqa: E402
 
 # The tail source is left out. An ideal current at the core's own operating current feeds the
 # centre tap, and an ideal capacitor stands for the source's 32 pF centre-tap capacitor, which
@@ -21,7 +21,6 @@ TARGET_RATIO = 2.0
 def deck(code, vctrl):
     """Core and coil alone, driven differentially and in common mode at one code and VCTRL."""
     bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
-    control = "\n".join(sweep_lines())
     return f"""core and coil at code {code} and VCTRL {vctrl} V
 {spice.header()}
 
@@ -40,19 +39,7 @@ itail vdd ct dc {TAIL_CURRENT:g}
 cct ct vdd {TAP_CAPACITANCE:g}
 .nodeset v(tp)=0.7 v(tn)=0.7 v(ct)=0.7
 
-* drive, one ampere into each side
-ixp 0 tp dc 0 ac 1
-ixn 0 tn dc 0 ac 1 180
-
-.control
-set wr_singlescale
-op
-let vct = v(ct)
-print vct
-{control}
-.endc
-.end
-"""
+{driven(sweep_lines())}"""
 
 
 def farthest(ratios, target=TARGET_RATIO):

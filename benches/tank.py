@@ -122,11 +122,16 @@ def deck(code, vctrl):
     lines.append("ac lin 1 1e6 1e6")
     lines.append("let cvctrl = imag(i(vctlprobe) / v(vcore)) / (2 * pi * 1e6)")
     lines.append("print cvctrl")
-    control = "\n".join(lines)
     return f"""tank at code {code} and VCTRL {vctrl} V
 {spice.header()}
 {fixture(vctrl, code)}
-* drive, one ampere into each side
+{driven(lines)}"""
+
+
+def driven(lines):
+    """Drive of one ampere into each tank side, then the operating point and the control LINES."""
+    control = "\n".join(lines)
+    return f"""* drive, one ampere into each side
 ixp 0 tp dc 0 ac 1
 ixn 0 tn dc 0 ac 1 180
 
