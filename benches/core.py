@@ -76,6 +76,7 @@ def main():
     print(f"ratio_worst = {value:.4f}")
     print(f"ratio_min = {min(ratios):.4f}")
     print(f"ratio_max = {max(ratios):.4f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -122,6 +122,7 @@ def main():
         spice.log(f"logic: failed cases {', '.join(failed)}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -1000,6 +1000,7 @@ def main():
         if missing:
             raise spice.SimulationError(f"the model gave no {', '.join(missing)}")
     show(figures)
+    spice.print_cpu()
     spice.log(f"model bench done after {time.time() - wall:.0f} s")
     return 0
 

@@ -177,6 +177,7 @@ def main():
     print(f"kv_mhz_v = {kv / 1e6:.2f}")
     print(f"kv_min_mhz_v = {np.min(slopes) / 1e6:.2f}")
     print(f"kv_max_mhz_v = {np.max(slopes) / 1e6:.2f}")
+    spice.print_cpu()
     return 0
 
 

@@ -48,6 +48,7 @@ def main():
     print(f"out_frequency_ghz = {frequency / 1e9:.4f}")
     print(f"swing_mvpp = {mvpp:.1f}")
     print(f"duty_pct = {share:.3f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -547,6 +547,7 @@ def main():
     print(f"code_4g = {code}")
     print(f"vctrl_4g_v = {vctrl:.4f}")
     print(f"frequency_ghz = {detail['frequency'] / 1e9:.4f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -1,9 +1,11 @@
 """ngspice runner shared by the command benches"""
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -93,20 +95,54 @@ def run(deck_text, name, folder=None, timeout=3600):
         scratch = folder / f".spiceinit.{threading.get_ident()}"
         scratch.write_text(content)
         os.replace(scratch, init)
-    try:
-        with _slots:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                    text=True, timeout=timeout, preexec_fn=_lower_priority)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
-    text = result.stdout + result.stderr
+    with _slots:
+        returncode, cpu, wall, stdout, stderr = _ngspice(folder, deck.name, name, timeout)
+    log(f"cpu: {name} in {folder.name}, {cpu:.1f} s CPU, {wall:.1f} s wall")
+    text = stdout + stderr
     (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder / (name + '.log')}")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {returncode}, see {folder / (name + '.log')}")
     bad = [m.group(0) for m in FATAL.finditer(text) if "warning" not in m.group(0).lower()]
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()}")
     return text
+
+
+def _ngspice(folder, deck, name, timeout):
+    """Run ngspice -b on DECK in FOLDER; exit code, its own CPU and wall seconds, stdout and stderr."""
+    out_path, err_path = folder / f".{name}.stdout", folder / f".{name}.stderr"
+    started = time.time()
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL, preexec_fn=_lower_priority)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            # wait4 gives this child's own resource use, which getrusage cannot split between threads
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode == -9 and time.time() - started >= timeout:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s")
+    stdout, stderr = out_path.read_text(errors="replace"), err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    return process.returncode, usage.ru_utime + usage.ru_stime, time.time() - started, stdout, stderr
+
+
+def cpu_seconds():
+    """CPU time, user plus system, of this process and of every child that it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def print_cpu():
+    """Print the bench's CPU time so far as the figure cpu_s."""
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
 
 
 def figures(text):

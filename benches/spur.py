@@ -343,6 +343,7 @@ def main():
     print(f"search_tries = {len(tried)}")
     print(f"icp_code = {icp}")
     print(f"gain_difference = {difference}")
+    spice.print_cpu()
     return 0
 
 

@@ -122,6 +122,7 @@ def main():
     print(f"current_ua = {found['current_ua']:.4f}")
     print(f"current_previous_ua = {found['previous_ua']:.4f}")
     print(f"vctrl_end_v = {found['vctrl_v']:.4f}")
+    spice.print_cpu()
 
     failures = []
     if not settled(found["current_ua"], found["previous_ua"]):

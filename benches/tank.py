@@ -178,6 +178,7 @@ def main():
     print(f"ratio_min = {low:.4f}")
     print(f"ratio_max = {high:.4f}")
     print(f"vctrl_load_ff = {max(pin_loads) * 1e15:.1f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

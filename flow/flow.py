@@ -17,6 +17,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import spice  # noqa: E402
+
 DESIGN = "midrune_ctrl"
 PLATFORM = "sky130hd"
 LIBERTY = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
@@ -135,6 +138,7 @@ def main():
     print(f"violations = {sum(parts.values())}")
     print(f"setup_slack_ns = {min(found['setup_slack_ns'] for found in corners.values()):.4f}")
     print(f"hold_slack_ns = {min(found['hold_slack_ns'] for found in corners.values()):.4f}")
+    spice.print_cpu()
     return 0
 
 

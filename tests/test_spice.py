@@ -40,3 +40,52 @@ def test_header_needs_signoff_files(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.header()
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import os
+import sys
+total = 0
+for k in range(int(os.environ.get("FAKE_COUNT", "4000000"))):
+    total += k * k
+times = os.times()
+print(f"own_cpu = {times.user + times.system:.4f}")
+sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
+    return tmp_path
+
+
+def test_run_times_its_own_child(fake_ngspice, capsys):
+    before = spice.cpu_seconds()
+    text = spice.run("* fake deck\n", "fake", fake_ngspice / "run")
+    own = spice.figures(text)["own_cpu"]
+    logged = [line for line in capsys.readouterr().err.splitlines() if line.startswith("cpu: fake")]
+    assert len(logged) == 1
+    cpu = float(logged[0].split(",")[1].split()[0])
+    # the child's own count plus the interpreter's start, never half or twice it
+    assert own > 0.1
+    assert own <= cpu + 0.01 <= own + 0.3
+    assert spice.cpu_seconds() - before >= own
+
+
+def test_run_fails_on_a_child_that_exits_non_zero(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_EXIT", "1")
+    monkeypatch.setenv("FAKE_COUNT", "10")
+    with pytest.raises(spice.SimulationError):
+        spice.run("* fake deck\n", "fake", fake_ngspice / "run")
+
+
+def test_print_cpu_prints_a_figure(capsys):
+    spice.print_cpu()
+    found = spice.figures(capsys.readouterr().out)
+    assert set(found) == {"cpu_s"} and found["cpu_s"] > 0
