@@ -615,7 +615,8 @@ def settings(argv=None):
                         help="first bank code of the free-run search (default: the band table's centre code)")
     parser.add_argument("--band-mhz", type=float, default=44.0, help="expected band step for the search")
     parser.add_argument("--step-ps", type=float, default=5.0)
-    parser.add_argument("--settle-step-ps", type=float, default=20.0)
+    # 40 ps gave the phase errors of a 20 ps run within 0.4 ps at tt and ss_hot, in two thirds of the time
+    parser.add_argument("--settle-step-ps", type=float, default=40.0)
     parser.add_argument("--release-div-ns", type=float, default=20.0)
     parser.add_argument("--settle-us", type=float, default=float(os.environ.get("LOOP_SETTLE_US", SETTLE_US)))
     parser.add_argument("--no-logic", dest="logic", action="store_false",
@@ -699,11 +700,11 @@ def transistor_runs(args, searched=None):
 
     The oscdiv settling run takes its stand-in from the search's quadratic; the other stand-ins
     start from free runs of their own deck, so they wait for the Newton runs as the check run does.
-    SEARCHED, if given, is called once the search has ended.
+    SEARCHED, if given, is called with the bank code and the quadratic's VCTRL once the search has ended.
     """
     found = search(args)
     if searched is not None:
-        searched()
+        searched((found["code"], fit_vctrl(found["fit"], F_TARGET)))
     refined = {}
     once = threading.Lock()
 
@@ -730,8 +731,9 @@ def transistor_runs(args, searched=None):
 def simulate(args, parameters):
     """Transistor runs and the model comparison; returns figures.
 
-    PARAMETERS is the model's parameter set, or a function that measures it. The runs do not
-    need it until the comparison, so a function goes side by side with them.
+    PARAMETERS is the model's parameter set, or a function of the bank code and VCTRL of the
+    search's lock point that measures it. The runs do not need it until the comparison, so a
+    function goes side by side with them.
     """
     started = time.time()
     spice.log(f"loop bench at {args.corner}, {args.vdd} V, up to {args.jobs} ngspice processes")
@@ -740,11 +742,11 @@ def simulate(args, parameters):
 
     # Measure the blocks for the model once the bank search has ended, so that its runs do not
     # hold up the search's free runs, which the settling run waits for.
-    measure = parameters if callable(parameters) else (lambda: parameters)
+    measure = parameters if callable(parameters) else (lambda point: parameters)
     background = ThreadPoolExecutor(1)
     measured = []
-    start, settle, check = transistor_runs(args, lambda: measured.append(background.submit(measure)))
-    parameters = (measured[0] if measured else background.submit(measure)).result()
+    start, settle, check = transistor_runs(args, lambda point: measured.append(background.submit(measure, point)))
+    parameters = (measured[0] if measured else background.submit(measure, (start["code"], start["vctrl"]))).result()
     background.shutdown()
 
     empty_settle = {"initial_ps": 0.0, "lock_ps": -1.0, "offset_ps": 0.0, "settle_us": -1.0, "cycles": 0,
@@ -814,7 +816,7 @@ def main():
     else:
         from benches import model
         spice.log("measuring the blocks for the model beside the transistor runs")
-        parameters = lambda: model.measure_blocks(Path(args.dir) / "blocks", args.vdd, args.corner, loop=True)  # noqa: E731
+        parameters = lambda point: model.loop_blocks(Path(args.dir) / "blocks", args.vdd, args.corner, *point)  # noqa: E731
     figures, failures = simulate(args, parameters)
     report(figures, failures, args.development)
     for name, value in figures.items():

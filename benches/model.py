@@ -795,52 +795,19 @@ def gain_tap_errors(settling, gain):
 
 # whole set
 
-def measure_blocks(folder, vdd, corner, loop=False):
-    """Model parameters measured on the transistor blocks at this corner."""
-    folder = Path(folder)
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    started = time.process_time()
+def detector(folder, vdd):
+    """Pump currents at every code and the detector's charge gains at the reset code."""
+    up, down = pump_currents(folder, vdd)
+    icp = [(a + b) / 2 for a, b in zip(up, down)]
+    return up, down, icp, pfd_gains(folder, vdd, icp[ICP_RESET])
 
-    def detector():
-        up, down = pump_currents(folder, vdd)
-        icp = [(a + b) / 2 for a, b in zip(up, down)]
-        return up, down, icp, pfd_gains(folder, vdd, icp[ICP_RESET])
 
-    # The oscillator-noise estimate is the longest run, so it starts at once at the band table's lock point.
-    early = None
-    point = None if loop else table_lock_point(corner)
-    if point is not None:
-        from concurrent.futures import ThreadPoolExecutor
-        background = ThreadPoolExecutor(1)
-        early = {"point": point, "future": background.submit(early_oscillator_noise, folder, vdd, point)}
-        background.shutdown(wait=False)
-
-    def noise(code, vctrl):
-        # noise, drift and the gain taps need only the lock point, which the loop comparison does not use
-        return spice.parallel([
-            lambda: push_and_drift(folder, vdd, code, vctrl, temperature),
-            lambda: pump_noise(folder, vdd),
-            lambda: bias_noise(folder, vdd, code, vctrl),
-            lambda: tuned_oscillator_noise(folder, vdd, code, vctrl, early),
-            lambda: gain_tap_settling(folder, vdd, code)])
-
-    def oscillator():
-        osc = tuning(folder, vdd, corner)
-        code, vctrl = osc["code"], osc["vctrl"]
-        filtered, noisy = spice.parallel([lambda: filter_values(folder, vdd, code, vctrl),
-                                          lambda: None if loop else noise(code, vctrl)])
-        return osc, filtered, noisy
-
-    # the three groups of block runs are independent, so they go side by side
-    (up, down, icp, pfd), (osc, filtered, noisy), (worst, errors) = spice.parallel(
-        [detector, oscillator, lambda: release_error(folder, vdd)])
+def loop_parameters(up, down, icp, pfd, filtered):
+    """The parameters that the model's loop transient takes, as the loop comparison needs them."""
     values, drawn, pins, wires = filtered
-
-    parameters = {
-        "corner": corner,
+    return {
         "f_ref": F_REF,
         "n": RATIO,
-        "search_window": SEARCH_WINDOW,
         "icp_codes": icp,
         "icp_up": list(up),
         "icp_down": list(down),
@@ -852,6 +819,57 @@ def measure_blocks(folder, vdd, corner, loop=False):
         "filter_drawn": drawn,
         "filter_pins": pins,
         "filter_wires": wires,
+    }
+
+
+def loop_blocks(folder, vdd, corner, code, vctrl):
+    """Detector, pump and filter for the loop bench's comparison, the oscillator's pin at the loop's own lock point."""
+    folder = Path(folder)
+    (up, down, icp, pfd), filtered = spice.parallel([lambda: detector(folder, vdd),
+                                                     lambda: filter_values(folder, vdd, code, vctrl)])
+    return {"corner": corner, "vdd": vdd, "band_code": code, "vctrl_lock": vctrl,
+            **loop_parameters(up, down, icp, pfd, filtered)}
+
+
+def measure_blocks(folder, vdd, corner):
+    """Model parameters measured on the transistor blocks at this corner."""
+    folder = Path(folder)
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    started = time.process_time()
+
+    # The oscillator-noise estimate is the longest run, so it starts at once at the band table's lock point.
+    early = None
+    point = table_lock_point(corner)
+    if point is not None:
+        from concurrent.futures import ThreadPoolExecutor
+        background = ThreadPoolExecutor(1)
+        early = {"point": point, "future": background.submit(early_oscillator_noise, folder, vdd, point)}
+        background.shutdown(wait=False)
+
+    def noise(code, vctrl):
+        # noise, drift and the gain taps need only the lock point
+        return spice.parallel([
+            lambda: push_and_drift(folder, vdd, code, vctrl, temperature),
+            lambda: pump_noise(folder, vdd),
+            lambda: bias_noise(folder, vdd, code, vctrl),
+            lambda: tuned_oscillator_noise(folder, vdd, code, vctrl, early),
+            lambda: gain_tap_settling(folder, vdd, code)])
+
+    def oscillator():
+        osc = tuning(folder, vdd, corner)
+        code, vctrl = osc["code"], osc["vctrl"]
+        filtered, noisy = spice.parallel([lambda: filter_values(folder, vdd, code, vctrl),
+                                          lambda: noise(code, vctrl)])
+        return osc, filtered, noisy
+
+    # the three groups of block runs are independent, so they go side by side
+    (up, down, icp, pfd), (osc, filtered, noisy), (worst, errors) = spice.parallel(
+        [lambda: detector(folder, vdd), oscillator, lambda: release_error(folder, vdd)])
+
+    parameters = {
+        "corner": corner,
+        "search_window": SEARCH_WINDOW,
+        **loop_parameters(up, down, icp, pfd, filtered),
         "kv_curve": {"vctrl": [float(v) for v in osc["control"]], "hz": [float(f) for f in osc["frequency"]]},
         "kv_low": osc["kv_low"],
         "kv_high": osc["kv_high"],
@@ -868,18 +886,17 @@ def measure_blocks(folder, vdd, corner, loop=False):
     parameters["div8_release_error"] = worst
     parameters["div8_release_errors"] = errors
 
-    if not loop:
-        moved, (white, corner_hz, high), bias, parameters["osc_noise"], settling = noisy
-        parameters["gain_tap_residue"], parameters["gain_tap_count_error"] = gain_tap_errors(settling, osc["kv_high"])
-        parameters["pump_noise"] = {"white": white, "flicker_corner": corner_hz, "duty": pfd["duty"]}
-        parameters["pump_noise_high"] = high
-        parameters["bias_noise"] = {"white": bias["at_1mhz"], "flicker_corner": 0.0, "push": moved["push"],
-                                    "frequency": bias["frequency"], "density": bias["density"]}
-        parameters["bias_noise_high"] = bias["high"]
-        parameters["tail_ratio"] = bias["ratio"]
-        parameters["drift_hz_per_k"] = moved["drift"]
-        parameters["f_lock_hz"] = moved["f_lock"]
-        parameters["bias_reference"] = moved["reference"]
+    moved, (white, corner_hz, high), bias, parameters["osc_noise"], settling = noisy
+    parameters["gain_tap_residue"], parameters["gain_tap_count_error"] = gain_tap_errors(settling, osc["kv_high"])
+    parameters["pump_noise"] = {"white": white, "flicker_corner": corner_hz, "duty": pfd["duty"]}
+    parameters["pump_noise_high"] = high
+    parameters["bias_noise"] = {"white": bias["at_1mhz"], "flicker_corner": 0.0, "push": moved["push"],
+                                "frequency": bias["frequency"], "density": bias["density"]}
+    parameters["bias_noise_high"] = bias["high"]
+    parameters["tail_ratio"] = bias["ratio"]
+    parameters["drift_hz_per_k"] = moved["drift"]
+    parameters["f_lock_hz"] = moved["f_lock"]
+    parameters["bias_reference"] = moved["reference"]
 
     spice.log(f"model: block runs took {time.process_time() - started:.0f} s of this process's CPU "
               "(ngspice time is in the children)")
@@ -910,8 +927,12 @@ def parameter_figures(p):
     for name, value in p["filter_pins"].items():
         out[f"{name}_ff"] = value * 1e15
     out["band_code"] = p["band_code"]
-    out["band_step_mhz"] = p["band_step_hz"] / 1e6
     out["vctrl_lock_v"] = p["vctrl_lock"]
+
+    # the loop bench measures only the detector, pump and filter
+    if "kv_curve" not in p:
+        return out
+    out["band_step_mhz"] = p["band_step_hz"] / 1e6
     out["kv_lock_mhz_v"] = p["kv_lock"] / 1e6
     out["kv_low_mhz_v"] = p["kv_low"] / 1e6
     out["kv_high_mhz_v"] = p["kv_high"] / 1e6
@@ -979,8 +1000,11 @@ def main():
     wall = time.time()
     spice.log(f"model bench at {corner}, {vdd} V{', then the loop' if args.loop else ''}")
 
-    def blocks():
-        parameters = measure_blocks(folder, vdd, corner, loop=args.loop)
+    def blocks(point=None):
+        if point is None:
+            parameters = measure_blocks(folder, vdd, corner)
+        else:
+            parameters = loop_blocks(folder / "blocks", vdd, corner, *point)
         (Path(folder) / "parameters.json").write_text(json.dumps(parameters, indent=1))
         show(parameter_figures(parameters))
         spice.log(f"model: block runs done after {time.time() - wall:.0f} s")

@@ -21,23 +21,26 @@ BANDS = _bands.BANDS
 
 # transients, 200 steps a cycle where the phase is read
 STEP = 1.25e-12
-# The centre tap settles through its large capacitor with a time constant near 25 ns,
-# so the kicks wait until the amplitude is steady to within 0.5%.
+# The centre tap settles through its large capacitor with a time constant near 25 ns, so one
+# settling run goes on until the amplitude is steady to within 0.5%, and its last time point
+# starts the reference and the kicked runs.
 SETTLE = 60e-9
+# The restarted runs begin 2 ns before the first kick, because the internal body nodes of the
+# transistors are not in the snapshot and start from zero.
+RESTART = 2e-9
 KICKS = 16
 SPACING = 4e-9
 TAIL = 6e-9
 # The 2 KICKS kicks go into KICK_RUNS kicked runs side by side, each spread over the whole cycle,
 # so that each run, and the reference, lasts only as long as its share of the kicks.
 KICK_RUNS = 2
-LENGTH = SETTLE + 2 * KICKS // KICK_RUNS * SPACING + TAIL
+LENGTH = RESTART + 2 * KICKS // KICK_RUNS * SPACING + TAIL
 
-# The kicks are timed from a preview run that stops 4 ns after settling, and are kept while no
-# two neighbouring phases on the reference lie more than three even spacings apart.
-PREVIEW = SETTLE + 4e-9
-# The frequency still moves after the preview, by about 0.1 cycle over the kicks at tt, so the
-# preview's kicks spread over a quarter cycle more than one, and the drift cannot open a gap.
-PREVIEW_SPAN = 1.25
+# The kicks are timed from the restarted reference, and are kept while no two neighbouring
+# phases on it lie more than three even spacings apart. They spread over a quarter cycle more
+# than one, because kicks spread over exactly one cycle left one kicked run's phase steps with a
+# tail slower than 10 ns (tt, extracted core) and moved the estimate by 0.3 dB.
+SPAN = 1.25
 MAX_GAP = 3 * 2 * np.pi / (2 * KICKS)
 
 # Each kick is 1 mA for 5 ps, about 0.25% of the tank charge.
@@ -78,8 +81,69 @@ ENTRY = re.compile(r"^\s*onoise[._](\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 
-def transient_deck(code, vctrl, kicks=None, length=LENGTH):
-    """Free run from a start-up kick, with charge kicks into TP and TN when KICKS is given."""
+def settling_deck(code, vctrl):
+    """Free run from a start-up kick to SETTLE, writing every node at its last time points to snap.txt."""
+    return f"""oscillator settling at code {code} and VCTRL {vctrl:.4f} V
+{spice.header()}
+{fixture(vctrl, code)}
+* start-up kick
+ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
+
+.options method=trap klu
+.control
+set wr_singlescale
+set wr_vecnames
+save all
+tran {STEP:g} {SETTLE:g} {SETTLE - 4 * STEP:g} {STEP:g}
+wrdata snap.txt all
+.endc
+.end
+"""
+
+
+def read_snapshot(path):
+    """Node voltages and coil currents at the last time point of a settling run's snap.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"no snapshot file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows or names[:1] != ["time"] or any(len(row) != len(names) for row in rows):
+        raise spice.SimulationError(f"{path}: not a wrdata table of named vectors")
+    try:
+        last = dict(zip(names, (float(value) for value in rows[-1])))
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: {error}") from error
+    currents = {}
+    for branch, name in (("l.xcoil.ltop#branch", "itop"), ("l.xcoil.lbot#branch", "ibot")):
+        if branch not in last:
+            raise spice.SimulationError(f"{path}: no coil current {branch}")
+        currents[name] = last[branch]
+    nodes = {name: value for name, value in last.items() if name != "time" and "#" not in name}
+    for node in ("tp", "tn", "ct"):
+        if node not in nodes:
+            raise spice.SimulationError(f"{path}: no voltage of node {node}")
+    if not all(np.isfinite(list(nodes.values()) + list(currents.values()))):
+        raise spice.SimulationError(f"{path}: a value of the snapshot is not finite")
+    return {"time": last["time"], "nodes": nodes, "coil": currents}
+
+
+def restart_lines(snapshot):
+    """Initial conditions of every node, read with uic, and the coil line carrying its currents."""
+    lines = [f".ic v({name})={value:.9g}" for name, value in snapshot["nodes"].items()]
+    coil = f"xcoil tp tn ct coil itop={snapshot['coil']['itop']:.9g} ibot={snapshot['coil']['ibot']:.9g}"
+    return coil, "\n".join(lines)
+
+
+def transient_deck(code, vctrl, snapshot, kicks=None, length=LENGTH):
+    """Free run restarted from SNAPSHOT, with charge kicks into TP and TN when KICKS is given."""
+    text = fixture(vctrl, code)
+    original = "xcoil tp tn ct coil\n"
+    if text.count(original) != 1:
+        raise spice.SimulationError("the oscillator fixture no longer has the expected coil line")
+    coil, conditions = restart_lines(snapshot)
+    text = text.replace(original, coil + "\n")
     sources = ""
     if kicks is not None:
         for node in ("tp", "tn"):
@@ -91,9 +155,9 @@ def transient_deck(code, vctrl, kicks=None, length=LENGTH):
             sources += f"iq{node} 0 {node} pwl({' '.join(points)})\n"
     return f"""oscillator phase at code {code} and VCTRL {vctrl:.4f} V
 {spice.header()}
-{fixture(vctrl, code)}
-* start-up kick
-ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
+{text}
+* state of the settling run's last time point
+{conditions}
 
 * charge kicks
 {sources}
@@ -101,7 +165,7 @@ ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
 .control
 set wr_singlescale
 save v(tp) v(tn) v(ct)
-tran {STEP:g} {length:g} 0 {STEP:g}
+tran {STEP:g} {length:g} 0 {STEP:g} uic
 wrdata run.txt v(tp) v(tn) v(ct)
 .endc
 .end
@@ -257,6 +321,18 @@ def lock_point(corner, vdd, folder):
     return code, float(vctrl)
 
 
+def settle(folder, code, vctrl):
+    """The settling run's state at SETTLE, which starts every run of the estimate."""
+    spice.run(settling_deck(code, vctrl), "settle", folder / "settle")
+    snapshot = read_snapshot(folder / "settle" / "snap.txt")
+    if abs(snapshot["time"] - SETTLE) > STEP:
+        raise spice.SimulationError(f"the settling run stopped at {snapshot['time']:.4g} s, not {SETTLE:g} s")
+    nodes = snapshot["nodes"]
+    spice.log(f"pn: settled state of {len(nodes)} nodes at {SETTLE * 1e9:.0f} ns, TP {nodes['tp']:.4f} V, "
+              f"TN {nodes['tn']:.4f} V, CT {nodes['ct']:.4f} V")
+    return snapshot
+
+
 def run_transient(deck, folder, name, length=LENGTH):
     spice.run(deck, "phase", folder / name)
     time, (tp, tn, ct) = spice.read_wrdata(folder / name / "run.txt", 3)
@@ -273,20 +349,9 @@ def amplitude(time, differential, start, stop):
 
 
 def place_kicks(time, differential):
-    """Kick times of each kicked run, each node's 16 in all spread evenly over one period."""
+    """Kick times of each kicked run, each node's 16 in all spread evenly over SPAN periods."""
     rising, _ = isf.edges(time, differential)
-    return kicks_at_edges(rising)
-
-
-def extended_edges(time, differential):
-    """Rising edges of a short run, carried on to the end of LENGTH at its last periods."""
-    rising, _ = isf.edges(time, differential)
-    recent = rising[rising >= SETTLE - 8e-9]
-    if recent.size < 9:
-        raise isf.IsfError("the preview run has too few edges after settling")
-    period = float(np.mean(np.diff(recent)))
-    count = int(np.ceil((LENGTH - rising[-1]) / period)) + 1
-    return np.concatenate([rising, rising[-1] + period * np.arange(1, count + 1)])
+    return kicks_at_edges(rising, SPAN)
 
 
 def kicks_at_edges(rising, span=1.0):
@@ -300,7 +365,7 @@ def kicks_at_edges(rising, span=1.0):
         node = "tp" if index % 2 == 0 else "tn"
         share = span * (index // 2 + 0.5 * (index % 2)) / KICKS % 1.0
         run, position = (index // 2) % KICK_RUNS, (index // 2) // KICK_RUNS * 2 + index % 2
-        moment = SETTLE + position * SPACING
+        moment = RESTART + position * SPACING
         edge = np.searchsorted(rising, moment)
         if edge + 1 >= rising.size:
             raise isf.IsfError("the reference run is too short for the kicks")
@@ -412,23 +477,17 @@ def estimate(folder, vdd, code, vctrl):
     """Phase-noise estimate at one bank code and VCTRL; every figure is an ISF and .noise estimate."""
     folder = Path(folder)
 
-    # kicks timed from a short run, then the reference and kicked runs side by side
-    spice.log(f"pn: preview run at code {code}, VCTRL {vctrl:.4f} V, {PREVIEW * 1e9:.0f} ns at {STEP * 1e12:g} ps")
-    preview_time, preview_diff, *_ = run_transient(transient_deck(code, vctrl, length=PREVIEW), folder,
-                                                   "preview", PREVIEW)
-    kicks = kicks_at_edges(extended_edges(preview_time, preview_diff), PREVIEW_SPAN)
-    spice.log(f"pn: reference and {KICK_RUNS} kicked runs, {LENGTH * 1e9:.0f} ns, {2 * KICKS} kicks of "
-              f"{CHARGE * 1e15:g} fC in all")
-
-    def kicked_runs(kicks, name):
-        return [lambda run=run, index=index: run_transient(transient_deck(code, vctrl, run), folder,
-                                                             f"{name}_{index}")[:2]
-                for index, run in enumerate(kicks)]
-
-    (ref_time, ref_diff, tp, tn, ct), *kicked = spice.parallel(
-        [lambda: run_transient(transient_deck(code, vctrl), folder, "reference")] + kicked_runs(kicks, "kicked"))
-    frequency = oscillation_frequency(ref_time, ref_diff, SETTLE)
-    early = amplitude(ref_time, ref_diff, SETTLE - 1e-9, SETTLE)
+    # one settling run, then the reference and the kicked runs from its last state
+    spice.log(f"pn: settling run at code {code}, VCTRL {vctrl:.4f} V, {SETTLE * 1e9:.0f} ns at {STEP * 1e12:g} ps")
+    snapshot = settle(folder, code, vctrl)
+    spice.log(f"pn: reference and then {KICK_RUNS} kicked runs from that state, {LENGTH * 1e9:.0f} ns each, "
+              f"{2 * KICKS} kicks of {CHARGE * 1e15:g} fC in all")
+    ref_time, ref_diff, tp, tn, ct = run_transient(transient_deck(code, vctrl, snapshot), folder, "reference")
+    kicks = place_kicks(ref_time, ref_diff)
+    kicked = spice.parallel([lambda run=run, index=index: run_transient(
+        transient_deck(code, vctrl, snapshot, run), folder, f"kicked_{index}")[:2] for index, run in enumerate(kicks)])
+    frequency = oscillation_frequency(ref_time, ref_diff, RESTART)
+    early = amplitude(ref_time, ref_diff, RESTART - 1e-9, RESTART)
     late = amplitude(ref_time, ref_diff, LENGTH - 1e-9, LENGTH)
     spice.log(f"pn: {frequency / 1e9:.4f} GHz, amplitude {early:.4f} V before the kicks, {late:.4f} V at the end")
     if abs(frequency - TARGET) > 0.01 * TARGET:
@@ -436,13 +495,9 @@ def estimate(folder, vdd, code, vctrl):
     if abs(late - early) > 0.01 * late:
         raise isf.IsfError(f"amplitude moved from {early:.4f} to {late:.4f} V over the kicks, not settled")
 
-    # kick again from the reference where the preview's timing left the kicks bunched in phase
     gap = largest_gap(ref_time, ref_diff, kicks)
     if gap > MAX_GAP:
-        spice.log(f"pn: the kicks leave a {np.degrees(gap):.0f} degree gap; kicked run again from the reference")
-        kicks = place_kicks(ref_time, ref_diff)
-        kicked = spice.parallel(kicked_runs(kicks, "kicked_again"))
-        gap = largest_gap(ref_time, ref_diff, kicks)
+        raise isf.IsfError(f"the kicks leave a {np.degrees(gap):.0f} degree gap on the reference")
     spice.log(f"pn: largest gap between kick phases {np.degrees(gap):.1f} degrees")
     nodes, taus, residual, largest = node_sensitivity((ref_time, ref_diff), kicked, frequency, kicks)
     tau = float(np.mean(taus))

@@ -49,6 +49,8 @@ RESET_END = 1e-9
 # too small at the DIV edge of a -10 ps skew.
 MAX_STEP = 2e-12
 CURRENT_SKEW = 2.2e-9
+# pump current window after the second REF edge, or after the DIV edge CURRENT_SKEW before it
+CURRENT_WINDOW = (0.8e-9, 1.8e-9)
 
 
 def free_frequency(code, vctrl, folder):
@@ -216,12 +218,12 @@ class Lock:
         self.icp = icp
         self.count = 0
 
-    def run(self, skew, cycles, hold=False, name=None):
+    def run(self, skew, cycles, hold=False, name=None, stop=None):
         if name is None:
             self.count += 1
             name = f"lock_{self.count}"
         # run a quarter cycle past the last window, because the final time point can fall a rounding short of it
-        stop = FIRST_EDGE + (cycles + 0.75) * T_REF
+        stop = stop or FIRST_EDGE + (cycles + 0.75) * T_REF
         text = lock_deck(self.vdd, self.vlock, self.tap, self.load, skew, stop, hold, self.icp)
         spice.run(text, "lock", self.folder / name)
         t, columns = spice.read_wrdata(self.folder / name / "lock.txt", 4)
@@ -241,9 +243,12 @@ class Lock:
 
     def pump_current(self, sign):
         """Up (SIGN 1) or down (SIGN -1) current with the pump output tied to the lock voltage."""
-        t, (_, _, _, current) = self.run(sign * CURRENT_SKEW, 1, hold=True, name=f"hold_{'up' if sign > 0 else 'down'}")
+        # stop just past the up window, which ends later than the down one
+        stop = FIRST_EDGE + T_REF + CURRENT_WINDOW[1] + 0.2e-9
+        t, (_, _, _, current) = self.run(sign * CURRENT_SKEW, 1, hold=True, name=f"hold_{'up' if sign > 0 else 'down'}",
+                                         stop=stop)
         edge = FIRST_EDGE + T_REF - (CURRENT_SKEW if sign < 0 else 0)
-        window = (t >= edge + 0.8e-9) & (t <= edge + 1.8e-9)
+        window = (t >= edge + CURRENT_WINDOW[0]) & (t <= edge + CURRENT_WINDOW[1])
         if np.count_nonzero(window) < 20:
             raise spice.SimulationError("too few samples in the pump current window")
         return sign * float(np.mean(current[window]))

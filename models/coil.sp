@@ -1,11 +1,12 @@
 * Centre-tapped tank coil
 * Not a drawn cell: the tank coil stays a plain-element pi model outside vco_core.
 
-.subckt coil TP TN CT
+* ITOP and IBOT, each half's current from its first node, apply only to a transient with uic
+.subckt coil TP TN CT itop=0 ibot=0
 
 * half from TP to the centre tap
 * 0.60 nH each half, 1.68 nH differential with k = 0.40
-ltop TP mtop 0.60n
+ltop TP mtop 0.60n ic={itop}
 * 2.11 ohm a half sets a differential Q of 10 at 4 GHz and 27 C
 rtop mtop CT coilwire 2.11
 * 25 fF end capacitance of each pi section
@@ -13,7 +14,7 @@ ctopp TP 0 25f
 ctopc CT 0 25f
 
 * half from the centre tap to TN
-lbot CT mbot 0.60n
+lbot CT mbot 0.60n ic={ibot}
 rbot mbot TN coilwire 2.11
 cbotc CT 0 25f
 cbotn TN 0 25f

@@ -272,41 +272,34 @@ def test_garbled_or_missing_listing_raises(tmp_path):
         pn.contributions(tmp_path / "absent.txt")
 
 
-# kick timing from the preview run
+# kick timing from the restarted reference run
 
 def sine_run(frequency, length, step=1e-12, phase=0.3):
     time = np.arange(0, length, step)
     return time, 0.6 * np.sin(2 * np.pi * frequency * time + phase)
 
 
-def test_preview_edges_carry_on_at_the_run_period():
-    time, value = sine_run(FREQUENCY * 1.002, pn.PREVIEW)
-    edges = pn.extended_edges(time, value)
-    full_time, full_value = sine_run(FREQUENCY * 1.002, pn.LENGTH)
-    rising, _ = isf.edges(full_time, full_value)
-    count = min(edges.size, rising.size)
-    assert np.max(np.abs(edges[:count] - rising[:count])) < 0.2e-12
-
-
-def test_preview_kicks_spread_evenly_on_the_reference():
+def test_kicks_spread_over_the_span_on_the_reference():
     time, value = sine_run(FREQUENCY * 0.998, pn.LENGTH)
-    preview = time <= pn.PREVIEW
-    kicks = pn.kicks_at_edges(pn.extended_edges(time[preview], value[preview]))
-    gap = pn.largest_gap(time, value, kicks)
-    assert gap == pytest.approx(2 * np.pi / (2 * pn.KICKS), rel=0.05)
+    kicks = pn.place_kicks(time, value)
+    phases = np.sort(np.mod(isf.kick_phases(time, value, pn.all_kicks(kicks)), 2 * np.pi))
+    assert phases.size == 2 * pn.KICKS
+    # SPAN cycles cover the cycle once and its first quarter twice, so no gap is wider than one spacing
+    assert pn.largest_gap(time, value, kicks) <= pn.SPAN * 2 * np.pi / (2 * pn.KICKS) * 1.05
+    assert pn.largest_gap(time, value, kicks) < pn.MAX_GAP
+
+
+def test_reference_too_short_for_the_kicks_fails():
+    time, value = sine_run(FREQUENCY, pn.LENGTH - 2 * pn.TAIL)
+    with pytest.raises(isf.IsfError):
+        pn.place_kicks(time, value)
 
 
 def test_bunched_kicks_show_a_wide_gap():
     time, value = sine_run(FREQUENCY, pn.LENGTH)
-    moments = pn.SETTLE + np.arange(2 * pn.KICKS // pn.KICK_RUNS) * pn.SPACING
+    moments = pn.RESTART + np.arange(2 * pn.KICKS // pn.KICK_RUNS) * pn.SPACING
     kicks = {"tp": moments[0::2], "tn": moments[1::2]}
     assert pn.largest_gap(time, value, kicks) > pn.MAX_GAP
-
-
-def test_preview_too_short_fails():
-    time, value = sine_run(FREQUENCY, pn.SETTLE - 10e-9)
-    with pytest.raises(isf.IsfError):
-        pn.extended_edges(time, value)
 
 
 def test_kicks_split_into_runs_that_each_cover_the_cycle():
@@ -319,7 +312,7 @@ def test_kicks_split_into_runs_that_each_cover_the_cycle():
     for run in runs:
         moments = pn.all_kicks(run)
         assert moments.size == 2 * pn.KICKS // pn.KICK_RUNS
-        assert moments.min() >= pn.SETTLE and moments.max() <= pn.LENGTH - pn.TAIL
+        assert moments.min() >= pn.RESTART and moments.max() <= pn.LENGTH - pn.TAIL
         # TP and TN alternate half a share apart, so one run's widest gap is a share and a half
         assert pn.largest_gap(time, value, run) == pytest.approx(1.5 * 2 * np.pi / pn.KICKS, rel=0.05)
     assert pn.largest_gap(time, value, runs) == pytest.approx(2 * np.pi / (2 * pn.KICKS), rel=0.05)
@@ -331,3 +324,62 @@ def test_node_sensitivity_needs_a_run_for_each_set_of_kicks():
     runs = pn.kicks_at_edges(rising)
     with pytest.raises(isf.IsfError):
         pn.node_sensitivity((time, value), [(time, value)], FREQUENCY, runs)
+
+
+# settled state that starts the reference and kicked runs
+
+SNAPSHOT = """ time tp tn ct xcore.vgate l.xcoil.ltop#branch l.xcoil.lbot#branch vdd#branch
+ 5.9995e-08 0.10 1.10 0.55 0.75 -2.0e-03 1.0e-03 -9.0e-03
+ 6.0000e-08 0.12 1.08 0.56 0.76 -2.5e-03 1.5e-03 -9.1e-03
+"""
+
+
+def test_snapshot_reads_the_last_time_point(tmp_path):
+    path = tmp_path / "snap.txt"
+    path.write_text(SNAPSHOT)
+    found = pn.read_snapshot(path)
+    assert found["time"] == pytest.approx(60e-9)
+    assert found["nodes"] == {"tp": 0.12, "tn": 1.08, "ct": 0.56, "xcore.vgate": 0.76}
+    assert found["coil"] == {"itop": -2.5e-3, "ibot": 1.5e-3}
+
+
+def test_restart_sets_every_node_and_both_coil_currents(tmp_path):
+    path = tmp_path / "snap.txt"
+    path.write_text(SNAPSHOT)
+    coil, conditions = pn.restart_lines(pn.read_snapshot(path))
+    assert coil == "xcoil tp tn ct coil itop=-0.0025 ibot=0.0015"
+    lines = conditions.splitlines()
+    assert ".ic v(tp)=0.12" in lines and ".ic v(xcore.vgate)=0.76" in lines
+    assert len(lines) == 4 and not any("#" in line for line in lines)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time tp tn ct l.xcoil.ltop#branch\n 6e-08 0.1 1.1 0.5 1e-3\n",
+    " time tp tn l.xcoil.ltop#branch l.xcoil.lbot#branch\n 6e-08 0.1 1.1 1e-3 1e-3\n",
+    " time tp tn ct l.xcoil.ltop#branch l.xcoil.lbot#branch\n 6e-08 0.1 1.1 0.5 1e-3\n",
+    " time tp tn ct l.xcoil.ltop#branch l.xcoil.lbot#branch\n 6e-08 0.1 abc 0.5 1e-3 1e-3\n",
+    " time tp tn ct l.xcoil.ltop#branch l.xcoil.lbot#branch\n 6e-08 0.1 nan 0.5 1e-3 1e-3\n",
+])
+def test_snapshot_garbled_or_incomplete_fails(tmp_path, text):
+    path = tmp_path / "snap.txt"
+    path.write_text(text)
+    with pytest.raises(pn.spice.SimulationError):
+        pn.read_snapshot(path)
+
+
+def test_snapshot_missing_fails(tmp_path):
+    with pytest.raises(pn.spice.SimulationError):
+        pn.read_snapshot(tmp_path / "absent.txt")
+
+
+def test_restarted_deck_keeps_the_fixture_and_drops_the_start_kick(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    path = tmp_path / "snap.txt"
+    path.write_text(SNAPSHOT)
+    deck = pn.transient_deck(10, 0.76, pn.read_snapshot(path))
+    assert "xcoil tp tn ct coil itop=-0.0025 ibot=0.0015" in deck and "\nxcoil tp tn ct coil\n" not in deck
+    assert "ikick" not in deck and " uic" in deck and ".ic v(ct)=0.56" in deck
