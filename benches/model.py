@@ -31,6 +31,9 @@ TAP_STEP = 0.06
 PERIOD = 1 / F_REF
 PFD_SMALL = (-10e-12, 0.0, 10e-12)
 PFD_LARGE = (-300e-12, 300e-12)
+# the charge is read over the fourth REF period, which ends at 32 ns
+PFD_EDGE = 28e-9
+PFD_STOP = 32.4e-9
 PUSH_CURRENT = 2e-6
 DRIFT_KELVIN = 40.0
 RELEASE_SHIFTS = tuple(k * 125e-12 for k in range(8))
@@ -147,7 +150,7 @@ def pfd_deck(vdd, vctrl, skews, start=0):
         held.add(name, level)
     runs = []
     for index, skew in enumerate(skews, start):
-        runs += [f"alterparam skew = {skew:.6e}", "reset", "tran 1p 34n 0 2p",
+        runs += [f"alterparam skew = {skew:.6e}", "reset", f"tran 1p {PFD_STOP:g} 0 2p",
                  f"wrdata skew{index}.txt i(vam) v(up) v(dn)"]
     control = "\n".join(runs)
     return f"""PFD, pump and filter near lock
@@ -200,10 +203,10 @@ def pfd_gains(folder, vdd, icp):
         for index, skew in enumerate(skews)])
     charges = []
     width = None
-    edge = 28e-9
+    edge = PFD_EDGE
     for index, skew in enumerate(skews):
         t, (current, up, down) = spice.read_wrdata(run_folder / f"skew{index}" / f"skew{index}.txt", 3)
-        if t[-1] < 0.999 * 34e-9:
+        if t[-1] < 0.999 * PFD_STOP:
             raise spice.SimulationError(f"PFD run at {skew * 1e12:+.0f} ps stopped at {t[-1]:.3g} s")
         charges.append(blocks.charge(t, current, edge - PERIOD / 2, edge + PERIOD / 2))
         if skew == 0.0:

@@ -222,8 +222,8 @@ class Lock:
         if name is None:
             self.count += 1
             name = f"lock_{self.count}"
-        # run a quarter cycle past the last window, because the final time point can fall a rounding short of it
-        stop = stop or FIRST_EDGE + (cycles + 0.75) * T_REF
+        # run 0.4 ns past the last window, because the final time point can fall a rounding short of it
+        stop = stop or FIRST_EDGE + (cycles + 0.55) * T_REF
         text = lock_deck(self.vdd, self.vlock, self.tap, self.load, skew, stop, hold, self.icp)
         spice.run(text, "lock", self.folder / name)
         t, columns = spice.read_wrdata(self.folder / name / "lock.txt", 4)
