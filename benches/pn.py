@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import isf  # noqa: E402
 import spice  # noqa: E402
 from osc_measure import cell_devices, oscillation_frequency, pair_devices, tuning_point  # noqa: E402
-from tank import fixture  # noqa: E402
+from tank import fixture, kicked_transient  # noqa: E402
 
 # Load the band tables by path, because benches/model.py shadows the model folder.
 _spec = importlib.util.spec_from_file_location("bands", Path(__file__).resolve().parents[1] / "model" / "bands.py")
@@ -83,22 +83,8 @@ TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 def settling_deck(code, vctrl):
     """Free run from a start-up kick to SETTLE, writing every node at its last time points to snap.txt."""
-    return f"""oscillator settling at code {code} and VCTRL {vctrl:.4f} V
-{spice.header()}
-{fixture(vctrl, code)}
-* start-up kick
-ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
-
-.options method=trap klu
-.control
-set wr_singlescale
-set wr_vecnames
-save all
-tran {STEP:g} {SETTLE:g} {SETTLE - 4 * STEP:g} {STEP:g}
-wrdata snap.txt all
-.endc
-.end
-"""
+    return kicked_transient(f"oscillator settling at code {code} and VCTRL {vctrl:.4f} V", vctrl, code, "all",
+                            STEP, SETTLE, SETTLE - 4 * STEP, "snap.txt")
 
 
 def read_snapshot(path):

@@ -1,12 +1,15 @@
 """ngspice runner shared by the command benches"""
+import fcntl
 import os
 import re
 import resource
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +30,35 @@ JOBS = max(1, int(os.environ.get("BENCH_JOBS", "3")))
 # and the others raise it, so that the last long runs are not held up by the short ones.
 NICE = int(os.environ.get("BENCH_NICE", "0"))
 _slots = threading.BoundedSemaphore(JOBS)
+
+# ngspice processes on the whole machine, over every bench that signoff runs at once. More than
+# one a core costs CPU time: a settling run of the pn estimate took 32 s alone, 34 s eight at a
+# time and 42 s twenty-four at a time on eight cores.
+MACHINE_SLOTS = max(1, int(os.environ.get("BENCH_SLOTS", len(os.sched_getaffinity(0)))))
+SLOT_DIR = Path(os.environ.get("BENCH_SLOT_DIR", Path(tempfile.gettempdir()) / f"midrune-slots-{os.getuid()}"))
+
+
+@contextmanager
+def machine_slot():
+    """Hold one of MACHINE_SLOTS lock files while a simulation runs; the lock goes with the process."""
+    SLOT_DIR.mkdir(parents=True, exist_ok=True)
+    # benches that end the run look again sooner, so they take most freed slots
+    pause = 0.05 if NICE <= 0 else 0.2
+    while True:
+        for index in range(MACHINE_SLOTS):
+            handle = os.open(SLOT_DIR / f"slot{index}", os.O_CREAT | os.O_RDWR, 0o600)
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(handle)
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                os.close(handle)
+            return
+        time.sleep(pause)
 
 
 def _lower_priority():
@@ -95,7 +127,7 @@ def run(deck_text, name, folder=None, timeout=3600):
         scratch = folder / f".spiceinit.{threading.get_ident()}"
         scratch.write_text(content)
         os.replace(scratch, init)
-    with _slots:
+    with _slots, machine_slot():
         returncode, cpu, wall, stdout, stderr = _ngspice(folder, deck.name, name, timeout)
     log(f"cpu: {name} in {folder.name}, {cpu:.1f} s CPU, {wall:.1f} s wall")
     text = stdout + stderr

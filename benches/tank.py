@@ -72,9 +72,13 @@ rdac ibdac 0 20k
 """
 
 
-def kicked_transient(title, vctrl, code, nodes, step, length):
-    """Free-running transient of the fixture from a start-up kick, NODES written to run.txt."""
-    saved = " ".join(f"v({node})" for node in nodes)
+def kicked_transient(title, vctrl, code, nodes, step, length, start=0.0, output="run.txt"):
+    """Free-running transient of the fixture from a start-up kick, NODES written to OUTPUT from START.
+
+    NODES "all" writes every vector, each under its name.
+    """
+    saved = "all" if nodes == "all" else " ".join(f"v({node})" for node in nodes)
+    names = "set wr_vecnames\n" if nodes == "all" else ""
     return f"""{title}
 {spice.header()}
 {fixture(vctrl, code)}
@@ -84,9 +88,9 @@ ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
 .options method=trap klu
 .control
 set wr_singlescale
-save {saved}
-tran {step:g} {length:g} 0 {step:g}
-wrdata run.txt {saved}
+{names}save {saved}
+tran {step:g} {length:g} {start:g} {step:g}
+wrdata {output} {saved}
 .endc
 .end
 """

@@ -89,3 +89,73 @@ def test_print_cpu_prints_a_figure(capsys):
     spice.print_cpu()
     found = spice.figures(capsys.readouterr().out)
     assert set(found) == {"cpu_s"} and found["cpu_s"] > 0
+
+
+# machine-wide simulation slots
+
+@pytest.fixture
+def two_slots(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "MACHINE_SLOTS", 2)
+    monkeypatch.setattr(spice, "SLOT_DIR", tmp_path / "slots")
+    return tmp_path / "slots"
+
+
+def test_third_run_waits_for_a_freed_slot(two_slots):
+    import threading
+    taken, third = [], {}
+    release = threading.Event()
+
+    def hold():
+        with spice.machine_slot() as index:
+            taken.append(index)
+            release.wait(5)
+
+    holders = [threading.Thread(target=hold) for _ in range(2)]
+    for thread in holders:
+        thread.start()
+    while len(taken) < 2:
+        pass
+
+    def wait_for_slot():
+        with spice.machine_slot() as index:
+            third["index"] = index
+
+    waiter = threading.Thread(target=wait_for_slot)
+    waiter.start()
+    waiter.join(0.5)
+    assert sorted(taken) == [0, 1] and "index" not in third
+    release.set()
+    waiter.join(5)
+    for thread in holders:
+        thread.join(5)
+    assert third["index"] in (0, 1)
+
+
+def test_slot_held_by_another_process_is_skipped(two_slots):
+    import subprocess
+    import sys
+    two_slots.mkdir(parents=True)
+    holder = subprocess.Popen([sys.executable, "-c", (
+        "import fcntl, os, sys, time\n"
+        f"handle = os.open({str(two_slots / 'slot0')!r}, os.O_CREAT | os.O_RDWR)\n"
+        "fcntl.flock(handle, fcntl.LOCK_EX)\n"
+        "print('held', flush=True)\n"
+        "time.sleep(10)\n")], stdout=subprocess.PIPE, text=True)
+    try:
+        assert holder.stdout.readline().strip() == "held"
+        with spice.machine_slot() as index:
+            assert index == 1
+    finally:
+        holder.kill()
+        holder.wait()
+    # the lock goes with the process that held it
+    with spice.machine_slot() as index:
+        assert index == 0
+
+
+def test_slot_is_freed_when_the_run_fails(two_slots):
+    with pytest.raises(RuntimeError):
+        with spice.machine_slot():
+            raise RuntimeError("run failed")
+    with spice.machine_slot() as first, spice.machine_slot() as second:
+        assert (first, second) == (0, 1)

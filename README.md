@@ -95,4 +95,6 @@ and the tests are:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does both, signing off the core's own configuration before the whole PLL, then prints `signoff/pending`. One bench at one corner, while designing, is `make sim BENCH=osc CORNER=ss_hot`.
+`.ci/run` does both, signing off the core's own configuration before the whole PLL, then prints `signoff/pending` and, as its last line, its wall time and the CPU time (user plus system) of every process that it ran. One bench at one corner, while designing, is `make sim BENCH=osc CORNER=ss_hot`.
+
+Every command bench prints its own CPU time as the figure `cpu_s` (its process and every simulation it ran), and its log gives the CPU time of each ngspice run on a line that starts with `cpu:`. The note "Sign-off run time" in `doc/notes/` says where the CPU time of a whole run goes.
