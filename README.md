@@ -29,41 +29,46 @@ bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the da
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on commit b667c47 on a clean clone with an empty HOME (2026-12-21, 2448 s), which signed off the oscillator core's own configuration and then the whole PLL, both ending with SIGNOFF PASS. The core's row `core_cm_ratio` gave 2.159, 2.128 and 2.183 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. All 23 rows of the PLL were met (the stretch rows gate nothing), its sign-off step took 2005 s, and its two faults were caught in 385 s. The lock check, which compares the project's copies with the locked originals outside the repository, read N/A in the clone and passed in the work tree (`signoff lock`). Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined); the other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to free runs of the whole deck with the extracted core, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
+The figures below come from one whole run of `.ci/run` on commit 30de5a2 on a clean clone with an empty HOME (2026-12-22, 1154 s of wall time and 130.1 core-minutes of CPU time on 8 cores). It signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio` gave 2.159, 2.128 and 2.183 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL ended with SIGNOFF OPEN: 23 of its 28 rows were met (the stretch rows gate nothing), and the five rows added to the specification for the calibrated bandwidth, the temperature tracking and the tracking step failed and are pending, because the drift tracking that they judge is not built. Its sign-off step took 917 s, its two faults were caught in 185 s, and the lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined); the other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to free runs of the whole deck with the extracted core, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
 | band_low | at most 3.9 GHz | 3.682 | 3.546 | 3.806 | osc, extracted core, other blocks schematic |
 | band_high | at least 4.1 GHz | 4.232 | 4.157 | 4.284 | osc, extracted core, other blocks schematic |
-| band_overlap | at least 0.333 | 0.4256 | 0.4118 | 0.3752 | osc, extracted core, other blocks schematic |
+| band_overlap | at least 0.333 | 0.4256 | 0.4118 | 0.3753 | osc, extracted core, other blocks schematic |
 | startup_gain | at least 2.5 | 4.204 | 2.866 | 5.834 | osc, extracted core, other blocks schematic |
-| cm_ratio_low | at least 1.8 | 2.081 | 2.068 | 2.086 | tank, extracted core, other blocks schematic |
-| cm_ratio_high | at most 2.2 | 2.16 | 2.131 | 2.174 | tank, extracted core, other blocks schematic |
-| phase_noise | at most -108 dBc/Hz | -115.9 | -112.4 | -116.7 | pn, extracted core, other blocks schematic |
-| jitter | at most 1.5 ps | 0.4588 | 0.6333 | 0.3116 | model bench (model on the extracted core and schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4588 | 0.6333 | 0.3116 | model bench (model on the extracted core and schematic blocks) |
+| cm_ratio_low | at least 1.8 | 2.082 | 2.069 | 2.086 | tank, extracted core, other blocks schematic |
+| cm_ratio_high | at most 2.2 | 2.161 | 2.131 | 2.174 | tank, extracted core, other blocks schematic |
+| phase_noise | at most -108 dBc/Hz | -116 | -112.6 | -116.8 | pn, extracted core, other blocks schematic |
+| jitter | at most 1.5 ps | 0.4587 | 0.6326 | 0.311 | model bench (model on the extracted core and schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4587 | 0.6326 | 0.311 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth | 1.75 to 3.25 MHz | 2.021 | 1.805 | 2.855 | model bench (model on the extracted core and schematic blocks) |
 | phase_margin | at least 55 deg | 59.99 | 58.95 | 59.5 | model bench (model on the extracted core and schematic blocks) |
 | relock | at most 2.0 us | 1.56 | 1.824 | 1.4 | model bench (model on the extracted core and schematic blocks) |
 | cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on the extracted core and schematic blocks) |
 | drift_relock (stretch) | at most 2.0 us | 1.64 | 2.08 | 1.408 | model bench (model on the extracted core and schematic blocks) |
-| ref_spur | at most -42 dBc | -101.7 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
+| bandwidth_calibrated_low | at least 1.75 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
+| bandwidth_calibrated_high | at most 3.25 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
+| temperature_tracking_low | at least 3 | 0 | 0 | 0 | model bench (model on the extracted core and schematic blocks) |
+| temperature_tracking_high | at most 12 | 15 | 15 | 15 | model bench (model on the extracted core and schematic blocks) |
+| track_step | at most 2 ps | - | - | - | model bench (model on the extracted core and schematic blocks) |
+| ref_spur | at most -42 dBc | -100.2 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
 | out_swing | at least 600 mVpp | 981.1 | 1012 | 913.8 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, extracted core, other blocks schematic |
 | standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 4.574 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 4.574 | 9.917 | 4.895 | loop bench, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 4.558 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 4.558 | 9.739 | 4.905 | loop bench, extracted core, other blocks schematic |
 | power | at most 36 mW | 26.36 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 5.247 | 4.337 | 7.357 | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 5.131 | 4.175 | 7.266 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 | setup_slack | at least 0 ns | 0.1905 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 | hold_slack | at least 0 ns | 0.0773 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 
-The ten spur samples give -101.7 to -110.8 dBc and static offsets of -9.3 to +13.4 ps. The logic bench ran 35 cases with no failure and no unknown output after reset.
+The ten spur samples give -100.2 to -110.2 dBc and static offsets of -8.2 to +18.7 ps. The logic bench ran 35 cases with no failure and no unknown output after reset.
 
-Other figures of the same run, at tt, ss_hot and ff_cold in that order: the loop's free runs put 4.000 GHz at codes 10, 12, 7 and 0.819, 0.998, 0.902 V, with oscillator gains of 98, 137, 82 MHz/V and free-run errors of -0.26, +0.01, -0.06 MHz. The settling run's stand-in, fitted to the search's three free runs, put it at 0.819, 1.001, 0.909 V with 98, 137, 83 MHz/V. The logic's gain calibration chose pump codes 2, 2, 3 from count differences of 28, 28, 24. The settling run settled with static offsets of -4.4, -9.7, +4.8 ps, the logic raised LOCK 2.56 us after the PFD's release at every corner and held its tracked DAC code at 8, 10, 7, with LOL 0. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 29.5, 26.4, 33.9 mV from a 100 ps REF lead, and the model followed it within 20.6, 46.6, 6.7 percent of its first error. The check run draws 26.4, 24.0 and 30.7 mW.
+Other figures of the same run, at tt, ss_hot and ff_cold in that order: the loop's free runs put 4.000 GHz at codes 10, 12, 7 and 0.819, 0.998, 0.902 V, with oscillator gains of 98, 137, 82 MHz/V and free-run errors of -0.26, +0.01, -0.06 MHz. The settling run's stand-in, fitted to the search's three free runs, put it at 0.819, 1.001, 0.909 V with 98, 137, 83 MHz/V. The logic's gain calibration chose pump codes 2, 2, 3 from count differences of 28, 28, 24. The settling run settled with static offsets of -4.3, -9.5, +4.8 ps, the logic raised LOCK 2.56 us after the PFD's release at every corner and held its tracked DAC code at 8, 10, 7, with LOL 0. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 29.5, 26.4, 33.9 mV from a 100 ps REF lead, and the model followed it within 20.7, 46.8, 6.8 percent of its first error. The check run draws 26.4, 24.0 and 30.7 mW.
 
 Outside CI, the whole loop was also run on transistors alone at tt for 0.8 us from a 400 ps step (`make loop-step-none`, schematic). It locked with 28.7 ps over the last 20 cycles and a settled offset of -27.0 ps, in 2113 s of CPU time. The note "Closing the loop one block group at a time" in `doc/notes/` records this and the runs with one group of blocks as a stand-in.
 
@@ -73,7 +78,7 @@ The oscillator core's figures are from its extracted netlist, and the other anal
 
 The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 115.1 um (10,234 um2, signoff's figure `vco_core.area_um2` in the same run).
 
-Magic's capacitance-only extraction gives 963 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of b667c47 named above), of which each tank node carries 219 fF (`signoff extract` of the same layout): 101 fF to VSS, 29 fF from TP to TN, 44 fF to the bank's plate nets and 41 fF to the varactor wells. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
+Magic's capacitance-only extraction gives 963 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of 30de5a2 named above), of which each tank node carries 219 fF (`signoff extract` of the same layout): 101 fF to VSS, 29 fF from TP to TN, 44 fF to the bank's plate nets and 41 fF to the varactor wells. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
 
 `doc/layout_vco_core.png` shows the cell (`make layout-plot`).
 

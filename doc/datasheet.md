@@ -94,38 +94,43 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 | Hold slack, slow / fast | +0.33 / +0.08 ns |
 | Power, the flow's estimate at its default switching activity | 4.95 mW |
 
-These figures are from the flow bench in the sign-off run named under Performance (commit b667c47), and the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9 gave the same. The flow's RC extraction is nominal only.
+These figures are from the flow bench in the sign-off run named under Performance (commit 30de5a2), and the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9 gave the same. The flow's RC extraction is nominal only.
 
 The power row's 26.4 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 4.95 mW from the flow, the IP draws about 31.3 mW against the 36 mW row. That sum is not a simulated figure.
 
 ## Performance
 
-Figures are from the `signoff run` of commit b667c47 by `.ci/run` on a clean clone (2026-12-21): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
+Figures are from the `signoff run` of commit 30de5a2 by `.ci/run` on a clean clone (2026-12-22): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
 | band_low | at most 3.9 GHz | 3.682 | 3.546 | 3.806 | osc, extracted core, other blocks schematic |
 | band_high | at least 4.1 GHz | 4.232 | 4.157 | 4.284 | osc, extracted core, other blocks schematic |
-| band_overlap | at least 0.333 | 0.4256 | 0.4118 | 0.3752 | osc, extracted core, other blocks schematic |
+| band_overlap | at least 0.333 | 0.4256 | 0.4118 | 0.3753 | osc, extracted core, other blocks schematic |
 | startup_gain | at least 2.5 | 4.204 | 2.866 | 5.834 | osc, extracted core, other blocks schematic |
-| cm_ratio_low | at least 1.8 | 2.081 | 2.068 | 2.086 | tank, extracted core, other blocks schematic |
-| cm_ratio_high | at most 2.2 | 2.16 | 2.131 | 2.174 | tank, extracted core, other blocks schematic |
-| phase_noise | at most -108 dBc/Hz | -115.9 | -112.4 | -116.7 | pn, extracted core, other blocks schematic |
-| jitter | at most 1.5 ps | 0.4588 | 0.6333 | 0.3116 | model bench (model on the extracted core and schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4588 | 0.6333 | 0.3116 | model bench (model on the extracted core and schematic blocks) |
+| cm_ratio_low | at least 1.8 | 2.082 | 2.069 | 2.086 | tank, extracted core, other blocks schematic |
+| cm_ratio_high | at most 2.2 | 2.161 | 2.131 | 2.174 | tank, extracted core, other blocks schematic |
+| phase_noise | at most -108 dBc/Hz | -116 | -112.6 | -116.8 | pn, extracted core, other blocks schematic |
+| jitter | at most 1.5 ps | 0.4587 | 0.6326 | 0.311 | model bench (model on the extracted core and schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4587 | 0.6326 | 0.311 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth | 1.75 to 3.25 MHz | 2.021 | 1.805 | 2.855 | model bench (model on the extracted core and schematic blocks) |
 | phase_margin | at least 55 deg | 59.99 | 58.95 | 59.5 | model bench (model on the extracted core and schematic blocks) |
 | relock | at most 2.0 us | 1.56 | 1.824 | 1.4 | model bench (model on the extracted core and schematic blocks) |
 | cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on the extracted core and schematic blocks) |
 | drift_relock (stretch) | at most 2.0 us | 1.64 | 2.08 | 1.408 | model bench (model on the extracted core and schematic blocks) |
-| ref_spur | at most -42 dBc | -101.7 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
+| bandwidth_calibrated_low | at least 1.75 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
+| bandwidth_calibrated_high | at most 3.25 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
+| temperature_tracking_low | at least 3 | 0 | 0 | 0 | model bench (model on the extracted core and schematic blocks) |
+| temperature_tracking_high | at most 12 | 15 | 15 | 15 | model bench (model on the extracted core and schematic blocks) |
+| track_step | at most 2 ps | - | - | - | model bench (model on the extracted core and schematic blocks) |
+| ref_spur | at most -42 dBc | -100.2 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
 | out_swing | at least 600 mVpp | 981.1 | 1012 | 913.8 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, extracted core, other blocks schematic |
 | standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 4.574 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 4.574 | 9.917 | 4.895 | loop bench, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 4.558 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 4.558 | 9.739 | 4.905 | loop bench, extracted core, other blocks schematic |
 | power | at most 36 mW | 26.36 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 5.247 | 4.337 | 7.357 | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 5.131 | 4.175 | 7.266 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
@@ -160,11 +165,11 @@ At 1 MHz from 4 GHz the free-running oscillator gives, by source (pn bench, extr
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Tail current source and bias | -119.9 | -116.9 | -118.6 |
-| Tank | -119.8 | -116.0 | -123.7 |
-| Cross-coupled pair | -123.1 | -119.3 | -125.0 |
-| Other | -139.8 | -137.0 | -142.7 |
-| Total | -115.9 | -112.4 | -116.7 |
+| Tail current source and bias | -119.9 | -117.1 | -118.6 |
+| Tank | -119.9 | -116.1 | -123.7 |
+| Cross-coupled pair | -123.1 | -119.7 | -126.0 |
+| Other | -140.0 | -137.1 | -142.7 |
+| Total | -116.0 | -112.6 | -116.8 |
 
 These figures come from the pn bench in the sign-off run named above (dBc/Hz). `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
 
@@ -172,7 +177,7 @@ These figures come from the pn bench in the sign-off run named above (dBc/Hz). `
 
 The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 115.1 um (10,234 um2, signoff's figure `vco_core.area_um2` in the same run).
 
-Magic's capacitance-only extraction gives 963 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of b667c47 named above), of which each tank node carries 219 fF (`signoff extract` of the same layout): 101 fF to VSS, 29 fF from TP to TN, 44 fF to the bank's plate nets and 41 fF to the varactor wells. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
+Magic's capacitance-only extraction gives 963 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of 30de5a2 named above), of which each tank node carries 219 fF (`signoff extract` of the same layout): 101 fF to VSS, 29 fF from TP to TN, 44 fF to the bank's plate nets and 41 fF to the varactor wells. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
 
 `doc/layout_vco_core.png` shows the cell (`make layout-plot`).
 

@@ -1,5 +1,64 @@
 # Sign-off run time
 
+The whole `.ci/run` of commit 30de5a2, on a clean clone with an empty HOME on this 8-core machine, took 1154 s of wall time and 7806 s of CPU time, 130.1 core-minutes (user 7658 s, system 148 s). The same run of commit 64ddf27, which holds the benches as they were before the cuts below, took 1739 s and 11894 s, 198.2 core-minutes, on the same machine an hour earlier. Both ended with exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the PLL, whose only failures are the pending rows of the calibrated bandwidth and the temperature tracking. The cut is 34% of the CPU time and 34% of the wall time.
+
+`.ci/run` prints these figures as its last line from the shell's own accounting of every process it waited for. Every command bench prints its CPU time as `cpu_s` (its own process and every ngspice it ran), and its log gives each ngspice run's CPU time on a line that starts with `cpu:`. The table below sums those figures over each bench's corners and samples. The model bench runs twice, because the fault on the filter's zero resistor reruns it at every corner.
+
+| Bench and part | 64ddf27, CPU s | 30de5a2, CPU s |
+|---|---|---|
+| loop, 3 corners | 3324 | 2424 |
+| - settling runs | 1382 | 986 |
+| - whole-deck free runs | 996 | 831 |
+| - check runs | 393 | 379 |
+| - block runs for the comparison | 547 | 217 |
+| spur, 10 samples at tt | 2096 | 1417 |
+| - ripple runs | 833 | 636 |
+| - search runs | 588 | 392 |
+| - pump-current runs | 454 | 247 |
+| - oscillator runs | 197 | 118 |
+| model, 3 corners | 1903 | 1083 |
+| - oscillator-noise estimate | 1199 | 505 |
+| - detector | 221 | 194 |
+| - div8 release | 138 | 136 |
+| - oscillator runs | 201 | 132 |
+| - gain taps | 103 | 79 |
+| model under the filter fault, 3 corners | 1751 | 1192 |
+| pn, 3 corners | 1315 | 517 |
+| osc, 3 corners | 598 | 375 |
+| flow | 446 | 435 |
+| standby, 3 corners | 156 | 100 |
+| tank, 3 corners | 79 | 64 |
+| logic and its fault | 71 | 63 |
+| out, 3 corners | 39 | 27 |
+| core (`signoff/vco_core.toml`), 3 corners | 36 | 36 |
+| sum of the benches | 11814 | 7733 |
+| whole `.ci/run` | 11894 | 7806 |
+
+The sign-off step of the PLL took 1441 s against 917 s of wall time, and its fault checks 244 s against 185 s.
+
+The clean-clone run of 81db8dc was reported at 459 core-minutes on the machine that made it. On this machine the same benches took 198 core-minutes, so that machine did the same work about 2.3 times more slowly. At that rate the run of 30de5a2 would need about 300 core-minutes there, which is still above the 240 core-minutes that a 2-core machine allows in 120 minutes. On this machine it is well inside.
+
+## The cuts
+
+- The centre-tap capacitor of `vco_source` is one pfet of 760 fingers of 5 um instead of 38 instances of 20 fingers, with the same total width, length and junction areas. An oscillator transient took 11.2 s against 16.6 s, and the frequency moved by 1 ppm and the amplitude by under 2 ppm (20 ns at tt). Every oscillator, pn, model, spur and loop run holds it. The kit draws a mismatch value for each instance, so one instance instead of 38 shifts the random sequence of every device netlisted after it: the ten spur samples are a new draw from the same seeds. Their worst spur is -100.2 dBc against -101.7, and their static offsets span -8.2 to +18.7 ps against -9.3 to +13.4 ps.
+- The pn estimate no longer repeats the oscillator's settling in every run. One settling run of 60 ns writes the state of every node and both coil currents at its last time point, and the reference and the two kicked runs restart from it for 72 ns each, instead of a 64 ns preview and three runs of 130 ns. The kicks are timed from the restarted reference itself, spread over 1.25 cycles as before. The note on kick timing of the pn estimate gives the restart's effect on the amplitude, and the note "Kicks over exactly one cycle" a pattern that failed. Phase noise at 1 MHz moved from -115.87 to -115.95, from -112.39 to -112.58 and from -116.69 to -116.82 dBc/Hz at tt, ss_hot and ff_cold. The estimate's own checks held: tails of 2.02, 1.23 to 1.36 and 2.47 ns, fit residuals up to 75 urad against steps up to 4.8 mrad, and the TN sensitivity within 0.023 to 0.039 rms of the TP one half a cycle on (against 0.033 to 0.048 before). The model bench runs the same estimate.
+- The loop bench measures only what its comparison with the model takes: the pump currents, the detector's gains and the filter with the oscillator's pin at the loop's own lock point. The band search, the tuning curve and the div8 release runs, which the model bench makes at the same corner, are gone from it. The pin load now comes from the quadratic's 4.000 GHz point of the loop's own free runs (0.819 V at tt) instead of the model's tuning (0.759 V), so C3 moved from 0.849 to 0.830 pF at tt and the model error from 5.25 to 5.13%, from 4.34 to 4.18% and from 7.36 to 7.27%.
+- The settling run steps at most 40 ps instead of 20 ps, which is still 200 steps a REF cycle. Its phase errors stayed within 0.25 ps of the 20 ps run over the whole run at tt and within 0.38 ps at ss_hot (the decks of 3f87e67 run again outside the bench), at two thirds of the CPU time. The lock error moved from 4.57 to 4.56 ps, from 9.92 to 9.74 ps and from 4.90 to 4.91 ps.
+- The spur bench's pump-current runs stop 0.2 ns after their window instead of 4.2 ns after it (the current read over the window is the same to the printed digit at sample 1), and its search and ripple runs stop 0.4 ns after their last window instead of 2 ns. The detector runs of the model and loop benches stop 0.4 ns after the fourth REF period that they read, instead of 2 ns.
+- Each ngspice run holds one of as many machine-wide slots as the machine has cores (lock files under the temporary folder). signoff runs eight benches at once and each bench up to three or four simulations, so the cores were oversubscribed up to three times. The same pn settling run took 32.2 s of CPU alone, 34.3 s eight at a time, 39.6 s sixteen at a time and 42.1 s twenty-four at a time on this machine. The model and loop benches, which end the run, look for a free slot four times as often as the others. This cut took the run from 147.0 core-minutes (commit c3ee624, the cuts above alone) to 130.1.
+
+No row, corner, sample or fault was removed, no count fell below the specification's (ten mismatch samples, 32 kicks), and every transient keeps its step (5 ps for frequency, 1.25 ps in the pn estimate, 2 ps in the spur's lock runs).
+
+## Tried and not kept
+
+- A larger step in the spur's lock runs. At 4 ps the charge per cycle moved by 0.015 fC and the ripple by 0.9% (sample 1 of 3f87e67), at 8 ps by 0.09 fC and 12%, and with `trtol=1` at 10 and 20 ps by 0.18 and 0.14 fC. The search stops within a quarter of a picosecond, about 0.06 fC, so the step stays at 2 ps.
+- The settling run with the trapezoidal method: no faster (444 s against 448 s in the sign-off run) and up to 1.3 ps away from the gear run.
+- A settling step of 80 ps: within 0.33 ps at tt, but only 100 steps a REF cycle.
+- `bypass=1` in an oscillator transient: 12% faster, but the frequency moved by 0.02%.
+- Reading the detector's charge at its second or third REF period. In the detector runs of 3f87e67 the charge still moves by 0.3 to 2% from one period to the next, so the runs keep reading the fourth.
+
+## Earlier wall-time cuts
+
 The whole `.ci/run` of commit 110563d took 3774 s on 8 cores, over the 60-minute limit. Its sign-off step ran for 2406 s, and the three fault checks for most of the rest. The logs of the earlier run of commit c16dce5, on this machine, show where the time went.
 
 | Part | Each run, wall time | Runs |
@@ -14,7 +73,7 @@ The whole `.ci/run` of commit 110563d took 3774 s on 8 cores, over the 60-minute
 
 signoff starts the benches in the order of the locked rows, eight at a time, so the loop bench starts only after the spur samples. The sign-off step therefore ends with the loop bench, and the fault checks end with the model bench.
 
-## Changes
+### Changes
 
 - The spur bench reads the search charge after two cycles instead of three, stops the search within a quarter picosecond and corrects the offset by the residual charge, settles for 3 cycles and reads the ripple over 4 instead of 5 and 8, and runs its pump-current runs beside its first two search runs. Over the ten tt samples of one sign-off run, 3 and 4 cycles read the spur within 0.08 dB of 5 and 8.
 - The model bench runs its detector, oscillator and divider-release groups side by side, then its drift, pump noise, bias noise and oscillator noise side by side, and its band and tuning transients side by side.
@@ -35,7 +94,7 @@ signoff starts the benches in the order of the locked rows, eight at a time, so 
 
 No row, corner or sample was removed, and no limit changed.
 
-## Results
+### Results
 
 | Commit | Sign-off step | Fault checks | Whole `.ci/run` |
 |---|---|---|---|
