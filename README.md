@@ -102,4 +102,4 @@ python3 -m pip install -r requirements.txt && make test
 
 `.ci/run` does both, signing off the core's own configuration before the whole PLL, then prints `signoff/pending` and, as its last line, its wall time and the CPU time (user plus system) of every process that it ran. One bench at one corner, while designing, is `make sim BENCH=osc CORNER=ss_hot`.
 
-Every command bench prints its own CPU time as the figure `cpu_s` (its process and every simulation it ran), and its log gives the CPU time of each ngspice run on a line that starts with `cpu:`. The note "Sign-off run time" in `doc/notes/` says where the CPU time of a whole run goes.
+Every command bench prints its own CPU time as the figure `cpu_s` (its process and every simulation it ran), and its log gives the CPU time of each ngspice run on a line that starts with `cpu:`. Each ngspice run waits for one of as many machine-wide slots as the machine has cores (lock files in the temporary folder), because signoff runs several benches at once and more simulations than cores cost CPU time; `BENCH_SLOTS` sets another count. The note "Sign-off run time" in `doc/notes/` says where the CPU time of a whole run goes.
