@@ -25,8 +25,9 @@ STEP = 1.25e-12
 # settling run goes on until the amplitude is steady to within 0.5%, and its last time point
 # starts the reference and the kicked runs.
 SETTLE = 60e-9
-# The restarted runs begin 2 ns before the first kick, because the internal body nodes of the
-# transistors are not in the snapshot and start from zero.
+# The restarted runs begin 2 ns before the first kick, so that the restart's own step is over.
+# The transistors' internal body nodes take no initial condition, and the restart lifts the
+# amplitude by about 0.3%, which then decays with the centre tap.
 RESTART = 2e-9
 KICKS = 16
 SPACING = 4e-9

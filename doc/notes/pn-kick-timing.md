@@ -14,4 +14,4 @@ A development `signoff sim` of the pn bench at tt (schematic, folder build/dev/p
 
 ## One settling run
 
-The preview and the 60 ns that each of the three runs spent settling are gone. One settling run of 60 ns writes the state of every node and both coil currents at its last time point, and the reference and the two kicked runs start from that state (`.ic` on every node, the coil's `itop` and `ibot`, `uic`) and last 72 ns: 2 ns before the first kick, the kicks, and 6 ns after the last. The reference runs first and the kicks are timed from its own edges, spread over 1.25 cycles (note "Kicks over exactly one cycle"), so the gap check no longer needs a second kicked run. The transistors' internal body nodes are not in the snapshot, and the restart lifts the differential amplitude by about 0.3%, from 1.1307 to 1.1339 V at tt, which then relaxes with the centre tap's 25 ns time constant: over the kicks the amplitude moved 0.5% against 0.24% before, inside the estimate's 1% check. The reference and the kicked runs share that restart, so it does not enter the excess phase. In a development `signoff sim` of the pn bench at tt (folder build/dev/pn5, extracted core) the estimate gave -115.95 dBc/Hz against -115.87 in the sign-off run of 3f87e67, gamma rms 0.799 against 0.811, tails of 2.02 and 2.02 ns against 2.24 and 2.24 ns, a fit residual of 61 urad against 43 (steps up to 3.9 mrad), and the TN check 0.027 rms against 0.045, in 165 s of CPU against 390.
+The preview and the 60 ns that each of the three runs spent settling are gone. One settling run of 60 ns writes the state of every node and both coil currents at its last time point, and the reference and the two kicked runs start from that state (`.ic` on every node, the coil's `itop` and `ibot`, `uic`) and last 72 ns: 2 ns before the first kick, the kicks, and 6 ns after the last. The reference runs first and the kicks are timed from its own edges, spread over 1.25 cycles (note "Kicks over exactly one cycle"), so the gap check no longer needs a second kicked run. The restart lifts the differential amplitude by about 0.3%, from 1.1307 to 1.1339 V at tt, over its first 2 ns, and the lift then relaxes with the centre tap's 25 ns time constant. Its cause was not found: the transistors' internal body nodes take no initial condition, but they start near their terminals' values. Over the kicks the amplitude moved 0.5% against 0.24% before, inside the estimate's 1% check. The reference and the kicked runs share that restart, so it does not enter the excess phase, which is the difference between them. In a development `signoff sim` of the pn bench at tt (folder build/dev/pn5, extracted core) the estimate gave -115.95 dBc/Hz against -115.87 in the sign-off run of 3f87e67, gamma rms 0.799 against 0.811, tails of 2.02 and 2.02 ns against 2.24 and 2.24 ns, a fit residual of 61 urad against 43 (steps up to 3.9 mrad), and the TN check 0.027 rms against 0.045, in 165 s of CPU against 390.
