@@ -36,6 +36,8 @@ The whole `.ci/run` of commit 30de5a2, on a clean clone with an empty HOME on th
 
 The sign-off step of the PLL took 1441 s against 917 s of wall time, and its fault checks 244 s against 185 s.
 
+The same `.ci/run` of 30de5a2, confined to two of the cores with `taskset -c 0,1` (so the machine-wide slots were two), took 4374 s of wall time, inside the 120-minute limit, and 8547 s of CPU time (142.4 core-minutes), with the same verdicts. Its sign-off step took 3662 s and its fault checks 648 s. This is only an imitation of a 2-core machine: the other six cores were idle but shared the memory and caches.
+
 The clean-clone run of 81db8dc was reported at 459 core-minutes on the machine that made it. On this machine the same benches took 198 core-minutes, so that machine did the same work about 2.3 times more slowly. At that rate the run of 30de5a2 would need about 300 core-minutes there, which is still above the 240 core-minutes that a 2-core machine allows in 120 minutes. On this machine it is well inside.
 
 ## The cuts
