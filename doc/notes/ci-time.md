@@ -49,7 +49,7 @@ The clean-clone run of 81db8dc was reported at 459 core-minutes on the machine t
 - The spur bench's pump-current runs stop 0.2 ns after their window instead of 4.2 ns after it (the current read over the window is the same to the printed digit at sample 1), and its search and ripple runs stop 0.4 ns after their last window instead of 2 ns. The detector runs of the model and loop benches stop 0.4 ns after the fourth REF period that they read, instead of 2 ns.
 - Each ngspice run holds one of as many machine-wide slots as the machine has cores (lock files under the temporary folder). signoff runs eight benches at once and each bench up to three or four simulations, so the cores were oversubscribed up to three times. The same pn settling run took 32.2 s of CPU alone, 34.3 s eight at a time, 39.6 s sixteen at a time and 42.1 s twenty-four at a time on this machine. The model and loop benches, which end the run, look for a free slot four times as often as the others. This cut took the run from 147.0 core-minutes (commit c3ee624, the cuts above alone) to 130.1.
 
-No row, corner, sample or fault was removed, no count fell below the specification's (ten mismatch samples, 32 kicks), and every transient keeps its step (5 ps for frequency, 1.25 ps in the pn estimate, 2 ps in the spur's lock runs).
+No row, corner, sample or fault was removed, no count fell below the specification's (ten mismatch samples, 32 kicks), and every transient but the settling run keeps its step (5 ps for frequency, 1.25 ps in the pn estimate, 2 ps in the spur's lock runs).
 
 ## Tried and not kept
 
