@@ -117,20 +117,14 @@ def read_snapshot(path):
 
 
 def restart_lines(snapshot):
-    """Initial conditions of every node, read with uic, and the coil line carrying its currents."""
-    lines = [f".ic v({name})={value:.9g}" for name, value in snapshot["nodes"].items()]
-    coil = f"xcoil tp tn ct coil itop={snapshot['coil']['itop']:.9g} ibot={snapshot['coil']['ibot']:.9g}"
-    return coil, "\n".join(lines)
+    """Initial conditions of every node, read with uic."""
+    return "\n".join(f".ic v({name})={value:.9g}" for name, value in snapshot["nodes"].items())
 
 
 def transient_deck(code, vctrl, snapshot, kicks=None, length=LENGTH):
     """Free run restarted from SNAPSHOT, with charge kicks into TP and TN when KICKS is given."""
-    text = fixture(vctrl, code)
-    original = "xcoil tp tn ct coil\n"
-    if text.count(original) != 1:
-        raise spice.SimulationError("the oscillator fixture no longer has the expected coil line")
-    coil, conditions = restart_lines(snapshot)
-    text = text.replace(original, coil + "\n")
+    text = fixture(vctrl, code, coil=snapshot["coil"])
+    conditions = restart_lines(snapshot)
     sources = ""
     if kicks is not None:
         for node in ("tp", "tn"):

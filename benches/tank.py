@@ -12,16 +12,20 @@ WINDOW = (0.4, 1.3)
 SWEEPS = {"diff": (2.5e9, 6.5e9, 401), "cm": (5e9, 14e9, 451)}
 
 
-def fixture(vctrl, code, bypass=True):
-    """Tank, core, source, bias and the product's loads, with VCTRL and bank code set."""
+def fixture(vctrl, code, bypass=True, coil=None):
+    """Tank, core, source, bias and the product's loads, with VCTRL and bank code set.
+
+    COIL, a dict of the coil's itop and ibot, gives its currents for a transient with uic.
+    """
     bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
+    currents = "".join(f" {name}={coil[name]:.9g}" for name in ("itop", "ibot")) if coil else ""
     return f"""
 * supplies and enables
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 
 * oscillator
-xcoil tp tn ct coil
+xcoil tp tn ct coil{currents}
 xcore tp tn vcore b0 b1 b2 b3 en vdd 0 vco_core
 vctlprobe vctrl vcore 0
 xsource ctsource ibp en {"en" if bypass else "0"} vdd 0 vco_source

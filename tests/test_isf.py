@@ -343,12 +343,10 @@ def test_snapshot_reads_the_last_time_point(tmp_path):
     assert found["coil"] == {"itop": -2.5e-3, "ibot": 1.5e-3}
 
 
-def test_restart_sets_every_node_and_both_coil_currents(tmp_path):
+def test_restart_sets_every_node(tmp_path):
     path = tmp_path / "snap.txt"
     path.write_text(SNAPSHOT)
-    coil, conditions = pn.restart_lines(pn.read_snapshot(path))
-    assert coil == "xcoil tp tn ct coil itop=-0.0025 ibot=0.0015"
-    lines = conditions.splitlines()
+    lines = pn.restart_lines(pn.read_snapshot(path)).splitlines()
     assert ".ic v(tp)=0.12" in lines and ".ic v(xcore.vgate)=0.76" in lines
     assert len(lines) == 4 and not any("#" in line for line in lines)
 
