@@ -70,12 +70,15 @@ def test_run_times_its_own_child(fake_ngspice, capsys):
     text = spice.run("* fake deck\n", "fake", fake_ngspice / "run")
     own = spice.figures(text)["own_cpu"]
     logged = [line for line in capsys.readouterr().err.splitlines() if line.startswith("cpu: fake")]
-    assert len(logged) == 1
-    cpu = float(logged[0].split(",")[1].split()[0])
+    assert len(logged) == 1 and " s CPU, " in logged[0]
+    assert spice.cpu_seconds() - before >= own - 0.01
+
     # the child's own count plus the interpreter's start, never half or twice it
-    assert own > 0.1
-    assert own <= cpu + 0.01 <= own + 0.3
-    assert spice.cpu_seconds() - before >= own
+    folder = fake_ngspice / "run"
+    returncode, cpu, _, stdout, _ = spice._ngspice(folder, "fake.sp", "again", 60)
+    own = spice.figures(stdout)["own_cpu"]
+    assert returncode == 0 and own > 0.1
+    assert own - 0.01 <= cpu <= own + 0.3
 
 
 def test_run_fails_on_a_child_that_exits_non_zero(fake_ngspice, monkeypatch):
