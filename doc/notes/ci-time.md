@@ -34,7 +34,7 @@ The whole `.ci/run` of commit 30de5a2, on a clean clone with an empty HOME on th
 | sum of the benches | 11814 | 7733 |
 | whole `.ci/run` | 11894 | 7806 |
 
-The sign-off step of the PLL took 1441 s against 917 s of wall time, and its fault checks 244 s against 185 s.
+The sign-off step of the PLL took 1441 s against 917 s of wall time, and its fault checks 244 s against 185 s. The same run of af6311b, whose simulations are those of 30de5a2 to the deck text, took 1275 s and 8614 s (143.6 core-minutes) with the same figures, so one run's CPU time on this machine can differ from another's by about 10%.
 
 The same `.ci/run` of 30de5a2, confined to two of the cores with `taskset -c 0,1` (so the machine-wide slots were two), took 4374 s of wall time, inside the 120-minute limit, and 8547 s of CPU time (142.4 core-minutes), with the same verdicts. Its sign-off step took 3662 s and its fault checks 648 s. This is only an imitation of a 2-core machine: the other six cores were idle but shared the memory and caches.
 
