@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from osc_measure import MeasureError  # noqa: E402
-from tank import CODES, WINDOW, driven, resonances, sweep_lines  # noqa: E402
+from tank import CODES, WINDOW, driven, resonances, sweep_lines, tracking  # noqa: E402
 
 # The tail source is left out. An ideal current at the core's own operating current feeds the
 # centre tap, and an ideal capacitor stands for the source's 32 pF centre-tap capacitor, which
@@ -28,13 +28,13 @@ def deck(code, vctrl):
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vctl vctrl 0 {vctrl}
-
+{tracking()}
 * bank code
 {bits}
 
 * core and coil, the tail as an ideal current into the centre tap
 xcoil tp tn ct coil
-xcore tp tn vctrl b0 b1 b2 b3 en vdd 0 vco_core
+xcore tp tn vctrl vtrk b0 b1 b2 b3 en vdd 0 vco_core
 itail vdd ct dc {TAIL_CURRENT:g}
 cct ct vdd {TAP_CAPACITANCE:g}
 .nodeset v(tp)=0.7 v(tn)=0.7 v(ct)=0.7

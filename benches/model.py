@@ -18,7 +18,7 @@ import spice  # noqa: E402
 import blocks  # noqa: E402
 from osc import LENGTH, SETTLED, STEP, TUNING, transients  # noqa: E402
 from osc_measure import oscillation_frequency, tuning_point  # noqa: E402
-from tank import CODES, WINDOW, fixture  # noqa: E402
+from tank import CODES, WINDOW, fixture, tracking  # noqa: E402
 
 F_REF = 125e6
 RATIO = 32
@@ -751,8 +751,8 @@ vicp2 icp2 0 {{vdd}}
 {bias_block("bl", "ibcp", "ibdac")}
 
 * core on VCTRL, its tank held at the centre tap's level
-xcore tp tn vctrl b0 b1 b2 b3 en vdd 0 vco_core
-vtp tp 0 {CENTRE_TAP_LEVEL}
+xcore tp tn vctrl vtrk b0 b1 b2 b3 en vdd 0 vco_core
+{tracking()}vtp tp 0 {CENTRE_TAP_LEVEL}
 vtn tn 0 {CENTRE_TAP_LEVEL}
 
 .control

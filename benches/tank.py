@@ -9,10 +9,24 @@ from osc_measure import resonance, worst  # noqa: E402
 
 CODES = range(16)
 WINDOW = (0.4, 1.3)
+TRK_CODES = 128
+TRK_MID = 64
 SWEEPS = {"diff": (2.5e9, 6.5e9, 401), "cm": (5e9, 14e9, 451)}
 
 
-def fixture(vctrl, code, bypass=True, coil=None):
+def tracking(code=TRK_MID):
+    """VTRK at a tracking code, behind the tracking DAC's filter."""
+    if not 0 <= code < TRK_CODES:
+        raise ValueError(f"tracking code {code} is outside 0 to {TRK_CODES - 1}")
+    return f"""
+* tracking input at code {code}, behind the tracking DAC's filter
+vtrk vtrkset 0 {{vdd*{code + 0.5}/{TRK_CODES}}}
+rtrk vtrkset vtrk 20meg
+ctrk vtrk 0 2p
+"""
+
+
+def fixture(vctrl, code, bypass=True, coil=None, trk=TRK_MID):
     """Tank, core, source, bias and the product's loads, with VCTRL and bank code set.
 
     COIL, a dict of the coil's itop and ibot, gives its currents for a transient with uic.
@@ -26,7 +40,7 @@ ven en 0 {{vdd}}
 
 * oscillator
 xcoil tp tn ct coil{currents}
-xcore tp tn vcore b0 b1 b2 b3 en vdd 0 vco_core
+xcore tp tn vcore vtrk b0 b1 b2 b3 en vdd 0 vco_core
 vctlprobe vctrl vcore 0
 xsource ctsource ibp en {"en" if bypass else "0"} vdd 0 vco_source
 vprobe ctsource ct 0
@@ -41,6 +55,7 @@ cctl vctrl 0 0.4p
 
 * bank code
 {bits}
+{tracking(trk)}
 {loads()}
 """
 

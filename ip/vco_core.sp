@@ -1,6 +1,6 @@
 * LC oscillator core
 
-.subckt vco_core TP TN VCTRL B0 B1 B2 B3 EN VDD VSS
+.subckt vco_core TP TN VCTRL VTRK B0 B1 B2 B3 EN VDD VSS
 
 * cross-coupled pair
 xpairp TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd=23.2 ps=33.2  $ 400 um for a start-up gain above 2.5 in band 0 at ss_hot with the bank on
