@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import spice  # noqa: E402
 import blocks  # noqa: E402
-from osc import LENGTH, SETTLED, STEP, TUNING, transients  # noqa: E402
-from osc_measure import oscillation_frequency, tuning_point  # noqa: E402
+from osc import LENGTH, SETTLED, STEP, TUNING, free_run, transients  # noqa: E402
+from osc_measure import tuning_point  # noqa: E402
 from tank import CODES, WINDOW, fixture, tracking  # noqa: E402
 
 F_REF = 125e6
@@ -407,54 +407,6 @@ def tuning(folder, vdd, corner):
             "step": step, "count": count, "lock_vctrl": (low, high), "kv_low": kv_low, "kv_high": kv_high}
 
 
-def probed_fixture(vctrl, code, bypass):
-    """Oscillator fixture with a 0 V probe in the tail reference line."""
-    text = fixture(vctrl, code, bypass)
-    original = "xsource ctsource ibp "
-    if text.count(original) != 1:
-        raise spice.SimulationError("the oscillator fixture no longer has the expected source line")
-    return text.replace(original, "vibp ibpsrc ibp 0\nxsource ctsource ibpsrc ")
-
-
-def free_run_deck(code, vctrl, push=0.0, temperature=None):
-    """Free run with a 0 V probe in the tail reference line and an optional extra sink on it."""
-    text = probed_fixture(vctrl, code, bypass=True)
-    hot = f".temp {temperature:g}" if temperature is not None else ""
-    return f"""oscillator at code {code} and VCTRL {vctrl:.4f} V
-{spice.header()}
-{hot}
-{text}
-* start-up kick
-ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
-* extra reference current
-ipush ibpsrc 0 dc {push:g}
-
-.options method=trap klu
-.control
-set wr_singlescale
-save v(tp) v(tn) i(vibp)
-tran {STEP:g} {LENGTH:g} 0 {STEP:g}
-wrdata run.txt v(tp) v(tn) i(vibp)
-.endc
-.end
-"""
-
-
-def free_run(folder, name, code, vctrl, push=0.0, temperature=None):
-    """Frequency and mean reference current of one free run."""
-    run_folder = folder / name
-    text = spice.run(free_run_deck(code, vctrl, push, temperature), "osc", run_folder)
-    if temperature is not None:
-        spice.check_temperature(text, temperature, name)
-    t, (tp, tn, reference) = spice.read_wrdata(run_folder / "run.txt", 3)
-    if t[-1] < 0.999 * LENGTH:
-        raise spice.SimulationError(f"{name}: stopped at {t[-1]:.3g} s")
-    frequency = oscillation_frequency(t, tp - tn, SETTLED)
-    current = float(np.mean(reference[t >= SETTLED])) + push
-    spice.log(f"  {name}: {frequency / 1e9:.5f} GHz, reference {current * 1e6:.3f} uA")
-    return frequency, current
-
-
 def push_and_drift(folder, vdd, code, vctrl, temperature, drift=True):
     spice.log(f"model: free runs at code {code} and {vctrl:.3f} V for pushing and drift")
     base, current = free_run(folder, "free_base", code, vctrl)
@@ -506,7 +458,7 @@ wrdata noise.txt onoise_spectrum
 
 
 def bias_noise_deck(code, vctrl):
-    text = probed_fixture(vctrl, code, bypass=False)
+    text = fixture(vctrl, code, bypass=False, probe=True)
     return f"""tail reference noise at code {code} and VCTRL {vctrl:.4f} V
 {spice.header()}
 {text}

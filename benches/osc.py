@@ -7,9 +7,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from tank import CODES, WINDOW, fixture, kicked_transient  # noqa: E402
-from osc_measure import (centred_code, oscillation_frequency, overlaps, pair_devices,  # noqa: E402
-                         startup_gain, tuning_point, worst)
+from tank import (CODES, TRK_CODES, TRK_MID, WINDOW, fixture, kicked_transient, pair,  # noqa: E402
+                  startup_deck)
+from osc_measure import (band_spans, centred_code, gain_spread, oscillation_frequency,  # noqa: E402
+                         overlaps, startup_gain, tracking_budget, tracking_range,
+                         tuning_point, worst)
 
 STEP = 5e-12
 LENGTH = 16e-9
@@ -17,6 +19,10 @@ SETTLED = 6e-9
 TARGET = 4.0e9
 TUNING = np.round(np.arange(0.55, 1.151, 0.1), 2)
 SWEEP = np.round(np.arange(0.4, 1.301, 0.1), 2)
+TRACK_CODES = (0, 32, TRK_MID, 96, TRK_CODES - 1)
+# between DAC taps 7 and 8, where the tracker holds VCTRL in lock
+TRACK_VCTRL = 0.85
+DRIFT_KELVIN = 40.0
 
 
 def transient_deck(code, vctrl):
@@ -25,41 +31,61 @@ def transient_deck(code, vctrl):
                             ("tp", "tn", "ct"), STEP, LENGTH)
 
 
-def pair():
-    """Cross-coupled devices of vco_core in the netlist that signoff hands the bench."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if not path or not Path(path).is_file():
-        raise spice.SimulationError("SIGNOFF_NETLIST is not set to a readable file")
-    devices = pair_devices(Path(path).read_text())
-    sides = [sum(side == port for _, _, side in devices) for port in ("tp", "tn")]
-    spice.log(f"osc: pair of {sides[0]} devices driving TP and {sides[1]} driving TN in vco_core")
-    return devices
-
-
-def startup_deck(code, vctrl, devices):
-    """Operating point, gm of every pair device and differential admittance, written to ac.txt."""
-    probes = "\n".join(f"let gm{k} = @m.xcore.{probe}[gm]\nprint gm{k}" for k, (_, probe, _) in enumerate(devices))
-    return f"""oscillator start-up at code {code} and VCTRL {vctrl} V
+def free_run_deck(code, vctrl, push=0.0, temperature=None, trk=TRK_MID):
+    """Free run with a 0 V probe in the tail reference line and an optional extra sink on it."""
+    text = fixture(vctrl, code, bypass=True, trk=trk, probe=True)
+    hot = f".temp {temperature:g}" if temperature is not None else ""
+    return f"""oscillator at code {code}, VCTRL {vctrl:.4f} V and tracking code {trk}
 {spice.header()}
-{fixture(vctrl, code)}
-* differential drive, one ampere
-ixp 0 tp dc 0 ac 1
-ixn 0 tn dc 0 ac 1 180
+{hot}
+{text}
+* start-up kick
+ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
+* extra reference current
+ipush ibpsrc 0 dc {push:g}
 
+.options method=trap klu
 .control
 set wr_singlescale
-op
-{probes}
-let icore = i(vprobe)
-let vct = v(ct)
-print icore vct
-ac lin 401 2.5e9 6.5e9
-let vre = real(v(tp) - v(tn))
-let vim = imag(v(tp) - v(tn))
-wrdata ac.txt vre vim
+save v(tp) v(tn) i(vibp)
+tran {STEP:g} {LENGTH:g} 0 {STEP:g}
+wrdata run.txt v(tp) v(tn) i(vibp)
 .endc
 .end
 """
+
+
+def free_run(folder, name, code, vctrl, push=0.0, temperature=None, trk=TRK_MID):
+    """Frequency and mean reference current of one free run."""
+    run_folder = folder / name
+    text = spice.run(free_run_deck(code, vctrl, push, temperature, trk), "osc", run_folder)
+    if temperature is not None:
+        spice.check_temperature(text, temperature, name)
+    t, (tp, tn, reference) = spice.read_wrdata(run_folder / "run.txt", 3)
+    if t[-1] < 0.999 * LENGTH:
+        raise spice.SimulationError(f"{name}: stopped at {t[-1]:.3g} s")
+    frequency = oscillation_frequency(t, tp - tn, SETTLED)
+    current = float(np.mean(reference[t >= SETTLED])) + push
+    spice.log(f"  {name}: {frequency / 1e9:.5f} GHz, reference {current * 1e6:.3f} uA")
+    return frequency, current
+
+
+def tracking_and_drift(folder, code, temperature):
+    """Tracking codes across the range at the lock band, then a free run 40 K warmer at mid-code."""
+    spice.log(f"osc: tracking codes {', '.join(map(str, TRACK_CODES))} at code {code} and {TRACK_VCTRL} V")
+    runs = [free_run(folder, f"track_{trk}", code, TRACK_VCTRL, trk=trk) for trk in TRACK_CODES]
+    frequency = np.array([run[0] for run in runs])
+    below, above, step = tracking_range(np.array(TRACK_CODES), frequency, TRK_MID)
+    base, reference = runs[TRACK_CODES.index(TRK_MID)]
+
+    hot_temperature = temperature + DRIFT_KELVIN
+    spice.log(f"osc: drift from {temperature:g} to {hot_temperature:g} C at tracking code {TRK_MID}")
+    hot, reference_hot = free_run(folder, "drift_hot", code, TRACK_VCTRL, temperature=hot_temperature)
+    if hot == base:
+        raise spice.SimulationError("the warm run gave exactly the base frequency, so its temperature did not apply")
+    drift = (hot - base) / DRIFT_KELVIN
+    return {"below": below, "above": above, "step": step, "drift": drift,
+            "reference": reference, "reference_hot": reference_hot}
 
 
 def centre_tap_check(value, vdd, where):
@@ -140,6 +166,17 @@ def main():
     tuned = np.concatenate(([low[code]], [r[0] for r in curve], [high[code]]))
     vctrl_4g, kv = tuning_point(control, tuned, TARGET)
     slopes = np.diff([r[0] for r in curve]) / np.diff(TUNING)
+
+    # gain spread in the lowest band, the lock band and the top band
+    spreads = {code: gain_spread(TUNING, [r[0] for r in curve])[0]}
+    for band in (CODES[0], CODES[-1]):
+        if band != code:
+            edge = transients([(band, v) for v in TUNING], f"tune{band}", vdd, folder)
+            spreads[band] = gain_spread(TUNING, [r[0] for r in edge])[0]
+    for band, spread in sorted(spreads.items()):
+        spice.log(f"osc: code {band} gain spread {spread:.3f} over {TUNING[0]} to {TUNING[-1]} V")
+    spread_band = max(spreads, key=spreads.get)
+    spans, step_max = band_spans(low, high)
     nearest = int(np.argmin(np.abs(TUNING - vctrl_4g)))
     centre_tap = curve[nearest][2]
     peaks += [r[1] for r in curve]
@@ -165,6 +202,11 @@ def main():
     gain, _ = worst(gains, lowest=True)
     current = float(np.mean(currents))
 
+    # tracking range, drift and reference
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    track = tracking_and_drift(folder, code, temperature)
+    budget = tracking_budget(track["drift"], spans[code])
+
     print(f"band_low_ghz = {low[0] / 1e9:.4f}")
     print(f"band_high_ghz = {high[-1] / 1e9:.4f}")
     print(f"overlap_min = {overlap:.4f}")
@@ -177,6 +219,19 @@ def main():
     print(f"kv_mhz_v = {kv / 1e6:.2f}")
     print(f"kv_min_mhz_v = {np.min(slopes) / 1e6:.2f}")
     print(f"kv_max_mhz_v = {np.max(slopes) / 1e6:.2f}")
+    print(f"kv_spread = {spreads[spread_band]:.4f}")
+    print(f"kv_spread_code = {spread_band}")
+    print(f"band_span_min_mhz = {spans.min() / 1e6:.2f}")
+    print(f"bank_step_max_mhz = {step_max / 1e6:.2f}")
+    print(f"span_step_ratio = {spans.min() / step_max:.3f}")
+    print(f"trk_range_low_mhz = {track['below'] / 1e6:.2f}")
+    print(f"trk_range_high_mhz = {track['above'] / 1e6:.2f}")
+    print(f"trk_step_max_mhz = {track['step'] / 1e6:.3f}")
+    print(f"drift_khz_k = {track['drift'] / 1e3:.1f}")
+    print(f"trk_budget_mhz = {budget / 1e6:.2f}")
+    print(f"trk_margin = {min(track['below'], track['above']) / budget:.3f}")
+    print(f"ibp_vco_ua = {track['reference'] * 1e6:.3f}")
+    print(f"ibp_vco_hot_ua = {track['reference_hot'] * 1e6:.3f}")
     spice.print_cpu()
     return 0
 

@@ -248,3 +248,91 @@ def pair_devices(text, cell="vco_core", ports=("tp", "tn")):
     if sides != set(ports):
         raise MeasureError(f"{cell} holds no cross-coupled nfet driving {', '.join(sorted(set(ports) - sides))}")
     return devices
+
+
+def gain_spread(control, frequency, low=0.55, high=1.15):
+    """Spread of the tuning gain over LOW to HIGH, as (max - min) / (max + min), and the gains.
+
+    The gain of each segment between neighbouring control voltages that lies
+    inside LOW to HIGH counts.
+    """
+    control, frequency = _vectors(control, frequency)
+    if np.any(np.diff(control) <= 0):
+        raise MeasureError("control voltages must rise steadily")
+    slope = np.diff(frequency) / np.diff(control)
+    inside = (control[:-1] >= low - 1e-9) & (control[1:] <= high + 1e-9)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two segments lie inside {low:g} to {high:g} V")
+    gains = slope[inside]
+
+    # a segment that does not rise is as far from flat as a curve can be
+    if np.any(gains <= 0):
+        return 1.0, gains
+    return float((gains.max() - gains.min()) / (gains.max() + gains.min())), gains
+
+
+def band_spans(low, high):
+    """Each band's span over the control window and the largest step between neighbouring bands.
+
+    The step is taken at both ends of the window, so a bank bit whose plates
+    differ from the others shows at either end.
+    """
+    low, high = _vectors(low, high)
+    spans = high - low
+    if np.any(spans <= 0):
+        raise MeasureError("a band does not rise with the control voltage")
+    steps = np.concatenate((np.diff(low), np.diff(high)))
+    if np.any(steps <= 0):
+        raise MeasureError("the bands do not rise with the bank code")
+    return spans, float(steps.max())
+
+
+def tracking_range(codes, frequency, mid):
+    """Frequency change from the lowest code up to MID and from MID up to the highest code.
+
+    Also returns the largest change of one code between neighbouring runs. The
+    frequency must move the same way at every step, or the tracking is not
+    monotonic and the range means nothing.
+    """
+    codes, frequency = _vectors(codes, frequency)
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("codes must rise steadily")
+    if mid not in codes or mid in (codes[0], codes[-1]):
+        raise MeasureError(f"mid-code {mid} must be one of the inner codes run")
+    change = np.diff(frequency)
+    if not (np.all(change > 0) or np.all(change < 0)):
+        raise MeasureError("the frequency does not move monotonically with the tracking code")
+    centre = frequency[int(np.nonzero(codes == mid)[0][0])]
+    below = abs(centre - frequency[0])
+    above = abs(frequency[-1] - centre)
+    step = float(np.max(np.abs(change) / np.diff(codes)))
+    return float(below), float(above), step
+
+
+def tracking_budget(drift, span, kelvin=165.0, margin=1.3, share=0.3):
+    """Range that each side of mid-code must cover: MARGIN times the drift over KELVIN plus SHARE of a band.
+
+    DRIFT is in Hz/K (either sign) and SPAN is the band's span in Hz.
+    """
+    if not np.isfinite(drift) or not np.isfinite(span) or span <= 0:
+        raise MeasureError(f"cannot budget a drift of {drift} Hz/K over a span of {span} Hz")
+    return margin * abs(drift) * kelvin + share * span
+
+
+def loaded_q(frequency, admittance, gm):
+    """Loaded Q of the tank at its resonance, with the pair's own -gm/2 taken back out.
+
+    ADMITTANCE is the differential admittance with a pair of transconductance
+    GM each in place. Q is f0 times the susceptance's slope over twice the
+    conductance that is left.
+    """
+    frequency, admittance = _vectors(frequency, admittance)
+    if not np.isfinite(gm) or gm < 0:
+        raise MeasureError(f"transconductance must be zero or positive, got {gm}")
+    at = resonance(frequency, admittance)
+    loss = conductance_at(frequency, admittance, at) + gm / 2
+    if loss <= 0:
+        raise MeasureError("tank loss came out negative")
+    k = int(np.searchsorted(frequency, at)) - 1
+    slope = (admittance.imag[k + 1] - admittance.imag[k]) / (frequency[k + 1] - frequency[k])
+    return float(at * slope / (2 * loss))

@@ -66,13 +66,14 @@ COIL = 2 * 0.60e-9 * 1.40
 # Devices of the fixture outside the core, by instance
 GROUPS = (
     ("tail", ("xsource", "xbias")),
-    ("tank", ("xcoil",)),
+    ("coil", ("xcoil",)),
 )
 CORE = "xcore"
 # The core's devices are grouped by their nets, because an extracted core renames them: the pair
 # by its cross-coupled nets, the bank's switches, inverters and plate resistors by the bank's own nets.
 BANK_NET = re.compile(r"(gp|gn|fp|fn|bb)[0-3](__\w+)?")
-SOURCES = ("pair", "tail", "tank", "other")
+SOURCES = ("pair", "tail", "coil", "bank", "other")
+PASSIVE = ("coil", "bank", "other")
 
 # The filter's last section belongs to the loop filter, whose noise the loop model counts.
 EXCLUDED = ("rctl", "rnin")
@@ -234,7 +235,7 @@ def core_groups(text):
         if name in pair:
             groups[name] = "pair"
         elif any(BANK_NET.fullmatch(node) for node in terminals):
-            groups[name] = "tank"
+            groups[name] = "bank"
         else:
             groups[name] = "other"
     return groups
@@ -512,11 +513,11 @@ def estimate(folder, vdd, code, vctrl):
     corner = isf.flicker_corner(terms, LOW)
 
     # Leeson check, with Rp from the tank's and loads' differential noise and F from the ISF sum
-    passive = differential["tank"] + differential["other"]
+    passive = sum(differential.get(s, 0.0) for s in PASSIVE)
     rp = 4 * isf.BOLTZMANN * temperature / passive
     quality = rp / (2 * np.pi * frequency * COIL)
     white_all = sum(t[0] for t in terms.values())
-    factor = white_all / (terms["tank"][0] + terms["other"][0])
+    factor = white_all / sum(terms[s][0] for s in PASSIVE)
     check = isf.leeson(temperature, factor, late, rp, quality, frequency, OFFSET)
 
     curve = np.geomspace(1e4, 1e8, 41)

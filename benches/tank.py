@@ -5,12 +5,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from osc_measure import resonance, worst  # noqa: E402
+from osc_measure import centred_code, loaded_q, pair_devices, resonance, worst  # noqa: E402
 
 CODES = range(16)
 WINDOW = (0.4, 1.3)
 TRK_CODES = 128
 TRK_MID = 64
+TRK_SET = (0, TRK_MID, TRK_CODES - 1)
+TARGET = 4.0e9
+Q_VCTRL = 0.85
 SWEEPS = {"diff": (2.5e9, 6.5e9, 401), "cm": (5e9, 14e9, 451)}
 
 
@@ -26,10 +29,11 @@ ctrk vtrk 0 2p
 """
 
 
-def fixture(vctrl, code, bypass=True, coil=None, trk=TRK_MID):
-    """Tank, core, source, bias and the product's loads, with VCTRL and bank code set.
+def fixture(vctrl, code, bypass=True, coil=None, trk=TRK_MID, probe=False):
+    """Tank, core, source, bias and the product's loads, with VCTRL, bank and tracking codes set.
 
     COIL, a dict of the coil's itop and ibot, gives its currents for a transient with uic.
+    PROBE puts a 0 V source, vibp, in the tail reference line between the bias and the source.
     """
     bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
     currents = "".join(f" {name}={coil[name]:.9g}" for name in ("itop", "ibot")) if coil else ""
@@ -42,7 +46,8 @@ ven en 0 {{vdd}}
 xcoil tp tn ct coil{currents}
 xcore tp tn vcore vtrk b0 b1 b2 b3 en vdd 0 vco_core
 vctlprobe vctrl vcore 0
-xsource ctsource ibp en {"en" if bypass else "0"} vdd 0 vco_source
+{"vibp ibpsrc ibp 0" if probe else ""}
+xsource ctsource {"ibpsrc" if probe else "ibp"} en {"en" if bypass else "0"} vdd 0 vco_source
 vprobe ctsource ct 0
 
 * Start every operating point near the real one, because the solver can settle on a false one
@@ -91,6 +96,43 @@ rdac ibdac 0 20k
 """
 
 
+def pair():
+    """Cross-coupled devices of vco_core in the netlist that signoff hands the bench."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise spice.SimulationError("SIGNOFF_NETLIST is not set to a readable file")
+    devices = pair_devices(Path(path).read_text())
+    sides = [sum(side == port for _, _, side in devices) for port in ("tp", "tn")]
+    spice.log(f"osc: pair of {sides[0]} devices driving TP and {sides[1]} driving TN in vco_core")
+    return devices
+
+
+def startup_deck(code, vctrl, devices):
+    """Operating point, gm of every pair device and differential admittance, written to ac.txt."""
+    probes = "\n".join(f"let gm{k} = @m.xcore.{probe}[gm]\nprint gm{k}" for k, (_, probe, _) in enumerate(devices))
+    return f"""oscillator start-up at code {code} and VCTRL {vctrl} V
+{spice.header()}
+{fixture(vctrl, code)}
+* differential drive, one ampere
+ixp 0 tp dc 0 ac 1
+ixn 0 tn dc 0 ac 1 180
+
+.control
+set wr_singlescale
+op
+{probes}
+let icore = i(vprobe)
+let vct = v(ct)
+print icore vct
+ac lin 401 2.5e9 6.5e9
+let vre = real(v(tp) - v(tn))
+let vim = imag(v(tp) - v(tn))
+wrdata ac.txt vre vim
+.endc
+.end
+"""
+
+
 def kicked_transient(title, vctrl, code, nodes, step, length, start=0.0, output="run.txt"):
     """Free-running transient of the fixture from a start-up kick, NODES written to OUTPUT from START.
 
@@ -134,8 +176,8 @@ def resonances(folder):
     return resonance(*admittance(folder / "diff.txt", 1.0)), resonance(*admittance(folder / "cm.txt", 4.0))
 
 
-def deck(code, vctrl):
-    """Differential and common-mode drive at one code and control voltage."""
+def deck(code, vctrl, trk=TRK_MID):
+    """Differential and common-mode drive at one code, control voltage and tracking code."""
     lines = sweep_lines()
 
     # load on the control pin, at a frequency inside the loop's band
@@ -145,9 +187,9 @@ def deck(code, vctrl):
     lines.append("ac lin 1 1e6 1e6")
     lines.append("let cvctrl = imag(i(vctlprobe) / v(vcore)) / (2 * pi * 1e6)")
     lines.append("print cvctrl")
-    return f"""tank at code {code} and VCTRL {vctrl} V
+    return f"""tank at code {code}, VCTRL {vctrl} V and tracking code {trk}
 {spice.header()}
-{fixture(vctrl, code)}
+{fixture(vctrl, code, trk=trk)}
 {driven(lines)}"""
 
 
@@ -175,32 +217,55 @@ def admittance(path, scale):
     return frequency, scale / (real + 1j * imaginary)
 
 
+def quality(folder, code, devices):
+    """Loaded Q of the differential tank at CODE and mid-window, from the admittance and the pair's gm."""
+    run_folder = folder / f"q_{code}"
+    text = spice.run(startup_deck(code, Q_VCTRL, devices), "tank", run_folder)
+    found = spice.figures(text)
+    gm = sum(spice.need(found, *(f"gm{k}" for k in range(len(devices))))) / 2
+    frequency, (real, imaginary) = spice.read_wrdata(run_folder / "ac.txt", 2)
+    return loaded_q(frequency, 1.0 / (real + 1j * imaginary), gm)
+
+
 def main():
     # yield the cores to the model and loop benches
     spice.NICE = max(spice.NICE, 5)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     folder = spice.workdir()
+    devices = pair()
     ratios = []
     pin_loads = []
-    for vctrl in WINDOW:
-        spice.log(f"tank: 16 codes at VCTRL {vctrl} V")
-        for code in CODES:
-            run_folder = folder / f"tank_{code}_{vctrl:.1f}".replace(".", "p")
-            text = spice.run(deck(code, vctrl), "tank", run_folder)
-            vct, load = spice.need(spice.figures(text), "vct", "cvctrl")
-            pin_loads.append(load)
-            if not 0.2 < vct < vdd:
-                raise spice.SimulationError(f"code {code} at {vctrl} V: centre tap at {vct:.3g} V, the operating point is false")
+    ends = {}
+    for trk in TRK_SET:
+        for vctrl in WINDOW:
+            spice.log(f"tank: 16 codes at VCTRL {vctrl} V, tracking code {trk}")
+            for code in CODES:
+                run_folder = folder / f"tank_{code}_{vctrl:.1f}_{trk}".replace(".", "p")
+                text = spice.run(deck(code, vctrl, trk), "tank", run_folder)
+                vct, load = spice.need(spice.figures(text), "vct", "cvctrl")
+                pin_loads.append(load)
+                if not 0.2 < vct < vdd:
+                    raise spice.SimulationError(f"code {code} at {vctrl} V, tracking code {trk}: centre tap at "
+                                                f"{vct:.3g} V, the operating point is false")
 
-            fd, fc = resonances(run_folder)
-            ratios.append(fc / fd)
-            spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "
-                      f"ratio {fc / fd:.3f}, centre tap {vct:.3f} V")
+                fd, fc = resonances(run_folder)
+                ratios.append(fc / fd)
+                ends.setdefault((trk, vctrl), []).append(fd)
+                spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "
+                          f"ratio {fc / fd:.3f}, centre tap {vct:.3f} V")
     low, _ = worst(ratios, lowest=True)
     high, _ = worst(ratios, lowest=False)
+
+    # loaded Q in the band that centres 4 GHz at mid-code
+    lock = centred_code(ends[(TRK_MID, WINDOW[0])], ends[(TRK_MID, WINDOW[1])], TARGET)
+    q = quality(folder, lock, devices)
+    spice.log(f"tank: loaded Q {q:.2f} at code {lock} and {Q_VCTRL} V")
+
     print(f"ratio_min = {low:.4f}")
     print(f"ratio_max = {high:.4f}")
     print(f"vctrl_load_ff = {max(pin_loads) * 1e15:.1f}")
+    print(f"q_loaded = {q:.3f}")
+    print(f"q_code = {lock}")
     spice.print_cpu()
 
 

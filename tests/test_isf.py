@@ -207,7 +207,7 @@ def test_listing_is_read_per_device(tmp_path):
     assert found["r.xcoil.rtop"] == (8.0e-12, 0.0)
     core = pn.core_groups(SCHEMATIC_CORE)
     assert pn.group("m.xcore.xpairp.msky130_fd_pr__nfet_01v8", core) == "pair"
-    assert pn.group("r.xcoil.rtop", core) == "tank"
+    assert pn.group("r.xcoil.rtop", core) == "coil"
     assert pn.group("m.xsource.xsource.msky130_fd_pr__pfet_01v8", core) == "tail"
     assert pn.group("r.xcore.xriso.rbody", core) == "other"
     assert pn.group("rctl", core) is None
@@ -249,11 +249,11 @@ def test_core_groups_follow_the_nets_not_the_names():
     schematic = pn.core_groups(SCHEMATIC_CORE)
     extracted = pn.core_groups(EXTRACTED_CORE)
     assert schematic["xpairp"] == schematic["xpairn"] == "pair"
-    assert {schematic[name] for name in ("xinvn0", "xswgp0", "xswf0", "xrgp0")} == {"tank"}
+    assert {schematic[name] for name in ("xinvn0", "xswgp0", "xswf0", "xrgp0")} == {"bank"}
     assert schematic["xriso"] == schematic["xvarp1"] == schematic["xcfixgp"] == "other"
-    assert [extracted[f"x{k}"] for k in range(10)] == ["pair"] * 3 + ["tank"] * 4 + ["other"] * 3
+    assert [extracted[f"x{k}"] for k in range(10)] == ["pair"] * 3 + ["bank"] * 4 + ["other"] * 3
     assert pn.group("m.xcore.x2.msky130_fd_pr__nfet_01v8", extracted) == "pair"
-    assert pn.group("r.xcore.x6.rsky130_fd_pr__res_high_po_0p35", extracted) == "tank"
+    assert pn.group("r.xcore.x6.rsky130_fd_pr__res_high_po_0p35", extracted) == "bank"
 
 
 def test_a_core_device_missing_from_the_netlist_fails():
