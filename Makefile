@@ -3,7 +3,7 @@ CONFIG := signoff/midrune.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: test signoff sim layout extract layout-plot loop-steps tuning plots drift-split clean
+.PHONY: test signoff sim layout extract layout-plot loop-steps tuning plots drift-split crossings clean
 
 test:
 	python3 -m pytest -q tests
@@ -56,6 +56,24 @@ plots:
 DRIFT_RUN ?= build/signoff/midrune/spec/model
 drift-split:
 	python3 benches/drift_split.py $(DRIFT_RUN)
+
+# Oscillator benches once at each crossing corner, outside CI: make -j4 crossings
+CROSSINGS := ss_cold ff_hot_low ss_passive_low ff_passive_high
+CROSSING_BENCHES := osc tank pn
+CROSSING_RUN := build/crossings
+CROSSING_CONFIG := $(CROSSING_RUN)/crossings.toml
+crossings: $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),crossing-$(b)-$(c)))
+	grep -h -E "^(band_|overlap|startup|kv_|span|trk_|drift|ibp|ratio|q_|pn_1mhz|icore)" \
+	  $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(CROSSING_RUN)/$(b)-$(c).log)) /dev/null || true
+
+$(CROSSING_CONFIG): $(CONFIG) benches/crossing_corners.toml
+	mkdir -p $(CROSSING_RUN)
+	cat $(CONFIG) benches/crossing_corners.toml > $@
+
+crossing-%: $(CROSSING_CONFIG)
+	signoff sim $(CROSSING_CONFIG) $(word 1,$(subst -, ,$*)) --corner $(subst $(word 1,$(subst -, ,$*))-,,$*) \
+	  --out $(CROSSING_RUN)/$* > $(CROSSING_RUN)/$*.log 2>&1; \
+	  echo "crossings: $* exit $$?"; tail -n 3 $(CROSSING_RUN)/$*.log
 
 clean:
 	rm -rf build
