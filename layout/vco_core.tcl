@@ -4,8 +4,89 @@ units internal
 box values 0 0 0 0
 drc off
 
-# Fixed capacitor side, um
+# Device sizes, um
+set gate_l 0.15
+set pair_finger_w 5
+set pair_fingers 40
 set fixed_side 9.5
+set bank_bits 4
+set unit_side {float 2.57 ground 3.31}
+set ground_switch_w 10.2
+set series_switch_w 3.8
+set plate_resistor_l 20
+set inverter_pfet_w 1
+set inverter_nfet_w 0.5
+
+# Varactor sections: coupling cap side, varactor finger width and fingers, well bias
+set main_sections {
+    1 {11.1 4.15 4 vbias1}
+    2 {10.68 3.725 4 vbias2}
+    3 {13.36 3.8667 6 VDD}
+}
+set varactor_l 0.5
+set well_resistor_l 33
+set filter_side 10
+set string_l {top 6 mid 9 bot 45}
+set isolation_l 5.5
+set enable_switch_w 4
+
+# Pair and fixed capacitors, um from the centre line
+set pair_x 10.17
+set pair_row 3.285
+set pair_rail 21.3
+set tank_bar [expr {$pair_row + 5.9}]
+set fixed_inner 23.685
+
+# Bank columns
+set bank_top -11.5
+set tank_bus {-11.45 -9.4}
+set column_units 4
+set first_column {float 2.06 ground 23.46}
+
+# Bank devices, distances from the centre line for each bit
+set bank_places {
+    3 {float 6.4 ground 22.5 switch 27.2 row 0 gates {25.4 29.0} gate 28.4 edge 30.6 rail 30.3 riser 26.0 float_riser 1.5}
+    2 {float 12.0 ground 33.0 switch 35.8 row 0 gates {34.8 36.8} gate 36.4 edge 33.45 rail 33.7 riser 35.2}
+    1 {float 18.26 ground 40.4 switch 42.8 row 0 gates {42.3 43.3} gate 42.8 edge 44.45 rail 44.2 jog -30.7}
+    0 {float 16.78 ground 38.92 switch 42.8 row 1 gates {41.45 43.1} gate 41.75 edge 44.45 rail 44.2 jog -42.6}
+}
+set tracks {VSS -60.0 B3 -61.2 B2 -62.0 B1 -62.8 B0 -63.6 bb3 -64.4 bb2 -65.2 bb1 -66.0 bb0 -66.8 VDD -67.8}
+set resistor_y -41.41
+set switch_y -34.47
+set switch_rows 12.34
+set series_top -31.27
+set series_pitch 5.94
+set series_gates {3 {-3.5 2.2} 2 {-1.16 1.16} 1 {-0.68 2.0} 0 {-0.42 4.4}}
+set series_bb {3 -3.1 2 -0.7 1 1.7 0 4.1}
+set inverter_pitch 2.4
+set cell_half 44.45
+
+# Varactor group places: coupling cap, varactor, well feed tab, jog depth, landing
+set main_places {
+    1 {6.4 6.4 5.95 22.6 5.95}
+    2 {20.35 13.2 15.3 22.6 6.65}
+    3 {35.41 21.3 29.0 23.3 7.35}
+}
+set well_resistor_x 24.1
+set bias_head_x 40.9
+
+# Room for a second varactor group a side, above the main group
+# The band between the bank tracks and the main group is left empty, and the tank riser and edge rails cross it. Its edges on metal3 are free for the new pins.
+set spare_band 30.0
+set main_top [expr {-70.0 - $spare_band}]
+
+# Rows below the top of the main group
+set gate_drop 14.1
+set feed_drop 15.3
+set varactor_drop 18.6
+set well_drop 27.4
+set bias_drops {vbias1 30.0 vbias2 30.8 VDD 31.6}
+set filter_drop 20.0
+set isolation_drop 20.6
+set string_drop 33.2
+set cell_drop 34.6
+set string_y [expr {$main_top - $string_drop}]
+set cell_bottom [expr {$main_top - $cell_drop}]
 
 # Convert um to internal units
 proc grid {v} {return [expr {round($v * 200.0)}]}
@@ -31,6 +112,20 @@ proc via {type x1 y1 x2 y2 {grow ""}} {
     rect $type $x1 $y1 $x2 $y2
 }
 
+# Paint a small via centred on a point
+proc dot {type x y {half 0.14}} {
+    via $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Paint on one side, x as distance from the centre line
+proc side_rect {side layer d1 y1 d2 y2} {
+    rect $layer [expr {$side * $d1}] $y1 [expr {$side * $d2}] $y2
+}
+
+proc side_via {side type d1 y1 d2 y2 {grow ""}} {
+    via $type [expr {$side * $d1}] $y1 [expr {$side * $d2}] $y2 $grow
+}
+
 # Place a cell by its origin
 proc place {cell name x y {orient ""}} {
     box values 0 0 0 0
@@ -42,35 +137,37 @@ proc place {cell name x y {orient ""}} {
     identify $name
 }
 
-# Generate a kit device
+# Generate a kit device once for each set of parameters
 proc device {type args} {
-    return [magic::gencell_makecell sky130::$type {*}$args]
+    set key [list $type {*}$args]
+    if {![dict exists $::devices $key]} {
+        dict set ::devices $key [magic::gencell_makecell sky130::$type {*}$args]
+    }
+    return [dict get $::devices $key]
 }
+set devices {}
 
-# Paint both sides of the centre line
-proc mirror_rect {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
-}
-
-# Paint one side, mirrored for m = -1
-proc side_rect {m layer x1 y1 x2 y2} {
-    rect $layer [expr {$m * $x1}] $y1 [expr {$m * $x2}] $y2
-}
-
-# Paint a via on both sides
-proc mirror_via {type x1 y1 x2 y2 {grow ""}} {
-    via $type $x1 $y1 $x2 $y2 $grow
-    via $type [expr {-$x2}] $y1 [expr {-$x1}] $y2 $grow
+proc mim {side} {
+    return [device sky130_fd_pr__cap_mim_m3_1 w $side l $side]
 }
 
 # Place a MIM cap by its plate centre, contact facing out
-proc cap {cell name x y} {
-    if {$x < 0} {
-        place $cell $name [expr {$x - 0.73}] $y h
+proc cap {cell name side d y} {
+    if {$side < 0} {
+        place $cell $name [expr {-$d - 0.73}] $y h
     } else {
-        place $cell $name [expr {$x + 0.73}] $y
+        place $cell $name [expr {$d + 0.73}] $y
     }
+}
+
+# Guard ring tap on the outer side
+proc outer_tap {side} {
+    return [expr {$side < 0 ? "viagl" : "viagr"}]
+}
+
+# Net suffix of a tank half
+proc tag {net} {
+    return [string tolower [string index $net 1]]
 }
 
 # Paint a port
@@ -80,220 +177,30 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Generate the devices
-puts "vco_core: generating devices"
-# The pair's metal1 covers only the half of each stripe under its own bar, because full stripes under the other bar couple every drain to VSS.
-set pair_cell [device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 40 viagb 100 viadrn +45 viasrc -45]
-set fixed_cap [device sky130_fd_pr__cap_mim_m3_1 w $fixed_side l $fixed_side]
-set ground_cap [device sky130_fd_pr__cap_mim_m3_1 w 3.31 l 3.31]
-set float_cap [device sky130_fd_pr__cap_mim_m3_1 w 2.57 l 2.57]
-set bank_resistor(1) [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 20 viagl 100]
-set bank_resistor(-1) [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 20 viagr 100]
-foreach nf {8 4 2 1} {
-    set ground_switch($nf) [device sky130_fd_pr__nfet_01v8 w 10.2 l 0.15 nf $nf viagb 100]
-    set series_switch($nf) [device sky130_fd_pr__nfet_01v8 w 3.8 l 0.15 nf $nf viagb 100]
-}
-foreach {section w l} {1 11.1 11.1 2 10.68 10.68 3 13.36 13.36 bias 10 10} {
-    set cap_cell($section) [device sky130_fd_pr__cap_mim_m3_1 w $w l $l]
-}
-foreach m {1 -1} {
-    set tie [expr {$m > 0 ? "viagl" : "viagr"}]
-    set varactor(1,$m) [device sky130_fd_pr__pfet_01v8_lvt w 4.15 l 0.5 nf 4 $tie 100]
-    set varactor(2,$m) [device sky130_fd_pr__pfet_01v8_lvt w 3.725 l 0.5 nf 4 $tie 100]
-    set varactor(3,$m) [device sky130_fd_pr__pfet_01v8_lvt w 3.8667 l 0.5 nf 6 $tie 100]
-    set well_resistor($m) [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 33 nx 3 $tie 100]
-}
-foreach {name l} {top 6 mid 9 bot 45 iso 5.5} {
-    set bias_resistor($name) [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $l viagl 100]
-}
-set enable_switch [device sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 botc 0 viagb 100]
-set inverter_pfet [device sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 topc 0 viagt 100]
-set inverter_nfet [device sky130_fd_pr__nfet_01v8 w 0.5 l 0.15 nf 1 botc 0 viagb 100]
-
-load vco_core -silent
-box values 0 0 0 0
-
-# Place the pair as a cross quad
-puts "vco_core: pair"
-set pair_x 10.17
-set row_y 3.285
-place $pair_cell pairal -$pair_x $row_y
-place $pair_cell pairbr $pair_x $row_y
-place $pair_cell pairbl -$pair_x -$row_y
-place $pair_cell pairar $pair_x -$row_y
-
-# Strap one pair half
-# The gate bars stay on metal1 and take metal2 only under a strap, because a metal2 gate bar beside the drain bar couples TP to TN.
-proc strap_pair_half {cx cy} {
-    for {set i 0} {$i <= 40} {incr i} {
-        set sx [expr {$cx + ($i - 20) * 0.48}]
-        if {$i % 2} {
-            via via1 [expr {$sx - 0.13}] [expr {$cy + 0.45}] [expr {$sx + 0.13}] [expr {$cy + 1.8}]
-        } else {
-            via via1 [expr {$sx - 0.13}] [expr {$cy - 2.2}] [expr {$sx + 0.13}] [expr {$cy - 0.45}]
-        }
-    }
-    rect m2 [expr {$cx - 9.8}] [expr {$cy + 0.35}] [expr {$cx + 9.8}] [expr {$cy + 1.9}]
-    foreach side {1 -1} {
-        set y1 [expr {$cy + $side * 2.66}]
-        set y2 [expr {$cy + $side * 2.98}]
-        if {$side < 0} {lassign [list $y2 $y1] y1 y2}
-        rect m1 [expr {$cx - 9.5}] $y1 [expr {$cx + 9.5}] $y2
-    }
-}
-foreach cx [list -$pair_x $pair_x] {
-    foreach cy [list $row_y -$row_y] {
-        strap_pair_half $cx $cy
-    }
-}
-
-# Tie sources and rings to the rails
-foreach cy [list $row_y -$row_y] {
-    rect m2 -22.0 [expr {$cy - 2.3}] 22.0 [expr {$cy - 0.35}]
-}
-foreach gy [list 0 [expr {-2 * $row_y}]] {
-    rect m1 -21.6 [expr {$gy - 0.115}] 21.6 [expr {$gy + 0.115}]
-    foreach x {-21.3 21.3} {
-        via via1 [expr {$x - 0.2}] [expr {$gy - 0.13}] [expr {$x + 0.2}] [expr {$gy + 0.13}]
-    }
-}
-foreach x {-21.3 21.3} {
-    rect m2 [expr {$x - 0.7}] -9.0 [expr {$x + 0.7}] 5.0
-}
-
-# Run the tank straps
-# TP straps rise to a metal4 bar above the pair and TN straps fall to one below it. Each net has two straps in each column, which keeps the strap coupling low.
-set tp_bar [expr {$row_y + 5.9}]
-set tn_bar [expr {-$row_y - 5.9}]
-foreach offset {-7.2 -2.4 2.4 7.2} index {0 1 0 1} {
-    foreach side {-1 1} {
-        set x [expr {$side * ($pair_x - $offset)}]
-        set net [expr {($index + ($side > 0)) % 2 ? "TN" : "TP"}]
-        if {$net eq "TP"} {
-            rect m3 [expr {$x - 0.6}] [expr {-$row_y - 3.01}] [expr {$x + 0.6}] $tp_bar
-            via via3 [expr {$x - 0.45}] [expr {$tp_bar - 1.8}] [expr {$x + 0.45}] [expr {$tp_bar - 0.2}]
-        } else {
-            rect m3 [expr {$x - 0.6}] $tn_bar [expr {$x + 0.6}] [expr {$row_y + 3.01}]
-            via via3 [expr {$x - 0.45}] [expr {$tn_bar + 0.2}] [expr {$x + 0.45}] [expr {$tn_bar + 1.8}]
-        }
-        # Land on the drain bar or both gate bars
-        foreach cy [list $row_y -$row_y] {
-            set drainnet [expr {($cy > 0) == ($side < 0) ? "TP" : "TN"}]
-            if {$net eq $drainnet} {
-                via via2 [expr {$x - 0.45}] [expr {$cy + 0.5}] [expr {$x + 0.45}] [expr {$cy + 1.75}]
-            } else {
-                foreach sign {1 -1} {
-                    set y [expr {$cy + $sign * 2.82}]
-                    via via1 [expr {$x - 0.45}] [expr {$y - 0.13}] [expr {$x + 0.45}] [expr {$y + 0.13}] 0.03
-                    via via2 [expr {$x - 0.45}] [expr {$y - 0.14}] [expr {$x + 0.45}] [expr {$y + 0.14}]
-                }
-            }
-        }
-    }
-}
-rect m4 -21.0 [expr {$tp_bar - 2.0}] 21.0 $tp_bar
-rect m4 -21.0 $tn_bar 21.0 [expr {$tn_bar + 2.0}]
-
-# Place the fixed capacitors
-puts "vco_core: fixed capacitors"
-# The inner plate edge stays at 23.685 um from the centre line, where the bottom plate meets its ground rail.
-set fixed_x [expr {23.685 + $fixed_side / 2.0}]
-set fixed_outer [expr {$fixed_x + $fixed_side / 2.0}]
-cap $fixed_cap cfixgp -$fixed_x 0
-cap $fixed_cap cfixgn $fixed_x 0
-
-# Ground the fixed bottom plates
-mirror_rect m3 -23.6 -2.0 -21.3 2.0
-mirror_via via2 -21.9 -1.5 -21.3 1.5
-
-# Lift the tank bars to metal5
-# Via4 cannot stack on the MIM cap contact, so every top plate reaches metal5 beside its plate.
-set bar_outer [expr {$fixed_outer - 0.3}]
-set plate_edge [expr {$fixed_side / 2.0 - 0.2}]
-rect m4 -$bar_outer 7.0 -21.0 $tp_bar
-rect m4 21.0 $tn_bar $bar_outer -7.0
-rect m4 -$bar_outer $plate_edge -23.985 7.0
-rect m4 23.985 -7.0 $bar_outer -$plate_edge
-via via4 [expr {-$bar_outer + 1.0}] 7.6 -19.8 8.78
-via via4 19.8 -8.78 [expr {$bar_outer - 1.0}] -7.6
-rect m5 [expr {-$bar_outer + 0.85}] 7.0 -19.5 10.5
-rect m5 19.5 -9.4 [expr {$bar_outer - 0.85}] -7.0
-
-# Drop a metal5 strap over each fixed top plate to the bank bus
-set tank_bus_y1 -11.45
-set tank_bus_y2 -9.4
-mirror_rect m5 [expr {-$fixed_x - 2.0}] $tank_bus_y1 [expr {-$fixed_x + 2.0}] 10.5
-
-# Place the bank columns
-# The units of a bit share one bottom plate sheet, so they can sit 0.84 um apart, and bits keep 1.34 um from foreign metal3.
-puts "vco_core: bank capacitors"
-set banktop -11.5
-set columns {
-    -2.06 float {3 3 3 3}
-    -6.38 float {3 3 3 3}
-    -11.95 float {2 2 2 2}
-    -17.52 float {1 1 0}
-    -23.46 ground {3 3 3 3}
-    -28.52 ground {3 3 3 3}
-    -34.83 ground {2 2 2 2}
-    -41.14 ground {1 1 0}
-}
-set unit_count 0
-foreach {x kind bits} $columns {
-    set w [expr {$kind eq "float" ? 2.57 : 3.31}]
-    set cell [expr {$kind eq "float" ? $float_cap : $ground_cap}]
-    set top $banktop
-    set last [lindex $bits 0]
-    foreach bit $bits {
-        if {$bit ne $last} {
-            set top [expr {$top - 0.7}]
-            set last $bit
-        }
-        set y [expr {$top - $w / 2.0}]
-        foreach side {-1 1} {
-            cap $cell bankcap$unit_count [expr {$side * $x}] $y
-            incr unit_count
-        }
-        set top [expr {$top - $w - 0.84}]
-        dict lappend sheets $kind$bit $x [expr {$y - $w / 2.0 - 0.2}] [expr {$y + $w / 2.0 + 0.2}]
-    }
-    # Lift the column's top plates
-    set bottom [expr {$top + 0.84 + 0.5}]
-    mirror_rect m4 [expr {$x - 0.8}] $bottom [expr {$x + 0.8}] [expr {$banktop + 1.5}]
-    mirror_via via4 [expr {$x - 0.59}] [expr {$banktop + 0.2}] [expr {$x + 0.59}] [expr {$banktop + 1.38}]
-}
-
-# Merge each bit's bottom plates
-dict for {name spans} $sheets {
-    set w [expr {[string match float* $name] ? 2.57 : 3.31}]
-    set x1 1e9; set x2 -1e9; set y1 1e9; set y2 -1e9
-    foreach {x low high} $spans {
-        set x1 [expr {min($x1, $x - $w / 2.0 - 0.2)}]
-        set x2 [expr {max($x2, $x + $w / 2.0 + 0.2)}]
-        set y1 [expr {min($y1, $low)}]
-        set y2 [expr {max($y2, $high)}]
-    }
-    mirror_rect m3 $x1 $y1 $x2 $y2
-    dict set sheet_box $name [list $x1 $y1 $x2 $y2]
-}
-
-# Join the column tops on a metal5 bus
-# A metal5 plane over the bank would couple into every bottom plate contact, so metal5 stays above the columns.
-mirror_rect m5 -42.0 $tank_bus_y1 -1.2 $tank_bus_y2
-
-# Lay the bit and supply tracks
-puts "vco_core: bank devices"
-set tracks {VSS -60.0 B3 -61.2 B2 -62.0 B1 -62.8 B0 -63.6 bb3 -64.4 bb2 -65.2 bb1 -66.0 bb0 -66.8 VDD -67.8}
-foreach {net y} $tracks {
-    set half [expr {$net eq "VSS" ? 0.6 : ($net eq "VDD" ? 0.4 : 0.2)}]
-    rect m2 -44.45 [expr {$y - $half}] 44.45 [expr {$y + $half}]
-}
-
 # Drop on metal3 to a track
 proc drop {x y net} {
     set track_y [dict get $::tracks $net]
     rect m3 [expr {$x - 0.3}] [expr {$y + 0.2}] [expr {$x + 0.3}] [expr {$track_y - 0.2}]
-    via via2 [expr {$x - 0.14}] [expr {$track_y - 0.14}] [expr {$x + 0.14}] [expr {$track_y + 0.14}]
+    dot via2 $x $track_y
+}
+
+# Strap a pair quarter
+# The gate bars stay on metal1 and take metal2 only under a strap, because a metal2 gate bar beside the drain bar couples TP to TN.
+proc pair_strap {cx cy nf w} {
+    set half [expr {$w / 2.0}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$cx + ($i - $nf / 2.0) * 0.48}]
+        if {$i % 2} {
+            via via1 [expr {$sx - 0.13}] [expr {$cy + 0.45}] [expr {$sx + 0.13}] [expr {$cy + $half - 0.7}]
+        } else {
+            via via1 [expr {$sx - 0.13}] [expr {$cy - $half + 0.3}] [expr {$sx + 0.13}] [expr {$cy - 0.45}]
+        }
+    }
+    set edge [expr {$nf * 0.24}]
+    rect m2 [expr {$cx - $edge - 0.2}] [expr {$cy + 0.35}] [expr {$cx + $edge + 0.2}] [expr {$cy + $half - 0.6}]
+    foreach sign {1 -1} {
+        rect m1 [expr {$cx - $edge + 0.1}] [expr {$cy + $sign * ($half + 0.16)}] [expr {$cx + $edge - 0.1}] [expr {$cy + $sign * ($half + 0.48)}]
+    }
 }
 
 # Strap a transistor
@@ -308,7 +215,7 @@ proc strap {cx cy nf w gate1 gate2} {
             via via1 [expr {$sx - 0.13}] [expr {$cy - $half + 0.3}] [expr {$sx + 0.13}] [expr {$cy - 0.45}] {0 0.03}
         }
     }
-    set edge [expr {$nf * $pitch / 2.0 + 0.2}]
+    set edge [strap_edge $nf]
     rect m2 [expr {$cx - $edge}] [expr {$cy + 0.35}] [expr {$cx + $edge}] [expr {$cy + $half - 0.2}]
     rect m2 [expr {$cx - $edge}] [expr {$cy - $half + 0.2}] [expr {$cx + $edge}] [expr {$cy - 0.35}]
     foreach sign {1 -1} {
@@ -320,11 +227,14 @@ proc strap {cx cy nf w gate1 gate2} {
     }
 }
 
+proc strap_edge {nf} {
+    return [expr {$nf * ($nf == 1 ? 0.44 : 0.48) / 2.0 + 0.2}]
+}
+
 # Join both gate bars on metal3
 proc gate_via {x cy w} {
     foreach sign {1 -1} {
-        set y [expr {$cy + $sign * ($w / 2.0 + 0.32)}]
-        via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        dot via2 $x [expr {$cy + $sign * ($w / 2.0 + 0.32)}]
     }
     rect m3 [expr {$x - 0.3}] [expr {$cy - $w / 2.0 - 0.52}] [expr {$x + 0.3}] [expr {$cy + $w / 2.0 + 0.52}]
 }
@@ -336,180 +246,30 @@ proc head_via {x y} {
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.51}] [expr {$x + 0.2}] [expr {$y + 0.44}]
 }
 
-# Set the bank device rows
-set resistor_y -41.41
-set head_top [expr {$resistor_y + 11.0}]
-set head_bottom [expr {$resistor_y - 11.0}]
-set switch_y -34.47
-set series_y {3 -31.27 2 -37.21 1 -43.15 0 -49.09}
-set inverter_x {3 -3.6 2 -1.2 1 1.2 0 3.6}
-# Offset the inverter cells, because the generator moves a device with one gate contact inside its cell.
-set pfet_y -54.48
-set nfet_y -57.745
-
-foreach m {1 -1} {
-    set side [expr {$m > 0 ? "p" : "n"}]
-
-    # Place the plate bias resistors
-    foreach {name x bit} {rg3 -22.5 3 rg2 -33.0 2 rg1 -40.4 1 rg0 -38.92 0 rf3 -6.4 3 rf2 -12.0 2 rf1 -18.26 1 rf0 -16.78 0} {
-        set x [expr {$m * $x}]
-        place $bank_resistor($m) x$name$side$bit $x $resistor_y
-        rect m1 [expr {$x - 0.15}] [expr {$head_bottom - 0.5}] [expr {$x + 0.15}] [dict get $tracks B$bit]
-        via via1 [expr {$x - 0.13}] [expr {[dict get $tracks B$bit] - 0.13}] [expr {$x + 0.13}] [expr {[dict get $tracks B$bit] + 0.13}] {0.03 0.06}
-        set ring [expr {$x - $m * 0.74}]
-        via via1 [expr {$ring - 0.13}] [expr {$resistor_y - 12.3}] [expr {$ring + 0.13}] [expr {$resistor_y - 12.04}] {0.03 0.06}
-        rect m2 [expr {$ring - 0.2}] [expr {$resistor_y - 12.2}] [expr {$ring + 0.2}] -59.5
-    }
-
-    # Place the grounding switches
-    place $ground_switch(8) xswg${side}3 [expr {$m * -27.2}] $switch_y
-    place $ground_switch(4) xswg${side}2 [expr {$m * -35.8}] $switch_y
-    place $ground_switch(2) xswg${side}1 [expr {$m * -42.8}] $switch_y
-    place $ground_switch(1) xswg${side}0 [expr {$m * -42.8}] [expr {$switch_y - 12.34}]
-    strap [expr {$m * -27.2}] $switch_y 8 10.2 [expr {$m * -29.0}] [expr {$m * -25.4}]
-    strap [expr {$m * -35.8}] $switch_y 4 10.2 [expr {$m * -36.8}] [expr {$m * -34.8}]
-    strap [expr {$m * -42.8}] $switch_y 2 10.2 [expr {$m * -43.3}] [expr {$m * -42.3}]
-    strap [expr {$m * -42.8}] [expr {$switch_y - 12.34}] 1 10.2 [expr {$m * -43.1}] [expr {$m * -41.45}]
-    foreach {x y bit} {-28.4 -34.47 3 -36.4 -34.47 2 -42.8 -34.47 1 -41.75 -46.81 0} {
-        gate_via [expr {$m * $x}] $y 10.2
-        drop [expr {$m * $x}] [expr {$y - 5.6}] bb$bit
-    }
-
-    # Ground switch sources and rings
-    foreach {x y edge rail} {-27.2 -34.47 -30.6 -30.3 -35.8 -34.47 -33.45 -33.7 -42.8 -34.47 -44.45 -44.2 -42.8 -46.81 -44.45 -44.2} {
-        side_rect $m m2 $x [expr {$y - 4.9}] $edge [expr {$y - 0.35}]
-        side_rect $m m1 $x [expr {$y - 6.0}] $edge [expr {$y - 5.77}]
-        set rail_x [expr {$m * $rail}]
-        via via1 [expr {$rail_x - 0.13}] [expr {$y - 6.015}] [expr {$rail_x + 0.13}] [expr {$y - 5.755}] {0.06 0.03}
-        rect m2 [expr {$rail_x - 0.25}] [expr {$y - 4.9}] [expr {$rail_x + 0.25}] -59.5
-    }
-    via via1 [expr {$m * -33.74 - 0.13}] -33.0 [expr {$m * -33.74 + 0.13}] -32.0 {0.03 0.06}
-
-    # Bring the grounded plates down
-    set ground3_bottom [lindex [dict get $sheet_box ground3] 1]
-    foreach {x y} {-26.0 -30.05 -35.2 -30.05} {
-        set x [expr {$m * $x}]
-        rect m3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ground3_bottom
-        via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    }
-    foreach {x sheet} {-22.5 ground3 -33.0 ground2 -6.4 float3 -12.0 float2 -16.78 float0} {
-        set x [expr {$m * $x}]
-        rect m3 [expr {$x - 0.3}] $head_top [expr {$x + 0.3}] [lindex [dict get $sheet_box $sheet] 1]
-        head_via $x $head_top
-    }
-    set gp0_x [expr {$m * -38.92}]
-    head_via $gp0_x $head_top
-    set gp0_bottom [lindex [dict get $sheet_box ground0] 1]
-    rect m3 [expr {$m * -39.6}] [expr {$gp0_bottom - 0.6}] [expr {$gp0_x + $m * 0.3}] $gp0_bottom
-    rect m3 [expr {$gp0_x - 0.3}] -42.6 [expr {$gp0_x + 0.3}] $gp0_bottom
-    via via2 [expr {$gp0_x - 0.14}] -42.74 [expr {$gp0_x + 0.14}] -42.46
-    side_rect $m m2 -38.62 -42.9 -42.6 -42.3
-
-    # Bring the bit 1 plates down
-    # They run under their own column on metal2, because metal3 there would pass too close to the bit 0 plate.
-    foreach {x sheet} {-40.4 ground1 -18.26 float1} {
-        set x [expr {$m * $x}]
-        set top [lindex [dict get $sheet_box $sheet] 3]
-        rect m3 [expr {$x - 0.3}] [expr {$top - 0.4}] [expr {$x + 0.3}] [expr {$top + 0.55}]
-        via via2 [expr {$x - 0.14}] [expr {$top + 0.1}] [expr {$x + 0.14}] [expr {$top + 0.38}]
-        rect m2 [expr {$x - 0.3}] [expr {$top + 0.44}] [expr {$x + 0.3}] [expr {$head_top - 0.3}]
-        via via1 [expr {$x - 0.13}] [expr {$head_top - 0.13}] [expr {$x + 0.13}] [expr {$head_top + 0.13}] {0.03 0.06}
-    }
-    side_rect $m m2 -42.5 -31.0 -40.0 -30.4
+# Land metal3 on a turned resistor head
+proc turned_head {x y} {
+    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] {0.06 0.03}
+    dot via2 $x $y
 }
 
-# Stack the series switches
-puts "vco_core: series switches and inverters"
-set gate_bars {3 {-3.5 2.2} 2 {-1.16 1.16} 1 {-0.68 2.0} 0 {-0.42 4.4}}
-set bb_line_x {3 -3.1 2 -0.7 1 1.7 0 4.1}
-foreach {bit y} $series_y {
-    set nf [expr {1 << $bit}]
-    place $series_switch($nf) xswf$bit 0 $y
-    strap 0 $y $nf 3.8 {*}[dict get $gate_bars $bit]
-    gate_via [dict get $bb_line_x $bit] $y 3.8
-    drop [dict get $bb_line_x $bit] [expr {$y - 2.22}] bb$bit
-    rect m1 -5.45 [expr {$y - 2.8}] 0 [expr {$y - 2.57}]
-}
-rect m1 -5.45 -60.0 -5.15 -33.84
-via via1 -5.43 -60.13 -5.17 -59.87 {0.03 0.06}
-
-# Drop the bit 3 floating plates
-rect m3 -1.8 [lindex [dict get $sheet_box float3] 1] -1.2 -30.5
-via via2 -1.64 -30.44 -1.36 -30.16
-rect m3 1.2 [lindex [dict get $sheet_box float3] 1] 1.8 -32.4
-via via2 1.36 -32.34 1.64 -32.06
-
-# Route bits 2 to 0 to their switches
-foreach m {1 -1} {
-    rect m3 [expr {$m * -12.0 - 0.3}] $head_top [expr {$m * -12.0 + 0.3}] [expr {$m > 0 ? -36.4 : -38.4}]
-    rect m3 [expr {$m * -16.78 - 0.3}] $head_top [expr {$m * -16.78 + 0.3}] [expr {$m > 0 ? -48.2 : -50.3}]
-    rect m2 [expr {$m * -18.26 - 0.3}] $head_top [expr {$m * -18.26 + 0.3}] [expr {$m > 0 ? -42.4 : -44.4}]
-}
-foreach {x y x2} {-12.0 -36.2 -1.16 12.0 -38.2 1.16 -16.78 -48.0 -0.42 16.78 -50.1 0.42} {
-    via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 $x [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-}
-rect m2 -18.56 -42.4 -0.68 -41.8
-rect m2 18.56 -44.4 0.68 -43.8
-
-# Place the bit inverters
-foreach {bit x} $inverter_x {
-    place $inverter_pfet xinvp$bit $x $pfet_y
-    place $inverter_nfet xinvn$bit $x $nfet_y
-    rect m1 [expr {$x - 0.145}] -57.3 [expr {$x + 0.145}] -55.2
-    rect m1 [expr {$x - 0.5}] -56.4 $x -56.08
-    via via1 [expr {$x - 0.63}] -56.37 [expr {$x - 0.37}] -56.11
-    via via2 [expr {$x - 0.64}] -56.38 [expr {$x - 0.36}] -56.1
-    drop [expr {$x - 0.5}] -56.3 B$bit
-    via via1 [expr {$x + 0.09}] -54.65 [expr {$x + 0.35}] -53.95 {0 0.03}
-    via via1 [expr {$x + 0.09}] -58.03 [expr {$x + 0.35}] -57.77 {0 0.03}
-    rect m2 [expr {$x + 0.07}] -58.06 [expr {$x + 0.37}] -53.92
-    rect m2 [expr {$x + 0.07}] -56.0 [expr {$x + 0.8}] -55.6
-    via via2 [expr {$x + 0.36}] -55.94 [expr {$x + 0.64}] -55.66
-    rect m1 [expr {$x - 0.335}] -53.8 [expr {$x - 0.105}] -53.3
-    rect m1 [expr {$x - 0.335}] -58.6 [expr {$x - 0.105}] -58.15
-}
-rect nwell -4.7 -55.9 4.7 -53.06
-rect m1 -4.4 -53.44 5.4 -53.21
-rect m1 4.8 -53.55 5.4 -53.09
-via via1 4.97 -53.45 5.23 -53.19
-via via2 4.96 -53.46 5.24 -53.18
-drop 5.1 -53.35 VDD
-rect m1 -5.45 -58.74 4.4 -58.51
-
-# Run the pair ground rails down
-mirror_rect m2 -21.0 -59.5 -20.0 -8.0
-
-# Place the coupling capacitors
-puts "vco_core: varactor sections"
-set coupling_top -70.0
-set sections {1 {11.1 -6.4 4 4.15} 2 {10.68 -20.35 4 3.725} 3 {13.36 -35.41 6 3.8667}}
-foreach m {1 -1} {
-    set side [expr {$m > 0 ? "p" : "n"}]
-    foreach {j spec} $sections {
-        lassign $spec w x nf finger_w
-        set x [expr {$m * $x}]
-        set y [expr {$coupling_top - $w / 2.0}]
-        cap $cap_cell($j) xcc$side$j $x $y
-        rect m4 [expr {$x - 0.8}] [expr {$y + $w / 2.0 - 0.5}] [expr {$x + 0.8}] [expr {$coupling_top + 1.5}]
-        via via4 [expr {$x - 0.59}] [expr {$coupling_top + 0.2}] [expr {$x + 0.59}] [expr {$coupling_top + 1.38}]
+# Run a metal3 wire through a list of corner points
+proc wire {points} {
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        rect m3 [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
     }
 }
-
-# Join the section plates to the tank planes
-mirror_rect m5 -42.0 [expr {$coupling_top + 0.05}] -5.6 [expr {$coupling_top + 1.65}]
-mirror_rect m5 -42.0 [expr {$coupling_top + 0.05}] -40.3 $tank_bus_y2
 
 # Strap a varactor
-proc varactor_strap {x y nf w m} {
+proc varactor_strap {side x y nf w} {
     for {set i 0} {$i <= $nf} {incr i} {
         set sx [expr {$x + ($i - $nf / 2.0) * 0.79}]
         via via1 [expr {$sx - 0.13}] [expr {$y - 1.2}] [expr {$sx + 0.13}] [expr {$y + 1.2}] {0 0.03}
     }
     set edge [expr {$nf / 2.0 * 0.79 + 0.2}]
     rect m2 [expr {$x - $edge}] [expr {$y - 1.3}] [expr {$x + $edge}] [expr {$y + 1.3}]
-    set ring [expr {$x - $m * ($nf / 2.0 * 0.79 + 0.57)}]
-    rect m2 [expr {$ring - $m * 0.2}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+    set ring [expr {$x + $side * ($nf / 2.0 * 0.79 + 0.57)}]
+    rect m2 [expr {$ring + $side * 0.2}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
     via via1 [expr {$ring - 0.13}] [expr {$y - 0.13}] [expr {$ring + 0.13}] [expr {$y + 0.13}] {0.03 0.06}
     set span [expr {($nf - 1) / 2.0 * 0.79 + 0.23}]
     foreach sign {1 -1} {
@@ -521,140 +281,478 @@ proc varactor_strap {x y nf w m} {
     }
 }
 
-# Land metal3 on a turned resistor head
-proc turned_head {x y} {
-    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] {0.06 0.03}
-    via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+# Draw one half of the pair, its straps and its part of the tank bars
+# Each half holds the upper quarter of its own device and the lower quarter of the other, which makes the four a cross quad.
+proc pair_half {side net fingers finger_w} {
+    global pair_x pair_row pair_rail tank_bar gate_l
+    set other [expr {$net eq "TP" ? "TN" : "TP"}]
+    set cx [expr {$side * $pair_x}]
+    # The pair's metal1 covers only the half of each stripe under its own bar, because full stripes under the other bar couple every drain to VSS.
+    set cell [device sky130_fd_pr__nfet_01v8 w $finger_w l $gate_l nf $fingers viagb 100 viadrn +45 viasrc -45]
+    place $cell xpair[tag $net]_upper $cx $pair_row
+    place $cell xpair[tag $other]_lower $cx -$pair_row
+    set half [expr {$finger_w / 2.0}]
+    foreach cy [list $pair_row -$pair_row] {
+        pair_strap $cx $cy $fingers $finger_w
+        side_rect $side m2 0 [expr {$cy - $half + 0.2}] [expr {$pair_rail + 0.7}] [expr {$cy - 0.35}]
+    }
 
-# Run a metal3 wire through a list of corner points
-proc wire {points} {
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x2 eq ""} break
-        rect m3 [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
+    # Tie sources and rings to the rail
+    foreach gy [list 0 [expr {-2 * $pair_row}]] {
+        side_rect $side m1 0 [expr {$gy - 0.115}] [expr {$pair_rail + 0.3}] [expr {$gy + 0.115}]
+        side_via $side via1 [expr {$pair_rail - 0.2}] [expr {$gy - 0.13}] [expr {$pair_rail + 0.2}] [expr {$gy + 0.13}]
+    }
+    side_rect $side m2 [expr {$pair_rail - 0.7}] -9.0 [expr {$pair_rail + 0.7}] 5.0
+
+    # Run the tank straps
+    # TP straps rise to a metal4 bar above the pair and TN straps fall to one below it. Each net has two straps in each column, which keeps the strap coupling low.
+    foreach offset {7.2 2.4 -2.4 -7.2} strap_net [list $net $other $net $other] {
+        set x [expr {$side * ($pair_x + $offset)}]
+        set up [expr {$strap_net eq "TP" ? 1 : -1}]
+        rect m3 [expr {$x - 0.6}] [expr {-$up * ($pair_row + 3.01)}] [expr {$x + 0.6}] [expr {$up * $tank_bar}]
+        via via3 [expr {$x - 0.45}] [expr {$up * ($tank_bar - 1.8)}] [expr {$x + 0.45}] [expr {$up * ($tank_bar - 0.2)}]
+        # Land on the drain bar or both gate bars
+        foreach cy [list $pair_row -$pair_row] drain [list $net $other] {
+            if {$strap_net eq $drain} {
+                via via2 [expr {$x - 0.45}] [expr {$cy + 0.5}] [expr {$x + 0.45}] [expr {$cy + 1.75}]
+            } else {
+                foreach sign {1 -1} {
+                    set y [expr {$cy + $sign * ($half + 0.32)}]
+                    via via1 [expr {$x - 0.45}] [expr {$y - 0.13}] [expr {$x + 0.45}] [expr {$y + 0.13}] 0.03
+                    via via2 [expr {$x - 0.45}] [expr {$y - 0.14}] [expr {$x + 0.45}] [expr {$y + 0.14}]
+                }
+            }
+        }
+    }
+    foreach up {1 -1} {
+        side_rect $side m4 0 [expr {$up * ($tank_bar - 2.0)}] [expr {$pair_rail - 0.3}] [expr {$up * $tank_bar}]
     }
 }
 
-# Place the varactors, well resistors and string filter capacitors
-set varactor_y -88.6
-set well_y -97.4
-set gate_line -84.1
-set rows [list [expr {$well_y + 0.83}] $well_y [expr {$well_y - 0.83}]]
-set bias_lines {vbias1 -100.0 vbias2 -100.8 VDD -101.6}
-set varactor_x {1 -6.4 2 -13.2 3 -21.3}
-rect m2 -42.8 [expr {$gate_line - 0.2}] 42.8 [expr {$gate_line + 0.2}]
-foreach m {1 -1} {
-    set side [expr {$m > 0 ? "p" : "n"}]
-    place $well_resistor($m) xrw$side [expr {$m * -24.1}] $well_y [expr {$m > 0 ? 90 : 270}]
-    foreach {j spec} $sections {
-        lassign $spec w capx nf finger_w
-        set x [expr {$m * [dict get $varactor_x $j]}]
-        place $varactor($j,$m) xvar$side$j $x $varactor_y
-        varactor_strap $x $varactor_y $nf $finger_w $m
-        set gate_x [expr {$x - $m * 0.45}]
+# Draw the fixed capacitor and lift its tank bar to metal5
+# The inner plate edge stays at a fixed distance from the centre line, where the bottom plate meets its ground rail.
+proc fixed_half {side net cap_side} {
+    global fixed_inner tank_bar tank_bus pair_rail
+    set x [expr {$fixed_inner + $cap_side / 2.0}]
+    cap [mim $cap_side] xcfixg[tag $net] $side $x 0
+    side_rect $side m3 $pair_rail -2.0 [expr {$fixed_inner - 0.085}] 2.0
+    side_via $side via2 $pair_rail -1.5 [expr {$pair_rail + 0.6}] 1.5
+
+    # Via4 cannot stack on the MIM cap contact, so every top plate reaches metal5 beside its plate.
+    set up [expr {$net eq "TP" ? 1 : -1}]
+    set outer [expr {$x + $cap_side / 2.0 - 0.3}]
+    side_rect $side m4 $outer [expr {$up * 7.0}] [expr {$pair_rail - 0.3}] [expr {$up * $tank_bar}]
+    side_rect $side m4 $outer [expr {$up * ($cap_side / 2.0 - 0.2)}] [expr {$fixed_inner + 0.3}] [expr {$up * 7.0}]
+    side_via $side via4 [expr {$outer - 1.0}] [expr {$up * 7.6}] [expr {$pair_rail - 1.5}] [expr {$up * 8.78}]
+    side_rect $side m5 [expr {$outer - 0.85}] [expr {$up * 7.0}] [expr {$pair_rail - 1.8}] [expr {$up * 10.5}]
+
+    # Drop a metal5 strap over the top plate to the bank bus
+    side_rect $side m5 [expr {$x - 2.0}] [lindex $tank_bus 0] [expr {$x + 2.0}] 10.5
+    return $x
+}
+
+# Stack the bank units in columns, bits from the top
+# The units of a bit share one bottom plate sheet, so they can sit 0.84 um apart, and bits keep 1.34 um from foreign metal3.
+proc bank_columns {side net bits unit_side column_units} {
+    global bank_top first_column tank_bus sheet upper
+    foreach kind {float ground} {
+        set w [dict get $unit_side $kind]
+        set cell [mim $w]
+        set columns {}
+        set column {}
+        for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+            set units [expr {1 << $bit}]
+            if {[llength $column] + $units > $column_units && [llength $column]} {
+                lappend columns $column
+                set column {}
+            }
+            for {set i 0} {$i < $units} {incr i} {
+                lappend column $bit
+                if {[llength $column] == $column_units} {
+                    lappend columns $column
+                    set column {}
+                }
+            }
+        }
+        if {[llength $column]} {lappend columns $column}
+
+        # Place each column
+        set x [dict get $first_column $kind]
+        set previous ""
+        set spans {}
+        foreach column $columns {
+            if {$previous ne ""} {
+                set x [expr {$x + $w + ([lindex $column 0] == $previous ? 1.75 : 3.0)}]
+            }
+            set top $bank_top
+            set last [lindex $column 0]
+            foreach bit $column {
+                if {$bit != $last} {
+                    set top [expr {$top - 0.7}]
+                    dict set upper $last 1
+                    set last $bit
+                }
+                set y [expr {$top - $w / 2.0}]
+                set index [expr {[dict exists $spans $bit] ? [llength [dict get $spans $bit]] / 3 : 0}]
+                cap $cell xc[string index $kind 0][tag $net]${bit}_$index $side $x $y
+                dict lappend spans $bit $x [expr {$y - $w / 2.0 - 0.2}] [expr {$y + $w / 2.0 + 0.2}]
+                set top [expr {$top - $w - 0.84}]
+            }
+            set previous [lindex $column end]
+
+            # Lift the column's top plates
+            side_rect $side m4 [expr {$x - 0.8}] [expr {$top + 1.34}] [expr {$x + 0.8}] [expr {$bank_top + 1.5}]
+            side_via $side via4 [expr {$x - 0.59}] [expr {$bank_top + 0.2}] [expr {$x + 0.59}] [expr {$bank_top + 1.38}]
+        }
+
+        # Merge each bit's bottom plates
+        dict for {bit span} $spans {
+            set x1 1e9; set x2 -1e9; set y1 1e9; set y2 -1e9
+            foreach {x low high} $span {
+                set x1 [expr {min($x1, $x - $w / 2.0 - 0.2)}]
+                set x2 [expr {max($x2, $x + $w / 2.0 + 0.2)}]
+                set y1 [expr {min($y1, $low)}]
+                set y2 [expr {max($y2, $high)}]
+            }
+            side_rect $side m3 $x1 $y1 $x2 $y2
+            dict set sheet $kind$bit [list $x1 $y1 $x2 $y2]
+        }
+    }
+
+    # Join the column tops on a metal5 bus
+    # A metal5 plane over the bank would couple into every bottom plate contact, so metal5 stays above the columns.
+    side_rect $side m5 1.2 [lindex $tank_bus 0] 42.0 [lindex $tank_bus 1]
+}
+
+# Draw one bit's switches, resistors and plate routes
+proc bank_bit {side net bit places switch_w resistor_l} {
+    global tracks resistor_y switch_y switch_rows series_top series_pitch sheet upper bank_bits gate_l
+    set units [expr {1 << $bit}]
+    set head_top [expr {$resistor_y + $resistor_l / 2.0 + 1.0}]
+    set head_bottom [expr {$resistor_y - $resistor_l / 2.0 - 1.0}]
+    set resistor [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $resistor_l [outer_tap $side] 100]
+    set series_y [expr {$series_top - ($bank_bits - 1 - $bit) * $series_pitch}]
+    set landing [expr {$series_y - $side * 1.0}]
+    set from_top [dict exists $upper $bit]
+
+    # Place the plate bias resistors
+    foreach kind {float ground} {
+        set d [dict get $places $kind]
+        set x [expr {$side * $d}]
+        place $resistor xr[string index $kind 0][tag $net]$bit $x $resistor_y
+        set track_y [dict get $tracks B$bit]
+        rect m1 [expr {$x - 0.15}] [expr {$head_bottom - 0.5}] [expr {$x + 0.15}] $track_y
+        via via1 [expr {$x - 0.13}] [expr {$track_y - 0.13}] [expr {$x + 0.13}] [expr {$track_y + 0.13}] {0.03 0.06}
+        set ring [expr {$x + $side * 0.74}]
+        via via1 [expr {$ring - 0.13}] [expr {$resistor_y - 12.3}] [expr {$ring + 0.13}] [expr {$resistor_y - 12.04}] {0.03 0.06}
+        rect m2 [expr {$ring - 0.2}] [expr {$resistor_y - 12.2}] [expr {$ring + 0.2}] -59.5
+
+        # Bring the plate down to the resistor head
+        # A bit stacked above another runs down its own column on metal2, because metal3 there would pass too close to the lower plate.
+        lassign [dict get $sheet $kind$bit] x1 y1 x2 y2
+        if {$from_top} {
+            side_rect $side m3 [expr {$d - 0.3}] [expr {$y2 - 0.4}] [expr {$d + 0.3}] [expr {$y2 + 0.55}]
+            side_via $side via2 [expr {$d - 0.14}] [expr {$y2 + 0.1}] [expr {$d + 0.14}] [expr {$y2 + 0.38}]
+            side_rect $side m2 [expr {$d - 0.3}] [expr {$y2 + 0.44}] [expr {$d + 0.3}] [expr {$head_top - 0.3}]
+            via via1 [expr {$x - 0.13}] [expr {$head_top - 0.13}] [expr {$x + 0.13}] [expr {$head_top + 0.13}] {0.03 0.06}
+        } else {
+            side_rect $side m3 [expr {$d - 0.3}] $head_top [expr {$d + 0.3}] $y1
+            head_via $x $head_top
+            if {$d + 0.3 < $x1} {
+                side_rect $side m3 [expr {$d - 0.3}] [expr {$y1 - 0.6}] [expr {$x1 + 0.3}] $y1
+            }
+        }
+    }
+
+    # Place the grounding switch
+    set sd [dict get $places switch]
+    set sx [expr {$side * $sd}]
+    set sy [expr {$switch_y - [dict get $places row] * $switch_rows}]
+    set cell [device sky130_fd_pr__nfet_01v8 w $switch_w l $gate_l nf $units viagb 100]
+    place $cell xswg[tag $net]$bit $sx $sy
+    lassign [dict get $places gates] gate1 gate2
+    strap $sx $sy $units $switch_w [expr {$side * $gate1}] [expr {$side * $gate2}]
+    set gx [expr {$side * [dict get $places gate]}]
+    gate_via $gx $sy $switch_w
+    drop $gx [expr {$sy - $switch_w / 2.0 - 0.5}] bb$bit
+
+    # Tie the source and ring to the ground rail
+    set half [expr {$switch_w / 2.0}]
+    set edge [dict get $places edge]
+    side_rect $side m2 $sd [expr {$sy - $half + 0.2}] $edge [expr {$sy - 0.35}]
+    side_rect $side m1 $sd [expr {$sy - $half - 0.9}] $edge [expr {$sy - $half - 0.67}]
+    set rail [expr {$side * [dict get $places rail]}]
+    via via1 [expr {$rail - 0.13}] [expr {$sy - $half - 0.915}] [expr {$rail + 0.13}] [expr {$sy - $half - 0.655}] {0.06 0.03}
+    rect m2 [expr {$rail - 0.25}] [expr {$sy - $half + 0.2}] [expr {$rail + 0.25}] -59.5
+
+    # Join the grounded plate to the switch drain
+    set gd [dict get $places ground]
+    set y1 [lindex [dict get $sheet ground$bit] 1]
+    if {[dict exists $places riser]} {
+        set rd [dict get $places riser]
+        set top [expr {$sy + $half - 0.68}]
+        side_rect $side m3 [expr {$rd - 0.3}] $top [expr {$rd + 0.3}] $y1
+        dot via2 [expr {$side * $rd}] $top
+    } else {
+        set jog [dict get $places jog]
+        if {!$from_top} {
+            side_rect $side m3 [expr {$gd - 0.3}] $jog [expr {$gd + 0.3}] $head_top
+            dot via2 [expr {$side * $gd}] $jog
+        }
+        side_rect $side m2 [expr {$gd - 0.3}] [expr {$jog - 0.3}] [expr {$sd - 0.2}] [expr {$jog + 0.3}]
+    }
+
+    # Join the floating plate to the series switch
+    set fd [dict get $places float]
+    if {[dict exists $places float_riser]} {
+        set rd [dict get $places float_riser]
+        side_rect $side m3 [expr {$rd - 0.3}] [lindex [dict get $sheet float$bit] 1] [expr {$rd + 0.3}] [expr {$landing - 0.2}]
+        dot via2 [expr {$side * $rd}] $landing
+    } elseif {$from_top} {
+        side_rect $side m2 [expr {$fd - 0.3}] $head_top [expr {$fd + 0.3}] [expr {$landing - 0.3}]
+        side_rect $side m2 $fd [expr {$landing - 0.3}] [strap_edge $units] [expr {$landing + 0.3}]
+    } else {
+        side_rect $side m3 [expr {$fd - 0.3}] $head_top [expr {$fd + 0.3}] [expr {$landing - 0.2}]
+        dot via2 [expr {$side * $fd}] $landing
+        side_rect $side m2 $fd [expr {$landing - 0.3}] [strap_edge $units] [expr {$landing + 0.3}]
+    }
+}
+
+# Draw a varactor group: coupling caps, varactors and their well resistors
+proc varactor_group {side net top sections places varactor_l resistor_l} {
+    global gate_drop feed_drop varactor_drop well_drop bias_drops well_resistor_x bias_head_x tank_bus
+    set varactor_y [expr {$top - $varactor_drop}]
+    set well_y [expr {$top - $well_drop}]
+    set feed_y [expr {$top - $feed_drop}]
+    set count [dict size $sections]
+
+    # Place the coupling capacitors
+    foreach {j size} $sections {
+        set w [lindex $size 0]
+        set d [lindex [dict get $places $j] 0]
+        set y [expr {$top - $w / 2.0}]
+        cap [mim $w] xcc[tag $net]$j $side $d $y
+        side_rect $side m4 [expr {$d - 0.8}] [expr {$y + $w / 2.0 - 0.5}] [expr {$d + 0.8}] [expr {$top + 1.5}]
+        side_via $side via4 [expr {$d - 0.59}] [expr {$top + 0.2}] [expr {$d + 0.59}] [expr {$top + 1.38}]
+    }
+
+    # Join the section plates to the tank bus
+    side_rect $side m5 5.6 [expr {$top + 0.05}] 42.0 [expr {$top + 1.65}]
+    side_rect $side m5 40.3 [expr {$top + 0.05}] 42.0 [lindex $tank_bus 1]
+
+    # Place the varactors
+    set gate_y [expr {$top - $gate_drop}]
+    side_rect $side m2 0 [expr {$gate_y - 0.2}] 42.8 [expr {$gate_y + 0.2}]
+    set resistor [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $resistor_l nx $count [outer_tap $side] 100]
+    place $resistor xrw[tag $net] [expr {$side * $well_resistor_x}] $well_y [expr {$side < 0 ? 90 : 270}]
+    set row 0
+    foreach {j size} $sections {
+        lassign $size w finger_w nf bias
+        lassign [dict get $places $j] cap_d varactor_d tab jog landing
+        set x [expr {$side * $varactor_d}]
+        set cell [device sky130_fd_pr__pfet_01v8_lvt w $finger_w l $varactor_l nf $nf [outer_tap $side] 100]
+        place $cell xvar[tag $net]$j $x $varactor_y
+        varactor_strap $side $x $varactor_y $nf $finger_w
+        set gate_x [expr {$x + $side * 0.45}]
         set gy [expr {$finger_w / 2.0 + 0.365}]
-        via via2 [expr {$gate_x - 0.14}] [expr {$varactor_y + $gy - 0.14}] [expr {$gate_x + 0.14}] [expr {$varactor_y + $gy + 0.14}]
-        via via2 [expr {$gate_x - 0.14}] [expr {$varactor_y - $gy - 0.14}] [expr {$gate_x + 0.14}] [expr {$varactor_y - $gy + 0.14}]
+        dot via2 $gate_x [expr {$varactor_y + $gy}]
+        dot via2 $gate_x [expr {$varactor_y - $gy}]
         rect m3 [expr {$gate_x - 0.2}] [expr {$varactor_y - $gy - 0.2}] [expr {$gate_x + 0.2}] [expr {$varactor_y + $gy + 0.2}]
-        rect m2 [expr {$gate_x - 0.2}] [expr {$varactor_y + $gy}] [expr {$gate_x + 0.2}] $gate_line
-        set well_x [expr {$x + $m * 0.45}]
-        via via2 [expr {$well_x - 0.14}] [expr {$varactor_y - 0.14}] [expr {$well_x + 0.14}] [expr {$varactor_y + 0.14}]
-    }
+        rect m2 [expr {$gate_x - 0.2}] [expr {$varactor_y + $gy}] [expr {$gate_x + 0.2}] $gate_y
+        set well_x [expr {$x - $side * 0.45}]
+        dot via2 $well_x $varactor_y
 
-    # Feed each well from its capacitor above and its resistor row below
-    foreach {j tab jog landing row} {1 -5.95 -92.6 -5.95 0 2 -15.3 -92.6 -6.65 1 3 -29.0 -93.3 -7.35 2} {
-        lassign [dict get $sections $j] w
-        set well_x [expr {$m * ([dict get $varactor_x $j] + 0.45)}]
-        set tab [expr {$m * $tab}]
-        set landing [expr {$m * $landing}]
-        set bottom [expr {$coupling_top - $w - 0.1}]
-        wire [list $tab $bottom $tab -85.3 $well_x -85.3 $well_x $jog $landing $jog $landing [lindex $rows $row]]
-        turned_head $landing [lindex $rows $row]
-    }
-    foreach {x row net} {-40.9 0 vbias1 -41.6 1 vbias2 -42.3 2 VDD} {
-        set x [expr {$m * $x}]
-        set line_y [dict get $bias_lines $net]
-        turned_head $x [lindex $rows $row]
-        rect m3 [expr {$x - 0.2}] [expr {$line_y - 0.2}] [expr {$x + 0.2}] [lindex $rows $row]
-        via via2 [expr {$x - 0.14}] [expr {$line_y - 0.14}] [expr {$x + 0.14}] [expr {$line_y + 0.14}]
+        # Feed the well from its capacitor above and its resistor row below
+        set row_y [expr {$well_y + (($count - 1) / 2.0 - $row) * 0.83}]
+        set tab_x [expr {$side * $tab}]
+        set land_x [expr {$side * $landing}]
+        set jog_y [expr {$top - $jog}]
+        wire [list $tab_x [expr {$top - $w - 0.1}] $tab_x $feed_y $well_x $feed_y $well_x $jog_y $land_x $jog_y $land_x $row_y]
+        turned_head $land_x $row_y
+
+        # Take the far head to the well bias line
+        set head_x [expr {$side * ($bias_head_x + 0.7 * $row)}]
+        set line_y [expr {$top - [dict get $bias_drops $bias]}]
+        turned_head $head_x $row_y
+        rect m3 [expr {$head_x - 0.2}] [expr {$line_y - 0.2}] [expr {$head_x + 0.2}] $row_y
+        dot via2 $head_x $line_y
+        incr row
     }
 
     # Ground the well resistor ring
-    side_rect $m m1 -44.33 [expr {$well_y + 1.455}] -43.0 [expr {$well_y + 1.685}]
-    set rail_x [expr {$m * -44.2}]
-    via via1 [expr {$rail_x - 0.13}] [expr {$well_y + 1.44}] [expr {$rail_x + 0.13}] [expr {$well_y + 1.7}] {0.03 0.03}
-
-    # Filter capacitor beside the varactors, top plate down to its bias line
-    set net [expr {$m > 0 ? "vbias1" : "vbias2"}]
-    cap $cap_cell(bias) xc$net [expr {$m * -36.6}] -90.0
-    set riser [expr {$m * -36.0}]
-    set line_y [dict get $bias_lines $net]
-    rect m4 [expr {$riser - 0.8}] -97.0 [expr {$riser + 0.8}] -94.6
-    via via3 [expr {$riser - 0.16}] -96.8 [expr {$riser + 0.16}] -96.48
-    rect m3 [expr {$riser - 0.23}] [expr {$line_y - 0.2}] [expr {$riser + 0.23}] -96.41
-    via via2 [expr {$riser - 0.14}] [expr {$line_y - 0.14}] [expr {$riser + 0.14}] [expr {$line_y + 0.14}]
+    side_rect $side m1 44.33 [expr {$well_y + 1.455}] 43.0 [expr {$well_y + 1.685}]
+    side_via $side via1 44.07 [expr {$well_y + 1.44}] 44.33 [expr {$well_y + 1.7}] {0.03 0.03}
 }
-mirror_rect m3 -44.45 -90.5 -43.1 -89.5
-mirror_via via2 -44.38 -90.4 -44.02 -89.6
+
+# Place a string filter capacitor, top plate down to its bias line
+proc filter_half {side net top cap_side} {
+    global filter_drop bias_drops
+    set y [expr {$top - $filter_drop}]
+    cap [mim $cap_side] xc$net $side 36.6 $y
+    set riser [expr {$side * 36.0}]
+    set line_y [expr {$top - [dict get $bias_drops $net]}]
+    rect m4 [expr {$riser - 0.8}] [expr {$y - 7.0}] [expr {$riser + 0.8}] [expr {$y - 4.6}]
+    via via3 [expr {$riser - 0.16}] [expr {$y - 6.8}] [expr {$riser + 0.16}] [expr {$y - 6.48}]
+    rect m3 [expr {$riser - 0.23}] [expr {$line_y - 0.2}] [expr {$riser + 0.23}] [expr {$y - 6.41}]
+    dot via2 $riser $line_y
+
+    # Ground the bottom plate at the edge rail
+    side_rect $side m3 44.45 [expr {$y - 0.5}] 43.1 [expr {$y + 0.5}]
+    side_via $side via2 44.02 [expr {$y - 0.4}] 44.38 [expr {$y + 0.4}]
+}
+
+# Draw one tank half: pair, fixed capacitor, bank and varactor group
+proc tank_half {side net filter_net} {
+    global pair_fingers pair_finger_w fixed_side bank_bits unit_side column_units bank_places
+    global ground_switch_w plate_resistor_l main_top main_sections main_places varactor_l well_resistor_l
+    global filter_side cell_bottom cell_half
+    puts "vco_core: tank half $net"
+    pair_half $side $net $pair_fingers $pair_finger_w
+    set fixed_x [fixed_half $side $net $fixed_side]
+    bank_columns $side $net $bank_bits $unit_side $column_units
+    foreach {bit places} $bank_places {
+        bank_bit $side $net $bit $places $ground_switch_w $plate_resistor_l
+    }
+
+    # Run the pair ground rail down
+    side_rect $side m2 21.0 -59.5 20.0 -8.0
+
+    # Place the varactor group and its filter capacitor
+    varactor_group $side $net $main_top $main_sections $main_places $varactor_l $well_resistor_l
+    filter_half $side $filter_net $main_top $filter_side
+
+    # Run the edge ground rail
+    side_rect $side m2 $cell_half $cell_bottom [expr {$cell_half - 0.5}] -68.4
+    side_rect $side m3 $cell_half -68.96 [expr {$cell_half - 0.5}] -59.8
+    side_via $side via2 44.38 -60.14 44.02 -59.86
+    side_via $side via2 44.38 -68.9 44.02 -68.62
+    return $fixed_x
+}
+
+load vco_core -silent
+box values 0 0 0 0
+
+# Lay the bit and supply tracks
+foreach {net y} $tracks {
+    set half [expr {$net eq "VSS" ? 0.6 : ($net eq "VDD" ? 0.4 : 0.2)}]
+    rect m2 -$cell_half [expr {$y - $half}] $cell_half [expr {$y + $half}]
+}
+
+# Draw both tank halves
+set upper {}
+set fixed_x [tank_half -1 TP vbias1]
+tank_half 1 TN vbias2
+
+# Stack the series switches
+puts "vco_core: series switches and inverters"
+foreach {bit bars} $series_gates {
+    set nf [expr {1 << $bit}]
+    set y [expr {$series_top - ($bank_bits - 1 - $bit) * $series_pitch}]
+    place [device sky130_fd_pr__nfet_01v8 w $series_switch_w l $gate_l nf $nf viagb 100] xswf$bit 0 $y
+    strap 0 $y $nf $series_switch_w {*}$bars
+    set bb_x [dict get $series_bb $bit]
+    gate_via $bb_x $y $series_switch_w
+    drop $bb_x [expr {$y - $series_switch_w / 2.0 - 0.5}] bb$bit
+    rect m1 -5.45 [expr {$y - $series_switch_w / 2.0 - 0.9}] 0 [expr {$y - $series_switch_w / 2.0 - 0.67}]
+}
+rect m1 -5.45 -60.0 -5.15 -33.84
+via via1 -5.43 -60.13 -5.17 -59.87 {0.03 0.06}
+
+# Place the bit inverters
+# Offset the inverter cells, because the generator moves a device with one gate contact inside its cell.
+set inverter_pfet [device sky130_fd_pr__pfet_01v8 w $inverter_pfet_w l $gate_l nf 1 topc 0 viagt 100]
+set inverter_nfet [device sky130_fd_pr__nfet_01v8 w $inverter_nfet_w l $gate_l nf 1 botc 0 viagb 100]
+for {set bit 0} {$bit < $bank_bits} {incr bit} {
+    set x [expr {(($bank_bits - 1) / 2.0 - $bit) * $inverter_pitch}]
+    place $inverter_pfet xinvp$bit $x -54.48
+    place $inverter_nfet xinvn$bit $x -57.745
+    rect m1 [expr {$x - 0.145}] -57.3 [expr {$x + 0.145}] -55.2
+    rect m1 [expr {$x - 0.5}] -56.4 $x -56.08
+    via via1 [expr {$x - 0.63}] -56.37 [expr {$x - 0.37}] -56.11
+    dot via2 [expr {$x - 0.5}] -56.24
+    drop [expr {$x - 0.5}] -56.3 B$bit
+    via via1 [expr {$x + 0.09}] -54.65 [expr {$x + 0.35}] -53.95 {0 0.03}
+    via via1 [expr {$x + 0.09}] -58.03 [expr {$x + 0.35}] -57.77 {0 0.03}
+    rect m2 [expr {$x + 0.07}] -58.06 [expr {$x + 0.37}] -53.92
+    rect m2 [expr {$x + 0.07}] -56.0 [expr {$x + 0.8}] -55.6
+    dot via2 [expr {$x + 0.5}] -55.8
+    rect m1 [expr {$x - 0.335}] -53.8 [expr {$x - 0.105}] -53.3
+    rect m1 [expr {$x - 0.335}] -58.6 [expr {$x - 0.105}] -58.15
+}
+rect nwell -4.7 -55.9 4.7 -53.06
+rect m1 -4.4 -53.44 5.4 -53.21
+rect m1 4.8 -53.55 5.4 -53.09
+via via1 4.97 -53.45 5.23 -53.19
+dot via2 5.1 -53.32
+drop 5.1 -53.35 VDD
+rect m1 -5.45 -58.74 4.4 -58.51
 
 # Place the isolation resistor
-place $bias_resistor(iso) xriso 0 -90.6
-via via1 -0.13 -86.1 0.13 -85.84 {0.03 0.06}
-rect m2 -0.2 -86.1 0.2 $gate_line
-via via1 -0.13 -95.0 0.13 -94.74 {0.03 0.06}
-via via2 -0.14 -95.01 0.14 -94.73
+puts "vco_core: bias string"
+set isolation_y [expr {$main_top - $isolation_drop}]
+set gate_y [expr {$main_top - $gate_drop}]
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $isolation_l viagl 100] xriso 0 $isolation_y
+via via1 -0.13 [expr {$isolation_y + 4.5}] 0.13 [expr {$isolation_y + 4.76}] {0.03 0.06}
+rect m2 -0.2 [expr {$isolation_y + 4.5}] 0.2 $gate_y
+via via1 -0.13 [expr {$isolation_y - 4.4}] 0.13 [expr {$isolation_y - 4.14}] {0.03 0.06}
+dot via2 0 [expr {$isolation_y - 4.27}]
+set well_y [expr {$main_top - $well_drop}]
 rect m1 -5.1 [expr {$well_y + 1.455}] -0.625 [expr {$well_y + 1.685}]
 
-# Lay the bias lines and edge rails
-puts "vco_core: bias string"
-set cell_bottom -104.6
-foreach {net y} $bias_lines {
+# Lay the bias lines
+foreach {net depth} $bias_drops {
+    set y [expr {$main_top - $depth}]
     rect m2 [expr {$net eq "VDD" ? -42.5 : -42.8}] [expr {$y - 0.2}] [expr {$net eq "VDD" ? 43.7 : 42.8}] [expr {$y + 0.2}]
 }
-mirror_rect m2 -44.45 $cell_bottom -43.95 -68.4
-mirror_rect m3 -44.45 -68.96 -43.95 -59.8
-mirror_via via2 -44.38 -60.14 -44.02 -59.86
-mirror_via via2 -44.38 -68.9 -44.02 -68.62
 rect m2 43.2 $cell_bottom 43.7 [dict get $tracks VDD]
 
-# Place the bias string
-set string_y -103.2
-place $bias_resistor(top) xrdivtop -37.45 $string_y 90
-place $bias_resistor(mid) xrdivmid -24.07 $string_y 90
-place $bias_resistor(bot) xrdivbot 8.79 $string_y 90
+# Chain the string resistors from the left edge
+set head -41.45
+set taps {}
+foreach {name left right} {top VDD vbias2 mid vbias2 vbias1 bot vbias1 vfoot} {
+    set l [dict get $string_l $name]
+    set x [expr {$head + $l / 2.0 + 1.0}]
+    place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $l viagl 100] xrdiv$name $x $string_y 90
+    set foot [expr {$x + $l / 2.0 + 1.0}]
+    lappend taps $head $left
+    if {$right ne "vfoot"} {lappend taps $foot $right}
+    set head [expr {$foot + 3.875}]
+}
 rect m1 -44.33 [expr {$string_y + 0.625}] 44.33 [expr {$string_y + 0.855}]
-mirror_via via1 -44.33 [expr {$string_y + 0.61}] -44.07 [expr {$string_y + 0.87}] {0.03 0.03}
-foreach {x net} {-41.45 VDD -33.45 vbias2 -29.57 vbias2 -18.57 vbias1 -14.7 vbias1} {
-    set line_y [dict get $bias_lines $net]
+foreach side {-1 1} {
+    side_via $side via1 44.33 [expr {$string_y + 0.61}] 44.07 [expr {$string_y + 0.87}] {0.03 0.03}
+}
+foreach {x net} $taps {
+    set line_y [expr {$main_top - [dict get $bias_drops $net]}]
     turned_head $x $string_y
     rect m3 [expr {$x - 0.2}] $string_y [expr {$x + 0.2}] [expr {$line_y - 0.2}]
-    via via2 [expr {$x - 0.14}] [expr {$line_y - 0.14}] [expr {$x + 0.14}] [expr {$line_y + 0.14}]
+    dot via2 $x $line_y
 }
 
 # Place the string switch turned at the end of the string
-place $enable_switch xdivsw 37.4 $string_y 90
+place [device sky130_fd_pr__nfet_01v8 w $enable_switch_w l $gate_l nf 1 botc 0 viagb 100] xdivsw 37.4 $string_y 90
 rect m1 34.655 [expr {$string_y + 0.105}] 35.3 [expr {$string_y + 0.335}]
 via via1 36.5 [expr {$string_y - 0.35}] 36.76 [expr {$string_y - 0.09}] {0.06 0}
-via via1 32.17 [expr {$string_y - 0.13}] 32.43 [expr {$string_y + 0.13}] {0.06 0.03}
-rect m2 32.1 [expr {$string_y - 0.38}] 36.82 [expr {$string_y + 0.16}]
+via via1 [expr {$foot - 0.13}] [expr {$string_y - 0.13}] [expr {$foot + 0.13}] [expr {$string_y + 0.13}] {0.06 0.03}
+rect m2 [expr {$foot - 0.2}] [expr {$string_y - 0.38}] 36.82 [expr {$string_y + 0.16}]
 rect m1 39.4 [expr {$string_y - 0.145}] 40.9 [expr {$string_y + 0.145}]
 via via1 40.5 [expr {$string_y - 0.13}] 40.76 [expr {$string_y + 0.13}] {0.06 0.03}
 rect m2 40.43 $cell_bottom 40.83 [expr {$string_y + 0.19}]
 
 # Bring VCTRL down
-rect m3 -0.2 $cell_bottom 0.2 -94.73
+rect m3 -0.2 $cell_bottom 0.2 [expr {$isolation_y - 4.13}]
 
 # Label the ports
 pin TP m5 [expr {-$fixed_x - 2.0}] 9.5 [expr {-$fixed_x + 2.0}] 10.5
 pin TN m5 [expr {$fixed_x - 2.0}] 9.5 [expr {$fixed_x + 2.0}] 10.5
 pin VCTRL m3 -0.2 $cell_bottom 0.2 [expr {$cell_bottom + 0.5}]
-foreach bit {0 1 2 3} {
+for {set bit 0} {$bit < $bank_bits} {incr bit} {
     set y [dict get $tracks B$bit]
-    pin B$bit m2 -44.45 [expr {$y - 0.2}] -43.6 [expr {$y + 0.2}]
+    pin B$bit m2 -$cell_half [expr {$y - 0.2}] -43.6 [expr {$y + 0.2}]
 }
 pin EN m2 40.43 $cell_bottom 40.83 [expr {$cell_bottom + 0.5}]
 pin VDD m2 43.2 $cell_bottom 43.7 [expr {$cell_bottom + 0.5}]
-pin VSS m2 -44.45 $cell_bottom -43.95 [expr {$cell_bottom + 0.5}]
+pin VSS m2 -$cell_half $cell_bottom [expr {0.5 - $cell_half}] [expr {$cell_bottom + 0.5}]
 
 # Write the layout
 puts "vco_core: writing"
