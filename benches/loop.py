@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import phase, spice  # noqa: E402
+from benches.tank import TRK_MID  # noqa: E402
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -246,6 +247,11 @@ def deck(title, top, vdd, state, stop, step, release_div, ref_first, release_pfd
         statics.update({f"dac{k}": taps[k] for k in range(4)})
         statics.update({f"icp{k}": icp[k] for k in range(3)})
         statics.update({"dac_en": 1, "dac_drive": drive, "cp_en": 1, "vco_en": 1, "bias_en": 1})
+
+    # The logic has no tracker yet, so the tracking code comes from sources in every run.
+    trk = state.get("trk", TRK_MID)
+    statics.update({f"trk{k}": (trk >> k) & 1 for k in range(7)})
+    statics["trk_bypass"] = 0
     for name, level in statics.items():
         lines.append(f"v{name} {name}_s 0 dc {level * vdd}")
         lines.append(f"r{name} {name}_s {name} 1k")
@@ -261,7 +267,8 @@ def deck(title, top, vdd, state, stop, step, release_div, ref_first, release_pfd
 
     lines += [
         "xpll ref outp outn bank0 bank1 bank2 bank3 dac0 dac1 dac2 dac3 dac_en dac_drive",
-        "+ icp0 icp1 icp2 cp_en cp_hiz pfd_rstn vco_en div_rstn bias_en cmp div vctrl vdd 0 pll_top",
+        "+ icp0 icp1 icp2 cp_en cp_hiz pfd_rstn vco_en div_rstn bias_en trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk_bypass",
+        "+ cmp div vctrl vdd 0 pll_top",
         "xspine outp outn 0 spine_load",
         "ccmp cmp 0 5f",
     ]

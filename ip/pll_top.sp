@@ -1,12 +1,14 @@
 * Midrune PLL top level
 
 .subckt pll_top REF OUTP OUTN BANK0 BANK1 BANK2 BANK3 DAC0 DAC1 DAC2 DAC3 DAC_EN DAC_DRIVE
-+ ICP0 ICP1 ICP2 CP_EN CP_HIZ PFD_RSTN VCO_EN DIV_RSTN BIAS_EN CMP DIV VCTRL VDD VSS
++ ICP0 ICP1 ICP2 CP_EN CP_HIZ PFD_RSTN VCO_EN DIV_RSTN BIAS_EN TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK_BYPASS
++ CMP DIV VCTRL VDD VSS
 
 * oscillator
 xcoil tp tn ct coil
-xcore tp tn VCTRL BANK0 BANK1 BANK2 BANK3 VCO_EN VDD VSS vco_core
+xcore tp tn VCTRL vtrk BANK0 BANK1 BANK2 BANK3 VCO_EN VDD VSS vco_core
 xsource ct ibp_vco VCO_EN DAC_DRIVE VDD VSS vco_source
+xtrk TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK_BYPASS vtrk VDD VSS trk_dac
 
 * divider chain
 xdiv4 tp tn d4p d4n ibn_div4 VCO_EN VDD VSS cml_div2_4g
@@ -37,6 +39,7 @@ cw_d2n d2n VSS 5f
 cw_clk clk1g VSS 5f
 cw_div div VSS 15f
 cw_vctrl VCTRL VSS 10f
+cw_vtrk vtrk VSS 10f
 cw_vcp vcp VSS 5f
 cw_vcz vcz VSS 10f
 cw_ibp ibp_vco VSS 20f
