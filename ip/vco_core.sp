@@ -114,39 +114,101 @@ xrgn3 gn3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 xrfp3 fp3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 xrfn3 fn3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 
-* varactor bias from VDD
-xrdivtop VDD vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=6  $ string top, 0.9 of VDD on vbias2
-xrdivmid vbias2 vbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=9  $ string middle, 0.75 of VDD on vbias1
-xrdivbot vbias1 vfoot VSS sky130_fd_pr__res_high_po w=0.35 l=45  $ string bottom, about 33 uA through the string
-xdivsw vfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ opens the string in standby, small against the 46 kohm leg
-xcbias1 vbias1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ quiets the string against supply noise
-xcbias2 vbias2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ as cbias1
+* varactor bias
+* Every well follows its own replica, so the C-V curves stay put on VCTRL and VTRK.
+xdiode vjunc vjunc vjunc vfoot sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.2  $ its p+ to well drop lowers every tap as the part warms, against the coil copper
+xrdiv0 vdiv1 vjunc VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv1 vdiv2 vdiv1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv2 vdiv3 vdiv2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv3 vdiv4 vdiv3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv4 vdiv5 vdiv4 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv5 vdiv6 vdiv5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv6 vdiv7 vdiv6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv7 vdiv8 vdiv7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv8 vdiv9 vdiv8 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv9 vdiv10 vdiv9 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv10 vdiv11 vdiv10 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xrdiv11 VDD vdiv11 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
+xmref pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ sets the replica current with xrref, long for matching
+xrref0 pref vref1 VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ about 4 uA through xmref
+xrref1 vref1 vref2 VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ about 4 uA through xmref
+xrref2 vref2 vfoot VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ about 4 uA through xmref
+xmsrc2 vwell2 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ copies xmref into the follower
+xrep2 vfoot vdiv2 vwell2 vwell2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ same fingers as the varactors, adds their threshold to the tap
+xcwell2 vwell2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well bias against the tank swing
+xmsrc4 vwell4 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ copies xmref into the follower
+xrep4 vfoot vdiv4 vwell4 vwell4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ same fingers as the varactors, adds their threshold to the tap
+xcwell4 vwell4 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well bias against the tank swing
+xmsrc6 vwell6 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ copies xmref into the follower
+xrep6 vfoot vdiv6 vwell6 vwell6 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ same fingers as the varactors, adds their threshold to the tap
+xcwell6 vwell6 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well bias against the tank swing
+xmsrc8 vwell8 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ copies xmref into the follower
+xrep8 vfoot vdiv8 vwell8 vwell8 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ same fingers as the varactors, adds their threshold to the tap
+xcwell8 vwell8 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well bias against the tank swing
+xdivsw vfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ opens the string in standby
 
 * varactor gate feed
-xriso VCTRL vgate VSS sky130_fd_pr__res_high_po w=0.35 l=5.5  $ about 5 kohm, floats the gate node at the common-mode resonance
+xriso VCTRL vgate VSS sky130_fd_pr__res_high_po w=0.35 l=5.5  $ floats the gate node at the common-mode resonance
 
 * varactor section 1
-xccp1 TP vwp1 sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1  $ about four times the section's largest capacitance
-xvarp1 vwp1 vgate vwp1 vwp1 sky130_fd_pr__pfet_01v8_lvt w=16.6 l=0.5 nf=4 ad=2.41 as=3.61 pd=1.16 ps=9.46  $ lowest section, well at 0.75 of VDD
-xrwp1 vwp1 vbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 30 kohm, far above the coupling reactance
-xccn1 TN vwn1 sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1  $ matches ccp1
-xvarn1 vwn1 vgate vwn1 vwn1 sky130_fd_pr__pfet_01v8_lvt w=16.6 l=0.5 nf=4 ad=2.41 as=3.61 pd=1.16 ps=9.46  $ matches xvarp1
-xrwn1 vwn1 vbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ as rwp1
+xcmp1 TP vmp1 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
+xvmp1 vmp1 vgate vmp1 vmp1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
+xrmp1 vmp1 vwell2 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xcmn1 TN vmn1 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
+xvmn1 vmn1 vgate vmn1 vmn1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
+xrmn1 vmn1 vwell2 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
 
 * varactor section 2
-xccp2 TP vwp2 sky130_fd_pr__cap_mim_m3_1 w=10.68 l=10.68  $ about four times the section's largest capacitance
-xvarp2 vwp2 vgate vwp2 vwp2 sky130_fd_pr__pfet_01v8_lvt w=14.9 l=0.5 nf=4 ad=2.16 as=3.24 pd=1.16 ps=8.61  $ middle section, well at 0.9 of VDD
-xrwp2 vwp2 vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 30 kohm, far above the coupling reactance
-xccn2 TN vwn2 sky130_fd_pr__cap_mim_m3_1 w=10.68 l=10.68  $ matches ccp2
-xvarn2 vwn2 vgate vwn2 vwn2 sky130_fd_pr__pfet_01v8_lvt w=14.9 l=0.5 nf=4 ad=2.16 as=3.24 pd=1.16 ps=8.61  $ matches xvarp2
-xrwn2 vwn2 vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ as rwp2
+xcmp2 TP vmp2 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
+xvmp2 vmp2 vgate vmp2 vmp2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
+xrmp2 vmp2 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xcmn2 TN vmn2 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
+xvmn2 vmn2 vgate vmn2 vmn2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
+xrmn2 vmn2 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
 
 * varactor section 3
-xccp3 TP vwp3 sky130_fd_pr__cap_mim_m3_1 w=13.36 l=13.36  $ about four times the section's largest capacitance
-xvarp3 vwp3 vgate vwp3 vwp3 sky130_fd_pr__pfet_01v8_lvt w=23.2 l=0.5 nf=6 ad=3.36 as=4.49 pd=1.74 ps=9.47  $ top section, well at VDD, 1.4 times the others to hold the gain up at the top of the window
-xrwp3 vwp3 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 30 kohm, far above the coupling reactance
-xccn3 TN vwn3 sky130_fd_pr__cap_mim_m3_1 w=13.36 l=13.36  $ matches ccp3
-xvarn3 vwn3 vgate vwn3 vwn3 sky130_fd_pr__pfet_01v8_lvt w=23.2 l=0.5 nf=6 ad=3.36 as=4.49 pd=1.74 ps=9.47  $ matches xvarp3
-xrwn3 vwn3 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ as rwp3
+xcmp3 TP vmp3 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
+xvmp3 vmp3 vgate vmp3 vmp3 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
+xrmp3 vmp3 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xcmn3 TN vmn3 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
+xvmn3 vmn3 vgate vmn3 vmn3 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
+xrmn3 vmn3 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+
+* varactor section 4
+xcmp4 TP vmp4 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
+xvmp4 vmp4 vgate vmp4 vmp4 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
+xrmp4 vmp4 vwell8 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xcmn4 TN vmn4 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
+xvmn4 vmn4 vgate vmn4 vmn4 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
+xrmn4 vmn4 vwell8 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+
+* tracking varactor
+xrtf VTRK vtf VSS sky130_fd_pr__res_high_po w=0.35 l=50  $ floats the gate node in common mode
+xrtg VTRK vtg VSS sky130_fd_pr__res_high_po w=0.35 l=50  $ with xctg keeps the 4 GHz swing off VTRK
+xctg vtg VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ grounds the gate node at the tank frequencies, under 0.3 pF on VTRK
+xctfp1 TP vtfp1 sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55  $ about four times the varactor maximum
+xvtfp1 vtfp1 vtf vtfp1 vtfp1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ 0.5 um fingers as the main varactor
+xrtfp1 vtfp1 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xctfn1 TN vtfn1 sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55  $ about four times the varactor maximum
+xvtfn1 vtfn1 vtf vtfn1 vtfn1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ 0.5 um fingers as the main varactor
+xrtfn1 vtfn1 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xctfp2 TP vtfp2 sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55  $ about four times the varactor maximum
+xvtfp2 vtfp2 vtf vtfp2 vtfp2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ 0.5 um fingers as the main varactor
+xrtfp2 vtfp2 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xctfn2 TN vtfn2 sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55  $ about four times the varactor maximum
+xvtfn2 vtfn2 vtf vtfn2 vtfn2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ 0.5 um fingers as the main varactor
+xrtfn2 vtfn2 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xctgp1 TP vtgp1 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about four times the varactor maximum
+xvtgp1 vtgp1 vtg vtgp1 vtgp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.5 um fingers as the main varactor
+xrtgp1 vtgp1 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xctgn1 TN vtgn1 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about four times the varactor maximum
+xvtgn1 vtgn1 vtg vtgn1 vtgn1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.5 um fingers as the main varactor
+xrtgn1 vtgn1 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xctgp2 TP vtgp2 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about four times the varactor maximum
+xvtgp2 vtgp2 vtg vtgp2 vtgp2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.5 um fingers as the main varactor
+xrtgp2 vtgp2 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xctgn2 TN vtgn2 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about four times the varactor maximum
+xvtgn2 vtgn2 vtg vtgn2 vtgn2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.5 um fingers as the main varactor
+xrtgn2 vtgn2 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
 
 .ends vco_core
