@@ -17,17 +17,33 @@ set plate_resistor_l 20
 set inverter_pfet_w 1
 set inverter_nfet_w 0.5
 
-# Varactor sections: coupling cap side, varactor finger width and fingers, well bias
-set main_sections {
-    1 {11.1 4.15 4 vbias1}
-    2 {10.68 3.725 4 vbias2}
-    3 {13.36 3.8667 6 VDD}
-}
-set varactor_l 0.5
+# Varactors: coupling cap side and fingers of each kind of section, all on 0.5 um fingers
+set varactor_finger_w 0.5
+set varactor_l 0.35
+set sections {main {10.36 40} float {6.55 16} ground {8.02 24}}
+set main_wells {1 vwell2 2 vwell4 3 vwell6 4 vwell8}
+set tracking_wells {float1 vwell4 float2 vwell6 ground1 vwell4 ground2 vwell6}
 set well_resistor_l 33
-set filter_side 10
-set string_l {top 6 mid 9 bot 45}
+set feed_resistor_l 50
+set hold_side 10
+set well_cap_side 10
 set isolation_l 5.5
+
+# Varactor bias
+set string_units 12
+set string_l 7.5
+set wells {2 4 6 8}
+set reference_units 3
+set reference_l 100
+set reference_split 4
+set mirror_w 4
+set mirror_l 1
+set mirror_fingers 2
+set replica_w 4
+set replica_fingers 8
+set junction_w 10
+set junction_l 0.5
+set junction_fingers 2
 set enable_switch_w 4
 
 # Pair and fixed capacitors, um from the centre line
@@ -61,32 +77,36 @@ set series_bb {3 -3.1 2 -0.7 1 1.7 0 4.1}
 set inverter_pitch 2.4
 set cell_half 44.45
 
-# Varactor group places: coupling cap, varactor, well feed tab, jog depth, landing
-set main_places {
-    1 {6.4 6.4 5.95 22.6 5.95}
-    2 {20.35 13.2 15.3 22.6 6.65}
-    3 {35.41 21.3 29.0 23.3 7.35}
-}
-set well_resistor_x 24.1
-set bias_head_x 40.9
+# Varactor bands, top of each cap row and the first varactor row
+set cap_inner 0.8
+set cap_gap 3.05
+set track_top -70.0
+set track_rows -80.0
+set main_top -115.0
+set main_second -127.96
+set main_rows -141.6
+set row_pitch 4.0
+set riser {40.3 42.0}
 
-# Room for a second varactor group a side, above the main group
-# The band between the bank tracks and the main group is left empty, and the tank riser and edge rails cross it. Its edges on metal3 are free for the new pins.
-set spare_band 30.0
-set main_top [expr {-70.0 - $spare_band}]
+# Well resistor arrays and the tracking gate feed
+set array_centre 21.5
+set array_pitch 0.83
+set track_array -96.45
+set feed_array -100.36
+set hold_top -102.6
+set main_array -158.0
 
-# Rows below the top of the main group
-set gate_drop 14.1
-set feed_drop 15.3
-set varactor_drop 18.6
-set well_drop 27.4
-set bias_drops {vbias1 30.0 vbias2 30.8 VDD 31.6}
-set filter_drop 20.0
-set isolation_drop 20.6
-set string_drop 33.2
-set cell_drop 34.6
-set string_y [expr {$main_top - $string_drop}]
-set cell_bottom [expr {$main_top - $cell_drop}]
+# Well lines run down both edges on metal3, and the supply comes down on metal4 beside them
+set spine_x {vwell2 41.35 vwell4 42.05 vwell6 42.75 vwell8 43.45}
+set supply_x {42.6 43.6}
+
+# Bias block: device row, line channel and resistor row
+set device_y -167.5
+set channel_top -173.1
+set channel_pitch 0.7
+set lines {VSS vwell2 vwell4 vwell6 vwell8 pref VDD vfoot vjunc vdiv2 vdiv4 vdiv6 vdiv8}
+set resistor_row -189.0
+set cell_bottom -196.5
 
 # Convert um to internal units
 proc grid {v} {return [expr {round($v * 200.0)}]}
@@ -518,94 +538,164 @@ proc bank_bit {side net bit places switch_w resistor_l} {
     }
 }
 
-# Draw a varactor group: coupling caps, varactors and their well resistors
-proc varactor_group {side net top sections places varactor_l resistor_l} {
-    global gate_drop feed_drop varactor_drop well_drop bias_drops well_resistor_x bias_head_x tank_bus
-    set varactor_y [expr {$top - $varactor_drop}]
-    set well_y [expr {$top - $well_drop}]
-    set feed_y [expr {$top - $feed_drop}]
-    set count [dict size $sections]
+# Place a row of caps under a metal5 bus to the tank
+# Each entry is a name, a side and the net of the top plate. A well cap lifts its top plate over its own bottom plate contact to a well line.
+proc cap_row {side top entries} {
+    global cap_inner cap_gap riser spine_x cell_half
+    set edge $cap_inner
+    set places {}
+    set first ""
+    foreach {name w net} $entries {
+        set d [expr {$edge + $w / 2.0}]
+        cap [mim $w] $name $side $d [expr {$top - $w / 2.0}]
+        set edge [expr {$edge + $w + $cap_gap}]
+        lappend places $d
+        if {$net eq "tank"} {
+            side_rect $side m4 [expr {$d - 0.8}] [expr {$top - 0.5}] [expr {$d + 0.8}] [expr {$top + 1.5}]
+            side_via $side via4 [expr {$d - 0.59}] [expr {$top + 0.2}] [expr {$d + 0.59}] [expr {$top + 1.38}]
+            if {$first eq ""} {set first $d}
+            continue
+        }
+        set outer [expr {$d + $w / 2.0}]
+        side_rect $side m4 [expr {$outer - 2.0}] [expr {$top - 0.5}] [expr {$outer - 0.4}] [expr {$top + 1.1}]
+        side_rect $side m4 [expr {$outer - 2.0}] [expr {$top + 0.5}] 40.16 [expr {$top + 1.1}]
+        side_via $side via3 39.77 [expr {$top + 0.64}] 40.09 [expr {$top + 0.96}]
+        side_rect $side m3 39.68 [expr {$top + 0.55}] 40.18 [expr {$top + 1.05}]
+        set x [expr {$side * 39.93}]
+        dot via2 $x [expr {$top + 0.8}]
+        set spine [expr {$side * [dict get $spine_x $net]}]
+        rect m2 $x [expr {$top + 0.6}] $spine [expr {$top + 1.0}]
+        dot via2 $spine [expr {$top + 0.8}]
 
-    # Place the coupling capacitors
-    foreach {j size} $sections {
-        set w [lindex $size 0]
-        set d [lindex [dict get $places $j] 0]
-        set y [expr {$top - $w / 2.0}]
-        cap [mim $w] xcc[tag $net]$j $side $d $y
-        side_rect $side m4 [expr {$d - 0.8}] [expr {$y + $w / 2.0 - 0.5}] [expr {$d + 0.8}] [expr {$top + 1.5}]
-        side_via $side via4 [expr {$d - 0.59}] [expr {$top + 0.2}] [expr {$d + 0.59}] [expr {$top + 1.38}]
+        # Ground the bottom plate at the edge rail
+        set contact [expr {$side * ($outer + 1.41)}]
+        dot via2 $contact [expr {$top - $w / 2.0}]
+        rect m2 $contact [expr {$top - $w / 2.0 - 0.2}] [expr {$side * $cell_half}] [expr {$top - $w / 2.0 + 0.2}]
     }
+    side_rect $side m5 [expr {$first - 0.8}] [expr {$top + 0.05}] [lindex $riser 1] [expr {$top + 1.65}]
+    return $places
+}
 
-    # Join the section plates to the tank bus
-    side_rect $side m5 5.6 [expr {$top + 0.05}] 42.0 [expr {$top + 1.65}]
-    side_rect $side m5 40.3 [expr {$top + 0.05}] 42.0 [lindex $tank_bus 1]
+# Place a varactor on its row and strap it
+# Diffusion, ring and well are one node, so a metal1 sheet over the fingers joins them. The gate bar runs on metal2 to the centre line.
+proc varactor {side name d y nf route} {
+    global varactor_finger_w varactor_l
+    set half [expr {$nf * 0.32 + 0.835}]
+    set x [expr {$side * min(max($d, 0.68 + $half), 43.0 - $half)}]
+    place [device sky130_fd_pr__pfet_01v8_lvt w $varactor_finger_w l $varactor_l nf $nf viagl 100 viagr 100] $name $x $y
+    set reach [expr {$nf * 0.32 + 0.6}]
+    rect m1 [expr {$x - $reach}] [expr {$y - 0.25}] [expr {$x + $reach}] [expr {$y + 0.25}]
+    set span [expr {($nf - 1) * 0.32 + 0.155}]
+    foreach sign {1 -1} {
+        set mid [expr {$y + $sign * 0.585}]
+        via via1 [expr {$x - $span + 0.03}] [expr {$mid - 0.13}] [expr {$x + $span - 0.03}] [expr {$mid + 0.13}] 0.03
+    }
+    foreach end {-1 1} {
+        set edge [expr {$x + $end * $span}]
+        rect m2 $edge [expr {$y - 0.745}] [expr {$edge - $end * 0.3}] [expr {$y + 0.745}]
+    }
+    rect m2 [expr {$x - $side * $span}] [expr {$y + 0.425}] 0 [expr {$y + 0.745}]
 
-    # Place the varactors
-    set gate_y [expr {$top - $gate_drop}]
-    side_rect $side m2 0 [expr {$gate_y - 0.2}] 42.8 [expr {$gate_y + 0.2}]
-    set resistor [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $resistor_l nx $count [outer_tap $side] 100]
-    place $resistor xrw[tag $net] [expr {$side * $well_resistor_x}] $well_y [expr {$side < 0 ? 90 : 270}]
+    # Land the well route
+    set rx [expr {$side * $route}]
+    via via1 [expr {$rx - 0.13}] [expr {$y - 0.13}] [expr {$rx + 0.13}] [expr {$y + 0.13}]
+    dot via2 $rx $y
+}
+
+# Place a side's well resistors, turned, and ground their ring
+proc well_array {side name y count} {
+    global well_resistor_l array_centre array_pitch cell_half
+    set cell [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $well_resistor_l nx $count [outer_tap $side] 100]
+    place $cell $name [expr {$side * $array_centre}] $y [expr {$side < 0 ? 90 : 270}]
+    set half [expr {($count - 1) / 2.0 * $array_pitch + 0.825}]
+    side_rect $side m1 [expr {$array_centre + $well_resistor_l / 2.0 + 2.0}] [expr {$y + $half - 0.2}] [expr {$cell_half - 0.12}] [expr {$y + $half + 0.03}]
+    side_via $side via1 [expr {$cell_half - 0.38}] [expr {$y + $half - 0.215}] [expr {$cell_half - 0.12}] [expr {$y + $half + 0.045}] {0.03 0.03}
+}
+
+# Join one row of a well array to its section route and its well line
+proc well_row {side y route well} {
+    global well_resistor_l array_centre spine_x
+    set near [expr {$side * ($array_centre - $well_resistor_l / 2.0 - 1.0)}]
+    set far [expr {$side * ($array_centre + $well_resistor_l / 2.0 + 1.0)}]
+    set rx [expr {$side * $route}]
+    set spine [expr {$side * [dict get $spine_x $well]}]
+    foreach {head end} [list $near $rx $far $spine] {
+        via via1 [expr {$head - 0.13}] [expr {$y - 0.13}] [expr {$head + 0.13}] [expr {$y + 0.13}] {0.06 0.03}
+        rect m2 [expr {min($head, $end) - 0.2}] [expr {$y - 0.2}] [expr {max($head, $end) + 0.2}] [expr {$y + 0.2}]
+        dot via2 $end $y
+    }
+}
+
+# Run a metal3 route down from one point to another
+proc route {x y1 y2} {
+    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# Draw the tracking varactor of one side under the bank
+proc tracking_half {side net} {
+    global sections tracking_wells track_top track_rows row_pitch track_array array_pitch
+    set t [tag $net]
+    set entries {}
+    foreach {section well} $tracking_wells {
+        set kind [string range $section 0 end-1]
+        set index [string index $section end]
+        lappend entries xct[string index $kind 0]$t$index [lindex [dict get $sections $kind] 0] tank
+    }
+    set places [cap_row $side $track_top $entries]
+    set count [expr {[llength $tracking_wells] / 2}]
+    well_array $side xrt$t $track_array $count
     set row 0
-    foreach {j size} $sections {
-        lassign $size w finger_w nf bias
-        lassign [dict get $places $j] cap_d varactor_d tab jog landing
-        set x [expr {$side * $varactor_d}]
-        set cell [device sky130_fd_pr__pfet_01v8_lvt w $finger_w l $varactor_l nf $nf [outer_tap $side] 100]
-        place $cell xvar[tag $net]$j $x $varactor_y
-        varactor_strap $side $x $varactor_y $nf $finger_w
-        set gate_x [expr {$x + $side * 0.45}]
-        set gy [expr {$finger_w / 2.0 + 0.365}]
-        dot via2 $gate_x [expr {$varactor_y + $gy}]
-        dot via2 $gate_x [expr {$varactor_y - $gy}]
-        rect m3 [expr {$gate_x - 0.2}] [expr {$varactor_y - $gy - 0.2}] [expr {$gate_x + 0.2}] [expr {$varactor_y + $gy + 0.2}]
-        rect m2 [expr {$gate_x - 0.2}] [expr {$varactor_y + $gy}] [expr {$gate_x + 0.2}] $gate_y
-        set well_x [expr {$x - $side * 0.45}]
-        dot via2 $well_x $varactor_y
-
-        # Feed the well from its capacitor above and its resistor row below
-        set row_y [expr {$well_y + (($count - 1) / 2.0 - $row) * 0.83}]
-        set tab_x [expr {$side * $tab}]
-        set land_x [expr {$side * $landing}]
-        set jog_y [expr {$top - $jog}]
-        wire [list $tab_x [expr {$top - $w - 0.1}] $tab_x $feed_y $well_x $feed_y $well_x $jog_y $land_x $jog_y $land_x $row_y]
-        turned_head $land_x $row_y
-
-        # Take the far head to the well bias line
-        set head_x [expr {$side * ($bias_head_x + 0.7 * $row)}]
-        set line_y [expr {$top - [dict get $bias_drops $bias]}]
-        turned_head $head_x $row_y
-        rect m3 [expr {$head_x - 0.2}] [expr {$line_y - 0.2}] [expr {$head_x + 0.2}] $row_y
-        dot via2 $head_x $line_y
+    foreach {section well} $tracking_wells d $places {
+        if {$section eq ""} break
+        set kind [string range $section 0 end-1]
+        lassign [dict get $sections $kind] w nf
+        set y [expr {$track_rows - $row * $row_pitch}]
+        set array_y [expr {$track_array + (($count - 1) / 2.0 - $row) * $array_pitch}]
+        varactor $side xvt[string index $kind 0]$t[string index $section end] $d $y $nf $d
+        route [expr {$side * $d}] [expr {$track_top - $w - 0.1}] $array_y
+        well_row $side $array_y $d $well
         incr row
     }
-
-    # Ground the well resistor ring
-    side_rect $side m1 44.33 [expr {$well_y + 1.455}] 43.0 [expr {$well_y + 1.685}]
-    side_via $side via1 44.07 [expr {$well_y + 1.44}] 44.33 [expr {$well_y + 1.7}] {0.03 0.03}
 }
 
-# Place a string filter capacitor, top plate down to its bias line
-proc filter_half {side net top cap_side} {
-    global filter_drop bias_drops
-    set y [expr {$top - $filter_drop}]
-    cap [mim $cap_side] xc$net $side 36.6 $y
-    set riser [expr {$side * 36.0}]
-    set line_y [expr {$top - [dict get $bias_drops $net]}]
-    rect m4 [expr {$riser - 0.8}] [expr {$y - 7.0}] [expr {$riser + 0.8}] [expr {$y - 4.6}]
-    via via3 [expr {$riser - 0.16}] [expr {$y - 6.8}] [expr {$riser + 0.16}] [expr {$y - 6.48}]
-    rect m3 [expr {$riser - 0.23}] [expr {$line_y - 0.2}] [expr {$riser + 0.23}] [expr {$y - 6.41}]
-    dot via2 $riser $line_y
-
-    # Ground the bottom plate at the edge rail
-    side_rect $side m3 44.45 [expr {$y - 0.5}] 43.1 [expr {$y + 0.5}]
-    side_via $side via2 44.02 [expr {$y - 0.4}] 44.38 [expr {$y + 0.4}]
+# Draw the main varactor of one side in two cap rows
+# A section of the upper row reaches its varactor on metal2 under the lower row, because metal3 there would meet the lower plate.
+proc main_half {side net well_caps} {
+    global sections main_wells main_top main_second main_rows row_pitch main_array well_cap_side array_pitch
+    set t [tag $net]
+    lassign [dict get $sections main] w nf
+    set routes {}
+    foreach top [list $main_top $main_second] first {1 3} well_cap $well_caps {
+        set places [cap_row $side $top [list xcm$t$first $w tank xcm$t[expr {$first + 1}] $w tank xcwell[string range $well_cap 5 end] $well_cap_side $well_cap]]
+        foreach d [lrange $places 0 1] {
+            if {$top == $main_top} {
+                set x [expr {$side * ($d - 3.0)}]
+                dot via2 $x [expr {$top - $w - 0.3}]
+                rect m2 [expr {$x - 0.2}] [expr {$main_rows + 1.6}] [expr {$x + 0.2}] [expr {$top - $w - 0.3}]
+                dot via2 $x [expr {$main_rows + 1.6}]
+                lappend routes [expr {$d - 3.0}] [expr {$main_rows + 1.6}]
+            } else {
+                lappend routes $d [expr {$top - $w - 0.1}]
+            }
+        }
+    }
+    set count [expr {[llength $main_wells] / 2}]
+    well_array $side xrm$t $main_array $count
+    set row 0
+    foreach {section well} $main_wells {route_d start} $routes {
+        set y [expr {$main_rows - $row * $row_pitch}]
+        set array_y [expr {$main_array + (($count - 1) / 2.0 - $row) * $array_pitch}]
+        varactor $side xvm$t$section $route_d $y $nf $route_d
+        route [expr {$side * $route_d}] $start $array_y
+        well_row $side $array_y $route_d $well
+        incr row
+    }
 }
 
-# Draw one tank half: pair, fixed capacitor, bank and varactor group
-proc tank_half {side net filter_net} {
+# Draw one tank half: pair, fixed capacitor, bank and varactors
+proc tank_half {side net well_caps} {
     global pair_fingers pair_finger_w fixed_side bank_bits unit_side column_units bank_places
-    global ground_switch_w plate_resistor_l main_top main_sections main_places varactor_l well_resistor_l
-    global filter_side cell_bottom cell_half
+    global ground_switch_w plate_resistor_l cell_bottom cell_half riser main_second tank_bus
     puts "vco_core: tank half $net"
     pair_half $side $net $pair_fingers $pair_finger_w
     set fixed_x [fixed_half $side $net $fixed_side]
@@ -617,9 +707,11 @@ proc tank_half {side net filter_net} {
     # Run the pair ground rail down
     side_rect $side m2 21.0 -59.5 20.0 -8.0
 
-    # Place the varactor group and its filter capacitor
-    varactor_group $side $net $main_top $main_sections $main_places $varactor_l $well_resistor_l
-    filter_half $side $filter_net $main_top $filter_side
+    # Place the varactors and lift their buses to the tank bus
+    puts "vco_core: varactors $net"
+    tracking_half $side $net
+    main_half $side $net $well_caps
+    side_rect $side m5 [lindex $riser 0] [expr {$main_second + 0.05}] [lindex $riser 1] [lindex $tank_bus 1]
 
     # Run the edge ground rail
     side_rect $side m2 $cell_half $cell_bottom [expr {$cell_half - 0.5}] -68.4
@@ -640,8 +732,8 @@ foreach {net y} $tracks {
 
 # Draw both tank halves
 set upper {}
-set fixed_x [tank_half -1 TP vbias1]
-tank_half 1 TN vbias2
+set fixed_x [tank_half -1 TP {vwell2 vwell4}]
+tank_half 1 TN {vwell6 vwell8}
 
 # Stack the series switches
 puts "vco_core: series switches and inverters"
@@ -687,71 +779,237 @@ dot via2 5.1 -53.32
 drop 5.1 -53.35 VDD
 rect m1 -5.45 -58.74 4.4 -58.51
 
-# Place the isolation resistor
-puts "vco_core: bias string"
-set isolation_y [expr {$main_top - $isolation_drop}]
-set gate_y [expr {$main_top - $gate_drop}]
+# Join the varactor gate bars on the centre line
+# The floating and grounded tracking gates take one metal3 line each, just either side of the centre.
+puts "vco_core: varactor gates"
+set feed_upper [expr {$feed_array + 0.415}]
+set feed_lower [expr {$feed_array - 0.415}]
+set hold_y [expr {$hold_top - $hold_side / 2.0}]
+set row 0
+foreach {section well} $tracking_wells {
+    set x [expr {[string match float* $section] ? -0.35 : 0.35}]
+    dot via2 $x [expr {$track_rows - $row * $row_pitch + 0.585}]
+    incr row
+}
+route -0.35 [expr {$track_rows + 0.585}] $feed_upper
+route 0.35 [expr {$track_rows - 2 * $row_pitch + 0.585}] $hold_y
+set isolation_y [expr {$device_y + 1.0}]
+for {set row 0} {$row < [llength $main_wells] / 2} {incr row} {
+    dot via2 0 [expr {$main_rows - $row * $row_pitch + 0.585}]
+}
+route 0 [expr {$main_rows + 0.585}] [expr {$isolation_y + 3.75}]
+
+# Place the tracking gate feed resistors
+set feed_head [expr {$feed_resistor_l / 2.0 + 1.0}]
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $feed_resistor_l nx 2 viagl 100] xrtrk 0 $feed_array 90
+foreach y [list $feed_upper $feed_lower] x {-0.35 0.35} {
+    foreach head [list -$feed_head $feed_head] {
+        via via1 [expr {$head - 0.13}] [expr {$y - 0.13}] [expr {$head + 0.13}] [expr {$y + 0.13}] {0.06 0.03}
+    }
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$feed_head + 0.2}] [expr {$y + 0.2}]
+    dot via2 $x $y
+}
+set half [expr {0.415 + 0.825}]
+rect m1 -44.33 [expr {$feed_array + $half - 0.2}] [expr {-$feed_head - 1.0}] [expr {$feed_array + $half + 0.03}]
+via via1 -44.33 [expr {$feed_array + $half - 0.215}] -44.07 [expr {$feed_array + $half + 0.045}] {0.03 0.03}
+
+# Bring VTRK in on metal4 from the left edge
+rect m2 [expr {-$feed_head - 0.2}] [expr {$feed_lower - 0.2}] [expr {-$feed_head + 0.2}] [expr {$feed_upper + 0.2}]
+dot via2 -$feed_head $feed_array
+via via3 [expr {-$feed_head - 0.16}] [expr {$feed_array - 0.16}] [expr {-$feed_head + 0.16}] [expr {$feed_array + 0.16}]
+rect m3 [expr {-$feed_head - 0.25}] [expr {$feed_array - 0.25}] [expr {-$feed_head + 0.25}] [expr {$feed_array + 0.25}]
+rect m4 -$cell_half [expr {$feed_array - 0.3}] [expr {-$feed_head + 0.2}] [expr {$feed_array + 0.3}]
+
+# Place the gate hold cap beside the grounded gate line
+cap [mim $hold_side] xctg 1 [expr {2.0 + $hold_side / 2.0}] $hold_y
+rect m4 0.1 [expr {$hold_y - 0.8}] 2.6 [expr {$hold_y + 0.8}]
+via via3 0.19 [expr {$hold_y - 0.16}] 0.51 [expr {$hold_y + 0.16}]
+set contact [expr {2.0 + $hold_side + 1.41}]
+dot via2 $contact $hold_y
+rect m2 $contact [expr {$hold_y - 0.2}] $cell_half [expr {$hold_y + 0.2}]
+
+# Bias block
+puts "vco_core: varactor bias"
+proc line_y {net} {
+    return [expr {$::channel_top - [lsearch $::lines $net] * $::channel_pitch}]
+}
+
+# Run a metal3 drop from a device pad to its line
+proc to_line {x y net} {
+    dot via2 $x $y
+    route $x $y [line_y $net]
+    dot via2 $x [line_y $net]
+}
+
+# Lay the lines, the well lines out to the spines and the ground line to the rails
+foreach net $lines {
+    set y [line_y $net]
+    set reach [expr {[string match vwell* $net] ? 43.65 : ($net eq "VSS" ? $cell_half : ($net eq "VDD" ? 43.35 : 41.0))}]
+    rect m2 [expr {$net eq "VDD" ? -41.0 : -$reach}] [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
+}
+foreach {well x} $spine_x {
+    foreach side {-1 1} {
+        route [expr {$side * $x}] [expr {$track_array + 1.245}] [line_y $well]
+        dot via2 [expr {$side * $x}] [line_y $well]
+    }
+}
+
+# Bring the supply down on metal4 from the VDD track
+set supply [expr {([lindex $supply_x 0] + [lindex $supply_x 1]) / 2.0}]
+rect m4 [lindex $supply_x 0] [line_y VDD] [lindex $supply_x 1] [dict get $tracks VDD]
+foreach y [list [dict get $tracks VDD] [line_y VDD]] {
+    dot via2 $supply $y
+    via via3 [expr {$supply - 0.16}] [expr {$y - 0.16}] [expr {$supply + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$supply - 0.25}] [expr {$y - 0.25}] [expr {$supply + 0.25}] [expr {$y + 0.25}]
+}
+route $supply [line_y VDD] $cell_bottom
+
+# Place the mirror source for each well and its reference
+set mirror [device sky130_fd_pr__pfet_01v8_lvt w [expr {$mirror_w / double($mirror_fingers)}] l $mirror_l nf $mirror_fingers viagl 100 viagr 100]
+set x -38.4
+foreach name [concat xmref [lmap k $wells {string cat xmsrc $k}]] {
+    place $mirror $name $x $device_y
+    foreach end {-1 1} {
+        rect m1 [expr {$x + $end * 1.29}] [expr {$device_y - 0.3}] [expr {$x + $end * 1.86}] [expr {$device_y + 0.3}]
+    }
+    via via1 [expr {$x - 0.13}] [expr {$device_y - 0.4}] [expr {$x + 0.13}] [expr {$device_y + 0.4}] {0 0.03}
+    rect m1 [expr {$x - 1.125}] [expr {$device_y + 1.16}] [expr {$x + 1.125}] [expr {$device_y + 1.48}]
+    via via1 [expr {$x + 0.62}] [expr {$device_y + 1.19}] [expr {$x + 0.88}] [expr {$device_y + 1.45}] {0.06 0.03}
+    via via1 [expr {$x - 1.99}] [expr {$device_y - 0.13}] [expr {$x - 1.73}] [expr {$device_y + 0.13}] {0.03 0.06}
+    to_line [expr {$x - 1.86}] $device_y VDD
+    to_line [expr {$x + 0.75}] [expr {$device_y + 1.32}] pref
+    to_line $x $device_y [expr {$name eq "xmref" ? "pref" : "vwell[string range $name 5 end]"}]
+    set x [expr {$x + 5.55}]
+}
+
+# Place the isolation resistor on the gate line
 place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $isolation_l viagl 100] xriso 0 $isolation_y
-via via1 -0.13 [expr {$isolation_y + 4.5}] 0.13 [expr {$isolation_y + 4.76}] {0.03 0.06}
-rect m2 -0.2 [expr {$isolation_y + 4.5}] 0.2 $gate_y
-via via1 -0.13 [expr {$isolation_y - 4.4}] 0.13 [expr {$isolation_y - 4.14}] {0.03 0.06}
-dot via2 0 [expr {$isolation_y - 4.27}]
-set well_y [expr {$main_top - $well_drop}]
-rect m1 -5.1 [expr {$well_y + 1.455}] -0.625 [expr {$well_y + 1.685}]
-
-# Lay the bias lines
-foreach {net depth} $bias_drops {
-    set y [expr {$main_top - $depth}]
-    rect m2 [expr {$net eq "VDD" ? -42.5 : -42.8}] [expr {$y - 0.2}] [expr {$net eq "VDD" ? 43.7 : 42.8}] [expr {$y + 0.2}]
+foreach y [list [expr {$isolation_y + 3.75}] [expr {$isolation_y - 3.75}]] {
+    via via1 -0.13 [expr {$y - 0.13}] 0.13 [expr {$y + 0.13}] {0.06 0.03}
+    dot via2 0 $y
 }
-rect m2 43.2 $cell_bottom 43.7 [dict get $tracks VDD]
+route 0 [expr {$isolation_y - 3.75}] $cell_bottom
+via via1 -0.87 [expr {$isolation_y - 0.13}] -0.61 [expr {$isolation_y + 0.13}] {0.03 0.06}
+to_line -0.74 $isolation_y VSS
 
-# Chain the string resistors from the left edge
-set head -41.45
-set taps {}
-foreach {name left right} {top VDD vbias2 mid vbias2 vbias1 bot vbias1 vfoot} {
-    set l [dict get $string_l $name]
-    set x [expr {$head + $l / 2.0 + 1.0}]
-    place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $l viagl 100] xrdiv$name $x $string_y 90
-    set foot [expr {$x + $l / 2.0 + 1.0}]
-    lappend taps $head $left
-    if {$right ne "vfoot"} {lappend taps $foot $right}
-    set head [expr {$foot + 3.875}]
-}
-rect m1 -44.33 [expr {$string_y + 0.625}] 44.33 [expr {$string_y + 0.855}]
-foreach side {-1 1} {
-    side_via $side via1 44.33 [expr {$string_y + 0.61}] 44.07 [expr {$string_y + 0.87}] {0.03 0.03}
-}
-foreach {x net} $taps {
-    set line_y [expr {$main_top - [dict get $bias_drops $net]}]
-    turned_head $x $string_y
-    rect m3 [expr {$x - 0.2}] $string_y [expr {$x + 0.2}] [expr {$line_y - 0.2}]
-    dot via2 $x $line_y
+# Place the replica followers
+# Sources rise on metal2 to a bar above the ring, drains join on metal3, and the gate leaves from the lower gate bar.
+set replica [device sky130_fd_pr__pfet_01v8_lvt w [expr {$replica_w / double($replica_fingers)}] l $varactor_l nf $replica_fingers viagl 100]
+set span [expr {($replica_fingers - 1) * 0.32 + 0.155}]
+set x 5.0
+foreach k $wells {
+    place $replica xrep$k $x $device_y
+    set edge [expr {$replica_fingers * 0.32}]
+    rect m1 [expr {$x - $edge - 0.7}] [expr {$device_y - 0.25}] [expr {$x - $edge}] [expr {$device_y + 0.25}]
+    for {set i 0} {$i <= $replica_fingers} {incr i} {
+        set sx [expr {$x + ($i - $replica_fingers / 2.0) * 0.64}]
+        via via1 [expr {$sx - 0.13}] [expr {$device_y - 0.13}] [expr {$sx + 0.13}] [expr {$device_y + 0.13}] {0 0.03}
+        if {$i % 2} {
+            dot via2 $sx $device_y
+        } else {
+            rect m2 [expr {$sx - 0.13}] [expr {$device_y - 0.16}] [expr {$sx + 0.13}] [expr {$device_y + 1.8}]
+        }
+    }
+    rect m2 [expr {$x - $edge - 0.55}] [expr {$device_y + 1.5}] [expr {$x + $edge + 0.13}] [expr {$device_y + 1.8}]
+    set drain [expr {$edge - 0.64}]
+    rect m3 [expr {$x - $drain - 0.2}] [expr {$device_y - 0.2}] [expr {$x + $drain + 0.2}] [expr {$device_y + 0.2}]
+    rect m1 [expr {$x - $span}] [expr {$device_y - 0.745}] [expr {$x + 2.89}] [expr {$device_y - 0.425}]
+    rect m1 [expr {$x - $span}] [expr {$device_y + 0.425}] [expr {$x + $span}] [expr {$device_y + 0.745}]
+    via via1 [expr {$x + 2.57}] [expr {$device_y - 0.715}] [expr {$x + 2.83}] [expr {$device_y - 0.455}] {0.06 0.03}
+    to_line [expr {$x - 2.75}] [expr {$device_y + 1.65}] vwell$k
+    route [expr {$x - $drain}] $device_y [line_y vfoot]
+    dot via2 [expr {$x - $drain}] [line_y vfoot]
+    to_line [expr {$x + 2.7}] [expr {$device_y - 0.585}] vdiv$k
+    set x [expr {$x + 8.1}]
 }
 
-# Place the string switch turned at the end of the string
-place [device sky130_fd_pr__nfet_01v8 w $enable_switch_w l $gate_l nf 1 botc 0 viagb 100] xdivsw 37.4 $string_y 90
-rect m1 34.655 [expr {$string_y + 0.105}] 35.3 [expr {$string_y + 0.335}]
-via via1 36.5 [expr {$string_y - 0.35}] 36.76 [expr {$string_y - 0.09}] {0.06 0}
-via via1 [expr {$foot - 0.13}] [expr {$string_y - 0.13}] [expr {$foot + 0.13}] [expr {$string_y + 0.13}] {0.06 0.03}
-rect m2 [expr {$foot - 0.2}] [expr {$string_y - 0.38}] 36.82 [expr {$string_y + 0.16}]
-rect m1 39.4 [expr {$string_y - 0.145}] 40.9 [expr {$string_y + 0.145}]
-via via1 40.5 [expr {$string_y - 0.13}] 40.76 [expr {$string_y + 0.13}] {0.06 0.03}
-rect m2 40.43 $cell_bottom 40.83 [expr {$string_y + 0.19}]
+# Place the junction diode, its well on the foot of the string
+set junction [device sky130_fd_pr__pfet_01v8_lvt w [expr {$junction_w / double($junction_fingers)}] l $junction_l nf $junction_fingers viagl 100 viagr 100]
+set x 35.7
+place $junction xdiode $x $device_y
+set top [expr {$junction_w / $junction_fingers / 2.0}]
+rect m1 [expr {$x - 0.905}] [expr {$device_y - $top}] [expr {$x + 0.905}] [expr {$device_y + $top}]
+rect m1 [expr {$x - 0.625}] [expr {$device_y + $top + 0.175}] [expr {$x + 0.625}] [expr {$device_y + $top + 0.495}]
+via via1 [expr {$x + 0.27}] [expr {$device_y + $top + 0.205}] [expr {$x + 0.53}] [expr {$device_y + $top + 0.465}] {0.06 0.03}
+via via1 [expr {$x + 0.27}] [expr {$device_y - 0.13}] [expr {$x + 0.53}] [expr {$device_y + 0.13}]
+rect m2 [expr {$x + 0.2}] $device_y [expr {$x + 0.6}] [expr {$device_y + $top + 0.335}]
+to_line [expr {$x + 0.4}] $device_y vjunc
+via via1 [expr {$x - 1.49}] [expr {$device_y - 0.13}] [expr {$x - 1.23}] [expr {$device_y + 0.13}] {0.03 0.06}
+to_line [expr {$x - 1.36}] $device_y vfoot
 
-# Bring VCTRL down
-rect m3 -0.2 $cell_bottom 0.2 [expr {$isolation_y - 4.13}]
+# Place the string switch, gate straight down to EN
+set x 39.2
+set half [expr {$enable_switch_w / 2.0}]
+place [device sky130_fd_pr__nfet_01v8 w $enable_switch_w l $gate_l nf 1 viagl 100] xdivsw $x $device_y
+rect m1 [expr {$x - 0.79}] [expr {$device_y - 0.3}] [expr {$x - 0.22}] [expr {$device_y + 0.3}]
+via via1 [expr {$x + 0.09}] [expr {$device_y - 0.4}] [expr {$x + 0.35}] [expr {$device_y + 0.4}] {0 0.03}
+rect m2 [expr {$x + 0.09}] [expr {$device_y - 0.2}] [expr {$x + 0.9}] [expr {$device_y + 0.2}]
+to_line [expr {$x + 0.9}] $device_y vfoot
+via via1 [expr {$x - 0.13}] [expr {$device_y + $half + 0.23}] [expr {$x + 0.13}] [expr {$device_y + $half + 0.49}] {0.06 0.03}
+dot via2 $x [expr {$device_y + $half + 0.36}]
+route $x [expr {$device_y + $half + 0.36}] $cell_bottom
+rect m1 [expr {$x - 0.145}] [expr {$device_y - $half - 0.55}] [expr {$x + 0.145}] [expr {$device_y - $half - 0.16}]
+via via1 [expr {$x - 0.92}] [expr {$device_y - 1.63}] [expr {$x - 0.66}] [expr {$device_y - 1.37}] {0.03 0.06}
+rect m2 [expr {$x - 0.92}] [expr {$device_y - 1.7}] $cell_half [expr {$device_y - 1.3}]
+
+# Place the reference resistors as one folded array
+# The three reference resistors are drawn in pieces, because their 300 um in a row is longer than the cell.
+set pieces [expr {$reference_units * $reference_split}]
+set piece_l [expr {$reference_l / double($reference_split)}]
+set x 18.0
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $piece_l nx $pieces viagl 100] xrref $x $resistor_row 90
+set tip [expr {$piece_l / 2.0 + 1.8}]
+for {set i 0} {$i < $pieces - 1} {incr i} {
+    set y1 [expr {$resistor_row + (($pieces - 1) / 2.0 - $i) * 0.83}]
+    set end [expr {$i % 2 ? -1 : 1}]
+    rect m1 [expr {$x + $end * $tip - 0.15}] [expr {$y1 - 0.83 - 0.125}] [expr {$x + $end * $tip + 0.15}] [expr {$y1 + 0.125}]
+}
+set head [expr {$piece_l / 2.0 + 1.0}]
+foreach y [list [expr {$resistor_row + ($pieces - 1) / 2.0 * 0.83}] [expr {$resistor_row - ($pieces - 1) / 2.0 * 0.83}]] \
+        hx [list [expr {$x - $head}] [expr {$x - $head + 0.7}]] net {pref vfoot} {
+    via via1 [expr {$hx - 0.13}] [expr {$y - 0.13}] [expr {$hx + 0.13}] [expr {$y + 0.13}] {0.06 0.03}
+    to_line $hx $y $net
+}
+set half [expr {($pieces - 1) / 2.0 * 0.83 + 0.825}]
+via via1 [expr {$x - 9.13}] [expr {$resistor_row + $half - 0.215}] [expr {$x - 8.87}] [expr {$resistor_row + $half + 0.045}] {0.06 0.03}
+to_line [expr {$x - 9.0}] [expr {$resistor_row + $half - 0.085}] VSS
+
+# Place the tap string as one folded array, taps at the top
+set x -9.0
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $string_l nx $string_units viagl 100] xrdiv $x $resistor_row
+set tip [expr {$string_l / 2.0 + 1.9}]
+set taps [dict create 0 vjunc [expr {$string_units - 1}] VDD]
+for {set i 0} {$i < $string_units - 1} {incr i} {
+    set x1 [expr {$x + ($i - ($string_units - 1) / 2.0) * 0.83}]
+    set end [expr {$i % 2 ? 1 : -1}]
+    rect m1 [expr {$x1 - 0.125}] [expr {$resistor_row + $end * $tip - 0.16}] [expr {$x1 + 0.955}] [expr {$resistor_row + $end * $tip + 0.16}]
+    if {$end > 0 && [lsearch $wells [expr {$i + 1}]] >= 0} {
+        set tx [expr {$x1 + 0.415}]
+        via via1 [expr {$tx - 0.13}] [expr {$resistor_row + $tip - 0.13}] [expr {$tx + 0.13}] [expr {$resistor_row + $tip + 0.13}] {0.06 0.03}
+        to_line $tx [expr {$resistor_row + $tip}] vdiv[expr {$i + 1}]
+    }
+}
+foreach {i net} $taps {
+    set x1 [expr {$x + ($i - ($string_units - 1) / 2.0) * 0.83}]
+    set y [expr {$resistor_row + $string_l / 2.0 + 1.0}]
+    via via1 [expr {$x1 - 0.13}] [expr {$y - 0.13}] [expr {$x1 + 0.13}] [expr {$y + 0.13}] {0.03 0.06}
+    to_line $x1 $y $net
+}
+set half [expr {($string_units - 1) / 2.0 * 0.83 + 0.825}]
+via via1 [expr {$x - $half - 0.04}] [expr {$resistor_row - 0.13}] [expr {$x - $half + 0.22}] [expr {$resistor_row + 0.13}] {0.03 0.06}
+to_line [expr {$x - $half + 0.09}] $resistor_row VSS
 
 # Label the ports
 pin TP m5 [expr {-$fixed_x - 2.0}] 9.5 [expr {-$fixed_x + 2.0}] 10.5
 pin TN m5 [expr {$fixed_x - 2.0}] 9.5 [expr {$fixed_x + 2.0}] 10.5
 pin VCTRL m3 -0.2 $cell_bottom 0.2 [expr {$cell_bottom + 0.5}]
+pin VTRK m4 -$cell_half [expr {$feed_array - 0.3}] [expr {0.5 - $cell_half}] [expr {$feed_array + 0.3}]
 for {set bit 0} {$bit < $bank_bits} {incr bit} {
     set y [dict get $tracks B$bit]
     pin B$bit m2 -$cell_half [expr {$y - 0.2}] -43.6 [expr {$y + 0.2}]
 }
-pin EN m2 40.43 $cell_bottom 40.83 [expr {$cell_bottom + 0.5}]
-pin VDD m2 43.2 $cell_bottom 43.7 [expr {$cell_bottom + 0.5}]
+pin EN m3 39.0 $cell_bottom 39.4 [expr {$cell_bottom + 0.5}]
+pin VDD m3 [expr {$supply - 0.2}] $cell_bottom [expr {$supply + 0.2}] [expr {$cell_bottom + 0.5}]
 pin VSS m2 -$cell_half $cell_bottom [expr {0.5 - $cell_half}] [expr {$cell_bottom + 0.5}]
 
 # Write the layout
