@@ -7,7 +7,7 @@ xpairp TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd
 xpairn TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd=23.2 ps=33.2  $ matches xpairp
 
 * fixed tank capacitance
-xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ with the drawn wiring, places the top band near 4.2 GHz at tt and holds the common-mode ratio under 2.2
+xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ with the drawn wiring and the tracking varactor at mid-code, places the top band near 4.3 GHz at tt
 xcfixgn TN VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ matches cfixgp
 
 * bank bit 0
@@ -114,101 +114,128 @@ xrgn3 gn3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 xrfp3 fp3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 xrfn3 fn3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 
-* varactor bias
-* Every well follows its own replica, so the C-V curves stay put on VCTRL and VTRK.
-xdiode vjunc vjunc vjunc vfoot sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.2  $ its p+ to well drop lowers every tap as the part warms, against the coil copper
-xrdiv0 vdiv1 vjunc VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv1 vdiv2 vdiv1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv2 vdiv3 vdiv2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv3 vdiv4 vdiv3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv4 vdiv5 vdiv4 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv5 vdiv6 vdiv5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv6 vdiv7 vdiv6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv7 vdiv8 vdiv7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv8 vdiv9 vdiv8 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv9 vdiv10 vdiv9 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv10 vdiv11 vdiv10 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xrdiv11 VDD vdiv11 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ string unit, about 0.1 V a step at 1.8 V
-xmref pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ sets the replica current with xrref, long for matching
-xrref0 pref vref1 VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ about 4 uA through xmref
-xrref1 vref1 vref2 VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ about 4 uA through xmref
-xrref2 vref2 vfoot VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ about 4 uA through xmref
-xmsrc2 vwell2 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ copies xmref into the follower
-xrep2 vfoot vdiv2 vwell2 vwell2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ same fingers as the varactors, adds their threshold to the tap
-xcwell2 vwell2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well bias against the tank swing
-xmsrc4 vwell4 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ copies xmref into the follower
-xrep4 vfoot vdiv4 vwell4 vwell4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ same fingers as the varactors, adds their threshold to the tap
-xcwell4 vwell4 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well bias against the tank swing
-xmsrc6 vwell6 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ copies xmref into the follower
-xrep6 vfoot vdiv6 vwell6 vwell6 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ same fingers as the varactors, adds their threshold to the tap
-xcwell6 vwell6 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well bias against the tank swing
-xmsrc8 vwell8 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ copies xmref into the follower
-xrep8 vfoot vdiv8 vwell8 vwell8 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ same fingers as the varactors, adds their threshold to the tap
-xcwell8 vwell8 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well bias against the tank swing
+* varactor well bias
+* Each well is a string tap plus the threshold of a follower like the varactors, so the C-V curves
+* stay put on VCTRL and VTRK. The foot replica lowers the lower taps by a further 1 to 2 mV/K against the coil copper.
+xdiode vfoot vfoot vjunc vjunc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ diode replica at the string foot, lowers the taps as the part warms beyond what the followers track
+xrdiv0 vdiv1 vjunc VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv1 vdiv2 vdiv1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv2 vdiv3 vdiv2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv3 vdiv4 vdiv3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv4 vdiv5 vdiv4 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv5 vdiv6 vdiv5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv6 vdiv7 vdiv6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv7 vdiv8 vdiv7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv8 vdiv9 vdiv8 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv9 vdiv10 vdiv9 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv10 vdiv11 vdiv10 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xrdiv11 VDD vdiv11 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
+xmref pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ reference of the follower mirrors, long for matching
+xrref0 pref vref1 VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ with xmref about 4 uA
+xrref1 vref1 vref2 VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ with xmref about 4 uA
+xrref2 vref2 vfoot VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ with xmref about 4 uA
+xmsrc1 vwell1 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ copies xmref, wide so that a well can rise to within 0.1 V of VDD
+xrep1 vfoot vdiv1 vwell1 vwell1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ 0.5 um fingers like the varactors, adds their threshold to the tap
+xcwell1 vwell1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well against the swing coupled through the well resistors
+xmsrc3 vwell3 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ copies xmref, wide so that a well can rise to within 0.1 V of VDD
+xrep3 vfoot vdiv3 vwell3 vwell3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ 0.5 um fingers like the varactors, adds their threshold to the tap
+xcwell3 vwell3 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well against the swing coupled through the well resistors
+xmsrc5 vwell5 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ copies xmref, wide so that a well can rise to within 0.1 V of VDD
+xrep5 vfoot vdiv5 vwell5 vwell5 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ 0.5 um fingers like the varactors, adds their threshold to the tap
+xcwell5 vwell5 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well against the swing coupled through the well resistors
+xmsrc7 vwell7 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ copies xmref, wide so that a well can rise to within 0.1 V of VDD
+xrep7 vfoot vdiv7 vwell7 vwell7 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ 0.5 um fingers like the varactors, adds their threshold to the tap
+xcwell7 vwell7 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well against the swing coupled through the well resistors
+xmsrc9 vwell9 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ copies xmref, wide so that a well can rise to within 0.1 V of VDD
+xrep9 vfoot vdiv9 vwell9 vwell9 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ 0.5 um fingers like the varactors, adds their threshold to the tap
+xcwell9 vwell9 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well against the swing coupled through the well resistors
+xmsrc10 vwell10 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ copies xmref, wide so that a well can rise to within 0.1 V of VDD
+xrep10 vfoot vdiv10 vwell10 vwell10 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ 0.5 um fingers like the varactors, adds their threshold to the tap
+xcwell10 vwell10 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the well against the swing coupled through the well resistors
 xdivsw vfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ opens the string in standby
 
 * varactor gate feed
 xriso VCTRL vgate VSS sky130_fd_pr__res_high_po w=0.35 l=5.5  $ floats the gate node at the common-mode resonance
 
 * varactor section 1
-xcmp1 TP vmp1 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
-xvmp1 vmp1 vgate vmp1 vmp1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
-xrmp1 vmp1 vwell2 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xcmn1 TN vmn1 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
-xvmn1 vmn1 vgate vmn1 vmn1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
-xrmn1 vmn1 vwell2 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xcmp1 TP vmp1 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about 3.7 times the varactor maximum
+xvmp1 vmp1 vgate vmp1 vmp1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ edge section, larger because it has one neighbour to overlap
+xrmp1 vmp1 vwell1 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xcmn1 TN vmn1 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about 3.7 times the varactor maximum
+xvmn1 vmn1 vgate vmn1 vmn1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ edge section, larger because it has one neighbour to overlap
+xrmn1 vmn1 vwell1 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 
 * varactor section 2
-xcmp2 TP vmp2 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
-xvmp2 vmp2 vgate vmp2 vmp2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
-xrmp2 vmp2 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xcmn2 TN vmn2 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
-xvmn2 vmn2 vgate vmn2 vmn2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
-xrmn2 vmn2 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xcmp2 TP vmp2 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
+xvmp2 vmp2 vgate vmp2 vmp2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold
+xrmp2 vmp2 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xcmn2 TN vmn2 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
+xvmn2 vmn2 vgate vmn2 vmn2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold
+xrmn2 vmn2 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 
 * varactor section 3
-xcmp3 TP vmp3 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
-xvmp3 vmp3 vgate vmp3 vmp3 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
-xrmp3 vmp3 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xcmn3 TN vmn3 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
-xvmn3 vmn3 vgate vmn3 vmn3 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
-xrmn3 vmn3 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xcmp3 TP vmp3 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
+xvmp3 vmp3 vgate vmp3 vmp3 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold
+xrmp3 vmp3 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xcmn3 TN vmn3 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
+xvmn3 vmn3 vgate vmn3 vmn3 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold
+xrmn3 vmn3 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 
 * varactor section 4
-xcmp4 TP vmp4 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
-xvmp4 vmp4 vgate vmp4 vmp4 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
-xrmp4 vmp4 vwell8 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xcmn4 TN vmn4 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about four times the varactor maximum
-xvmn4 vmn4 vgate vmn4 vmn4 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.5 um fingers for the lowest threshold
-xrmn4 vmn4 vwell8 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+xcmp4 TP vmp4 sky130_fd_pr__cap_mim_m3_1 w=9.26 l=9.26  $ about 3.7 times the varactor maximum
+xvmp4 vmp4 vgate vmp4 vmp4 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=32 ad=2.32 as=2.46 pd=9.28 ps=10.9  $ 0.5 um fingers for the lowest threshold
+xrmp4 vmp4 vwell7 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xcmn4 TN vmn4 sky130_fd_pr__cap_mim_m3_1 w=9.26 l=9.26  $ about 3.7 times the varactor maximum
+xvmn4 vmn4 vgate vmn4 vmn4 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=32 ad=2.32 as=2.46 pd=9.28 ps=10.9  $ 0.5 um fingers for the lowest threshold
+xrmn4 vmn4 vwell7 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 
-* tracking varactor
-xrtf VTRK vtf VSS sky130_fd_pr__res_high_po w=0.35 l=50  $ floats the gate node in common mode
-xrtg VTRK vtg VSS sky130_fd_pr__res_high_po w=0.35 l=50  $ with xctg keeps the 4 GHz swing off VTRK
-xctg vtg VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ grounds the gate node at the tank frequencies, under 0.3 pF on VTRK
-xctfp1 TP vtfp1 sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55  $ about four times the varactor maximum
-xvtfp1 vtfp1 vtf vtfp1 vtfp1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ 0.5 um fingers as the main varactor
-xrtfp1 vtfp1 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xctfn1 TN vtfn1 sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55  $ about four times the varactor maximum
-xvtfn1 vtfn1 vtf vtfn1 vtfn1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ 0.5 um fingers as the main varactor
-xrtfn1 vtfn1 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xctfp2 TP vtfp2 sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55  $ about four times the varactor maximum
-xvtfp2 vtfp2 vtf vtfp2 vtfp2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ 0.5 um fingers as the main varactor
-xrtfp2 vtfp2 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xctfn2 TN vtfn2 sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55  $ about four times the varactor maximum
-xvtfn2 vtfn2 vtf vtfn2 vtfn2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ 0.5 um fingers as the main varactor
-xrtfn2 vtfn2 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xctgp1 TP vtgp1 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about four times the varactor maximum
-xvtgp1 vtgp1 vtg vtgp1 vtgp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.5 um fingers as the main varactor
-xrtgp1 vtgp1 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xctgn1 TN vtgn1 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about four times the varactor maximum
-xvtgn1 vtgn1 vtg vtgn1 vtgn1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.5 um fingers as the main varactor
-xrtgn1 vtgn1 vwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xctgp2 TP vtgp2 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about four times the varactor maximum
-xvtgp2 vtgp2 vtg vtgp2 vtgp2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.5 um fingers as the main varactor
-xrtgp2 vtgp2 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
-xctgn2 TN vtgn2 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about four times the varactor maximum
-xvtgn2 vtgn2 vtg vtgn2 vtgn2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.5 um fingers as the main varactor
-xrtgn2 vtgn2 vwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ far above the coupling reactance
+* varactor section 5
+xcmp5 TP vmp5 sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9  $ about 3.7 times the varactor maximum
+xvmp5 vmp5 vgate vmp5 vmp5 sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=72 ad=5.22 as=5.36 pd=20.9 ps=22.5  $ edge section, larger because it has one neighbour to overlap
+xrmp5 vmp5 vwell10 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xcmn5 TN vmn5 sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9  $ about 3.7 times the varactor maximum
+xvmn5 vmn5 vgate vmn5 vmn5 sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=72 ad=5.22 as=5.36 pd=20.9 ps=22.5  $ edge section, larger because it has one neighbour to overlap
+xrmn5 vmn5 vwell10 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+
+* tracking varactor, floating and grounded parts
+* The grounded part takes VTRK directly, so the tracking DAC filter and xctg hold its gates.
+xrtf VTRK vtf VSS sky130_fd_pr__res_high_po w=0.35 l=50  $ about 50 kohm, floats the gate node in common mode
+xctg VTRK VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 60 fF, grounds the gate node locally beside the tracking DAC filter
+xctfp1 TP vtfp1 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about 3.7 times the varactor maximum
+xvtfp1 vtfp1 vtf vtfp1 vtfp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.4 of its section, the floating share of the common-mode split
+xrtfp1 vtfp1 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctfn1 TN vtfn1 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about 3.7 times the varactor maximum
+xvtfn1 vtfn1 vtf vtfn1 vtfn1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.4 of its section, the floating share of the common-mode split
+xrtfn1 vtfn1 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctfp2 TP vtfp2 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
+xvtfp2 vtfp2 vtf vtfp2 vtfp2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.4 of its section, the floating share of the common-mode split
+xrtfp2 vtfp2 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctfn2 TN vtfn2 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
+xvtfn2 vtfn2 vtf vtfn2 vtfn2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.4 of its section, the floating share of the common-mode split
+xrtfn2 vtfn2 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctfp3 TP vtfp3 sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83  $ about 3.7 times the varactor maximum
+xvtfp3 vtfp3 vtf vtfp3 vtfp3 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=36 ad=2.61 as=2.75 pd=10.4 ps=12  $ 0.4 of its section, the floating share of the common-mode split
+xrtfp3 vtfp3 vwell9 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctfn3 TN vtfn3 sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83  $ about 3.7 times the varactor maximum
+xvtfn3 vtfn3 vtf vtfn3 vtfn3 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=36 ad=2.61 as=2.75 pd=10.4 ps=12  $ 0.4 of its section, the floating share of the common-mode split
+xrtfn3 vtfn3 vwell9 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctgp1 TP vtgp1 sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83  $ about 3.7 times the varactor maximum
+xvtgp1 vtgp1 VTRK vtgp1 vtgp1 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=36 ad=2.61 as=2.75 pd=10.4 ps=12  $ 0.6 of its section, the grounded share of the common-mode split
+xrtgp1 vtgp1 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctgn1 TN vtgn1 sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83  $ about 3.7 times the varactor maximum
+xvtgn1 vtgn1 VTRK vtgn1 vtgn1 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=36 ad=2.61 as=2.75 pd=10.4 ps=12  $ 0.6 of its section, the grounded share of the common-mode split
+xrtgn1 vtgn1 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctgp2 TP vtgp2 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about 3.7 times the varactor maximum
+xvtgp2 vtgp2 VTRK vtgp2 vtgp2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.6 of its section, the grounded share of the common-mode split
+xrtgp2 vtgp2 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctgn2 TN vtgn2 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about 3.7 times the varactor maximum
+xvtgn2 vtgn2 VTRK vtgn2 vtgn2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.6 of its section, the grounded share of the common-mode split
+xrtgn2 vtgn2 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctgp3 TP vtgp3 sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35  $ about 3.7 times the varactor maximum
+xvtgp3 vtgp3 VTRK vtgp3 vtgp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=48 ad=3.48 as=3.62 pd=13.9 ps=15.5  $ 0.6 of its section, the grounded share of the common-mode split
+xrtgp3 vtgp3 vwell9 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
+xctgn3 TN vtgn3 sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35  $ about 3.7 times the varactor maximum
+xvtgn3 vtgn3 VTRK vtgn3 vtgn3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=48 ad=3.48 as=3.62 pd=13.9 ps=15.5  $ 0.6 of its section, the grounded share of the common-mode split
+xrtgn3 vtgn3 vwell9 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 
 .ends vco_core
