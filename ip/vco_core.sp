@@ -7,8 +7,8 @@ xpairp TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd
 xpairn TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd=23.2 ps=33.2  $ matches xpairp
 
 * fixed tank capacitance
-xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ with the drawn wiring and the tracking varactor at mid-code, places the top band near 4.3 GHz at tt
-xcfixgn TN VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ matches cfixgp
+xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 12 um, pays for the tracking varactor in the top band and pulls the common-mode ratio below 2.2 at ff_cold
+xcfixgn TN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ matches cfixgp
 
 * bank bit 0
 xinvp0 bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter, drives bias resistors only
@@ -116,8 +116,8 @@ xrfn3 fn3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 
 * varactor well bias
 * Each well is a string tap plus the threshold of a follower like the varactors, so the C-V curves
-* stay put on VCTRL and VTRK. The foot replica lowers the lower taps by a further 1 to 2 mV/K against the coil copper.
-xdiode vfoot vfoot vjunc vjunc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ diode replica at the string foot, lowers the taps as the part warms beyond what the followers track
+* stay put on VCTRL and VTRK. The foot replica makes the taps fall about 1 mV/K against the coil copper.
+xdiode vfoot vfoot vjunc vjunc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ diode replica at the string foot, adds a falling temperature term to every tap
 xrdiv0 vdiv1 vjunc VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
 xrdiv1 vdiv2 vdiv1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
 xrdiv2 vdiv3 vdiv2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
@@ -167,26 +167,26 @@ xrmn1 vmn1 vwell1 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, fa
 
 * varactor section 2
 xcmp2 TP vmp2 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
-xvmp2 vmp2 vgate vmp2 vmp2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold
+xvmp2 vmp2 vgate vmp2 vmp2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold, so the top wells stay below VDD
 xrmp2 vmp2 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 xcmn2 TN vmn2 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
-xvmn2 vmn2 vgate vmn2 vmn2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold
+xvmn2 vmn2 vgate vmn2 vmn2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold, so the top wells stay below VDD
 xrmn2 vmn2 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 
 * varactor section 3
 xcmp3 TP vmp3 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
-xvmp3 vmp3 vgate vmp3 vmp3 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold
+xvmp3 vmp3 vgate vmp3 vmp3 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold, so the top wells stay below VDD
 xrmp3 vmp3 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 xcmn3 TN vmn3 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
-xvmn3 vmn3 vgate vmn3 vmn3 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold
+xvmn3 vmn3 vgate vmn3 vmn3 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.5 um fingers for the lowest threshold, so the top wells stay below VDD
 xrmn3 vmn3 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 
 * varactor section 4
 xcmp4 TP vmp4 sky130_fd_pr__cap_mim_m3_1 w=9.26 l=9.26  $ about 3.7 times the varactor maximum
-xvmp4 vmp4 vgate vmp4 vmp4 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=32 ad=2.32 as=2.46 pd=9.28 ps=10.9  $ 0.5 um fingers for the lowest threshold
+xvmp4 vmp4 vgate vmp4 vmp4 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=32 ad=2.32 as=2.46 pd=9.28 ps=10.9  $ 0.5 um fingers for the lowest threshold, so the top wells stay below VDD
 xrmp4 vmp4 vwell7 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 xcmn4 TN vmn4 sky130_fd_pr__cap_mim_m3_1 w=9.26 l=9.26  $ about 3.7 times the varactor maximum
-xvmn4 vmn4 vgate vmn4 vmn4 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=32 ad=2.32 as=2.46 pd=9.28 ps=10.9  $ 0.5 um fingers for the lowest threshold
+xvmn4 vmn4 vgate vmn4 vmn4 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=32 ad=2.32 as=2.46 pd=9.28 ps=10.9  $ 0.5 um fingers for the lowest threshold, so the top wells stay below VDD
 xrmn4 vmn4 vwell7 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 
 * varactor section 5
@@ -201,41 +201,41 @@ xrmn5 vmn5 vwell10 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, f
 * The grounded part takes VTRK directly, so the tracking DAC filter and xctg hold its gates.
 xrtf VTRK vtf VSS sky130_fd_pr__res_high_po w=0.35 l=50  $ about 50 kohm, floats the gate node in common mode
 xctg VTRK VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 60 fF, grounds the gate node locally beside the tracking DAC filter
-xctfp1 TP vtfp1 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about 3.7 times the varactor maximum
-xvtfp1 vtfp1 vtf vtfp1 vtfp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.4 of its section, the floating share of the common-mode split
+xctfp1 TP vtfp1 sky130_fd_pr__cap_mim_m3_1 w=6.13 l=6.13  $ about 3.7 times the varactor maximum
+xvtfp1 vtfp1 vtf vtfp1 vtfp1 sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 nf=14 ad=1.01 as=1.16 pd=4.06 ps=5.64  $ a quarter of its section, the floating share that holds the ratio over the codes
 xrtfp1 vtfp1 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctfn1 TN vtfn1 sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02  $ about 3.7 times the varactor maximum
-xvtfn1 vtfn1 vtf vtfn1 vtfn1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=24 ad=1.74 as=1.88 pd=6.96 ps=8.54  $ 0.4 of its section, the floating share of the common-mode split
+xctfn1 TN vtfn1 sky130_fd_pr__cap_mim_m3_1 w=6.13 l=6.13  $ about 3.7 times the varactor maximum
+xvtfn1 vtfn1 vtf vtfn1 vtfn1 sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 nf=14 ad=1.01 as=1.16 pd=4.06 ps=5.64  $ a quarter of its section, the floating share that holds the ratio over the codes
 xrtfn1 vtfn1 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctfp2 TP vtfp2 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
-xvtfp2 vtfp2 vtf vtfp2 vtfp2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.4 of its section, the floating share of the common-mode split
+xctfp2 TP vtfp2 sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95  $ about 3.7 times the varactor maximum
+xvtfp2 vtfp2 vtf vtfp2 vtfp2 sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=18 ad=1.3 as=1.45 pd=5.22 ps=6.8  $ a quarter of its section, the floating share that holds the ratio over the codes
 xrtfp2 vtfp2 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctfn2 TN vtfn2 sky130_fd_pr__cap_mim_m3_1 w=8.67 l=8.67  $ about 3.7 times the varactor maximum
-xvtfn2 vtfn2 vtf vtfn2 vtfn2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=28 ad=2.03 as=2.17 pd=8.12 ps=9.7  $ 0.4 of its section, the floating share of the common-mode split
+xctfn2 TN vtfn2 sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95  $ about 3.7 times the varactor maximum
+xvtfn2 vtfn2 vtf vtfn2 vtfn2 sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=18 ad=1.3 as=1.45 pd=5.22 ps=6.8  $ a quarter of its section, the floating share that holds the ratio over the codes
 xrtfn2 vtfn2 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctfp3 TP vtfp3 sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83  $ about 3.7 times the varactor maximum
-xvtfp3 vtfp3 vtf vtfp3 vtfp3 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=36 ad=2.61 as=2.75 pd=10.4 ps=12  $ 0.4 of its section, the floating share of the common-mode split
+xctfp3 TP vtfp3 sky130_fd_pr__cap_mim_m3_1 w=7.68 l=7.68  $ about 3.7 times the varactor maximum
+xvtfp3 vtfp3 vtf vtfp3 vtfp3 sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=22 ad=1.59 as=1.74 pd=6.38 ps=7.96  $ a quarter of its section, the floating share that holds the ratio over the codes
 xrtfp3 vtfp3 vwell9 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctfn3 TN vtfn3 sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83  $ about 3.7 times the varactor maximum
-xvtfn3 vtfn3 vtf vtfn3 vtfn3 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=36 ad=2.61 as=2.75 pd=10.4 ps=12  $ 0.4 of its section, the floating share of the common-mode split
+xctfn3 TN vtfn3 sky130_fd_pr__cap_mim_m3_1 w=7.68 l=7.68  $ about 3.7 times the varactor maximum
+xvtfn3 vtfn3 vtf vtfn3 vtfn3 sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=22 ad=1.59 as=1.74 pd=6.38 ps=7.96  $ a quarter of its section, the floating share that holds the ratio over the codes
 xrtfn3 vtfn3 vwell9 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctgp1 TP vtgp1 sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83  $ about 3.7 times the varactor maximum
-xvtgp1 vtgp1 VTRK vtgp1 vtgp1 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=36 ad=2.61 as=2.75 pd=10.4 ps=12  $ 0.6 of its section, the grounded share of the common-mode split
+xctgp1 TP vtgp1 sky130_fd_pr__cap_mim_m3_1 w=11.11 l=11.11  $ about 3.7 times the varactor maximum
+xvtgp1 vtgp1 VTRK vtgp1 vtgp1 sky130_fd_pr__pfet_01v8_lvt w=23 l=0.35 nf=46 ad=3.33 as=3.48 pd=13.3 ps=14.9  $ three quarters of its section, grounded through VTRK
 xrtgp1 vtgp1 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctgn1 TN vtgn1 sky130_fd_pr__cap_mim_m3_1 w=9.83 l=9.83  $ about 3.7 times the varactor maximum
-xvtgn1 vtgn1 VTRK vtgn1 vtgn1 sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=36 ad=2.61 as=2.75 pd=10.4 ps=12  $ 0.6 of its section, the grounded share of the common-mode split
+xctgn1 TN vtgn1 sky130_fd_pr__cap_mim_m3_1 w=11.11 l=11.11  $ about 3.7 times the varactor maximum
+xvtgn1 vtgn1 VTRK vtgn1 vtgn1 sky130_fd_pr__pfet_01v8_lvt w=23 l=0.35 nf=46 ad=3.33 as=3.48 pd=13.3 ps=14.9  $ three quarters of its section, grounded through VTRK
 xrtgn1 vtgn1 vwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctgp2 TP vtgp2 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about 3.7 times the varactor maximum
-xvtgp2 vtgp2 VTRK vtgp2 vtgp2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.6 of its section, the grounded share of the common-mode split
+xctgp2 TP vtgp2 sky130_fd_pr__cap_mim_m3_1 w=11.58 l=11.58  $ about 3.7 times the varactor maximum
+xvtgp2 vtgp2 VTRK vtgp2 vtgp2 sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=50 ad=3.62 as=3.77 pd=14.5 ps=16.1  $ three quarters of its section, grounded through VTRK
 xrtgp2 vtgp2 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctgn2 TN vtgn2 sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36  $ about 3.7 times the varactor maximum
-xvtgn2 vtgn2 VTRK vtgn2 vtgn2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=40 ad=2.9 as=3.04 pd=11.6 ps=13.2  $ 0.6 of its section, the grounded share of the common-mode split
+xctgn2 TN vtgn2 sky130_fd_pr__cap_mim_m3_1 w=11.58 l=11.58  $ about 3.7 times the varactor maximum
+xvtgn2 vtgn2 VTRK vtgn2 vtgn2 sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=50 ad=3.62 as=3.77 pd=14.5 ps=16.1  $ three quarters of its section, grounded through VTRK
 xrtgn2 vtgn2 vwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctgp3 TP vtgp3 sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35  $ about 3.7 times the varactor maximum
-xvtgp3 vtgp3 VTRK vtgp3 vtgp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=48 ad=3.48 as=3.62 pd=13.9 ps=15.5  $ 0.6 of its section, the grounded share of the common-mode split
+xctgp3 TP vtgp3 sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9  $ about 3.7 times the varactor maximum
+xvtgp3 vtgp3 VTRK vtgp3 vtgp3 sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=62 ad=4.5 as=4.64 pd=18 ps=19.6  $ three quarters of its section, grounded through VTRK
 xrtgp3 vtgp3 vwell9 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
-xctgn3 TN vtgn3 sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35  $ about 3.7 times the varactor maximum
-xvtgn3 vtgn3 VTRK vtgn3 vtgn3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=48 ad=3.48 as=3.62 pd=13.9 ps=15.5  $ 0.6 of its section, the grounded share of the common-mode split
+xctgn3 TN vtgn3 sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9  $ about 3.7 times the varactor maximum
+xvtgn3 vtgn3 VTRK vtgn3 vtgn3 sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=62 ad=4.5 as=4.64 pd=18 ps=19.6  $ three quarters of its section, grounded through VTRK
 xrtgn3 vtgn3 vwell9 VSS sky130_fd_pr__res_high_po w=0.35 l=33  $ about 33 kohm, far above the coupling reactance
 
 .ends vco_core
