@@ -8,7 +8,7 @@ drc off
 set gate_l 0.15
 set pair_finger_w 5
 set pair_fingers 40
-set fixed_side 9.5
+set fixed_side 12
 set bank_bits 4
 set unit_side {float 2.57 ground 3.31}
 set ground_switch_w 10.2
@@ -17,33 +17,38 @@ set plate_resistor_l 20
 set inverter_pfet_w 1
 set inverter_nfet_w 0.5
 
-# Varactors: coupling cap side and fingers of each kind of section, all on 0.5 um fingers
+# Varactor sections: coupling cap side, fingers and well
+# A varactor wider than split_fingers is drawn as equal parts on consecutive rows.
 set varactor_finger_w 0.5
 set varactor_l 0.35
-set sections {main {10.36 40} float {6.55 16} ground {8.02 24}}
-set main_wells {1 vwell2 2 vwell4 3 vwell6 4 vwell8}
-set tracking_wells {float1 vwell4 float2 vwell6 ground1 vwell4 ground2 vwell6}
+set split_fingers 48
+set main_sections {1 {10.36 40 vwell1} 2 {8.67 28 vwell3} 3 {8.67 28 vwell5} 4 {9.26 32 vwell7} 5 {13.9 72 vwell10}}
+set main_cap_rows {{1 2 3} {4 5}}
+set tracking_sections {f1 {6.13 14 vwell3} g1 {11.11 46 vwell3} f2 {6.95 18 vwell5} g2 {11.58 50 vwell5} f3 {7.68 22 vwell9} g3 {12.9 62 vwell9}}
+set tracking_cap_rows {{f1 g1} {f2 g2} {f3 g3}}
 set well_resistor_l 33
 set feed_resistor_l 50
-set hold_side 10
+set hold_side 5
 set well_cap_side 10
 set isolation_l 5.5
 
 # Varactor bias
 set string_units 12
 set string_l 7.5
-set wells {2 4 6 8}
+set wells {1 3 5 7 9 10}
+set well_cap_rows {{1 7} {3 9} {5 10}}
 set reference_units 3
 set reference_l 100
 set reference_split 4
-set mirror_w 4
+set mirror_w 8
 set mirror_l 1
-set mirror_fingers 2
+set mirror_fingers 4
 set replica_w 4
+set replica_l 0.35
 set replica_fingers 8
-set junction_w 10
-set junction_l 0.5
-set junction_fingers 2
+set junction_w 4
+set junction_l 0.35
+set junction_fingers 8
 set enable_switch_w 4
 
 # Pair and fixed capacitors, um from the centre line
@@ -77,36 +82,26 @@ set series_bb {3 -3.1 2 -0.7 1 1.7 0 4.1}
 set inverter_pitch 2.4
 set cell_half 44.45
 
-# Varactor bands, top of each cap row and the first varactor row
+# Varactor bands below the bank, from the top of the former spare band
 set cap_inner 0.8
 set cap_gap 3.05
+set cap_row_gap 2.6
 set track_top -70.0
-set track_rows -80.0
-set main_top -115.0
-set main_second -127.96
-set main_rows -141.6
 set row_pitch 4.0
 set riser {40.3 42.0}
-
-# Well resistor arrays and the tracking gate feed
 set array_centre 21.5
 set array_pitch 0.83
-set track_array -96.45
-set feed_array -100.36
-set hold_top -102.6
-set main_array -158.0
+set well_cap_inner 1.6
 
-# Well lines run down both edges on metal3, and the supply comes down on metal4 beside them
-set spine_x {vwell2 41.35 vwell4 42.05 vwell6 42.75 vwell8 43.45}
+# Well lines run down the edges on metal3, and the supply comes down on metal4 beside them
+set spine_x {vwell1 39.95 vwell3 40.65 vwell5 41.35 vwell7 42.05 vwell9 42.75 vwell10 43.45}
 set supply_x {42.6 43.6}
 
-# Bias block: device row, line channel and resistor row
-set device_y -167.5
-set channel_top -173.1
+# Bias block: devices above and below a channel of lines
+set upper_places {xrref -33.5 xmref -24.4 xmsrc1 -16.3 xmsrc3 -8.2 xmsrc5 4.9 xmsrc7 13.0 xmsrc9 21.1 xmsrc10 29.2 xdivsw 36.5}
+set lower_places {xrdiv -32.0 xrep1 -21.7 xrep3 -13.6 xrep5 -5.5 xrep7 2.6 xrep9 10.7 xrep10 18.8 xdiode 26.9}
 set channel_pitch 0.7
-set lines {VSS vwell2 vwell4 vwell6 vwell8 pref VDD vfoot vjunc vdiv2 vdiv4 vdiv6 vdiv8}
-set resistor_row -189.0
-set cell_bottom -196.5
+set lines {VSS VDD pref vwell1 vwell3 vwell5 vwell7 vwell9 vwell10 vfoot vjunc vdiv1 vdiv3 vdiv5 vdiv7 vdiv9 vdiv10}
 
 # Convert um to internal units
 proc grid {v} {return [expr {round($v * 200.0)}]}
@@ -264,41 +259,6 @@ proc head_via {x y} {
     via via1 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y - 0.19}] {0.03 0.06}
     via via2 [expr {$x - 0.14}] [expr {$y + 0.1}] [expr {$x + 0.14}] [expr {$y + 0.38}]
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.51}] [expr {$x + 0.2}] [expr {$y + 0.44}]
-}
-
-# Land metal3 on a turned resistor head
-proc turned_head {x y} {
-    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] {0.06 0.03}
-    dot via2 $x $y
-}
-
-# Run a metal3 wire through a list of corner points
-proc wire {points} {
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x2 eq ""} break
-        rect m3 [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
-    }
-}
-
-# Strap a varactor
-proc varactor_strap {side x y nf w} {
-    for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$x + ($i - $nf / 2.0) * 0.79}]
-        via via1 [expr {$sx - 0.13}] [expr {$y - 1.2}] [expr {$sx + 0.13}] [expr {$y + 1.2}] {0 0.03}
-    }
-    set edge [expr {$nf / 2.0 * 0.79 + 0.2}]
-    rect m2 [expr {$x - $edge}] [expr {$y - 1.3}] [expr {$x + $edge}] [expr {$y + 1.3}]
-    set ring [expr {$x + $side * ($nf / 2.0 * 0.79 + 0.57)}]
-    rect m2 [expr {$ring + $side * 0.2}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
-    via via1 [expr {$ring - 0.13}] [expr {$y - 0.13}] [expr {$ring + 0.13}] [expr {$y + 0.13}] {0.03 0.06}
-    set span [expr {($nf - 1) / 2.0 * 0.79 + 0.23}]
-    foreach sign {1 -1} {
-        set y1 [expr {$y + $sign * ($w / 2.0 + 0.205)}]
-        set y2 [expr {$y + $sign * ($w / 2.0 + 0.525)}]
-        rect m1 [expr {$x - $span}] $y1 [expr {$x + $span}] $y2
-        rect m2 [expr {$x - $span}] $y1 [expr {$x + $span}] $y2
-        via via1 [expr {$x - $span + 0.05}] [expr {($y1 + $y2) / 2.0 - 0.13}] [expr {$x + $span - 0.05}] [expr {($y1 + $y2) / 2.0 + 0.13}] 0.03
-    }
 }
 
 # Draw one half of the pair, its straps and its part of the tank bars
@@ -538,11 +498,11 @@ proc bank_bit {side net bit places switch_w resistor_l} {
     }
 }
 
-# Place a row of caps under a metal5 bus to the tank
-# Each entry is a name, a side and the net of the top plate. A well cap lifts its top plate over its own bottom plate contact to a well line.
-proc cap_row {side top entries} {
-    global cap_inner cap_gap riser spine_x cell_half
-    set edge $cap_inner
+# Place a row of caps, joining tank caps to a metal5 bus above the row
+# A well cap lifts its top plate over its own bottom plate contact to the well spine.
+proc cap_row {side top entries inner} {
+    global cap_gap riser spine_x cell_half
+    set edge $inner
     set places {}
     set first ""
     foreach {name w net} $entries {
@@ -557,11 +517,12 @@ proc cap_row {side top entries} {
             continue
         }
         set outer [expr {$d + $w / 2.0}]
+        set pad [expr {[lindex $spine_x 1] - 0.9}]
         side_rect $side m4 [expr {$outer - 2.0}] [expr {$top - 0.5}] [expr {$outer - 0.4}] [expr {$top + 1.1}]
-        side_rect $side m4 [expr {$outer - 2.0}] [expr {$top + 0.5}] 40.16 [expr {$top + 1.1}]
-        side_via $side via3 39.77 [expr {$top + 0.64}] 40.09 [expr {$top + 0.96}]
-        side_rect $side m3 39.68 [expr {$top + 0.55}] 40.18 [expr {$top + 1.05}]
-        set x [expr {$side * 39.93}]
+        side_rect $side m4 [expr {$outer - 2.0}] [expr {$top + 0.5}] [expr {$pad + 0.23}] [expr {$top + 1.1}]
+        side_via $side via3 [expr {$pad - 0.16}] [expr {$top + 0.64}] [expr {$pad + 0.16}] [expr {$top + 0.96}]
+        side_rect $side m3 [expr {$pad - 0.25}] [expr {$top + 0.55}] [expr {$pad + 0.25}] [expr {$top + 1.05}]
+        set x [expr {$side * $pad}]
         dot via2 $x [expr {$top + 0.8}]
         set spine [expr {$side * [dict get $spine_x $net]}]
         rect m2 $x [expr {$top + 0.6}] $spine [expr {$top + 1.0}]
@@ -572,7 +533,9 @@ proc cap_row {side top entries} {
         dot via2 $contact [expr {$top - $w / 2.0}]
         rect m2 $contact [expr {$top - $w / 2.0 - 0.2}] [expr {$side * $cell_half}] [expr {$top - $w / 2.0 + 0.2}]
     }
-    side_rect $side m5 [expr {$first - 0.8}] [expr {$top + 0.05}] [lindex $riser 1] [expr {$top + 1.65}]
+    if {$first ne ""} {
+        side_rect $side m5 [expr {$first - 0.8}] [expr {$top + 0.05}] [lindex $riser 1] [expr {$top + 1.65}]
+    }
     return $places
 }
 
@@ -612,7 +575,7 @@ proc well_array {side name y count} {
     side_via $side via1 [expr {$cell_half - 0.38}] [expr {$y + $half - 0.215}] [expr {$cell_half - 0.12}] [expr {$y + $half + 0.045}] {0.03 0.03}
 }
 
-# Join one row of a well array to its section route and its well line
+# Join one row of a well array to its section route and its well spine
 proc well_row {side y route well} {
     global well_resistor_l array_centre spine_x
     set near [expr {$side * ($array_centre - $well_resistor_l / 2.0 - 1.0)}]
@@ -631,71 +594,124 @@ proc route {x y1 y2} {
     rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
 }
 
-# Draw the tracking varactor of one side under the bank
-proc tracking_half {side net} {
-    global sections tracking_wells track_top track_rows row_pitch track_array array_pitch
-    set t [tag $net]
-    set entries {}
-    foreach {section well} $tracking_wells {
-        set kind [string range $section 0 end-1]
-        set index [string index $section end]
-        lappend entries xct[string index $kind 0]$t$index [lindex [dict get $sections $kind] 0] tank
+# Check that a route keeps clear of the routes already chosen
+# A route is also kept 2.5 um off the centre line, where its varactor's gate bar ends.
+proc clear {x used} {
+    foreach u $used {
+        if {abs($u - $x) < 0.75} {return 0}
     }
-    set places [cap_row $side $track_top $entries]
-    set count [expr {[llength $tracking_wells] / 2}]
-    well_array $side xrt$t $track_array $count
-    set row 0
-    foreach {section well} $tracking_wells d $places {
-        if {$section eq ""} break
-        set kind [string range $section 0 end-1]
-        lassign [dict get $sections $kind] w nf
-        set y [expr {$track_rows - $row * $row_pitch}]
-        set array_y [expr {$track_array + (($count - 1) / 2.0 - $row) * $array_pitch}]
-        varactor $side xvt[string index $kind 0]$t[string index $section end] $d $y $nf $d
-        route [expr {$side * $d}] [expr {$track_top - $w - 0.1}] $array_y
-        well_row $side $array_y $d $well
-        incr row
-    }
+    return 1
 }
 
-# Draw the main varactor of one side in two cap rows
-# A section of the upper row reaches its varactor on metal2 under the lower row, because metal3 there would meet the lower plate.
-proc main_half {side net well_caps} {
-    global sections main_wells main_top main_second main_rows row_pitch main_array well_cap_side array_pitch
+# Count the drawn parts of a varactor
+proc parts {nf} {
+    return [expr {int(ceil($nf / double($::split_fingers)))}]
+}
+
+# Lay out a varactor band from its sizes: cap rows, varactor rows and the well array
+proc band_plan {top cap_rows sections} {
+    global cap_row_gap row_pitch array_pitch
+    set tops {}
+    set y $top
+    set rows 0
+    foreach row $cap_rows {
+        lappend tops $y
+        set w 0
+        foreach name $row {
+            lassign [dict get $sections $name] size nf
+            set w [expr {max($w, $size)}]
+            incr rows [parts $nf]
+        }
+        set bottom [expr {$y - $w}]
+        set y [expr {$bottom - $cap_row_gap}]
+    }
+    set turn [expr {$bottom - 1.6}]
+    set rows_top [expr {$turn - 1.6}]
+    set count [llength [concat {*}$cap_rows]]
+    set half [expr {($count - 1) / 2.0 * $array_pitch + 0.825}]
+    set array [expr {$rows_top - ($rows - 1) * $row_pitch - 2.345 - $half}]
+    return [dict create tops $tops turn $turn rows_top $rows_top rows $rows array $array count $count bottom [expr {$array - $half}]]
+}
+
+# Draw one side of a varactor band, returning each varactor row and its section
+# A section above the last cap row reaches its varactor on metal2 under the rows below, because metal3 there would meet a lower plate.
+proc varactor_band {side net plan cap_rows sections prefix} {
+    global cap_inner row_pitch array_pitch
     set t [tag $net]
-    lassign [dict get $sections main] w nf
-    set routes {}
-    foreach top [list $main_top $main_second] first {1 3} well_cap $well_caps {
-        set places [cap_row $side $top [list xcm$t$first $w tank xcm$t[expr {$first + 1}] $w tank xcwell[string range $well_cap 5 end] $well_cap_side $well_cap]]
-        foreach d [lrange $places 0 1] {
-            if {$top == $main_top} {
-                set x [expr {$side * ($d - 3.0)}]
-                dot via2 $x [expr {$top - $w - 0.3}]
-                rect m2 [expr {$x - 0.2}] [expr {$main_rows + 1.6}] [expr {$x + 0.2}] [expr {$top - $w - 0.3}]
-                dot via2 $x [expr {$main_rows + 1.6}]
-                lappend routes [expr {$d - 3.0}] [expr {$main_rows + 1.6}]
-            } else {
-                lappend routes $d [expr {$top - $w - 0.1}]
-            }
+    set tops [dict get $plan tops]
+    set turn [dict get $plan turn]
+    set placed {}
+    foreach row $cap_rows top $tops {
+        set entries {}
+        foreach name $row {
+            lappend entries xc$prefix[string range $name 0 end-1]$t[string index $name end] [lindex [dict get $sections $name] 0] tank
+        }
+        foreach name $row d [cap_row $side $top $entries $cap_inner] {
+            dict set placed $name [list $d $top]
         }
     }
-    set count [expr {[llength $main_wells] / 2}]
-    well_array $side xrm$t $main_array $count
-    set row 0
-    foreach {section well} $main_wells {route_d start} $routes {
-        set y [expr {$main_rows - $row * $row_pitch}]
-        set array_y [expr {$main_array + (($count - 1) / 2.0 - $row) * $array_pitch}]
-        varactor $side xvm$t$section $route_d $y $nf $route_d
-        route [expr {$side * $route_d}] $start $array_y
-        well_row $side $array_y $route_d $well
-        incr row
+
+    # Choose each section's route, lowest cap row first
+    set routes {}
+    set used {}
+    foreach row [lreverse $cap_rows] {
+        foreach name $row {
+            lassign [dict get $placed $name] d top
+            set w [lindex [dict get $sections $name] 0]
+            if {$top == [lindex $tops end]} {
+                dict set routes $name [list $d [expr {$top - $w - 0.1}]]
+                lappend used $d
+                continue
+            }
+            foreach offset {-3.0 -2.0 2.0 3.0 -1.0 1.0 0.0} {
+                set x [expr {$d + $offset}]
+                if {abs($offset) <= $w / 2.0 - 0.6 && $x >= 2.5 && [clear $x $used]} break
+            }
+            lappend used $x
+            set plate [expr {$top - $w - 0.3}]
+            dot via2 [expr {$side * $x}] $plate
+            side_rect $side m2 [expr {$x - 0.2}] $turn [expr {$x + 0.2}] $plate
+            dot via2 [expr {$side * $x}] $turn
+            dict set routes $name [list $x $turn]
+        }
     }
+
+    # Place the varactors, one row a part
+    set row 0
+    set gates {}
+    foreach name [concat {*}$cap_rows] {
+        lassign [dict get $sections $name] w nf
+        set x [lindex [dict get $routes $name] 0]
+        set count [parts $nf]
+        for {set part 0} {$part < $count} {incr part} {
+            set y [expr {[dict get $plan rows_top] - $row * $row_pitch}]
+            set suffix [expr {$count > 1 ? "_$part" : ""}]
+            varactor $side xv$prefix[string range $name 0 end-1]$t[string index $name end]$suffix $x $y [expr {$nf / $count}] $x
+            lappend gates $y $name
+            incr row
+        }
+    }
+
+    # Place the well resistors and join each section
+    set count [dict get $plan count]
+    set array [dict get $plan array]
+    well_array $side xr$prefix$t $array $count
+    set index 0
+    foreach name [concat {*}$cap_rows] {
+        lassign [dict get $routes $name] x start
+        set y [expr {$array + (($count - 1) / 2.0 - $index) * $array_pitch}]
+        route [expr {$side * $x}] $start $y
+        well_row $side $y $x [lindex [dict get $sections $name] 2]
+        incr index
+    }
+    return $gates
 }
 
-# Draw one tank half: pair, fixed capacitor, bank and varactors
-proc tank_half {side net well_caps} {
+# Draw one tank half: pair, fixed capacitor, bank and varactor bands
+proc tank_half {side net} {
     global pair_fingers pair_finger_w fixed_side bank_bits unit_side column_units bank_places
-    global ground_switch_w plate_resistor_l cell_bottom cell_half riser main_second tank_bus
+    global ground_switch_w plate_resistor_l cell_bottom cell_half riser tank_bus
+    global track_plan main_plan tracking_cap_rows tracking_sections main_cap_rows main_sections gate_rows
     puts "vco_core: tank half $net"
     pair_half $side $net $pair_fingers $pair_finger_w
     set fixed_x [fixed_half $side $net $fixed_side]
@@ -707,11 +723,12 @@ proc tank_half {side net well_caps} {
     # Run the pair ground rail down
     side_rect $side m2 21.0 -59.5 20.0 -8.0
 
-    # Place the varactors and lift their buses to the tank bus
+    # Draw the tracking and main varactors and lift their buses to the tank bus
     puts "vco_core: varactors $net"
-    tracking_half $side $net
-    main_half $side $net $well_caps
-    side_rect $side m5 [lindex $riser 0] [expr {$main_second + 0.05}] [lindex $riser 1] [lindex $tank_bus 1]
+    set gate_rows [dict create tracking [varactor_band $side $net $track_plan $tracking_cap_rows $tracking_sections t]]
+    dict set gate_rows main [varactor_band $side $net $main_plan $main_cap_rows $main_sections m]
+    set lowest [lindex [dict get $main_plan tops] end]
+    side_rect $side m5 [lindex $riser 0] [expr {$lowest + 0.05}] [lindex $riser 1] [lindex $tank_bus 1]
 
     # Run the edge ground rail
     side_rect $side m2 $cell_half $cell_bottom [expr {$cell_half - 0.5}] -68.4
@@ -720,6 +737,24 @@ proc tank_half {side net well_caps} {
     side_via $side via2 44.38 -68.9 44.02 -68.62
     return $fixed_x
 }
+
+# Plan the vertical stack from the sizes
+set track_plan [band_plan $track_top $tracking_cap_rows $tracking_sections]
+set feed_y [expr {[dict get $track_plan bottom] - 1.6}]
+set feed_join [expr {$feed_y - 1.0}]
+set hold_top [expr {$feed_join - 1.0}]
+set hold_y [expr {$hold_top - $hold_side / 2.0}]
+set main_plan [band_plan [expr {$hold_top - $hold_side - 2.2}] $main_cap_rows $main_sections]
+set well_cap_top [expr {[dict get $main_plan bottom] - 2.0}]
+set well_cap_bottom [expr {$well_cap_top - [llength $well_cap_rows] * ($well_cap_side + $cap_row_gap) + $cap_row_gap}]
+set piece_l [expr {$reference_l / double($reference_split)}]
+set reference_y [expr {$well_cap_bottom - 2.0 - $piece_l / 2.0 - 2.91}]
+set channel_top [expr {$reference_y - $piece_l / 2.0 - 3.91}]
+set upper_y [expr {$channel_top + 4.0}]
+set channel_bottom [expr {$channel_top - ([llength $lines] - 1) * $channel_pitch}]
+set lower_y [expr {$channel_bottom - 3.2}]
+set string_y [expr {$channel_bottom - 1.0 - $string_l / 2.0 - 2.91}]
+set cell_bottom [expr {$string_y - $string_l / 2.0 - 3.91}]
 
 load vco_core -silent
 box values 0 0 0 0
@@ -732,8 +767,8 @@ foreach {net y} $tracks {
 
 # Draw both tank halves
 set upper {}
-set fixed_x [tank_half -1 TP {vwell2 vwell4}]
-tank_half 1 TN {vwell6 vwell8}
+set fixed_x [tank_half -1 TP]
+tank_half 1 TN
 
 # Stack the series switches
 puts "vco_core: series switches and inverters"
@@ -780,47 +815,44 @@ drop 5.1 -53.35 VDD
 rect m1 -5.45 -58.74 4.4 -58.51
 
 # Join the varactor gate bars on the centre line
-# The floating and grounded tracking gates take one metal3 line each, just either side of the centre.
+# The floating tracking gates and VTRK take one metal3 line each, just either side of the centre.
 puts "vco_core: varactor gates"
-set feed_upper [expr {$feed_array + 0.415}]
-set feed_lower [expr {$feed_array - 0.415}]
-set hold_y [expr {$hold_top - $hold_side / 2.0}]
-set row 0
-foreach {section well} $tracking_wells {
-    set x [expr {[string match float* $section] ? -0.35 : 0.35}]
-    dot via2 $x [expr {$track_rows - $row * $row_pitch + 0.585}]
-    incr row
+set gate_x {f -0.35 g 0.35}
+set first {}
+foreach {y name} [dict get $gate_rows tracking] {
+    set x [dict get $gate_x [string index $name 0]]
+    dot via2 $x [expr {$y + 0.585}]
+    if {![dict exists $first $x]} {dict set first $x [expr {$y + 0.585}]}
 }
-route -0.35 [expr {$track_rows + 0.585}] $feed_upper
-route 0.35 [expr {$track_rows - 2 * $row_pitch + 0.585}] $hold_y
-set isolation_y [expr {$device_y + 1.0}]
-for {set row 0} {$row < [llength $main_wells] / 2} {incr row} {
-    dot via2 0 [expr {$main_rows - $row * $row_pitch + 0.585}]
+route -0.35 [dict get $first -0.35] $feed_y
+route 0.35 [dict get $first 0.35] $hold_y
+set main_rows [dict get $gate_rows main]
+foreach {y name} $main_rows {
+    dot via2 0 [expr {$y + 0.585}]
 }
-route 0 [expr {$main_rows + 0.585}] [expr {$isolation_y + 3.75}]
 
-# Place the tracking gate feed resistors
+# Place the floating gate feed, VTRK end to the left
 set feed_head [expr {$feed_resistor_l / 2.0 + 1.0}]
-place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $feed_resistor_l nx 2 viagl 100] xrtrk 0 $feed_array 90
-foreach y [list $feed_upper $feed_lower] x {-0.35 0.35} {
-    foreach head [list -$feed_head $feed_head] {
-        via via1 [expr {$head - 0.13}] [expr {$y - 0.13}] [expr {$head + 0.13}] [expr {$y + 0.13}] {0.06 0.03}
-    }
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$feed_head + 0.2}] [expr {$y + 0.2}]
-    dot via2 $x $y
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $feed_resistor_l viagl 100] xrtf 0 $feed_y 90
+foreach head [list -$feed_head $feed_head] {
+    via via1 [expr {$head - 0.13}] [expr {$feed_y - 0.13}] [expr {$head + 0.13}] [expr {$feed_y + 0.13}] {0.06 0.03}
 }
-set half [expr {0.415 + 0.825}]
-rect m1 -44.33 [expr {$feed_array + $half - 0.2}] [expr {-$feed_head - 1.0}] [expr {$feed_array + $half + 0.03}]
-via via1 -44.33 [expr {$feed_array + $half - 0.215}] -44.07 [expr {$feed_array + $half + 0.045}] {0.03 0.03}
+rect m2 -0.55 [expr {$feed_y - 0.2}] [expr {$feed_head + 0.2}] [expr {$feed_y + 0.2}]
+dot via2 -0.35 $feed_y
+rect m1 -44.33 [expr {$feed_y + 0.625}] [expr {-$feed_head - 1.0}] [expr {$feed_y + 0.855}]
+via via1 -44.33 [expr {$feed_y + 0.61}] -44.07 [expr {$feed_y + 0.87}] {0.03 0.03}
 
-# Bring VTRK in on metal4 from the left edge
-rect m2 [expr {-$feed_head - 0.2}] [expr {$feed_lower - 0.2}] [expr {-$feed_head + 0.2}] [expr {$feed_upper + 0.2}]
-dot via2 -$feed_head $feed_array
-via via3 [expr {-$feed_head - 0.16}] [expr {$feed_array - 0.16}] [expr {-$feed_head + 0.16}] [expr {$feed_array + 0.16}]
-rect m3 [expr {-$feed_head - 0.25}] [expr {$feed_array - 0.25}] [expr {-$feed_head + 0.25}] [expr {$feed_array + 0.25}]
-rect m4 -$cell_half [expr {$feed_array - 0.3}] [expr {-$feed_head + 0.2}] [expr {$feed_array + 0.3}]
+# Bring VTRK in on metal4 from the left edge and join it to the grounded gates
+dot via2 -$feed_head $feed_y
+via via3 [expr {-$feed_head - 0.16}] [expr {$feed_y - 0.16}] [expr {-$feed_head + 0.16}] [expr {$feed_y + 0.16}]
+rect m3 [expr {-$feed_head - 0.25}] [expr {$feed_y - 0.25}] [expr {-$feed_head + 0.25}] [expr {$feed_y + 0.25}]
+rect m4 -$cell_half [expr {$feed_y - 0.3}] [expr {-$feed_head + 0.2}] [expr {$feed_y + 0.3}]
+route -$feed_head $feed_y $feed_join
+dot via2 -$feed_head $feed_join
+rect m2 [expr {-$feed_head - 0.2}] [expr {$feed_join - 0.2}] 0.55 [expr {$feed_join + 0.2}]
+dot via2 0.35 $feed_join
 
-# Place the gate hold cap beside the grounded gate line
+# Place the VTRK hold cap beside the grounded gate line
 cap [mim $hold_side] xctg 1 [expr {2.0 + $hold_side / 2.0}] $hold_y
 rect m4 0.1 [expr {$hold_y - 0.8}] 2.6 [expr {$hold_y + 0.8}]
 via via3 0.19 [expr {$hold_y - 0.16}] 0.51 [expr {$hold_y + 0.16}]
@@ -828,188 +860,206 @@ set contact [expr {2.0 + $hold_side + 1.41}]
 dot via2 $contact $hold_y
 rect m2 $contact [expr {$hold_y - 0.2}] $cell_half [expr {$hold_y + 0.2}]
 
-# Bias block
+# Place the well hold caps, one a side on each row
 puts "vco_core: varactor bias"
-proc line_y {net} {
-    return [expr {$::channel_top - [lsearch $::lines $net] * $::channel_pitch}]
-}
-
-# Run a metal3 drop from a device pad to its line
-proc to_line {x y net} {
-    dot via2 $x $y
-    route $x $y [line_y $net]
-    dot via2 $x [line_y $net]
+set top $well_cap_top
+foreach row $well_cap_rows {
+    foreach side {-1 1} k $row {
+        cap_row $side $top [list xcwell$k $well_cap_side vwell$k] $well_cap_inner
+    }
+    set top [expr {$top - $well_cap_side - $cap_row_gap}]
 }
 
 # Lay the lines, the well lines out to the spines and the ground line to the rails
+proc line_y {net} {
+    return [expr {$::channel_top - [lsearch $::lines $net] * $::channel_pitch}]
+}
 foreach net $lines {
     set y [line_y $net]
-    set reach [expr {[string match vwell* $net] ? 43.65 : ($net eq "VSS" ? $cell_half : ($net eq "VDD" ? 43.35 : 41.0))}]
-    rect m2 [expr {$net eq "VDD" ? -41.0 : -$reach}] [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
+    set reach [expr {[string match vwell* $net] ? 43.65 : ($net eq "VSS" ? $cell_half : 39.5)}]
+    rect m2 -$reach [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
 }
 foreach {well x} $spine_x {
     foreach side {-1 1} {
-        route [expr {$side * $x}] [expr {$track_array + 1.245}] [line_y $well]
+        route [expr {$side * $x}] [expr {[dict get $track_plan array] + ([dict get $track_plan count] - 1) / 2.0 * $array_pitch}] [line_y $well]
         dot via2 [expr {$side * $x}] [line_y $well]
     }
 }
 
 # Bring the supply down on metal4 from the VDD track
+# It lands on the VDD line inside the well spines and carries on down to the pin.
 set supply [expr {([lindex $supply_x 0] + [lindex $supply_x 1]) / 2.0}]
-rect m4 [lindex $supply_x 0] [line_y VDD] [lindex $supply_x 1] [dict get $tracks VDD]
-foreach y [list [dict get $tracks VDD] [line_y VDD]] {
-    dot via2 $supply $y
-    via via3 [expr {$supply - 0.16}] [expr {$y - 0.16}] [expr {$supply + 0.16}] [expr {$y + 0.16}]
-    rect m3 [expr {$supply - 0.25}] [expr {$y - 0.25}] [expr {$supply + 0.25}] [expr {$y + 0.25}]
+set landing [expr {[lindex $spine_x 1] - 1.05}]
+set y [line_y VDD]
+rect m4 [lindex $supply_x 0] [expr {$y - 0.3}] [lindex $supply_x 1] [dict get $tracks VDD]
+rect m4 $landing [expr {$y - 0.3}] [lindex $supply_x 1] [expr {$y + 0.3}]
+foreach {x y} [list $supply [dict get $tracks VDD] $landing $y] {
+    dot via2 $x $y
+    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
-route $supply [line_y VDD] $cell_bottom
+route $landing [line_y VDD] $cell_bottom
 
-# Place the mirror source for each well and its reference
-set mirror [device sky130_fd_pr__pfet_01v8_lvt w [expr {$mirror_w / double($mirror_fingers)}] l $mirror_l nf $mirror_fingers viagl 100 viagr 100]
-set x -38.4
-foreach name [concat xmref [lmap k $wells {string cat xmsrc $k}]] {
-    place $mirror $name $x $device_y
-    foreach end {-1 1} {
-        rect m1 [expr {$x + $end * 1.29}] [expr {$device_y - 0.3}] [expr {$x + $end * 1.86}] [expr {$device_y + 0.3}]
+# Run a metal3 drop from a device pad to its line
+# Every drop is recorded, and a drop that would touch another net's drop stops the script.
+set drops {}
+proc to_line {x y net} {
+    set line [line_y $net]
+    foreach {ox low high onet} $::drops {
+        if {$onet ne $net && abs($ox - $x) < 0.7 && min($y, $line) < $high && max($y, $line) > $low} {
+            error "drop for $net at $x meets the drop for $onet"
+        }
     }
-    via via1 [expr {$x - 0.13}] [expr {$device_y - 0.4}] [expr {$x + 0.13}] [expr {$device_y + 0.4}] {0 0.03}
-    rect m1 [expr {$x - 1.125}] [expr {$device_y + 1.16}] [expr {$x + 1.125}] [expr {$device_y + 1.48}]
-    via via1 [expr {$x + 0.62}] [expr {$device_y + 1.19}] [expr {$x + 0.88}] [expr {$device_y + 1.45}] {0.06 0.03}
-    via via1 [expr {$x - 1.99}] [expr {$device_y - 0.13}] [expr {$x - 1.73}] [expr {$device_y + 0.13}] {0.03 0.06}
-    to_line [expr {$x - 1.86}] $device_y VDD
-    to_line [expr {$x + 0.75}] [expr {$device_y + 1.32}] pref
-    to_line $x $device_y [expr {$name eq "xmref" ? "pref" : "vwell[string range $name 5 end]"}]
-    set x [expr {$x + 5.55}]
+    lappend ::drops $x [expr {min($y, $line)}] [expr {max($y, $line)}] $net
+    dot via2 $x $y
+    route $x $y $line
+    dot via2 $x $line
 }
 
-# Place the isolation resistor on the gate line
-place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $isolation_l viagl 100] xriso 0 $isolation_y
-foreach y [list [expr {$isolation_y + 3.75}] [expr {$isolation_y - 3.75}]] {
-    via via1 -0.13 [expr {$y - 0.13}] 0.13 [expr {$y + 0.13}] {0.06 0.03}
-    dot via2 0 $y
+# Take a pin in on metal4 from the left edge
+proc edge_pin {x y} {
+    dot via2 $x $y
+    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+    rect m4 -$::cell_half [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
 }
-route 0 [expr {$isolation_y - 3.75}] $cell_bottom
+
+# Strap a pfet with the source on its ring
+# Sources rise on metal2 to a bar above the ring, drains join on metal3, and the gate leaves from the lower gate bar.
+proc source_fet {name x y w l nf source drain gate} {
+    place [device sky130_fd_pr__pfet_01v8_lvt w [expr {$w / double($nf)}] l $l nf $nf viagl 100] $name $x $y
+    set pitch [expr {$l + 0.29}]
+    set h [expr {$w / double($nf) / 2.0}]
+    set edge [expr {$nf * $pitch / 2.0}]
+    set span [expr {($nf - 1) * $pitch / 2.0 + $l / 2.0 - 0.02}]
+    rect m1 [expr {$x - $edge - 0.7}] [expr {$y - 0.25}] [expr {$x - $edge}] [expr {$y + 0.25}]
+    set bar [expr {$y + $h + 1.4}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        via via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}] {0 0.03}
+        if {$i % 2} {
+            dot via2 $sx $y
+        } else {
+            rect m2 [expr {$sx - 0.13}] [expr {$y - 0.16}] [expr {$sx + 0.13}] [expr {$bar + 0.15}]
+        }
+    }
+    rect m2 [expr {$x - $edge - 0.55}] [expr {$bar - 0.15}] [expr {$x + $edge + 0.13}] [expr {$bar + 0.15}]
+    set drain_x [expr {$edge - $pitch}]
+    rect m3 [expr {$x - $drain_x - 0.2}] [expr {$y - 0.2}] [expr {$x + $drain_x + 0.2}] [expr {$y + 0.2}]
+    foreach sign {-1 1} {
+        set mid [expr {$y + $sign * ($h + 0.335)}]
+        rect m1 [expr {$x - $span}] [expr {$mid - 0.16}] [expr {$x + ($sign < 0 ? $edge + 0.33 : $span)}] [expr {$mid + 0.16}]
+    }
+    set gate_x [expr {$x + $edge + 0.14}]
+    set gate_y [expr {$y - $h - 0.335}]
+    via via1 [expr {$gate_x - 0.13}] [expr {$gate_y - 0.13}] [expr {$gate_x + 0.13}] [expr {$gate_y + 0.13}] {0.06 0.03}
+    to_line [expr {$x - $edge - 0.19}] $bar $source
+    to_line [expr {$x - $drain_x}] $y $drain
+    to_line $gate_x $gate_y $gate
+}
+
+# Place the mirrors above the channel
+foreach name {xmref xmsrc1 xmsrc3 xmsrc5 xmsrc7 xmsrc9 xmsrc10} {
+    set well [expr {$name eq "xmref" ? "pref" : "vwell[string range $name 5 end]"}]
+    source_fet $name [dict get $upper_places $name] $upper_y $mirror_w $mirror_l $mirror_fingers VDD $well pref
+}
+
+# Place the followers and the junction replica below the channel
+foreach k $wells {
+    source_fet xrep$k [dict get $lower_places xrep$k] $lower_y $replica_w $replica_l $replica_fingers vwell$k vfoot vdiv$k
+}
+source_fet xdiode [dict get $lower_places xdiode] $lower_y $junction_w $junction_l $junction_fingers vjunc vfoot vfoot
+
+# Place the isolation resistor on the gate line, VCTRL in from the left edge
+set isolation_y [expr {$upper_y + 2.0}]
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $isolation_l viagl 100] xriso 0 $isolation_y
+set ends [list [expr {$isolation_y + $isolation_l / 2.0 + 1.0}] [expr {$isolation_y - $isolation_l / 2.0 - 1.0}]]
+foreach y $ends {
+    via via1 -0.13 [expr {$y - 0.13}] 0.13 [expr {$y + 0.13}] {0.06 0.03}
+}
+dot via2 0 [lindex $ends 0]
+route 0 [expr {[lindex $main_rows 0] + 0.585}] [lindex $ends 0]
+edge_pin 0 [lindex $ends 1]
 via via1 -0.87 [expr {$isolation_y - 0.13}] -0.61 [expr {$isolation_y + 0.13}] {0.03 0.06}
 to_line -0.74 $isolation_y VSS
 
-# Place the replica followers
-# Sources rise on metal2 to a bar above the ring, drains join on metal3, and the gate leaves from the lower gate bar.
-set replica [device sky130_fd_pr__pfet_01v8_lvt w [expr {$replica_w / double($replica_fingers)}] l $varactor_l nf $replica_fingers viagl 100]
-set span [expr {($replica_fingers - 1) * 0.32 + 0.155}]
-set x 5.0
-foreach k $wells {
-    place $replica xrep$k $x $device_y
-    set edge [expr {$replica_fingers * 0.32}]
-    rect m1 [expr {$x - $edge - 0.7}] [expr {$device_y - 0.25}] [expr {$x - $edge}] [expr {$device_y + 0.25}]
-    for {set i 0} {$i <= $replica_fingers} {incr i} {
-        set sx [expr {$x + ($i - $replica_fingers / 2.0) * 0.64}]
-        via via1 [expr {$sx - 0.13}] [expr {$device_y - 0.13}] [expr {$sx + 0.13}] [expr {$device_y + 0.13}] {0 0.03}
-        if {$i % 2} {
-            dot via2 $sx $device_y
-        } else {
-            rect m2 [expr {$sx - 0.13}] [expr {$device_y - 0.16}] [expr {$sx + 0.13}] [expr {$device_y + 1.8}]
-        }
-    }
-    rect m2 [expr {$x - $edge - 0.55}] [expr {$device_y + 1.5}] [expr {$x + $edge + 0.13}] [expr {$device_y + 1.8}]
-    set drain [expr {$edge - 0.64}]
-    rect m3 [expr {$x - $drain - 0.2}] [expr {$device_y - 0.2}] [expr {$x + $drain + 0.2}] [expr {$device_y + 0.2}]
-    rect m1 [expr {$x - $span}] [expr {$device_y - 0.745}] [expr {$x + 2.89}] [expr {$device_y - 0.425}]
-    rect m1 [expr {$x - $span}] [expr {$device_y + 0.425}] [expr {$x + $span}] [expr {$device_y + 0.745}]
-    via via1 [expr {$x + 2.57}] [expr {$device_y - 0.715}] [expr {$x + 2.83}] [expr {$device_y - 0.455}] {0.06 0.03}
-    to_line [expr {$x - 2.75}] [expr {$device_y + 1.65}] vwell$k
-    route [expr {$x - $drain}] $device_y [line_y vfoot]
-    dot via2 [expr {$x - $drain}] [line_y vfoot]
-    to_line [expr {$x + 2.7}] [expr {$device_y - 0.585}] vdiv$k
-    set x [expr {$x + 8.1}]
-}
-
-# Place the junction diode, its well on the foot of the string
-set junction [device sky130_fd_pr__pfet_01v8_lvt w [expr {$junction_w / double($junction_fingers)}] l $junction_l nf $junction_fingers viagl 100 viagr 100]
-set x 35.7
-place $junction xdiode $x $device_y
-set top [expr {$junction_w / $junction_fingers / 2.0}]
-rect m1 [expr {$x - 0.905}] [expr {$device_y - $top}] [expr {$x + 0.905}] [expr {$device_y + $top}]
-rect m1 [expr {$x - 0.625}] [expr {$device_y + $top + 0.175}] [expr {$x + 0.625}] [expr {$device_y + $top + 0.495}]
-via via1 [expr {$x + 0.27}] [expr {$device_y + $top + 0.205}] [expr {$x + 0.53}] [expr {$device_y + $top + 0.465}] {0.06 0.03}
-via via1 [expr {$x + 0.27}] [expr {$device_y - 0.13}] [expr {$x + 0.53}] [expr {$device_y + 0.13}]
-rect m2 [expr {$x + 0.2}] $device_y [expr {$x + 0.6}] [expr {$device_y + $top + 0.335}]
-to_line [expr {$x + 0.4}] $device_y vjunc
-via via1 [expr {$x - 1.49}] [expr {$device_y - 0.13}] [expr {$x - 1.23}] [expr {$device_y + 0.13}] {0.03 0.06}
-to_line [expr {$x - 1.36}] $device_y vfoot
-
-# Place the string switch, gate straight down to EN
-set x 39.2
+# Place the string switch, EN in from the left edge
+set x [dict get $upper_places xdivsw]
+set y $upper_y
 set half [expr {$enable_switch_w / 2.0}]
-place [device sky130_fd_pr__nfet_01v8 w $enable_switch_w l $gate_l nf 1 viagl 100] xdivsw $x $device_y
-rect m1 [expr {$x - 0.79}] [expr {$device_y - 0.3}] [expr {$x - 0.22}] [expr {$device_y + 0.3}]
-via via1 [expr {$x + 0.09}] [expr {$device_y - 0.4}] [expr {$x + 0.35}] [expr {$device_y + 0.4}] {0 0.03}
-rect m2 [expr {$x + 0.09}] [expr {$device_y - 0.2}] [expr {$x + 0.9}] [expr {$device_y + 0.2}]
-to_line [expr {$x + 0.9}] $device_y vfoot
-via via1 [expr {$x - 0.13}] [expr {$device_y + $half + 0.23}] [expr {$x + 0.13}] [expr {$device_y + $half + 0.49}] {0.06 0.03}
-dot via2 $x [expr {$device_y + $half + 0.36}]
-route $x [expr {$device_y + $half + 0.36}] $cell_bottom
-rect m1 [expr {$x - 0.145}] [expr {$device_y - $half - 0.55}] [expr {$x + 0.145}] [expr {$device_y - $half - 0.16}]
-via via1 [expr {$x - 0.92}] [expr {$device_y - 1.63}] [expr {$x - 0.66}] [expr {$device_y - 1.37}] {0.03 0.06}
-rect m2 [expr {$x - 0.92}] [expr {$device_y - 1.7}] $cell_half [expr {$device_y - 1.3}]
+place [device sky130_fd_pr__nfet_01v8 w $enable_switch_w l $gate_l nf 1 viagl 100] xdivsw $x $y
+rect m1 [expr {$x - 0.79}] [expr {$y - 0.3}] [expr {$x - 0.22}] [expr {$y + 0.3}]
+via via1 [expr {$x + 0.09}] [expr {$y - 0.4}] [expr {$x + 0.35}] [expr {$y + 0.4}] {0 0.03}
+rect m2 [expr {$x + 0.09}] [expr {$y - 0.2}] [expr {$x + 0.9}] [expr {$y + 0.2}]
+to_line [expr {$x + 0.9}] $y vfoot
+via via1 [expr {$x - 0.13}] [expr {$y + $half + 0.23}] [expr {$x + 0.13}] [expr {$y + $half + 0.49}] {0.06 0.03}
+set enable_y [expr {$y + $half + 0.36}]
+edge_pin $x $enable_y
+rect m1 [expr {$x - 0.145}] [expr {$y - $half - 0.55}] [expr {$x + 0.145}] [expr {$y - $half - 0.16}]
+via via1 [expr {$x - 0.92}] [expr {$y - 1.63}] [expr {$x - 0.66}] [expr {$y - 1.37}] {0.03 0.06}
+to_line [expr {$x - 0.79}] [expr {$y - 1.5}] VSS
 
-# Place the reference resistors as one folded array
-# The three reference resistors are drawn in pieces, because their 300 um in a row is longer than the cell.
-set pieces [expr {$reference_units * $reference_split}]
-set piece_l [expr {$reference_l / double($reference_split)}]
-set x 18.0
-place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $piece_l nx $pieces viagl 100] xrref $x $resistor_row 90
-set tip [expr {$piece_l / 2.0 + 1.8}]
-for {set i 0} {$i < $pieces - 1} {incr i} {
-    set y1 [expr {$resistor_row + (($pieces - 1) / 2.0 - $i) * 0.83}]
-    set end [expr {$i % 2 ? -1 : 1}]
-    rect m1 [expr {$x + $end * $tip - 0.15}] [expr {$y1 - 0.83 - 0.125}] [expr {$x + $end * $tip + 0.15}] [expr {$y1 + 0.125}]
-}
-set head [expr {$piece_l / 2.0 + 1.0}]
-foreach y [list [expr {$resistor_row + ($pieces - 1) / 2.0 * 0.83}] [expr {$resistor_row - ($pieces - 1) / 2.0 * 0.83}]] \
-        hx [list [expr {$x - $head}] [expr {$x - $head + 0.7}]] net {pref vfoot} {
-    via via1 [expr {$hx - 0.13}] [expr {$y - 0.13}] [expr {$hx + 0.13}] [expr {$y + 0.13}] {0.06 0.03}
-    to_line $hx $y $net
-}
-set half [expr {($pieces - 1) / 2.0 * 0.83 + 0.825}]
-via via1 [expr {$x - 9.13}] [expr {$resistor_row + $half - 0.215}] [expr {$x - 8.87}] [expr {$resistor_row + $half + 0.045}] {0.06 0.03}
-to_line [expr {$x - 9.0}] [expr {$resistor_row + $half - 0.085}] VSS
-
-# Place the tap string as one folded array, taps at the top
-set x -9.0
-place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $string_l nx $string_units viagl 100] xrdiv $x $resistor_row
+# Place the tap string below the channel, odd taps on the upper jumpers
+set x [dict get $lower_places xrdiv]
+set y $string_y
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $string_l nx $string_units viagl 100] xrdiv $x $y
 set tip [expr {$string_l / 2.0 + 1.9}]
-set taps [dict create 0 vjunc [expr {$string_units - 1}] VDD]
 for {set i 0} {$i < $string_units - 1} {incr i} {
     set x1 [expr {$x + ($i - ($string_units - 1) / 2.0) * 0.83}]
-    set end [expr {$i % 2 ? 1 : -1}]
-    rect m1 [expr {$x1 - 0.125}] [expr {$resistor_row + $end * $tip - 0.16}] [expr {$x1 + 0.955}] [expr {$resistor_row + $end * $tip + 0.16}]
-    if {$end > 0 && [lsearch $wells [expr {$i + 1}]] >= 0} {
+    set end [expr {$i % 2 ? -1 : 1}]
+    set jumper [expr {$y + $end * $tip}]
+    rect m1 [expr {$x1 - 0.125}] [expr {$jumper - 0.16}] [expr {$x1 + 0.955}] [expr {$jumper + 0.16}]
+    if {[lsearch $wells [expr {$i + 1}]] >= 0} {
         set tx [expr {$x1 + 0.415}]
-        via via1 [expr {$tx - 0.13}] [expr {$resistor_row + $tip - 0.13}] [expr {$tx + 0.13}] [expr {$resistor_row + $tip + 0.13}] {0.06 0.03}
-        to_line $tx [expr {$resistor_row + $tip}] vdiv[expr {$i + 1}]
+        via via1 [expr {$tx - 0.13}] [expr {$jumper - 0.13}] [expr {$tx + 0.13}] [expr {$jumper + 0.13}] {0.06 0.03}
+        to_line $tx $jumper vdiv[expr {$i + 1}]
     }
 }
-foreach {i net} $taps {
-    set x1 [expr {$x + ($i - ($string_units - 1) / 2.0) * 0.83}]
-    set y [expr {$resistor_row + $string_l / 2.0 + 1.0}]
-    via via1 [expr {$x1 - 0.13}] [expr {$y - 0.13}] [expr {$x1 + 0.13}] [expr {$y + 0.13}] {0.03 0.06}
-    to_line $x1 $y $net
-}
+set foot [expr {$y - $string_l / 2.0 - 1.0}]
+set x0 [expr {$x - ($string_units - 1) / 2.0 * 0.83}]
+via via1 [expr {$x0 - 0.13}] [expr {$foot - 0.13}] [expr {$x0 + 0.13}] [expr {$foot + 0.13}] {0.03 0.06}
+rect m2 [expr {$x0 - 1.7}] [expr {$foot - 0.2}] $x0 [expr {$foot + 0.2}]
+to_line [expr {$x0 - 1.5}] $foot vjunc
+set x1 [expr {$x + ($string_units - 1) / 2.0 * 0.83}]
+via via1 [expr {$x1 - 0.13}] [expr {$foot - 0.13}] [expr {$x1 + 0.13}] [expr {$foot + 0.13}] {0.03 0.06}
+to_line $x1 $foot VDD
 set half [expr {($string_units - 1) / 2.0 * 0.83 + 0.825}]
-via via1 [expr {$x - $half - 0.04}] [expr {$resistor_row - 0.13}] [expr {$x - $half + 0.22}] [expr {$resistor_row + 0.13}] {0.03 0.06}
-to_line [expr {$x - $half + 0.09}] $resistor_row VSS
+via via1 [expr {$x - $half - 0.04}] [expr {$y - 0.13}] [expr {$x - $half + 0.22}] [expr {$y + 0.13}] {0.03 0.06}
+to_line [expr {$x - $half + 0.09}] $y VSS
+
+# Place the reference resistors above the channel, drawn in pieces
+# The three reference resistors are 300 um in a row, longer than the cell, so each is split into equal pieces in series.
+set pieces [expr {$reference_units * $reference_split}]
+set x [dict get $upper_places xrref]
+set y $reference_y
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $piece_l nx $pieces viagl 100] xrref $x $y
+set tip [expr {$piece_l / 2.0 + 1.9}]
+for {set i 0} {$i < $pieces - 1} {incr i} {
+    set x1 [expr {$x + ($i - ($pieces - 1) / 2.0) * 0.83}]
+    set jumper [expr {$y + ($i % 2 ? 1 : -1) * $tip}]
+    rect m1 [expr {$x1 - 0.125}] [expr {$jumper - 0.16}] [expr {$x1 + 0.955}] [expr {$jumper + 0.16}]
+}
+set head [expr {$y + $piece_l / 2.0 + 1.0}]
+foreach i [list 0 [expr {$pieces - 1}]] net {pref vfoot} {
+    set x1 [expr {$x + ($i - ($pieces - 1) / 2.0) * 0.83}]
+    via via1 [expr {$x1 - 0.13}] [expr {$head - 0.13}] [expr {$x1 + 0.13}] [expr {$head + 0.13}] {0.03 0.06}
+    to_line $x1 $head $net
+}
+set half [expr {($pieces - 1) / 2.0 * 0.83 + 0.825}]
+via via1 [expr {$x - $half - 0.04}] [expr {$y - 0.13}] [expr {$x - $half + 0.22}] [expr {$y + 0.13}] {0.03 0.06}
+to_line [expr {$x - $half + 0.09}] $y VSS
 
 # Label the ports
 pin TP m5 [expr {-$fixed_x - 2.0}] 9.5 [expr {-$fixed_x + 2.0}] 10.5
 pin TN m5 [expr {$fixed_x - 2.0}] 9.5 [expr {$fixed_x + 2.0}] 10.5
-pin VCTRL m3 -0.2 $cell_bottom 0.2 [expr {$cell_bottom + 0.5}]
-pin VTRK m4 -$cell_half [expr {$feed_array - 0.3}] [expr {0.5 - $cell_half}] [expr {$feed_array + 0.3}]
+pin VTRK m4 -$cell_half [expr {$feed_y - 0.3}] [expr {0.5 - $cell_half}] [expr {$feed_y + 0.3}]
+pin VCTRL m4 -$cell_half [expr {[lindex $ends 1] - 0.3}] [expr {0.5 - $cell_half}] [expr {[lindex $ends 1] + 0.3}]
+pin EN m4 -$cell_half [expr {$enable_y - 0.3}] [expr {0.5 - $cell_half}] [expr {$enable_y + 0.3}]
 for {set bit 0} {$bit < $bank_bits} {incr bit} {
     set y [dict get $tracks B$bit]
     pin B$bit m2 -$cell_half [expr {$y - 0.2}] -43.6 [expr {$y + 0.2}]
 }
-pin EN m3 39.0 $cell_bottom 39.4 [expr {$cell_bottom + 0.5}]
-pin VDD m3 [expr {$supply - 0.2}] $cell_bottom [expr {$supply + 0.2}] [expr {$cell_bottom + 0.5}]
+pin VDD m3 [expr {$landing - 0.2}] $cell_bottom [expr {$landing + 0.2}] [expr {$cell_bottom + 0.5}]
 pin VSS m2 -$cell_half $cell_bottom [expr {0.5 - $cell_half}] [expr {$cell_bottom + 0.5}]
 
 # Write the layout
