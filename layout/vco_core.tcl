@@ -93,9 +93,10 @@ set array_centre 21.5
 set array_pitch 0.83
 set well_cap_inner 1.6
 
-# Well lines run down the edges on metal3, and the supply comes down on metal4 beside them
+# Well lines run down the edges on metal3, and the supply comes down on metal4 at the right edge
+# The supply keeps 1.5 um from the TN metal5 riser, because nearer it couples TN to VDD more than TP.
 set spine_x {vwell1 39.95 vwell3 40.65 vwell5 41.35 vwell7 42.05 vwell9 42.75 vwell10 43.45}
-set supply_x {42.6 43.6}
+set supply_x {43.5 44.4}
 
 # Bias block: devices above and below a channel of lines
 set upper_places {xrref -33.5 xmref -24.4 xmsrc1 -16.3 xmsrc3 -8.2 xmsrc5 4.9 xmsrc7 13.0 xmsrc9 21.1 xmsrc10 29.2 xdivsw 36.5}
@@ -888,12 +889,14 @@ foreach {well x} $spine_x {
 
 # Bring the supply down on metal4 from the VDD track
 # It lands on the VDD line inside the well spines and carries on down to the pin.
-set supply [expr {([lindex $supply_x 0] + [lindex $supply_x 1]) / 2.0}]
+set supply 43.1
 set landing [expr {[lindex $spine_x 1] - 1.05}]
 set y [line_y VDD]
-rect m4 [lindex $supply_x 0] [expr {$y - 0.3}] [lindex $supply_x 1] [dict get $tracks VDD]
+set track [dict get $tracks VDD]
+rect m4 [lindex $supply_x 0] [expr {$y - 0.3}] [lindex $supply_x 1] $track
+rect m4 [expr {$supply - 0.25}] [expr {$track - 0.3}] [lindex $supply_x 1] [expr {$track + 0.3}]
 rect m4 $landing [expr {$y - 0.3}] [lindex $supply_x 1] [expr {$y + 0.3}]
-foreach {x y} [list $supply [dict get $tracks VDD] $landing $y] {
+foreach {x y} [list $supply $track $landing $y] {
     dot via2 $x $y
     via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
