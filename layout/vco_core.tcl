@@ -8,7 +8,7 @@ drc off
 set gate_l 0.15
 set pair_finger_w 5
 set pair_fingers 40
-set fixed_side 9.5
+set fixed_side 12
 set bank_bits 4
 set unit_side {float 2.57 ground 3.31}
 set ground_switch_w 10.2
@@ -17,17 +17,38 @@ set plate_resistor_l 20
 set inverter_pfet_w 1
 set inverter_nfet_w 0.5
 
-# Varactor sections: coupling cap side, varactor finger width and fingers, well bias
-set main_sections {
-    1 {11.1 4.15 4 vbias1}
-    2 {10.68 3.725 4 vbias2}
-    3 {13.36 3.8667 6 VDD}
-}
-set varactor_l 0.5
+# Varactor sections: coupling cap side, fingers and well
+# A varactor wider than split_fingers is drawn as equal parts on consecutive rows.
+set varactor_finger_w 0.5
+set varactor_l 0.35
+set split_fingers 48
+set main_sections {1 {10.36 40 vwell1} 2 {8.67 28 vwell3} 3 {8.67 28 vwell5} 4 {9.26 32 vwell7} 5 {13.9 72 vwell10}}
+set main_cap_rows {{1 2 3} {4 5}}
+set tracking_sections {f1 {6.13 14 vwell3} g1 {11.11 46 vwell3} f2 {6.95 18 vwell5} g2 {11.58 50 vwell5} f3 {7.68 22 vwell9} g3 {12.9 62 vwell9}}
+set tracking_cap_rows {{f1 g1} {f2 g2} {f3 g3}}
 set well_resistor_l 33
-set filter_side 10
-set string_l {top 6 mid 9 bot 45}
+set feed_resistor_l 50
+set hold_side 5
+set well_cap_side 10
 set isolation_l 5.5
+
+# Varactor bias
+set string_units 12
+set string_l 7.5
+set wells {1 3 5 7 9 10}
+set well_cap_rows {{1 7} {3 9} {5 10}}
+set reference_units 3
+set reference_l 100
+set reference_split 4
+set mirror_w 8
+set mirror_l 1
+set mirror_fingers 4
+set replica_w 4
+set replica_l 0.35
+set replica_fingers 8
+set junction_w 4
+set junction_l 0.35
+set junction_fingers 8
 set enable_switch_w 4
 
 # Pair and fixed capacitors, um from the centre line
@@ -61,32 +82,27 @@ set series_bb {3 -3.1 2 -0.7 1 1.7 0 4.1}
 set inverter_pitch 2.4
 set cell_half 44.45
 
-# Varactor group places: coupling cap, varactor, well feed tab, jog depth, landing
-set main_places {
-    1 {6.4 6.4 5.95 22.6 5.95}
-    2 {20.35 13.2 15.3 22.6 6.65}
-    3 {35.41 21.3 29.0 23.3 7.35}
-}
-set well_resistor_x 24.1
-set bias_head_x 40.9
+# Varactor bands below the bank, from the top of the former spare band
+set cap_inner 0.8
+set cap_gap 3.05
+set cap_row_gap 2.6
+set track_top -70.0
+set row_pitch 4.0
+set riser {40.3 42.0}
+set array_centre 21.5
+set array_pitch 0.83
+set well_cap_inner 1.6
 
-# Room for a second varactor group a side, above the main group
-# The band between the bank tracks and the main group is left empty, and the tank riser and edge rails cross it. Its edges on metal3 are free for the new pins.
-set spare_band 30.0
-set main_top [expr {-70.0 - $spare_band}]
+# Well lines run down the edges on metal3, and the supply comes down on metal4 at the right edge
+# The supply keeps 1.5 um from the TN metal5 riser, because nearer it couples TN to VDD more than TP.
+set spine_x {vwell1 39.95 vwell3 40.65 vwell5 41.35 vwell7 42.05 vwell9 42.75 vwell10 43.45}
+set supply_x {43.5 44.4}
 
-# Rows below the top of the main group
-set gate_drop 14.1
-set feed_drop 15.3
-set varactor_drop 18.6
-set well_drop 27.4
-set bias_drops {vbias1 30.0 vbias2 30.8 VDD 31.6}
-set filter_drop 20.0
-set isolation_drop 20.6
-set string_drop 33.2
-set cell_drop 34.6
-set string_y [expr {$main_top - $string_drop}]
-set cell_bottom [expr {$main_top - $cell_drop}]
+# Bias block: devices above and below a channel of lines
+set upper_places {xrref -33.5 xmref -24.4 xmsrc1 -16.3 xmsrc3 -8.2 xmsrc5 4.9 xmsrc7 13.0 xmsrc9 21.1 xmsrc10 29.2 xdivsw 36.5}
+set lower_places {xrdiv -32.0 xrep1 -21.7 xrep3 -13.6 xrep5 -5.5 xrep7 2.6 xrep9 10.7 xrep10 18.8 xdiode 26.9}
+set channel_pitch 0.7
+set lines {VSS VDD pref vwell1 vwell3 vwell5 vwell7 vwell9 vwell10 vfoot vjunc vdiv1 vdiv3 vdiv5 vdiv7 vdiv9 vdiv10}
 
 # Convert um to internal units
 proc grid {v} {return [expr {round($v * 200.0)}]}
@@ -244,41 +260,6 @@ proc head_via {x y} {
     via via1 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y - 0.19}] {0.03 0.06}
     via via2 [expr {$x - 0.14}] [expr {$y + 0.1}] [expr {$x + 0.14}] [expr {$y + 0.38}]
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.51}] [expr {$x + 0.2}] [expr {$y + 0.44}]
-}
-
-# Land metal3 on a turned resistor head
-proc turned_head {x y} {
-    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] {0.06 0.03}
-    dot via2 $x $y
-}
-
-# Run a metal3 wire through a list of corner points
-proc wire {points} {
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x2 eq ""} break
-        rect m3 [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
-    }
-}
-
-# Strap a varactor
-proc varactor_strap {side x y nf w} {
-    for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$x + ($i - $nf / 2.0) * 0.79}]
-        via via1 [expr {$sx - 0.13}] [expr {$y - 1.2}] [expr {$sx + 0.13}] [expr {$y + 1.2}] {0 0.03}
-    }
-    set edge [expr {$nf / 2.0 * 0.79 + 0.2}]
-    rect m2 [expr {$x - $edge}] [expr {$y - 1.3}] [expr {$x + $edge}] [expr {$y + 1.3}]
-    set ring [expr {$x + $side * ($nf / 2.0 * 0.79 + 0.57)}]
-    rect m2 [expr {$ring + $side * 0.2}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
-    via via1 [expr {$ring - 0.13}] [expr {$y - 0.13}] [expr {$ring + 0.13}] [expr {$y + 0.13}] {0.03 0.06}
-    set span [expr {($nf - 1) / 2.0 * 0.79 + 0.23}]
-    foreach sign {1 -1} {
-        set y1 [expr {$y + $sign * ($w / 2.0 + 0.205)}]
-        set y2 [expr {$y + $sign * ($w / 2.0 + 0.525)}]
-        rect m1 [expr {$x - $span}] $y1 [expr {$x + $span}] $y2
-        rect m2 [expr {$x - $span}] $y1 [expr {$x + $span}] $y2
-        via via1 [expr {$x - $span + 0.05}] [expr {($y1 + $y2) / 2.0 - 0.13}] [expr {$x + $span - 0.05}] [expr {($y1 + $y2) / 2.0 + 0.13}] 0.03
-    }
 }
 
 # Draw one half of the pair, its straps and its part of the tank bars
@@ -518,94 +499,220 @@ proc bank_bit {side net bit places switch_w resistor_l} {
     }
 }
 
-# Draw a varactor group: coupling caps, varactors and their well resistors
-proc varactor_group {side net top sections places varactor_l resistor_l} {
-    global gate_drop feed_drop varactor_drop well_drop bias_drops well_resistor_x bias_head_x tank_bus
-    set varactor_y [expr {$top - $varactor_drop}]
-    set well_y [expr {$top - $well_drop}]
-    set feed_y [expr {$top - $feed_drop}]
-    set count [dict size $sections]
+# Place a row of caps, joining tank caps to a metal5 bus above the row
+# A well cap lifts its top plate over its own bottom plate contact to the well spine.
+proc cap_row {side top entries inner} {
+    global cap_gap riser spine_x cell_half
+    set edge $inner
+    set places {}
+    set first ""
+    foreach {name w net} $entries {
+        set d [expr {$edge + $w / 2.0}]
+        cap [mim $w] $name $side $d [expr {$top - $w / 2.0}]
+        set edge [expr {$edge + $w + $cap_gap}]
+        lappend places $d
+        if {$net eq "tank"} {
+            side_rect $side m4 [expr {$d - 0.8}] [expr {$top - 0.5}] [expr {$d + 0.8}] [expr {$top + 1.5}]
+            side_via $side via4 [expr {$d - 0.59}] [expr {$top + 0.2}] [expr {$d + 0.59}] [expr {$top + 1.38}]
+            if {$first eq ""} {set first $d}
+            continue
+        }
+        set outer [expr {$d + $w / 2.0}]
+        set pad [expr {[lindex $spine_x 1] - 0.9}]
+        side_rect $side m4 [expr {$outer - 2.0}] [expr {$top - 0.5}] [expr {$outer - 0.4}] [expr {$top + 1.1}]
+        side_rect $side m4 [expr {$outer - 2.0}] [expr {$top + 0.5}] [expr {$pad + 0.23}] [expr {$top + 1.1}]
+        side_via $side via3 [expr {$pad - 0.16}] [expr {$top + 0.64}] [expr {$pad + 0.16}] [expr {$top + 0.96}]
+        side_rect $side m3 [expr {$pad - 0.25}] [expr {$top + 0.55}] [expr {$pad + 0.25}] [expr {$top + 1.05}]
+        set x [expr {$side * $pad}]
+        dot via2 $x [expr {$top + 0.8}]
+        set spine [expr {$side * [dict get $spine_x $net]}]
+        rect m2 $x [expr {$top + 0.6}] $spine [expr {$top + 1.0}]
+        dot via2 $spine [expr {$top + 0.8}]
 
-    # Place the coupling capacitors
-    foreach {j size} $sections {
-        set w [lindex $size 0]
-        set d [lindex [dict get $places $j] 0]
-        set y [expr {$top - $w / 2.0}]
-        cap [mim $w] xcc[tag $net]$j $side $d $y
-        side_rect $side m4 [expr {$d - 0.8}] [expr {$y + $w / 2.0 - 0.5}] [expr {$d + 0.8}] [expr {$top + 1.5}]
-        side_via $side via4 [expr {$d - 0.59}] [expr {$top + 0.2}] [expr {$d + 0.59}] [expr {$top + 1.38}]
+        # Ground the bottom plate at the edge rail
+        set contact [expr {$side * ($outer + 1.41)}]
+        dot via2 $contact [expr {$top - $w / 2.0}]
+        rect m2 $contact [expr {$top - $w / 2.0 - 0.2}] [expr {$side * $cell_half}] [expr {$top - $w / 2.0 + 0.2}]
+    }
+    if {$first ne ""} {
+        side_rect $side m5 [expr {$first - 0.8}] [expr {$top + 0.05}] [lindex $riser 1] [expr {$top + 1.65}]
+    }
+    return $places
+}
+
+# Place a varactor on its row and strap it
+# Diffusion, ring and well are one node, so a metal1 sheet over the fingers joins them. The gate bar runs on metal2 to the centre line.
+proc varactor {side name d y nf route} {
+    global varactor_finger_w varactor_l
+    set half [expr {$nf * 0.32 + 0.835}]
+    set x [expr {$side * min(max($d, 0.68 + $half), 43.0 - $half)}]
+    place [device sky130_fd_pr__pfet_01v8_lvt w $varactor_finger_w l $varactor_l nf $nf viagl 100 viagr 100] $name $x $y
+    set reach [expr {$nf * 0.32 + 0.6}]
+    rect m1 [expr {$x - $reach}] [expr {$y - 0.25}] [expr {$x + $reach}] [expr {$y + 0.25}]
+    set span [expr {($nf - 1) * 0.32 + 0.155}]
+    foreach sign {1 -1} {
+        set mid [expr {$y + $sign * 0.585}]
+        via via1 [expr {$x - $span + 0.03}] [expr {$mid - 0.13}] [expr {$x + $span - 0.03}] [expr {$mid + 0.13}] 0.03
+    }
+    foreach end {-1 1} {
+        set edge [expr {$x + $end * $span}]
+        rect m2 $edge [expr {$y - 0.745}] [expr {$edge - $end * 0.3}] [expr {$y + 0.745}]
+    }
+    rect m2 [expr {$x - $side * $span}] [expr {$y + 0.425}] 0 [expr {$y + 0.745}]
+
+    # Land the well route
+    set rx [expr {$side * $route}]
+    via via1 [expr {$rx - 0.13}] [expr {$y - 0.13}] [expr {$rx + 0.13}] [expr {$y + 0.13}]
+    dot via2 $rx $y
+}
+
+# Place a side's well resistors, turned, and ground their ring
+proc well_array {side name y count} {
+    global well_resistor_l array_centre array_pitch cell_half
+    set cell [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $well_resistor_l nx $count [outer_tap $side] 100]
+    place $cell $name [expr {$side * $array_centre}] $y [expr {$side < 0 ? 90 : 270}]
+    set half [expr {($count - 1) / 2.0 * $array_pitch + 0.825}]
+    side_rect $side m1 [expr {$array_centre + $well_resistor_l / 2.0 + 2.0}] [expr {$y + $half - 0.2}] [expr {$cell_half - 0.12}] [expr {$y + $half + 0.03}]
+    side_via $side via1 [expr {$cell_half - 0.38}] [expr {$y + $half - 0.215}] [expr {$cell_half - 0.12}] [expr {$y + $half + 0.045}] {0.03 0.03}
+}
+
+# Join one row of a well array to its section route and its well spine
+proc well_row {side y route well} {
+    global well_resistor_l array_centre spine_x
+    set near [expr {$side * ($array_centre - $well_resistor_l / 2.0 - 1.0)}]
+    set far [expr {$side * ($array_centre + $well_resistor_l / 2.0 + 1.0)}]
+    set rx [expr {$side * $route}]
+    set spine [expr {$side * [dict get $spine_x $well]}]
+    foreach {head end} [list $near $rx $far $spine] {
+        via via1 [expr {$head - 0.13}] [expr {$y - 0.13}] [expr {$head + 0.13}] [expr {$y + 0.13}] {0.06 0.03}
+        rect m2 [expr {min($head, $end) - 0.2}] [expr {$y - 0.2}] [expr {max($head, $end) + 0.2}] [expr {$y + 0.2}]
+        dot via2 $end $y
+    }
+}
+
+# Run a metal3 route down from one point to another
+proc route {x y1 y2} {
+    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# Check that a route keeps clear of the routes already chosen
+# A route is also kept 2.5 um off the centre line, where its varactor's gate bar ends.
+proc clear {x used} {
+    foreach u $used {
+        if {abs($u - $x) < 0.75} {return 0}
+    }
+    return 1
+}
+
+# Count the drawn parts of a varactor
+proc parts {nf} {
+    return [expr {int(ceil($nf / double($::split_fingers)))}]
+}
+
+# Lay out a varactor band from its sizes: cap rows, varactor rows and the well array
+proc band_plan {top cap_rows sections} {
+    global cap_row_gap row_pitch array_pitch
+    set tops {}
+    set y $top
+    set rows 0
+    foreach row $cap_rows {
+        lappend tops $y
+        set w 0
+        foreach name $row {
+            lassign [dict get $sections $name] size nf
+            set w [expr {max($w, $size)}]
+            incr rows [parts $nf]
+        }
+        set bottom [expr {$y - $w}]
+        set y [expr {$bottom - $cap_row_gap}]
+    }
+    set turn [expr {$bottom - 1.6}]
+    set rows_top [expr {$turn - 1.6}]
+    set count [llength [concat {*}$cap_rows]]
+    set half [expr {($count - 1) / 2.0 * $array_pitch + 0.825}]
+    set array [expr {$rows_top - ($rows - 1) * $row_pitch - 2.345 - $half}]
+    return [dict create tops $tops turn $turn rows_top $rows_top rows $rows array $array count $count bottom [expr {$array - $half}]]
+}
+
+# Draw one side of a varactor band, returning each varactor row and its section
+# A section above the last cap row reaches its varactor on metal2 under the rows below, because metal3 there would meet a lower plate.
+proc varactor_band {side net plan cap_rows sections prefix} {
+    global cap_inner row_pitch array_pitch
+    set t [tag $net]
+    set tops [dict get $plan tops]
+    set turn [dict get $plan turn]
+    set placed {}
+    foreach row $cap_rows top $tops {
+        set entries {}
+        foreach name $row {
+            lappend entries xc$prefix[string range $name 0 end-1]$t[string index $name end] [lindex [dict get $sections $name] 0] tank
+        }
+        foreach name $row d [cap_row $side $top $entries $cap_inner] {
+            dict set placed $name [list $d $top]
+        }
     }
 
-    # Join the section plates to the tank bus
-    side_rect $side m5 5.6 [expr {$top + 0.05}] 42.0 [expr {$top + 1.65}]
-    side_rect $side m5 40.3 [expr {$top + 0.05}] 42.0 [lindex $tank_bus 1]
+    # Choose each section's route, lowest cap row first
+    set routes {}
+    set used {}
+    foreach row [lreverse $cap_rows] {
+        foreach name $row {
+            lassign [dict get $placed $name] d top
+            set w [lindex [dict get $sections $name] 0]
+            if {$top == [lindex $tops end]} {
+                dict set routes $name [list $d [expr {$top - $w - 0.1}]]
+                lappend used $d
+                continue
+            }
+            foreach offset {-3.0 -2.0 2.0 3.0 -1.0 1.0 0.0} {
+                set x [expr {$d + $offset}]
+                if {abs($offset) <= $w / 2.0 - 0.6 && $x >= 2.5 && [clear $x $used]} break
+            }
+            lappend used $x
+            set plate [expr {$top - $w - 0.3}]
+            dot via2 [expr {$side * $x}] $plate
+            side_rect $side m2 [expr {$x - 0.2}] $turn [expr {$x + 0.2}] $plate
+            dot via2 [expr {$side * $x}] $turn
+            dict set routes $name [list $x $turn]
+        }
+    }
 
-    # Place the varactors
-    set gate_y [expr {$top - $gate_drop}]
-    side_rect $side m2 0 [expr {$gate_y - 0.2}] 42.8 [expr {$gate_y + 0.2}]
-    set resistor [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $resistor_l nx $count [outer_tap $side] 100]
-    place $resistor xrw[tag $net] [expr {$side * $well_resistor_x}] $well_y [expr {$side < 0 ? 90 : 270}]
+    # Place the varactors, one row a part
     set row 0
-    foreach {j size} $sections {
-        lassign $size w finger_w nf bias
-        lassign [dict get $places $j] cap_d varactor_d tab jog landing
-        set x [expr {$side * $varactor_d}]
-        set cell [device sky130_fd_pr__pfet_01v8_lvt w $finger_w l $varactor_l nf $nf [outer_tap $side] 100]
-        place $cell xvar[tag $net]$j $x $varactor_y
-        varactor_strap $side $x $varactor_y $nf $finger_w
-        set gate_x [expr {$x + $side * 0.45}]
-        set gy [expr {$finger_w / 2.0 + 0.365}]
-        dot via2 $gate_x [expr {$varactor_y + $gy}]
-        dot via2 $gate_x [expr {$varactor_y - $gy}]
-        rect m3 [expr {$gate_x - 0.2}] [expr {$varactor_y - $gy - 0.2}] [expr {$gate_x + 0.2}] [expr {$varactor_y + $gy + 0.2}]
-        rect m2 [expr {$gate_x - 0.2}] [expr {$varactor_y + $gy}] [expr {$gate_x + 0.2}] $gate_y
-        set well_x [expr {$x - $side * 0.45}]
-        dot via2 $well_x $varactor_y
-
-        # Feed the well from its capacitor above and its resistor row below
-        set row_y [expr {$well_y + (($count - 1) / 2.0 - $row) * 0.83}]
-        set tab_x [expr {$side * $tab}]
-        set land_x [expr {$side * $landing}]
-        set jog_y [expr {$top - $jog}]
-        wire [list $tab_x [expr {$top - $w - 0.1}] $tab_x $feed_y $well_x $feed_y $well_x $jog_y $land_x $jog_y $land_x $row_y]
-        turned_head $land_x $row_y
-
-        # Take the far head to the well bias line
-        set head_x [expr {$side * ($bias_head_x + 0.7 * $row)}]
-        set line_y [expr {$top - [dict get $bias_drops $bias]}]
-        turned_head $head_x $row_y
-        rect m3 [expr {$head_x - 0.2}] [expr {$line_y - 0.2}] [expr {$head_x + 0.2}] $row_y
-        dot via2 $head_x $line_y
-        incr row
+    set gates {}
+    foreach name [concat {*}$cap_rows] {
+        lassign [dict get $sections $name] w nf
+        set x [lindex [dict get $routes $name] 0]
+        set count [parts $nf]
+        for {set part 0} {$part < $count} {incr part} {
+            set y [expr {[dict get $plan rows_top] - $row * $row_pitch}]
+            set suffix [expr {$count > 1 ? "_$part" : ""}]
+            varactor $side xv$prefix[string range $name 0 end-1]$t[string index $name end]$suffix $x $y [expr {$nf / $count}] $x
+            lappend gates $y $name
+            incr row
+        }
     }
 
-    # Ground the well resistor ring
-    side_rect $side m1 44.33 [expr {$well_y + 1.455}] 43.0 [expr {$well_y + 1.685}]
-    side_via $side via1 44.07 [expr {$well_y + 1.44}] 44.33 [expr {$well_y + 1.7}] {0.03 0.03}
+    # Place the well resistors and join each section
+    set count [dict get $plan count]
+    set array [dict get $plan array]
+    well_array $side xr$prefix$t $array $count
+    set index 0
+    foreach name [concat {*}$cap_rows] {
+        lassign [dict get $routes $name] x start
+        set y [expr {$array + (($count - 1) / 2.0 - $index) * $array_pitch}]
+        route [expr {$side * $x}] $start $y
+        well_row $side $y $x [lindex [dict get $sections $name] 2]
+        incr index
+    }
+    return $gates
 }
 
-# Place a string filter capacitor, top plate down to its bias line
-proc filter_half {side net top cap_side} {
-    global filter_drop bias_drops
-    set y [expr {$top - $filter_drop}]
-    cap [mim $cap_side] xc$net $side 36.6 $y
-    set riser [expr {$side * 36.0}]
-    set line_y [expr {$top - [dict get $bias_drops $net]}]
-    rect m4 [expr {$riser - 0.8}] [expr {$y - 7.0}] [expr {$riser + 0.8}] [expr {$y - 4.6}]
-    via via3 [expr {$riser - 0.16}] [expr {$y - 6.8}] [expr {$riser + 0.16}] [expr {$y - 6.48}]
-    rect m3 [expr {$riser - 0.23}] [expr {$line_y - 0.2}] [expr {$riser + 0.23}] [expr {$y - 6.41}]
-    dot via2 $riser $line_y
-
-    # Ground the bottom plate at the edge rail
-    side_rect $side m3 44.45 [expr {$y - 0.5}] 43.1 [expr {$y + 0.5}]
-    side_via $side via2 44.02 [expr {$y - 0.4}] 44.38 [expr {$y + 0.4}]
-}
-
-# Draw one tank half: pair, fixed capacitor, bank and varactor group
-proc tank_half {side net filter_net} {
+# Draw one tank half: pair, fixed capacitor, bank and varactor bands
+proc tank_half {side net} {
     global pair_fingers pair_finger_w fixed_side bank_bits unit_side column_units bank_places
-    global ground_switch_w plate_resistor_l main_top main_sections main_places varactor_l well_resistor_l
-    global filter_side cell_bottom cell_half
+    global ground_switch_w plate_resistor_l cell_bottom cell_half riser tank_bus
+    global track_plan main_plan tracking_cap_rows tracking_sections main_cap_rows main_sections gate_rows
     puts "vco_core: tank half $net"
     pair_half $side $net $pair_fingers $pair_finger_w
     set fixed_x [fixed_half $side $net $fixed_side]
@@ -617,9 +724,12 @@ proc tank_half {side net filter_net} {
     # Run the pair ground rail down
     side_rect $side m2 21.0 -59.5 20.0 -8.0
 
-    # Place the varactor group and its filter capacitor
-    varactor_group $side $net $main_top $main_sections $main_places $varactor_l $well_resistor_l
-    filter_half $side $filter_net $main_top $filter_side
+    # Draw the tracking and main varactors and lift their buses to the tank bus
+    puts "vco_core: varactors $net"
+    set gate_rows [dict create tracking [varactor_band $side $net $track_plan $tracking_cap_rows $tracking_sections t]]
+    dict set gate_rows main [varactor_band $side $net $main_plan $main_cap_rows $main_sections m]
+    set lowest [lindex [dict get $main_plan tops] end]
+    side_rect $side m5 [lindex $riser 0] [expr {$lowest + 0.05}] [lindex $riser 1] [lindex $tank_bus 1]
 
     # Run the edge ground rail
     side_rect $side m2 $cell_half $cell_bottom [expr {$cell_half - 0.5}] -68.4
@@ -628,6 +738,24 @@ proc tank_half {side net filter_net} {
     side_via $side via2 44.38 -68.9 44.02 -68.62
     return $fixed_x
 }
+
+# Plan the vertical stack from the sizes
+set track_plan [band_plan $track_top $tracking_cap_rows $tracking_sections]
+set feed_y [expr {[dict get $track_plan bottom] - 1.6}]
+set feed_join [expr {$feed_y - 1.0}]
+set hold_top [expr {$feed_join - 1.0}]
+set hold_y [expr {$hold_top - $hold_side / 2.0}]
+set main_plan [band_plan [expr {$hold_top - $hold_side - 2.2}] $main_cap_rows $main_sections]
+set well_cap_top [expr {[dict get $main_plan bottom] - 2.0}]
+set well_cap_bottom [expr {$well_cap_top - [llength $well_cap_rows] * ($well_cap_side + $cap_row_gap) + $cap_row_gap}]
+set piece_l [expr {$reference_l / double($reference_split)}]
+set reference_y [expr {$well_cap_bottom - 2.0 - $piece_l / 2.0 - 2.91}]
+set channel_top [expr {$reference_y - $piece_l / 2.0 - 3.91}]
+set upper_y [expr {$channel_top + 4.0}]
+set channel_bottom [expr {$channel_top - ([llength $lines] - 1) * $channel_pitch}]
+set lower_y [expr {$channel_bottom - 3.2}]
+set string_y [expr {$channel_bottom - 1.0 - $string_l / 2.0 - 2.91}]
+set cell_bottom [expr {$string_y - $string_l / 2.0 - 3.91}]
 
 load vco_core -silent
 box values 0 0 0 0
@@ -640,8 +768,8 @@ foreach {net y} $tracks {
 
 # Draw both tank halves
 set upper {}
-set fixed_x [tank_half -1 TP vbias1]
-tank_half 1 TN vbias2
+set fixed_x [tank_half -1 TP]
+tank_half 1 TN
 
 # Stack the series switches
 puts "vco_core: series switches and inverters"
@@ -687,71 +815,254 @@ dot via2 5.1 -53.32
 drop 5.1 -53.35 VDD
 rect m1 -5.45 -58.74 4.4 -58.51
 
-# Place the isolation resistor
-puts "vco_core: bias string"
-set isolation_y [expr {$main_top - $isolation_drop}]
-set gate_y [expr {$main_top - $gate_drop}]
+# Join the varactor gate bars on the centre line
+# The floating tracking gates and VTRK take one metal3 line each, just either side of the centre.
+puts "vco_core: varactor gates"
+set gate_x {f -0.35 g 0.35}
+set first {}
+foreach {y name} [dict get $gate_rows tracking] {
+    set x [dict get $gate_x [string index $name 0]]
+    dot via2 $x [expr {$y + 0.585}]
+    if {![dict exists $first $x]} {dict set first $x [expr {$y + 0.585}]}
+}
+route -0.35 [dict get $first -0.35] $feed_y
+route 0.35 [dict get $first 0.35] $hold_y
+set main_rows [dict get $gate_rows main]
+foreach {y name} $main_rows {
+    dot via2 0 [expr {$y + 0.585}]
+}
+
+# Place the floating gate feed, VTRK end to the left
+set feed_head [expr {$feed_resistor_l / 2.0 + 1.0}]
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $feed_resistor_l viagl 100] xrtf 0 $feed_y 90
+foreach head [list -$feed_head $feed_head] {
+    via via1 [expr {$head - 0.13}] [expr {$feed_y - 0.13}] [expr {$head + 0.13}] [expr {$feed_y + 0.13}] {0.06 0.03}
+}
+rect m2 -0.55 [expr {$feed_y - 0.2}] [expr {$feed_head + 0.2}] [expr {$feed_y + 0.2}]
+dot via2 -0.35 $feed_y
+rect m1 -44.33 [expr {$feed_y + 0.625}] [expr {-$feed_head - 1.0}] [expr {$feed_y + 0.855}]
+via via1 -44.33 [expr {$feed_y + 0.61}] -44.07 [expr {$feed_y + 0.87}] {0.03 0.03}
+
+# Bring VTRK in on metal4 from the left edge and join it to the grounded gates
+dot via2 -$feed_head $feed_y
+via via3 [expr {-$feed_head - 0.16}] [expr {$feed_y - 0.16}] [expr {-$feed_head + 0.16}] [expr {$feed_y + 0.16}]
+rect m3 [expr {-$feed_head - 0.25}] [expr {$feed_y - 0.25}] [expr {-$feed_head + 0.25}] [expr {$feed_y + 0.25}]
+rect m4 -$cell_half [expr {$feed_y - 0.3}] [expr {-$feed_head + 0.2}] [expr {$feed_y + 0.3}]
+route -$feed_head $feed_y $feed_join
+dot via2 -$feed_head $feed_join
+rect m2 [expr {-$feed_head - 0.2}] [expr {$feed_join - 0.2}] 0.55 [expr {$feed_join + 0.2}]
+dot via2 0.35 $feed_join
+
+# Place the VTRK hold cap beside the grounded gate line
+cap [mim $hold_side] xctg 1 [expr {2.0 + $hold_side / 2.0}] $hold_y
+rect m4 0.1 [expr {$hold_y - 0.8}] 2.6 [expr {$hold_y + 0.8}]
+via via3 0.19 [expr {$hold_y - 0.16}] 0.51 [expr {$hold_y + 0.16}]
+set contact [expr {2.0 + $hold_side + 1.41}]
+dot via2 $contact $hold_y
+rect m2 $contact [expr {$hold_y - 0.2}] $cell_half [expr {$hold_y + 0.2}]
+
+# Place the well hold caps, one a side on each row
+puts "vco_core: varactor bias"
+set top $well_cap_top
+foreach row $well_cap_rows {
+    foreach side {-1 1} k $row {
+        cap_row $side $top [list xcwell$k $well_cap_side vwell$k] $well_cap_inner
+    }
+    set top [expr {$top - $well_cap_side - $cap_row_gap}]
+}
+
+# Lay the lines, the well lines out to the spines and the ground line to the rails
+proc line_y {net} {
+    return [expr {$::channel_top - [lsearch $::lines $net] * $::channel_pitch}]
+}
+foreach net $lines {
+    set y [line_y $net]
+    set reach [expr {[string match vwell* $net] ? 43.65 : ($net eq "VSS" ? $cell_half : 39.5)}]
+    rect m2 -$reach [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
+}
+foreach {well x} $spine_x {
+    foreach side {-1 1} {
+        route [expr {$side * $x}] [expr {[dict get $track_plan array] + ([dict get $track_plan count] - 1) / 2.0 * $array_pitch}] [line_y $well]
+        dot via2 [expr {$side * $x}] [line_y $well]
+    }
+}
+
+# Bring the supply down on metal4 from the VDD track
+# It lands on the VDD line inside the well spines and carries on down to the pin.
+set supply 43.1
+set landing [expr {[lindex $spine_x 1] - 1.05}]
+set y [line_y VDD]
+set track [dict get $tracks VDD]
+rect m4 [lindex $supply_x 0] [expr {$y - 0.3}] [lindex $supply_x 1] $track
+rect m4 [expr {$supply - 0.25}] [expr {$track - 0.3}] [lindex $supply_x 1] [expr {$track + 0.3}]
+rect m4 $landing [expr {$y - 0.3}] [lindex $supply_x 1] [expr {$y + 0.3}]
+foreach {x y} [list $supply $track $landing $y] {
+    dot via2 $x $y
+    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+route $landing [line_y VDD] $cell_bottom
+
+# Run a metal3 drop from a device pad to its line
+# Every drop is recorded, and a drop that would touch another net's drop stops the script.
+set drops {}
+proc to_line {x y net} {
+    set line [line_y $net]
+    foreach {ox low high onet} $::drops {
+        if {$onet ne $net && abs($ox - $x) < 0.7 && min($y, $line) < $high && max($y, $line) > $low} {
+            error "drop for $net at $x meets the drop for $onet"
+        }
+    }
+    lappend ::drops $x [expr {min($y, $line)}] [expr {max($y, $line)}] $net
+    dot via2 $x $y
+    route $x $y $line
+    dot via2 $x $line
+}
+
+# Take a pin in on metal4 from the left edge
+proc edge_pin {x y} {
+    dot via2 $x $y
+    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+    rect m4 -$::cell_half [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+}
+
+# Strap a pfet with the source on its ring
+# Sources rise on metal2 to a bar above the ring, drains join on metal3, and the gate leaves from the lower gate bar.
+proc source_fet {name x y w l nf source drain gate} {
+    place [device sky130_fd_pr__pfet_01v8_lvt w [expr {$w / double($nf)}] l $l nf $nf viagl 100] $name $x $y
+    set pitch [expr {$l + 0.29}]
+    set h [expr {$w / double($nf) / 2.0}]
+    set edge [expr {$nf * $pitch / 2.0}]
+    set span [expr {($nf - 1) * $pitch / 2.0 + $l / 2.0 - 0.02}]
+    rect m1 [expr {$x - $edge - 0.7}] [expr {$y - 0.25}] [expr {$x - $edge}] [expr {$y + 0.25}]
+    set bar [expr {$y + $h + 1.4}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        via via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}] {0 0.03}
+        if {$i % 2} {
+            dot via2 $sx $y
+        } else {
+            rect m2 [expr {$sx - 0.13}] [expr {$y - 0.16}] [expr {$sx + 0.13}] [expr {$bar + 0.15}]
+        }
+    }
+    rect m2 [expr {$x - $edge - 0.55}] [expr {$bar - 0.15}] [expr {$x + $edge + 0.13}] [expr {$bar + 0.15}]
+    set drain_x [expr {$edge - $pitch}]
+    rect m3 [expr {$x - $drain_x - 0.2}] [expr {$y - 0.2}] [expr {$x + $drain_x + 0.2}] [expr {$y + 0.2}]
+    foreach sign {-1 1} {
+        set mid [expr {$y + $sign * ($h + 0.335)}]
+        rect m1 [expr {$x - $span}] [expr {$mid - 0.16}] [expr {$x + ($sign < 0 ? $edge + 0.33 : $span)}] [expr {$mid + 0.16}]
+    }
+    set gate_x [expr {$x + $edge + 0.14}]
+    set gate_y [expr {$y - $h - 0.335}]
+    via via1 [expr {$gate_x - 0.13}] [expr {$gate_y - 0.13}] [expr {$gate_x + 0.13}] [expr {$gate_y + 0.13}] {0.06 0.03}
+    to_line [expr {$x - $edge - 0.19}] $bar $source
+    to_line [expr {$x - $drain_x}] $y $drain
+    to_line $gate_x $gate_y $gate
+}
+
+# Place the mirrors above the channel
+foreach name {xmref xmsrc1 xmsrc3 xmsrc5 xmsrc7 xmsrc9 xmsrc10} {
+    set well [expr {$name eq "xmref" ? "pref" : "vwell[string range $name 5 end]"}]
+    source_fet $name [dict get $upper_places $name] $upper_y $mirror_w $mirror_l $mirror_fingers VDD $well pref
+}
+
+# Place the followers and the junction replica below the channel
+foreach k $wells {
+    source_fet xrep$k [dict get $lower_places xrep$k] $lower_y $replica_w $replica_l $replica_fingers vwell$k vfoot vdiv$k
+}
+source_fet xdiode [dict get $lower_places xdiode] $lower_y $junction_w $junction_l $junction_fingers vjunc vfoot vfoot
+
+# Place the isolation resistor on the gate line, VCTRL in from the left edge
+set isolation_y [expr {$upper_y + 2.0}]
 place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $isolation_l viagl 100] xriso 0 $isolation_y
-via via1 -0.13 [expr {$isolation_y + 4.5}] 0.13 [expr {$isolation_y + 4.76}] {0.03 0.06}
-rect m2 -0.2 [expr {$isolation_y + 4.5}] 0.2 $gate_y
-via via1 -0.13 [expr {$isolation_y - 4.4}] 0.13 [expr {$isolation_y - 4.14}] {0.03 0.06}
-dot via2 0 [expr {$isolation_y - 4.27}]
-set well_y [expr {$main_top - $well_drop}]
-rect m1 -5.1 [expr {$well_y + 1.455}] -0.625 [expr {$well_y + 1.685}]
-
-# Lay the bias lines
-foreach {net depth} $bias_drops {
-    set y [expr {$main_top - $depth}]
-    rect m2 [expr {$net eq "VDD" ? -42.5 : -42.8}] [expr {$y - 0.2}] [expr {$net eq "VDD" ? 43.7 : 42.8}] [expr {$y + 0.2}]
+set ends [list [expr {$isolation_y + $isolation_l / 2.0 + 1.0}] [expr {$isolation_y - $isolation_l / 2.0 - 1.0}]]
+foreach y $ends {
+    via via1 -0.13 [expr {$y - 0.13}] 0.13 [expr {$y + 0.13}] {0.06 0.03}
 }
-rect m2 43.2 $cell_bottom 43.7 [dict get $tracks VDD]
+dot via2 0 [lindex $ends 0]
+route 0 [expr {[lindex $main_rows 0] + 0.585}] [lindex $ends 0]
+edge_pin 0 [lindex $ends 1]
+via via1 -0.87 [expr {$isolation_y - 0.13}] -0.61 [expr {$isolation_y + 0.13}] {0.03 0.06}
+to_line -0.74 $isolation_y VSS
 
-# Chain the string resistors from the left edge
-set head -41.45
-set taps {}
-foreach {name left right} {top VDD vbias2 mid vbias2 vbias1 bot vbias1 vfoot} {
-    set l [dict get $string_l $name]
-    set x [expr {$head + $l / 2.0 + 1.0}]
-    place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $l viagl 100] xrdiv$name $x $string_y 90
-    set foot [expr {$x + $l / 2.0 + 1.0}]
-    lappend taps $head $left
-    if {$right ne "vfoot"} {lappend taps $foot $right}
-    set head [expr {$foot + 3.875}]
-}
-rect m1 -44.33 [expr {$string_y + 0.625}] 44.33 [expr {$string_y + 0.855}]
-foreach side {-1 1} {
-    side_via $side via1 44.33 [expr {$string_y + 0.61}] 44.07 [expr {$string_y + 0.87}] {0.03 0.03}
-}
-foreach {x net} $taps {
-    set line_y [expr {$main_top - [dict get $bias_drops $net]}]
-    turned_head $x $string_y
-    rect m3 [expr {$x - 0.2}] $string_y [expr {$x + 0.2}] [expr {$line_y - 0.2}]
-    dot via2 $x $line_y
-}
+# Place the string switch, EN in from the left edge
+set x [dict get $upper_places xdivsw]
+set y $upper_y
+set half [expr {$enable_switch_w / 2.0}]
+place [device sky130_fd_pr__nfet_01v8 w $enable_switch_w l $gate_l nf 1 viagl 100] xdivsw $x $y
+rect m1 [expr {$x - 0.79}] [expr {$y - 0.3}] [expr {$x - 0.22}] [expr {$y + 0.3}]
+via via1 [expr {$x + 0.09}] [expr {$y - 0.4}] [expr {$x + 0.35}] [expr {$y + 0.4}] {0 0.03}
+rect m2 [expr {$x + 0.09}] [expr {$y - 0.2}] [expr {$x + 0.9}] [expr {$y + 0.2}]
+to_line [expr {$x + 0.9}] $y vfoot
+via via1 [expr {$x - 0.13}] [expr {$y + $half + 0.23}] [expr {$x + 0.13}] [expr {$y + $half + 0.49}] {0.06 0.03}
+set enable_y [expr {$y + $half + 0.36}]
+edge_pin $x $enable_y
+rect m1 [expr {$x - 0.145}] [expr {$y - $half - 0.55}] [expr {$x + 0.145}] [expr {$y - $half - 0.16}]
+via via1 [expr {$x - 0.92}] [expr {$y - 1.63}] [expr {$x - 0.66}] [expr {$y - 1.37}] {0.03 0.06}
+to_line [expr {$x - 0.79}] [expr {$y - 1.5}] VSS
 
-# Place the string switch turned at the end of the string
-place [device sky130_fd_pr__nfet_01v8 w $enable_switch_w l $gate_l nf 1 botc 0 viagb 100] xdivsw 37.4 $string_y 90
-rect m1 34.655 [expr {$string_y + 0.105}] 35.3 [expr {$string_y + 0.335}]
-via via1 36.5 [expr {$string_y - 0.35}] 36.76 [expr {$string_y - 0.09}] {0.06 0}
-via via1 [expr {$foot - 0.13}] [expr {$string_y - 0.13}] [expr {$foot + 0.13}] [expr {$string_y + 0.13}] {0.06 0.03}
-rect m2 [expr {$foot - 0.2}] [expr {$string_y - 0.38}] 36.82 [expr {$string_y + 0.16}]
-rect m1 39.4 [expr {$string_y - 0.145}] 40.9 [expr {$string_y + 0.145}]
-via via1 40.5 [expr {$string_y - 0.13}] 40.76 [expr {$string_y + 0.13}] {0.06 0.03}
-rect m2 40.43 $cell_bottom 40.83 [expr {$string_y + 0.19}]
+# Place the tap string below the channel, odd taps on the upper jumpers
+set x [dict get $lower_places xrdiv]
+set y $string_y
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $string_l nx $string_units viagl 100] xrdiv $x $y
+set tip [expr {$string_l / 2.0 + 1.9}]
+for {set i 0} {$i < $string_units - 1} {incr i} {
+    set x1 [expr {$x + ($i - ($string_units - 1) / 2.0) * 0.83}]
+    set end [expr {$i % 2 ? -1 : 1}]
+    set jumper [expr {$y + $end * $tip}]
+    rect m1 [expr {$x1 - 0.125}] [expr {$jumper - 0.16}] [expr {$x1 + 0.955}] [expr {$jumper + 0.16}]
+    if {[lsearch $wells [expr {$i + 1}]] >= 0} {
+        set tx [expr {$x1 + 0.415}]
+        via via1 [expr {$tx - 0.13}] [expr {$jumper - 0.13}] [expr {$tx + 0.13}] [expr {$jumper + 0.13}] {0.06 0.03}
+        to_line $tx $jumper vdiv[expr {$i + 1}]
+    }
+}
+set foot [expr {$y - $string_l / 2.0 - 1.0}]
+set x0 [expr {$x - ($string_units - 1) / 2.0 * 0.83}]
+via via1 [expr {$x0 - 0.13}] [expr {$foot - 0.13}] [expr {$x0 + 0.13}] [expr {$foot + 0.13}] {0.03 0.06}
+rect m2 [expr {$x0 - 1.7}] [expr {$foot - 0.2}] $x0 [expr {$foot + 0.2}]
+to_line [expr {$x0 - 1.5}] $foot vjunc
+set x1 [expr {$x + ($string_units - 1) / 2.0 * 0.83}]
+via via1 [expr {$x1 - 0.13}] [expr {$foot - 0.13}] [expr {$x1 + 0.13}] [expr {$foot + 0.13}] {0.03 0.06}
+to_line $x1 $foot VDD
+set half [expr {($string_units - 1) / 2.0 * 0.83 + 0.825}]
+via via1 [expr {$x - $half - 0.04}] [expr {$y - 0.13}] [expr {$x - $half + 0.22}] [expr {$y + 0.13}] {0.03 0.06}
+to_line [expr {$x - $half + 0.09}] $y VSS
 
-# Bring VCTRL down
-rect m3 -0.2 $cell_bottom 0.2 [expr {$isolation_y - 4.13}]
+# Place the reference resistors above the channel, drawn in pieces
+# The three reference resistors are 300 um in a row, longer than the cell, so each is split into equal pieces in series.
+set pieces [expr {$reference_units * $reference_split}]
+set x [dict get $upper_places xrref]
+set y $reference_y
+place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $piece_l nx $pieces viagl 100] xrref $x $y
+set tip [expr {$piece_l / 2.0 + 1.9}]
+for {set i 0} {$i < $pieces - 1} {incr i} {
+    set x1 [expr {$x + ($i - ($pieces - 1) / 2.0) * 0.83}]
+    set jumper [expr {$y + ($i % 2 ? 1 : -1) * $tip}]
+    rect m1 [expr {$x1 - 0.125}] [expr {$jumper - 0.16}] [expr {$x1 + 0.955}] [expr {$jumper + 0.16}]
+}
+set head [expr {$y + $piece_l / 2.0 + 1.0}]
+foreach i [list 0 [expr {$pieces - 1}]] net {pref vfoot} {
+    set x1 [expr {$x + ($i - ($pieces - 1) / 2.0) * 0.83}]
+    via via1 [expr {$x1 - 0.13}] [expr {$head - 0.13}] [expr {$x1 + 0.13}] [expr {$head + 0.13}] {0.03 0.06}
+    to_line $x1 $head $net
+}
+set half [expr {($pieces - 1) / 2.0 * 0.83 + 0.825}]
+via via1 [expr {$x - $half - 0.04}] [expr {$y - 0.13}] [expr {$x - $half + 0.22}] [expr {$y + 0.13}] {0.03 0.06}
+to_line [expr {$x - $half + 0.09}] $y VSS
 
 # Label the ports
 pin TP m5 [expr {-$fixed_x - 2.0}] 9.5 [expr {-$fixed_x + 2.0}] 10.5
 pin TN m5 [expr {$fixed_x - 2.0}] 9.5 [expr {$fixed_x + 2.0}] 10.5
-pin VCTRL m3 -0.2 $cell_bottom 0.2 [expr {$cell_bottom + 0.5}]
+pin VTRK m4 -$cell_half [expr {$feed_y - 0.3}] [expr {0.5 - $cell_half}] [expr {$feed_y + 0.3}]
+pin VCTRL m4 -$cell_half [expr {[lindex $ends 1] - 0.3}] [expr {0.5 - $cell_half}] [expr {[lindex $ends 1] + 0.3}]
+pin EN m4 -$cell_half [expr {$enable_y - 0.3}] [expr {0.5 - $cell_half}] [expr {$enable_y + 0.3}]
 for {set bit 0} {$bit < $bank_bits} {incr bit} {
     set y [dict get $tracks B$bit]
     pin B$bit m2 -$cell_half [expr {$y - 0.2}] -43.6 [expr {$y + 0.2}]
 }
-pin EN m2 40.43 $cell_bottom 40.83 [expr {$cell_bottom + 0.5}]
-pin VDD m2 43.2 $cell_bottom 43.7 [expr {$cell_bottom + 0.5}]
+pin VDD m3 [expr {$landing - 0.2}] $cell_bottom [expr {$landing + 0.2}] [expr {$cell_bottom + 0.5}]
 pin VSS m2 -$cell_half $cell_bottom [expr {0.5 - $cell_half}] [expr {$cell_bottom + 0.5}]
 
 # Write the layout
