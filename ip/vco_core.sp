@@ -7,7 +7,7 @@ xpairp TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd
 xpairn TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd=23.2 ps=33.2  $ matches xpairp
 
 * fixed tank capacitance
-xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 12 um, pays for the tracking varactor in the top band and pulls the common-mode ratio below 2.2 at ff_cold
+xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 12 um, holds the common-mode ratio under 2.2 at ff_cold and leaves the top band at 4.12 GHz at ss_hot
 xcfixgn TN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ matches cfixgp
 
 * bank bit 0
@@ -116,7 +116,7 @@ xrfn3 fn3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 
 * varactor well bias
 * Each well is a string tap plus the threshold of a follower like the varactors, so the C-V curves
-* stay put on VCTRL and VTRK. The foot replica makes the taps fall about 1 mV/K against the coil copper.
+* stay put on VCTRL and VTRK. The foot replica lowers the wells by a further 0.6 to 1.1 mV/K against the coil copper.
 xdiode vfoot vfoot vjunc vjunc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ diode replica at the string foot, adds a falling temperature term to every tap
 xrdiv0 vdiv1 vjunc VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
 xrdiv1 vdiv2 vdiv1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ equal units, about 0.11 V a step at tt
