@@ -56,7 +56,7 @@ DIVIDERS = ("xdiv4", "xdiv2", "xc2c", "xdiv8")
 # Nets left without a driver when a group is replaced. Floating nets stall the
 # operating point and cost many Newton iterations a step, so each gets a load.
 TERMINATIONS = {
-    "osc": ["rt_ibp ibp_vco VDD 30k"],
+    "osc": ["rt_ibp ibp_vco VDD 30k", "rt_vtrk vtrk VSS 1meg"],
     "div": ["rt_d4p d4p VSS 100k", "rt_d4n d4n VSS 100k", "rt_d2p d2p VSS 100k", "rt_d2n d2n VSS 100k",
             "rt_clk clk1g VSS 100k", "rt_ib4 ibn_div4 VSS 30k", "rt_ib2 ibn_div2 VSS 30k",
             "rt_ibc ibn_c2c VSS 30k"],
@@ -118,7 +118,8 @@ def top_netlist(standin, fit=None):
     lines = (ROOT / "ip" / "pll_top.sp").read_text().splitlines()
     drop, extra = set(), []
     if standin in ("osc", "oscdiv"):
-        drop.update(OSCILLATOR)
+        # the tracking DAC's only load is the core, and its 296 idle transistors cost solver time
+        drop.update(OSCILLATOR + ("xtrk",))
         extra += TERMINATIONS["osc"]
     if standin in ("div", "oscdiv"):
         drop.update(DIVIDERS)
