@@ -3,12 +3,12 @@
 .subckt vco_core TP TN VCTRL VTRK B0 B1 B2 B3 EN VDD VSS
 
 * cross-coupled pair
-xpairp TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd=23.2 ps=33.2  $ 400 um for a start-up gain above 2.5 in band 0 at ss_hot with the bank on
-xpairn TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.4 pd=23.2 ps=33.2  $ matches xpairp
+xpairp TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=80 ad=46.4 as=47.5 pd=23.2 ps=31.2  $ 320 um, the least that keeps the start-up gain above 2.5 at ss_hot, because its capacitance sets the top band
+xpairn TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=80 ad=46.4 as=47.5 pd=23.2 ps=31.2  $ matches xpairp
 
 * fixed tank capacitance
-xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 12 um, holds the common-mode ratio under 2.2 at ff_cold and leaves the top band at 4.12 GHz at ss_hot
-xcfixgn TN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ matches cfixgp
+xcfixgp TP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ trim only, the drawn wiring to ground already holds the common-mode ratio
+xcfixgn TN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ matches cfixgp
 
 * bank bit 0
 xinvp0 bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter, drives bias resistors only

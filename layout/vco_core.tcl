@@ -6,9 +6,9 @@ drc off
 
 # Device sizes, um
 set gate_l 0.15
-set pair_finger_w 5
+set pair_finger_w 4
 set pair_fingers 40
-set fixed_side 12
+set fixed_side 2
 set bank_bits 4
 set unit_side {float 2.57 ground 3.31}
 set ground_switch_w 10.2
@@ -53,9 +53,9 @@ set enable_switch_w 4
 
 # Pair and fixed capacitors, um from the centre line
 set pair_x 10.17
-set pair_row 3.285
+set pair_row 2.785
 set pair_rail 21.3
-set tank_bar [expr {$pair_row + 5.9}]
+set tank_bar [expr {$pair_row + 6.4}]
 set fixed_inner 23.685
 
 # Bank columns
