@@ -1,0 +1,72 @@
+# Extracted capacitance of the flat-varactor core
+
+When the core was redrawn for the flat varactor, its extracted netlist ran about 10% below the schematic, with no band holding 4 GHz at tt. The cause is the drawn wiring, which the schematic does not carry and which the fixed capacitors had not been resized for. The fixed MIM was cut from 12 to 2 um a side and the pair from 400 to 320 um, which brings every row of the core back at tt, ss_hot and ff_cold on the extracted netlist.
+
+## Where the capacitance sits
+
+The comparison deck drives the core alone (no coil) from two voltage sources at 0.55 V on TP and TN, AC at 4 GHz, in differential and in common mode, and reads the capacitance on TP from the imaginary part of its current (tt, tracking input at 0.9 V). It was run on the schematic, on the merged extracted netlist, on that netlist without its wiring capacitors, and on copies that keep one group of wiring capacitors at a time (run folder build/dev/extract/cap).
+
+| Netlist, code 0 at 0.4 V | Differential (fF) | Common mode (fF) |
+|---|---|---|
+| Schematic | 2155 | 1232 |
+| Extracted, devices only | 2164 | 1243 |
+| Extracted, with wiring | 2629 | 1621 |
+
+The devices after merge_fingers add only 9 fF, all of it from the pair's drain perimeter. The wiring adds 465 fF at 0.4 V and 487 fF at 1.3 V, split as below.
+
+| Wiring group, code 0 | 0.4 V (fF) | 1.3 V (fF) |
+|---|---|---|
+| TP to VSS | 129 | 129 |
+| TP to TN (counted twice in the differential mode) | 60 | 60 |
+| TP to the bank plate nets | 47 | 47 |
+| TP to the varactor plate nets, beside the coupling MIMs | 4 | 3 |
+| Varactor plate nets to their gates, wells and VSS | 218 | 242 |
+
+The largest part does not touch TP at all. Each varactor plate net (vmp1 to vmp5, vtgp1 to vtgp3, vtfp1 to vtfp3 and their TN twins) carries about 0.45 fF a finger to its own gate net and 0.37 fF a finger to VSS, much of the latter being the n-well area capacitance that Magic extracts at 0.12 fF/um². That is about half the varactor's own maximum, and it sits behind the coupling MIM as fixed capacitance. It also shrinks the varactor's swing from 104 to 83 fF a side, so the band span falls with it.
+
+## Changes
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| xcfixgp, xcfixgn | 12 um | 2 um | The drawn wiring to VSS and the n-well capacitance take the fixed part's place. |
+| xpairp, xpairn | 400 um, 5 um fingers | 320 um, 4 um fingers | The pair is the largest single load (885 fF a side differential at 400 um, about 2.25 fF/um). |
+
+In `layout/vco_core.tcl` the pair rows moved in from 3.285 to 2.785 um, so the guard rings of the upper and lower quarters still overlap at the centre line, and the tank bar stays at 9.185 um. With 4 um fingers and the old rows, the rings met edge to edge and Magic reported 12 metal1 spacing errors. After the change the core deck gives 1581 fF for code 15 at 1.3 V against 1558 fF on the schematic, and a differential to common-mode ratio of 1.73 to 1.74 against 1.74 to 1.75, so the common-mode ratio needed no change to the tracking split.
+
+DRC, LVS and PEX of `signoff run signoff/vco_core.toml --only drc,lvs,pex` pass at commit 18bd3a3, and `--only faults` passes, with LVS catching both deliberate faults.
+
+## Results
+
+Extracted core, schematic for the other blocks, commit 18bd3a3, osc and tank benches from `signoff sim signoff/midrune.toml`. The run folders are build/dev/extract/s1_osc_CORNER and s1_tank_CORNER.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| band_low | at most 3.90 GHz | 3.639 GHz | 3.518 GHz | 3.748 GHz |
+| band_high | at least 4.10 GHz | 4.170 GHz | 4.117 GHz | 4.204 GHz |
+| band_overlap | at least 0.333 | 0.420 | 0.393 | 0.372 |
+| startup_gain | at least 2.5 | 3.93 | 2.70 | 5.43 |
+| vgd_peak | under 1.95 V | 1.25 V | 1.03 V | 1.49 V |
+| cm_ratio, lowest | at least 1.8 | 2.087 | 2.078 | 2.089 |
+| cm_ratio, highest | at most 2.2 | 2.165 | 2.147 | 2.170 |
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| kv_spread | 0.100 | 0.056 | 0.154 |
+| band_span_min_mhz | 70.3 | 72.0 | 57.5 |
+| span_step_ratio | 1.54 | 1.40 | 1.44 |
+| trk_range_low_mhz | 56.3 | 64.7 | 44.2 |
+| trk_range_high_mhz | 65.5 | 65.2 | 67.6 |
+| trk_step_max_mhz | 1.67 | 1.65 | 1.60 |
+| drift_khz_k | -355 | -444 | -310 |
+| Load on VCTRL | 757 fF | 732 fF | 775 fF |
+
+The tank bench covers all 16 bands at both window ends and tracking codes 0, 64 and 127.
+
+## Goals not met
+
+- The top band at ss_hot reaches 4.117 GHz, short of the 4.14 GHz aim, and the start-up gain at ss_hot is 2.70, short of the target of 3. Both come from the pair's width, so a narrower pair buys the first only by losing the second.
+- The band span is 57.5 to 72.0 MHz, under 80 MHz at every corner, and the gain spread at ff_cold is 0.154, over 0.12. Both follow from the varactor swing lost to the plate nets' own capacitance.
+- The tracking range below mid-code is 44.2 MHz at ff_cold and 56.3 MHz at tt.
+- The load on VCTRL is 732 to 775 fF, against about 540 fF on the schematic, because the gate net vgate carries 216 fF of wiring. The loop filter's last section has not been checked against it.
+
+To recover the span and the top band together, you must cut the plate nets' capacitance in the varactor drawing. The likely sources are the metal1 gate strips, which run 0.175 um from the metal1 sheet over the fingers, and the n-well around each section, but they were not measured one by one and the drawing was not changed. The crossing corners, the pn bench and a full sign-off run were not run on this state.
