@@ -98,6 +98,10 @@ let thr7 = 0.98*f7
 meas tran t1 when i(vdiv4)=$&thr1 rise=1
 meas tran t7 when i(vvco)=$&thr7 rise=1
 
+* Measure the oscillator reference's last exit from a 2% band
+let band_vco = abs(i(vvco)/f7 - 1)
+meas tran t7_band when band_vco=0.02 cross=last from=50n to=1u
+
 * Measure pin voltages
 meas tran v_div4 find v(IBN_DIV4) at=1u
 meas tran v_vco find v(IBP_VCO) at=1u
@@ -133,6 +137,7 @@ let ibp_compliance_pct = max(abs(-ivl/f7 - 1), abs(-ivh/f7 - 1))*100
 let v_ibn_pin = v_div4
 let settle_ns = (max(t1, t7) - 50.02e-9)*1e9
 let v_ibp_pin = v_vco
+let settle_vco_ns = (t7_band - 50.02e-9)*1e9
 echo "i_div4_ua = $&i_div4_ua"
 echo "i_vco_ua = $&i_vco_ua"
 echo "iout_max_ua = $&iout_max_ua"
@@ -140,6 +145,7 @@ echo "iout_min_ua = $&iout_min_ua"
 echo "iout_spread_pct = $&iout_spread_pct"
 echo "settle_error_pct = $&settle_error_pct"
 echo "settle_ns = $&settle_ns"
+echo "settle_vco_ns = $&settle_vco_ns"
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua"
 echo "ibn_compliance_pct = $&ibn_compliance_pct"
