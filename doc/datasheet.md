@@ -19,6 +19,8 @@ Midrune multiplies a 125 MHz reference by 32 to a 4.000 GHz differential CML clo
 | VCO_EN | in | oscillator, dividers and output buffer on |
 | DIV_RSTN | in | synchronous reset of div8, released on a REF edge |
 | BIAS_EN | in | bias generator on |
+| TRK0 to TRK6 | in | tracking code, VTRK = VDD x code / 128 onto the tracking varactor through a filter of about 43 us (32 us at ff_cold); held in standby |
+| TRK_BYPASS | in | high shorts the tracking filter, so VTRK follows a jump of the code |
 | CMP | out | high when VCTRL is above the selected tap |
 | DIV | out | divided clock, 125 MHz in lock |
 | VCTRL | out | control voltage, for test only |
