@@ -238,3 +238,113 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
      - Note
      - The model bench measures Rz, Cz, Cp, R3 and C3 and the loads on VCTRL at each corner and prints them (``rz_kohm`` and the rest).
      - Bench ``model`` at every corner.
+
+Review of the calibrated loop
+-----------------------------
+
+A clean-clone sign-off run of the calibrated loop with the drawn core was read as at a design review: the leaves, the model, the phase-noise grouping, the notes, the lock and phase-noise plots and the loop bench's logs. Codes V1 to V8 are that review's. The circuits of V1 and the fixes of V3, V6 and V8 are built with the drift-tracking change below. V2, V4 and V5 belong to the logic and model of the drift tracking, and V7 to the bench folder's reorganisation, which are not built yet; their rows and cases stand in ``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Code
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The tank drifts -501 to -763 kHz/K on the extracted core. Calibrated with VCTRL at the window's centre, about +-0.39 V to taps 1 and 14 at about 90 MHz/V holds only about +-45 K before the tracked code reaches 0 or 15, LOL is raised and a 29 us search stops the PHY's clock. No fixed compensation holds every process corner.
+     - Serious
+     - The drift-tracking change (next table): a reference with no temperature term, a varactor bias that follows its own threshold with a fixed term for the coil's copper, and a tracking varactor driven by trk_dac, which the logic will walk in lock. The circuits are built. The osc bench's two free runs 40 K apart now give -177 kHz/K at tt, -279 at ss_hot and -48 at ff_cold (extracted core, development run of the merged circuits, osc bench). The tracker in the logic and its model are not built.
+     - Rows temperature_tracking_low, temperature_tracking_high and track_step, pending until the tracker is in the logic and the model. The osc bench's ``drift_khz_k``, ``trk_range_low_mhz``, ``trk_range_high_mhz`` and ``trk_budget_mhz`` at every corner.
+   * - V2
+     - At ss_hot the calibration chose pump code 2 from a count difference of 31, and with the count two either side the bandwidth is 1.48 MHz, below 1.75. At ff_cold it is 3.30 MHz, above 3.25. The bandwidth at one code spans 1.63 to 1 over the lock points that the search can leave.
+     - Serious
+     - Not built. The model will sweep every code that the calibration can choose, its count error included, at the lowest and highest lock-point gain. The flatter main varactor of this change narrows the gain over the window (``kv_spread`` 0.055 to 0.155 on the extracted core).
+     - Rows bandwidth_calibrated_low and _high, pending.
+   * - V3
+     - At ss, -40 C, 1.71 V one band spanned 84 MHz and the tuning curve flattened to 35 MHz/V above 1.15 V. At ff, 125 C, 1.71 V one band spanned 62 MHz. Against a bank step of 33 to 44 MHz the overlap row cannot hold there.
+     - Serious
+     - The main varactor is five pfet_01v8_lvt sections whose wells are each a string tap plus the |Vgs| of a replica follower with the varactor's own fingers, so the C-V curves stay put on VCTRL at every corner, and no well needs to sit above VDD except at ss_cold (note on the flat varactor). The osc bench prints the gain spread over 0.55 to 1.15 V in the lowest, the lock and the top band (``kv_spread``), the smallest band span and the largest bank step.
+     - Rows band_overlap and band_high at every corner. The osc bench's ``kv_spread``, ``band_span_min_mhz`` and ``span_step_ratio``, and the crossing runs (``make crossings``) on the extracted core.
+   * - V4
+     - The ten-cycle check run follows the model within 20.6, 46.6 and 6.7 percent at tt, ss_hot and ff_cold, because only VCTRL and the tank's nodes get initial conditions and the rest settle during the run.
+     - Serious
+     - Not built. The check run will start from a settled free run.
+     - The loop bench's second comparison, printed at every corner.
+   * - V5
+     - The first DIV edge after div8's release follows REF by 1.02 to 1.89 ns, against the plan's 1 ns, and relock is 1.82 us at ss_hot.
+     - Minor
+     - Not built. div8 will be released one 1 GHz count earlier.
+     - Row relock and the listed case ``div8_release_error``.
+   * - V6
+     - The oscillator's reference spread 12 to 39 uA over crossed corners. Phase noise at the lowest-current crossing was -106.9 dBc/Hz and the check run drew 39.5 mW at the highest.
+     - Minor
+     - IBP_VCO comes from a pnp reference of a delta-Vbe share and a Vbe share over one res_high_po, flat within 1.8 percent over -40 to 125 C and 1.71 to 1.89 V at every process and passive pairing, and 17.2 to 24.3 uA over every crossing (bias_start, schematic, note on the bias block). Because it goes as 1/R it is 17.6 uA at ss_hot and 23.7 uA at ff_cold, and the core was resized for that.
+     - The osc bench's ``ibp_vco_ua`` and ``ibp_vco_hot_ua`` at every corner. The pn and loop benches at the crossings.
+   * - V7
+     - The bench folder holds 33 files of three kinds, and benches/loop.py and benches/model.py import each other.
+     - Minor
+     - Not built. It belongs to the reorganisation of the benches.
+     - The configuration and results unchanged after the move.
+   * - V8
+     - At ss_hot the pn bench's tank group was -116.0 dBc/Hz at 0.94 V of differential amplitude, where the coil alone gives about -119 dBc/Hz.
+     - Minor
+     - The tank bench prints the loaded Q at the band that holds 4 GHz (``q_loaded``, with the pair's own -gm/2 taken out), and the pn bench splits the tank group into the coil and the bank (``pn_coil_dbc``, ``pn_bank_dbc``).
+     - The tank bench's ``q_loaded`` and the pn bench's ``pn_coil_dbc`` and ``pn_bank_dbc`` at every corner.
+
+Review of the drift-tracking change
+-----------------------------------
+
+The change of plan for V1 (a steady reference, a threshold-following varactor bias, a tracking varactor, trk_dac and a tracker in the logic) was reviewed by a reviewer who had only the specification and the changed plan, working concrete cases with numbers. Codes D1 to D8 are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Code
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Calibrated at -40 C and warmed to 125 C, every hertz of drift goes one way. With 88 MHz left after the reference fix, 1.3 times that plus the search's 0.3 band exceeded the 93 MHz that 31 steps of 3 MHz give.
+     - Serious
+     - The range is budgeted on each side of mid-code as 1.3 times the drift left over 165 K plus 0.3 of the lock band's span, with 7 bits. The osc bench measures the range at codes 0, 32, 64, 96 and 127 at the lock band and 0.85 V, and the budget from its own drift run.
+     - The osc bench's ``trk_range_low_mhz``, ``trk_range_high_mhz``, ``trk_budget_mhz`` and ``trk_margin`` at every corner. Where the margin is under 1 the case is listed in ``signoff/pending``.
+   * - D2
+     - A new search from TRK at its end resets it to mid-code, and 61 to 81 MHz of that jump is still settling behind the RC during the search. VTRK starts at 0 V at power-up and decays in standby if the string is off.
+     - Serious
+     - trk_dac has a bypass switch across its filter, with a booster string powered while the bypass is closed, and its string has no enable, so VTRK holds in standby (2.5 uA at tt in the standby bench). The logic's bypass hold is not built.
+     - The trk_dac_step bench's ``bypass_settle_ns`` (schematic, note on the tracking DAC), row standby_current, and the logic bench cases of the tracker when it is built.
+   * - D3
+     - Moving the main varactor's wells gives no range, because holding 4 GHz against a drift needs a fixed change of capacitance.
+     - Serious
+     - A separate tracking varactor of three pfet_01v8_lvt sections on VTRK, a quarter of each floating and three quarters grounded, its minimum capacitance counted in the top band.
+     - Rows band_high and core_cm_ratio on the redrawn core. Fault ``tracking_varactor_floating``.
+   * - D4
+     - With a 62 MHz span at a crossing and a 43.5 MHz bank step the overlap is 0.30, and 0.14 with the step at +22 percent.
+     - Serious
+     - The band must span at least 1.5 times the largest bank step at every corner and crossing. The osc bench prints both.
+     - Row band_overlap, the osc bench's ``span_step_ratio`` at every corner, and the crossing runs.
+   * - D5
+     - One code step gave 2.5 ps of phase error at ss_hot, above the 2 ps of the plan.
+     - Minor
+     - trk_dac's filter is res_high_po and MIM, so it follows Rz times Cz over the corners, with a time constant of 32.5 us at ff_cold (schematic). The model of the step is not built.
+     - Row track_step, pending.
+   * - D6
+     - With a dead band of taps 6 to 9, a wake after a 40 C drift could reach code 15.
+     - Minor
+     - Not built. The dead band will be the pair of taps 7 and 8.
+     - Stretch row drift_relock.
+   * - D7
+     - STATUS had no room for TRK_LIMIT.
+     - Minor
+     - Not built. The flag goes in a status register with room, and CTRL gains TRK_OVR.
+     - The logic bench's register cases.
+   * - D8
+     - No bench swept TRK, so a wholly floating tracking element would go unseen.
+     - Minor
+     - The tank and core benches measure the ratio at tracking codes 0, 64 and 127, and the band rows at mid-code.
+     - Rows cm_ratio_low, cm_ratio_high and core_cm_ratio. Fault ``tracking_varactor_floating``, which draws the grounded part on the floating gate node in the schematic and the layout and moves the ratio to 2.347 at tt.

@@ -1,6 +1,6 @@
 # Midrune
 
-Midrune is a 4.0 GHz integer-N LC charge-pump PLL on SKY130 that clocks the PHY of a wide stacked-memory interface. It multiplies a 125 MHz reference by 32. Its oscillator is an NMOS cross-coupled pair on a centre-tapped coil whose common-mode resonance sits at twice the oscillation frequency, so second-harmonic current cannot flow through the pair and its flicker noise is not upconverted. A 4-bit MIM bank and an AC-coupled pfet varactor tune it. Every analog block is a hand-written SPICE subcircuit on the PDK's devices, and the loop is closed in ngspice.
+Midrune is a 4.0 GHz integer-N LC charge-pump PLL on SKY130 that clocks the PHY of a wide stacked-memory interface. It multiplies a 125 MHz reference by 32. Its oscillator is an NMOS cross-coupled pair on a centre-tapped coil whose common-mode resonance sits at twice the oscillation frequency, so second-harmonic current cannot flow through the pair and its flicker noise is not upconverted. A 4-bit MIM bank and an AC-coupled pfet varactor tune it, and a second varactor, driven from the tracking DAC `trk_dac`, lets the logic follow the tank's temperature drift in lock. Every analog block is a hand-written SPICE subcircuit on the PDK's devices, and the loop is closed in ngspice.
 
 ## Block diagram
 
@@ -10,7 +10,8 @@ REF 125 MHz ──> pfd ──UP/DN──> cp ──> lpf ──VCTRL──> vco
                  │ DIV 125 MHz         │   └──> dac (string, tap switch, comparator) ──CMP──> logic
                  │                     │                          v
                div8 <── cml2cmos <── cml_div2_2g <── cml_div2_4g <┘
-bias (beta multiplier) feeds vco_source, both CML dividers, cml2cmos, cp, the dac comparator and outbuf
+TRK[6:0], TRK_BYPASS ──> trk_dac (string, tap tree, slow RC) ──VTRK──> vco_core (tracking varactor)
+bias: a pnp reference feeds vco_source; a beta multiplier feeds both CML dividers, cml2cmos, cp, the dac comparator and outbuf
 ```
 
 | Folder | Contents |
