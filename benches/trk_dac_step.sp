@@ -26,7 +26,7 @@ ra5 a5s a5 1k
 ra6 a6s a6 1k
 rabyp abyps abyp 1k
 xa a0 a1 a2 a3 a4 a5 a6 abyp VTRKA VDDA VSS trk_dac
-ca VTRKA 0 0.2p
+ca VTRKA 0 0.7p
 
 * Codes 0, 64, 127 and 63 with the bypass closed
 vb0 b0s 0 pwl(0 0 15u 0 {15u+edge} {vdd})
@@ -46,7 +46,7 @@ rb5 b5s b5 1k
 rb6 b6s b6 1k
 rbbyp bbyps bbyp 1k
 xb b0 b1 b2 b3 b4 b5 b6 bbyp VTRKB VDDB VSS trk_dac
-cb VTRKB 0 0.2p
+cb VTRKB 0 0.7p
 
 .options method=trap
 
