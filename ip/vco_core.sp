@@ -13,10 +13,10 @@ xcfixgn TN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ matches cfixgp
 * bank bit 0
 xinvp0 bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter, drives bias resistors only
 xinvn0 bb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverter, drives bias resistors only
-xcgp0_0 TP gp0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ 24 fF unit, repeated 2^bit times a side
-xcgn0_0 TN gn0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp0_0 TP fp0 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ 15 fF unit, its share of the bit set by the common-mode ratio
-xcfn0_0 TN fn0 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
+xcgp0_0 TP gp0 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ 19 fF unit, repeated 2^bit times a side, sized so the bit 3 step keeps the bands overlapping at ff_cold
+xcgn0_0 TN gn0 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp0_0 TP fp0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ 12 fF unit, its share of the bit set by the common-mode ratio
+xcfn0_0 TN fn0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
 xswgp0 gp0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10.2 l=0.15 nf=1 ad=2.96 as=2.96 pd=21 ps=21  $ 10.2 um a unit plate, low loss in band 0 for a small off-capacitance
 xswgn0 gn0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10.2 l=0.15 nf=1 ad=2.96 as=2.96 pd=21 ps=21  $ matches xswgp
 xswf0 fp0 bb0 fn0 VSS sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 nf=1 ad=1.1 as=1.1 pd=8.18 ps=8.18  $ series switch, sees both plates in series so it can be smaller
@@ -28,14 +28,14 @@ xrfn0 fn0 B0 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 * bank bit 1
 xinvp1 bb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter, drives bias resistors only
 xinvn1 bb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverter, drives bias resistors only
-xcgp1_0 TP gp1 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ 24 fF unit, repeated 2^bit times a side
-xcgn1_0 TN gn1 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp1_0 TP fp1 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ 15 fF unit, its share of the bit set by the common-mode ratio
-xcfn1_0 TN fn1 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp1_1 TP gp1 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn1_1 TN gn1 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp1_1 TP fp1 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn1_1 TN fn1 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
+xcgp1_0 TP gp1 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ 19 fF unit, repeated 2^bit times a side, sized so the bit 3 step keeps the bands overlapping at ff_cold
+xcgn1_0 TN gn1 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp1_0 TP fp1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ 12 fF unit, its share of the bit set by the common-mode ratio
+xcfn1_0 TN fn1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp1_1 TP gp1 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn1_1 TN gn1 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp1_1 TP fp1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn1_1 TN fn1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
 xswgp1 gp1 bb1 VSS VSS sky130_fd_pr__nfet_01v8 w=20.4 l=0.15 nf=2 ad=2.96 as=5.92 pd=0.58 ps=21  $ 10.2 um a unit plate, low loss in band 0 for a small off-capacitance
 xswgn1 gn1 bb1 VSS VSS sky130_fd_pr__nfet_01v8 w=20.4 l=0.15 nf=2 ad=2.96 as=5.92 pd=0.58 ps=21  $ matches xswgp
 xswf1 fp1 bb1 fn1 VSS sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=2 ad=1.1 as=2.2 pd=0.58 ps=8.18  $ series switch, sees both plates in series so it can be smaller
@@ -47,22 +47,22 @@ xrfn1 fn1 B1 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 * bank bit 2
 xinvp2 bb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter, drives bias resistors only
 xinvn2 bb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverter, drives bias resistors only
-xcgp2_0 TP gp2 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ 24 fF unit, repeated 2^bit times a side
-xcgn2_0 TN gn2 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp2_0 TP fp2 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ 15 fF unit, its share of the bit set by the common-mode ratio
-xcfn2_0 TN fn2 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp2_1 TP gp2 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn2_1 TN gn2 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp2_1 TP fp2 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn2_1 TN fn2 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp2_2 TP gp2 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn2_2 TN gn2 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp2_2 TP fp2 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn2_2 TN fn2 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp2_3 TP gp2 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn2_3 TN gn2 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp2_3 TP fp2 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn2_3 TN fn2 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
+xcgp2_0 TP gp2 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ 19 fF unit, repeated 2^bit times a side, sized so the bit 3 step keeps the bands overlapping at ff_cold
+xcgn2_0 TN gn2 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp2_0 TP fp2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ 12 fF unit, its share of the bit set by the common-mode ratio
+xcfn2_0 TN fn2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp2_1 TP gp2 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn2_1 TN gn2 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp2_1 TP fp2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn2_1 TN fn2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp2_2 TP gp2 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn2_2 TN gn2 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp2_2 TP fp2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn2_2 TN fn2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp2_3 TP gp2 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn2_3 TN gn2 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp2_3 TP fp2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn2_3 TN fn2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
 xswgp2 gp2 bb2 VSS VSS sky130_fd_pr__nfet_01v8 w=40.8 l=0.15 nf=4 ad=5.92 as=8.87 pd=1.16 ps=21.6  $ 10.2 um a unit plate, low loss in band 0 for a small off-capacitance
 xswgn2 gn2 bb2 VSS VSS sky130_fd_pr__nfet_01v8 w=40.8 l=0.15 nf=4 ad=5.92 as=8.87 pd=1.16 ps=21.6  $ matches xswgp
 xswf2 fp2 bb2 fn2 VSS sky130_fd_pr__nfet_01v8 w=15.2 l=0.15 nf=4 ad=2.2 as=3.31 pd=1.16 ps=8.76  $ series switch, sees both plates in series so it can be smaller
@@ -74,38 +74,38 @@ xrfn2 fn2 B2 VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ as rgp
 * bank bit 3
 xinvp3 bb3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter, drives bias resistors only
 xinvn3 bb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverter, drives bias resistors only
-xcgp3_0 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ 24 fF unit, repeated 2^bit times a side
-xcgn3_0 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp3_0 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ 15 fF unit, its share of the bit set by the common-mode ratio
-xcfn3_0 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp3_1 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn3_1 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp3_1 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn3_1 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp3_2 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn3_2 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp3_2 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn3_2 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp3_3 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn3_3 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp3_3 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn3_3 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp3_4 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn3_4 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp3_4 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn3_4 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp3_5 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn3_5 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp3_5 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn3_5 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp3_6 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn3_6 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp3_6 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn3_6 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcgp3_7 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcgn3_7 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31  $ repeated unit
-xcfp3_7 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
-xcfn3_7 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ repeated unit
+xcgp3_0 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ 19 fF unit, repeated 2^bit times a side, sized so the bit 3 step keeps the bands overlapping at ff_cold
+xcgn3_0 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp3_0 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ 12 fF unit, its share of the bit set by the common-mode ratio
+xcfn3_0 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp3_1 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn3_1 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp3_1 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn3_1 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp3_2 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn3_2 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp3_2 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn3_2 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp3_3 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn3_3 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp3_3 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn3_3 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp3_4 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn3_4 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp3_4 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn3_4 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp3_5 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn3_5 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp3_5 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn3_5 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp3_6 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn3_6 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp3_6 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn3_6 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcgp3_7 TP gp3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcgn3_7 TN gn3 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96  $ repeated unit
+xcfp3_7 TP fp3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
+xcfn3_7 TN fn3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ repeated unit
 xswgp3 gp3 bb3 VSS VSS sky130_fd_pr__nfet_01v8 w=81.6 l=0.15 nf=8 ad=11.8 as=14.8 pd=2.32 ps=22.7  $ 10.2 um a unit plate, low loss in band 0 for a small off-capacitance
 xswgn3 gn3 bb3 VSS VSS sky130_fd_pr__nfet_01v8 w=81.6 l=0.15 nf=8 ad=11.8 as=14.8 pd=2.32 ps=22.7  $ matches xswgp
 xswf3 fp3 bb3 fn3 VSS sky130_fd_pr__nfet_01v8 w=30.4 l=0.15 nf=8 ad=4.41 as=5.51 pd=2.32 ps=9.92  $ series switch, sees both plates in series so it can be smaller

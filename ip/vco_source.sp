@@ -4,12 +4,12 @@
 
 * mirror
 xdiode IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror unit, 20 uA
-xsource CT gate VDD VDD sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=100 ad=145 as=148 pd=29 ps=49  $ 250 units, 11% above 225 to make up for its lower drain voltage, 4.5 mA
+xsource CT gate VDD VDD sky130_fd_pr__pfet_01v8 w=1060 l=0.5 nf=106 ad=153.7 as=156.6 pd=30.7 ps=51.3  $ 265 units, for a start-up gain of 2.6 at ss_hot on the 17.6 uA reference there, 4.9 mA at tt
 xoff gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, leaks 9 fA into the filtered gate at ss_hot against 2.8 nA at w=1 l=0.15
 
 * gate filter
 * The line's own capacitance (35 fF per Mohm) sets a floor near 1 MHz, so a longer line gains
-* under 0.5 dB. The gate capacitance of xsource (2.75 pF) is the filter capacitor.
+* under 0.5 dB. The gate capacitance of xsource (2.9 pF) is the filter capacitor.
 xfilter0 IBP line1 VSS sky130_fd_pr__res_high_po w=0.35 l=500  $ 0.5 Mohm a piece, 4 Mohm in all
 xfilter1 line1 line2 VSS sky130_fd_pr__res_high_po w=0.35 l=500  $ repeated
 xfilter2 line2 line3 VSS sky130_fd_pr__res_high_po w=0.35 l=500  $ repeated

@@ -10,7 +10,7 @@ set pair_finger_w 4
 set pair_fingers 40
 set fixed_side 2
 set bank_bits 4
-set unit_side {float 2.57 ground 3.31}
+set unit_side {float 2.3 ground 2.96}
 set ground_switch_w 10.2
 set series_switch_w 3.8
 set plate_resistor_l 20
