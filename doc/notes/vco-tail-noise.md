@@ -1,6 +1,6 @@
 # Tail noise and the gate filter
 
-The gate of the tail device in vco_source is fed from the mirror diode through a 4 Mohm res_high_po line, and the gate capacitance of xsource (2.75 pF at tt) serves as the filter capacitor. A bypass switch across the line is closed while the new BYPASS pin is high. The gate then settles through the mirror as quickly as before. In pll_top, BYPASS is tied to DAC_DRIVE. That net is high in every powered state but ACQUIRE (precharge, search, gain calibration, preset, fail and wake) and goes low when the pump is released. The filter is therefore active only in lock.
+The gate of the tail device in vco_source is fed from the mirror diode through a 4 Mohm res_high_po line, and the gate capacitance of xsource (2.9 pF at tt) serves as the filter capacitor. A bypass switch across the line is closed while the new BYPASS pin is high. The gate then settles through the mirror as quickly as before. In pll_top, BYPASS is tied to DAC_DRIVE. That net is high in every powered state but ACQUIRE (precharge, search, gain calibration, preset, fail and wake) and goes low when the pump is released. The filter is therefore active only in lock.
 
 | Pin | Direction | Use |
 |---|---|---|
