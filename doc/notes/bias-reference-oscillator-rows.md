@@ -10,4 +10,4 @@ No single scale of the reference holds both rows. From the two runs at each corn
 
 ## Fix
 
-None in this block. The trade is between the crossing spread, which a 1/R reference brings to ±17%, and the sign-off corners, where it moves the current by -12% and +17%. Either the oscillator must hold its overlap at 24 uA and its start-up gain at 17 uA, or the reference must take back a share that follows the transistor corner, which widens the crossing spread again. `signoff/pending` is not changed, because it lies outside this block.
+None in this block. The oscillator was adapted instead: smaller bank unit plates lower the bank's step and raise the lowest band, where the coil's loss sets the start-up gain, and a tail source of 265 units instead of 250 takes back the current lost at ss_hot. On the extracted core the overlap is then 0.421 at ff_cold and the start-up gain 2.67 at ss_hot (note on the extracted capacitance).
