@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from tank import (CODES, TRK_CODES, TRK_MID, WINDOW, fixture, kicked_transient, pair,  # noqa: E402
                   startup_deck)
-from osc_measure import (band_spans, centred_code, gain_spread, oscillation_frequency,  # noqa: E402
+from osc_measure import (band_spans, centred_code, drift, gain_spread, oscillation_frequency,  # noqa: E402
                          overlaps, startup_gain, tracking_budget, tracking_range,
                          tuning_point, worst)
 
@@ -83,9 +83,10 @@ def tracking_and_drift(folder, code, temperature):
     hot, reference_hot = free_run(folder, "drift_hot", code, TRACK_VCTRL, temperature=hot_temperature)
     if hot == base:
         raise spice.SimulationError("the warm run gave exactly the base frequency, so its temperature did not apply")
-    drift = (hot - base) / DRIFT_KELVIN
-    return {"below": below, "above": above, "step": step, "drift": drift,
-            "reference": reference, "reference_hot": reference_hot}
+    per_kelvin, _ = drift(base, hot, DRIFT_KELVIN)
+    _, reference_share = drift(reference, reference_hot, DRIFT_KELVIN)
+    return {"below": below, "above": above, "step": step, "drift": per_kelvin,
+            "reference": reference, "reference_hot": reference_hot, "reference_share": reference_share}
 
 
 def centre_tap_check(value, vdd, where):
@@ -232,6 +233,7 @@ def main():
     print(f"trk_margin = {min(track['below'], track['above']) / budget:.3f}")
     print(f"ibp_vco_ua = {track['reference'] * 1e6:.3f}")
     print(f"ibp_vco_hot_ua = {track['reference_hot'] * 1e6:.3f}")
+    print(f"ibp_vco_drift_pct = {track['reference_share'] * 100:.2f}")
     spice.print_cpu()
     return 0
 

@@ -336,3 +336,11 @@ def loaded_q(frequency, admittance, gm):
     k = int(np.searchsorted(frequency, at)) - 1
     slope = (admittance.imag[k + 1] - admittance.imag[k]) / (frequency[k + 1] - frequency[k])
     return float(at * slope / (2 * loss))
+
+
+def drift(base, moved, kelvin):
+    """Change per kelvin of a figure measured twice, KELVIN apart, and the change as a share of BASE."""
+    values = np.array([base, moved, kelvin], dtype=float)
+    if not np.all(np.isfinite(values)) or kelvin == 0 or base == 0:
+        raise MeasureError(f"cannot take a drift from {base} to {moved} over {kelvin} K")
+    return float((moved - base) / kelvin), float((moved - base) / base)

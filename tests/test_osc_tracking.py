@@ -1,4 +1,4 @@
-"""Known answers for the gain spread, band span, tracking range, drift budget and loaded Q"""
+"""Known answers for the gain spread, band span, tracking range, drift, drift budget and loaded Q"""
 import sys
 from pathlib import Path
 
@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from osc_measure import (MeasureError, band_spans, gain_spread, loaded_q, tracking_budget,  # noqa: E402
+from osc_measure import (MeasureError, band_spans, drift, gain_spread, loaded_q, tracking_budget,  # noqa: E402
                          tracking_range)
 
 TUNING = np.round(np.arange(0.55, 1.151, 0.1), 2)
@@ -148,3 +148,26 @@ def test_loaded_q_needs_the_pair_taken_out():
         loaded_q(frequency, admittance, -1e-3)
     with pytest.raises(MeasureError):
         loaded_q(*parallel_tank(8.0, gm=40e-3), 0.0)
+
+
+def test_drift_of_frequency_and_reference():
+    print("drift: 4.000 to 3.990 GHz over 40 K is -250 kHz/K; 20 to 20.4 uA is +2%")
+    per_kelvin, share = drift(4.000e9, 3.990e9, 40.0)
+    assert per_kelvin == pytest.approx(-250e3)
+    assert share == pytest.approx(-0.0025)
+    per_kelvin, share = drift(20e-6, 20.4e-6, 40.0)
+    assert per_kelvin == pytest.approx(10e-9)
+    assert share == pytest.approx(0.02)
+
+    # the runs swapped give the opposite sign
+    assert drift(3.990e9, 4.000e9, 40.0)[0] == pytest.approx(250e3)
+
+
+def test_drift_rejects_garbled_runs():
+    print("drift: a NaN, no temperature step or a zero base must fail")
+    with pytest.raises(MeasureError):
+        drift(float("nan"), 4e9, 40.0)
+    with pytest.raises(MeasureError):
+        drift(4e9, 4.01e9, 0.0)
+    with pytest.raises(MeasureError):
+        drift(0.0, 1e-6, 40.0)
