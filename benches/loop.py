@@ -15,7 +15,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import phase, spice  # noqa: E402
-from benches.tank import TRK_MID  # noqa: E402
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -43,6 +42,9 @@ CTRL_PRESET = 0b111101
 RESET_CYCLES = 2
 FIRST_WRITE = 6
 PREROLL_CYCLES = 160
+# mid-code of the 7-bit tracking DAC, as benches/tank.py drives it; that module is not imported here,
+# because it puts benches/ first on the path, where benches/model.py would shadow the model package
+TRK_MID = 64
 
 # The first lock window is never exact because div8 is released one REF cycle into it, so
 # LOCK needs one window more than LOCKCFG (4 after reset). The logic run lasts that long.
