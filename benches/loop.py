@@ -126,6 +126,10 @@ def top_netlist(standin, fit=None):
     if standin in ("div", "oscdiv"):
         drop.update(DIVIDERS)
         extra += TERMINATIONS["div"]
+    if standin == "trk":
+        # free runs hold the code and BYPASS still, and the DAC's idle tree took about 40% of their CPU
+        drop.add("xtrk")
+        extra.append("xtrkb TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK_BYPASS vtrk VDD VSS trk_behav")
     shape = ""
     if fit:
         shape = f"f0={fit['f0']:.6e} kv={fit['kv']:.6e} kv2={fit.get('kv2', 0.0):.6e} v0={fit['v0']:.6f}"
@@ -297,11 +301,15 @@ def deck(title, top, vdd, state, stop, step, release_div, ref_first, release_pfd
 # free runs and preset
 
 def free_run(args, state, tag):
-    """Whole transistor deck with the pump held; frequency from the first DIV periods."""
+    """Transistor deck with the pump held; frequency from the first DIV periods.
+
+    The tracking DAC is its static stand-in here (trk_behav), because the code and BYPASS do not
+    move in a free run; the check run keeps trk_dac.
+    """
     release = args.release_div_ns * 1e-9
     stop = release + (FREE_PERIODS + 1.5) * T_REF
     name = f"free_{tag}"
-    text = deck(name, args.transistor_top, args.vdd, state, stop, args.step_ps * 1e-12, release,
+    text = deck(name, args.free_top, args.vdd, state, stop, args.step_ps * 1e-12, release,
                 1e-9, None, "v(div) v(vctrl)")
     started = time.time()
     spice.run(text, name, args.dir)
@@ -749,6 +757,8 @@ def simulate(args, parameters):
     spice.log(f"loop bench at {args.corner}, {args.vdd} V, up to {args.jobs} ngspice processes")
     args.transistor_top = Path(args.dir) / "pll_top_run.sp"
     args.transistor_top.write_text(top_netlist("none"))
+    args.free_top = Path(args.dir) / "pll_top_free.sp"
+    args.free_top.write_text(top_netlist("trk"))
 
     # Measure the blocks for the model once the bank search has ended, so that its runs do not
     # hold up the search's free runs, which the settling run waits for.

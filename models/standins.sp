@@ -37,3 +37,16 @@ rout outi OUT {rout}
 .model fdiv d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 .model dac_div dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
 .ends div_behav
+
+* Tracking DAC at a static code: the string's tap as a ratiometric source, VDD*code/128 as
+* trk_dac's uniform 128-unit string gives it, behind the filter resistor (56 strips of 0.34 Mohm
+* at the nominal corner, or about 2 kohm with BYPASS high) onto the filter's own MIM, drawn as in
+* trk_dac. It leaves out the tree's switches and the booster, so it serves runs in which the
+* code and BYPASS do not move, the loop bench's free runs; its check run and the standby bench keep trk_dac.
+.subckt trk_behav T0 T1 T2 T3 T4 T5 T6 BYPASS VTRK VDD VSS rf=19.3meg rb=2k
+btap tap VSS v = v(VDD,VSS)/128*((v(T0,VSS)>0.5*v(VDD,VSS)?1:0)+(v(T1,VSS)>0.5*v(VDD,VSS)?2:0)
++ +(v(T2,VSS)>0.5*v(VDD,VSS)?4:0)+(v(T3,VSS)>0.5*v(VDD,VSS)?8:0)+(v(T4,VSS)>0.5*v(VDD,VSS)?16:0)
++ +(v(T5,VSS)>0.5*v(VDD,VSS)?32:0)+(v(T6,VSS)>0.5*v(VDD,VSS)?64:0))
+bf tap VTRK i = v(tap,VTRK)/(v(BYPASS,VSS)>0.5*v(VDD,VSS)?{rb}:{rf})
+xcf VTRK VSS sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+.ends trk_behav

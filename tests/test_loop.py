@@ -298,3 +298,15 @@ def test_logic_lines_keep_the_port_order():
     assert 'simulation="./midrune_cosim"' in "\n".join(lines)
     status = {name for name in loop.LOGIC_OUTPUTS if name.startswith("reg_rdata")} | {"lock", "cal_fail"}
     assert loop.LOGIC_DRIVEN == set(loop.LOGIC_OUTPUTS) - status
+
+
+def test_free_run_top_swaps_only_the_tracking_dac():
+    print("free-run netlist: trk_dac replaced by its static stand-in on the same nets")
+    whole = loop.top_netlist("none").splitlines()
+    free = loop.top_netlist("trk").splitlines()
+    xtrk = [line.split() for line in whole if line.split()[:1] == ["xtrk"]]
+    stand = [line.split() for line in free if line.split()[:1] == ["xtrkb"]]
+    assert len(xtrk) == 1 and len(stand) == 1
+    assert stand[0][1:-1] == xtrk[0][1:-1] and stand[0][-1] == "trk_behav"
+    rest = [line for line in whole if line.split()[:1] != ["xtrk"]]
+    assert [line for line in free if line.split()[:1] != ["xtrkb"] and line != "* stand-ins"] == rest

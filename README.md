@@ -34,33 +34,33 @@ The figures below come from one whole run of `.ci/run` on commit 30de5a2 on a cl
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
-| band_low | at most 3.9 GHz | 3.682 | 3.546 | 3.806 | osc, extracted core, other blocks schematic |
-| band_high | at least 4.1 GHz | 4.232 | 4.157 | 4.284 | osc, extracted core, other blocks schematic |
-| band_overlap | at least 0.333 | 0.4256 | 0.4118 | 0.3753 | osc, extracted core, other blocks schematic |
-| startup_gain | at least 2.5 | 4.204 | 2.866 | 5.834 | osc, extracted core, other blocks schematic |
-| cm_ratio_low | at least 1.8 | 2.082 | 2.069 | 2.086 | tank, extracted core, other blocks schematic |
-| cm_ratio_high | at most 2.2 | 2.161 | 2.131 | 2.174 | tank, extracted core, other blocks schematic |
-| phase_noise | at most -108 dBc/Hz | -116 | -112.6 | -116.8 | pn, extracted core, other blocks schematic |
-| jitter | at most 1.5 ps | 0.4587 | 0.6326 | 0.311 | model bench (model on the extracted core and schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4587 | 0.6326 | 0.311 | model bench (model on the extracted core and schematic blocks) |
-| bandwidth | 1.75 to 3.25 MHz | 2.021 | 1.805 | 2.855 | model bench (model on the extracted core and schematic blocks) |
-| phase_margin | at least 55 deg | 59.99 | 58.95 | 59.5 | model bench (model on the extracted core and schematic blocks) |
-| relock | at most 2.0 us | 1.56 | 1.824 | 1.4 | model bench (model on the extracted core and schematic blocks) |
+| band_low | at most 3.9 GHz | 3.734 | 3.625 | 3.829 | osc, extracted core, other blocks schematic |
+| band_high | at least 4.1 GHz | 4.173 | 4.138 | 4.195 | osc, extracted core, other blocks schematic |
+| band_overlap | at least 0.333 | 0.5026 | 0.5122 | 0.4209 | osc, extracted core, other blocks schematic |
+| startup_gain | at least 2.5 | 4.339 | 2.671 | 6.085 | osc, extracted core, other blocks schematic |
+| cm_ratio_low | at least 1.8 | 2.087 | 2.073 | 2.093 | tank, extracted core, other blocks schematic |
+| cm_ratio_high | at most 2.2 | 2.167 | 2.148 | 2.173 | tank, extracted core, other blocks schematic |
+| phase_noise | at most -108 dBc/Hz | -116.1 | -111.8 | -120.4 | pn, extracted core, other blocks schematic |
+| jitter | at most 1.5 ps | 0.3998 | 0.6082 | 0.2514 | model bench (model on the extracted core and schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.3998 | 0.6082 | 0.2514 | model bench (model on the extracted core and schematic blocks) |
+| bandwidth | 1.75 to 3.25 MHz | 2.8 | 2.18 | 3.025 | model bench (model on the extracted core and schematic blocks) |
+| phase_margin | at least 55 deg | 58.32 | 58.19 | 57.23 | model bench (model on the extracted core and schematic blocks) |
+| relock | at most 2.0 us | 1.472 | 1.696 | 1.432 | model bench (model on the extracted core and schematic blocks) |
 | cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on the extracted core and schematic blocks) |
-| drift_relock (stretch) | at most 2.0 us | 1.64 | 2.08 | 1.408 | model bench (model on the extracted core and schematic blocks) |
+| drift_relock (stretch) | at most 2.0 us | 1.512 | 1.848 | 1.44 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth_calibrated_low | at least 1.75 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
 | bandwidth_calibrated_high | at most 3.25 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_low | at least 3 | 0 | 0 | 0 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_high | at most 12 | 15 | 15 | 15 | model bench (model on the extracted core and schematic blocks) |
 | track_step | at most 2 ps | - | - | - | model bench (model on the extracted core and schematic blocks) |
-| ref_spur | at most -42 dBc | -100.2 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
-| out_swing | at least 600 mVpp | 981.1 | 1012 | 913.8 | out, extracted core, other blocks schematic |
-| out_duty | 45 to 55 % | 50 | 50 | 49.99 | out, extracted core, other blocks schematic |
-| standby_current (stretch) | at most 10 uA | 0.0174 | 0.2822 | 0.0062 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 4.558 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 4.558 | 9.739 | 4.905 | loop bench, extracted core, other blocks schematic |
-| power | at most 36 mW | 26.36 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 5.131 | 4.175 | 7.266 | loop bench, extracted core, other blocks schematic |
+| ref_spur | at most -42 dBc | -101.1 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
+| out_swing | at least 600 mVpp | 990.6 | 983.9 | 928.7 | out, extracted core, other blocks schematic |
+| out_duty | 45 to 55 % | 49.99 | 50 | 49.99 | out, extracted core, other blocks schematic |
+| standby_current (stretch) | at most 10 uA | 2.547 | 2.367 | 3.088 | standby, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 8.729 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 8.729 | 11.28 | 10.64 | loop bench, extracted core, other blocks schematic |
+| power | at most 36 mW | 27.57 | - | - | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 4.721 | 6.847 | 3.825 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |

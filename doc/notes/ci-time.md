@@ -51,6 +51,32 @@ The clean-clone run of 81db8dc was reported at 459 core-minutes on the machine t
 
 No row, corner, sample or fault was removed, no count fell below the specification's (ten mismatch samples, 32 kicks), and every transient but the settling run keeps its step (5 ps for frequency, 1.25 ps in the pn estimate, 2 ps in the spur's lock runs).
 
+## The redrawn core and the tracking DAC
+
+The whole `.ci/run` of commit bd7c06a, after the flat varactor, the tracking varactor, trk_dac and the pnp reference were built, took 2428 s of wall time and 14559 s of CPU time, 242.6 core-minutes (user 14276 s, system 283 s), on a clean clone with an empty HOME on this 8-core machine, and ended with exit 0. Its benches' CPU, summed from their `cpu_s` and `cpu:` lines:
+
+| Bench and part | bd7c06a, CPU s |
+|---|---|
+| loop, 3 corners | 5400 |
+| - free runs (five a corner) | 2374 |
+| - settling runs | 1364 |
+| - check runs | 1396 |
+| - detector, pump, filter and load runs | 255 |
+| spur, 10 samples at tt | 1768 |
+| model, 3 corners | 1673 |
+| model under the filter fault, 3 corners | 1915 |
+| osc, 3 corners | 943 |
+| pn, 3 corners | 908 |
+| flow | 509 |
+| tank under the tracking-varactor fault, 3 corners, with its layout and extraction | 445 |
+| tank, 3 corners | 322 |
+| standby, 3 corners | 289 |
+| core (`signoff/vco_core.toml`), 3 corners | 138 |
+| logic and its fault | 76 |
+| out, 3 corners | 56 |
+
+The loop bench had grown from 2424 to 5400 s. Its free runs and check runs simulate the whole pll_top, and trk_dac's 296 transistors and 200 resistor strips, idle at a static code, sit in every one of them. The free run at mid-window of that run, repeated alone at tt outside the bench (folder /work/cost, not kept), took 117.4 s of CPU with trk_dac and 55.1 s with trk_dac replaced by `trk_behav` of `models/standins.sp`, a ratiometric source at the code's tap behind the filter resistor onto the filter's own MIM. The free runs hold the code and BYPASS still, so they now take that stand-in; the check run and the standby bench keep trk_dac. Against the run of bd7c06a the two free runs at mid-window and at the Newton point v0 gave 3.98576 and 4.00047 GHz, 13.5 and 12.2 kHz (3 ppm) above the runs with trk_dac, DIV edges within 0.17 ps and VCTRL at the end within 39 uV. A development `signoff sim` of the loop bench at tt with the stand-in (build/dev/trkstandin_loop_tt) gave the same bank code (10), pump code (3) and gain (97.94 against 97.93 MHz/V), VCTRL at lock 0.99996 against 1.00010 V, lock error 8.734 against 8.729 ps, power 27.57 against 27.6 mW and model errors of 4.75 and 32.68% against 4.7 and 32.71%; its five free runs took 51 to 59 s each, 268 s in all, and the bench 836 s. The CPU of one run depends on what runs beside it: the check run took 191 s there against 456 s in the whole CI run.
+
 ## Tried and not kept
 
 - A larger step in the spur's lock runs. At 4 ps the charge per cycle moved by 0.015 fC and the ripple by 0.9% (sample 1 of 3f87e67), at 8 ps by 0.09 fC and 12%, and with `trtol=1` at 10 and 20 ps by 0.18 and 0.14 fC. The search stops within a quarter of a picosecond, about 0.06 fC, so the step stays at 2 ps.

@@ -65,3 +65,29 @@ The spur bench's static offset at ss_cold reaches -27.4 ps in one sample, and th
 The loop bench at ss_cold and ff_hot_low ran its settling and check runs, and then stopped on the same lock-range error as the model bench, so its figures there were read from the settling run's phase-error file with the bench's own lock-error function. At ss_passive_low and ff_passive_high the loop bench was stopped during its preset to save time and gives no figure (listed under `crossing_new_benches`).
 
 The loop bench at ss_passive_low and ff_passive_high was run later, with `signoff sim` of a development configuration that is the sign-off one with these corners and three divider benches added, schematic, on the sources of commit d213fe9 (run folder build/dev/xloop). Both settled and locked, with the logic's LOCK high and LOL low at the end and the tracked DAC code at 4 and 5. The chip's gain calibration chose pump codes 5 and 1. The check run at ss_passive_low draws 39.5 mW, above the 36 mW that the power row allows at tt, because the bias current, and with it the oscillator core's current, rises as the resistors fall (finding L4). This case is listed as `crossing_power`.
+
+## The redrawn core at the crossings
+
+After the flat main varactor, the tracking varactor, trk_dac and the pnp reference were built, the osc, tank and pn benches were run once at each of the four crossings above with `make -j4 crossings` (extracted vco_core, the other blocks schematic, sources of commit ffa956e, run folders build/crossings/BENCH-CORNER). The loop bench was run once at ss_passive_low, the highest-current crossing, with `signoff sim` of the same configuration on the same sources (run folder build/crossings/loop-ss_passive_low).
+
+| Figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|
+| band_low, band_high | 3.657, 4.178 GHz | 3.805, 4.185 GHz | 3.790, 4.167 GHz | 3.662, 4.163 GHz |
+| overlap_min, startup_gain | 0.545, 5.28 | 0.513, 3.07 | 0.583, 3.62 | 0.375, 5.12 |
+| IBP_VCO, and its change 40 K up | 17.73 uA, +0.71% | 23.16 uA, -2.03% | 23.67 uA, -0.44% | 17.66 uA, +0.49% |
+| kv_spread (worst band) | 0.252 (band 0) | 0.029 | 0.099 | 0.114 |
+| band_span_min, span_step_ratio | 86.6 MHz, 2.01 | 64.2 MHz, 1.88 | 73.0 MHz, 2.20 | 62.2 MHz, 1.45 |
+| trk_range_low, _high | 58.6, 75.1 MHz | 55.1, 58.4 MHz | 48.4, 69.0 MHz | 56.1, 67.7 MHz |
+| drift_khz_k, trk_budget, trk_margin | -303, 94.2 MHz, 0.62 | -302, 85.7 MHz, 0.64 | -286, 85.2 MHz, 0.57 | -33, 28.4 MHz, 1.97 |
+| cm ratio min, max (TRK 0, 64, 127) | 2.230, 2.334 | 2.082, 2.157 | 2.070, 2.145 | 2.094, 2.177 |
+| q_loaded (lock band) | 7.71 | 4.46 | 5.06 | 6.78 |
+| phase noise at 1 MHz | -116.97 dBc/Hz | -114.28 dBc/Hz | -114.30 dBc/Hz | -116.23 dBc/Hz |
+
+Every band, overlap, start-up and phase-noise row holds at the four crossings. The lowest oscillator reference is 17.66 uA (ff_passive_high), where the phase noise is -116.2 dBc/Hz; with the beta multiplier the lowest-current crossing gave -106.9 dBc/Hz. The loop bench at ss_passive_low locked (LOCK high 2.56 us after release, LOL low, lock error 5.1 ps, pump code 3, bank 10) and its check run drew 34.2 mW against the 36 mW of the power row, where the beta multiplier's current gave 39.5 mW. Its model error was 7.0% on the settling run and 28.5% on the check run, the second comparison that V4 names.
+
+These cases still fail and stay listed:
+
+- The common-mode ratio reaches 2.334 at ss_cold against 2.2 (`crossing_cm_ratio`). The core before the varactor change gave 2.285 there on the schematic, so the excess is older than the change; only more grounded capacitance brings it down, and that costs the top band, which has 38 MHz of room at ss_hot.
+- The gain spread is 0.252 at ss_cold in band 0, where the top wells cannot sit above VDD (`crossing_vco_flat_top`).
+- One band spans 62.2 MHz at ff_passive_high, 1.45 bank steps against 1.5 (`crossing_lock_range`).
+- The tracking range misses the D1 budget at ss_cold, ff_hot_low and ss_passive_low (margins 0.57 to 0.64), where the drift left is -286 to -303 kHz/K (`trk_range`).
