@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from osc_measure import MeasureError  # noqa: E402
-from tank import CODES, TRK_SET, WINDOW, driven, resonances, sweep_lines, tracking  # noqa: E402
+from tank import driven, resonances, sweep, sweep_lines, tracking  # noqa: E402
 
 # The tail source is left out. An ideal current at the core's own operating current feeds the
 # centre tap, and an ideal capacitor stands for the source's 32 pF centre-tap capacitor, which
@@ -57,22 +57,12 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     folder = spice.workdir()
     ratios, labels = [], []
-    for trk in TRK_SET:
-        for vctrl in WINDOW:
-            spice.log(f"core: 16 codes at VCTRL {vctrl} V, tracking code {trk}")
-            for code in CODES:
-                run_folder = folder / f"core_{code}_{vctrl:.1f}_{trk}".replace(".", "p")
-                text = spice.run(deck(code, vctrl, trk), "core", run_folder)
-                (vct,) = spice.need(spice.figures(text), "vct")
-                if not 0.2 < vct < vdd:
-                    raise spice.SimulationError(f"code {code} at {vctrl} V, tracking code {trk}: centre tap at "
-                                                f"{vct:.3g} V, the operating point is false")
-
-                fd, fc = resonances(run_folder)
-                ratios.append(fc / fd)
-                labels.append(f"code {code} at {vctrl} V, tracking code {trk}")
-                spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "
-                          f"ratio {fc / fd:.3f}, centre tap {vct:.3f} V")
+    for trk, vctrl, code, run_folder, found in sweep(folder, "core", deck, vdd):
+        fd, fc = resonances(run_folder)
+        ratios.append(fc / fd)
+        labels.append(f"code {code} at {vctrl} V, tracking code {trk}")
+        spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "
+                  f"ratio {fc / fd:.3f}, centre tap {found['vct']:.3f} V")
     value, index = farthest(ratios)
     spice.log(f"core: ratio farthest from {TARGET_RATIO:g} is {value:.4f}, {labels[index]}")
     print(f"ratio_worst = {value:.4f}")

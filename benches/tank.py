@@ -227,6 +227,25 @@ def quality(folder, code, devices):
     return loaded_q(frequency, 1.0 / (real + 1j * imaginary), gm)
 
 
+def sweep(folder, bench, make_deck, vdd):
+    """Every bank code at both window ends and each code of TRK_SET, one AC run each.
+
+    Yields the tracking code, VCTRL, bank code, run folder and printed figures of each run,
+    after checking that the centre tap lies between 0.2 V and VDD.
+    """
+    for trk in TRK_SET:
+        for vctrl in WINDOW:
+            spice.log(f"{bench}: 16 codes at VCTRL {vctrl} V, tracking code {trk}")
+            for code in CODES:
+                run_folder = folder / f"{bench}_{code}_{vctrl:.1f}_{trk}".replace(".", "p")
+                found = spice.figures(spice.run(make_deck(code, vctrl, trk), bench, run_folder))
+                (vct,) = spice.need(found, "vct")
+                if not 0.2 < vct < vdd:
+                    raise spice.SimulationError(f"code {code} at {vctrl} V, tracking code {trk}: centre tap at "
+                                                f"{vct:.3g} V, the operating point is false")
+                yield trk, vctrl, code, run_folder, found
+
+
 def main():
     # yield the cores to the model and loop benches
     spice.NICE = max(spice.NICE, 5)
@@ -236,23 +255,14 @@ def main():
     ratios = []
     pin_loads = []
     ends = {}
-    for trk in TRK_SET:
-        for vctrl in WINDOW:
-            spice.log(f"tank: 16 codes at VCTRL {vctrl} V, tracking code {trk}")
-            for code in CODES:
-                run_folder = folder / f"tank_{code}_{vctrl:.1f}_{trk}".replace(".", "p")
-                text = spice.run(deck(code, vctrl, trk), "tank", run_folder)
-                vct, load = spice.need(spice.figures(text), "vct", "cvctrl")
-                pin_loads.append(load)
-                if not 0.2 < vct < vdd:
-                    raise spice.SimulationError(f"code {code} at {vctrl} V, tracking code {trk}: centre tap at "
-                                                f"{vct:.3g} V, the operating point is false")
-
-                fd, fc = resonances(run_folder)
-                ratios.append(fc / fd)
-                ends.setdefault((trk, vctrl), []).append(fd)
-                spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "
-                          f"ratio {fc / fd:.3f}, centre tap {vct:.3f} V")
+    for trk, vctrl, code, run_folder, found in sweep(folder, "tank", deck, vdd):
+        (load,) = spice.need(found, "cvctrl")
+        pin_loads.append(load)
+        fd, fc = resonances(run_folder)
+        ratios.append(fc / fd)
+        ends.setdefault((trk, vctrl), []).append(fd)
+        spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "
+                  f"ratio {fc / fd:.3f}, centre tap {found['vct']:.3f} V")
     low, _ = worst(ratios, lowest=True)
     high, _ = worst(ratios, lowest=False)
 

@@ -282,7 +282,7 @@ A clean-clone sign-off run of the calibrated loop with the drawn core was read a
      - The oscillator's reference spread 12 to 39 uA over crossed corners. Phase noise at the lowest-current crossing was -106.9 dBc/Hz and the check run drew 39.5 mW at the highest.
      - Minor
      - IBP_VCO comes from a pnp reference of a delta-Vbe share and a Vbe share over one res_high_po, flat within 1.8 percent over -40 to 125 C and 1.71 to 1.89 V at every process and passive pairing, and 17.2 to 24.3 uA over every crossing (bias_start, schematic, note on the bias block). Because it goes as 1/R it is 17.6 uA at ss_hot and 23.7 uA at ff_cold, and the core was resized for that.
-     - The osc bench's ``ibp_vco_ua`` and ``ibp_vco_hot_ua`` at every corner. The pn and loop benches at the crossings.
+     - The osc bench's ``ibp_vco_ua`` and ``ibp_vco_hot_ua`` at every corner. At the four crossings on the extracted core (``make crossings``, sources of commit ffa956e, note on the crossing-corner runs) the reference spans 17.66 to 23.67 uA, the phase noise at 1 MHz is -114.3 to -117.0 dBc/Hz (-116.2 at the lowest-current crossing), and the loop bench's check run at ss, 125 C, 1.71 V with resistors and capacitors low draws 34.2 mW against 36.
    * - V7
      - The bench folder holds 33 files of three kinds, and benches/loop.py and benches/model.py import each other.
      - Minor
@@ -291,7 +291,7 @@ A clean-clone sign-off run of the calibrated loop with the drawn core was read a
    * - V8
      - At ss_hot the pn bench's tank group was -116.0 dBc/Hz at 0.94 V of differential amplitude, where the coil alone gives about -119 dBc/Hz.
      - Minor
-     - The tank bench prints the loaded Q at the band that holds 4 GHz (``q_loaded``, with the pair's own -gm/2 taken out), and the pn bench splits the tank group into the coil and the bank (``pn_coil_dbc``, ``pn_bank_dbc``).
+     - The tank bench prints the loaded Q at the band that holds 4 GHz (``q_loaded``, with the pair's own -gm/2 taken out), and the pn bench splits the tank group into the coil and the bank (``pn_coil_dbc``, ``pn_bank_dbc``). In the clean-clone run of commit bd7c06a (extracted core) the bank gives -146.9, -134.1 and -139.4 dBc/Hz at tt, ss_hot and ff_cold against the coil's -125.6, -115.6 and -120.5, 18.5 to 21.3 dB below it, so the bank's switches were not resized; the tank group's excess at ss_hot comes from the coil, whose copper loss rises with temperature.
      - The tank bench's ``q_loaded`` and the pn bench's ``pn_coil_dbc`` and ``pn_bank_dbc`` at every corner.
 
 Review of the drift-tracking change

@@ -75,7 +75,7 @@ The whole `.ci/run` of commit bd7c06a, after the flat varactor, the tracking var
 | logic and its fault | 76 |
 | out, 3 corners | 56 |
 
-The loop bench had grown from 2424 to 5400 s. Its free runs and check runs simulate the whole pll_top, and trk_dac's 296 transistors and 200 resistor strips, idle at a static code, sit in every one of them. The free run at mid-window of that run, repeated alone at tt outside the bench (folder /work/cost, not kept), took 117.4 s of CPU with trk_dac and 55.1 s with trk_dac replaced by `trk_behav` of `models/standins.sp`, a ratiometric source at the code's tap behind the filter resistor onto the filter's own MIM. The free runs hold the code and BYPASS still, so they now take that stand-in; the check run and the standby bench keep trk_dac. Against the run of bd7c06a the two free runs at mid-window and at the Newton point v0 gave 3.98576 and 4.00047 GHz, 13.5 and 12.2 kHz (3 ppm) above the runs with trk_dac, DIV edges within 0.17 ps and VCTRL at the end within 39 uV. A development `signoff sim` of the loop bench at tt with the stand-in (build/dev/trkstandin_loop_tt) gave the same bank code (10), pump code (3) and gain (97.94 against 97.93 MHz/V), VCTRL at lock 0.99996 against 1.00010 V, lock error 8.734 against 8.729 ps, power 27.57 against 27.6 mW and model errors of 4.75 and 32.68% against 4.7 and 32.71%; its five free runs took 51 to 59 s each, 268 s in all, and the bench 836 s. The CPU of one run depends on what runs beside it: the check run took 191 s there against 456 s in the whole CI run.
+The loop bench had grown from 2424 to 5400 s. Its free runs and check runs simulate the whole pll_top, and trk_dac's 296 transistors and 200 resistor strips, idle at a static code, sit in every one of them. The free run at mid-window of that run, repeated alone at tt outside the bench (a development folder, not kept), took 117.4 s of CPU with trk_dac and 55.1 s with trk_dac replaced by `trk_behav` of `models/standins.sp`, a ratiometric source at the code's tap behind the filter resistor onto the filter's own MIM. The free runs hold the code and BYPASS still, so they now take that stand-in; the check run and the standby bench keep trk_dac. Against the run of bd7c06a the two free runs at mid-window and at the Newton point v0 gave 3.98576 and 4.00047 GHz, 13.5 and 12.2 kHz (3 ppm) above the runs with trk_dac, DIV edges within 0.17 ps and VCTRL at the end within 39 uV. A development `signoff sim` of the loop bench at tt with the stand-in (build/dev/trkstandin_loop_tt) gave the same bank code (10), pump code (3) and gain (97.94 against 97.93 MHz/V), VCTRL at lock 0.99996 against 1.00010 V, lock error 8.734 against 8.729 ps, power 27.57 against 27.6 mW and model errors of 4.75 and 32.68% against 4.7 and 32.71%; its five free runs took 51 to 59 s each, 268 s in all, and the bench 836 s. The CPU of one run depends on what runs beside it: the check run took 191 s there against 456 s in the whole CI run.
 
 ## Tried and not kept
 
