@@ -2,7 +2,6 @@
 import argparse
 import json
 import sys
-import re
 from pathlib import Path
 
 import matplotlib
@@ -11,7 +10,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-SUMMARY = re.compile(r"^Not a sign-off\. (\w+) of vco_core\b", re.M)
 
 
 def sweep_points(path):
@@ -37,14 +35,22 @@ def sweep_points(path):
     return {code: sorted(values) for code, values in points.items()}
 
 
+def core_source(run):
+    """Which netlist of vco_core the run simulated, from the copies that signoff puts in its folder."""
+    netlists = Path(run) / "netlists"
+    if (netlists / "vco_core.schematic.spice").is_file():
+        return "schematic"
+    path = netlists / "vco_core.spice"
+    if path.is_file() and "extracted" in path.read_text().splitlines()[0]:
+        return "extracted core"
+    raise SystemExit(f"{netlists}: no netlist of vco_core that names its source")
+
+
 def tuning(run, out):
     """Every band from the simulated points of a tuning sweep."""
     run = Path(run)
     points = sweep_points(run / "spec" / "osc" / "tt" / "tuning_points.csv")
-    summary = SUMMARY.search(Path(f"{run}.log").read_text())
-    if not summary:
-        raise SystemExit(f"{run}.log: no summary line naming the netlist of vco_core")
-    source = summary.group(1).lower()
+    source = core_source(run)
     figure, axes = plt.subplots(figsize=(6, 4.2), dpi=100)
     colours = plt.get_cmap("viridis")
     for code, values in points.items():
