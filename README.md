@@ -30,7 +30,7 @@ bias: a pnp reference feeds vco_source; a beta multiplier feeds both CML divider
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on commit 30de5a2 on a clean clone with an empty HOME (2026-12-22, 1154 s of wall time and 130.1 core-minutes of CPU time on 8 cores). It signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio` gave 2.159, 2.128 and 2.183 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL ended with SIGNOFF OPEN: 23 of its 28 rows were met (the stretch rows gate nothing), and the five rows added to the specification for the calibrated bandwidth, the temperature tracking and the tracking step failed and are pending, because the drift tracking that they judge is not built. Its sign-off step took 917 s, its two faults were caught in 185 s, and the lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined); the other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to free runs of the whole deck with the extracted core, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
+The figures below come from one whole run of `.ci/run` on commit 1d58cfe on a clean clone with an empty HOME (2026-12-22, 1977 s of wall time and 12169 s of CPU time, 202.8 core-minutes, on 8 cores). It signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio`, over tracking codes 0, 64 and 127, gave 2.160, 2.142 and 2.175 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL ended with SIGNOFF OPEN: 23 of its 28 rows were met (the stretch rows gate nothing), and the five rows added to the specification for the calibrated bandwidth, the temperature tracking and the tracking step failed and are pending, because the drift tracker in the logic and the model that they judge is not built. Its sign-off step took 1412 s, its three faults were caught in 466 s, and the lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined); the other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to free runs of the transistor deck with the extracted core and trk_dac as its static stand-in, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -57,10 +57,10 @@ The figures below come from one whole run of `.ci/run` on commit 30de5a2 on a cl
 | out_swing | at least 600 mVpp | 990.6 | 983.9 | 928.7 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 49.99 | 50 | 49.99 | out, extracted core, other blocks schematic |
 | standby_current (stretch) | at most 10 uA | 2.547 | 2.367 | 3.088 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 8.729 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 8.729 | 11.28 | 10.64 | loop bench, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 8.734 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 8.734 | 11.33 | 10.65 | loop bench, extracted core, other blocks schematic |
 | power | at most 36 mW | 27.57 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 4.721 | 6.847 | 3.825 | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 4.75 | 6.876 | 3.824 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
@@ -79,7 +79,7 @@ The oscillator core's figures are from its extracted netlist, and the other anal
 
 The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 115.1 um (10,234 um2, signoff's figure `vco_core.area_um2` in the same run).
 
-Magic's capacitance-only extraction gives 963 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of 30de5a2 named above), of which each tank node carries 219 fF (`signoff extract` of the same layout): 101 fF to VSS, 29 fF from TP to TN, 44 fF to the bank's plate nets and 41 fF to the varactor wells. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
+Magic's capacitance-only extraction gives 2468 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of 1d58cfe named above). Of the core as redrawn for the flat varactor, each tank node carries 129 fF to VSS, 60 fF to the other tank node and 47 fF to the bank's plate nets, and the varactor plate nets behind the coupling MIMs add 218 to 242 fF a side to their gates, wells and VSS (comparison deck of the note on the extracted capacitance, tt); the core before that redraw carried 219 fF a tank node. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
 
 `doc/layout_vco_core.png` shows the cell (`make layout-plot`).
 

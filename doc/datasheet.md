@@ -96,13 +96,13 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 | Hold slack, slow / fast | +0.33 / +0.08 ns |
 | Power, the flow's estimate at its default switching activity | 4.95 mW |
 
-These figures are from the flow bench in the sign-off run named under Performance (commit 30de5a2), and the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9 gave the same. The flow's RC extraction is nominal only.
+These figures are from the flow bench in the sign-off run named under Performance (commit 1d58cfe), and the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9 gave the same. The flow's RC extraction is nominal only.
 
 The power row's 26.4 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 4.95 mW from the flow, the IP draws about 31.3 mW against the 36 mW row. That sum is not a simulated figure.
 
 ## Performance
 
-Figures are from the `signoff run` of commit 30de5a2 by `.ci/run` on a clean clone (2026-12-22): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
+Figures are from the `signoff run` of commit 1d58cfe by `.ci/run` on a clean clone (2026-12-22): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -129,10 +129,10 @@ Figures are from the `signoff run` of commit 30de5a2 by `.ci/run` on a clean clo
 | out_swing | at least 600 mVpp | 990.6 | 983.9 | 928.7 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 49.99 | 50 | 49.99 | out, extracted core, other blocks schematic |
 | standby_current (stretch) | at most 10 uA | 2.547 | 2.367 | 3.088 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 8.729 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 8.729 | 11.28 | 10.64 | loop bench, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 8.734 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 8.734 | 11.33 | 10.65 | loop bench, extracted core, other blocks schematic |
 | power | at most 36 mW | 27.57 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 4.721 | 6.847 | 3.825 | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 4.75 | 6.876 | 3.824 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
@@ -179,7 +179,7 @@ These figures come from the pn bench in the sign-off run named above (dBc/Hz). `
 
 The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 115.1 um (10,234 um2, signoff's figure `vco_core.area_um2` in the same run).
 
-Magic's capacitance-only extraction gives 963 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of 30de5a2 named above), of which each tank node carries 219 fF (`signoff extract` of the same layout): 101 fF to VSS, 29 fF from TP to TN, 44 fF to the bank's plate nets and 41 fF to the varactor wells. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
+Magic's capacitance-only extraction gives 2468 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of 1d58cfe named above). Of the core as redrawn for the flat varactor, each tank node carries 129 fF to VSS, 60 fF to the other tank node and 47 fF to the bank's plate nets, and the varactor plate nets behind the coupling MIMs add 218 to 242 fF a side to their gates, wells and VSS (comparison deck of the note on the extracted capacitance, tt); the core before that redraw carried 219 fF a tank node. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
 
 `doc/layout_vco_core.png` shows the cell (`make layout-plot`).
 

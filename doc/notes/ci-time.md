@@ -77,6 +77,8 @@ The whole `.ci/run` of commit bd7c06a, after the flat varactor, the tracking var
 
 The loop bench had grown from 2424 to 5400 s. Its free runs and check runs simulate the whole pll_top, and trk_dac's 296 transistors and 200 resistor strips, idle at a static code, sit in every one of them. The free run at mid-window of that run, repeated alone at tt outside the bench (a development folder, not kept), took 117.4 s of CPU with trk_dac and 55.1 s with trk_dac replaced by `trk_behav` of `models/standins.sp`, a ratiometric source at the code's tap behind the filter resistor onto the filter's own MIM. The free runs hold the code and BYPASS still, so they now take that stand-in; the check run and the standby bench keep trk_dac. Against the run of bd7c06a the two free runs at mid-window and at the Newton point v0 gave 3.98576 and 4.00047 GHz, 13.5 and 12.2 kHz (3 ppm) above the runs with trk_dac, DIV edges within 0.17 ps and VCTRL at the end within 39 uV. A development `signoff sim` of the loop bench at tt with the stand-in (build/dev/trkstandin_loop_tt) gave the same bank code (10), pump code (3) and gain (97.94 against 97.93 MHz/V), VCTRL at lock 0.99996 against 1.00010 V, lock error 8.734 against 8.729 ps, power 27.57 against 27.6 mW and model errors of 4.75 and 32.68% against 4.7 and 32.71%; its five free runs took 51 to 59 s each, 268 s in all, and the bench 836 s. The CPU of one run depends on what runs beside it: the check run took 191 s there against 456 s in the whole CI run.
 
+The whole `.ci/run` of commit 1d58cfe, which holds that stand-in, took 1977 s of wall time and 12169 s of CPU time, 202.8 core-minutes (user 11884 s, system 285 s), on a clean clone with an empty HOME on the same machine, with exit 0 and the same verdicts: SIGNOFF PASS for the core, SIGNOFF OPEN for the PLL with 23 of 28 rows met and the same five model rows pending, three of three faults caught and the lock check passed. Its loop bench took 3555 s against 5400 s (free runs 1092 s against 2374 s, check runs 1026 s against 1396 s, settling runs 1158 s against 1364 s), and its loop rows moved by at most 0.05 ps and 0.03 percentage points (lock error 8.734, 11.33 and 10.65 ps, model error 4.75, 6.88 and 3.82%). The other benches took about what they took before: spur 1652 s, model 1622 s and 1632 s under the filter fault, osc 957 s, pn 906 s, flow 467 s, tank 356 s and 349 s under the tracking-varactor fault, standby 304 s, core 147 s. The cut is 16% of the CPU time and 19% of the wall time. On a machine that does the same work 2.3 times more slowly, as the one that ran 81db8dc, this would still be above 240 core-minutes; on this machine it is inside.
+
 ## Tried and not kept
 
 - A larger step in the spur's lock runs. At 4 ps the charge per cycle moved by 0.015 fC and the ripple by 0.9% (sample 1 of 3f87e67), at 8 ps by 0.09 fC and 12%, and with `trtol=1` at 10 and 20 ps by 0.18 and 0.14 fC. The search stops within a quarter of a picosecond, about 0.06 fC, so the step stays at 2 ps.
