@@ -127,7 +127,7 @@ def top_netlist(standin, fit=None):
         drop.update(DIVIDERS)
         extra += TERMINATIONS["div"]
     if standin == "trk":
-        # free runs hold the code and BYPASS still, and the DAC's idle tree took about 40% of their CPU
+        # free runs hold the code and BYPASS still, and the DAC's idle tree took about half of their CPU
         drop.add("xtrk")
         extra.append("xtrkb TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK_BYPASS vtrk VDD VSS trk_behav")
     shape = ""

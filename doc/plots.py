@@ -11,7 +11,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-
 def sweep_points(path):
     """Points of the osc bench's tuning sweep by code, each a list of (VCTRL, GHz) in rising VCTRL."""
     points = {}
