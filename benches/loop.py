@@ -32,11 +32,13 @@ WINDOW = (0.3, 1.4)
 # logic ports, MSB first, as the cosimulation wrapper packs them
 LOGIC_INPUTS = (["ref", "rst_n", "standby"] + [f"reg_addr{k}" for k in range(3, -1, -1)]
                 + [f"reg_wdata{k}" for k in range(7, -1, -1)] + ["reg_we", "cmp", "div"])
-LOGIC_OUTPUTS = ([f"reg_rdata{k}" for k in range(7, -1, -1)] + ["lock", "cal_fail"]
+# REG_RDATA keeps its three low bits, which on STATUS are LOCK, LOL and CAL_FAIL
+LOGIC_OUTPUTS = ([f"reg_rdata{k}" for k in range(2, -1, -1)] + ["lock", "cal_fail"]
                  + [f"bank{k}" for k in range(3, -1, -1)] + [f"dac{k}" for k in range(3, -1, -1)]
                  + ["dac_en", "dac_drive"] + [f"icp{k}" for k in range(2, -1, -1)]
-                 + ["cp_en", "cp_hiz", "pfd_rstn", "vco_en", "div_rstn", "bias_en"])
-LOGIC_DRIVEN = set(LOGIC_OUTPUTS[10:])
+                 + ["cp_en", "cp_hiz", "pfd_rstn", "vco_en", "div_rstn", "bias_en"]
+                 + [f"trk{k}" for k in range(6, -1, -1)] + ["trk_bypass"])
+LOGIC_DRIVEN = set(LOGIC_OUTPUTS[5:])
 STATUS, CTRL, BANK, DAC, ICP = 1, 0, 2, 3, 4
 CTRL_PRESET = 0b111101
 RESET_CYCLES = 2
@@ -255,10 +257,11 @@ def deck(title, top, vdd, state, stop, step, release_div, ref_first, release_pfd
         statics.update({f"icp{k}": icp[k] for k in range(3)})
         statics.update({"dac_en": 1, "dac_drive": drive, "cp_en": 1, "vco_en": 1, "bias_en": 1})
 
-    # The logic has no tracker yet, so the tracking code comes from sources in every run.
-    trk = state.get("trk", TRK_MID)
-    statics.update({f"trk{k}": (trk >> k) & 1 for k in range(7)})
-    statics["trk_bypass"] = 0
+    # tracking code from sources when the logic is not in the run
+    if not logic:
+        trk = state.get("trk", TRK_MID)
+        statics.update({f"trk{k}": (trk >> k) & 1 for k in range(7)})
+        statics["trk_bypass"] = 0
     for name, level in statics.items():
         lines.append(f"v{name} {name}_s 0 dc {level * vdd}")
         lines.append(f"r{name} {name}_s {name} 1k")
@@ -425,13 +428,16 @@ def standin_frequency(start, vctrl):
 
 
 def logic_status(t, levels, vdd, release, moment=None):
-    """LOCK, LOL and the tracked DAC code at MOMENT (the end of the run), and when LOCK first rose after RELEASE."""
+    """LOCK, LOL, the tracked DAC code, TRK and its bypass at MOMENT (the end of the run), and when LOCK
+    first rose after RELEASE."""
     moment = t[-1] if moment is None else moment
     high = {name: bool(np.interp(moment, t, values) > vdd / 2) for name, values in levels.items()}
     code = sum(int(high[f"dac{k}"]) << k for k in range(4))
+    trk = sum(int(high[f"trk{k}"]) << k for k in range(7))
     rises = phase.crossings(t, levels["lock"], vdd / 2)
     rises = rises[rises > release]
     return {"lock": int(high["lock"]), "lol": int(high["reg_rdata1"]), "dac_code": code,
+            "trk_code": trk, "trk_bypass": int(high["trk_bypass"]),
             "lock_us": (rises[0] - release) * 1e6 if rises.size else -1.0}
 
 
@@ -474,7 +480,8 @@ def settling_run(args, start, standin="oscdiv"):
         stop = ref_first + PREROLL_CYCLES * T_REF + max(args.settle_us * 1e-6, LOCK_CYCLES * T_REF)
     name = f"settle_{standin}"
     save = ["v(ref)", "v(div)", "v(vctrl)"]
-    watched = ["pfd_rstn", "lock", "reg_rdata1", "dac3", "dac2", "dac1", "dac0"]
+    watched = (["pfd_rstn", "lock", "reg_rdata1", "dac3", "dac2", "dac1", "dac0"]
+               + [f"trk{k}" for k in range(6, -1, -1)] + ["trk_bypass"])
     if logic:
         save += [f"v({net})" for net in watched]
     text = deck(name, top, args.vdd, state, stop, step * 1e-12,
@@ -504,7 +511,8 @@ def settling_run(args, start, standin="oscdiv"):
         status = logic_status(t, levels, args.vdd, release, stop - T_REF / 4)
         spice.log(f"logic: PFD released at {release * 1e6:.3f} us, VCTRL {np.interp(release, t, vctrl):.4f} V "
                   f"(tap {state['tap']}); at the end LOCK {status['lock']}, LOL {status['lol']}, "
-                  f"DAC code {status['dac_code']}, LOCK first rose {status['lock_us']:.3f} us after release")
+                  f"DAC code {status['dac_code']}, TRK {status['trk_code']} with bypass {status['trk_bypass']}, "
+                  f"LOCK first rose {status['lock_us']:.3f} us after release")
 
     # pair REF and DIV edges at the PFD inputs
     ref_edges = phase.crossings(t, ref, args.vdd / 2)

@@ -16,9 +16,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import spice  # noqa: E402
 import blocks  # noqa: E402
-from osc import LENGTH, SETTLED, STEP, TUNING, free_run, transients  # noqa: E402
-from osc_measure import tuning_point  # noqa: E402
-from tank import CODES, WINDOW, fixture, tracking  # noqa: E402
+import trk_step  # noqa: E402
+from osc import (LENGTH, SETTLED, STEP, TEMPERATURES, TRACK_CODES, TUNING, DriftCurve, free_run,  # noqa: E402
+                 temperature_runs, tracking_vctrl, transients)
+from osc_measure import tracking_sides, tuning_point  # noqa: E402
+from tank import CODES, TRK_MID, WINDOW, fixture, tracking  # noqa: E402
 
 F_REF = 125e6
 RATIO = 32
@@ -35,7 +37,8 @@ PFD_LARGE = (-300e-12, 300e-12)
 PFD_EDGE = 28e-9
 PFD_STOP = 32.4e-9
 PUSH_CURRENT = 2e-6
-DRIFT_KELVIN = 40.0
+# the logic holds the tracking DAC's bypass closed this long after a jump
+TRK_BYPASS_HOLD = 2e-6
 RELEASE_SHIFTS = tuple(k * 125e-12 for k in range(8))
 # A release close to a 1 GHz edge can leave div8 in another state, so wait a whole DIV period and more
 RELEASE_WAIT = 10e-9
@@ -407,18 +410,33 @@ def tuning(folder, vdd, corner):
             "step": step, "count": count, "lock_vctrl": (low, high), "kv_low": kv_low, "kv_high": kv_high}
 
 
-def push_and_drift(folder, vdd, code, vctrl, temperature, drift=True):
-    spice.log(f"model: free runs at code {code} and {vctrl:.3f} V for pushing and drift")
+def push(folder, vdd, code, vctrl):
+    spice.log(f"model: free runs at code {code} and {vctrl:.3f} V for pushing")
     base, current = free_run(folder, "free_base", code, vctrl)
     pushed, current_pushed = free_run(folder, "free_push", code, vctrl, push=PUSH_CURRENT)
-    result = {"f_lock": base, "reference": current,
-              "push": blocks.sensitivity(base, pushed, current, current_pushed)}
-    if drift:
-        hot, _ = free_run(folder, "free_hot", code, vctrl, temperature=temperature + DRIFT_KELVIN)
-        if hot == base:
-            raise spice.SimulationError("the hot run gave exactly the base frequency, so its temperature did not apply")
-        result["drift"] = blocks.sensitivity(base, hot, temperature, temperature + DRIFT_KELVIN)
-    return result
+    return {"f_lock": base, "reference": current, "push": blocks.sensitivity(base, pushed, current, current_pushed)}
+
+
+def drift_and_tracking(folder, vdd, code):
+    """Drift points and tracking curves at the lock band, VCTRL between taps 7 and 8."""
+    runs = temperature_runs(folder, code, tracking_vctrl(vdd))
+
+    # read the curves once here, so that a bad one fails before parameters.json is written
+    DriftCurve(TEMPERATURES, runs["hz"])
+    tracking_sides(np.array(TRACK_CODES), runs["cold"], runs["hot"], TRK_MID)
+    codes = list(TRACK_CODES)
+    return {"drift_curve": {"temperature": [float(t) for t in TEMPERATURES], "hz": [float(f) for f in runs["hz"]]},
+            "trk_curve_cold": {"codes": codes, "hz": [float(f) for f in runs["cold"]]},
+            "trk_curve_hot": {"codes": codes, "hz": [float(f) for f in runs["hot"]]}}
+
+
+def tracking_dac(folder, vdd):
+    """trk_dac's one-code step with the bypass open and its jumps with the bypass closed."""
+    step = trk_step.measure(folder / "trk_step", vdd)
+    return {"trk_step": {"time": [float(t) for t in step["time"]], "fraction": [float(f) for f in step["fraction"]]},
+            "trk_tau": step["tau"],
+            "trk_bypass_settle": step["settle"],
+            "trk_bypass_hold": TRK_BYPASS_HOLD}
 
 
 # noise
@@ -802,9 +820,10 @@ def measure_blocks(folder, vdd, corner):
         background.shutdown(wait=False)
 
     def noise(code, vctrl):
-        # noise, drift and the gain taps need only the lock point
+        # noise, drift, tracking and the gain taps need only the lock point
         return spice.parallel([
-            lambda: push_and_drift(folder, vdd, code, vctrl, temperature),
+            lambda: push(folder, vdd, code, vctrl),
+            lambda: drift_and_tracking(folder, vdd, code),
             lambda: pump_noise(folder, vdd),
             lambda: bias_noise(folder, vdd, code, vctrl),
             lambda: tuned_oscillator_noise(folder, vdd, code, vctrl, early),
@@ -817,9 +836,10 @@ def measure_blocks(folder, vdd, corner):
                                           lambda: noise(code, vctrl)])
         return osc, filtered, noisy
 
-    # the three groups of block runs are independent, so they go side by side
-    (up, down, icp, pfd), (osc, filtered, noisy), (worst, errors) = spice.parallel(
-        [lambda: detector(folder, vdd), oscillator, lambda: release_error(folder, vdd)])
+    # the four groups of block runs are independent, so they go side by side
+    (up, down, icp, pfd), (osc, filtered, noisy), (worst, errors), tracker = spice.parallel(
+        [lambda: detector(folder, vdd), oscillator, lambda: release_error(folder, vdd),
+         lambda: tracking_dac(folder, vdd)])
 
     parameters = {
         "corner": corner,
@@ -841,7 +861,7 @@ def measure_blocks(folder, vdd, corner):
     parameters["div8_release_error"] = worst
     parameters["div8_release_errors"] = errors
 
-    moved, (white, corner_hz, high), bias, parameters["osc_noise"], settling = noisy
+    moved, temperatures, (white, corner_hz, high), bias, parameters["osc_noise"], settling = noisy
     parameters["gain_tap_residue"], parameters["gain_tap_count_error"] = gain_tap_errors(settling, osc["kv_high"])
     parameters["pump_noise"] = {"white": white, "flicker_corner": corner_hz, "duty": pfd["duty"]}
     parameters["pump_noise_high"] = high
@@ -849,9 +869,10 @@ def measure_blocks(folder, vdd, corner):
                                 "frequency": bias["frequency"], "density": bias["density"]}
     parameters["bias_noise_high"] = bias["high"]
     parameters["tail_ratio"] = bias["ratio"]
-    parameters["drift_hz_per_k"] = moved["drift"]
     parameters["f_lock_hz"] = moved["f_lock"]
     parameters["bias_reference"] = moved["reference"]
+    parameters.update(temperatures)
+    parameters.update(tracker)
 
     spice.log(f"model: block runs took {time.process_time() - started:.0f} s of this process's CPU "
               "(ngspice time is in the children)")
@@ -909,7 +930,7 @@ def parameter_figures(p):
         out["push_mhz_ma"] = p["bias_noise"]["push"] / 1e9
         out["bias_reference_ua"] = p["bias_reference"] * 1e6
         out["f_lock_ghz"] = p["f_lock_hz"] / 1e9
-        out["drift_khz_k"] = p["drift_hz_per_k"] / 1e3
+        out.update(tracking_figures(p))
         out["osc_pn_1mhz_dbc"] = p["osc_noise"]["pn_1mhz"]
         out["osc_pn_1mhz_all_dbc"] = p["osc_noise"]["pn_1mhz_all"]
         out["osc_flicker_corner_khz"] = p["osc_noise"]["flicker_corner"] / 1e3
@@ -918,6 +939,24 @@ def parameter_figures(p):
         out["gain_tap_residue_mv"] = p["gain_tap_residue"] * 1e3
         out["gain_tap_count_error"] = p["gain_tap_count_error"]
     return out
+
+
+def tracking_figures(p):
+    """Drift, tracking range and tracking DAC figures from the parameters."""
+    drift = DriftCurve(p["drift_curve"]["temperature"], p["drift_curve"]["hz"])
+    cold, hot = p["trk_curve_cold"], p["trk_curve_hot"]
+    if cold["codes"] != hot["codes"]:
+        raise spice.SimulationError("the cold and hot tracking curves hold different codes")
+    sides = tracking_sides(np.array(cold["codes"]), cold["hz"], hot["hz"], TRK_MID)
+    slope_cold, slope_hot = drift.slopes()
+    return {"drift_cold_khz_k": slope_cold / 1e3,
+            "drift_hot_khz_k": slope_hot / 1e3,
+            "drift_span_mhz": drift.span() / 1e6,
+            "trk_range_up_hot_mhz": sides["up_hot"] / 1e6,
+            "trk_range_down_cold_mhz": sides["down_cold"] / 1e6,
+            "trk_step_max_mhz": sides["step"] / 1e6,
+            "trk_tau_us": p["trk_tau"] * 1e6,
+            "trk_bypass_settle_ns": p["trk_bypass_settle"] * 1e9}
 
 
 def numeric(result):

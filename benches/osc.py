@@ -1,4 +1,5 @@
 """Oscillator bands, tuning and start-up"""
+import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -9,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from tank import (CODES, TRK_CODES, TRK_MID, WINDOW, fixture, kicked_transient, pair,  # noqa: E402
                   startup_deck)
-from osc_measure import (band_spans, centred_code, drift, gain_spread, oscillation_frequency,  # noqa: E402
-                         overlaps, startup_gain, tracking_budget, tracking_range,
+from osc_measure import (band_spans, centred_code, gain_spread, oscillation_frequency, overlaps,  # noqa: E402
+                         reference_drift, startup_gain, tracking_budget, tracking_margin, tracking_sides,
                          tuning_point, worst)
 
 STEP = 5e-12
@@ -20,9 +21,22 @@ TARGET = 4.0e9
 TUNING = np.round(np.arange(0.55, 1.151, 0.1), 2)
 SWEEP = np.round(np.arange(0.4, 1.301, 0.1), 2)
 TRACK_CODES = (0, 32, TRK_MID, 96, TRK_CODES - 1)
-# between DAC taps 7 and 8, where the tracker holds VCTRL in lock
+# between DAC taps 7 and 8 at 1.8 V, where the tracker holds VCTRL in lock; the taps scale with VDD
 TRACK_VCTRL = 0.85
-DRIFT_KELVIN = 40.0
+
+
+def drift_module():
+    """model/drift.py, loaded by its path because benches/model.py shadows the model package here."""
+    path = Path(__file__).resolve().parent.parent / "model" / "drift.py"
+    spec = importlib.util.spec_from_file_location("midrune_drift", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+drift_model = drift_module()
+DriftCurve = drift_model.DriftCurve
+TEMPERATURES = (drift_model.T_LOW, 40.0, drift_model.T_HIGH)
 
 
 def transient_deck(code, vctrl):
@@ -34,10 +48,10 @@ def transient_deck(code, vctrl):
 def free_run_deck(code, vctrl, push=0.0, temperature=None, trk=TRK_MID):
     """Free run with a 0 V probe in the tail reference line and an optional extra sink on it."""
     text = fixture(vctrl, code, bypass=True, trk=trk, probe=True)
-    hot = f".temp {temperature:g}" if temperature is not None else ""
+    temperature_line = f".temp {temperature:g}" if temperature is not None else ""
     return f"""oscillator at code {code}, VCTRL {vctrl:.4f} V and tracking code {trk}
 {spice.header()}
-{hot}
+{temperature_line}
 {text}
 * start-up kick
 ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
@@ -70,23 +84,33 @@ def free_run(folder, name, code, vctrl, push=0.0, temperature=None, trk=TRK_MID)
     return frequency, current
 
 
-def tracking_and_drift(folder, code, temperature):
-    """Tracking codes across the range at the lock band, then a free run 40 K warmer at mid-code."""
-    spice.log(f"osc: tracking codes {', '.join(map(str, TRACK_CODES))} at code {code} and {TRACK_VCTRL} V")
-    runs = [free_run(folder, f"track_{trk}", code, TRACK_VCTRL, trk=trk) for trk in TRACK_CODES]
-    frequency = np.array([run[0] for run in runs])
-    below, above, step = tracking_range(np.array(TRACK_CODES), frequency, TRK_MID)
-    base, reference = runs[TRACK_CODES.index(TRK_MID)]
+def tracking_vctrl(vdd):
+    return TRACK_VCTRL * vdd / 1.8
 
-    hot_temperature = temperature + DRIFT_KELVIN
-    spice.log(f"osc: drift from {temperature:g} to {hot_temperature:g} C at tracking code {TRK_MID}")
-    hot, reference_hot = free_run(folder, "drift_hot", code, TRACK_VCTRL, temperature=hot_temperature)
-    if hot == base:
-        raise spice.SimulationError("the warm run gave exactly the base frequency, so its temperature did not apply")
-    per_kelvin, _ = drift(base, hot, DRIFT_KELVIN)
-    _, reference_share = drift(reference, reference_hot, DRIFT_KELVIN)
-    return {"below": below, "above": above, "step": step, "drift": per_kelvin,
-            "reference": reference, "reference_hot": reference_hot, "reference_share": reference_share}
+
+def temperature_runs(folder, code, vctrl):
+    """Free runs at mid-code at the three drift temperatures, and every tracking code at both ends.
+
+    Returns the three frequencies and reference currents at mid-code and the frequencies at
+    TRACK_CODES at the cold and the hot end.
+    """
+    cold, _, hot = TEMPERATURES
+    names = dict(zip(TEMPERATURES, ("cold", "mid", "hot")))
+    runs = [(f"drift_{names[t]}", TRK_MID, t) for t in TEMPERATURES]
+    runs += [(f"track_{trk}_{names[t]}", trk, t) for t in (cold, hot) for trk in TRACK_CODES if trk != TRK_MID]
+    spice.log(f"osc: code {code} at {vctrl:.4f} V, tracking code {TRK_MID} at "
+              f"{', '.join(f'{t:g}' for t in TEMPERATURES)} C and codes {', '.join(map(str, TRACK_CODES))} "
+              f"at {cold:g} and {hot:g} C")
+
+    def one(name, trk, temperature):
+        return free_run(folder, name, code, vctrl, temperature=temperature, trk=trk)
+
+    results = spice.parallel([lambda run=run: one(*run) for run in runs])
+    found = {(trk, t): result for (_, trk, t), result in zip(runs, results)}
+    return {"hz": [found[(TRK_MID, t)][0] for t in TEMPERATURES],
+            "reference": [found[(TRK_MID, t)][1] for t in TEMPERATURES],
+            "cold": np.array([found[(trk, cold)][0] for trk in TRACK_CODES]),
+            "hot": np.array([found[(trk, hot)][0] for trk in TRACK_CODES])}
 
 
 def centre_tap_check(value, vdd, where):
@@ -203,10 +227,14 @@ def main():
     gain, _ = worst(gains, lowest=True)
     current = float(np.mean(currents))
 
-    # tracking range, drift and reference
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    track = tracking_and_drift(folder, code, temperature)
-    budget = tracking_budget(track["drift"], spans[code])
+    # drift, tracking range and reference inside the temperature range
+    runs = temperature_runs(folder, code, tracking_vctrl(vdd))
+    drift = DriftCurve(TEMPERATURES, runs["hz"])
+    drift_cold, drift_hot = drift.slopes()
+    sides = tracking_sides(np.array(TRACK_CODES), runs["cold"], runs["hot"], TRK_MID)
+    budget = tracking_budget(drift.span(), spans[code])
+    margin = tracking_margin(sides["up_hot"], sides["down_cold"], budget)
+    reference_cold, reference_mid, reference_hot = runs["reference"]
 
     print(f"band_low_ghz = {low[0] / 1e9:.4f}")
     print(f"band_high_ghz = {high[-1] / 1e9:.4f}")
@@ -225,15 +253,20 @@ def main():
     print(f"band_span_min_mhz = {spans.min() / 1e6:.2f}")
     print(f"bank_step_max_mhz = {step_max / 1e6:.2f}")
     print(f"span_step_ratio = {spans.min() / step_max:.3f}")
-    print(f"trk_range_low_mhz = {track['below'] / 1e6:.2f}")
-    print(f"trk_range_high_mhz = {track['above'] / 1e6:.2f}")
-    print(f"trk_step_max_mhz = {track['step'] / 1e6:.3f}")
-    print(f"drift_khz_k = {track['drift'] / 1e3:.1f}")
+    print(f"drift_cold_khz_k = {drift_cold / 1e3:.1f}")
+    print(f"drift_hot_khz_k = {drift_hot / 1e3:.1f}")
+    print(f"drift_span_mhz = {drift.span() / 1e6:.2f}")
+    print(f"trk_range_up_hot_mhz = {sides['up_hot'] / 1e6:.2f}")
+    print(f"trk_range_down_cold_mhz = {sides['down_cold'] / 1e6:.2f}")
+    print(f"trk_range_up_cold_mhz = {sides['up_cold'] / 1e6:.2f}")
+    print(f"trk_range_down_hot_mhz = {sides['down_hot'] / 1e6:.2f}")
+    print(f"trk_step_max_mhz = {sides['step'] / 1e6:.3f}")
     print(f"trk_budget_mhz = {budget / 1e6:.2f}")
-    print(f"trk_margin = {min(track['below'], track['above']) / budget:.3f}")
-    print(f"ibp_vco_ua = {track['reference'] * 1e6:.3f}")
-    print(f"ibp_vco_hot_ua = {track['reference_hot'] * 1e6:.3f}")
-    print(f"ibp_vco_drift_pct = {track['reference_share'] * 100:.2f}")
+    print(f"trk_margin = {margin:.3f}")
+    print(f"ibp_vco_cold_ua = {reference_cold * 1e6:.3f}")
+    print(f"ibp_vco_mid_ua = {reference_mid * 1e6:.3f}")
+    print(f"ibp_vco_hot_ua = {reference_hot * 1e6:.3f}")
+    print(f"ibp_vco_drift_pct = {reference_drift(reference_cold, reference_mid, reference_hot) * 100:.2f}")
     spice.print_cpu()
     return 0
 

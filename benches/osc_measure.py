@@ -287,36 +287,57 @@ def band_spans(low, high):
     return spans, float(steps.max())
 
 
-def tracking_range(codes, frequency, mid):
-    """Frequency change from the lowest code up to MID and from MID up to the highest code.
+def _rising_sides(codes, frequency, mid, where):
+    change = np.diff(frequency)
+    if not np.all(change > 0):
+        raise MeasureError(f"the frequency at {where} does not rise steadily with the tracking code")
+    centre = frequency[int(np.nonzero(codes == mid)[0][0])]
+    return float(frequency[-1] - centre), float(centre - frequency[0]), change / np.diff(codes)
 
-    Also returns the largest change of one code between neighbouring runs. The
-    frequency must move the same way at every step, or the tracking is not
-    monotonic and the range means nothing.
+
+def tracking_sides(codes, cold, hot, mid):
+    """Range above and below MID with the part cold and hot, and the largest change of one code.
+
+    COLD and HOT are the frequencies at CODES at the two ends of the temperature range. A higher
+    code must raise the frequency at every step at both ends, or the sides mean nothing.
     """
-    codes, frequency = _vectors(codes, frequency)
+    codes, cold, hot = _vectors(codes, cold, hot, least=3)
     if np.any(np.diff(codes) <= 0):
         raise MeasureError("codes must rise steadily")
     if mid not in codes or mid in (codes[0], codes[-1]):
         raise MeasureError(f"mid-code {mid} must be one of the inner codes run")
-    change = np.diff(frequency)
-    if not (np.all(change > 0) or np.all(change < 0)):
-        raise MeasureError("the frequency does not move monotonically with the tracking code")
-    centre = frequency[int(np.nonzero(codes == mid)[0][0])]
-    below = abs(centre - frequency[0])
-    above = abs(frequency[-1] - centre)
-    step = float(np.max(np.abs(change) / np.diff(codes)))
-    return float(below), float(above), step
+    up_cold, down_cold, steps_cold = _rising_sides(codes, cold, mid, "the cold end")
+    up_hot, down_hot, steps_hot = _rising_sides(codes, hot, mid, "the hot end")
+    step = float(max(steps_cold.max(), steps_hot.max()))
+    return {"up_hot": up_hot, "down_cold": down_cold, "up_cold": up_cold, "down_hot": down_hot, "step": step}
 
 
-def tracking_budget(drift, span, kelvin=165.0, margin=1.3, share=0.3):
-    """Range that each side of mid-code must cover: MARGIN times the drift over KELVIN plus SHARE of a band.
+def tracking_budget(drift_span, band_span, margin=1.3, share=0.3):
+    """Range that each side of mid-code must cover: MARGIN times the drift's span plus SHARE of a band.
 
-    DRIFT is in Hz/K (either sign) and SPAN is the band's span in Hz.
+    DRIFT_SPAN is the largest excursion of the drift over the temperature range and BAND_SPAN the
+    lock band's span, both in Hz.
     """
-    if not np.isfinite(drift) or not np.isfinite(span) or span <= 0:
-        raise MeasureError(f"cannot budget a drift of {drift} Hz/K over a span of {span} Hz")
-    return margin * abs(drift) * kelvin + share * span
+    values = np.array([drift_span, band_span], dtype=float)
+    if not np.all(np.isfinite(values)) or drift_span < 0 or band_span <= 0:
+        raise MeasureError(f"cannot budget a drift span of {drift_span} Hz with a band of {band_span} Hz")
+    return margin * drift_span + share * band_span
+
+
+def tracking_margin(up_hot, down_cold, budget):
+    """Smaller side, each judged at the end where it is spent, over the budget."""
+    values = np.array([up_hot, down_cold, budget], dtype=float)
+    if not np.all(np.isfinite(values)) or budget <= 0:
+        raise MeasureError(f"cannot judge sides of {up_hot} and {down_cold} Hz against {budget} Hz")
+    return float(min(up_hot, down_cold) / budget)
+
+
+def reference_drift(cold, mid, hot):
+    """Change of a figure from the cold to the hot end as a share of its value at mid-range."""
+    values = np.array([cold, mid, hot], dtype=float)
+    if not np.all(np.isfinite(values)) or mid == 0:
+        raise MeasureError(f"cannot take a drift from {cold}, {mid} and {hot}")
+    return float((hot - cold) / mid)
 
 
 def loaded_q(frequency, admittance, gm):
@@ -336,11 +357,3 @@ def loaded_q(frequency, admittance, gm):
     k = int(np.searchsorted(frequency, at)) - 1
     slope = (admittance.imag[k + 1] - admittance.imag[k]) / (frequency[k + 1] - frequency[k])
     return float(at * slope / (2 * loss))
-
-
-def drift(base, moved, kelvin):
-    """Change per kelvin of a figure measured twice, KELVIN apart, and the change as a share of BASE."""
-    values = np.array([base, moved, kelvin], dtype=float)
-    if not np.all(np.isfinite(values)) or kelvin == 0 or base == 0:
-        raise MeasureError(f"cannot take a drift from {base} to {moved} over {kelvin} K")
-    return float((moved - base) / kelvin), float((moved - base) / base)

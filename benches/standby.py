@@ -20,7 +20,7 @@ SETTLE_FLOOR_UA = 0.02
 
 # Standby row of the enable table, as fractions of VDD
 STANDBY = {"bias_en": 0, "vco_en": 0, "div_rstn": 0, "pfd_rstn": 0, "cp_en": 0, "cp_hiz": 1,
-           "dac_en": 0, "dac_drive": 0}
+           "dac_en": 0, "dac_drive": 0, "trk_bypass": 0}
 
 
 def hold_levels(text, levels, vdd):

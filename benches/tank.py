@@ -23,7 +23,7 @@ def tracking(code=TRK_MID):
         raise ValueError(f"tracking code {code} is outside 0 to {TRK_CODES - 1}")
     return f"""
 * tracking input at code {code}, behind the tracking DAC's filter
-vtrk vtrkset 0 {{vdd*{code + 0.5}/{TRK_CODES}}}
+vtrk vtrkset 0 {{vdd*{code}/{TRK_CODES}}}
 rtrk vtrkset vtrk 20meg
 ctrk vtrk 0 2p
 """

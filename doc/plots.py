@@ -110,12 +110,56 @@ def phase_noise(parameters, corner, out):
     print(f"wrote {out}")
 
 
+def tracking(model_run, out):
+    """VCTRL's tap and TRK against temperature from the model, at the case where TRK travels furthest."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model import temperature
+    from model.parameters import check
+    path = Path(model_run) / "parameters.json"
+    if not path.is_file():
+        raise SystemExit(f"{path}: no parameters of a model bench run")
+    p = check(json.loads(path.read_text()))
+    tank = temperature.Tank.from_parameters(p)
+    print(f"tracking: sweeping every calibration at {p['corner']}", flush=True)
+    case = temperature.tracked(tank, p["lock_vctrl"])["furthest"]
+    run = temperature.trajectory(tank, case)
+
+    # split the run at the ends of its ramps
+    profile = temperature.ramps([case])
+    edges = np.r_[profile.starts[0], profile.duration[0]]
+    points = profile.points[0]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
+    for index, (low, high) in enumerate(zip(points[:-1], points[1:])):
+        leg = (run["time"] >= edges[index]) & (run["time"] <= edges[index + 1])
+        if low == high or not leg.any():
+            continue
+        name = f"{low:g} to {high:g} °C"
+        top.plot(run["temperature"][leg], run["position"][leg], lw=0.9, color=f"C{index}", label=name)
+        bottom.plot(run["temperature"][leg], run["trk"][leg], lw=0.9, color=f"C{index}", label=name)
+    top.axhspan(7, 8, color="0.88", zorder=0)
+    for tap in (3, 12):
+        top.axhline(tap, color="0.4", lw=0.6, ls="--")
+    top.set_ylabel("VCTRL (DAC taps)")
+    top.legend(fontsize=7)
+    top.set_title(f"Drift tracking at {p['corner']}, model, 10 K/ms, calibrated at {case[0]:g} °C "
+                  f"and {case[1]:.2f} V", fontsize=10)
+    for code in (0, 64, 127):
+        bottom.axhline(code, color="0.4", lw=0.6, ls="--")
+    bottom.set_ylabel("TRK code")
+    bottom.set_xlabel("temperature (°C)")
+    figure.tight_layout()
+    target = Path(out) / f"tracking_{p['corner']}.png"
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/midrune/spec", help="spec folder of a sign-off run")
     parser.add_argument("--tuning", default="build/tuning", help="run folder of make tuning")
-    parser.add_argument("--only", choices=["tuning", "lock", "noise"])
+    parser.add_argument("--only", choices=["tuning", "lock", "noise", "tracking"])
     parser.add_argument("--noise-corner", default="ss_hot", help="corner of the phase-noise plot")
+    parser.add_argument("--model", help="model bench folder of the tracking plot (default: the run's tt folder)")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     if args.only in (None, "tuning"):
@@ -126,6 +170,8 @@ def main():
         corner = args.noise_corner
         phase_noise(Path(args.run) / "model" / corner / "parameters.json", corner,
                     Path(args.out) / f"phase_noise_{corner}.png")
+    if args.only in (None, "tracking"):
+        tracking(args.model or Path(args.run) / "model" / "tt", args.out)
 
 
 if __name__ == "__main__":

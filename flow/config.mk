@@ -8,6 +8,7 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/midrune_sync.sv \
                        $(PROJECT_ROOT)/rtl/midrune_window.sv \
                        $(PROJECT_ROOT)/rtl/midrune_regs.sv \
                        $(PROJECT_ROOT)/rtl/midrune_seq.sv \
+                       $(PROJECT_ROOT)/rtl/midrune_track.sv \
                        $(PROJECT_ROOT)/rtl/midrune_ctrl.sv
 export SDC_FILE      = $(PROJECT_ROOT)/flow/midrune_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang

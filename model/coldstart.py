@@ -13,10 +13,17 @@ LOCK_WINDOWS = 4
 SEARCH_TAP = 8
 CYCLES = 1500
 
+# TRK's bypass is held from reset, and the search waits for it
+BYPASS_HOLD = 250
 
-def sequence(window, band_zero):
-    """Steps from reset to the release of div8, in REF cycles."""
-    steps = [("reset release", RESET_RELEASE), ("bias", BIAS), ("precharge", PRECHARGE)]
+
+def sequence(window, band_zero, hold=BYPASS_HOLD):
+    """Steps from reset to the release of div8, in REF cycles.
+
+    The first precharge lasts until the tracking DAC's bypass hold, counted from reset, has ended.
+    """
+    precharge = max(PRECHARGE, hold - RESET_RELEASE - BIAS)
+    steps = [("reset release", RESET_RELEASE), ("bias", BIAS), ("precharge", precharge)]
     steps += [(f"decision {k + 1}", SEARCH_SETTLE + window) for k in range(DECISIONS)]
     if band_zero:
         steps.append(("band 0 count", SEARCH_SETTLE + window))
@@ -31,13 +38,13 @@ def residual_error(curve, f_target, vdd=counts.VDD_NOMINAL):
     return counts.curve_frequency(curve, counts.tap_voltage(SEARCH_TAP, vdd)) - f_target
 
 
-def cold_start(loop, window, band_zero, phase_error, frequency_error, cycles=CYCLES):
+def cold_start(loop, window, band_zero, phase_error, frequency_error, cycles=CYCLES, hold=BYPASS_HOLD):
     """Reset to LOCK: the sequence, half a cycle to the falling REF edge, then four exact windows.
 
     Returns the total time and the steps with their cycle counts.
     """
     period = 1 / loop.f_ref
-    steps = sequence(window, band_zero)
+    steps = sequence(window, band_zero, hold)
     before = sum(c for _, c in steps) * period + period / 2
     trajectory = transient.run(loop, phase_error, frequency_error, cycles)
     lock = transient.lock_time(trajectory, LOCK_WINDOW, LOCK_WINDOWS)

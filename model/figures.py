@@ -1,5 +1,8 @@
 """Model figures at one corner"""
-from . import calibration, coldstart, counts, loop, noise, relock, temperature, transient
+import math
+
+from . import calibration, coldstart, loop, noise, relock, temperature, tracker, transient
+from .drift import DriftCurve
 from .parameters import check
 
 TARGET_BW = 2.5e6
@@ -48,7 +51,8 @@ def relock_or_bound(model, phase_error, frequency_error):
 def relock_rows(p, icp):
     """Relock and drift relock, each the longest over both gains and both signs of each error."""
     rows = {"relock": 0.0, "drift_relock": 0.0, "settled": True}
-    drift = relock.drift_error(p["drift_hz_per_k"], p["lsb_hz"])
+    curve = DriftCurve(p["drift_curve"]["temperature"], p["drift_curve"]["hz"])
+    drift = relock.drift_error(curve, p["lsb_hz"])
     for end in ("low", "high"):
         model = transient.Loop.from_parameters(p, icp, p[f"kv_{end}"])
         for name, frequency_error in (("relock", p["lsb_hz"]), ("drift_relock", drift)):
@@ -65,36 +69,50 @@ def cold_start_row(p, icp):
     """
     band_zero = p.get("band_code", 0) == 0
     residual = coldstart.residual_error(p["kv_curve"], p["n"] * p["f_ref"], p["vdd"])
+    hold = math.ceil(p["trk_bypass_hold"] * p["f_ref"] - 1e-6)
     longest = 0.0
     for end in ("low", "high"):
         model = transient.Loop.from_parameters(p, icp, p[f"kv_{end}"])
         for sign in (1, -1):
             try:
                 time, _ = coldstart.cold_start(model, p["search_window"], band_zero, sign * p["div8_release_error"],
-                                               residual)
+                                               residual, hold=hold)
             except transient.TransientError:
                 # no lock within the run, so its length stands as a lower bound
-                steps = coldstart.sequence(p["search_window"], band_zero)
+                steps = coldstart.sequence(p["search_window"], band_zero, hold)
                 time = (sum(c for _, c in steps) + coldstart.CYCLES) / p["f_ref"]
             longest = max(longest, time)
     return longest
 
 
 def temperature_rows(p, icp):
-    """Taps reached in a -40 to 125 C sweep; the lock range defaults to the curve's own lock point."""
-    curve = p["kv_curve"]
-    if "lock_vctrl" in p:
-        lock_range = p["lock_vctrl"]
-    else:
-        point = counts.curve_vctrl(curve, p["n"] * p["f_ref"])
-        lock_range = (point, point)
-    result = temperature.sweep(curve, p["drift_hz_per_k"], lock_range, vdd=p["vdd"])
+    """Tracked taps and codes over the sweep from every calibration, and the loop's lag under the steepest drift."""
+    tank = temperature.Tank.from_parameters(p)
+    result = temperature.tracked(tank, p["lock_vctrl"])
 
-    # phase lag while the tank drifts at the fastest slew, at the lower gain
-    ramp = p["drift_hz_per_k"] * temperature.SLEW_K_PER_S
+    # phase lag while the tank drifts at its steepest at the fastest slew, at the lower gain
+    ramp = temperature.steepest_drift(tank.drift) * temperature.SLEW_K_PER_S
     acceleration = p["pfd_gain_small"] * icp * p["kv_low"] / (p["n"] * (p["cz"] + p["cp"] + p["c3"]))
     result["tracking"] = temperature.tracking_error(ramp, acceleration, p["n"] * p["f_ref"])
     return result
+
+
+def track_step_rows(p, icp):
+    """Largest time error from one TRK step through the filter and with the bypass closed, worst of both gains."""
+    tracking = tracker.TrackingCurve(p["trk_curve_cold"], p["trk_curve_hot"])
+    size = tracking.largest_step()
+    shapes = {
+        "filter": tracker.Step(p["trk_step"]["time"], p["trk_step"]["fraction"], p["trk_tau"]),
+        "bypass": tracker.Step.ramp(p["trk_bypass_settle"]),
+    }
+    rows = {name: 0.0 for name in shapes}
+    for end in ("low", "high"):
+        system = loop.open_loop(icp, p["pfd_gain_small"], p[f"kv_{end}"], p["n"],
+                                loop.filter_impedance(p["rz"], p["cz"], p["cp"], p["r3"], p["c3"]))
+        for name, shape in shapes.items():
+            rows[name] = max(rows[name], tracker.step_lag(system, size, shape, p["f_ref"], p["n"]))
+    rows["size"] = size
+    return rows
 
 
 def evaluate(parameters):
@@ -121,6 +139,7 @@ def evaluate(parameters):
     wake_fixed = relock_rows(p, fixed)
     start = cold_start_row(p, icp)
     sweep = temperature_rows(p, icp)
+    step = track_step_rows(p, icp)
 
     return {
         "icp_code": chosen["code"],
@@ -155,8 +174,13 @@ def evaluate(parameters):
         "cold_start_us": start * 1e6,
         "temp_tap_min": sweep["tap_min"],
         "temp_tap_max": sweep["tap_max"],
+        "temp_trk_min": sweep["trk_min"],
+        "temp_trk_max": sweep["trk_max"],
+        "temp_trk_limit": int(sweep["limit"]),
         "temp_taps_inside": int(sweep["inside"]),
         "temp_vctrl_min_v": sweep["vctrl_min"],
         "temp_vctrl_max_v": sweep["vctrl_max"],
         "temp_tracking_ps": sweep["tracking"] * 1e12,
+        "track_step_ps": step["filter"] * 1e12,
+        "track_step_bypass_ps": step["bypass"] * 1e12,
     }

@@ -2,8 +2,14 @@
 import math
 import numbers
 
+from .drift import DriftCurve, DriftError
+from .tracker import Step, TrackerError, TrackingCurve
+
 CODES = 8
 WINDOWS = (256, 512)
+
+# trk_tau and the 63% time of trk_step must agree this closely
+TAU_AGREEMENT = 0.2
 
 
 class ParameterError(ValueError):
@@ -117,7 +123,7 @@ def check(parameters):
         "duty": _positive(pump, "duty", 1.0, "pump_noise"),
     }
     p["resistor_temp"] = _number(parameters, "resistor_temp", 150.0, 500.0)
-    p["vdd"] = _number(parameters, "vdd", 1.6, 2.0) if "vdd" in parameters else 1.8
+    p["vdd"] = _number(parameters, "vdd", 1.6, 2.0)
     bias = _group(parameters, "bias_noise")
     p["bias_noise"] = {
         "white": _number(bias, "white", 0.0, 1e-12, "bias_noise"),
@@ -139,25 +145,76 @@ def check(parameters):
         "flicker_corner": _number(osc, "flicker_corner", 0.0, 1e9, "osc_noise"),
     }
 
-    # wake and drift
+    # wake and search
     period = 1 / p["f_ref"]
     p["div8_release_error"] = abs(_number(parameters, "div8_release_error", -period / 2, period / 2))
-    p["drift_hz_per_k"] = _number(parameters, "drift_hz_per_k", -1e9, 1e9)
     p["lsb_hz"] = _positive(parameters, "lsb_hz", 1e9)
     window = _number(parameters, "search_window")
     if window not in WINDOWS:
         raise ParameterError(f"parameter search_window must be one of {WINDOWS}, not {window:g}")
     p["search_window"] = int(window)
 
-    # optional: the band code that the search leaves and the range of its lock points
+    # optional: the band code that the search leaves
     if "band_code" in parameters:
         code = _number(parameters, "band_code", 0, 15)
         if code != int(code):
             raise ParameterError(f"parameter band_code must be an integer, not {code:g}")
         p["band_code"] = int(code)
-    if "lock_vctrl" in parameters:
-        low, high = _vector({"lock_vctrl": parameters["lock_vctrl"]}, "lock_vctrl", "parameters", 2)
-        if not 0.0 < low <= high < 2.0:
-            raise ParameterError(f"parameter lock_vctrl must be an ordered pair in (0, 2) V: {low}, {high}")
-        p["lock_vctrl"] = (low, high)
+
+    # check the lock points that the search can leave
+    if "lock_vctrl" not in parameters:
+        raise ParameterError("parameter lock_vctrl is missing")
+    low, high = _vector({"lock_vctrl": parameters["lock_vctrl"]}, "lock_vctrl", "parameters", 2)
+    if not 0.0 < low <= high < 2.0:
+        raise ParameterError(f"parameter lock_vctrl must be an ordered pair in (0, 2) V: {low}, {high}")
+    if low < vctrl[0] or high > vctrl[-1]:
+        raise ParameterError(f"parameter lock_vctrl {low:g} to {high:g} V leaves kv_curve's "
+                             f"{vctrl[0]:g} to {vctrl[-1]:g} V")
+    p["lock_vctrl"] = (low, high)
+
+    # check the drift and tracking inputs
+    p.update(_tracking(parameters))
     return p
+
+
+def _tracking(parameters):
+    """Drift curve, tracking curves and tracking DAC step, each checked by the class that uses it."""
+    out = {}
+    drift = _group(parameters, "drift_curve")
+    temperatures = _vector(drift, "temperature", "drift_curve", 3)
+    hz = _vector(drift, "hz", "drift_curve", 3)
+    if min(hz) < 1e9 or max(hz) > 1e10:
+        raise ParameterError(f"parameter drift_curve.hz lies outside 1 to 10 GHz: {hz}")
+    try:
+        DriftCurve(temperatures, hz)
+    except DriftError as error:
+        raise ParameterError(f"parameter drift_curve: {error}") from error
+    out["drift_curve"] = {"temperature": temperatures, "hz": hz}
+
+    for key in ("trk_curve_cold", "trk_curve_hot"):
+        curve = _group(parameters, key)
+        codes = _vector(curve, "codes", key)
+        out[key] = {"codes": codes, "hz": _vector(curve, "hz", key, len(codes))}
+    try:
+        TrackingCurve(out["trk_curve_cold"], out["trk_curve_hot"])
+    except TrackerError as error:
+        raise ParameterError(f"parameter {error}") from error
+
+    # the measured step must show its own 63% time, in the units of trk_tau
+    out["trk_tau"] = _positive(parameters, "trk_tau", 1e-2)
+    step = _group(parameters, "trk_step")
+    time = _vector(step, "time", "trk_step")
+    out["trk_step"] = {"time": time, "fraction": _vector(step, "fraction", "trk_step", len(time))}
+    try:
+        shape = Step(out["trk_step"]["time"], out["trk_step"]["fraction"], out["trk_tau"])
+    except TrackerError as error:
+        raise ParameterError(f"parameter {error}") from error
+    crossing = shape.crossing()
+    if crossing is None:
+        raise ParameterError("parameter trk_step never reaches 63%, so it does not show trk_tau")
+    if abs(crossing - out["trk_tau"]) > TAU_AGREEMENT * out["trk_tau"]:
+        raise ParameterError(f"parameter trk_step reaches 63% at {crossing:g} s, against trk_tau "
+                             f"{out['trk_tau']:g} s")
+    out["trk_bypass_settle"] = _positive(parameters, "trk_bypass_settle", 1e-4)
+    out["trk_bypass_hold"] = _positive(parameters, "trk_bypass_hold", 1e-4)
+    return out

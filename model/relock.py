@@ -56,6 +56,7 @@ def worst(loop, phase_error, frequency_error, cycles=CYCLES):
     return {"time": times[k], "phase_error": cases[k][0], "frequency_error": cases[k][1]}
 
 
-def drift_error(drift_hz_per_k, lsb_hz, kelvin=DRIFT_KELVIN):
-    """Frequency error after a drift of KELVIN in standby, plus the tracked code's one LSB."""
-    return abs(drift_hz_per_k) * kelvin + lsb_hz
+def drift_error(drift, lsb_hz, kelvin=DRIFT_KELVIN):
+    """Frequency error after the worst drift of KELVIN in standby anywhere in the range, plus one DAC LSB."""
+    change, _ = drift.worst_segment(kelvin)
+    return abs(change) + lsb_hz

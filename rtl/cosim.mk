@@ -21,8 +21,8 @@ $(COSIM_LIB): $(COSIM_TOP) $(COSIM_RTL) rtl/cosim.mk
 	@test -s $@ || { tail -n 30 $(COSIM_DIR)/vlnggen.log; echo "cosim: no $@ was built" >&2; exit 1; }
 	@echo "cosim: checking the packed ports"
 	@test "$$(grep -c VL_DATA $(COSIM_OBJ)/inputs.h)" = 1 && grep -qx 'VL_DATA(,inputs,17,0)' $(COSIM_OBJ)/inputs.h \
-	  && test "$$(grep -c VL_DATA $(COSIM_OBJ)/outputs.h)" = 1 && grep -qx 'VL_DATA(,outputs,28,0)' $(COSIM_OBJ)/outputs.h \
+	  && test "$$(grep -c VL_DATA $(COSIM_OBJ)/outputs.h)" = 1 && grep -qx 'VL_DATA(,outputs,31,0)' $(COSIM_OBJ)/outputs.h \
 	  && test "$$(grep -c VL_DATA $(COSIM_OBJ)/inouts.h)" = 0 \
-	  || { cat $(COSIM_OBJ)/inputs.h $(COSIM_OBJ)/outputs.h; echo "cosim: expected one 18-bit input and one 29-bit output" >&2; \
+	  || { cat $(COSIM_OBJ)/inputs.h $(COSIM_OBJ)/outputs.h; echo "cosim: expected one 18-bit input and one 32-bit output" >&2; \
 	       rm -f $@; exit 1; }
 	@echo "cosim: built $@"

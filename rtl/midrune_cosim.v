@@ -4,7 +4,7 @@
 // The bench in benches/loop.py lists its nodes in the same order, so change both together.
 module midrune_cosim (
   input  wire [17:0] inputs,
-  output wire [28:0] outputs
+  output wire [31:0] outputs
 );
 
   wire       REF;
@@ -31,6 +31,8 @@ module midrune_cosim (
   wire       VCO_EN;
   wire       DIV_RSTN;
   wire       BIAS_EN;
+  wire [6:0] TRK;
+  wire       TRK_BYPASS;
 
   // Unpack the inputs
   assign {REF, RST_N, STANDBY, REG_ADDR, REG_WDATA, REG_WE, CMP, DIV} = inputs;
@@ -40,8 +42,9 @@ module midrune_cosim (
   assign REG_RE = 1'b1;
 
   // Pack the outputs
-  assign outputs = {REG_RDATA, LOCK, CAL_FAIL, BANK, DAC, DAC_EN, DAC_DRIVE, ICP, CP_EN, CP_HIZ,
-                    PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN};
+  // Only the three low bits of REG_RDATA fit beside TRK. On STATUS they are LOCK, LOL and CAL_FAIL.
+  assign outputs = {REG_RDATA[2:0], LOCK, CAL_FAIL, BANK, DAC, DAC_EN, DAC_DRIVE, ICP, CP_EN, CP_HIZ,
+                    PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN, TRK, TRK_BYPASS};
 
   midrune_ctrl ctrl (
     .REF(REF), .RST_N(RST_N), .STANDBY(STANDBY),
@@ -50,7 +53,7 @@ module midrune_cosim (
     .LOCK(LOCK), .CAL_FAIL(CAL_FAIL),
     .BANK(BANK), .DAC(DAC), .DAC_EN(DAC_EN), .DAC_DRIVE(DAC_DRIVE),
     .ICP(ICP), .CP_EN(CP_EN), .CP_HIZ(CP_HIZ), .PFD_RSTN(PFD_RSTN),
-    .VCO_EN(VCO_EN), .DIV_RSTN(DIV_RSTN), .BIAS_EN(BIAS_EN)
+    .VCO_EN(VCO_EN), .DIV_RSTN(DIV_RSTN), .BIAS_EN(BIAS_EN), .TRK(TRK), .TRK_BYPASS(TRK_BYPASS)
   );
 
 endmodule

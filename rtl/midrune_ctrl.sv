@@ -23,7 +23,9 @@ module midrune_ctrl (
   output logic       PFD_RSTN,
   output logic       VCO_EN,
   output logic       DIV_RSTN,
-  output logic       BIAS_EN
+  output logic       BIAS_EN,
+  output logic [6:0] TRK,
+  output logic       TRK_BYPASS
 );
 
   logic        rst_n;
@@ -41,6 +43,12 @@ module midrune_ctrl (
   logic [2:0]  icp_value;
   logic [11:0] count_value;
   logic        cal_done, in_standby;
+
+  logic        trk_ovr, trk_written, trk_holding, trk_limit_set;
+  logic [6:0]  trk_override;
+  logic [7:0]  trk_windows;
+  logic [3:0]  track_code;
+  logic        acquiring, asleep, calibrating, window_end, search_start;
 
   // Assert reset at once, release it on REF
   midrune_sync #(.WIDTH(1)) reset_sync (.clk(REF), .rst_n(RST_N), .d(1'b1), .q(rst_n));
@@ -62,10 +70,12 @@ module midrune_ctrl (
     .track_en(track_en), .icp_ovr(icp_ovr), .bank_reg(bank_reg), .dac_reg(dac_reg),
     .icp_reg(icp_reg), .window_long(window_long), .fail_threshold(fail_threshold),
     .lock_windows(lock_windows), .en_write(en_write),
+    .trk_ovr(trk_ovr), .trk_override(trk_override), .trk_written(trk_written), .trk_windows(trk_windows),
     .bank_load(bank_load), .bank_value(bank_value), .dac_load(dac_load), .dac_value(dac_value),
     .icp_load(icp_load), .icp_value(icp_value), .count_load(count_load), .count_value(count_value),
     .lol_set(lol_set), .lock(LOCK), .cal_fail(CAL_FAIL), .cal_done(cal_done),
-    .in_standby(in_standby), .state(state_code)
+    .in_standby(in_standby), .state(state_code),
+    .trk(TRK), .trk_limit_set(trk_limit_set), .search_start(search_start)
   );
 
   midrune_seq seq (
@@ -74,14 +84,24 @@ module midrune_ctrl (
     .rise_total(rise_total), .fall_total(fall_total),
     .bank_ovr(bank_ovr), .dac_ovr(dac_ovr), .track_en(track_en), .icp_ovr(icp_ovr),
     .bank_reg(bank_reg), .dac_reg(dac_reg), .icp_reg(icp_reg), .window_long(window_long),
-    .fail_threshold(fail_threshold), .lock_windows(lock_windows),
+    .fail_threshold(fail_threshold), .lock_windows(lock_windows), .trk_holding(trk_holding),
     .bank_load(bank_load), .bank_value(bank_value), .dac_load(dac_load), .dac_value(dac_value),
     .icp_load(icp_load), .icp_value(icp_value), .count_load(count_load), .count_value(count_value),
     .lol_set(lol_set), .lock(LOCK), .cal_fail(CAL_FAIL), .cal_done(cal_done),
     .in_standby(in_standby), .state_code(state_code),
+    .track_code(track_code), .acquiring(acquiring), .asleep(asleep), .calibrating(calibrating),
+    .window_end(window_end), .search_start(search_start),
     .bank(BANK), .dac(DAC), .icp(ICP), .bias_en(BIAS_EN), .vco_en(VCO_EN), .cp_en(CP_EN),
     .dac_en(DAC_EN), .div_rstn(DIV_RSTN), .dac_drive(DAC_DRIVE), .cp_hiz(CP_HIZ),
     .pfd_rstn(PFD_RSTN)
+  );
+
+  midrune_track track (
+    .clk(REF), .rst_n(rst_n),
+    .acquiring(acquiring), .asleep(asleep), .calibrating(calibrating), .lock(LOCK), .track_en(track_en),
+    .window_end(window_end), .search_start(search_start), .track_code(track_code),
+    .trk_ovr(trk_ovr), .trk_override(trk_override), .trk_written(trk_written), .trk_windows(trk_windows),
+    .trk(TRK), .trk_bypass(TRK_BYPASS), .holding(trk_holding), .limit_set(trk_limit_set)
   );
 
 endmodule

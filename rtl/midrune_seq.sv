@@ -20,6 +20,7 @@ module midrune_seq (
   input  logic        window_long,
   input  logic [3:0]  fail_threshold,
   input  logic [3:0]  lock_windows,
+  input  logic        trk_holding,
 
   output logic        bank_load,
   output logic [3:0]  bank_value,
@@ -35,6 +36,13 @@ module midrune_seq (
   output logic        cal_done,
   output logic        in_standby,
   output logic [3:0]  state_code,
+
+  output logic [3:0]  track_code,
+  output logic        acquiring,
+  output logic        asleep,
+  output logic        calibrating,
+  output logic        window_end,
+  output logic        search_start,
 
   output logic [3:0]  bank,
   output logic [3:0]  dac,
@@ -107,11 +115,11 @@ module midrune_seq (
 
   // Gain calibration
   logic        gain_high;
+  logic        gain_ready;
   logic [11:0] count_low;
 
   // Codes in use
   logic [3:0]  bank_code;
-  logic [3:0]  track_code;
   logic [2:0]  icp_code;
 
   // Lock detector and tracking
@@ -171,12 +179,31 @@ module midrune_seq (
     end
   end
 
+  // Hold the choice for a cycle, so that the error subtractors and the enables of the state and
+  // codes are not one path at the slow corner. The choice is taken once timer reads 1.
+  logic [3:0]  chosen_held;
+  logic [11:0] error_chosen_held;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      chosen_held       <= '0;
+      error_chosen_held <= '0;
+    end else begin
+      chosen_held       <= chosen;
+      error_chosen_held <= error_chosen;
+    end
+
   // Pump code from the measured gain
+  // The difference is held for a cycle for the same reason, and the gain decision follows the
+  // end of the second count by one cycle.
   logic signed [12:0] gain_difference;
   logic [2:0]         icp_chosen;
 
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) gain_difference <= '0;
+    else        gain_difference <= $signed({1'b0, measure_count}) - $signed({1'b0, count_low});
+
   always_comb begin
-    gain_difference = $signed({1'b0, measure_count}) - $signed({1'b0, count_low});
     icp_chosen = 3'd7;
     for (int i = 6; i >= 0; i--)
       if (gain_difference >= $signed(GAIN_STEPS[i*STEP_BITS +: STEP_BITS])) icp_chosen = 3'(i);
@@ -213,6 +240,7 @@ module midrune_seq (
       count_above    <= '0;
       have_above     <= 1'b0;
       gain_high      <= 1'b0;
+      gain_ready     <= 1'b0;
       count_low      <= '0;
       bank_code      <= MID_CODE;
       track_code     <= MID_CODE;
@@ -222,6 +250,7 @@ module midrune_seq (
       streak         <= '0;
       track_timer    <= '0;
       measure_start  <= 1'b0;
+      search_start   <= 1'b0;
       lock           <= 1'b0;
       cal_fail       <= 1'b0;
       cal_done       <= 1'b0;
@@ -234,11 +263,13 @@ module midrune_seq (
       count_value    <= '0;
     end else begin
       measure_start <= 1'b0;
+      search_start  <= 1'b0;
       lol_set       <= 1'b0;
       bank_load     <= 1'b0;
       icp_load      <= 1'b0;
       count_load    <= measure_done;
       count_value   <= measure_count;
+      gain_ready    <= state == GAIN && measure_done && gain_high;
       timer         <= timer + 12'd1;
 
       lock          <= 1'b0;
@@ -265,11 +296,14 @@ module midrune_seq (
               icp_ovr_used   <= icp_ovr;
               cal_done       <= 1'b0;
               cal_fail       <= 1'b0;
+              search_start   <= !bank_ovr;
               if (bank_ovr) bank_code <= bank_reg;
             end
 
+          // Count only once the tracking DAC's bypass hold is over. The path with both overrides
+          // counts nothing and keeps its fixed length.
           PRECHARGE:
-            if (timer == PRECHARGE_CYCLES - 12'd1) begin
+            if (timer >= PRECHARGE_CYCLES - 12'd1 && (!trk_holding || (bank_ovr_used && icp_ovr_used))) begin
               timer <= '0;
               if (!bank_ovr_used) begin
                 state         <= SEARCH;
@@ -312,15 +346,15 @@ module midrune_seq (
                   timer     <= '0;
                 end
               end
-            end else if (trial_bit == 4'b0000 && !band0 && !measure_start && timer == 12'd0) begin
+            end else if (trial_bit == 4'b0000 && !band0 && !measure_start && timer == 12'd1) begin
               // Choose between the final code and the next band up
-              if (error_chosen > limit) begin
+              if (error_chosen_held > limit) begin
                 state    <= FAIL;
                 cal_fail <= 1'b1;
               end else begin
-                bank_code  <= chosen;
+                bank_code  <= chosen_held;
                 bank_load  <= 1'b1;
-                bank_value <= chosen;
+                bank_value <= chosen_held;
                 timer      <= '0;
                 if (!icp_ovr_used) begin
                   state         <= GAIN;
@@ -336,12 +370,12 @@ module midrune_seq (
             end
 
           GAIN:
-            if (measure_done) begin
-              if (!gain_high) begin
-                count_low     <= measure_count;
-                gain_high     <= 1'b1;
-                measure_start <= 1'b1;
-              end else if (gain_difference < GAIN_LEAST || gain_difference > GAIN_MOST) begin
+            if (measure_done && !gain_high) begin
+              count_low     <= measure_count;
+              gain_high     <= 1'b1;
+              measure_start <= 1'b1;
+            end else if (gain_ready) begin
+              if (gain_difference < GAIN_LEAST || gain_difference > GAIN_MOST) begin
                 // A stuck DAC or a reversed gain would pick an extreme pump code, so fail instead
                 state    <= FAIL;
                 cal_fail <= 1'b1;
@@ -392,6 +426,7 @@ module midrune_seq (
                 bank_ovr_used  <= bank_ovr;
                 icp_ovr_used   <= icp_ovr;
                 cal_done       <= 1'b0;
+                search_start   <= !bank_ovr;
                 if (bank_ovr) bank_code <= bank_reg;
               end
             end
@@ -410,6 +445,7 @@ module midrune_seq (
               bank_ovr_used  <= bank_ovr;
               icp_ovr_used   <= icp_ovr;
               cal_fail       <= 1'b0;
+              search_start   <= !bank_ovr;
               if (bank_ovr) bank_code <= bank_reg;
             end
 
@@ -438,8 +474,12 @@ module midrune_seq (
       end
     end
 
-  assign in_standby = state == STANDBY;
-  assign state_code = state;
+  assign in_standby  = state == STANDBY;
+  assign state_code  = state;
+  assign acquiring   = state == ACQUIRE;
+  assign asleep      = state == SLEEP || state == STANDBY;
+  assign calibrating = state == SEARCH || state == GAIN;
+  assign window_end  = state == ACQUIRE && window_timer == WINDOW_CYCLES;
   assign dac_load   = !dac_ovr && (state == PRESET || state == ACQUIRE);
   assign dac_value  = track_code;
 

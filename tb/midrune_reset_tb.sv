@@ -3,7 +3,7 @@
 module midrune_reset_tb;
 
   localparam real T_REF = 8.0;
-  localparam int  OUTPUT_BITS = 29;
+  localparam int  OUTPUT_BITS = 37;
 
   // Every input driven, reset not yet asserted, so the flops start unknown
   logic       REF = 1'b0;
@@ -20,16 +20,19 @@ module midrune_reset_tb;
   wire       LOCK, CAL_FAIL, DAC_EN, DAC_DRIVE, CP_EN, CP_HIZ, PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN;
   wire [3:0] BANK, DAC;
   wire [2:0] ICP;
+  wire [6:0] TRK;
+  wire       TRK_BYPASS;
 
   midrune_ctrl dut (
     .REF(REF), .RST_N(RST_N), .STANDBY(STANDBY), .REG_ADDR(REG_ADDR), .REG_WDATA(REG_WDATA),
     .REG_WE(REG_WE), .REG_RE(REG_RE), .CMP(CMP), .DIV(DIV), .REG_RDATA(REG_RDATA), .LOCK(LOCK), .CAL_FAIL(CAL_FAIL),
     .BANK(BANK), .DAC(DAC), .DAC_EN(DAC_EN), .DAC_DRIVE(DAC_DRIVE), .ICP(ICP), .CP_EN(CP_EN),
-    .CP_HIZ(CP_HIZ), .PFD_RSTN(PFD_RSTN), .VCO_EN(VCO_EN), .DIV_RSTN(DIV_RSTN), .BIAS_EN(BIAS_EN)
+    .CP_HIZ(CP_HIZ), .PFD_RSTN(PFD_RSTN), .VCO_EN(VCO_EN), .DIV_RSTN(DIV_RSTN), .BIAS_EN(BIAS_EN),
+    .TRK(TRK), .TRK_BYPASS(TRK_BYPASS)
   );
 
   wire [OUTPUT_BITS-1:0] outputs = {REG_RDATA, LOCK, CAL_FAIL, BANK, DAC, DAC_EN, DAC_DRIVE, ICP,
-                                    CP_EN, CP_HIZ, PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN};
+                                    CP_EN, CP_HIZ, PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN, TRK, TRK_BYPASS};
 
   always #(T_REF / 2) REF = ~REF;
   always #(T_REF * 0.55) DIV = ~DIV;

@@ -10,6 +10,14 @@ module midrune_tb;
   localparam real F_TARGET = 4.0e9;
   localparam real MID_VCTRL = 0.88;
 
+  // Tracking varactor of about 1 MHz a code. Its filter is shortened from about 43 us to 5 us for
+  // run time. Bypassed, it settles a 64-code jump to within one code in 1.5 us, as trk_dac does.
+  localparam real TRK_HZ_PER_CODE = 1.0e6;
+  localparam int  TRK_MID = 64;
+  localparam real TAU_TRK = 5000.0;
+  localparam real TAU_TRK_BYPASS = 350.0;
+  localparam int  HOLD_CYCLES = 250;
+
   localparam int OFF = 0, BIAS = 1, PRECHARGE = 2, SEARCH = 3, GAIN = 4, PRESET = 5,
                  ACQUIRE = 6, FAIL = 7, SLEEP = 8, IN_STANDBY = 9, WAKE = 10;
   localparam int TT = 0, SS_HOT = 1, FF_COLD = 2;
@@ -29,12 +37,15 @@ module midrune_tb;
   wire       LOCK, CAL_FAIL, DAC_EN, DAC_DRIVE, CP_EN, CP_HIZ, PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN;
   wire [3:0] BANK, DAC;
   wire [2:0] ICP;
+  wire [6:0] TRK;
+  wire       TRK_BYPASS;
 
   midrune_ctrl dut (
     .REF(REF), .RST_N(RST_N), .STANDBY(STANDBY), .REG_ADDR(REG_ADDR), .REG_WDATA(REG_WDATA),
     .REG_WE(REG_WE), .REG_RE(REG_RE), .CMP(CMP), .DIV(DIV), .REG_RDATA(REG_RDATA), .LOCK(LOCK), .CAL_FAIL(CAL_FAIL),
     .BANK(BANK), .DAC(DAC), .DAC_EN(DAC_EN), .DAC_DRIVE(DAC_DRIVE), .ICP(ICP), .CP_EN(CP_EN),
-    .CP_HIZ(CP_HIZ), .PFD_RSTN(PFD_RSTN), .VCO_EN(VCO_EN), .DIV_RSTN(DIV_RSTN), .BIAS_EN(BIAS_EN)
+    .CP_HIZ(CP_HIZ), .PFD_RSTN(PFD_RSTN), .VCO_EN(VCO_EN), .DIV_RSTN(DIV_RSTN), .BIAS_EN(BIAS_EN),
+    .TRK(TRK), .TRK_BYPASS(TRK_BYPASS)
   );
 
   always #(T_REF / 2) REF = ~REF;
@@ -51,12 +62,14 @@ module midrune_tb;
   int  corner = TT;
   real shift_hz = 0.0;
   real drift_hz = 0.0;
+  real drift_rate = 0.0;
   real gain_scale = 1.0;
   real rail_low = 0.1;
   real rail_high = 1.7;
 
   // Model state
   real     vctrl = 0.2;
+  real     trk_hz = 0.0;
   real     theta = -0.125;
   real     kick = 0.0;
   int      pump_state = 0;
@@ -90,7 +103,7 @@ module midrune_tb;
   function automatic real vco_hz(input int code, input real volts);
     real middle;
     middle = band_hz(code, MID_VCTRL);
-    return middle + gain_scale * (band_hz(code, volts) - middle) + shift_hz + drift_hz;
+    return middle + gain_scale * (band_hz(code, volts) - middle) + shift_hz + drift_hz + trk_hz;
   endfunction
 
   function automatic real vco_gain(input int code, input real volts);
@@ -143,8 +156,15 @@ module midrune_tb;
 
   // Advance the filter, comparator, oscillator and divider by one tick
   always begin : model_tick
-    real step, next, boundary;
+    real step, next, boundary, trk_target;
+    int  trk_code;
     #(TICK);
+    drift_hz = drift_hz + drift_rate * TICK;
+    if (!$isunknown(TRK) && !$isunknown(TRK_BYPASS)) begin
+      trk_code = TRK;
+      trk_target = (trk_code - TRK_MID) * TRK_HZ_PER_CODE;
+      trk_hz = trk_target + (trk_hz - trk_target) * $exp(-TICK / (TRK_BYPASS ? TAU_TRK_BYPASS : TAU_TRK));
+    end
     if (pump_state != 0 && PFD_RSTN) begin
       charge($realtime - charged_to, pump_state);
       charged_to = $realtime;
@@ -194,6 +214,37 @@ module midrune_tb;
   always @(posedge LOCK) begin
     lock_rose = $realtime;
     lock_rises = lock_rises + 1;
+  end
+
+  // Tracking code and bypass events
+  realtime trk_changed, bypass_rose, bypass_fell, count_started;
+  realtime bypass_high_total = 0;
+  int      trk_steps_up = 0;
+  int      trk_steps_down = 0;
+  int      trk_jumps = 0;
+  int      lock_falls = 0;
+  int      trk_before = TRK_MID;
+
+  always @(TRK)
+    if (!$isunknown(TRK)) begin
+      trk_changed = $realtime;
+      if (TRK == trk_before + 1)      trk_steps_up = trk_steps_up + 1;
+      else if (TRK == trk_before - 1) trk_steps_down = trk_steps_down + 1;
+      else                            trk_jumps = trk_jumps + 1;
+      trk_before = TRK;
+    end
+
+  always @(posedge TRK_BYPASS) bypass_rose = $realtime;
+  always @(negedge TRK_BYPASS) begin
+    bypass_fell = $realtime;
+    bypass_high_total = bypass_high_total + (bypass_fell - bypass_rose);
+  end
+  always @(posedge dut.seq.measure_start) count_started = $realtime;
+  // Icarus shows the sequencer's default and final assignments to LOCK as a zero-width pulse,
+  // so a fall counts only if LOCK is still low a moment later
+  always @(negedge LOCK) begin
+    #0.1;
+    if (!LOCK) lock_falls = lock_falls + 1;
   end
 
   // Bank pin changes during a search
@@ -312,6 +363,7 @@ module midrune_tb;
     load_bands(corner_index);
     shift_hz = 0.0;
     drift_hz = 0.0;
+    drift_rate = 0.0;
     gain_scale = 1.0;
     rail_low = 0.1;
     rail_high = 1.7;
@@ -321,6 +373,9 @@ module midrune_tb;
     #2.3;
     RST_N = 1'b0;
     vctrl = 0.2;
+
+    // Start VTRK at 0 V, as at power-up, so that every search relies on the reset's bypass hold
+    trk_hz = -TRK_MID * TRK_HZ_PER_CODE;
     wait_cycles(3);
     #1.7;
     RST_N = 1'b1;
@@ -708,7 +763,7 @@ module midrune_tb;
     int status;
     begin_case("standby_during_search");
     restart(TT);
-    wait_state(SEARCH, 2000.0, reached);
+    wait_state(SEARCH, 4000.0, reached);
     wait_cycles(300);
     #2.1;
     STANDBY = 1'b1;
@@ -734,21 +789,23 @@ module midrune_tb;
   endtask
 
   // Every register a write may reach, read back together, STATUS left out
+  localparam logic [8*4-1:0] WRITABLE = {4'd0, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd10, 4'd11};
+
   task automatic snapshot(output logic [63:0] values);
     int value;
     values = '0;
-    for (int address = 0; address < 7; address++)
-      if (address != 1) begin
-        read_reg(address, value);
-        values[address*8 +: 8] = value[7:0];
-      end
+    for (int k = 0; k < 8; k++) begin
+      read_reg(WRITABLE[k*4 +: 4], value);
+      values[k*8 +: 8] = value[7:0];
+    end
   endtask
 
   // Writes of reserved addresses and out-of-range values, as address and data
-  localparam int BAD_WRITES = 11;
+  localparam int BAD_WRITES = 15;
   localparam logic [BAD_WRITES*12-1:0] BAD = {
-    4'd0, 8'h51,  4'd0, 8'h91,  4'd2, 8'h10,  4'd3, 8'h1F,  4'd4, 8'h08,  4'd5, 8'h21,
-    4'd6, 8'h00,  4'd6, 8'h10,  4'd7, 8'h05,  4'd9, 8'h02,  4'd13, 8'h01};
+    4'd0, 8'h91,  4'd0, 8'hD1,  4'd2, 8'h10,  4'd3, 8'h1F,  4'd4, 8'h08,  4'd5, 8'h21,
+    4'd6, 8'h00,  4'd6, 8'h10,  4'd7, 8'h05,  4'd9, 8'h02,  4'd10, 8'hC0, 4'd11, 8'h00,
+    4'd12, 8'h01, 4'd13, 8'h01, 4'd15, 8'h01};
 
   task automatic try_bad_writes(input string label);
     logic [63:0] earlier, later;
@@ -777,7 +834,7 @@ module midrune_tb;
     real spacing;
     begin_case("register_writes_during_search");
     restart(TT);
-    wait_state(SEARCH, 2000.0, reached);
+    wait_state(SEARCH, 4000.0, reached);
     bank_change_count = 0;
     wait_cycles(20);
     try_bad_writes("search");
@@ -909,7 +966,7 @@ module midrune_tb;
         wait_state(FAIL, 30000.0, reached);
       end
       SLEEP, IN_STANDBY: begin
-        wait_state(SEARCH, 2000.0, reached);
+        wait_state(SEARCH, 4000.0, reached);
         STANDBY = 1'b1;
         wait_state(target, 100.0, reached);
       end
@@ -939,6 +996,529 @@ module midrune_tb;
     RST_N = 1'b1;
     wait_cycles(4);
     expect_that(BIAS_EN && state_now() == BIAS, "no cold start after release");
+    end_case();
+  endtask
+
+  // Tracker cases start from a lock with VCTRL between taps 7 and 8
+  localparam int  CENTRE_BAND = 8;
+  localparam real CENTRE_VCTRL = 0.85;
+  localparam int  WINDOW = 64;
+
+  task automatic clear_trk_counts();
+    trk_steps_up = 0;
+    trk_steps_down = 0;
+    trk_jumps = 0;
+    lock_falls = 0;
+    bypass_high_total = 0;
+  endtask
+
+  // Lock with TRK held at CODE through the search, the tank shifted to match
+  task automatic lock_centred(input int code, output bit locked);
+    restart(TT);
+    place_target(band_hz(CENTRE_BAND, CENTRE_VCTRL));
+    wait_cycles(4);
+    if (code != TRK_MID) begin
+      write_reg(10, code);
+      write_reg(0, 8'h51);
+      drift_hz = -(code - TRK_MID) * TRK_HZ_PER_CODE;
+    end
+    wait_lock(45000.0, locked);
+    if (code != TRK_MID) write_reg(0, 8'h11);
+    clear_trk_counts();
+  endtask
+
+  task automatic tracked_span(input int windows, output int low, output int high);
+    low = 15;
+    high = 0;
+    repeat (windows * WINDOW) begin
+      @(posedge REF);
+      #0.1;
+      if (DAC < low) low = DAC;
+      if (DAC > high) high = DAC;
+    end
+  endtask
+
+  // Wait until the tracked code stays on taps 7 and 8 for four windows
+  task automatic wait_centred(input real limit_ns, output bit centred);
+    realtime start;
+    int      low, high;
+    start = $realtime;
+    centred = 1'b0;
+    while (!centred && $realtime - start < limit_ns) begin
+      tracked_span(4, low, high);
+      centred = low >= 7 && high <= 8;
+    end
+  endtask
+
+  // Drift the tank until TRK_LIMIT is set
+  task automatic push_to_limit(input real mhz_per_us, input real limit_ns, output bit limited);
+    realtime start;
+    int      status;
+    start = $realtime;
+    status = 0;
+    drift_rate = mhz_per_us * 1e3;
+    while (!status[6] && $realtime - start < limit_ns) begin
+      wait_cycles(WINDOW);
+      read_reg(1, status);
+    end
+    drift_rate = 0.0;
+    limited = status[6];
+  endtask
+
+  task automatic case_tracking(input bit upward);
+    bit  locked, centred;
+    int  status, start_code, low, high, moved, wrong_steps, code_read;
+    real ramp_mhz_per_us;
+    if (upward) begin_case("tracking_up_as_the_tank_slows");
+    else        begin_case("tracking_down_as_the_tank_speeds_up");
+    lock_centred(TRK_MID, locked);
+    expect_that(locked, "no first lock");
+    write_reg(11, 4);
+
+    // Centred, the tracker keeps still
+    tracked_span(16, low, high);
+    expect_that(low == 7 && high == 8, $sformatf("tracked code %0d to %0d before the drift", low, high));
+    expect_that(TRK == TRK_MID, $sformatf("TRK %0d before the drift", TRK));
+    start_code = TRK;
+
+    // Drift 20 MHz over 100 us
+    ramp_mhz_per_us = upward ? -0.2 : 0.2;
+    drift_rate = ramp_mhz_per_us * 1e3;
+    #100000;
+    drift_rate = 0.0;
+    wait_centred(60000.0, centred);
+    tracked_span(8, low, high);
+    moved = TRK - start_code;
+    wrong_steps = upward ? trk_steps_down : trk_steps_up;
+    read_reg(1, status);
+    read_reg(10, code_read);
+    expect_that(centred && low >= 7 && high <= 8, $sformatf("tracked code %0d to %0d after the drift", low, high));
+    if (upward) expect_that(moved >= 15 && moved <= 25, $sformatf("TRK rose %0d codes for a 20 MHz fall", moved));
+    else        expect_that(moved <= -15 && moved >= -25, $sformatf("TRK fell %0d codes for a 20 MHz rise", -moved));
+    expect_that(trk_jumps == 0, $sformatf("TRK jumped %0d times", trk_jumps));
+    expect_that(wrong_steps <= 2, $sformatf("%0d steps the wrong way", wrong_steps));
+    expect_that(LOCK && lock_falls == 0 && !status[1], $sformatf("lock lost while tracking: LOCK %b, %0d falls, STATUS 0x%02h", LOCK, lock_falls, status));
+    expect_that(!status[6], "TRK_LIMIT set inside the range");
+    expect_that(code_read == TRK, $sformatf("TRK register %0d, pins %0d", code_read, TRK));
+    $display("  TRK %0d to %0d, %0d steps up, %0d down, tracked code %0d to %0d", start_code, TRK,
+             trk_steps_up, trk_steps_down, low, high);
+    end_case();
+  endtask
+
+  task automatic case_tracking_limit(input bit top);
+    bit locked, limited;
+    int status, edge_code, end_code, low, high, changes;
+    if (top) begin_case("tracking_limit_at_code_127");
+    else     begin_case("tracking_limit_at_code_0");
+    edge_code = top ? 126 : 1;
+    end_code = top ? 127 : 0;
+    lock_centred(edge_code, locked);
+    expect_that(locked, "no first lock");
+    expect_that(TRK == edge_code, $sformatf("TRK %0d after the override was cleared, %0d written", TRK, edge_code));
+    write_reg(11, 2);
+
+    // Push the tracker against its end
+    push_to_limit(top ? -0.2 : 0.2, 80000.0, limited);
+    expect_that(limited, "TRK_LIMIT not set");
+    expect_that(TRK == end_code, $sformatf("TRK_LIMIT set at TRK %0d", TRK));
+
+    // Keep drifting a little, then hold
+    drift_rate = (top ? -0.2 : 0.2) * 1e3;
+    #5000;
+    drift_rate = 0.0;
+    changes = trk_steps_up + trk_steps_down + trk_jumps;
+    tracked_span(40, low, high);
+    read_reg(1, status);
+    expect_that(TRK == end_code, $sformatf("TRK %0d past the end", TRK));
+    expect_that(trk_steps_up + trk_steps_down + trk_jumps == changes, "TRK moved at its end");
+    expect_that(trk_jumps == 0, "TRK wrapped or jumped");
+    expect_that(status[6], "TRK_LIMIT did not stay set");
+    expect_that(low >= 1 && high <= 14, $sformatf("tracked code %0d to %0d", low, high));
+    if (top) expect_that(low >= 8, $sformatf("tracked code %0d to %0d, not above the centre", low, high));
+    else     expect_that(high <= 7, $sformatf("tracked code %0d to %0d, not below the centre", low, high));
+    expect_that(LOCK && lock_falls == 0 && !status[1], "lock lost at the end of the range");
+    $display("  TRK %0d, tracked code %0d to %0d, drift %0.1f MHz", TRK, low, high, drift_hz / 1e6);
+    end_case();
+  endtask
+
+  task automatic case_search_from_end(input bit top);
+    bit      locked, reached, limited;
+    int      status, end_code;
+    realtime entered, jumped, first_count;
+    if (top) begin_case("search_from_trk_127");
+    else     begin_case("search_from_trk_0");
+    end_code = top ? 127 : 0;
+    lock_centred(end_code, locked);
+    expect_that(locked && TRK == end_code, $sformatf("no lock with TRK at %0d", end_code));
+
+    if (top) begin
+      // Set TRK_LIMIT, then rerun the search through a tracked code of 15
+      write_reg(11, 1);
+      push_to_limit(-0.5, 40000.0, limited);
+      expect_that(limited, "TRK_LIMIT not set before the search");
+      drift_hz = drift_hz - 50e6;
+      wait_state(PRECHARGE, 20000.0, reached);
+    end else begin
+      // Restart the sequence through EN
+      write_reg(0, 8'h10);
+      wait_cycles(4);
+      write_reg(0, 8'h11);
+      wait_state(PRECHARGE, 2000.0, reached);
+    end
+    entered = $realtime;
+    expect_that(reached, "no search started");
+    wait_cycles(2);
+    expect_that(TRK == TRK_MID && TRK_BYPASS, $sformatf("TRK %0d, bypass %b after the search started", TRK, TRK_BYPASS));
+    expect_that(trk_changed > entered - T_REF && trk_changed - entered < 2 * T_REF,
+                $sformatf("TRK returned %0.1f ns after PRECHARGE began", trk_changed - entered));
+    jumped = trk_changed;
+    read_reg(1, status);
+    expect_that(!status[6], "TRK_LIMIT not cleared by the search");
+
+    // No count before the hold ends
+    wait_state(SEARCH, 4000.0, reached);
+    expect_that(reached, "no count after PRECHARGE");
+    expect_that(!TRK_BYPASS, $sformatf("search began %0.1f ns after the jump, with the bypass closed", $realtime - jumped));
+    while (TRK_BYPASS) @(posedge REF);
+    expect_that(near(bypass_fell - jumped, HOLD_CYCLES * T_REF, 0.01),
+                $sformatf("bypass held %0.1f ns after the jump", bypass_fell - jumped));
+    first_count = count_started;
+    expect_that(first_count > bypass_fell, $sformatf("count began %0.1f ns after the bypass opened",
+                first_count - bypass_fell));
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock after the search");
+    if (locked) check_locked("relocked");
+    expect_that(TRK == TRK_MID, $sformatf("TRK %0d after the search", TRK));
+    $display("  bypass %0.2f us from the jump, count %0.1f ns after it opened, band %0d", (bypass_fell - jumped) / 1000.0,
+             first_count - bypass_fell, BANK);
+    end_case();
+  endtask
+
+  task automatic case_standby_during_count();
+    bit      locked, reached, centred, moved_in_standby;
+    int      held, streak_at_entry, moved, low, high;
+    realtime start, fell, first_step;
+    begin_case("standby_during_tracker_count");
+    lock_centred(TRK_MID, locked);
+    expect_that(locked, "no first lock");
+    write_reg(11, 6);
+
+    // Enter standby three windows into a count above the centre
+    drift_hz = -10e6;
+    start = $realtime;
+    while (dut.track.streak < 3 && $realtime - start < 20000.0) @(posedge REF);
+    streak_at_entry = dut.track.streak;
+    held = TRK;
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(2);
+    expect_that(reached, "standby not entered");
+    expect_that(streak_at_entry == 3 && dut.track.streak_above, $sformatf("standby entered at a count of %0d", streak_at_entry));
+    expect_that(!TRK_BYPASS, "bypass closed in standby");
+
+    // Drift further while asleep
+    drift_hz = -25e6;
+    moved_in_standby = 1'b0;
+    repeat (300) begin
+      @(posedge REF);
+      #0.1;
+      if (TRK != held || TRK_BYPASS) moved_in_standby = 1'b1;
+    end
+    expect_that(!moved_in_standby, "TRK moved or the bypass closed in standby");
+
+    // Wake, relock, then re-centre
+    @(posedge REF);
+    #2.2;
+    STANDBY = 1'b0;
+    fell = $realtime;
+    wait_state(ACQUIRE, 1000.0, reached);
+    expect_that(reached && TRK == held, $sformatf("TRK %0d at wake, %0d held", TRK, held));
+    wait_lock(10000.0, locked);
+    expect_that(locked, "no lock after wake");
+    start = $realtime;
+    while (TRK == held && $realtime - start < 20000.0) @(posedge REF);
+    first_step = $realtime;
+    expect_that(first_step - start >= 6 * WINDOW * T_REF,
+                $sformatf("first step %0.2f us after LOCK, before six new windows", (first_step - start) / 1000.0));
+    wait_centred(150000.0, centred);
+    tracked_span(4, low, high);
+    moved = TRK - held;
+    expect_that(centred, $sformatf("tracked code %0d to %0d, not re-centred", low, high));
+    expect_that(moved >= 18 && moved <= 32, $sformatf("TRK rose %0d codes for 25 MHz", moved));
+    expect_that(trk_jumps == 0 && trk_steps_down <= 2, "TRK did not step up alone");
+    $display("  count %0d at standby, first step %0.2f us after LOCK, TRK %0d to %0d", streak_at_entry,
+             (first_step - start) / 1000.0, held, TRK);
+    end_case();
+  endtask
+
+  task automatic case_standby_during_hold();
+    bit      locked, reached, moved_in_standby, centred;
+    int      code_read;
+    realtime start;
+    begin_case("standby_during_bypass_hold");
+    lock_centred(TRK_MID, locked);
+    expect_that(locked, "no first lock");
+    write_reg(11, 4);
+
+    // Jump by an override, then sleep 100 cycles into the hold
+    write_reg(10, 70);
+    read_reg(10, code_read);
+    expect_that(TRK == TRK_MID && code_read == TRK_MID, $sformatf("TRK %0d, register %0d before TRK_OVR", TRK, code_read));
+    bypass_high_total = 0;
+    write_reg(0, 8'h51);
+    wait_cycles(100);
+    expect_that(TRK == 70 && TRK_BYPASS, "no override jump");
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(2);
+    expect_that(reached && !TRK_BYPASS && TRK == 70, "bypass still closed in standby");
+    moved_in_standby = 1'b0;
+    repeat (100) begin
+      @(posedge REF);
+      #0.1;
+      if (TRK != 70 || TRK_BYPASS) moved_in_standby = 1'b1;
+    end
+    expect_that(!moved_in_standby, "TRK moved or the bypass closed in standby");
+
+    // The rest of the hold follows the wake
+    @(posedge REF);
+    #3.1;
+    STANDBY = 1'b0;
+    wait_state(WAKE, 100.0, reached);
+    wait_cycles(2);
+    expect_that(TRK_BYPASS, "hold did not resume at wake");
+    start = $realtime;
+    while (TRK_BYPASS && $realtime - start < 4000.0) @(posedge REF);
+    #0.1;
+    expect_that(near(bypass_high_total, HOLD_CYCLES * T_REF, 0.01),
+                $sformatf("bypass closed %0.1f ns in all around standby", bypass_high_total));
+    wait_lock(10000.0, locked);
+    expect_that(locked, "no lock after the first wake");
+
+    // An override written in standby waits for the wake
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    write_reg(10, 60);
+    wait_cycles(50);
+    read_reg(10, code_read);
+    expect_that(TRK == 70 && code_read == 70 && !TRK_BYPASS, $sformatf("TRK %0d in standby after a write of 60", TRK));
+    @(posedge REF);
+    #1.3;
+    STANDBY = 1'b0;
+    wait_state(WAKE, 100.0, reached);
+    wait_cycles(2);
+    expect_that(TRK == 60 && TRK_BYPASS, $sformatf("TRK %0d, bypass %b after wake", TRK, TRK_BYPASS));
+    wait_cycles(HOLD_CYCLES + 4);
+    expect_that(near(bypass_fell - trk_changed, HOLD_CYCLES * T_REF, 0.01),
+                $sformatf("bypass held %0.1f ns after the deferred jump", bypass_fell - trk_changed));
+    wait_lock(10000.0, locked);
+    expect_that(locked, "no lock after the second wake");
+
+    // Back to tracking
+    write_reg(0, 8'h11);
+    wait_centred(60000.0, centred);
+    expect_that(centred && TRK >= 60 && TRK <= 67, $sformatf("TRK %0d after tracking resumed", TRK));
+    end_case();
+  endtask
+
+  task automatic case_override_during_tracking();
+    bit      locked, centred;
+    int      low, high, code_read, control;
+    realtime jumped;
+    begin_case("override_during_tracking");
+    lock_centred(TRK_MID, locked);
+    expect_that(locked, "no first lock");
+    write_reg(11, 2);
+
+    // Jump up six codes, so VCTRL falls below the centre
+    write_reg(10, 70);
+    write_reg(0, 8'h51);
+    wait_cycles(1);
+    expect_that(TRK == 70 && TRK_BYPASS, $sformatf("TRK %0d, bypass %b after the override", TRK, TRK_BYPASS));
+    jumped = trk_changed;
+    expect_that(jumped - write_edge <= 2 * T_REF, $sformatf("TRK followed %0.1f ns after the write", jumped - write_edge));
+
+    // The tracker stays idle while TRK_OVR is set
+    wait_cycles(16 * WINDOW);
+    tracked_span(4, low, high);
+    expect_that(high <= 7, $sformatf("tracked code %0d to %0d, not below the centre", low, high));
+    expect_that(TRK == 70, $sformatf("TRK %0d with TRK_OVR set", TRK));
+    expect_that(near(bypass_fell - jumped, HOLD_CYCLES * T_REF, 0.01),
+                $sformatf("bypass held %0.1f ns after the jump", bypass_fell - jumped));
+
+    // Each write jumps and restarts the hold
+    write_reg(10, 66);
+    wait_cycles(1);
+    expect_that(TRK == 66 && TRK_BYPASS, $sformatf("TRK %0d after a write of 66", TRK));
+    wait_cycles(100);
+    write_reg(10, 58);
+    wait_cycles(1);
+    jumped = trk_changed;
+    expect_that(TRK == 58 && TRK_BYPASS, $sformatf("TRK %0d after a write of 58", TRK));
+    wait_cycles(HOLD_CYCLES + 4);
+    expect_that(near(bypass_fell - jumped, HOLD_CYCLES * T_REF, 0.01),
+                $sformatf("bypass held %0.1f ns after the last jump", bypass_fell - jumped));
+    wait_cycles(10 * WINDOW);
+    read_reg(10, code_read);
+    read_reg(0, control);
+    expect_that(TRK == 58 && code_read == 58 && control == 8'h51, $sformatf("TRK %0d, register %0d, CTRL 0x%02h", TRK, code_read, control));
+
+    // Clearing TRK_OVR keeps the code, and tracking goes on from it
+    clear_trk_counts();
+    write_reg(0, 8'h11);
+    wait_cycles(2);
+    expect_that(TRK == 58 && !TRK_BYPASS, $sformatf("TRK %0d, bypass %b as TRK_OVR was cleared", TRK, TRK_BYPASS));
+    wait_centred(60000.0, centred);
+    expect_that(centred, "tracker did not re-centre");
+    expect_that(trk_jumps == 0 && trk_steps_up >= 3 && TRK >= 60 && TRK <= 66,
+                $sformatf("TRK %0d after %0d steps up, %0d jumps", TRK, trk_steps_up, trk_jumps));
+    expect_that(LOCK && lock_falls == 0, "lock lost");
+    end_case();
+  endtask
+
+  // Reset in each tracker situation
+  localparam int TRACK_IDLE = 0, TRACK_ABOVE = 1, TRACK_BELOW = 2, TRACK_HOLD = 3, TRACK_LIMIT = 4;
+
+  task automatic case_reset_tracker(input int situation);
+    bit      locked, reached, limited;
+    int      status, code_read, windows, control;
+    realtime start, released;
+    string   name;
+    case (situation)
+      TRACK_IDLE: name = "idle"; TRACK_ABOVE: name = "counting_above"; TRACK_BELOW: name = "counting_below";
+      TRACK_HOLD: name = "bypass_hold"; default: name = "at_limit";
+    endcase
+    begin_case({"reset_tracker_", name});
+    case (situation)
+      TRACK_IDLE: begin
+        lock_centred(80, locked);
+        write_reg(0, 8'h01);
+        wait_cycles(4 * WINDOW);
+        reached = locked && TRK == 80;
+      end
+      TRACK_ABOVE, TRACK_BELOW: begin
+        lock_centred(TRK_MID, locked);
+        write_reg(11, 40);
+        drift_hz = situation == TRACK_ABOVE ? -10e6 : 10e6;
+        start = $realtime;
+        while (!(dut.track.streak >= 2 && dut.track.streak_above == (situation == TRACK_ABOVE))
+               && $realtime - start < 20000.0) @(posedge REF);
+        reached = locked && $realtime - start < 20000.0;
+      end
+      TRACK_HOLD: begin
+        lock_centred(TRK_MID, locked);
+        write_reg(10, 90);
+        write_reg(0, 8'h51);
+        wait_cycles(60);
+        reached = locked && TRK_BYPASS && TRK == 90;
+      end
+      default: begin
+        lock_centred(127, locked);
+        write_reg(11, 1);
+        push_to_limit(-0.5, 40000.0, limited);
+        reached = locked && limited;
+      end
+    endcase
+    expect_that(reached, "tracker situation never reached");
+
+    // Assert reset mid-cycle and look at once
+    drift_rate = 0.0;
+    #1.9;
+    RST_N = 1'b0;
+    #0.5;
+    expect_that(TRK === 7'd64 && TRK_BYPASS === 1'b1, $sformatf("TRK %0d, bypass %b in reset", TRK, TRK_BYPASS));
+    read_reg(1, status);
+    read_reg(10, code_read);
+    read_reg(11, windows);
+    read_reg(0, control);
+    expect_that(status == 0 && code_read == 64 && windows == 128 && control == 8'h11,
+                $sformatf("STATUS 0x%02h, TRK %0d, TRKCFG %0d, CTRL 0x%02h in reset", status, code_read, windows, control));
+    wait_cycles(3);
+    #1.3;
+    RST_N = 1'b1;
+    released = $realtime;
+
+    // The bypass stays closed for the hold after release, and the search waits for it
+    wait_cycles(4);
+    expect_that(TRK == TRK_MID && TRK_BYPASS, "bypass open just after reset");
+    wait_state(SEARCH, 4000.0, reached);
+    expect_that(reached, "no search after reset");
+    expect_that(!TRK_BYPASS, $sformatf("search began %0.1f ns after reset, with the bypass closed", $realtime - released));
+    while (TRK_BYPASS) @(posedge REF);
+    expect_that(bypass_fell - released >= HOLD_CYCLES * T_REF && bypass_fell - released <= (HOLD_CYCLES + 3) * T_REF,
+                $sformatf("bypass opened %0.1f ns after reset", bypass_fell - released));
+    expect_that(count_started > bypass_fell, "count began with the bypass closed");
+    end_case();
+  endtask
+
+  task automatic case_tracker_registers();
+    bit locked, limited;
+    int status, code_read, windows, control;
+    begin_case("register_tracker_fields");
+    restart(TT);
+    place_target(band_hz(CENTRE_BAND, CENTRE_VCTRL));
+    wait_cycles(4);
+    read_reg(10, code_read);
+    read_reg(11, windows);
+    read_reg(0, control);
+    read_reg(1, status);
+    expect_that(code_read == 64 && windows == 128 && control == 8'h11 && !status[6],
+                $sformatf("after reset TRK %0d, TRKCFG %0d, CTRL 0x%02h, STATUS 0x%02h", code_read, windows, control, status));
+
+    // Read-back
+    write_reg(11, 8'h05);
+    read_reg(11, windows);
+    expect_that(windows == 5, $sformatf("TRKCFG read %0d after a write of 5", windows));
+    write_reg(11, 8'hFF);
+    read_reg(11, windows);
+    expect_that(windows == 255, $sformatf("TRKCFG read %0d after a write of 255", windows));
+    write_reg(10, 8'h23);
+    read_reg(10, code_read);
+    expect_that(code_read == 64 && TRK == 64, $sformatf("TRK read %0d with TRK_OVR clear", code_read));
+    write_reg(0, 8'h51);
+    read_reg(0, control);
+    read_reg(10, code_read);
+    expect_that(control == 8'h51 && code_read == 8'h23 && TRK == 8'h23,
+                $sformatf("CTRL 0x%02h, TRK read %0d with TRK_OVR set", control, code_read));
+
+    // Bad values
+    write_reg(1, 8'h20);
+    write_reg(10, 8'hA3);
+    read_reg(1, status);
+    read_reg(10, code_read);
+    expect_that(status[5] && code_read == 8'h23 && TRK == 8'h23, "TRK write with bit 7 set was taken");
+    write_reg(1, 8'h20);
+    write_reg(11, 8'h00);
+    read_reg(1, status);
+    read_reg(11, windows);
+    expect_that(status[5] && windows == 255, "TRKCFG write of 0 was taken");
+    write_reg(1, 8'h20);
+    write_reg(0, 8'hD1);
+    read_reg(1, status);
+    read_reg(0, control);
+    expect_that(status[5] && control == 8'h51, "CTRL write with bit 7 set was taken");
+    write_reg(1, 8'h20);
+    read_reg(1, status);
+    expect_that(!status[5], "REG_ERR did not clear");
+
+    // Set TRK_LIMIT at code 127, then clear it by a write
+    write_reg(10, 127);
+    drift_hz = -(127 - TRK_MID) * TRK_HZ_PER_CODE;
+    wait_lock(45000.0, locked);
+    expect_that(locked && TRK == 127, "no lock with TRK at 127");
+    write_reg(11, 1);
+    write_reg(0, 8'h11);
+    push_to_limit(-0.5, 40000.0, limited);
+    expect_that(limited, "TRK_LIMIT not set");
+
+    // Stop the tracker so that the flag is not set again
+    write_reg(0, 8'h01);
+    write_reg(1, 8'h22);
+    read_reg(1, status);
+    expect_that(status[6], "TRK_LIMIT cleared by a STATUS write without bit 6");
+    write_reg(1, 8'h40);
+    read_reg(1, status);
+    expect_that(!status[6], "TRK_LIMIT not cleared by a STATUS write of bit 6");
     end_case();
   endtask
 
@@ -978,10 +1558,13 @@ module midrune_tb;
       case_standby(7.6);
       case_standby_register();
       case_standby_during_search();
+      case_standby_during_count();
+      case_standby_during_hold();
     end
     if (selected("register")) begin
       case_writes_during_search();
       case_writes_during_standby();
+      case_tracker_registers();
     end
     if (selected("count")) case_count_read_across_count_end();
     if (selected("gain")) begin
@@ -990,8 +1573,21 @@ module midrune_tb;
       case_gain_out_of_range(0.3);
       case_gain_out_of_range(-0.5);
     end
-    if (selected("reset"))
+    if (selected("tracking")) begin
+      case_tracking(1'b1);
+      case_tracking(1'b0);
+      case_tracking_limit(1'b1);
+      case_tracking_limit(1'b0);
+    end
+    if (selected("search_from")) begin
+      case_search_from_end(1'b1);
+      case_search_from_end(1'b0);
+    end
+    if (selected("override")) case_override_during_tracking();
+    if (selected("reset")) begin
       for (int target = OFF; target <= WAKE; target++) case_reset_in(target);
+      for (int situation = TRACK_IDLE; situation <= TRACK_LIMIT; situation++) case_reset_tracker(situation);
+    end
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $display("logic bench finished");

@@ -107,17 +107,29 @@ def test_bit_pwl_text():
     assert text == "pwl(0 0 1.000000e-09 0 1.100000e-09 1.8 3.000000e-09 1.8 3.100000e-09 0)"
 
 
+def trk_levels(t, code, bypass=0):
+    """TRK bits and bypass as logic levels, holding CODE."""
+    levels = {f"trk{k}": np.full_like(t, 1.8 * ((code >> k) & 1)) for k in range(7)}
+    levels["trk_bypass"] = np.full_like(t, 1.8 * bypass)
+    return levels
+
+
 def test_logic_status_reads_the_end_of_the_run():
-    print("logic status: LOCK rises 2.05 us after release, DAC code 10, LOL clear")
+    print("logic status: LOCK rises 2.05 us after release, DAC code 10, LOL clear, TRK 65")
     t = np.linspace(0, 4e-6, 4001)
     levels = {
         "lock": np.where(t > 3.05e-6, 1.8, 0.0),
         "reg_rdata1": np.zeros_like(t),
         "dac3": np.full_like(t, 1.8), "dac2": np.zeros_like(t),
         "dac1": np.full_like(t, 1.8), "dac0": np.zeros_like(t),
+        **trk_levels(t, 65),
     }
     status = loop.logic_status(t, levels, 1.8, 1.0e-6)
-    assert status == {"lock": 1, "lol": 0, "dac_code": 10, "lock_us": pytest.approx(2.05, abs=2e-3)}
+    assert status == {"lock": 1, "lol": 0, "dac_code": 10, "trk_code": 65, "trk_bypass": 0,
+                      "lock_us": pytest.approx(2.05, abs=2e-3)}
+    levels.update(trk_levels(t, 2, bypass=1))
+    status = loop.logic_status(t, levels, 1.8, 1.0e-6)
+    assert (status["trk_code"], status["trk_bypass"]) == (2, 1)
     levels["lock"] = np.zeros_like(t)
     levels["reg_rdata1"] = np.full_like(t, 1.8)
     status = loop.logic_status(t, levels, 1.8, 1.0e-6)
@@ -130,7 +142,7 @@ def test_logic_status_reads_clear_of_the_last_edge():
     late = np.where(t > 3.999e-6, 1.8, 0.0)
     levels = {"lock": np.full_like(t, 1.8), "reg_rdata1": np.zeros_like(t),
               "dac3": np.full_like(t, 1.8), "dac2": np.zeros_like(t),
-              "dac1": np.full_like(t, 1.8), "dac0": late}
+              "dac1": np.full_like(t, 1.8), "dac0": late, **trk_levels(t, 64)}
     assert loop.logic_status(t, levels, 1.8, 1.0e-6)["dac_code"] == 11
     assert loop.logic_status(t, levels, 1.8, 1.0e-6, 4e-6 - 2e-9)["dac_code"] == 10
 
@@ -245,9 +257,15 @@ def widths(text, keyword):
 def bit_names(concatenation, sizes):
     """Node names of a Verilog concatenation, MSB first, as the bench spells them."""
     names = []
-    for signal in (word.strip() for word in concatenation.split(",")):
-        width = sizes[signal]
-        names += [signal.lower()] if width == 1 else [f"{signal.lower()}{k}" for k in range(width - 1, -1, -1)]
+    for word in (word.strip() for word in concatenation.split(",")):
+        part = re.fullmatch(r"(\w+)\s*\[(\d+):(\d+)\]", word)
+        if part:
+            signal, msb, lsb = part.group(1), int(part.group(2)), int(part.group(3))
+            assert lsb <= msb < sizes[signal], word
+            names += [f"{signal.lower()}{k}" for k in range(msb, lsb - 1, -1)]
+            continue
+        width = sizes[word]
+        names += [word.lower()] if width == 1 else [f"{word.lower()}{k}" for k in range(width - 1, -1, -1)]
     return names
 
 
@@ -264,18 +282,19 @@ def test_cosim_wrapper_packs_in_the_bench_order():
     sizes, inputs, outputs = wrapper_order()
     assert inputs == loop.LOGIC_INPUTS
     assert outputs == loop.LOGIC_OUTPUTS
-    assert (sizes["inputs"], sizes["outputs"]) == (len(inputs), len(outputs)) == (18, 29)
+    assert (sizes["inputs"], sizes["outputs"]) == (len(inputs), len(outputs)) == (18, 32)
 
 
 def test_cosim_bit_positions():
-    print("cosim: REF is input bit 17, DIV bit 0, LOCK output bit 20, BIAS_EN bit 0")
+    print("cosim: REF is input bit 17, DIV bit 0, LOCK output bit 28, TRK_BYPASS bit 0")
     _, inputs, outputs = wrapper_order()
 
     def bit(names, name):
         return len(names) - 1 - names.index(name)
     assert (bit(inputs, "ref"), bit(inputs, "reg_addr0"), bit(inputs, "reg_we"), bit(inputs, "div")) == (17, 11, 2, 0)
-    assert (bit(outputs, "reg_rdata7"), bit(outputs, "lock"), bit(outputs, "bank0"), bit(outputs, "dac0")) == (28, 20, 15, 11)
-    assert (bit(outputs, "icp2"), bit(outputs, "cp_hiz"), bit(outputs, "bias_en")) == (8, 4, 0)
+    assert (bit(outputs, "reg_rdata2"), bit(outputs, "lock"), bit(outputs, "bank0"), bit(outputs, "dac0")) == (31, 28, 23, 19)
+    assert (bit(outputs, "icp2"), bit(outputs, "cp_hiz"), bit(outputs, "bias_en")) == (16, 12, 8)
+    assert (bit(outputs, "trk6"), bit(outputs, "trk0"), bit(outputs, "trk_bypass")) == (7, 1, 0)
 
 
 def test_cosim_wrapper_matches_the_logic_ports():
@@ -283,7 +302,7 @@ def test_cosim_wrapper_matches_the_logic_ports():
     ports = {**widths((RTL / "midrune_ctrl.sv").read_text(), "input"),
              **widths((RTL / "midrune_ctrl.sv").read_text(), "output")}
     sizes, _, _ = wrapper_order()
-    assert len(ports) == 23
+    assert len(ports) == 25
     for name, width in ports.items():
         assert sizes[name] == width, name
 

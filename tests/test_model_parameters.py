@@ -46,6 +46,29 @@ BAD = {
     "search window 128": changed(("search_window",), 128),
     "release error past half a period": changed(("div8_release_error",), 5e-9),
     "duty above one": changed(("pump_noise", "duty"), 1.5),
+    "missing vdd": removed("vdd"),
+    "missing lock_vctrl": removed("lock_vctrl"),
+    "lock_vctrl off the tuning curve": changed(("lock_vctrl",), [0.3, 1.1]),
+    "missing drift_curve": removed("drift_curve"),
+    "two-point drift_curve": changed(("drift_curve",), {"temperature": [-40.0, 125.0], "hz": [4.01e9, 3.99e9]}),
+    "text in drift_curve": changed(("drift_curve", "hz"), [4.01e9, "4.0e9", 3.99e9]),
+    "drift_curve above the range": changed(("drift_curve", "temperature"), [-40.0, 40.0, 165.0]),
+    "drift_curve in MHz": changed(("drift_curve", "hz"), [4010.0, 4000.0, 3990.0]),
+    "missing trk_curve_hot": removed("trk_curve_hot"),
+    "trk_curve_cold turning back": changed(("trk_curve_cold", "hz"), [3.95e9, 3.97e9, 3.99e9, 3.98e9, 4.06e9]),
+    "trk_curve_hot flat": changed(("trk_curve_hot", "hz"), [3.9e9, 3.93e9, 3.96e9, 3.96e9, 4.02e9]),
+    "trk_curve_hot falling": changed(("trk_curve_hot", "hz"), [4.02e9, 4.0e9, 3.96e9, 3.93e9, 3.9e9]),
+    "trk_curve_cold short of code 127": changed(("trk_curve_cold", "codes"), [0, 32, 64, 96, 120]),
+    "ragged trk_curve_cold": changed(("trk_curve_cold", "hz"), [3.95e9, 4.0e9]),
+    "missing trk_step": removed("trk_step"),
+    "trk_step time falling": changed(("trk_step", "time"), [0.0, 2e-5, 1e-5] + [1e-4] * 56),
+    "trk_step never reaching 63%": changed(("trk_step", "fraction"), [0.0] * 59),
+    "trk_tau in us": changed(("trk_tau",), 52.8),
+    "trk_tau far from the step": changed(("trk_tau",), 30e-6),
+    "missing trk_tau": removed("trk_tau"),
+    "missing trk_bypass_settle": removed("trk_bypass_settle"),
+    "zero trk_bypass_hold": changed(("trk_bypass_hold",), 0.0),
+    "text trk_bypass_hold": changed(("trk_bypass_hold",), "2 us"),
 }
 
 
@@ -54,6 +77,14 @@ def test_bad_parameters_raise(name):
     print(f"{name} must raise ValueError")
     with pytest.raises(ValueError):
         model.evaluate(copy.deepcopy(BAD[name]))
+
+
+def test_every_bad_parameter_is_a_parameter_error():
+    print("each bad set is refused by the parameter check itself, before any figure is worked out")
+    from model.parameters import ParameterError, check
+    for name in sorted(BAD):
+        with pytest.raises(ParameterError):
+            check(copy.deepcopy(BAD[name]))
 
 
 def test_curve_short_of_the_gain_taps_raises():

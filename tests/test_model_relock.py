@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from model import relock, transient
+from model.drift import DriftCurve
 
 T_REF = 8e-9
 
@@ -80,10 +81,23 @@ def test_worst_takes_the_longest_of_four_signs():
     assert relock.worst(model, -1e-9, -7e6)["time"] == pytest.approx(max(times))
 
 
-def test_drift_error_adds_one_lsb():
-    print("40 K of 200 kHz/K plus 7 MHz is 15 MHz, for either sign of drift")
-    assert relock.drift_error(-200e3, 7e6) == pytest.approx(15e6)
-    assert relock.drift_error(200e3, 7e6) == pytest.approx(15e6)
+def quadratic(t):
+    return 4.0e9 - 300e3 * (t - 40) - 500.0 * (t - 40) ** 2
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_drift_error_is_the_worst_segment_plus_one_lsb(mirrored):
+    print("the steeper 40 K, 85 to 125 C, is 14.6 MHz, plus 7 MHz, whichever end holds it")
+    temperatures = (-40.0, 40.0, 125.0)
+    shape = (lambda t: quadratic(85 - t)) if mirrored else quadratic
+    curve = DriftCurve(temperatures, [shape(t) for t in temperatures])
+    assert relock.drift_error(curve, 7e6) == pytest.approx(14.6e6 + 7e6, rel=1e-6)
+
+
+def test_drift_error_of_a_straight_drift():
+    print("40 K of -200 kHz/K plus 7 MHz is 15 MHz")
+    curve = DriftCurve((-40.0, 40.0, 125.0), [4e9 - 200e3 * (t - 40) for t in (-40.0, 40.0, 125.0)])
+    assert relock.drift_error(curve, 7e6) == pytest.approx(15e6, rel=1e-6)
 
 
 def test_unsettled_relock_gives_a_bound_not_a_crash():

@@ -45,5 +45,14 @@ def test_time_rows(result):
     print(f"relock {result['relock_us']:.2f} us, drift {result['drift_relock_us']:.2f} us, "
           f"cold start {result['cold_start_us']:.1f} us")
     assert 0.388 < result["relock_us"] < result["drift_relock_us"] < 5
-    assert result["cold_start_us"] > 3555 * 8e-3 - 1e-6
+    assert result["cold_start_us"] > (3520 + 0.5 + 256) * 8e-3 - 1e-6
+
+
+def test_tracking_rows(result):
+    print(f"taps {result['temp_tap_min']} to {result['temp_tap_max']}, TRK {result['temp_trk_min']} to "
+          f"{result['temp_trk_max']}, one step {result['track_step_ps']:.3f} ps")
     assert 0 <= result["temp_tap_min"] <= result["temp_tap_max"] <= 15
+    assert 0 <= result["temp_trk_min"] < 64 < result["temp_trk_max"] <= 127
+    assert result["temp_trk_limit"] == int(result["temp_trk_min"] == 0 or result["temp_trk_max"] == 127)
+    assert result["temp_vctrl_min_v"] <= 0.65 + 1e-9 and result["temp_vctrl_max_v"] >= 1.1 - 1e-9
+    assert 0 < result["temp_tracking_ps"] < result["track_step_ps"] < result["track_step_bypass_ps"]

@@ -1,4 +1,4 @@
-"""Known answers for the temperature sweep in lock"""
+"""Known answers for the temperature sweep in lock without the tracker"""
 import pytest
 
 from model import temperature

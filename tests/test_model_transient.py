@@ -102,10 +102,18 @@ def test_start_beyond_half_a_period_raises():
 
 
 def test_cold_start_sequence_of_a_locked_loop():
-    print("cold start: 3376 cycles of sequence (2 + 64 + 40 + 4 x (8 + 256) + 2 x (63 + 1024) + 40), "
+    print("cold start: 3520 cycles of sequence (2 + 64 + 184 + 4 x (8 + 256) + 2 x (63 + 1024) + 40), "
           "half a cycle, then four windows")
     total, steps = coldstart.cold_start(loop_at(), 256, False, 0.0, 0.0)
-    assert sum(c for _, c in steps) == 3376
-    assert total == pytest.approx((3376 + 0.5 + 0.5 + 256) * T_REF)
+    assert sum(c for _, c in steps) == 3520
+    assert total == pytest.approx((3520 + 0.5 + 0.5 + 256) * T_REF)
     with_zero, steps = coldstart.cold_start(loop_at(), 256, True, 0.0, 0.0)
     assert with_zero - total == pytest.approx(264 * T_REF)
+
+
+@pytest.mark.parametrize("hold, precharge", [(250, 184), (300, 234), (106, 40), (60, 40)])
+def test_search_waits_for_the_tracking_bypass(hold, precharge):
+    print(f"a bypass hold of {hold} cycles from reset leaves a first precharge of {precharge}")
+    steps = dict(coldstart.sequence(256, False, hold))
+    assert steps["precharge"] == precharge
+    assert steps["reset release"] + steps["bias"] + steps["precharge"] == max(hold, 106)

@@ -1,4 +1,4 @@
-"""Known answers for the gain spread, band span, tracking range, drift, drift budget and loaded Q"""
+"""Known answers for the gain spread, band span, tracking range, its budget and margin, and loaded Q"""
 import sys
 from pathlib import Path
 
@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from osc_measure import (MeasureError, band_spans, drift, gain_spread, loaded_q, tracking_budget,  # noqa: E402
-                         tracking_range)
+from osc_measure import (MeasureError, band_spans, gain_spread, loaded_q, reference_drift,  # noqa: E402
+                         tracking_budget, tracking_margin, tracking_sides)
 
 TUNING = np.round(np.arange(0.55, 1.151, 0.1), 2)
 
@@ -82,46 +82,87 @@ def test_band_spans_reject_bands_that_do_not_rise():
 CODES = np.array([0, 32, 64, 96, 127])
 
 
-def test_tracking_range_of_a_straight_line():
-    print("tracking range: 1 MHz a code, rising")
-    frequency = 4.0e9 + 1e6 * (CODES - 64)
-    below, above, step = tracking_range(CODES, frequency, 64)
-    assert below == pytest.approx(64e6)
-    assert above == pytest.approx(63e6)
-    assert step == pytest.approx(1e6)
+def curve(steps_mhz, centre=4.0e9):
+    """Frequency at CODES from the MHz a code of each of the four segments, with CENTRE at code 64."""
+    change = np.concatenate(([0.0], np.cumsum(np.array(steps_mhz) * 1e6 * np.diff(CODES))))
+    return centre + change - change[2]
 
 
-def test_tracking_range_falling_and_unequal_sides():
-    print("tracking range: falling, 40 MHz below mid-code and 90 MHz above, steepest 2 MHz a code")
-    frequency = np.array([4.04e9, 4.02e9, 4.0e9, 3.936e9, 3.91e9])
-    below, above, step = tracking_range(CODES, frequency, 64)
-    assert below == pytest.approx(40e6)
-    assert above == pytest.approx(90e6)
-    assert step == pytest.approx(2e6)
-
-    # reflected to rise, the sides keep their sizes
-    below, above, _ = tracking_range(CODES, frequency[0] + frequency[-1] - frequency, 64)
-    assert (below, above) == pytest.approx((40e6, 90e6))
+def test_tracking_sides_at_both_ends():
+    print("tracking sides: cold 0.9 MHz a code, hot 0.8 MHz a code, each side at its own end")
+    sides = tracking_sides(CODES, curve([0.9] * 4), curve([0.8] * 4, centre=3.95e9), 64)
+    assert sides["up_hot"] == pytest.approx(0.8e6 * 63)
+    assert sides["down_cold"] == pytest.approx(0.9e6 * 64)
+    assert sides["up_cold"] == pytest.approx(0.9e6 * 63)
+    assert sides["down_hot"] == pytest.approx(0.8e6 * 64)
+    assert sides["step"] == pytest.approx(0.9e6)
 
 
-def test_tracking_range_rejects_a_curve_that_turns():
-    print("tracking range: a curve that turns back, a missing mid-code or a NaN must fail")
+def test_tracking_sides_unequal_and_step_in_either_order():
+    print("tracking sides: gain falling with the code, the steepest step cold or hot")
+    cold = curve([1.2, 1.0, 0.7, 0.5])
+    hot = curve([1.0, 0.8, 0.6, 0.4])
+    sides = tracking_sides(CODES, cold, hot, 64)
+    assert sides["up_hot"] == pytest.approx((0.6 * 32 + 0.4 * 31) * 1e6)
+    assert sides["down_cold"] == pytest.approx((1.2 + 1.0) * 32e6)
+    assert sides["step"] == pytest.approx(1.2e6)
+
+    # the cold and hot curves swapped give the sides of the other ends and the same step
+    sides = tracking_sides(CODES, hot, cold, 64)
+    assert sides["up_hot"] == pytest.approx((0.7 * 32 + 0.5 * 31) * 1e6)
+    assert sides["down_cold"] == pytest.approx((1.0 + 0.8) * 32e6)
+    assert sides["step"] == pytest.approx(1.2e6)
+
+
+def test_tracking_sides_reject_a_bad_curve():
+    print("tracking sides: a falling or turning curve, a missing run or mid-code, or a NaN must fail")
+    good = curve([1.0] * 4)
     with pytest.raises(MeasureError):
-        tracking_range(CODES, np.array([3.95, 3.97, 4.0, 3.99, 4.02]) * 1e9, 64)
+        tracking_sides(CODES, good[::-1], good, 64)
     with pytest.raises(MeasureError):
-        tracking_range(CODES, 4e9 + 1e6 * CODES, 63)
+        tracking_sides(CODES, good, curve([1.0, 1.0, -0.1, 1.0]), 64)
     with pytest.raises(MeasureError):
-        tracking_range(CODES, np.array([3.95, np.nan, 4.0, 4.01, 4.02]) * 1e9, 64)
+        tracking_sides(CODES, good, good[:-1], 64)
+    with pytest.raises(MeasureError):
+        tracking_sides(CODES, good, good, 63)
+    broken = good.copy()
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        tracking_sides(CODES, broken, good, 64)
+    with pytest.raises(MeasureError):
+        tracking_sides(CODES[::-1], good, good, 64)
 
 
 def test_tracking_budget():
-    print("tracking budget: 200 kHz/K over 165 K with 1.3 margin plus 0.3 of a 100 MHz band")
-    assert tracking_budget(-200e3, 100e6) == pytest.approx(1.3 * 200e3 * 165 + 30e6)
-    assert tracking_budget(200e3, 100e6) == pytest.approx(72.9e6)
+    print("tracking budget: 1.3 times an 80 MHz drift span plus 0.3 of a 60 MHz band")
+    assert tracking_budget(80e6, 60e6) == pytest.approx(1.3 * 80e6 + 0.3 * 60e6)
+    assert tracking_budget(0.0, 60e6) == pytest.approx(18e6)
     with pytest.raises(MeasureError):
-        tracking_budget(float("nan"), 100e6)
+        tracking_budget(float("nan"), 60e6)
     with pytest.raises(MeasureError):
-        tracking_budget(-200e3, 0)
+        tracking_budget(-80e6, 60e6)
+    with pytest.raises(MeasureError):
+        tracking_budget(80e6, 0.0)
+
+
+def test_tracking_margin_takes_the_smaller_side():
+    print("tracking margin: sides of 50 and 70 MHz against 100 MHz, in both orders")
+    assert tracking_margin(50e6, 70e6, 100e6) == pytest.approx(0.5)
+    assert tracking_margin(70e6, 50e6, 100e6) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        tracking_margin(50e6, 70e6, 0.0)
+    with pytest.raises(MeasureError):
+        tracking_margin(float("nan"), 70e6, 100e6)
+
+
+def test_reference_drift():
+    print("reference drift: 19 to 21 uA over the range with 20 uA at mid-range is +10%")
+    assert reference_drift(19e-6, 20e-6, 21e-6) == pytest.approx(0.10)
+    assert reference_drift(21e-6, 20e-6, 19e-6) == pytest.approx(-0.10)
+    with pytest.raises(MeasureError):
+        reference_drift(19e-6, 0.0, 21e-6)
+    with pytest.raises(MeasureError):
+        reference_drift(np.nan, 20e-6, 21e-6)
 
 
 def parallel_tank(q, gm=0.0, f0=4.0e9, inductance=1.68e-9):
@@ -148,26 +189,3 @@ def test_loaded_q_needs_the_pair_taken_out():
         loaded_q(frequency, admittance, -1e-3)
     with pytest.raises(MeasureError):
         loaded_q(*parallel_tank(8.0, gm=40e-3), 0.0)
-
-
-def test_drift_of_frequency_and_reference():
-    print("drift: 4.000 to 3.990 GHz over 40 K is -250 kHz/K; 20 to 20.4 uA is +2%")
-    per_kelvin, share = drift(4.000e9, 3.990e9, 40.0)
-    assert per_kelvin == pytest.approx(-250e3)
-    assert share == pytest.approx(-0.0025)
-    per_kelvin, share = drift(20e-6, 20.4e-6, 40.0)
-    assert per_kelvin == pytest.approx(10e-9)
-    assert share == pytest.approx(0.02)
-
-    # the runs swapped give the opposite sign
-    assert drift(3.990e9, 4.000e9, 40.0)[0] == pytest.approx(250e3)
-
-
-def test_drift_rejects_garbled_runs():
-    print("drift: a NaN, no temperature step or a zero base must fail")
-    with pytest.raises(MeasureError):
-        drift(float("nan"), 4e9, 40.0)
-    with pytest.raises(MeasureError):
-        drift(4e9, 4.01e9, 0.0)
-    with pytest.raises(MeasureError):
-        drift(0.0, 1e-6, 40.0)
