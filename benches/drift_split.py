@@ -2,18 +2,19 @@
 
 Reads the model bench's free-run deck and parameters from a finished model or sign-off run
 (RUN/<corner>/free_base/osc.sp and RUN/<corner>/parameters.json) and runs the free run at the
-corner's temperature and 40 K above it:
+three drift temperatures of -40, 40 and 125 C, never outside the specified range:
 
 - as built;
-- with the oscillator's reference current held at its value at the corner's temperature, by an
+- with the oscillator's reference current held at its value at 40 C, by an
   ideal current sink in place of the bias block's output (a bound for a zero-TC reference);
 - as the second, with every varactor well moved down by K volts per kelvin by ideal sources in
   series with the well resistors (a bound for a temperature term in the varactor bias).
 
 Ideal sources stand in only here, to bound what each route can give; no product netlist has them.
-For each case it prints the drift in kHz/K and what the model's temperature sweep makes of it:
-the lowest and highest VCTRL and DAC taps from a calibration anywhere in the lock range at any
-temperature of -40 to 125 C.
+For each case it prints the drift of the cold and hot segments in kHz/K, the span of the
+quadratic through the three points, and what the model's untracked temperature sweep makes of
+the mean slope over the range: the lowest and highest VCTRL and DAC taps from a calibration
+anywhere in the lock range at any temperature of -40 to 125 C.
 
     python3 benches/drift_split.py build/signoff/midrune/spec/model [K_mV_per_K ...]
 """
@@ -25,10 +26,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 from model import temperature  # noqa: E402
+from model.drift import DriftCurve, T_HIGH, T_LOW  # noqa: E402
 from osc_measure import oscillation_frequency  # noqa: E402
 
-CORNERS = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
-KELVIN = 40.0
+CORNERS = ("tt", "ss_hot", "ff_cold")
+TEMPERATURES = (T_LOW, 40.0, T_HIGH)
 SETTLED = 6e-9
 WELLS = (("xrwp1 vwp1 vbias1 ", "xrwp1 vwp1 wb1 "), ("xrwn1 vwn1 vbias1 ", "xrwn1 vwn1 wb1 "),
          ("xrwp2 vwp2 vbias2 ", "xrwp2 vwp2 wb2 "), ("xrwn2 vwn2 vbias2 ", "xrwn2 vwn2 wb2 "),
@@ -81,11 +83,11 @@ def main():
     run = Path(sys.argv[1]).resolve()
     shifts = [float(k) * 1e-3 for k in sys.argv[2:]] or [3.37e-3, 3.05e-3]
     out = Path("build/drift_split").resolve()
-    for corner, base_temp in CORNERS.items():
+    for corner in CORNERS:
         folder = run / corner
         source, cells = folder / "free_base" / "osc.sp", folder / "cells.spice"
         p = json.loads((folder / "parameters.json").read_text())
-        base, reference = frequency(out / corner / "base", source, cells, base_temp)
+        base, reference = frequency(out / corner / "base", source, cells, TEMPERATURES[1])
         cases = [("as built", {})]
         cases.append(("reference held", {"reference": reference}))
         cases += [(f"reference held, wells {k * 1e3:.2f} mV/K", {"reference": reference, "k": k}) for k in shifts]
@@ -93,18 +95,21 @@ def main():
         for name, options in cases:
             k = options.get("k")
             tag = name.replace(" ", "_").replace(",", "").replace("/", "_")
-            for temp in (base_temp, base_temp + KELVIN):
-                shift = None if k is None else -k * (temp - base_temp)
+            for temp in TEMPERATURES:
+                shift = None if k is None else -k * (temp - TEMPERATURES[1])
                 jobs.append(lambda tag=tag, temp=temp, shift=shift, ref=options.get("reference"):
                             frequency(out / corner / f"{tag}_{temp:g}", source, cells, temp, ref, shift)[0])
         results = spice.parallel(jobs)
         print(f"{corner}: reference {reference * 1e6:.3f} uA, lock range {p['lock_vctrl'][0]:.3f} "
               f"to {p['lock_vctrl'][1]:.3f} V")
         for index, (name, _) in enumerate(cases):
-            cold, hot = results[2 * index], results[2 * index + 1]
-            drift = (hot - cold) / KELVIN
+            points = results[3 * index:3 * index + 3]
+            curve = DriftCurve(TEMPERATURES, points)
+            cold, hot = curve.slopes()
+            drift = (points[2] - points[0]) / (T_HIGH - T_LOW)
             sweep = temperature.sweep(p["kv_curve"], drift, p["lock_vctrl"], vdd=p["vdd"])
-            print(f"  {name:34s} {cold / 1e9:.5f} GHz, drift {drift / 1e3:7.0f} kHz/K, VCTRL "
+            print(f"  {name:34s} {points[1] / 1e9:.5f} GHz at 40 C, drift {cold / 1e3:5.0f} and {hot / 1e3:5.0f} "
+                  f"kHz/K, span {curve.span() / 1e6:5.1f} MHz, VCTRL "
                   f"{sweep['vctrl_min']:6.3f} to {sweep['vctrl_max']:6.3f} V, taps {sweep['tap_min']} to "
                   f"{sweep['tap_max']}, {'inside' if sweep['inside'] else 'outside'} 1 to 14")
     return 0

@@ -32,8 +32,8 @@ WINDOW = (0.3, 1.4)
 # logic ports, MSB first, as the cosimulation wrapper packs them
 LOGIC_INPUTS = (["ref", "rst_n", "standby"] + [f"reg_addr{k}" for k in range(3, -1, -1)]
                 + [f"reg_wdata{k}" for k in range(7, -1, -1)] + ["reg_we", "cmp", "div"])
-# REG_RDATA keeps its three low bits, which on STATUS are LOCK, LOL and CAL_FAIL
-LOGIC_OUTPUTS = ([f"reg_rdata{k}" for k in range(2, -1, -1)] + ["lock", "cal_fail"]
+# REG_RDATA keeps three STATUS bits: TRK_LIMIT, IN_STANDBY and LOL
+LOGIC_OUTPUTS = (["reg_rdata6", "reg_rdata4", "reg_rdata1", "lock", "cal_fail"]
                  + [f"bank{k}" for k in range(3, -1, -1)] + [f"dac{k}" for k in range(3, -1, -1)]
                  + ["dac_en", "dac_drive"] + [f"icp{k}" for k in range(2, -1, -1)]
                  + ["cp_en", "cp_hiz", "pfd_rstn", "vco_en", "div_rstn", "bias_en"]

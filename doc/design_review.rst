@@ -257,7 +257,7 @@ A clean-clone sign-off run of the calibrated loop with the drawn core was read a
      - The tank drifts -501 to -763 kHz/K on the extracted core. Calibrated with VCTRL at the window's centre, about +-0.39 V to taps 1 and 14 at about 90 MHz/V holds only about +-45 K before the tracked code reaches 0 or 15, LOL is raised and a 29 us search stops the PHY's clock. No fixed compensation holds every process corner.
      - Serious
      - The drift-tracking change (next table): a reference with no temperature term, a varactor bias that follows its own threshold with a fixed term for the coil's copper, and a tracking varactor driven by trk_dac, which the logic will walk in lock. The circuits are built. The osc bench's two free runs 40 K apart now give -177 kHz/K at tt, -279 at ss_hot and -48 at ff_cold (extracted core, development run of the merged circuits, osc bench). The tracker in the logic and its model are not built.
-     - Rows temperature_tracking_low, temperature_tracking_high and track_step, pending until the tracker is in the logic and the model. The osc bench's ``drift_khz_k``, ``trk_range_low_mhz``, ``trk_range_high_mhz`` and ``trk_budget_mhz`` at every corner.
+     - Rows temperature_tracking_low, temperature_tracking_high and track_step at every corner, with the tracker in the logic (``rtl/midrune_track.sv``) and in the model (``model/tracker.py``). The osc bench's ``drift_cold_khz_k``, ``drift_hot_khz_k``, ``drift_span_mhz``, ``trk_range_up_hot_mhz``, ``trk_range_down_cold_mhz`` and ``trk_margin`` at every corner.
    * - V2
      - At ss_hot the calibration chose pump code 2 from a count difference of 31, and with the count two either side the bandwidth is 1.48 MHz, below 1.75. At ff_cold it is 3.30 MHz, above 3.25. The bandwidth at one code spans 1.63 to 1 over the lock points that the search can leave.
      - Serious
@@ -282,7 +282,7 @@ A clean-clone sign-off run of the calibrated loop with the drawn core was read a
      - The oscillator's reference spread 12 to 39 uA over crossed corners. Phase noise at the lowest-current crossing was -106.9 dBc/Hz and the check run drew 39.5 mW at the highest.
      - Minor
      - IBP_VCO comes from a pnp reference of a delta-Vbe share and a Vbe share over one res_high_po, flat within 1.8 percent over -40 to 125 C and 1.71 to 1.89 V at every process and passive pairing, and 17.2 to 24.3 uA over every crossing (bias_start, schematic, note on the bias block). Because it goes as 1/R it is 17.6 uA at ss_hot and 23.7 uA at ff_cold, and the core was resized for that.
-     - The osc bench's ``ibp_vco_ua`` and ``ibp_vco_hot_ua`` at every corner. At the four crossings on the extracted core (``make crossings``, sources of commit ffa956e, note on the crossing-corner runs) the reference spans 17.66 to 23.67 uA, the phase noise at 1 MHz is -114.3 to -117.0 dBc/Hz (-116.2 at the lowest-current crossing), and the loop bench's check run at ss, 125 C, 1.71 V with resistors and capacitors low draws 34.2 mW against 36.
+     - The osc bench's ``ibp_vco_cold_ua``, ``ibp_vco_mid_ua`` and ``ibp_vco_hot_ua`` (-40, 40 and 125 C) at every corner. At the four crossings on the extracted core (``make crossings``, sources of commit ffa956e, note on the crossing-corner runs) the reference spans 17.66 to 23.67 uA, the phase noise at 1 MHz is -114.3 to -117.0 dBc/Hz (-116.2 at the lowest-current crossing), and the loop bench's check run at ss, 125 C, 1.71 V with resistors and capacitors low draws 34.2 mW against 36.
    * - V7
      - The bench folder holds 33 files of three kinds, and benches/loop.py and benches/model.py import each other.
      - Minor
@@ -311,13 +311,13 @@ The change of plan for V1 (a steady reference, a threshold-following varactor bi
    * - D1
      - Calibrated at -40 C and warmed to 125 C, every hertz of drift goes one way. With 88 MHz left after the reference fix, 1.3 times that plus the search's 0.3 band exceeded the 93 MHz that 31 steps of 3 MHz give.
      - Serious
-     - The range is budgeted on each side of mid-code as 1.3 times the drift left over 165 K plus 0.3 of the lock band's span, with 7 bits. The osc bench measures the range at codes 0, 32, 64, 96 and 127 at the lock band and 0.85 V, and the budget from its own drift run.
-     - The osc bench's ``trk_range_low_mhz``, ``trk_range_high_mhz``, ``trk_budget_mhz`` and ``trk_margin`` at every corner. Where the margin is under 1 the case is listed in ``signoff/pending``.
+     - The range is budgeted on each side of mid-code as 1.3 times the drift curve's span over -40 to 125 C plus 0.3 of the lock band's span, with 7 bits. The osc bench measures the range at codes 0, 32, 64, 96 and 127 at the lock band and 0.85 V x VDD / 1.8, each side at the temperature end where it is spent (T5).
+     - The osc bench's ``trk_range_up_hot_mhz``, ``trk_range_down_cold_mhz``, ``trk_budget_mhz`` and ``trk_margin`` at every corner. Where the margin is under 1 the case is listed in ``signoff/pending``.
    * - D2
      - A new search from TRK at its end resets it to mid-code, and 61 to 81 MHz of that jump is still settling behind the RC during the search. VTRK starts at 0 V at power-up and decays in standby if the string is off.
      - Serious
-     - trk_dac has a bypass switch across its filter, with a booster string powered while the bypass is closed, and its string has no enable, so VTRK holds in standby (2.5 uA at tt in the standby bench). The logic's bypass hold is not built.
-     - The trk_dac_step bench's ``bypass_settle_ns`` (schematic, note on the tracking DAC), row standby_current, and the logic bench cases of the tracker when it is built.
+     - trk_dac has a bypass switch across its filter, with a booster string powered while the bypass is closed, and its string has no enable, so VTRK holds in standby (2.5 uA at tt in the standby bench). The logic closes the bypass for 250 REF cycles (2 us) after reset, a search start and an override, because the jump down to code 63 takes 1.5 us at ss, -40 C, 1.71 V, and the precharge before the search and the gain counts lasts until the hold has ended.
+     - The model bench's ``trk_bypass_settle_ns`` at every corner, row standby_current, and the logic bench's cases of a search started with TRK at either end, of reset in every tracking state and of standby entered during a hold.
    * - D3
      - Moving the main varactor's wells gives no range, because holding 4 GHz against a drift needs a fixed change of capacitance.
      - Serious
@@ -331,20 +331,92 @@ The change of plan for V1 (a steady reference, a threshold-following varactor bi
    * - D5
      - One code step gave 2.5 ps of phase error at ss_hot, above the 2 ps of the plan.
      - Minor
-     - trk_dac's filter is res_high_po and MIM, so it follows Rz times Cz over the corners, with a time constant of 32.5 us at ff_cold (schematic). The model of the step is not built.
-     - Row track_step, pending.
+     - trk_dac's filter is res_high_po and MIM, so it follows Rz times Cz over the corners, with a 63% time of 40.8 us at ff_cold (model bench, schematic). The model puts the largest measured step per code, shaped by trk_dac's step on transistors, through the loop's error transfer.
+     - Row track_step at every corner.
    * - D6
      - With a dead band of taps 6 to 9, a wake after a 40 C drift could reach code 15.
      - Minor
-     - Not built. The dead band will be the pair of taps 7 and 8.
-     - Stretch row drift_relock.
+     - The dead band is the pair of taps 7 and 8. A window is above when the lower code of the dithering pair is 8 or more, below when the upper is 7 or less.
+     - Stretch row drift_relock, with the worst 40 K segment of the measured drift curve, and the logic bench's case of a wake after a drift.
    * - D7
      - STATUS had no room for TRK_LIMIT.
      - Minor
-     - Not built. The flag goes in a status register with room, and CTRL gains TRK_OVR.
-     - The logic bench's register cases.
+     - TRK_LIMIT is STATUS bit 6, and TRK_OVR is CTRL bit 6. TRK and TRKCFG are registers 10 and 11.
+     - The logic bench's register cases and its cases at both ends of TRK's range.
    * - D8
      - No bench swept TRK, so a wholly floating tracking element would go unseen.
      - Minor
      - The tank and core benches measure the ratio at tracking codes 0, 64 and 127, and the band rows at mid-code.
      - Rows cm_ratio_low, cm_ratio_high and core_cm_ratio. Fault ``tracking_varactor_floating``, which draws the grounded part on the floating gate node in the schematic and the layout and moves the ratio to 2.347 at tt.
+
+Review of the tuning rework
+---------------------------
+
+A clean-clone sign-off run of commit a54a03e was read as at a design review, and the changed plan was reviewed by a reviewer who had only the specification, the plan and the recorded figures. Codes T1 to T10 are that review's. T1 and T5 are built with the drift tracker. T2 to T4 and T6 to T8 belong to the common-mode ratio over temperature, and T9 and T10 to the settled oscillator and the relock, which are not built yet; their rows and cases stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Code
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The osc and model benches took the drift from one free run 40 K above the corner's temperature, so from 125 to 165 C at ss_hot and only from -40 to 0 C at ff_cold (-51 kHz/K, while about -300 kHz/K near 125 C), at a VCTRL other than the tracker's.
+     - Serious
+     - Free runs at -40, 40 and 125 C at the corner's process and supply, at the lock band with TRK at 64 and VCTRL between taps 7 and 8 scaled by VDD, and a quadratic through the three (``model/drift.py``). The tracking-range budget takes the curve's span, the temperature sweep the whole curve and the drift relock its worst 40 K segment. No bench runs outside -40 to 125 C. Development runs give -73 and -204 kHz/K for the cold and hot segments at ff_cold (note on the drift inside the range).
+     - The osc and model benches' ``drift_cold_khz_k``, ``drift_hot_khz_k`` and ``drift_span_mhz``, rows temperature_tracking_low and _high, the stretch row drift_relock, and known-answer tests of the curve (``tests/test_model_drift.py``).
+   * - T5
+     - Each side of the tracking range was measured at the corner's own temperature, although warming spends the side that raises the frequency at 125 C and cooling the other at -40 C, where each is 12 to 15 percent smaller.
+     - Serious
+     - The tracking codes 0, 32, 64, 96 and 127 run at -40 and 125 C. The side above mid-code is judged at 125 C and the side below at -40 C, and the model interpolates the two curves in temperature.
+     - The osc bench's ``trk_range_up_hot_mhz``, ``trk_range_down_cold_mhz`` and ``trk_margin`` (under 1 at ss_hot and ff_cold, listed as ``trk_range``), and rows temperature_tracking_low and _high.
+
+Review of the drift tracker in the logic
+----------------------------------------
+
+The tracker's logic changed the plan's drift-tracking and logic sections (the 2 us bypass hold, the precharge that waits for it, TRKCFG's step rate, the window rule, TRK_LIMIT and TRK_OVR, and the 32-bit cosimulation vector). The change was reviewed by a reviewer who had only the specification and the changed plan, working concrete cases with numbers. Codes K1 to K6 are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Code
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - With steps every T, up to 2.5 MHz / (1 - exp(-T / tau)) is still inside trk_dac's RC at the last step. At tau = 70 us that stays under the 5 MHz dead band only for T above about 0.69 tau. At TRKCFG = 32 VCTRL overshoots by a tap and the tracker limit-cycles, and at TRKCFG = 1 over a hundred codes are in flight after a wake 30 MHz off.
+     - Serious
+     - TRKCFG accepts 96 to 255 only (49 to 131 us a step), and a lower value is rejected with REG_ERR. The reset value is 128.
+     - The logic bench's register cases (95 rejected, 96 taken), and the model's sweep at the reset value, which shows no limit cycle.
+   * - K2
+     - The cold-start timeline did not count the hold: the search cannot start until 2 us after reset, which puts the path without band 0 at 11.9 us and leaves out the gain counts.
+     - Minor
+     - The model's cold start counts the precharge as 184 cycles after bias, until the hold ends, as well as both gain counts. The stretch row was already missed (30.2 us), so nothing else changed.
+     - Stretch row cold_start.
+   * - K3
+     - A standby entered 0.1 us into a hold after a 64-code jump leaves most of the jump on the slow RC, and a hold that only resumed its remaining count at wake would let the search count on a moving tank.
+     - Minor
+     - A hold cut short by standby restarts in full at wake, and a search after such a wake waits for it.
+     - The logic bench's cases of standby entered during a hold.
+   * - K4
+     - The tracker's conditions did not exclude a running hold, so a step through the closed bypass would reach the tank in about 0.36 us, tens of picoseconds of phase error against the 2 ps row.
+     - Minor
+     - The tracker is idle while the bypass is held, and its count restarts whenever it is idle.
+     - The logic bench's override and search cases.
+   * - K5
+     - A search started by a tracked code of 0 or 15 cleared TRK_LIMIT, so software polling later saw only LOL. With BANK_OVR set, the rerun moved TRK back to 64 although no search followed.
+     - Minor
+     - TRK_LIMIT is cleared only by writing 1 or by reset. TRK returns to 64 only when a bank search starts, and keeps its value when BANK_OVR skips the search.
+     - The logic bench's cases at both ends of TRK's range and its search cases.
+   * - K6
+     - The cosimulation vector carried REG_RDATA's three low bits, so LOCK and CAL_FAIL twice, and no TRK_LIMIT.
+     - Minor
+     - The vector carries REG_RDATA bits 6, 4 and 1 (TRK_LIMIT, IN_STANDBY and LOL while the address rests on STATUS), then LOCK, CAL_FAIL, the codes, the six enables and releases, TRK and TRK_BYPASS, 32 bits in all. TRK stays 7 bits.
+     - ``tests/test_loop.py``'s checks of the wrapper against the loop bench's node order, and the build's port check in ``rtl/cosim.mk``.
+
+The reviewer also checked and found sound the tracking speed at 10 K/ms (3 MHz/ms against one code per 65.5 us), the hold arithmetic (0.25 code left after 2 us), the relock from standby with TRK held, the start with BANK_OVR and ICP_OVR set (LOCK takes longer than the hold), and the window rule and register layout.

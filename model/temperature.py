@@ -74,6 +74,10 @@ def tracked(tank, lock_range, trkcfg=tracker.TRKCFG, cases=None, slew=SLEW_K_PER
     return {
         "tap_min": tap_min,
         "tap_max": tap_max,
+        "tap_cal_min": int(np.min(result["tap_cal_min"])),
+        "tap_cal_max": int(np.max(result["tap_cal_max"])),
+        "centred": bool(np.all(result["centred"])),
+        "centre_time": float(np.max(result["centre_time"])),
         "trk_min": trk_min,
         "trk_max": trk_max,
         "limit": trk_min == 0 or trk_max == tracker.LAST_CODE,

@@ -217,6 +217,9 @@ def follow(ramps, v_cal, curve, drift, tracking, step, f_ref, vdd=counts.VDD_NOM
     """Tracker and tank window by window over every case's temperature ramps.
 
     Each case is calibrated at its first ramp point with VCTRL at V_CAL, TRK at 64 and VTRK settled.
+    The search can leave VCTRL anywhere in its lock range, and the tracker then walks it to taps 7
+    and 8, so the held taps are taken from the first centred window on (tap_min, tap_max) and the
+    whole run's taps, calibration included, are kept apart (tap_cal_min, tap_cal_max).
     The loop holds 4 GHz at every window, so VCTRL solves
     curve(V) = curve(V_cal) - [drift(T) - drift(T_cal)] - [g_T(c) - g_T(64)],
     where c is VTRK in codes. The corner's own temperature cancels with the offset that puts the
@@ -246,6 +249,10 @@ def follow(ramps, v_cal, curve, drift, tracking, step, f_ref, vdd=counts.VDD_NOM
     steps = np.zeros(cases, dtype=int)
     position_min = np.full(cases, np.inf)
     position_max = np.full(cases, -np.inf)
+    held_min = np.full(cases, np.inf)
+    held_max = np.full(cases, -np.inf)
+    centred = np.zeros(cases, dtype=bool)
+    centred_at = np.full(cases, -1)
     trk_min = trk.copy()
     trk_max = trk.copy()
     history = {name: np.zeros((cases, windows)) for name in ("temperature", "position", "trk")} if record else None
@@ -258,6 +265,7 @@ def follow(ramps, v_cal, curve, drift, tracking, step, f_ref, vdd=counts.VDD_NOM
         weight = (temperature - T_COLD) / (T_HOT - T_COLD)
         position = np.empty((cases, index.size))
         code_trace = np.empty((cases, index.size))
+        held = np.empty((cases, index.size), dtype=bool)
         for j, k in enumerate(index):
 
             # read VTRK's code and solve for VCTRL
@@ -271,6 +279,9 @@ def follow(ramps, v_cal, curve, drift, tracking, step, f_ref, vdd=counts.VDD_NOM
 
             # classify the window and count the run of equal sides
             side = position_side(place)
+            centred_at = np.where(~centred & (side == 0), k, centred_at)
+            centred |= side == 0
+            held[:, j] = centred
             count = np.where(side == previous, count + 1, 1) * (side != 0)
             previous = side
             fire = count >= trkcfg
@@ -293,6 +304,8 @@ def follow(ramps, v_cal, curve, drift, tracking, step, f_ref, vdd=counts.VDD_NOM
         active = times[None, :] <= ramps.duration[:, None] + 1e-12
         position_min = np.minimum(position_min, np.where(active, position, np.inf).min(axis=1))
         position_max = np.maximum(position_max, np.where(active, position, -np.inf).max(axis=1))
+        held_min = np.minimum(held_min, np.where(active & held, position, np.inf).min(axis=1))
+        held_max = np.maximum(held_max, np.where(active & held, position, -np.inf).max(axis=1))
         trk_min = np.minimum(trk_min, np.where(active, code_trace, LAST_CODE).min(axis=1)).astype(int)
         trk_max = np.maximum(trk_max, np.where(active, code_trace, 0).max(axis=1)).astype(int)
         if record:
@@ -300,14 +313,22 @@ def follow(ramps, v_cal, curve, drift, tracking, step, f_ref, vdd=counts.VDD_NOM
             history["position"][:, index] = position
             history["trk"][:, index] = code_trace
 
+    # a case that never reaches the centre taps is judged over its whole run
+    held_min = np.where(centred, held_min, position_min)
+    held_max = np.where(centred, held_max, position_max)
+
     volts_per_tap = counts.TAP_STEP * vdd / counts.VDD_NOMINAL
-    vctrl_min = counts.tap_voltage(0, vdd) + position_min * volts_per_tap
-    vctrl_max = counts.tap_voltage(0, vdd) + position_max * volts_per_tap
+    vctrl_min = counts.tap_voltage(0, vdd) + held_min * volts_per_tap
+    vctrl_max = counts.tap_voltage(0, vdd) + held_max * volts_per_tap
     result = {
         "vctrl_min": vctrl_min,
         "vctrl_max": vctrl_max,
-        "tap_min": pair_at(position_min)[0],
-        "tap_max": pair_at(position_max)[1],
+        "tap_min": pair_at(held_min)[0],
+        "tap_max": pair_at(held_max)[1],
+        "tap_cal_min": pair_at(position_min)[0],
+        "tap_cal_max": pair_at(position_max)[1],
+        "centred": centred,
+        "centre_time": np.where(centred, centred_at * period, np.inf),
         "trk_min": trk_min,
         "trk_max": trk_max,
         "steps": steps,

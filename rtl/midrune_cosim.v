@@ -42,9 +42,11 @@ module midrune_cosim (
   assign REG_RE = 1'b1;
 
   // Pack the outputs
-  // Only the three low bits of REG_RDATA fit beside TRK. On STATUS they are LOCK, LOL and CAL_FAIL.
-  assign outputs = {REG_RDATA[2:0], LOCK, CAL_FAIL, BANK, DAC, DAC_EN, DAC_DRIVE, ICP, CP_EN, CP_HIZ,
-                    PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN, TRK, TRK_BYPASS};
+  // Only three bits of REG_RDATA fit beside TRK. They are the STATUS bits that have no pin of
+  // their own: TRK_LIMIT (bit 6), IN_STANDBY (bit 4) and LOL (bit 1), valid while the bus
+  // address rests on STATUS.
+  assign outputs = {REG_RDATA[6], REG_RDATA[4], REG_RDATA[1], LOCK, CAL_FAIL, BANK, DAC, DAC_EN, DAC_DRIVE,
+                    ICP, CP_EN, CP_HIZ, PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN, TRK, TRK_BYPASS};
 
   midrune_ctrl ctrl (
     .REF(REF), .RST_N(RST_N), .STANDBY(STANDBY),

@@ -75,7 +75,7 @@ module midrune_ctrl (
     .icp_load(icp_load), .icp_value(icp_value), .count_load(count_load), .count_value(count_value),
     .lol_set(lol_set), .lock(LOCK), .cal_fail(CAL_FAIL), .cal_done(cal_done),
     .in_standby(in_standby), .state(state_code),
-    .trk(TRK), .trk_limit_set(trk_limit_set), .search_start(search_start)
+    .trk(TRK), .trk_limit_set(trk_limit_set)
   );
 
   midrune_seq seq (

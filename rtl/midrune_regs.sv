@@ -42,13 +42,16 @@ module midrune_regs (
   input  logic        in_standby,
   input  logic [3:0]  state,
   input  logic [6:0]  trk,
-  input  logic        trk_limit_set,
-  input  logic        search_start
+  input  logic        trk_limit_set
 );
 
   localparam logic [3:0] CTRL = 4'd0, STATUS = 4'd1, BANK = 4'd2, DAC = 4'd3, ICP = 4'd4,
                          SEARCH = 4'd5, LOCKCFG = 4'd6, COUNT_LOW = 4'd7, COUNT_HIGH = 4'd8,
                          STATE = 4'd9, TRK = 4'd10, TRKCFG = 4'd11;
+
+  // Space tracker steps by at least 0.69 of trk_dac's slowest time constant (70 us). Closer
+  // steps pile up in the RC beyond the 5 MHz dead band, and the tracker limit-cycles.
+  localparam logic [7:0] TRKCFG_LEAST = 8'd96;
 
   logic [11:0] count;
   logic [3:0]  count_high_shadow;
@@ -66,7 +69,7 @@ module midrune_regs (
       SEARCH:  valid = wdata[7:5] == 3'b000;
       LOCKCFG: valid = wdata != 8'd0 && wdata <= 8'd15;
       TRK:     valid = !wdata[7];
-      TRKCFG:  valid = wdata != 8'd0;
+      TRKCFG:  valid = wdata >= TRKCFG_LEAST;
       default: valid = 1'b0;
     endcase
 
@@ -131,7 +134,6 @@ module midrune_regs (
       else if (we && addr == STATUS && wdata[5]) reg_err <= 1'b0;
       if (trk_limit_set)                         trk_limit <= 1'b1;
       else if (we && addr == STATUS && wdata[6]) trk_limit <= 1'b0;
-      else if (search_start)                     trk_limit <= 1'b0;
     end
 
   // Read mux

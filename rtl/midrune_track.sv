@@ -118,11 +118,17 @@ module midrune_track (
         code_high <= high_seen;
       end
 
-      // Close the bypass on a jump and hold it, paused in standby
+      // Close the bypass on a jump and hold it
+      // A hold cut short by standby is reloaded and runs in full from the wake. With the bypass
+      // open in standby VTRK only crawls through the slow RC, so the rest of the old hold would
+      // leave most of the jump still in flight. The reload is one count above a jump's, because
+      // the bypass then closes on the first count instead of with the load.
       if (jump) begin
         trk  <= jump_code;
         hold <= HOLD_CYCLES - 8'd1;
-      end else if (hold != 8'd0 && !asleep) begin
+      end else if (asleep) begin
+        if (holding) hold <= HOLD_CYCLES;
+      end else if (hold != 8'd0) begin
         hold <= hold - 8'd1;
       end
       trk_bypass <= (jump || hold != 8'd0) && !asleep;

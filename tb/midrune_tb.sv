@@ -10,9 +10,10 @@ module midrune_tb;
   localparam real F_TARGET = 4.0e9;
   localparam real MID_VCTRL = 0.88;
 
-  // Tracking varactor of about 1 MHz a code. Its filter is shortened from about 43 us to 5 us for
-  // run time. Bypassed, it settles a 64-code jump to within one code in 1.5 us, as trk_dac does.
-  localparam real TRK_HZ_PER_CODE = 1.0e6;
+  // Tracking varactor at its highest gain, so that each tracker case needs only a few steps. Its
+  // filter is shortened from 40 to 70 us to 5 us for run time, well inside the 49 us between steps
+  // at TRKCFG 96. Bypassed, it settles a 64-code jump to within one code in 1.5 us, as trk_dac does.
+  localparam real TRK_HZ_PER_CODE = 2.5e6;
   localparam int  TRK_MID = 64;
   localparam real TAU_TRK = 5000.0;
   localparam real TAU_TRK_BYPASS = 350.0;
@@ -218,27 +219,31 @@ module midrune_tb;
 
   // Tracking code and bypass events
   realtime trk_changed, bypass_rose, bypass_fell, count_started;
-  realtime bypass_high_total = 0;
   int      trk_steps_up = 0;
   int      trk_steps_down = 0;
   int      trk_jumps = 0;
   int      lock_falls = 0;
   int      trk_before = TRK_MID;
+  realtime last_step = -1.0;
+  realtime shortest_step_gap = 1.0e9;
 
   always @(TRK)
     if (!$isunknown(TRK)) begin
       trk_changed = $realtime;
-      if (TRK == trk_before + 1)      trk_steps_up = trk_steps_up + 1;
-      else if (TRK == trk_before - 1) trk_steps_down = trk_steps_down + 1;
-      else                            trk_jumps = trk_jumps + 1;
+      if (TRK == trk_before + 1 || TRK == trk_before - 1) begin
+        if (TRK > trk_before) trk_steps_up = trk_steps_up + 1;
+        else                  trk_steps_down = trk_steps_down + 1;
+        if (last_step >= 0.0 && $realtime - last_step < shortest_step_gap)
+          shortest_step_gap = $realtime - last_step;
+        last_step = $realtime;
+      end else begin
+        trk_jumps = trk_jumps + 1;
+      end
       trk_before = TRK;
     end
 
   always @(posedge TRK_BYPASS) bypass_rose = $realtime;
-  always @(negedge TRK_BYPASS) begin
-    bypass_fell = $realtime;
-    bypass_high_total = bypass_high_total + (bypass_fell - bypass_rose);
-  end
+  always @(negedge TRK_BYPASS) bypass_fell = $realtime;
   always @(posedge dut.seq.measure_start) count_started = $realtime;
   // Icarus shows the sequencer's default and final assignments to LOCK as a zero-width pulse,
   // so a fall counts only if LOCK is still low a moment later
@@ -801,11 +806,11 @@ module midrune_tb;
   endtask
 
   // Writes of reserved addresses and out-of-range values, as address and data
-  localparam int BAD_WRITES = 15;
+  localparam int BAD_WRITES = 16;
   localparam logic [BAD_WRITES*12-1:0] BAD = {
     4'd0, 8'h91,  4'd0, 8'hD1,  4'd2, 8'h10,  4'd3, 8'h1F,  4'd4, 8'h08,  4'd5, 8'h21,
     4'd6, 8'h00,  4'd6, 8'h10,  4'd7, 8'h05,  4'd9, 8'h02,  4'd10, 8'hC0, 4'd11, 8'h00,
-    4'd12, 8'h01, 4'd13, 8'h01, 4'd15, 8'h01};
+    4'd11, 8'h5F, 4'd12, 8'h01, 4'd13, 8'h01, 4'd15, 8'h01};
 
   task automatic try_bad_writes(input string label);
     logic [63:0] earlier, later;
@@ -819,9 +824,9 @@ module midrune_tb;
       write_reg(address, value);
       snapshot(later);
       read_reg(1, status);
-      expect_that(status[5], $sformatf("%s write of 0x%02h to %0d did not set REG_ERR", label, value, address));
-      expect_that(earlier == later, $sformatf("%s write of 0x%02h to %0d changed a register", label, value, address));
-      expect_that(state_now() == state_before, $sformatf("%s write of 0x%02h to %0d changed the state", label, value, address));
+      expect_that(status[5], $sformatf("%s write of 0x%02h to %0d did not set REG_ERR", label, value[7:0], address));
+      expect_that(earlier == later, $sformatf("%s write of 0x%02h to %0d changed a register", label, value[7:0], address));
+      expect_that(state_now() == state_before, $sformatf("%s write of 0x%02h to %0d changed the state", label, value[7:0], address));
     end
     write_reg(1, 8'h20);
     read_reg(1, status);
@@ -1003,13 +1008,15 @@ module midrune_tb;
   localparam int  CENTRE_BAND = 8;
   localparam real CENTRE_VCTRL = 0.85;
   localparam int  WINDOW = 64;
+  localparam int  TRK_WINDOWS = 96;
 
   task automatic clear_trk_counts();
     trk_steps_up = 0;
     trk_steps_down = 0;
     trk_jumps = 0;
     lock_falls = 0;
-    bypass_high_total = 0;
+    last_step = -1.0;
+    shortest_step_gap = 1.0e9;
   endtask
 
   // Lock with TRK held at CODE through the search, the tank shifted to match
@@ -1073,7 +1080,7 @@ module midrune_tb;
     else        begin_case("tracking_down_as_the_tank_speeds_up");
     lock_centred(TRK_MID, locked);
     expect_that(locked, "no first lock");
-    write_reg(11, 4);
+    write_reg(11, TRK_WINDOWS);
 
     // Centred, the tracker keeps still
     tracked_span(16, low, high);
@@ -1081,27 +1088,31 @@ module midrune_tb;
     expect_that(TRK == TRK_MID, $sformatf("TRK %0d before the drift", TRK));
     start_code = TRK;
 
-    // Drift 20 MHz over 100 us
-    ramp_mhz_per_us = upward ? -0.2 : 0.2;
+    // Drift 10 MHz over 40 us
+    ramp_mhz_per_us = upward ? -0.25 : 0.25;
     drift_rate = ramp_mhz_per_us * 1e3;
-    #100000;
+    #40000;
     drift_rate = 0.0;
-    wait_centred(60000.0, centred);
+    wait_centred(250000.0, centred);
     tracked_span(8, low, high);
     moved = TRK - start_code;
     wrong_steps = upward ? trk_steps_down : trk_steps_up;
     read_reg(1, status);
     read_reg(10, code_read);
+
+    // The dead band leaves 3 to 5 codes of 2.5 MHz for 10 MHz
     expect_that(centred && low >= 7 && high <= 8, $sformatf("tracked code %0d to %0d after the drift", low, high));
-    if (upward) expect_that(moved >= 15 && moved <= 25, $sformatf("TRK rose %0d codes for a 20 MHz fall", moved));
-    else        expect_that(moved <= -15 && moved >= -25, $sformatf("TRK fell %0d codes for a 20 MHz rise", -moved));
+    if (upward) expect_that(moved >= 3 && moved <= 5, $sformatf("TRK rose %0d codes for a 10 MHz fall", moved));
+    else        expect_that(moved <= -3 && moved >= -5, $sformatf("TRK fell %0d codes for a 10 MHz rise", -moved));
     expect_that(trk_jumps == 0, $sformatf("TRK jumped %0d times", trk_jumps));
-    expect_that(wrong_steps <= 2, $sformatf("%0d steps the wrong way", wrong_steps));
+    expect_that(wrong_steps == 0, $sformatf("%0d steps the wrong way", wrong_steps));
+    expect_that(shortest_step_gap >= TRK_WINDOWS * WINDOW * T_REF - 0.01,
+                $sformatf("steps %0.2f us apart at TRKCFG %0d", shortest_step_gap / 1000.0, TRK_WINDOWS));
     expect_that(LOCK && lock_falls == 0 && !status[1], $sformatf("lock lost while tracking: LOCK %b, %0d falls, STATUS 0x%02h", LOCK, lock_falls, status));
     expect_that(!status[6], "TRK_LIMIT set inside the range");
     expect_that(code_read == TRK, $sformatf("TRK register %0d, pins %0d", code_read, TRK));
-    $display("  TRK %0d to %0d, %0d steps up, %0d down, tracked code %0d to %0d", start_code, TRK,
-             trk_steps_up, trk_steps_down, low, high);
+    $display("  TRK %0d to %0d, %0d steps up, %0d down, at least %0.2f us apart, tracked code %0d to %0d", start_code, TRK,
+             trk_steps_up, trk_steps_down, shortest_step_gap / 1000.0, low, high);
     end_case();
   endtask
 
@@ -1115,15 +1126,15 @@ module midrune_tb;
     lock_centred(edge_code, locked);
     expect_that(locked, "no first lock");
     expect_that(TRK == edge_code, $sformatf("TRK %0d after the override was cleared, %0d written", TRK, edge_code));
-    write_reg(11, 2);
+    write_reg(11, TRK_WINDOWS);
 
     // Push the tracker against its end
-    push_to_limit(top ? -0.2 : 0.2, 80000.0, limited);
+    push_to_limit(top ? -0.15 : 0.15, 200000.0, limited);
     expect_that(limited, "TRK_LIMIT not set");
     expect_that(TRK == end_code, $sformatf("TRK_LIMIT set at TRK %0d", TRK));
 
     // Keep drifting a little, then hold
-    drift_rate = (top ? -0.2 : 0.2) * 1e3;
+    drift_rate = (top ? -0.15 : 0.15) * 1e3;
     #5000;
     drift_rate = 0.0;
     changes = trk_steps_up + trk_steps_down + trk_jumps;
@@ -1153,10 +1164,10 @@ module midrune_tb;
 
     if (top) begin
       // Set TRK_LIMIT, then rerun the search through a tracked code of 15
-      write_reg(11, 1);
-      push_to_limit(-0.5, 40000.0, limited);
+      write_reg(11, TRK_WINDOWS);
+      push_to_limit(-0.15, 200000.0, limited);
       expect_that(limited, "TRK_LIMIT not set before the search");
-      drift_hz = drift_hz - 50e6;
+      drift_hz = drift_hz - 40e6;
       wait_state(PRECHARGE, 20000.0, reached);
     end else begin
       // Restart the sequence through EN
@@ -1173,7 +1184,8 @@ module midrune_tb;
                 $sformatf("TRK returned %0.1f ns after PRECHARGE began", trk_changed - entered));
     jumped = trk_changed;
     read_reg(1, status);
-    expect_that(!status[6], "TRK_LIMIT not cleared by the search");
+    if (top) expect_that(status[6] && status[1], $sformatf("STATUS 0x%02h as the search started, TRK_LIMIT and LOL expected", status[7:0]));
+    else     expect_that(!status[6], "TRK_LIMIT set without reaching an end");
 
     // No count before the hold ends
     wait_state(SEARCH, 4000.0, reached);
@@ -1189,6 +1201,18 @@ module midrune_tb;
     expect_that(locked, "no lock after the search");
     if (locked) check_locked("relocked");
     expect_that(TRK == TRK_MID, $sformatf("TRK %0d after the search", TRK));
+
+    // TRK_LIMIT outlives the search and the new lock, and only its own bit clears it
+    if (top) begin
+      read_reg(1, status);
+      expect_that(status[6], "TRK_LIMIT lost by the new lock");
+      write_reg(1, 8'h02);
+      read_reg(1, status);
+      expect_that(status[6] && !status[1], $sformatf("STATUS 0x%02h after clearing LOL", status[7:0]));
+      write_reg(1, 8'h40);
+      read_reg(1, status);
+      expect_that(!status[6], "TRK_LIMIT not cleared by a STATUS write of bit 6");
+    end
     $display("  bypass %0.2f us from the jump, count %0.1f ns after it opened, band %0d", (bypass_fell - jumped) / 1000.0,
              first_count - bypass_fell, BANK);
     end_case();
@@ -1201,10 +1225,10 @@ module midrune_tb;
     begin_case("standby_during_tracker_count");
     lock_centred(TRK_MID, locked);
     expect_that(locked, "no first lock");
-    write_reg(11, 6);
+    write_reg(11, TRK_WINDOWS);
 
     // Enter standby three windows into a count above the centre
-    drift_hz = -10e6;
+    drift_hz = -6e6;
     start = $realtime;
     while (dut.track.streak < 3 && $realtime - start < 20000.0) @(posedge REF);
     streak_at_entry = dut.track.streak;
@@ -1217,7 +1241,7 @@ module midrune_tb;
     expect_that(!TRK_BYPASS, "bypass closed in standby");
 
     // Drift further while asleep
-    drift_hz = -25e6;
+    drift_hz = -12e6;
     moved_in_standby = 1'b0;
     repeat (300) begin
       @(posedge REF);
@@ -1226,7 +1250,7 @@ module midrune_tb;
     end
     expect_that(!moved_in_standby, "TRK moved or the bypass closed in standby");
 
-    // Wake, relock, then re-centre
+    // Wake, relock, then re-centre with a count started afresh
     @(posedge REF);
     #2.2;
     STANDBY = 1'b0;
@@ -1236,16 +1260,18 @@ module midrune_tb;
     wait_lock(10000.0, locked);
     expect_that(locked, "no lock after wake");
     start = $realtime;
-    while (TRK == held && $realtime - start < 20000.0) @(posedge REF);
+    while (TRK == held && $realtime - start < 100000.0) @(posedge REF);
     first_step = $realtime;
-    expect_that(first_step - start >= 6 * WINDOW * T_REF,
-                $sformatf("first step %0.2f us after LOCK, before six new windows", (first_step - start) / 1000.0));
-    wait_centred(150000.0, centred);
+    expect_that(first_step - start >= TRK_WINDOWS * WINDOW * T_REF,
+                $sformatf("first step %0.2f us after LOCK, before %0d new windows", (first_step - start) / 1000.0, TRK_WINDOWS));
+    wait_centred(300000.0, centred);
     tracked_span(4, low, high);
     moved = TRK - held;
+
+    // The dead band leaves 4 to 6 codes of 2.5 MHz for 12 MHz
     expect_that(centred, $sformatf("tracked code %0d to %0d, not re-centred", low, high));
-    expect_that(moved >= 18 && moved <= 32, $sformatf("TRK rose %0d codes for 25 MHz", moved));
-    expect_that(trk_jumps == 0 && trk_steps_down <= 2, "TRK did not step up alone");
+    expect_that(moved >= 4 && moved <= 6, $sformatf("TRK rose %0d codes for 12 MHz", moved));
+    expect_that(trk_jumps == 0 && trk_steps_down == 0, "TRK did not step up alone");
     $display("  count %0d at standby, first step %0.2f us after LOCK, TRK %0d to %0d", streak_at_entry,
              (first_step - start) / 1000.0, held, TRK);
     end_case();
@@ -1254,95 +1280,148 @@ module midrune_tb;
   task automatic case_standby_during_hold();
     bit      locked, reached, moved_in_standby, centred;
     int      code_read;
-    realtime start;
+    realtime start, fell;
     begin_case("standby_during_bypass_hold");
     lock_centred(TRK_MID, locked);
     expect_that(locked, "no first lock");
-    write_reg(11, 4);
+    write_reg(11, TRK_WINDOWS);
 
     // Jump by an override, then sleep 100 cycles into the hold
-    write_reg(10, 70);
+    write_reg(10, 66);
     read_reg(10, code_read);
     expect_that(TRK == TRK_MID && code_read == TRK_MID, $sformatf("TRK %0d, register %0d before TRK_OVR", TRK, code_read));
-    bypass_high_total = 0;
     write_reg(0, 8'h51);
     wait_cycles(100);
-    expect_that(TRK == 70 && TRK_BYPASS, "no override jump");
+    expect_that(TRK == 66 && TRK_BYPASS, "no override jump");
     STANDBY = 1'b1;
     wait_state(IN_STANDBY, 100.0, reached);
     wait_cycles(2);
-    expect_that(reached && !TRK_BYPASS && TRK == 70, "bypass still closed in standby");
+    expect_that(reached && !TRK_BYPASS && TRK == 66, "bypass still closed in standby");
     moved_in_standby = 1'b0;
     repeat (100) begin
       @(posedge REF);
       #0.1;
-      if (TRK != 70 || TRK_BYPASS) moved_in_standby = 1'b1;
+      if (TRK != 66 || TRK_BYPASS) moved_in_standby = 1'b1;
     end
     expect_that(!moved_in_standby, "TRK moved or the bypass closed in standby");
 
-    // The rest of the hold follows the wake
+    // The whole hold runs again from the wake
     @(posedge REF);
     #3.1;
     STANDBY = 1'b0;
+    fell = $realtime;
     wait_state(WAKE, 100.0, reached);
     wait_cycles(2);
-    expect_that(TRK_BYPASS, "hold did not resume at wake");
+    expect_that(TRK_BYPASS, "hold did not restart at wake");
+    expect_that(bypass_rose > fell && bypass_rose - fell < 6 * T_REF,
+                $sformatf("bypass closed %0.1f ns after STANDBY fell", bypass_rose - fell));
     start = $realtime;
     while (TRK_BYPASS && $realtime - start < 4000.0) @(posedge REF);
     #0.1;
-    expect_that(near(bypass_high_total, HOLD_CYCLES * T_REF, 0.01),
-                $sformatf("bypass closed %0.1f ns in all around standby", bypass_high_total));
+    expect_that(near(bypass_fell - bypass_rose, HOLD_CYCLES * T_REF, 0.01),
+                $sformatf("bypass closed %0.1f ns after wake", bypass_fell - bypass_rose));
     wait_lock(10000.0, locked);
     expect_that(locked, "no lock after the first wake");
 
     // An override written in standby waits for the wake
     STANDBY = 1'b1;
     wait_state(IN_STANDBY, 100.0, reached);
-    write_reg(10, 60);
+    write_reg(10, 62);
     wait_cycles(50);
     read_reg(10, code_read);
-    expect_that(TRK == 70 && code_read == 70 && !TRK_BYPASS, $sformatf("TRK %0d in standby after a write of 60", TRK));
+    expect_that(TRK == 66 && code_read == 66 && !TRK_BYPASS, $sformatf("TRK %0d in standby after a write of 62", TRK));
     @(posedge REF);
     #1.3;
     STANDBY = 1'b0;
     wait_state(WAKE, 100.0, reached);
     wait_cycles(2);
-    expect_that(TRK == 60 && TRK_BYPASS, $sformatf("TRK %0d, bypass %b after wake", TRK, TRK_BYPASS));
+    expect_that(TRK == 62 && TRK_BYPASS, $sformatf("TRK %0d, bypass %b after wake", TRK, TRK_BYPASS));
     wait_cycles(HOLD_CYCLES + 4);
     expect_that(near(bypass_fell - trk_changed, HOLD_CYCLES * T_REF, 0.01),
                 $sformatf("bypass held %0.1f ns after the deferred jump", bypass_fell - trk_changed));
     wait_lock(10000.0, locked);
     expect_that(locked, "no lock after the second wake");
 
-    // Back to tracking
+    // Back to tracking, one or two steps up from 5 MHz above the centre
+    clear_trk_counts();
     write_reg(0, 8'h11);
-    wait_centred(60000.0, centred);
-    expect_that(centred && TRK >= 60 && TRK <= 67, $sformatf("TRK %0d after tracking resumed", TRK));
+    wait_centred(150000.0, centred);
+    expect_that(centred && TRK >= 63 && TRK <= 65, $sformatf("TRK %0d after tracking resumed", TRK));
+    expect_that(trk_jumps == 0 && trk_steps_down == 0, "TRK did not step up alone");
+    end_case();
+  endtask
+
+  // Standby in the reset's hold, on the path that reruns the search at wake
+  task automatic case_standby_during_reset_hold();
+    bit      locked, reached;
+    int      status;
+    realtime fell, first_count;
+    begin_case("standby_during_reset_hold");
+    restart(TT);
+    wait_state(PRECHARGE, 2000.0, reached);
+    wait_cycles(140);
+    expect_that(reached && TRK_BYPASS && state_now() == PRECHARGE, "reset hold over before standby");
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(2);
+    read_reg(1, status);
+    expect_that(reached && !TRK_BYPASS, "bypass still closed in standby");
+    expect_that(!status[3], "CAL_DONE set before any search");
+    wait_cycles(100);
+
+    // Wake into bias, and count only once a whole new hold has run
+    @(posedge REF);
+    #4.4;
+    STANDBY = 1'b0;
+    fell = $realtime;
+    wait_state(BIAS, 100.0, reached);
+    expect_that(reached, "wake did not restart from bias");
+    wait_state(SEARCH, 6000.0, reached);
+    expect_that(reached, "no search after wake");
+    first_count = count_started;
+    expect_that(!TRK_BYPASS, $sformatf("search began %0.1f ns after wake, with the bypass closed", $realtime - fell));
+    expect_that(bypass_rose > fell && bypass_rose - fell < 6 * T_REF,
+                $sformatf("bypass closed %0.1f ns after STANDBY fell", bypass_rose - fell));
+    expect_that(near(bypass_fell - bypass_rose, HOLD_CYCLES * T_REF, 0.01),
+                $sformatf("bypass closed %0.1f ns after wake", bypass_fell - bypass_rose));
+    expect_that(first_count > bypass_fell, $sformatf("count began %0.1f ns after the bypass opened",
+                first_count - bypass_fell));
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock after the search");
+    if (locked) check_locked("");
+    $display("  bypass closed %0.1f ns after STANDBY fell for %0.2f us, count %0.1f ns after it opened", bypass_rose - fell,
+             (bypass_fell - bypass_rose) / 1000.0, first_count - bypass_fell);
     end_case();
   endtask
 
   task automatic case_override_during_tracking();
-    bit      locked, centred;
+    bit      locked, centred, counted;
     int      low, high, code_read, control;
     realtime jumped;
     begin_case("override_during_tracking");
     lock_centred(TRK_MID, locked);
     expect_that(locked, "no first lock");
-    write_reg(11, 2);
+    write_reg(11, TRK_WINDOWS);
 
-    // Jump up six codes, so VCTRL falls below the centre
-    write_reg(10, 70);
+    // Jump up three codes, so VCTRL falls below the centre
+    write_reg(10, 67);
     write_reg(0, 8'h51);
     wait_cycles(1);
-    expect_that(TRK == 70 && TRK_BYPASS, $sformatf("TRK %0d, bypass %b after the override", TRK, TRK_BYPASS));
+    expect_that(TRK == 67 && TRK_BYPASS, $sformatf("TRK %0d, bypass %b after the override", TRK, TRK_BYPASS));
     jumped = trk_changed;
     expect_that(jumped - write_edge <= 2 * T_REF, $sformatf("TRK followed %0.1f ns after the write", jumped - write_edge));
 
-    // The tracker stays idle while TRK_OVR is set
-    wait_cycles(16 * WINDOW);
+    // The tracker counts no window while TRK_OVR is set
+    counted = 1'b0;
+    repeat (16 * WINDOW) begin
+      @(posedge REF);
+      #0.1;
+      if (dut.track.streak != 0) counted = 1'b1;
+    end
     tracked_span(4, low, high);
+    expect_that(!counted, "tracker counted windows with TRK_OVR set");
     expect_that(high <= 7, $sformatf("tracked code %0d to %0d, not below the centre", low, high));
-    expect_that(TRK == 70, $sformatf("TRK %0d with TRK_OVR set", TRK));
+    expect_that(TRK == 67, $sformatf("TRK %0d with TRK_OVR set", TRK));
     expect_that(near(bypass_fell - jumped, HOLD_CYCLES * T_REF, 0.01),
                 $sformatf("bypass held %0.1f ns after the jump", bypass_fell - jumped));
 
@@ -1351,26 +1430,26 @@ module midrune_tb;
     wait_cycles(1);
     expect_that(TRK == 66 && TRK_BYPASS, $sformatf("TRK %0d after a write of 66", TRK));
     wait_cycles(100);
-    write_reg(10, 58);
+    write_reg(10, 62);
     wait_cycles(1);
     jumped = trk_changed;
-    expect_that(TRK == 58 && TRK_BYPASS, $sformatf("TRK %0d after a write of 58", TRK));
+    expect_that(TRK == 62 && TRK_BYPASS, $sformatf("TRK %0d after a write of 62", TRK));
     wait_cycles(HOLD_CYCLES + 4);
     expect_that(near(bypass_fell - jumped, HOLD_CYCLES * T_REF, 0.01),
                 $sformatf("bypass held %0.1f ns after the last jump", bypass_fell - jumped));
     wait_cycles(10 * WINDOW);
     read_reg(10, code_read);
     read_reg(0, control);
-    expect_that(TRK == 58 && code_read == 58 && control == 8'h51, $sformatf("TRK %0d, register %0d, CTRL 0x%02h", TRK, code_read, control));
+    expect_that(TRK == 62 && code_read == 62 && control == 8'h51, $sformatf("TRK %0d, register %0d, CTRL 0x%02h", TRK, code_read, control));
 
     // Clearing TRK_OVR keeps the code, and tracking goes on from it
     clear_trk_counts();
     write_reg(0, 8'h11);
     wait_cycles(2);
-    expect_that(TRK == 58 && !TRK_BYPASS, $sformatf("TRK %0d, bypass %b as TRK_OVR was cleared", TRK, TRK_BYPASS));
-    wait_centred(60000.0, centred);
+    expect_that(TRK == 62 && !TRK_BYPASS, $sformatf("TRK %0d, bypass %b as TRK_OVR was cleared", TRK, TRK_BYPASS));
+    wait_centred(150000.0, centred);
     expect_that(centred, "tracker did not re-centre");
-    expect_that(trk_jumps == 0 && trk_steps_up >= 3 && TRK >= 60 && TRK <= 66,
+    expect_that(trk_jumps == 0 && trk_steps_up >= 1 && TRK >= 63 && TRK <= 65,
                 $sformatf("TRK %0d after %0d steps up, %0d jumps", TRK, trk_steps_up, trk_jumps));
     expect_that(LOCK && lock_falls == 0, "lock lost");
     end_case();
@@ -1398,7 +1477,7 @@ module midrune_tb;
       end
       TRACK_ABOVE, TRACK_BELOW: begin
         lock_centred(TRK_MID, locked);
-        write_reg(11, 40);
+        write_reg(11, TRK_WINDOWS);
         drift_hz = situation == TRACK_ABOVE ? -10e6 : 10e6;
         start = $realtime;
         while (!(dut.track.streak >= 2 && dut.track.streak_above == (situation == TRACK_ABOVE))
@@ -1407,15 +1486,15 @@ module midrune_tb;
       end
       TRACK_HOLD: begin
         lock_centred(TRK_MID, locked);
-        write_reg(10, 90);
+        write_reg(10, 70);
         write_reg(0, 8'h51);
         wait_cycles(60);
-        reached = locked && TRK_BYPASS && TRK == 90;
+        reached = locked && TRK_BYPASS && TRK == 70;
       end
       default: begin
         lock_centred(127, locked);
-        write_reg(11, 1);
-        push_to_limit(-0.5, 40000.0, limited);
+        write_reg(11, TRK_WINDOWS);
+        push_to_limit(-0.15, 200000.0, limited);
         reached = locked && limited;
       end
     endcase
@@ -1465,10 +1544,11 @@ module midrune_tb;
     expect_that(code_read == 64 && windows == 128 && control == 8'h11 && !status[6],
                 $sformatf("after reset TRK %0d, TRKCFG %0d, CTRL 0x%02h, STATUS 0x%02h", code_read, windows, control, status));
 
-    // Read-back
-    write_reg(11, 8'h05);
+    // Read-back, TRKCFG at both ends of its range
+    write_reg(11, 8'd96);
     read_reg(11, windows);
-    expect_that(windows == 5, $sformatf("TRKCFG read %0d after a write of 5", windows));
+    read_reg(1, status);
+    expect_that(windows == 96 && !status[5], $sformatf("TRKCFG read %0d, STATUS 0x%02h after a write of 96", windows, status[7:0]));
     write_reg(11, 8'hFF);
     read_reg(11, windows);
     expect_that(windows == 255, $sformatf("TRKCFG read %0d after a write of 255", windows));
@@ -1493,6 +1573,11 @@ module midrune_tb;
     read_reg(11, windows);
     expect_that(status[5] && windows == 255, "TRKCFG write of 0 was taken");
     write_reg(1, 8'h20);
+    write_reg(11, 8'd95);
+    read_reg(1, status);
+    read_reg(11, windows);
+    expect_that(status[5] && windows == 255, $sformatf("TRKCFG read %0d, STATUS 0x%02h after a write of 95", windows, status[7:0]));
+    write_reg(1, 8'h20);
     write_reg(0, 8'hD1);
     read_reg(1, status);
     read_reg(0, control);
@@ -1506,9 +1591,9 @@ module midrune_tb;
     drift_hz = -(127 - TRK_MID) * TRK_HZ_PER_CODE;
     wait_lock(45000.0, locked);
     expect_that(locked && TRK == 127, "no lock with TRK at 127");
-    write_reg(11, 1);
+    write_reg(11, TRK_WINDOWS);
     write_reg(0, 8'h11);
-    push_to_limit(-0.5, 40000.0, limited);
+    push_to_limit(-0.15, 200000.0, limited);
     expect_that(limited, "TRK_LIMIT not set");
 
     // Stop the tracker so that the flag is not set again
@@ -1560,6 +1645,7 @@ module midrune_tb;
       case_standby_during_search();
       case_standby_during_count();
       case_standby_during_hold();
+      case_standby_during_reset_hold();
     end
     if (selected("register")) begin
       case_writes_during_search();

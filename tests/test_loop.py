@@ -258,9 +258,10 @@ def bit_names(concatenation, sizes):
     """Node names of a Verilog concatenation, MSB first, as the bench spells them."""
     names = []
     for word in (word.strip() for word in concatenation.split(",")):
-        part = re.fullmatch(r"(\w+)\s*\[(\d+):(\d+)\]", word)
+        part = re.fullmatch(r"(\w+)\s*\[(\d+)(?::(\d+))?\]", word)
         if part:
-            signal, msb, lsb = part.group(1), int(part.group(2)), int(part.group(3))
+            signal, msb = part.group(1), int(part.group(2))
+            lsb = int(part.group(3)) if part.group(3) else msb
             assert lsb <= msb < sizes[signal], word
             names += [f"{signal.lower()}{k}" for k in range(msb, lsb - 1, -1)]
             continue
@@ -292,7 +293,8 @@ def test_cosim_bit_positions():
     def bit(names, name):
         return len(names) - 1 - names.index(name)
     assert (bit(inputs, "ref"), bit(inputs, "reg_addr0"), bit(inputs, "reg_we"), bit(inputs, "div")) == (17, 11, 2, 0)
-    assert (bit(outputs, "reg_rdata2"), bit(outputs, "lock"), bit(outputs, "bank0"), bit(outputs, "dac0")) == (31, 28, 23, 19)
+    assert (bit(outputs, "reg_rdata6"), bit(outputs, "reg_rdata1"), bit(outputs, "lock")) == (31, 29, 28)
+    assert (bit(outputs, "bank0"), bit(outputs, "dac0")) == (23, 19)
     assert (bit(outputs, "icp2"), bit(outputs, "cp_hiz"), bit(outputs, "bias_en")) == (16, 12, 8)
     assert (bit(outputs, "trk6"), bit(outputs, "trk0"), bit(outputs, "trk_bypass")) == (7, 1, 0)
 

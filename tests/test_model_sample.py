@@ -54,5 +54,7 @@ def test_tracking_rows(result):
     assert 0 <= result["temp_tap_min"] <= result["temp_tap_max"] <= 15
     assert 0 <= result["temp_trk_min"] < 64 < result["temp_trk_max"] <= 127
     assert result["temp_trk_limit"] == int(result["temp_trk_min"] == 0 or result["temp_trk_max"] == 127)
-    assert result["temp_vctrl_min_v"] <= 0.65 + 1e-9 and result["temp_vctrl_max_v"] >= 1.1 - 1e-9
+    assert result["temp_tap_cal_min"] <= result["temp_tap_min"] <= result["temp_tap_max"] <= result["temp_tap_cal_max"]
+    assert result["temp_centred"] == 1 and result["temp_centre_us"] > 0
+    assert 0.65 < result["temp_vctrl_min_v"] <= result["temp_vctrl_max_v"] < 1.1
     assert 0 < result["temp_tracking_ps"] < result["track_step_ps"] < result["track_step_bypass_ps"]

@@ -155,23 +155,26 @@ def test_ramps_follow_their_legs():
 
 
 def two_cases(order):
-    plant = tank(slope=-50e3)
+    # a tracking curve too weak to centre either case, so each is judged over its whole run
+    plant = tank(slope=-50e3, hz_per_code=0.01e6)
     cases = [(40.0, 0.71, -40.0), (40.0, 1.01, 125.0)]
     return temperature.tracked(plant, (0.71, 1.01), cases=cases if order else cases[::-1], slew=1e5)
 
 
 @pytest.mark.parametrize("order", [True, False])
 def test_sweep_takes_each_worst_from_its_own_case(order):
-    print("calibrations at 0.71 and 1.01 V: the lowest tap and code come from the first, the highest from the second")
+    print("calibrations at 0.71 and 1.01 V, never centred: the lowest tap and code come from the first, "
+          "the highest from the second")
     result = two_cases(order)
-    assert (result["tap_min"], result["tap_max"]) == (5, 11)
+    assert (result["tap_min"], result["tap_max"]) == (4, 11)
+    assert (result["tap_cal_min"], result["tap_cal_max"]) == (4, 11)
     assert result["lowest"] == (40.0, 0.71, -40.0)
     assert result["highest"] == (40.0, 1.01, 125.0)
     low = result["each"]["trk_min"][result["cases"].index((40.0, 0.71, -40.0))]
     high = result["each"]["trk_max"][result["cases"].index((40.0, 1.01, 125.0))]
     assert (result["trk_min"], result["trk_max"]) == (low, high)
     assert low < 64 < high
-    assert not result["limit"]
+    assert not result["centred"]
 
 
 def test_sweep_covers_every_calibration():
@@ -270,3 +273,26 @@ def test_garbled_step_record_fails(time, fraction):
     print(f"step record {time}, {fraction} must raise")
     with pytest.raises(tracker.TrackerError):
         tracker.Step(time, fraction, 50e-6)
+
+
+@pytest.mark.parametrize("v_cal, calibration, held", [(1.093, (11, 12), (7, 8)), (0.613, (3, 4), (7, 8))])
+def test_held_taps_start_once_the_tracker_has_centred(v_cal, calibration, held):
+    print(f"calibrated at {v_cal} V with no drift: taps {calibration} at calibration, {held} once centred")
+    plant = tank(slope=0.0)
+    run = ramp_run(plant, 27.0, 67.0, v_cal=v_cal)
+    assert (int(run["tap_cal_min"][0]), int(run["tap_cal_max"][0])) == (min(calibration[0], held[0]),
+                                                                          max(calibration[1], held[1]))
+    assert (int(run["tap_min"][0]), int(run["tap_max"][0])) == held
+    assert bool(run["centred"][0])
+
+    # 0.24 V at 100 MHz/V is 24 codes of 1 MHz, one step every 128 windows
+    steps = abs(v_cal - 0.85) * 100
+    assert run["centre_time"][0] == pytest.approx(math.ceil(steps - 1) * 128 * PERIOD, rel=0.1)
+
+
+def test_a_case_that_never_centres_is_judged_whole():
+    print("a tracking curve of 0.1 MHz a code cannot bring 1.09 V back, so calibration counts")
+    plant = tank(slope=0.0, hz_per_code=0.1e6)
+    run = ramp_run(plant, 27.0, 67.0, v_cal=1.09)
+    assert not bool(run["centred"][0])
+    assert int(run["tap_max"][0]) == int(run["tap_cal_max"][0]) == 12

@@ -10,9 +10,11 @@ REF 125 MHz ──> pfd ──UP/DN──> cp ──> lpf ──VCTRL──> vco
                  │ DIV 125 MHz         │   └──> dac (string, tap switch, comparator) ──CMP──> logic
                  │                     │                          v
                div8 <── cml2cmos <── cml_div2_2g <── cml_div2_4g <┘
-TRK[6:0], TRK_BYPASS ──> trk_dac (string, tap tree, slow RC) ──VTRK──> vco_core (tracking varactor)
+logic ──TRK[6:0], TRK_BYPASS──> trk_dac (string, tap tree, slow RC) ──VTRK──> vco_core (tracking varactor)
 bias: a pnp reference feeds vco_source; a beta multiplier feeds both CML dividers, cml2cmos, cp, the dac comparator and outbuf
 ```
+
+In lock the logic's drift tracker keeps VCTRL between DAC taps 7 and 8 as the temperature changes. When the tracked DAC code has stayed on one side of that pair for TRKCFG lock windows (128 windows of 64 REF cycles after reset), it moves TRK by one code, and trk_dac's slow RC turns the step into a frequency ramp that the loop follows. The datasheet gives the registers and the timing.
 
 | Folder | Contents |
 |---|---|

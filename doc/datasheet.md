@@ -19,8 +19,8 @@ Midrune multiplies a 125 MHz reference by 32 to a 4.000 GHz differential CML clo
 | VCO_EN | in | oscillator, dividers and output buffer on |
 | DIV_RSTN | in | synchronous reset of div8, released on a REF edge |
 | BIAS_EN | in | bias generator on |
-| TRK0 to TRK6 | in | tracking code, VTRK = VDD x code / 128 onto the tracking varactor through a filter of about 43 us (32 us at ff_cold); held in standby |
-| TRK_BYPASS | in | high shorts the tracking filter, so VTRK follows a jump of the code |
+| TRK0 to TRK6 | in | tracking code, VTRK = VDD x code / 128 onto the tracking varactor through a filter of 52.8 us at tt, 68.2 us at ss_hot and 40.8 us at ff_cold (63% time of one code, model bench, schematic); held in standby |
+| TRK_BYPASS | in | high shorts the tracking filter, so VTRK follows a jump of the code (a 64-code jump settles within one code in 279 to 861 ns at the three corners) |
 | CMP | out | high when VCTRL is above the selected tap |
 | DIV | out | divided clock, 125 MHz in lock |
 | VCTRL | out | control voltage, for test only |
@@ -40,12 +40,12 @@ LOCK is set after the number of exact 64-cycle windows in LOCKCFG (falling DIV e
 
 ### Registers
 
-Registers are written on the rising REF edge with REG_WE high. A write to a reserved address (10 to 15), or of a value with a reserved bit set or out of range, changes nothing and sets REG_ERR.
+Registers are written on the rising REF edge with REG_WE high. A write to a reserved address (12 to 15), or of a value with a reserved bit set or out of range, changes nothing and sets REG_ERR.
 
 | Address | Name | Bits | Reset | Description |
 |---|---|---|---|---|
-| 0 | CTRL | 0 EN, 1 STANDBY, 2 BANK_OVR, 3 DAC_OVR, 4 TRACK_EN, 5 ICP_OVR | 0x11 | EN starts the sequence. The override bits take BANK, DAC and ICP as written instead of the search, tracking and gain calibration |
-| 1 | STATUS | 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 CAL_DONE, 4 IN_STANDBY, 5 REG_ERR | 0x00 | LOL and REG_ERR are sticky and cleared by writing 1 |
+| 0 | CTRL | 0 EN, 1 STANDBY, 2 BANK_OVR, 3 DAC_OVR, 4 TRACK_EN, 5 ICP_OVR, 6 TRK_OVR | 0x11 | EN starts the sequence. The override bits take BANK, DAC, ICP and TRK as written instead of the search, tracking, gain calibration and drift tracker. When TRK_OVR is cleared, TRK keeps its value and the tracker goes on from there |
+| 1 | STATUS | 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 CAL_DONE, 4 IN_STANDBY, 5 REG_ERR, 6 TRK_LIMIT | 0x00 | LOL, REG_ERR and TRK_LIMIT are sticky and cleared by writing 1 to their bit. TRK_LIMIT is set when a tracker step would pass code 0 or 127, and it outlasts the search that a tracked code of 0 or 15 starts |
 | 2 | BANK | 3:0 | 8 | bank code in use, or the override |
 | 3 | DAC | 3:0 | 8 | tracked DAC code, or the override |
 | 4 | ICP | 2:0 | 4 | pump code in use, or the override |
@@ -53,8 +53,25 @@ Registers are written on the rising REF edge with REG_WE high. A write to a rese
 | 6 | LOCKCFG | 3:0, 1 to 15 | 4 | exact windows to LOCK |
 | 7, 8 | COUNT | 7:0 and 11:8 | 0 | last count of the search or the gain calibration. Read address 7 first with REG_RE high, and address 8 then returns bits 11:8 of the same count |
 | 9 | STATE | 3:0 | 0 | sequencer state (0 off, 1 bias, 2 precharge, 3 search, 4 gain, 5 preset, 6 acquire and lock, 7 fail, 8 entering standby, 9 standby, 10 wake) |
+| 10 | TRK | 6:0 | 64 | tracking code in use, or the override |
+| 11 | TRKCFG | 7:0, 96 to 255 | 128 | lock windows on one side of taps 7 and 8 before TRK steps one code. A write of 0 to 95 is not taken and sets REG_ERR |
 
-The tank drifts by -501 to -763 kHz/K over the corners with the extracted core (model bench, sign-off run named under Performance), against -480 to -790 kHz/K with the schematic core (sign-off runs of commits 4605fe6 and d16a4bd). The model assumes that the temperature changes by at most 10 K/ms in lock. The drift is not compensated, so a part calibrated at one end of -40 to 125 C can run its tracked DAC code to 0 or 15 at the other end. That raises LOL and reruns the search. Between 30 and 65% of the drift comes from the rise of the reference current with temperature, and the rest from the tank. No fixed compensation holds every process corner, even in bounds built with ideal stand-ins (note on temperature in lock), so this stays pending.
+### Drift tracking
+
+In lock the drift tracker keeps VCTRL between DAC taps 7 and 8 while the temperature changes. Over each 64-cycle lock window the logic notes the pair of taps between which the tracked DAC code dithers. A window is above when the lower code of the pair is 8 or more, and below when the upper code is 7 or less. After TRKCFG consecutive windows on one side, TRK moves by one code (up after windows above, because a higher code raises the frequency). The count restarts after a step, a centred window, a change of side, and whenever tracking pauses. TRKCFG must be at least 96, because faster steps would pile up behind trk_dac's RC and overshoot the dead band.
+
+| Tracking timing | Value |
+|---|---|
+| Window | 64 REF cycles (512 ns) |
+| Step | one code after TRKCFG windows on one side: 49.2 us at 96, 65.5 us at the reset value, 130.6 us at 255 |
+| Active | in lock, with TRACK_EN set, TRK_OVR clear and no bypass hold running. The count restarts after standby |
+| Bypass hold | TRK_BYPASS high for 250 REF cycles (2 us) after reset, a search start that moves TRK, and an override that moves it. An override written in standby or during a count waits for the wake or the count's end |
+| Standby | TRK held, bypass open. A hold cut short by standby restarts in full at wake, with TRK_BYPASS rising on the fourth REF edge after STANDBY falls |
+| Search and gain counts | the precharge before them lasts at least 40 cycles and until the hold has ended. With BANK_OVR and ICP_OVR both set it lasts 40 cycles |
+| Search start | TRK returns to 64 (it keeps its value with TRK_OVR set, and when BANK_OVR skips the search). TRK_LIMIT is kept |
+| End of range | no step past 0 or 127, TRK_LIMIT set, lock kept while the tracked DAC code stays inside 1 to 14 |
+
+The tank drifts by -73 to -292 kHz/K over the segments from -40 to 40 C and 40 to 125 C at the three corners, 23 to 44 MHz over the range (osc and model benches, extracted core). The model sweeps the temperature at 10 K/ms from a calibration at any temperature and any lock point the search can leave, to both ends and back. Once the tracker has centred VCTRL (within 1.4 ms), the tracked code stays in taps 5 to 10 at every corner. A part calibrated with VCTRL at the edge of its lock range starts at taps 2 to 14, inside the lock rule's 1 to 14. One tracking step moves the phase by at most 0.53 ps. These figures are from development runs, and the results table gives those of the sign-off run.
 
 Before each gain count the DAC holds the new tap for 63 cycles. The model bench's transistor run of the tap steps (code 8 to 3 and 3 to 12) prints what is left of the step when the count starts (gain_tap_residue_mv) and the counts it adds (gain_tap_count_error), at every corner. In the sign-off run named under Performance these are 0.019, 0.40 and 0.0016 mV, and 0.00005, 0.0003 and 0.00007 counts, at tt, ss_hot and ff_cold, against a quarter count.
 

@@ -47,9 +47,10 @@ so its slope is `pfd_gain_small` near lock and `pfd_gain_large` for large steps.
 | Figure | Run |
 |---|---|
 | `relock_us` | STANDBY falls at 0, div8 is released at 384 ns and the PFD and pump at 388 ns, from ± the worst div8 release error and ± one DAC step in frequency (`lsb_hz`), until the error stays under 100 ps. Worst of the four signs and both gains |
-| `drift_relock_us` | the same with a frequency error of 40 K times `drift_hz_per_k` plus one DAC step |
-| `cold_start_us` | reset release (2 cycles), bias (64), precharge (40), four decisions of `search_window` cycles, band 0 counted when the search ends at code 0 (or when `band_code` is absent), two gain precharges of 40 and counts of 1024, the final precharge (40), release half a cycle later, then acquisition from the chosen band's error at tap 8 until four 64-cycle windows have counted exactly 64 falling DIV edges |
-| `temp_tap_min`, `temp_tap_max` | calibrated anywhere from −40 to 125 °C with VCTRL anywhere in `lock_vctrl` (or at the curve's own lock point), swept to both ends while locked. VCTRL moves so that f(V) + drift (T − T_cal) stays on target, and the tracked code dithers between the two taps around it |
+| `drift_relock_us` | the same with a frequency error of the worst 40 K segment of the drift curve plus one DAC step |
+| `cold_start_us` | reset release (2 cycles), bias (64), precharge (40, and until the tracking DAC's 250-cycle bypass hold from reset has ended, so 184), four decisions of `search_window` cycles, band 0 counted when the search ends at code 0 (or when `band_code` is absent), two gain precharges of 40 and counts of 1024, the final precharge (40), release half a cycle later, then acquisition from the chosen band's error at tap 8 until four 64-cycle windows have counted exactly 64 falling DIV edges |
+| `temp_tap_min`, `temp_tap_max` | calibrated at −40, −25, … 110 and 125 °C with VCTRL at either end of `lock_vctrl` and TRK at 64, then slewed at 10 K/ms to one end of the range, to the other and back, both first directions (48 cases). Window by window (64 REF cycles), VCTRL solves f(V) = f(V_cal) − [drift(T) − drift(T_cal)] − [g_T(c) − g_T(64)], with the drift curve, the tracking curves g at −40 and 125 °C interpolated in temperature, and VTRK's code c following TRK through trk_dac's measured step. The tracker steps TRK as the logic does. The taps are the lowest and highest of the dithering pair from the first window in which the tracker has brought VCTRL between taps 7 and 8 (the whole case when it never does). `temp_tap_cal_min` and `temp_tap_cal_max` include the calibration points, and `temp_centre_us` is the longest time to centre |
+| `track_step_ps` | one TRK step of the largest per-code change of the tracking curves, shaped by trk_dac's measured step, through the loop's error 1/(1 + L) with the half-period delay, at the lower and higher lock-point gain; `track_step_bypass_ps` is the same step over the bypass's settling time, for information |
 | `model_error_pct` | the loop bench's settling run less its settled offset (mean of the last 20 errors) against the model from the same first error and the measured frequency error, largest gap over the run as a share of 400 ps |
 
 The temperature sweep assumes the fastest slew of 10 K per millisecond. At that slew the loop lags by `temp_tracking_ps`, which is far below any bound, so the sweep is quasi-static.
@@ -71,17 +72,21 @@ The temperature sweep assumes the fastest slew of 10 K per millisecond. At that 
 | `bias_noise` | `white` (A²/Hz), `flicker_corner` (Hz), `push` (Hz/A) |
 | `osc_noise` | `pn_1mhz` (dBc/Hz at 1 MHz from 4 GHz), `flicker_corner` (Hz) |
 | `div8_release_error` | worst starting phase error after div8 release (s) |
-| `drift_hz_per_k` | drift at fixed code and VCTRL, negative when the tank slows as it warms |
+| `drift_curve` | `temperature` (−40, 40 and 125 °C) and `hz` of free runs at the lock band, TRK 64 and VCTRL between taps 7 and 8 |
+| `trk_curve_cold`, `trk_curve_hot` | `codes` (0, 32, 64, 96, 127) and `hz` at −40 and 125 °C, same band and VCTRL |
+| `trk_step`, `trk_tau` | `time` and `fraction` of VTRK's response to one code with the bypass open, and its 63% time |
+| `trk_bypass_settle`, `trk_bypass_hold` | a 64-code jump's settling with the bypass closed, and the logic's 2 µs hold |
 | `lsb_hz` | one DAC step in frequency at the lock point |
 | `search_window` | 256 or 512 |
 | `band_code` (optional) | the band the search leaves; band 0 adds a count to the cold start |
-| `lock_vctrl` (optional) | lowest and highest lock-point VCTRL the search can leave |
+| `lock_vctrl` | lowest and highest lock-point VCTRL the search can leave |
+| `vdd` | supply, which scales the DAC taps |
 
 `python3 -m model PARAMS.json` prints every figure as `name = value`.
 
 ## Sample at tt
 
-`tests/cases/model_params_tt.json` holds values typed from the tt schematic runs, with the pump and bias noise, the div8 release error and the drift assumed (its `note` key names each source). The model gives the following on it.
+`tests/cases/model_params_tt.json` holds values typed from the tt schematic runs, with the pump and bias noise, the div8 release error, the drift curve, the tracking curves and trk_dac's step assumed (its `note` key names each source). The model gives the following on it.
 
 | Figure | Chosen code (2, 235 µA) | Fixed code 4 (315 µA) |
 |---|---|---|
@@ -90,4 +95,4 @@ The temperature sweep assumes the fastest slew of 10 K per millisecond. At that 
 | Jitter, worst | 0.66 ps | 0.56 ps |
 | Relock | 1.39 µs | 1.22 µs |
 
-With the chosen code the drift relock is 1.46 µs and the cold start is 28.4 µs, against the 12 µs stretch row. Most of the cold start is the two 1024-cycle gain counts (16.4 µs). The temperature sweep reaches taps 0 and 15 (VCTRL 0.14 to 1.49 V), outside taps 1 to 14. Because the pump and bias noise are assumptions, the jitter split is not yet a design figure.
+With the chosen code the drift relock is 1.47 µs and the cold start is 30.2 µs, against the 12 µs stretch row. Most of the cold start is the two 1024-cycle gain counts (16.4 µs). With the tracker acting, the temperature sweep holds the tracked code in taps 6 to 9 once VCTRL is centred (4 to 12 with the calibration points), TRK travels from 2 to 119, and one step costs 0.32 ps. Because the pump and bias noise are assumptions, the jitter split is not yet a design figure.

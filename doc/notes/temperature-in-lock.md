@@ -27,4 +27,8 @@ Each attempt was judged by the model's own temperature sweep (`model.temperature
 
 The taps scale with VDD, and the room from the edge of the lock range to tap 1 or tap 14 is 0.14 to 0.20 V at the three corners. At the lowest gain near the window's ends, about 90 MHz/V, that is about 13 MHz over 165 K, so the residual drift must stay within roughly 80 kHz/K at every corner. With the terms tried, the drift left at ss_hot and at ff_cold differs by about 240 kHz/K, and attempts 2 and 3 show that no single term brings both inside. A fixed term also has a practical limit. 3.37 mV/K over the range moves the wells by 0.56 V, and the top section's well, which already sits at VDD, would have to rise 0.23 V above VDD at -40 C.
 
-What can meet the requirement is a compensation that is closed around the loop, so that it takes no notice of the process corner. In lock, the logic would move a slow actuator whenever the tracked DAC code leaves the middle taps, so that VCTRL is walked back to the middle. The actuator could be the varactor wells' level through a second DAC and a long RC, or a second varactor. It would also need a reference current with no temperature term, because the varactor's remaining swing is less than the drift. This changes the plan: it needs a new block and port, a logic state and a design review. It is not built. `temperature_in_lock` stays in `signoff/pending` with the figures of attempt 2 as its best, and the model bench still prints the as-built sweep (temp_tap_min, temp_tap_max).
+What can meet the requirement is a compensation that is closed around the loop, so that it takes no notice of the process corner. In lock, the logic would move a slow actuator whenever the tracked DAC code leaves the middle taps, so that VCTRL is walked back to the middle. The actuator could be the varactor wells' level through a second DAC and a long RC, or a second varactor. It would also need a reference current with no temperature term, because the varactor's remaining swing is less than the drift. This changed the plan: a steady reference, a varactor bias that follows its own threshold, a tracking varactor driven by trk_dac, and a tracker in the logic.
+
+## Tracking in lock
+
+The tracker is built (`rtl/midrune_track.sv`). In lock it watches the pair of taps between which the tracked DAC code dithers over each 64-cycle window, and after TRKCFG windows (reset 128, 65.5 us) on one side of taps 7 and 8 it moves TRK by one code toward the centre. The model follows the same rule window by window, with the drift measured at -40, 40 and 125 C, the tracking range at both temperature ends and trk_dac's step on transistors (note on the drift inside the range). In development runs of the model bench on the tracker's sources (extracted core), the sweep from every calibration holds the tracked code in taps 6 to 9 at tt and ff_cold and 5 to 10 at ss_hot once the tracker has centred VCTRL, against taps 3 to 12. TRK reaches code 0 or 127 at ss_hot and ff_cold, where the tracking range is short of its budget, and VCTRL then carries the rest. One tracking step costs 0.40, 0.53 and 0.38 ps of phase error at tt, ss_hot and ff_cold, against 2 ps.
