@@ -1,7 +1,8 @@
 """Results table of the README and the datasheet, from the folder of one whole sign-off run
 
 Reads each row of signoff/midrune.limits.toml, takes its figure from the bench's command.log at
-tt, ss_hot and ff_cold (the worst sample for a row with samples), and writes the table in place of
+tt, ss_hot and ff_cold (the worst sample for a row with samples, and the worse temperature end for
+a row run at -40 and 125 C), and writes the table in place of
 the one in README.md and doc/datasheet.md. The text around the table, which names the run, is not
 touched. The tables that this writes are generated: rerun it on the run named above them.
 
@@ -48,6 +49,14 @@ def table(spec):
         for corner in CORNERS:
             if "corners" in row and corner not in row["corners"]:
                 cells.append("-")
+            elif "temp" in row.get("at", {}):
+                # a row at both temperature ends gives the worse of the two for its limit
+                values = [figure(spec, bench, f"{corner}_temp_{temp}", name) for temp in row["at"]["temp"]]
+                values = [v for v in values if v is not None]
+                if not values:
+                    cells.append("-")
+                else:
+                    cells.append(f"{min(values) if 'min' in row else max(values):.4g}")
             elif row.get("samples"):
                 if corner != "tt":
                     cells.append("-")

@@ -106,73 +106,70 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 
 | Figure | Value |
 |---|---|
-| Standard-cell area | 21,546 um2 |
+| Standard-cell area | 25,122 um2 |
 | Routing DRC, antenna and KLayout DRC violations | 0 |
 | Slew, capacitance and fanout violators, both corners | 0 |
-| Setup slack, slow / fast | +0.19 / +1.99 ns |
-| Hold slack, slow / fast | +0.33 / +0.08 ns |
-| Power, the flow's estimate at its default switching activity | 4.95 mW |
+| Setup slack, slow / fast | +0.14 / +1.93 ns |
+| Hold slack, slow / fast | +0.45 / +0.09 ns |
+| Power, the flow's estimate at its default switching activity | 6.48 mW |
 
-These figures are from the flow bench in the sign-off run named under Performance (commit 1d58cfe), and the development run `signoff sim signoff/midrune.toml flow` on the sources of commit d213fe9 gave the same. The flow's RC extraction is nominal only.
+These figures are from the flow bench in the sign-off run named under Performance (commit 5fc929b), with the drift tracker in the logic. The flow's RC extraction is nominal only. The note on the flow's timing records the setup miss that the tracker first caused and its fix.
 
-The power row's 26.4 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 4.95 mW from the flow, the IP draws about 31.3 mW against the 36 mW row. That sum is not a simulated figure.
+The power row's 27.6 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 6.48 mW from the flow, the IP draws about 34.1 mW against the 36 mW row. That sum is not a simulated figure.
 
 ## Performance
 
-Figures are from the `signoff run` of commit 1d58cfe by `.ci/run` on a clean clone (2026-12-22): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
+Figures are from the `signoff run` of commit 5fc929b by `.ci/run` on a clean clone (2026-12-23): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
-| band_low | at most 3.9 GHz | 3.734 | 3.625 | 3.829 | osc, extracted core, other blocks schematic |
-| band_high | at least 4.1 GHz | 4.173 | 4.138 | 4.195 | osc, extracted core, other blocks schematic |
-| band_overlap | at least 0.333 | 0.5026 | 0.5122 | 0.4209 | osc, extracted core, other blocks schematic |
-| startup_gain | at least 2.5 | 4.339 | 2.671 | 6.085 | osc, extracted core, other blocks schematic |
+| band_low | at most 3.9 GHz | 3.733 | 3.624 | 3.828 | osc, extracted core, other blocks schematic |
+| band_high | at least 4.1 GHz | 4.173 | 4.137 | 4.195 | osc, extracted core, other blocks schematic |
+| band_overlap | at least 0.333 | 0.5026 | 0.5122 | 0.4207 | osc, extracted core, other blocks schematic |
+| startup_gain | at least 2.5 | 4.338 | 2.67 | 6.084 | osc, extracted core, other blocks schematic |
 | cm_ratio_low | at least 1.8 | 2.087 | 2.073 | 2.093 | tank, extracted core, other blocks schematic |
 | cm_ratio_high | at most 2.2 | 2.167 | 2.148 | 2.173 | tank, extracted core, other blocks schematic |
-| phase_noise | at most -108 dBc/Hz | -116.1 | -111.8 | -120.4 | pn, extracted core, other blocks schematic |
-| jitter | at most 1.5 ps | 0.3998 | 0.6082 | 0.2514 | model bench (model on the extracted core and schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.3998 | 0.6082 | 0.2514 | model bench (model on the extracted core and schematic blocks) |
-| bandwidth | 1.75 to 3.25 MHz | 2.8 | 2.18 | 3.025 | model bench (model on the extracted core and schematic blocks) |
-| phase_margin | at least 55 deg | 58.32 | 58.19 | 57.23 | model bench (model on the extracted core and schematic blocks) |
+| cm_ratio_low_temperature | at least 1.8 | 2.072 | 2.073 | 2.078 | tank, extracted core, other blocks schematic |
+| cm_ratio_high_temperature | at most 2.2 | 2.21 | 2.334 | 2.173 | tank, extracted core, other blocks schematic |
+| phase_noise | at most -108 dBc/Hz | -116.1 | -111.8 | -120.1 | pn, extracted core, other blocks schematic |
+| jitter | at most 1.5 ps | 0.3998 | 0.608 | 0.2537 | model bench (model on the extracted core and schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.3998 | 0.608 | 0.2537 | model bench (model on the extracted core and schematic blocks) |
+| bandwidth | 1.75 to 3.25 MHz | 2.805 | 2.178 | 3.03 | model bench (model on the extracted core and schematic blocks) |
+| phase_margin | at least 55 deg | 58.32 | 58.22 | 57.25 | model bench (model on the extracted core and schematic blocks) |
 | relock | at most 2.0 us | 1.472 | 1.696 | 1.432 | model bench (model on the extracted core and schematic blocks) |
-| cold_start (stretch) | at most 12 us | 29.06 | 29.06 | 29.06 | model bench (model on the extracted core and schematic blocks) |
-| drift_relock (stretch) | at most 2.0 us | 1.512 | 1.848 | 1.44 | model bench (model on the extracted core and schematic blocks) |
+| cold_start (stretch) | at most 12 us | 30.22 | 30.22 | 30.22 | model bench (model on the extracted core and schematic blocks) |
+| drift_relock (stretch) | at most 2.0 us | 1.528 | 1.864 | 1.448 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth_calibrated_low | at least 1.75 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
 | bandwidth_calibrated_high | at most 3.25 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
-| temperature_tracking_low | at least 3 | 0 | 0 | 0 | model bench (model on the extracted core and schematic blocks) |
-| temperature_tracking_high | at most 12 | 15 | 15 | 15 | model bench (model on the extracted core and schematic blocks) |
-| track_step | at most 2 ps | - | - | - | model bench (model on the extracted core and schematic blocks) |
-| ref_spur | at most -42 dBc | -101.1 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
-| out_swing | at least 600 mVpp | 990.6 | 983.9 | 928.7 | out, extracted core, other blocks schematic |
+| temperature_tracking_low | at least 3 | 6 | 5 | 6 | model bench (model on the extracted core and schematic blocks) |
+| temperature_tracking_high | at most 12 | 9 | 10 | 9 | model bench (model on the extracted core and schematic blocks) |
+| track_step | at most 2 ps | 0.4027 | 0.5283 | 0.3772 | model bench (model on the extracted core and schematic blocks) |
+| ref_spur | at most -42 dBc | -101.2 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
+| out_swing | at least 600 mVpp | 990.5 | 982.6 | 928.8 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 49.99 | 50 | 49.99 | out, extracted core, other blocks schematic |
 | standby_current (stretch) | at most 10 uA | 2.547 | 2.367 | 3.088 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 8.734 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 8.734 | 11.33 | 10.65 | loop bench, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 8.843 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 8.843 | 11.33 | 10.65 | loop bench, extracted core, other blocks schematic |
 | power | at most 36 mW | 27.57 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 4.75 | 6.876 | 3.824 | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 4.761 | 6.867 | 3.822 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
-| setup_slack | at least 0 ns | 0.1905 | - | - | flow bench (OpenROAD, routed, 5% derate) |
-| hold_slack | at least 0 ns | 0.0773 | - | - | flow bench (OpenROAD, routed, 5% derate) |
+| setup_slack | at least 0 ns | 0.1424 | - | - | flow bench (OpenROAD, routed, 5% derate) |
+| hold_slack | at least 0 ns | 0.0943 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 
 ## Open items
 
-Every row of the specification is met in the sign-off run named above. The stretch rows for cold start and drift relock are missed, and they gate nothing. `signoff/pending` lists what is still open, with figures. In short (figures of the sign-off run named above, on the extracted core, unless a development run is named):
+The rows of the specification are met in the sign-off run named above, except three that are listed in `signoff/pending` with their figures. The stretch row for cold start is missed and gates nothing. In short (figures of that run, on the extracted core, unless a development run is named):
 
-- Temperature in lock: the tank drifts -501 to -763 kHz/K (model bench). A part calibrated at one end of -40 to 125 C can reach DAC code 0 or 15 at the other end. That reruns the band search and drops LOCK for a cold start's length. A fixed compensation cannot hold every process corner. One closed around the loop is not built.
-- The bandwidth with the gain count two counts off: 1.48 MHz at ss_hot and 3.30 MHz at ff_cold (model bench). This is a self-made worst case of the gain calibration, and it needs a flatter oscillator gain.
-- Crossed corners that the three sign-off corners do not cover. These come from development runs with `signoff sim` on the schematic core, before it was drawn, listed in the note on the crossing-corner runs:
-  - At ss, -40 C, 1.71 V one band spans only 84 MHz (model bench) and the tuning curve flattens above 1.15 V (osc bench).
-  - The bias current spans 12 to 39 uA over crossed resistor corners, so phase noise is -106.9 dBc/Hz at the lowest-current crossing (pn bench, estimate).
-  - The check run draws 39.5 mW at ss, 125 C, 1.71 V with resistors low (loop bench).
-  - The static phase offset reaches -39 ps at ss, -40 C, 1.71 V (loop bench, settling run).
-- Budgets of the plan that are missed while the rows hold (model and osc benches):
-  - the div8 release error, up to 1.89 ns against 1 ns
-  - the PFD reset pulse, 124 to 221 ps against 150 to 200 ps
-  - the oscillator gain spread, 72 to 135 MHz/V
-  - the start-up gain target of 3, which is 2.87 at ss_hot
-- The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time.
+- The common-mode ratio at -40 C reaches 2.210 at tt and 2.334 at ss_hot against 2.2 (row cm_ratio_high_temperature, tank bench). The centre-tap capacitor, a pfet_01v8 from CT to VDD, falls to about 10 pF at ss and -40 C.
+- The bandwidth over every pump code that the gain calibration can choose (rows bandwidth_calibrated_low and _high) is not computed yet. With the gain count two counts off, the bandwidth spans 1.86 to 3.38 MHz at ff_cold (model bench, earlier run).
+- The tracking range on each side of mid-code, judged at the temperature end where it is spent, is 0.68 to 0.82 of its budget (osc bench `trk_margin`). TRK then reaches code 0 or 127 in the model's sweep at ss_hot and ff_cold, and VCTRL carries the rest, inside taps 5 to 10.
+- The bank search can leave VCTRL at taps 2 to 14 at ff_cold before the tracker centres it, within 1.4 ms.
+- Crossed corners that the three sign-off corners do not cover, from the crossing runs listed in the note on the crossing-corner runs: the ratio at ss, -40 C, 1.71 V, the gain spread at the same crossing, a band span of 1.45 bank steps at ff, -40 C, 1.89 V with passives high, and the static phase offset at ss, -40 C, 1.71 V.
+- Budgets of the plan that are missed while the rows hold: the div8 release error (up to 1.89 ns against 1 ns), the PFD reset pulse (124 to 221 ps against 150 to 200 ps), the oscillator gain spread and the start-up gain target of 3 (2.67 at ss_hot).
+- The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time, and the model follows it within 32.7, 65.0 and 1.4 percent at tt, ss_hot and ff_cold, because the run starts from an oscillator that has not settled.
+- The whole CI run took 347.1 core-minutes against the budget of about 240 (note "Sign-off run time").
 
 ## Figure sources
 
@@ -194,12 +191,12 @@ These figures come from the pn bench in the sign-off run named above (dBc/Hz). `
 
 ## Layout
 
-The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 115.1 um (10,234 um2, signoff's figure `vco_core.area_um2` in the same run).
+The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 326.6 um (29,030 um2, signoff's figure `vco_core.area_um2` in the sign-off run of 5fc929b named above, and the bounding box of its GDS); an earlier text gave 88.9 by 115.1 um, the cell before the tracking varactor and trk_dac's rows were drawn.
 
-Magic's capacitance-only extraction gives 2468 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of 1d58cfe named above). Of the core as redrawn for the flat varactor, each tank node carries 129 fF to VSS, 60 fF to the other tank node and 47 fF to the bank's plate nets, and the varactor plate nets behind the coupling MIMs add 218 to 242 fF a side to their gates, wells and VSS (comparison deck of the note on the extracted capacitance, tt); the core before that redraw carried 219 fF a tank node. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
+Magic's capacitance-only extraction gives 2468 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of 5fc929b named above). Of the core as redrawn for the flat varactor, each tank node carries 129 fF to VSS, 60 fF to the other tank node and 47 fF to the bank's plate nets, and the varactor plate nets behind the coupling MIMs add 218 to 242 fF a side to their gates, wells and VSS (comparison deck of the note on the extracted capacitance, tt); the core before that redraw carried 219 fF a tank node. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
 
 `doc/layout_vco_core.png` shows the cell (`make layout-plot`).
 
 ## Plots
 
-`tuning_tt.png` (every code at ten VCTRL points from 0.4 to 1.3 V, `make tuning`, osc bench, extracted core with the tracking DAC at mid-code, sources of commit ffa956e), `lock_tt.png` (phase error and VCTRL of the settling run, loop bench, sign-off run named above) and `phase_noise_ss_hot.png` (model, sign-off run named above) are generated by `doc/plots.py`. `make plots` writes them again from the last sign-off run and tuning sweep. `layout_vco_core.png` is drawn from the layout by `doc/layout_plot.py` (`make layout-plot`).
+`tuning_tt.png` (every code at ten VCTRL points from 0.4 to 1.3 V, `make tuning`, osc bench, extracted core with the tracking DAC at mid-code, sources of commit ffa956e), `lock_tt.png` (phase error and VCTRL of the settling run, loop bench, sign-off run named above) `phase_noise_ss_hot.png` (model, sign-off run named above) and `tracking_ss_hot.png` (model, VCTRL's tap and TRK against temperature for the calibration whose TRK travels furthest, at ss_hot, where TRK travels furthest, from the model bench's folder of the sign-off run named above with `python3 doc/plots.py --only tracking --model FOLDER`) are generated by `doc/plots.py`. `make plots` writes them again from the last sign-off run and tuning sweep. `layout_vco_core.png` is drawn from the layout by `doc/layout_plot.py` (`make layout-plot`).

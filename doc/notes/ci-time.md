@@ -144,3 +144,23 @@ The runs of d16a4bd and 4e50ab3 did the same simulations, yet took 3149 s and 36
 In the run of commit fc67eaa the loop bench started 975 to 986 s in, against 1242 to 1394 s, and ended the sign-off step at 2166 s. Its first free runs took 322 to 351 s there, against about 150 s in a development run, because they share the cores with the same bench's block measurements at all three corners and with the last spur samples. The fault on the filter's zero resistor ran its three model-bench corners in 509 s in all. The whole run took 2713 s (45 minutes), 15 minutes under the limit and still 15 minutes over the aim.
 
 With the drawn core, the benches simulate its extracted netlist. Magic extracts each transistor finger as a device, which made an oscillator transient 2.6 times slower, so the fingers are joined first (note "Fingers of the extracted core"). The run of commit 8ee42f6 still used the band table of the schematic core, whose lock points now lay 40 to 90 mV from the extracted core's, so the model bench ran its oscillator-noise estimate twice at two corners and the loop's search took an extra round at ff_cold. That run was stopped after about 37 minutes, in its loop benches, because it would have ended past the limit. The band table is now generated from the osc bench's logs of the extracted core (`model/bands_from_osc.py`). With that table, the run of commit 99092b8 took 2343 s, with 1798 s of sign-off, and failed only its faults check, on a patch that no longer applied (note "Fault in the core's schematic").
+
+## The drift tracker's run
+
+The whole `.ci/run` of commit 5fc929b, which adds the drift tracker, the drift and tracking runs at -40, 40 and 125 C and the tank bench at both temperature ends, took 3375 s of wall time and 20823 s of CPU time, 347.1 core-minutes (user 20496 s, system 327 s), on a clean clone with an empty HOME on this 8-core machine, with exit 0. That is over the budget of about 240 core-minutes. Its benches' CPU, summed from their `cpu_s` over corners and samples:
+
+| Bench and part | 1d58cfe, CPU s | 5fc929b, CPU s |
+|---|---|---|
+| model | 1622 | 4363 |
+| model under the filter fault | 1632 | 2684 |
+| loop | 3555 | 4161 |
+| spur | 1652 | 3082 |
+| osc | 957 | 1605 |
+| pn | 906 | 1551 |
+| tank, now also at -40 and 125 C | 356 | 1237 |
+| tank under the tracking-varactor fault | 349 | 358 |
+| flow | 467 | 624 |
+| standby | 304 | 342 |
+| logic and its two faults | 63 | 423 |
+
+What the change adds is small against what the machine added. The model bench gains eleven free runs and one trk_dac deck a corner (65 s a corner in a development run at tt) and a temperature sweep of 6 to 14 s. The osc bench gains five free runs a corner (about 25 s), and the tank bench six runs of about 80 s. Together that is about 1300 s in both the sign-off and the fault steps. The spur and pn benches, whose decks did not change at all, took 1.9 and 1.7 times their CPU of the run of 1d58cfe. The model bench did the same work in the crowded sign-off step (1433 to 1481 s a corner) as under the fault, which ran with fewer benches beside it (794 to 955 s a corner). One simulation's CPU time on this machine therefore depends on what runs beside it far more than the 7% that the pn deck showed eight at a time in the run of 30de5a2. Its wall time, 56 minutes, is inside the 60-minute limit. No cut was made in this run, and `ci_cpu_time` in `signoff/pending` stands until one brings the whole run inside the budget again.

@@ -28,3 +28,9 @@ With that RTL, the detailed router kept 10 met3 spacing errors between five outp
 Routing DRC and antenna violations were 0. The configuration keeps 40%. The setup margin at the slow corner is small. The slow Liberty is at 1.60 V, below the 1.71 V floor of the supply.
 
 The bench itself, run through `signoff sim signoff/midrune.toml flow` on the working tree that adds it, gave the same figures: 0 violations, setup slack +0.1905 ns and hold slack +0.0773 ns. The cell area is 21,546 um2, and the flow's power estimate, at its default switching activity, is 4.95 mW.
+
+## Drift tracker: setup missed by 0.27 ns at the slow corner
+
+With the tracker added, the routed design missed setup at the slow corner by 0.267 ns (development run `signoff sim signoff/midrune.toml flow`, hold +0.087 ns, no violations). The failing path was the bank search's final choice, from `count_above` through the count error and its comparison into the state and code enables, which had had only 0.19 ns of slack before. The gain calibration's decision was at +0.20 ns. The tracker's registers and the wider read mux moved placement enough to tip the first over.
+
+Fix: the search's choice and the gain difference are each held in a register for one cycle, so each decision lands one REF cycle later (16 ns over a cold start). The logic bench still passes every case. The development run on the final logic gives setup slack +0.142 ns at the slow corner and +1.93 ns at the fast one, hold slack +0.448 and +0.094 ns, no violations, 25,122 um2 of cells and 6.48 mW from the flow's estimate. The worst path left is the sequencer's `trial_bit` to `count_low`, then REG_ADDR to REG_RDATA.
