@@ -10,14 +10,15 @@ The free runs' VTRK source in `benches/tank.py` also sat half a code high (VDD x
 
 ## Figures
 
-Old figures are from the sign-off run of commit bd7c06a (osc bench, extracted core). New figures are from development runs of `signoff sim` on the sources of commit bbac687 (osc bench at ss_hot and ff_cold, model bench at tt, extracted core, other blocks schematic), before the VTRK fixture was corrected.
+Old figures are from the sign-off run of commit bd7c06a, new figures from the clean-clone sign-off run of commit 5fc929b (osc bench, extracted core, other blocks schematic).
 
 | Figure | tt old | tt new | ss_hot old | ss_hot new | ff_cold old | ff_cold new |
 |---|---|---|---|---|---|---|
-| Drift (kHz/K) | -168, 27 to 67 C | -145 cold, -209 hot | -265, 125 to 165 C | -292 cold, -246 hot | -51, -40 to 0 C | -73 cold, -204 hot |
-| Drift span over the range (MHz) | 27.7 (one slope x 165 K) | 29.4 | 43.7 | 44.2 | 8.4 | 23.1 |
-| Range that warming spends (MHz) | 68.0 at 27 C | 57.7 at 125 C | 64.4 at 125 C | 64.1 at 125 C | 69.1 at -40 C | 55.6 at 125 C |
-| Range that cooling spends (MHz) | 54.2 at 27 C | 47.5 at -40 C | 66.6 at 125 C | 59.3 at -40 C | 39.2 at -40 C | 39.3 at -40 C |
-| trk_margin | 0.91 | not run | 0.75 | 0.689 | 1.40 | 0.833 |
+| Drift (kHz/K) | -168, 27 to 67 C | -146 cold, -209 hot | -265, 125 to 165 C | -292 cold, -245 hot | -51, -40 to 0 C | -74 cold, -204 hot |
+| Drift span over the range (MHz) | 27.7 (one slope x 165 K) | 29.4 | 43.7 | 44.1 | 8.4 | 23.2 |
+| Range that warming spends (MHz) | 68.0 at 27 C | 58.8 at 125 C | 64.4 at 125 C | 65.4 at 125 C | 69.1 at -40 C | 56.6 at 125 C |
+| Range that cooling spends (MHz) | 54.2 at 27 C | 46.6 at -40 C | 66.6 at 125 C | 58.3 at -40 C | 39.2 at -40 C | 38.6 at -40 C |
+| Budget a side (MHz) | 59.4 | 61.6 | 85.5 | 86.0 | 28.0 | 47.2 |
+| trk_margin | 0.91 | 0.757 | 0.75 | 0.678 | 1.40 | 0.817 |
 
-The cold segment and the hot segment differ by up to a factor of three at ff_cold, so the old single slope understated the drift there by a factor of four. Both sides of the range shrink by 10 to 20% at the end where they are spent. The margins at ss_hot and ff_cold stay under 1 and are listed in `signoff/pending` (`trk_range`). The model bench's sweep, with the tracker acting on these curves and ranges, still holds the tracked code inside taps 5 to 10 at all three corners once the tracker has centred VCTRL, because VCTRL takes up what the range lacks after TRK reaches an end.
+The cold and hot segments differ by up to a factor of almost three at ff_cold, so the old single slope understated the drift there by a factor of almost three. Each side of the range is 10 to 20% smaller at the end where it is spent than at the other end. The margins stay under 1 at every corner and are listed in `signoff/pending` (`trk_range`). The model bench's sweep with the tracker acting on these curves and ranges still holds the tracked code inside taps 5 to 10 at all three corners once the tracker has centred VCTRL, because VCTRL takes up what the range lacks after TRK reaches an end.
