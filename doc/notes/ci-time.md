@@ -163,4 +163,4 @@ The whole `.ci/run` of commit 5fc929b, which adds the drift tracker, the drift a
 | standby | 304 | 342 |
 | logic and its two faults | 63 | 423 |
 
-What the change adds is small against what the machine added. The model bench gains eleven free runs and one trk_dac deck a corner (65 s a corner in a development run at tt) and a temperature sweep of 6 to 14 s. The osc bench gains five free runs a corner (about 25 s), and the tank bench six runs of about 80 s. Together that is about 1300 s in both the sign-off and the fault steps. The spur and pn benches, whose decks did not change at all, took 1.9 and 1.7 times their CPU of the run of 1d58cfe. The model bench did the same work in the crowded sign-off step (1433 to 1481 s a corner) as under the fault, which ran with fewer benches beside it (794 to 955 s a corner). One simulation's CPU time on this machine therefore depends on what runs beside it far more than the 7% that the pn deck showed eight at a time in the run of 30de5a2. Its wall time, 56 minutes, is inside the 60-minute limit. No cut was made in this run, and `ci_cpu_time` in `signoff/pending` stands until one brings the whole run inside the budget again.
+What the change adds is small against what the machine added. The model bench gains eleven free runs and one trk_dac deck a corner (65 s a corner in a development run at tt) and a temperature sweep of 6 to 14 s. The osc bench gains five free runs a corner (about 25 s), and the tank bench six runs of about 80 s. Together that is about 1300 s in both the sign-off and the fault steps. The spur and pn benches, whose decks did not change at all, took 1.9 and 1.7 times their CPU of the run of 1d58cfe. The model bench did the same work in the crowded sign-off step (1433 to 1481 s a corner) as under the fault, which ran with fewer benches beside it (794 to 955 s a corner). One simulation's CPU time on this machine therefore depends on what runs beside it far more than the 7% that the pn deck showed eight at a time in the run of 30de5a2. The pn bench's settling deck of the run at tt took 99.0 s of CPU there and 76.2 s when the same deck was run again by plain ngspice (SKY130's library load included) with two or three other simulations on the machine. Its wall time, 56 minutes, is inside the 60-minute limit. No cut was made in this run, and `ci_cpu_time` in `signoff/pending` stands until one brings the whole run inside the budget again.
