@@ -19,8 +19,8 @@ Midrune multiplies a 125 MHz reference by 32 to a 4.000 GHz differential CML clo
 | VCO_EN | in | oscillator, dividers and output buffer on |
 | DIV_RSTN | in | synchronous reset of div8, released on a REF edge |
 | BIAS_EN | in | bias generator on |
-| TRK0 to TRK6 | in | tracking code, VTRK = VDD x code / 128 onto the tracking varactor through a filter of 52.8 us at tt, 68.2 us at ss_hot and 40.8 us at ff_cold (63% time of one code, model bench, schematic); held in standby |
-| TRK_BYPASS | in | high shorts the tracking filter, so VTRK follows a jump of the code (a 64-code jump settles within one code in 279 to 861 ns at the three corners) |
+| TRK0 to TRK6 | in | tracking code, VTRK = VDD x code / 128 onto the tracking varactor through a filter of 52.8 us at tt, 68.2 us at ss_hot and 40.8 us at ff_cold (63% time of one code, model bench, schematic trk_dac, sign-off run of 5fc929b); held in standby |
+| TRK_BYPASS | in | high shorts the tracking filter, so VTRK follows a jump of the code (a 64-code jump settles within one code in 278 to 861 ns at the three corners, model bench, schematic trk_dac, sign-off run of 5fc929b) |
 | CMP | out | high when VCTRL is above the selected tap |
 | DIV | out | divided clock, 125 MHz in lock |
 | VCTRL | out | control voltage, for test only |
@@ -71,7 +71,7 @@ In lock the drift tracker keeps VCTRL between DAC taps 7 and 8 while the tempera
 | Search start | TRK returns to 64 (it keeps its value with TRK_OVR set, and when BANK_OVR skips the search). TRK_LIMIT is kept |
 | End of range | no step past 0 or 127, TRK_LIMIT set, lock kept while the tracked DAC code stays inside 1 to 14 |
 
-The tank drifts by -73 to -292 kHz/K over the segments from -40 to 40 C and 40 to 125 C at the three corners, 23 to 44 MHz over the range (osc and model benches, extracted core). The model sweeps the temperature at 10 K/ms from a calibration at any temperature and any lock point the search can leave, to both ends and back. Once the tracker has centred VCTRL (within 1.4 ms), the tracked code stays in taps 5 to 10 at every corner. A part calibrated with VCTRL at the edge of its lock range starts at taps 2 to 14, inside the lock rule's 1 to 14. One tracking step moves the phase by at most 0.53 ps. These figures are from development runs, and the results table gives those of the sign-off run.
+The tank drifts by -73 to -292 kHz/K over the segments from -40 to 40 C and 40 to 125 C at the three corners, 23 to 44 MHz over the range (osc and model benches, extracted core). The model sweeps the temperature at 10 K/ms from a calibration at any temperature and any lock point the search can leave, to both ends and back. Once the tracker has centred VCTRL (within 1.4 ms), the tracked code stays in taps 5 to 10 at every corner. A part calibrated with VCTRL at the edge of its lock range starts at taps 2 to 14, inside the lock rule's 1 to 14. One tracking step moves the phase by at most 0.53 ps. These figures are from the sign-off run of 5fc929b named under Performance (drift from the osc bench on the extracted core, the sweep and the step from the model).
 
 Before each gain count the DAC holds the new tap for 63 cycles. The model bench's transistor run of the tap steps (code 8 to 3 and 3 to 12) prints what is left of the step when the count starts (gain_tap_residue_mv) and the counts it adds (gain_tap_count_error), at every corner. In the sign-off run named under Performance these are 0.019, 0.40 and 0.0016 mV, and 0.00005, 0.0003 and 0.00007 counts, at tt, ss_hot and ff_cold, against a quarter count.
 
