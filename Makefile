@@ -3,7 +3,7 @@ CONFIG := signoff/midrune.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: test signoff sim layout extract layout-plot loop-steps tuning plots drift-split crossings clean
+.PHONY: test signoff sim layout extract layout-plot loop-steps tuning plots drift-split crossings wake-trajectory wake-table loop-free-long clean
 
 test:
 	python3 -m pytest -q tests
@@ -74,6 +74,29 @@ crossing-%: $(CROSSING_CONFIG)
 	signoff sim $(CROSSING_CONFIG) $(word 1,$(subst -, ,$*)) --corner $(subst $(word 1,$(subst -, ,$*))-,,$*) \
 	  --out $(CROSSING_RUN)/$* > $(CROSSING_RUN)/$*.log 2>&1; \
 	  echo "crossings: $* exit $$?"; tail -n 3 $(CROSSING_RUN)/$*.log
+
+# Oscillator frequency for 2.2 us after the enable at each corner, outside CI (about 16 minutes of
+# CPU a run): make -j2 wake-trajectory, then again with WAKE_VTRK=held WAKE_RUN=build/dev/wake/held
+WAKE_CORNERS := tt ss_hot ff_cold
+WAKE_RUN ?= build/dev/wake
+WAKE_VTRK ?= filtered
+wake-trajectory: $(addprefix wake-,$(WAKE_CORNERS))
+
+wake-%:
+	mkdir -p $(WAKE_RUN) && OSC_SWEEP=wake WAKE_VTRK=$(WAKE_VTRK) signoff sim $(CONFIG) osc --corner $* -j 1 \
+	  --out $(WAKE_RUN)/$* > $(WAKE_RUN)/$*.log 2>&1; \
+	  grep -h "^wake" $(WAKE_RUN)/$*/spec/osc/$*/command.log | head -n 24
+
+# The relock model's wake offsets, model/wake.py, from both sets of wake runs
+WAKE_SOURCE ?= development runs of the working tree, $(WAKE_RUN)/CORNER and $(WAKE_RUN)/held/CORNER
+wake-table:
+	python3 model/wake_from_runs.py $(WAKE_RUN) $(WAKE_RUN)/held "$(WAKE_SOURCE)"
+
+# A free run of the whole transistor deck from the preset, pump high-impedance, outside CI
+FREE_US ?= 1.04
+loop-free-long:
+	mkdir -p build/dev/settle && LOOP_FREE_US=$(FREE_US) LOOP_JOBS=1 signoff sim $(CONFIG) loop --corner $(CORNER) \
+	  --out build/dev/settle/$(CORNER) > build/dev/settle/$(CORNER).log 2>&1; tail -n 30 build/dev/settle/$(CORNER).log
 
 clean:
 	rm -rf build

@@ -208,6 +208,33 @@ def release_errors(time, div, level, moments):
     return errors
 
 
+def release_phase_errors(time, div, level, moments, period, high_in_reset):
+    """First rising DIV edge after each release, and its error against the nearer REF edge.
+
+    DIV must sit at its reset level, high or low as HIGH_IN_RESET says, for the half period
+    before each release.
+    """
+    time, div = _waveform(time, div)
+    moments = _vector(moments, "moments", least=1)
+    if not period > 0:
+        raise BlockError("the REF period must be positive")
+
+    # check the reset level before each release
+    for moment in moments:
+        held = (time > moment - period / 2) & (time < moment)
+        if not np.any(held):
+            raise BlockError(f"the waveform holds no samples before the release at {moment:g} s")
+        if high_in_reset and np.any(div[held] < level):
+            raise BlockError(f"DIV was low while div8 was held in reset before {moment:g} s")
+        if not high_in_reset and np.any(div[held] > level):
+            raise BlockError(f"DIV was high while div8 was held in reset before {moment:g} s")
+
+    # the PFD pairs each edge with the nearer REF edge, so the error wraps into half a period
+    delays = release_errors(time, div, level, moments)
+    errors = [float((delay + period / 2) % period - period / 2) for delay in delays]
+    return delays, errors
+
+
 def worst_magnitude(values):
     """Value of largest magnitude, sign kept."""
     values = _vector(values, "values", least=1)

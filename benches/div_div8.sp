@@ -28,10 +28,10 @@ meas tran tedge when v(clk)=$&vhalf rise=1 from=trst
 meas tran tup1 when v(out)=$&vhalf rise=1 from=trst
 meas tran tup2 when v(out)=$&vhalf rise=2 from=trst
 meas tran tup3 when v(out)=$&vhalf rise=3 from=trst
-meas tran tdn2 when v(out)=$&vhalf fall=2 from=trst
+meas tran tdn when v(out)=$&vhalf fall=1 from=tup2
 meas tran i8 avg i(vdd8) from=tup2 to=tup3
 let div8_ratio = (tup3-tup2)/tclk
-let div8_duty = (tdn2-tup2)/(tup3-tup2)
+let div8_duty = (tdn-tup2)/(tup3-tup2)
 let div8_first_edge = 1 + floor((tup1-tedge)/tclk)
 let div8_delay = tup1-tedge
 let div8_current = -i8

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import resource
 import shutil
 import sys
 import threading
@@ -309,8 +310,9 @@ def free_run(args, state, tag):
     The tracking DAC is its static stand-in here (trk_behav), because the code and BYPASS do not
     move in a free run; the check run keeps trk_dac.
     """
+    # div8 first raises DIV about a REF period after the release
     release = args.release_div_ns * 1e-9
-    stop = release + (FREE_PERIODS + 1.5) * T_REF
+    stop = release + (FREE_PERIODS + 2.5) * T_REF
     name = f"free_{tag}"
     text = deck(name, args.free_top, args.vdd, state, stop, args.step_ps * 1e-12, release,
                 1e-9, None, "v(div) v(vctrl)")
@@ -594,6 +596,201 @@ def average_power(t, current, vdd, start, stop):
     return -charge * vdd / (t[window][-1] - t[window][0])
 
 
+# long free run
+
+# slow nodes of the long free run, by their names in its CSV
+SLOW_NODES = {
+    "vctrl": "v(vctrl)",
+    "gate": "v(xpll.xsource.gate)",
+    "middle": "v(xpll.xsource.middle)",
+    "ct": "v(xpll.ct)",
+    "ibp_vco": "v(xpll.ibp_vco)",
+    "vtrk": "v(xpll.vtrk)",
+    "vtf": "v(xpll.xcore.vtf)",
+    "vgate": "v(xpll.xcore.vgate)",
+    **{f"vmp{k}": f"v(xpll.xcore.vmp{k})" for k in range(1, 6)},
+    **{f"vmn{k}": f"v(xpll.xcore.vmn{k})" for k in range(1, 6)},
+    **{f"vwell{k}": f"v(xpll.xcore.vwell{k})" for k in (1, 3, 5, 7, 9, 10)},
+}
+FREE_MOMENTS_NS = (100, 200, 400, 700, 1000)
+FIT_FROM_NS = 100.0
+
+
+def window_means(t, values, starts, ends):
+    """Time average of VALUES over each window from STARTS to ENDS."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(t) * (values[1:] + values[:-1]) / 2)])
+    return (np.interp(ends, t, integral) - np.interp(starts, t, integral)) / (ends - starts)
+
+
+def free_trajectory(t, div, tank, vdd, release, nodes=None):
+    """Frequency, offset, amplitude and node averages over each DIV period after RELEASE.
+
+    The offset is taken from the first FREE_PERIODS periods, the window that the preset's free runs
+    read. Each period must hold RATIO rising zero crossings of TANK.
+    """
+    t, div, tank = (np.asarray(x, dtype=float) for x in (t, div, tank))
+    nodes = {name: np.asarray(values, dtype=float) for name, values in (nodes or {}).items()}
+    if t.ndim != 1 or t.size < 2 or any(x.shape != t.shape for x in [div, tank, *nodes.values()]):
+        raise spice.SimulationError("free-run record: vectors of unequal length")
+    if not all(np.all(np.isfinite(x)) for x in [t, div, tank, *nodes.values()]):
+        raise spice.SimulationError("free-run record holds a non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise spice.SimulationError("free-run record: time does not rise")
+
+    # count the tank cycles in each DIV period
+    edges = phase.crossings(t, div, vdd / 2, rising=True)
+    edges = edges[edges > release]
+    if edges.size < FREE_PERIODS + 2:
+        raise spice.SimulationError(f"free-run record: {edges.size} DIV edges after release, "
+                                    f"{FREE_PERIODS + 2} needed")
+    cycles = np.diff(np.searchsorted(phase.crossings(t, tank, 0.0), edges))
+    wrong = np.nonzero(cycles != RATIO)[0]
+    if wrong.size:
+        raise spice.SimulationError(f"free-run record: DIV period {wrong[0]} at {edges[wrong[0]] * 1e9:.2f} ns "
+                                    f"holds {cycles[wrong[0]]} tank cycles")
+    frequency = RATIO / np.diff(edges)
+    reference = RATIO * FREE_PERIODS / (edges[FREE_PERIODS] - edges[0])
+
+    # average the swing and the nodes over each period
+    index = np.searchsorted(t, edges)
+    high = np.maximum.reduceat(tank[:index[-1]], index[:-1])
+    low = np.minimum.reduceat(tank[:index[-1]], index[:-1])
+    return {
+        "edges": edges,
+        "reference": reference,
+        "start": edges[:-1],
+        "end": edges[1:],
+        "frequency": frequency,
+        "offset": frequency - reference,
+        "amplitude": (high - low) / 2,
+        "nodes": {name: window_means(t, values, edges[:-1], edges[1:]) for name, values in nodes.items()},
+        "t": t,
+        "raw": nodes,
+    }
+
+
+def trajectory_at(trajectory, moment):
+    """Offset and node averages over the FREE_PERIODS periods centred nearest MOMENT, or None past the run."""
+    edges = trajectory["edges"]
+    middles = (edges[:-FREE_PERIODS] + edges[FREE_PERIODS:]) / 2
+    if moment > middles[-1] + T_REF / 2 or moment < middles[0] - T_REF / 2:
+        return None
+    k = int(np.argmin(np.abs(middles - moment)))
+    start, end = edges[k], edges[k + FREE_PERIODS]
+    frequency = RATIO * FREE_PERIODS / (end - start)
+    nodes = {name: float(window_means(trajectory["t"], values, np.array([start]), np.array([end]))[0])
+             for name, values in trajectory["raw"].items()}
+    return {"start": start, "end": end, "frequency": frequency, "offset": frequency - trajectory["reference"],
+            "nodes": nodes}
+
+
+def exponential_fit(times, values, shortest=5e-9, longest=20e-6):
+    """Least-squares a + b exp(-(t - t0) / tau) through VALUES, tau on a grid from SHORTEST to LONGEST."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.size < 4 or times.shape != values.shape or not np.all(np.isfinite(values)):
+        raise spice.SimulationError(f"need at least four finite points for the exponential fit, got {times.size}")
+    grid = np.geomspace(shortest, longest, 481)
+    best = None
+    for tau in grid:
+        basis = np.column_stack([np.ones_like(times), np.exp(-(times - times[0]) / tau)])
+        coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+        error = float(np.sum((basis @ coefficients - values) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, coefficients)
+    error, tau, (final, amplitude) = best
+    return {"tau": float(tau), "final": float(final), "amplitude": float(amplitude),
+            "rms": float(np.sqrt(error / times.size)), "at_limit": bool(tau in (grid[0], grid[-1]))}
+
+
+def write_trajectory(path, trajectory):
+    names = list(trajectory["nodes"])
+    lines = ["window,start_ns,end_ns,frequency_ghz,offset_mhz,amplitude_v," + ",".join(f"{n}_v" for n in names)]
+    for k in range(trajectory["frequency"].size):
+        row = [f"{k}", f"{trajectory['start'][k] * 1e9:.4f}", f"{trajectory['end'][k] * 1e9:.4f}",
+               f"{trajectory['frequency'][k] / 1e9:.7f}", f"{trajectory['offset'][k] / 1e6:.4f}",
+               f"{trajectory['amplitude'][k]:.5f}"] + [f"{trajectory['nodes'][n][k]:.6f}" for n in names]
+        lines.append(",".join(row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def long_free_run(args):
+    """The loop bench's own preset, then one free run of the whole transistor deck for args.free_us."""
+    spice.log(f"loop bench at {args.corner}, {args.vdd} V: a development variant, one free run of "
+              f"{args.free_us:g} us from the preset; this is not a sign-off run")
+    release = args.release_div_ns * 1e-9
+    stop = args.free_us * 1e-6
+    if stop < release + (FREE_PERIODS + 1.5) * T_REF:
+        raise spice.SimulationError(f"a free run of {args.free_us:g} us ends before the preset's window does")
+    args.transistor_top = Path(args.dir) / "pll_top_run.sp"
+    args.transistor_top.write_text(top_netlist("none"))
+    args.free_top = Path(args.dir) / "pll_top_free.sp"
+    args.free_top.write_text(top_netlist("trk"))
+    start = preset(args)
+
+    # run the whole deck with trk_dac, the pump high-impedance and the PFD held
+    name = "free_long"
+    state = {"code": start["code"], "icp": start["icp"], "vctrl": start["vctrl"]}
+    save = ["v(div)", "v(xpll.tp)", "v(xpll.tn)"] + list(SLOW_NODES.values())
+    text = deck(name, args.transistor_top, args.vdd, state, stop, args.step_ps * 1e-12, release, 1e-9, None,
+                " ".join(save))
+    # The whole deck takes about 3 s of CPU a simulated ns, so the guard grows with the run.
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(text, name, args.dir, timeout=max(args.timeout_s, 10 * stop * 1e9))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    t, columns = spice.read_wrdata(Path(args.dir) / f"{name}.txt", len(save))
+    trajectory = free_trajectory(t, columns[0], columns[1] - columns[2], args.vdd, release,
+                                 dict(zip(SLOW_NODES, columns[3:])))
+    write_trajectory(Path(args.dir) / f"{name}_trajectory.csv", trajectory)
+    spice.log(f"long free run: code {start['code']}, VCTRL {start['vctrl']:.4f} V, TRK {TRK_MID}, "
+              f"{stop * 1e9:.0f} ns at {args.step_ps:g} ps in {cpu:.0f} s of CPU ({cpu / (stop * 1e9):.2f} s a ns)")
+    spice.log(f"preset window {trajectory['edges'][0] * 1e9:.2f} to {trajectory['edges'][FREE_PERIODS] * 1e9:.2f} ns: "
+              f"{trajectory['reference'] / 1e9:.6f} GHz here, {start['frequency'] / 1e9:.6f} GHz in the preset's "
+              f"last free run with trk_behav, {(trajectory['reference'] - F_TARGET) / 1e6:+.3f} MHz from target")
+
+    # print every DIV period
+    for k, frequency in enumerate(trajectory["frequency"]):
+        spice.log(f"window {k:3d}, {trajectory['start'][k] * 1e9:8.2f} to {trajectory['end'][k] * 1e9:8.2f} ns: "
+                  f"{frequency / 1e9:.6f} GHz, {trajectory['offset'][k] / 1e6:+7.3f} MHz, "
+                  f"swing {trajectory['amplitude'][k]:.4f} V, centre tap {trajectory['nodes']['ct'][k]:.4f} V, "
+                  f"vwell5 {trajectory['nodes']['vwell5'][k]:.4f} V")
+
+    # report the offset and the slow nodes at each moment
+    first = trajectory_at(trajectory, (trajectory["edges"][0] + trajectory["edges"][FREE_PERIODS]) / 2)
+    found = {moment: trajectory_at(trajectory, moment * 1e-9) for moment in FREE_MOMENTS_NS}
+    reached = [moment for moment, point in found.items() if point]
+    for moment, point in found.items():
+        if point is None:
+            spice.log(f"at {moment} ns: beyond the end of this run")
+            continue
+        spice.log(f"at {moment} ns ({point['start'] * 1e9:.1f} to {point['end'] * 1e9:.1f} ns): "
+                  f"{point['frequency'] / 1e9:.6f} GHz, {point['offset'] / 1e6:+.3f} MHz from the preset window")
+    spice.log("slow nodes, mean over each window, V: preset window, " + ", ".join(f"{m} ns" for m in reached)
+              + "; change at the last; single-exponential fit from "
+              f"{FIT_FROM_NS:.0f} ns")
+    later = trajectory["start"] >= FIT_FROM_NS * 1e-9
+    series = {"frequency": trajectory["offset"] / 1e6, **trajectory["nodes"]}
+    for node, values in series.items():
+        if node == "frequency":
+            points = [first["offset"] / 1e6] + [found[m]["offset"] / 1e6 for m in reached]
+            unit = "MHz"
+        else:
+            points = [first["nodes"][node]] + [found[m]["nodes"][node] for m in reached]
+            unit = "V"
+        fit = None
+        if np.count_nonzero(later) >= 4:
+            fit = exponential_fit(trajectory["start"][later], values[later])
+        fitted = "too short to fit"
+        if fit:
+            fitted = (f"tau {'at least ' if fit['at_limit'] and fit['tau'] > 1e-6 else ''}{fit['tau'] * 1e9:.0f} ns, "
+                      f"amplitude {fit['amplitude']:+.5f} {unit}, rms {fit['rms']:.2g}")
+        spice.log(f"  {node:9s} " + " ".join(f"{p:9.5f}" for p in points)
+                  + f"  change {points[-1] - points[0]:+.5f} {unit}; {fitted}")
+    spice.log(f"trajectory of {trajectory['frequency'].size} DIV periods written to {name}_trajectory.csv")
+    spice.log("a development variant of the loop bench was run: this is not a sign-off run")
+    return {}
+
+
 # model comparison
 
 def model_loop(parameters, start):
@@ -653,6 +850,8 @@ def settings(argv=None):
     parser.add_argument("--standin", choices=["oscdiv", "osc", "div", "none"],
                         default=os.environ.get("LOOP_STANDIN", "oscdiv"),
                         help="what replaces transistors in the settling run")
+    parser.add_argument("--free-us", type=float, default=float(os.environ.get("LOOP_FREE_US", 0)),
+                        help="make one free run this long from the preset instead of the loop runs")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_JOBS", spice.JOBS)),
                         help="ngspice processes side by side")
     parser.add_argument("--timeout-s", type=float, default=3300)
@@ -667,7 +866,7 @@ def settings(argv=None):
         from model.bands import BANDS
         args.code = BANDS.get(args.corner, BANDS["tt"])["centre_code"]
     args.development = (bool(args.only or args.parameters) or args.standin != "oscdiv" or not args.logic
-                        or args.settle_us < SETTLE_US)
+                        or args.settle_us < SETTLE_US or args.free_us > 0)
     return args
 
 
@@ -832,12 +1031,17 @@ def report(figures, failures, development):
 def run(parameters, argv=()):
     """Loop bench after the model's block runs at this corner; returns its figures."""
     args = settings(list(argv))
+    if args.free_us > 0:
+        return long_free_run(args)
     figures, failures = simulate(args, parameters)
     return report(figures, failures, args.development)
 
 
 def main():
     args = settings()
+    if args.free_us > 0:
+        long_free_run(args)
+        return 0
     if args.parameters:
         spice.log(f"model parameters from {args.parameters}, not measured at this corner")
         parameters = json.loads(Path(args.parameters).read_text())

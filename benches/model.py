@@ -40,8 +40,11 @@ PUSH_CURRENT = 2e-6
 # the logic holds the tracking DAC's bypass closed this long after a jump
 TRK_BYPASS_HOLD = 2e-6
 RELEASE_SHIFTS = tuple(k * 125e-12 for k in range(8))
-# A release close to a 1 GHz edge can leave div8 in another state, so wait a whole DIV period and more
-RELEASE_WAIT = 10e-9
+# div8 resets to 101, with DIV high
+DIV8_RESET_HIGH = True
+# div8's first rising edge comes about a DIV period after the release, and a release that left it in
+# another state could put it up to one CLK period later, so wait a DIV period and a half
+RELEASE_WAIT = 12e-9
 NOISE_BAND = (1e6, 3e6)
 HIGH_BAND = (10e6, 50e6)
 CODE_TRIES = 4
@@ -439,6 +442,15 @@ def tracking_dac(folder, vdd):
             "trk_bypass_hold": TRK_BYPASS_HOLD}
 
 
+def wake_offsets(corner):
+    """The oscillator's frequency offset at the pump's release and its slope after a wake, from model/wake.py."""
+    table = model_module("model.wake").WAKE
+    if corner not in table:
+        raise spice.SimulationError(f"model/wake.py has no wake runs at {corner}; make wake-trajectory and "
+                                    "make wake-table give them")
+    return {"wake_offset_hz": table[corner]["offset_hz"], "wake_slope_hz_s": table[corner]["slope_hz_s"]}
+
+
 # noise
 
 def pump_noise_deck(vdd, vctrl):
@@ -656,13 +668,11 @@ def release_error(folder, vdd):
     errors = []
     for index, shift in enumerate(RELEASE_SHIFTS):
         t, (div,) = spice.read_wrdata(run_folder / f"release{index}.txt", 1)
-        held = (t > settle - 4e-9) & (t < settle + shift)
-        if np.any(div[held] > vdd / 2):
-            raise spice.SimulationError(f"release run {index}: DIV was high while div8 was held in reset")
         moment = settle + shift
-        (delay,) = blocks.release_errors(t, div, vdd / 2, [moment])
-        # the PFD pairs this edge with the nearer REF edge, so the error wraps into half a period
-        error = (delay + PERIOD / 2) % PERIOD - PERIOD / 2
+        try:
+            (delay,), (error,) = blocks.release_phase_errors(t, div, vdd / 2, [moment], PERIOD, DIV8_RESET_HIGH)
+        except blocks.BlockError as failure:
+            raise spice.SimulationError(f"release run {index}: {failure}") from failure
         errors.append(error)
         spice.log(f"  release {shift * 1e12:3.0f} ps into the cycle: first DIV edge {delay * 1e12:.0f} ps after REF, "
                   f"phase error {error * 1e12:+.0f} ps")
@@ -873,6 +883,7 @@ def measure_blocks(folder, vdd, corner):
     parameters["bias_reference"] = moved["reference"]
     parameters.update(temperatures)
     parameters.update(tracker)
+    parameters.update(wake_offsets(corner))
 
     spice.log(f"model: block runs took {time.process_time() - started:.0f} s of this process's CPU "
               "(ngspice time is in the children)")
@@ -936,6 +947,8 @@ def parameter_figures(p):
         out["osc_flicker_corner_khz"] = p["osc_noise"]["flicker_corner"] / 1e3
         if "vctrl" in p["osc_noise"]:
             out["osc_noise_vctrl_v"] = p["osc_noise"]["vctrl"]
+        out["wake_offset_mhz"] = p["wake_offset_hz"] / 1e6
+        out["wake_slope_mhz_us"] = p["wake_slope_hz_s"] / 1e12
         out["gain_tap_residue_mv"] = p["gain_tap_residue"] * 1e3
         out["gain_tap_count_error"] = p["gain_tap_count_error"]
     return out

@@ -33,8 +33,10 @@ rdivs divs div {rstandin}
 
 * drive DIV from div8 on an ideal 1 GHz clock (edge 2)
 * The 50 ohm stands for the wire. A smaller value leaves a sub-picosecond time constant that makes trapezoidal integration ring.
+* div8 holds DIV high in reset and first raises it about a period after the release, so it is
+* released just after the first REF edge and its first DIV edge meets the second.
 vclk clk 0 pulse(0 {vdd} {first-1.33n+skew} 50p 50p 450p 1n)
-vdrst drst 0 pulse(0 {vdd} {first-1.6n+skew} 50p 50p 1 2)
+vdrst drst 0 pulse(0 {vdd} {first+200p+skew} 50p 50p 1 2)
 xdiv8 clk drst divd vdd 0 div8
 rdivd divd div {rdivider}
 
@@ -65,8 +67,8 @@ rcp_hiz cp_hiz_s cp_hiz 1k
 rpfd_rstn pfd_rstn_s pfd_rstn 1k
 rbias_en bias_en_s bias_en 1k
 
-* release the detector after div8 has left reset with DIV high
-vpfd_rstn pfd_rstn_s 0 pulse(0 {vdd} {first-500p} 40p 40p 1 2)
+* release the detector before the first REF edge that has a DIV edge to meet
+vpfd_rstn pfd_rstn_s 0 pulse(0 {vdd} {edge > 1.5 ? first+period/2-500p : first-500p} 40p 40p 1 2)
 
 * detector, pump, filter and bias
 xpfd ref div pfd_rstn up upb dn dnb vdd 0 pfd

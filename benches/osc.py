@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+import wake  # noqa: E402
 from tank import (CODES, TRK_CODES, TRK_MID, WINDOW, fixture, kicked_transient, pair,  # noqa: E402
                   startup_deck)
 from osc_measure import (band_spans, centred_code, gain_spread, oscillation_frequency, overlaps,  # noqa: E402
@@ -154,6 +155,24 @@ def tuning_sweep(vdd, folder):
     spice.log(f"osc: wrote {len(runs)} points to {path}")
 
 
+def wake_run(vdd, folder):
+    """Lock point as the band table finds it, then the free-running frequency over a wake."""
+    spice.log("osc: 16 codes at both ends of the control window, for the lock point of the wake run")
+    ends = [(code, vctrl) for vctrl in WINDOW for code in CODES]
+    low, high = np.array([r[0] for r in transients(ends, "band", vdd, folder)]).reshape(2, 16)
+    code = centred_code(low, high, TARGET)
+    curve = transients([(code, v) for v in TUNING], "tune", vdd, folder)
+    control = np.concatenate(([WINDOW[0]], TUNING, [WINDOW[1]]))
+    tuned = np.concatenate(([low[code]], [r[0] for r in curve], [high[code]]))
+    vctrl, kv = tuning_point(control, tuned, TARGET)
+    spice.log(f"osc: code {code} centres {TARGET / 1e9:g} GHz at {vctrl:.4f} V, {kv / 1e6:.2f} MHz/V")
+    vtrk = os.environ.get("WAKE_VTRK", "filtered")
+    if vtrk not in wake.VTRK_MODES:
+        raise ValueError(f"WAKE_VTRK={vtrk} is not one of {', '.join(wake.VTRK_MODES)}")
+    wake.run(folder, code, vctrl, kv, os.environ.get("SIGNOFF_CORNER", "unknown"), TARGET, vtrk=vtrk)
+    spice.print_cpu()
+
+
 def main():
     # yield the cores to the model and loop benches
     spice.NICE = max(spice.NICE, 5)
@@ -161,9 +180,12 @@ def main():
     folder = spice.workdir()
     sweep = os.environ.get("OSC_SWEEP")
     if sweep:
-        if sweep != "tuning":
+        if sweep == "tuning":
+            tuning_sweep(vdd, folder)
+        elif sweep == "wake":
+            wake_run(vdd, folder)
+        else:
             raise ValueError(f"OSC_SWEEP={sweep} is not a sweep of this bench")
-        tuning_sweep(vdd, folder)
         spice.log("a development variant of the osc bench was run: this is not a sign-off run")
         return 4
 

@@ -194,6 +194,19 @@ def need(found, *names):
     return [found[n] for n in names]
 
 
+def record(time, values, error=SimulationError, least=2):
+    """TIME and VALUES as equal float vectors of at least LEAST samples with time rising; raises ERROR."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < least:
+        raise error(f"expected two equal vectors of at least {least} samples, got shapes {time.shape} and {values.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise error("the record holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise error("time must rise steadily")
+    return time, values
+
+
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file written with 'set wr_singlescale'; returns time and COLUMNS vectors."""
     path = Path(path)

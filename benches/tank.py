@@ -157,8 +157,12 @@ wrdata {output} {saved}
 """
 
 
-def sweep_lines():
-    """Control lines of the differential and common-mode sweeps, written to diff.txt and cm.txt."""
+def sweep_lines(code=None):
+    """Control lines of the differential and common-mode sweeps, written to diff.txt and cm.txt.
+
+    With a CODE, the files are diff_CODE.txt and cm_CODE.txt.
+    """
+    suffix = "" if code is None else f"_{code}"
     lines = []
     for mode, (start, stop, points) in SWEEPS.items():
         sign = "-" if mode == "diff" else "+"
@@ -166,35 +170,62 @@ def sweep_lines():
         lines.append(f"ac lin {points} {start:g} {stop:g}")
         lines.append(f"let vre = real(v(tp) {sign} v(tn))")
         lines.append(f"let vim = imag(v(tp) {sign} v(tn))")
-        lines.append(f"wrdata {mode}.txt vre vim")
+        lines.append(f"wrdata {mode}{suffix}.txt vre vim")
     return lines
 
 
-def resonances(folder):
-    """Differential and common-mode resonance of one run of the sweeps."""
+def resonances(folder, code=None):
+    """Differential and common-mode resonance of one run of the sweeps, at CODE if they were stepped."""
+    suffix = "" if code is None else f"_{code}"
+
     # the summed voltage of the common-mode drive is twice the node voltage for two amperes
-    return resonance(*admittance(folder / "diff.txt", 1.0)), resonance(*admittance(folder / "cm.txt", 4.0))
+    return (resonance(*admittance(folder / f"diff{suffix}.txt", 1.0)),
+            resonance(*admittance(folder / f"cm{suffix}.txt", 4.0)))
 
 
-def deck(code, vctrl, trk=TRK_MID):
-    """Differential and common-mode drive at one code, control voltage and tracking code."""
-    lines = sweep_lines()
+def deck(vctrl, trk, vdd):
+    """Differential and common-mode drive at every bank code, at one control voltage and tracking code."""
+    def step(code):
+        lines = sweep_lines(code)
 
-    # load on the control pin, at a frequency inside the loop's band
-    lines.append("alter @ixp[acmag] = 0")
-    lines.append("alter @ixn[acmag] = 0")
-    lines.append("alter @vctl[acmag] = 1")
-    lines.append("ac lin 1 1e6 1e6")
-    lines.append("let cvctrl = imag(i(vctlprobe) / v(vcore)) / (2 * pi * 1e6)")
-    lines.append("print cvctrl")
-    return f"""tank at code {code}, VCTRL {vctrl} V and tracking code {trk}
+        # load on the control pin, at a frequency inside the loop's band
+        lines.append("alter @ixp[acmag] = 0")
+        lines.append("alter @ixn[acmag] = 0")
+        lines.append("alter @vctl[acmag] = 1")
+        lines.append("ac lin 1 1e6 1e6")
+        lines.append(f"let cvctrl_{code} = imag(i(vctlprobe) / v(vcore)) / (2 * pi * 1e6)")
+        lines.append(f"print cvctrl_{code}")
+
+        # restore the drive for the next code's sweeps
+        lines.append("alter @ixp[acmag] = 1")
+        lines.append("alter @ixn[acmag] = 1")
+        lines.append("alter @vctl[acmag] = 0")
+        return lines
+
+    return f"""tank at every bank code, VCTRL {vctrl} V and tracking code {trk}
 {spice.header()}
-{fixture(vctrl, code, trk=trk)}
-{driven(lines)}"""
+{fixture(vctrl, CODES[0], trk=trk)}
+{driven(step, vdd)}"""
 
 
-def driven(lines):
-    """Drive of one ampere into each tank side, then the operating point and the control LINES."""
+def bank(code, vdd):
+    """Control lines that set the four bank-bit sources to CODE, in volts."""
+    return [f"alter @vb{bit}[dc] = {vdd * ((code >> bit) & 1):.15g}" for bit in range(4)]
+
+
+def driven(step, vdd):
+    """Drive of one ampere into each tank side, then for every bank code its operating point and STEP's lines.
+
+    STEP gives the control lines of one code. The deck's netlist must hold the sources vb0 to vb3.
+    """
+    lines = []
+    for code in CODES:
+        lines.append(f"* bank code {code}")
+        lines.extend(bank(code, vdd))
+        lines.append("op")
+        lines.append(f"let vct_{code} = v(ct)")
+        lines.append(f"print vct_{code}")
+        lines.extend(step(code))
     control = "\n".join(lines)
     return f"""* drive, one ampere into each side
 ixp 0 tp dc 0 ac 1
@@ -202,9 +233,6 @@ ixn 0 tn dc 0 ac 1 180
 
 .control
 set wr_singlescale
-op
-let vct = v(ct)
-print vct
 {control}
 .endc
 .end
@@ -228,18 +256,18 @@ def quality(folder, code, devices):
 
 
 def sweep(folder, bench, make_deck, vdd):
-    """Every bank code at both window ends and each code of TRK_SET, one AC run each.
+    """Every bank code at both window ends and each code of TRK_SET, the codes stepped inside one run a pair.
 
-    Yields the tracking code, VCTRL, bank code, run folder and printed figures of each run,
-    after checking that the centre tap lies between 0.2 V and VDD.
+    Yields the tracking code, VCTRL, bank code, run folder and printed figures of each code, after
+    checking that the centre tap lies between 0.2 V and VDD. The figures of code N end in _N.
     """
     for trk in TRK_SET:
         for vctrl in WINDOW:
             spice.log(f"{bench}: 16 codes at VCTRL {vctrl} V, tracking code {trk}")
+            run_folder = folder / f"{bench}_{vctrl:.1f}_{trk}".replace(".", "p")
+            found = spice.figures(spice.run(make_deck(vctrl, trk, vdd), bench, run_folder))
             for code in CODES:
-                run_folder = folder / f"{bench}_{code}_{vctrl:.1f}_{trk}".replace(".", "p")
-                found = spice.figures(spice.run(make_deck(code, vctrl, trk), bench, run_folder))
-                (vct,) = spice.need(found, "vct")
+                (vct,) = spice.need(found, f"vct_{code}")
                 if not 0.2 < vct < vdd:
                     raise spice.SimulationError(f"code {code} at {vctrl} V, tracking code {trk}: centre tap at "
                                                 f"{vct:.3g} V, the operating point is false")
@@ -256,13 +284,13 @@ def main():
     pin_loads = []
     ends = {}
     for trk, vctrl, code, run_folder, found in sweep(folder, "tank", deck, vdd):
-        (load,) = spice.need(found, "cvctrl")
+        (load,) = spice.need(found, f"cvctrl_{code}")
         pin_loads.append(load)
-        fd, fc = resonances(run_folder)
+        fd, fc = resonances(run_folder, code)
         ratios.append(fc / fd)
         ends.setdefault((trk, vctrl), []).append(fd)
         spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "
-                  f"ratio {fc / fd:.3f}, centre tap {found['vct']:.3f} V")
+                  f"ratio {fc / fd:.3f}, centre tap {found[f'vct_{code}']:.3f} V")
     low, _ = worst(ratios, lowest=True)
     high, _ = worst(ratios, lowest=False)
 

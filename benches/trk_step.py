@@ -34,24 +34,12 @@ class StepError(ValueError):
     pass
 
 
-def _record(time, voltage):
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or time.size < 3:
-        raise StepError(f"time and voltage must be vectors of one length, got {time.shape} and {voltage.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise StepError("the record holds NaN or infinity")
-    if np.any(np.diff(time) <= 0):
-        raise StepError("time must rise steadily")
-    return time, voltage
-
-
 def step_response(time, voltage, edge, start, end, spans=SPANS, points=POINTS):
     """63% time of a step from START to END volts at EDGE, and the fraction resampled from the edge on.
 
     The record must sit on START at the edge, reach 63% once and run for SPANS time constants after it.
     """
-    time, voltage = _record(time, voltage)
+    time, voltage = spice.record(time, voltage, StepError, 3)
     if not (np.isfinite(start) and np.isfinite(end)) or start == end:
         raise StepError(f"a step from {start} to {end} V has no size")
     if not time[0] <= edge < time[-1]:
@@ -82,7 +70,7 @@ def step_response(time, voltage, edge, start, end, spans=SPANS, points=POINTS):
 
 def settle_time(time, voltage, jump, until, target, tolerance):
     """Time from JUMP until the record stays within TOLERANCE of TARGET up to UNTIL."""
-    time, voltage = _record(time, voltage)
+    time, voltage = spice.record(time, voltage, StepError, 3)
     if not (np.isfinite(tolerance) and tolerance > 0 and np.isfinite(target)):
         raise StepError(f"cannot settle to {target} V within {tolerance} V")
     if not time[0] <= jump < until <= time[-1]:

@@ -121,7 +121,7 @@ Second review
    * - S4
      - A divider reset to zero first rises 4 ns after release, not 1 ns, and the relock then overruns.
      - Serious
-     - div8 resets to state 3, so OUT rises on the first CLK edge that samples RSTN high.
+     - div8 resets to state 5 with OUT high and samples RSTN on a rising CLK edge, so OUT first rises seven counts after the release, within 0.75 ns of the next REF edge.
      - div8 bench ``div_div8``, and the model bench's release runs at eight moments of the 1 GHz cycle at each corner, whose worst error the relock model takes. Those runs found a four-count slip, which is now mended (note on the divider release slip).
    * - S5
      - Bandwidth is judged at one lock point a corner, and a trimmed pump code can hide a miss of the delivered part.
@@ -201,7 +201,7 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
    * - C3
      - A count window that is not locked to DIV reads each count one high or low, so d can be two counts off and the code one step off.
      - Serious
-     - Not changed. The model prints the bandwidth with the count two either side (``bw_count_spread_low_mhz``, ``bw_count_spread_high_mhz``). At ss_hot the low end falls to 1.50 MHz (sign-off run named in the README). In the model, windows of 2048 and 4096 cycles only move which parts sit next to a threshold, and so do moved thresholds. The worst case needs the bandwidth at one code to span under about 1.55 to 1, against 1.63 to 1 at ss_hot (note on gain count quantisation).
+     - Not changed. The model prints the bandwidth with the count two either side (``bw_count_spread_low_mhz``, ``bw_count_spread_high_mhz``). At ss_hot the low end falls to 1.50 MHz (sign-off run named in the README). In the model, windows of 2048 and 4096 cycles only move which parts sit next to a threshold, and so do moved thresholds. The worst case needs the bandwidth at one code to span under about 1.55 to 1, against 1.63 to 1 at ss_hot (note on gain count quantisation). The model has since replaced these two figures with the reachable codes and ``bw_adjacent_*`` (V2 of the review of the tuning rework).
      - Listed case ``gain_count_quantisation`` in ``signoff/pending``.
    * - C4
      - A stuck DAC gives d = 0 and a reversed gain a negative d, and either would take an extreme pump code.
@@ -261,8 +261,8 @@ A clean-clone sign-off run of the calibrated loop with the drawn core was read a
    * - V2
      - At ss_hot the calibration chose pump code 2 from a count difference of 31, and with the count two either side the bandwidth is 1.48 MHz, below 1.75. At ff_cold it is 3.30 MHz, above 3.25. The bandwidth at one code spans 1.63 to 1 over the lock points that the search can leave.
      - Serious
-     - Not built. The model will sweep every code that the calibration can choose, its count error included, at the lowest and highest lock-point gain. The flatter main varactor of this change narrows the gain over the window (``kv_spread`` 0.055 to 0.155 on the extracted core).
-     - Rows bandwidth_calibrated_low and _high, pending.
+     - The model sweeps every code that the calibration can choose at the corner. Each count reads the floor or the ceiling of its exact value on the corner's tuning curve, widened by 0.02 count for DIV's duty and by the tap's settling error, so the difference takes three values. At each sign-off corner they reach one code (differences 25 to 27, 28 to 30 and 19 to 21 at tt, ss_hot and ff_cold), and the bandwidth over that code at both lock-point gains is 2.38 to 2.80, 2.18 to 2.49 and 2.09 to 3.03 MHz (model on the parameters of the sign-off run of commit 5fc929b). ``pm_deg`` is the worst margin over the same codes. A part whose difference lies next to a threshold can still take a neighbouring code, which the model prints as ``bw_adjacent_low_mhz`` and ``bw_adjacent_high_mhz`` (1.86 to 3.39 MHz at ff_cold). That case stays pending as ``gain_count_quantisation`` (note on gain count quantisation).
+     - Rows bandwidth_calibrated_low and _high and phase_margin at every corner. The model bench's ``gain_count_exact``, ``gain_count_diff_min``, ``gain_count_diff_max`` and ``bw_adjacent_*``. Known-answer tests of the difference range and the reachable codes in ``tests/test_model_counts.py``.
    * - V3
      - At ss, -40 C, 1.71 V one band spanned 84 MHz and the tuning curve flattened to 35 MHz/V above 1.15 V. At ff, 125 C, 1.71 V one band spanned 62 MHz. Against a bank step of 33 to 44 MHz the overlap row cannot hold there.
      - Serious
@@ -271,12 +271,12 @@ A clean-clone sign-off run of the calibrated loop with the drawn core was read a
    * - V4
      - The ten-cycle check run follows the model within 20.6, 46.6 and 6.7 percent at tt, ss_hot and ff_cold, because only VCTRL and the tank's nodes get initial conditions and the rest settle during the run.
      - Serious
-     - Not built. The check run will start from a settled free run.
-     - The loop bench's second comparison, printed at every corner.
+     - Not built. The whole transistor deck run free for 1 us from the preset shows the wells and coupling nodes carrying the first 400 ns (note on the settling of the free-running oscillator). A start from settled slow nodes or a 400 ns preroll is not built, because the preroll costs about 1300 s of CPU a corner.
+     - The loop bench's second comparison, printed at every corner, and the listed case ``check_run_settled_start``.
    * - V5
      - The first DIV edge after div8's release follows REF by 1.02 to 1.89 ns, against the plan's 1 ns, and relock is 1.82 us at ss_hot.
      - Minor
-     - Not built. div8 will be released one 1 GHz count earlier.
+     - Built. div8 resets to state 5 and samples its release on the rising CLK edge, and its release deck gives -0.71 to +0.42 ns over the three corners on the schematic (note on centring the divider release). Not yet through a sign-off run.
      - Row relock and the listed case ``div8_release_error``.
    * - V6
      - The oscillator's reference spread 12 to 39 uA over crossed corners. Phase noise at the lowest-current crossing was -106.9 dBc/Hz and the check run drew 39.5 mW at the highest.
@@ -352,7 +352,7 @@ The change of plan for V1 (a steady reference, a threshold-following varactor bi
 Review of the tuning rework
 ---------------------------
 
-A clean-clone sign-off run of commit a54a03e was read as at a design review, and the changed plan was reviewed by a reviewer who had only the specification, the plan and the recorded figures. Codes T1 to T10 are that review's. T1 and T5 are built with the drift tracker. T2 to T4 and T6 to T8 belong to the common-mode ratio over temperature, and T9 and T10 to the settled oscillator and the relock, which are not built yet; their rows and cases stand in ``signoff/pending``.
+A clean-clone sign-off run of commit a54a03e was read as at a design review, and the changed plan was reviewed by a reviewer who had only the specification, the plan and the recorded figures. Codes T1 to T10 are that review's. T1 and T5 are built with the drift tracker. T2 to T4 and T6 to T8 belong to the common-mode ratio over temperature, which is not built yet; its rows and cases stand in ``signoff/pending``. T9 and T10 are built with the relock change below.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +373,16 @@ A clean-clone sign-off run of commit a54a03e was read as at a design review, and
      - Serious
      - The tracking codes 0, 32, 64, 96 and 127 run at -40 and 125 C. The side above mid-code is judged at 125 C and the side below at -40 C, and the model interpolates the two curves in temperature.
      - The osc bench's ``trk_range_up_hot_mhz``, ``trk_range_down_cold_mhz`` and ``trk_margin`` (under 1 at ss_hot and ff_cold, listed as ``trk_range``), and rows temperature_tracking_low and _high.
+   * - T9
+     - The settling run settles at -8.6 ps at tt and -11.3 ps at ss_hot, while the PFD and pump bench gives -3.4 ps at tt.
+     - Minor
+     - Isolated block by block (note "Static offset of the settling run"): the pump at the lock point's VCTRL and code, the loop bench's slower REF edge, the stand-in's slower DIV edge and the detector's output loads sum to -8.8 ps at tt and -9.8 ps at ss_hot (schematic runs, build/dev/offset). Leakage onto VCTRL and Cz is under 0.1 ps. The ss_hot settling run had not settled by its end, and run longer it settles at -8.0 ps. Nothing in the circuits was changed.
+     - The loop bench's settled offset and the note.
+   * - T10
+     - The oscillator's frequency moves after VCO_EN rises, and the relock model took the tank as steady.
+     - Serious
+     - Measured on the osc bench's deck over 2.2 us at each corner (note "Oscillator frequency after a wake"). The wells settle within about 400 ns, before the pump's release, but VTRK was left 81 to 100 mV low behind its filter, 7 to 14 MHz. TRK_BYPASS is now closed through the wake, which brings the tank within 0.32 MHz of its settled frequency at the release, and the relock and drift relock take the measured offset and slope (``model/wake.py``). The wells' followers were not changed, because they settle before the release.
+     - Rows relock and drift_relock with the wake offsets, ``relock_steady_us`` beside them, and ``make wake-trajectory``.
 
 Review of the drift tracker in the logic
 ----------------------------------------
@@ -420,3 +430,65 @@ The tracker's logic changed the plan's drift-tracking and logic sections (the 2 
      - ``tests/test_loop.py``'s checks of the wrapper against the loop bench's node order, and the build's port check in ``rtl/cosim.mk``.
 
 The reviewer also checked and found sound the tracking speed at 10 K/ms (3 MHz/ms against one code per 65.5 us), the hold arithmetic (0.25 code left after 2 us), the relock from standby with TRK held, the start with BANK_OVR and ICP_OVR set (LOCK takes longer than the hold), and the window rule and register layout.
+
+Review of the wake, the div8 release and the calibration outcomes
+-----------------------------------------------------------------
+
+Three changes touched the plan: TRK_BYPASS closed through every wake into lock, div8 reset to state 5 with its release sampled on the rising CLK edge, and the bandwidth rows taken over every pump code that the counts can reach at the corner. The relock model also takes the oscillator's measured move after a wake. The change was reviewed by a reviewer who had only the specification and a summary of the changed plan, working concrete cases with numbers. Codes R1 to R9 are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Code
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the string's 180 kohm at mid-code into about 1.7 pF and the tracking varactor, a bypass closed for 352 ns would restore only a third to two thirds of VTRK's dip, leaving the tank 2 to 10 MHz low.
+     - Serious
+     - Not borne out on transistors. The wake runs with trk_dac's schematic and the bypass closed from the enable to div8's release bring VTRK back within 0.5 mV of its settled value by 400 ns, and the oscillator is within 0.32 MHz of its settled frequency at the pump's release at every corner (note "Oscillator frequency after a wake", development runs build/dev/wake/bypass_direct). The model's relock takes those offsets.
+     - ``model/wake.py`` from those runs, and the rows relock and drift_relock.
+   * - R2
+     - A wake with CAL_DONE low, or EN set again, with TRK already at 64 started no hold, so the band search and the gain counts would see a tank 7 to 14 MHz low.
+     - Serious
+     - The 250-cycle hold now starts whenever the sequence enters BIAS, from reset, from OFF or from STANDBY, and the precharge before the search waits for it (note "TRK_BYPASS through the wake").
+     - The logic bench's cold-start wake and EN restart cases, and the model's cold start.
+   * - R3
+     - The plan did not say what a TRK override written in standby does.
+     - Minor
+     - Already in the logic: an override written in standby waits for the wake and then moves TRK with a full hold (datasheet, tracking timing). No change.
+     - The logic bench's override cases.
+   * - R4
+     - The model fitted the slope from 400 ns, while the pump is released 356 ns after the enable.
+     - Minor
+     - The slope is now fitted from the release, and the offset of the bypass runs is taken against each run's own settled frequency.
+     - ``tests/test_model_wake.py``.
+   * - R5
+     - At ff_cold the reachable differences 19 to 21 fill code 5 exactly and at ss_hot 28 is a threshold, so a shift of one count gives code 6 and 3.39 MHz at ff_cold.
+     - Serious
+     - Not changed. The rows are judged at the specification's corners over the differences that the counts can give there. The case of a part next to a threshold is printed (``bw_adjacent_*``) and stays listed as ``gain_count_quantisation``. The model bench has not been run at the crossings with the tracker (``crossing_lock_range``).
+     - Rows bandwidth_calibrated_low and _high, and the listed case.
+   * - R6
+     - The 0.02-count margin for DIV's duty was assumed.
+     - Minor
+     - DIV's duty is 0.4994 to 0.4996 at tt (div_chain and div_div8 benches, schematic), which needs 0.001 count. The other corners have not been measured, and the margin stays at 0.02.
+     - ``tests/test_model_counts.py``.
+   * - R7
+     - DIV now rises when div8 enters reset, which a detector could take as an edge.
+     - Note
+     - The SLEEP state clears the PFD and sets the pump high-impedance on a falling REF edge before DIV_RSTN falls on the next rising edge, and the lock detector counts only in ACQUIRE. At chip reset all of them are asserted at once. Read from the RTL, no change.
+     - The logic bench's standby cases.
+   * - R8
+     - DIV's first fall lands near the PFD's release, which a NAND-type detector would take as an edge.
+     - Note
+     - The PFD is a flip-flop detector on rising edges, and its DIV stage only precharges while DIV is low (note on centring the divider release).
+     - The model bench's release deck and the loop bench's check run.
+   * - R9
+     - STANDBY synchronised on the 48th edge could release the pump while the oscillator stops.
+     - Minor
+     - A standby request in WAKE sends the sequence to SLEEP, where the release register is cleared, so the pump is not released. Read from the RTL. The bench case standby_during_wake enters standby earlier in the wake, not on the 48th edge.
+     - The logic bench's case standby_during_wake.
+
+The reviewer also checked and found sound the wake's edge times (32, 384 and 388 ns, 44 cycles of bypass), div8's count from state 5 (DIV falls at count 3 and first rises at count 7, paired with the REF edge at 392 ns at every release moment), the one-signed wake offset (the long standby is the worst case), the hold restarted after a standby cut, the charge that the bypass injects when it opens (about 0.2 mV), and the product of pump current and count difference over the table (within 11%).

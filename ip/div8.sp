@@ -7,24 +7,25 @@ xck1n CB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xck2p C CB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives eight transmission gates
 xck2n C CB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight transmission gates
 
-* Reset release retimed on the falling CLK edge. Without it, a release close to a rising edge
-* reached some next-state gates a cycle before others and div8 slipped four counts.
-xrt1n RSTN C rma VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as the counter's input gates
-xrt1p RSTN CB rma VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as the counter's input gates
+* Reset release retimed on the rising CLK edge. Without a retime, a release close to a rising edge
+* reached some next-state gates a cycle before others and div8 slipped four counts. Sampling on the
+* rising edge rather than the falling one puts the first DIV edge half a CLK period later, nearer REF.
+xrt1n RSTN CB rma VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as the counter's input gates
+xrt1p RSTN C rma VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as the counter's input gates
 xri1p rmb rma VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit inverter, 2:3 for equal edges
 xri1n rmb rma VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit inverter, 2:3 for equal edges
 xri2p rmf rmb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
 xri2n rmf rmb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
-xrt2n rmf CB rma VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
-xrt2p rmf C rma VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
-xrt3n rmb CB rsa VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as the counter's input gates
-xrt3p rmb C rsa VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as the counter's input gates
+xrt2n rmf C rma VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
+xrt2p rmf CB rma VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
+xrt3n rmb C rsa VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as the counter's input gates
+xrt3p rmb CB rsa VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as the counter's input gates
 xri3p RQ rsa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit inverter, 2:3 for equal edges
 xri3n RQ rsa VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit inverter, 2:3 for equal edges
 xri4p rsf RQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
 xri4n rsf RQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
-xrt4n rsf C rsa VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
-xrt4p rsf CB rsa VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
+xrt4n rsf CB rsa VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
+xrt4p rsf C rsa VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, minimum size
 
 * Reset asserted at once by RSTN, released by the retimed copy
 xrnp1 RSB RSTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit NAND, series nfets doubled
@@ -34,7 +35,9 @@ xrnn2 rn_s RQ VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.37
 xrs1p RS RSB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit inverter, 2:3 for equal edges
 xrs1n RS RSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit inverter, 2:3 for equal edges
 
-* Next state, reset to 011 so the first count raises OUT
+* Next state, reset to 101
+* OUT is high in reset and first rises seven counts after the release, within 0.75 ns of the REF
+* edge after the one that released it.
 xg0pa d0 RS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series nfets doubled to match the unit inverter
 xg0pb d0 q0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series nfets doubled to match the unit inverter
 xg0na d0 RS g0_s VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series nfets doubled to match the unit inverter
@@ -47,10 +50,10 @@ xg1xna1 x1 q1 g1x_a VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.
 xg1xna2 g1x_a q0b VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two in series each way, doubled to match the unit inverter
 xg1xnb1 x1 q1b g1x_b VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two in series each way, doubled to match the unit inverter
 xg1xnb2 g1x_b q0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two in series each way, doubled to match the unit inverter
-xg1pa d1 RS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series nfets doubled to match the unit inverter
-xg1pb d1 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series nfets doubled to match the unit inverter
-xg1na d1 RS g1_s VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series nfets doubled to match the unit inverter
-xg1nb g1_s x1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series nfets doubled to match the unit inverter
+xg1pa g1_s RSB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfets doubled to match the unit inverter
+xg1pb d1 x1 g1_s VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfets doubled to match the unit inverter
+xg1na d1 RSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ series pfets doubled to match the unit inverter
+xg1nb d1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ series pfets doubled to match the unit inverter
 xg2apa c1b q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series nfets doubled to match the unit inverter
 xg2apb c1b q0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series nfets doubled to match the unit inverter
 xg2ana c1b q1 g2a_s VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series nfets doubled to match the unit inverter
@@ -65,10 +68,10 @@ xg2xna1 x2 q2 g2x_a VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.
 xg2xna2 g2x_a c1b VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two in series each way, doubled to match the unit inverter
 xg2xnb1 x2 q2b g2x_b VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two in series each way, doubled to match the unit inverter
 xg2xnb2 g2x_b c1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two in series each way, doubled to match the unit inverter
-xg2pa g2_s RSB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfets doubled to match the unit inverter
-xg2pb d2 x2 g2_s VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfets doubled to match the unit inverter
-xg2na d2 RSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ series pfets doubled to match the unit inverter
-xg2nb d2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ series pfets doubled to match the unit inverter
+xg2pa d2 RS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series nfets doubled to match the unit inverter
+xg2pb d2 x2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series nfets doubled to match the unit inverter
+xg2na d2 RS g2_s VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series nfets doubled to match the unit inverter
+xg2nb g2_s x2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series nfets doubled to match the unit inverter
 
 * Flip-flop 0, master open while CLK is low
 xf0t1n d0 CB m0a VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ passes a full level within a tenth of a cycle

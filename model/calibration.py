@@ -1,4 +1,6 @@
 """Pump code from the measured oscillator gain"""
+import math
+
 import numpy as np
 
 from . import counts, loop
@@ -16,12 +18,55 @@ GAIN_MOST = 48
 
 TARGET_BW = 2.5e6
 
+# DIV's duty error and the tap's settling residue, in counts. A count of both edges reads the
+# floor or the ceiling of its exact value only while DIV's duty is 50%, so a count within this of
+# a whole number may also read one further.
+COUNT_MARGIN = 0.02
+
 
 def gain_counts(curve, n, f_ref, window=WINDOW, vdd=counts.VDD_NOMINAL):
     """Counts at taps 3 and 12 and their difference d = c_high - c_low."""
     low = counts.count(counts.curve_frequency(curve, counts.tap_voltage(LOW_TAP, vdd)), window, n, f_ref)
     high = counts.count(counts.curve_frequency(curve, counts.tap_voltage(HIGH_TAP, vdd)), window, n, f_ref)
     return low, high, high - low
+
+
+def exact_counts(curve, n, f_ref, window=WINDOW, vdd=counts.VDD_NOMINAL):
+    """Unrounded counts at taps 3 and 12, 2 f W / (n f_ref) each."""
+    return tuple(2 * counts.curve_frequency(curve, counts.tap_voltage(tap, vdd)) * window / (n * f_ref)
+                 for tap in (LOW_TAP, HIGH_TAP))
+
+
+def difference_range(low, high, margin=COUNT_MARGIN):
+    """Smallest and largest count difference that counts of exact values LOW and HIGH can give.
+
+    The window is not locked to DIV, so each count reads the floor or the ceiling of its exact
+    value, and the two counts err independently.
+    """
+    if not all(map(math.isfinite, (low, high, margin))) or margin < 0 or margin >= 0.5:
+        raise ValueError(f"cannot bound counts {low!r} and {high!r} with margin {margin!r}")
+    return (math.floor(high - margin) - math.ceil(low + margin),
+            math.ceil(high + margin) - math.floor(low - margin))
+
+
+def outcomes(p, table=ICP_TABLE, margin=COUNT_MARGIN):
+    """Every pump code that the calibration can choose at this corner, with the differences that give it."""
+    low, high = exact_counts(p["kv_curve"], p["n"], p["f_ref"], vdd=p["vdd"])
+    least, most = difference_range(low, high, margin + abs(p.get("gain_tap_count_error", 0.0)))
+    if least < GAIN_LEAST or most > GAIN_MOST:
+        raise ValueError(f"count differences {least} to {most} reach outside {GAIN_LEAST} to {GAIN_MOST}, "
+                         "so the logic could raise CAL_FAIL")
+    codes = {}
+    for difference in range(least, most + 1):
+        codes.setdefault(icp_code(difference, table), []).append(difference)
+    return {"exact": high - low, "least": least, "most": most, "codes": codes}
+
+
+def adjacent(code, table=ICP_TABLE):
+    """CODE and the codes either side of it, which a part whose count lies next to a threshold takes."""
+    if not 0 <= code <= len(table):
+        raise ValueError(f"pump code {code} is outside 0 to {len(table)}")
+    return [c for c in (code - 1, code, code + 1) if 0 <= c <= len(table)]
 
 
 def icp_code(difference, table=ICP_TABLE):

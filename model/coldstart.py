@@ -13,16 +13,18 @@ LOCK_WINDOWS = 4
 SEARCH_TAP = 8
 CYCLES = 1500
 
-# TRK's bypass is held from reset, and the search waits for it
+# TRK's bypass is held from the entry into bias, and the search waits for it
 BYPASS_HOLD = 250
 
 
 def sequence(window, band_zero, hold=BYPASS_HOLD):
     """Steps from reset to the release of div8, in REF cycles.
 
-    The first precharge lasts until the tracking DAC's bypass hold, counted from reset, has ended.
+    The first precharge lasts until the tracking DAC's bypass hold has ended. Every cold start
+    restarts the hold as it enters bias, so the reset's two cycles before bias do not shorten it,
+    and the first count starts one edge after the bypass opens.
     """
-    precharge = max(PRECHARGE, hold - RESET_RELEASE - BIAS)
+    precharge = max(PRECHARGE, hold + 1 - BIAS)
     steps = [("reset release", RESET_RELEASE), ("bias", BIAS), ("precharge", precharge)]
     steps += [(f"decision {k + 1}", SEARCH_SETTLE + window) for k in range(DECISIONS)]
     if band_zero:

@@ -36,27 +36,32 @@ def jitter_rows(p, icp):
     return max(results, key=lambda result: result["total"])
 
 
-def relock_or_bound(model, phase_error, frequency_error):
+def relock_or_bound(model, phase_error, frequency_error, wake=None):
     """Worst relock time, or the run's length when the loop has not settled by its end.
 
     A loop that never settles (a broken filter, say) must still give a figure, and the
     run's length is a lower bound of its relock time.
     """
     try:
-        return relock.worst(model, phase_error, frequency_error)["time"], True
+        return relock.worst(model, phase_error, frequency_error, wake=wake)["time"], True
     except relock.SettleError:
         return relock.PFD_RELEASE + relock.CYCLES / model.f_ref, False
 
 
 def relock_rows(p, icp):
-    """Relock and drift relock, each the longest over both gains and both signs of each error."""
-    rows = {"relock": 0.0, "drift_relock": 0.0, "settled": True}
+    """Relock and drift relock with the oscillator's move after a wake, and relock on a steady tank.
+
+    Each is the longest over both gains and both signs of each error.
+    """
+    rows = {"relock": 0.0, "drift_relock": 0.0, "relock_steady": 0.0, "settled": True}
     curve = DriftCurve(p["drift_curve"]["temperature"], p["drift_curve"]["hz"])
     drift = relock.drift_error(curve, p["lsb_hz"])
+    wake = {"offset_hz": p["wake_offset_hz"], "slope_hz_s": p["wake_slope_hz_s"]}
+    cases = (("relock", p["lsb_hz"], wake), ("drift_relock", drift, wake), ("relock_steady", p["lsb_hz"], None))
     for end in ("low", "high"):
         model = transient.Loop.from_parameters(p, icp, p[f"kv_{end}"])
-        for name, frequency_error in (("relock", p["lsb_hz"]), ("drift_relock", drift)):
-            time, settled = relock_or_bound(model, p["div8_release_error"], frequency_error)
+        for name, frequency_error, move in cases:
+            time, settled = relock_or_bound(model, p["div8_release_error"], frequency_error, move)
             rows[name] = max(rows[name], time)
             rows["settled"] = rows["settled"] and settled
     return rows
@@ -130,9 +135,10 @@ def evaluate(parameters):
     jitter = jitter_rows(p, icp)
     jitter_fixed = jitter_rows(p, fixed)
 
-    # bandwidth if the count lands two counts either side, as an asynchronous window can
-    spread = [loop_rows(p, p["icp_codes"][calibration.icp_code(chosen["difference"] + k)])
-              for k in (-2, 2)]
+    # every code that the counts can give at this corner, and the codes either side of the chosen one
+    reach = calibration.outcomes(p)
+    calibrated = [loop_rows(p, p["icp_codes"][code]) for code in reach["codes"]]
+    adjacent = [loop_rows(p, p["icp_codes"][code]) for code in calibration.adjacent(chosen["code"])]
 
     # time-domain rows
     wake = relock_rows(p, icp)
@@ -150,16 +156,24 @@ def evaluate(parameters):
         "bw_mhz": rows["bw"] / 1e6,
         "bw_low_mhz": rows["bw_low"] / 1e6,
         "bw_high_mhz": rows["bw_high"] / 1e6,
-        "pm_deg": rows["pm"],
+        "pm_deg": min(r["pm"] for r in calibrated),
+        "pm_chosen_deg": rows["pm"],
         "pm_low_deg": rows["pm_low"],
         "pm_high_deg": rows["pm_high"],
         "bw_fixed_code4_mhz": rows_fixed["bw"] / 1e6,
         "bw_fixed_code4_low_mhz": rows_fixed["bw_low"] / 1e6,
         "bw_fixed_code4_high_mhz": rows_fixed["bw_high"] / 1e6,
         "pm_fixed_code4_deg": rows_fixed["pm"],
-        "bw_count_spread_low_mhz": min(r["bw_low"] for r in spread) / 1e6,
-        "bw_count_spread_high_mhz": max(r["bw_high"] for r in spread) / 1e6,
-        "pm_count_spread_deg": min(r["pm"] for r in spread),
+        "bw_calibrated_low_mhz": min(r["bw_low"] for r in calibrated) / 1e6,
+        "bw_calibrated_high_mhz": max(r["bw_high"] for r in calibrated) / 1e6,
+        "gain_count_exact": reach["exact"],
+        "gain_count_diff_min": reach["least"],
+        "gain_count_diff_max": reach["most"],
+        "icp_code_min": min(reach["codes"]),
+        "icp_code_max": max(reach["codes"]),
+        "bw_adjacent_low_mhz": min(r["bw_low"] for r in adjacent) / 1e6,
+        "bw_adjacent_high_mhz": max(r["bw_high"] for r in adjacent) / 1e6,
+        "pm_adjacent_deg": min(r["pm"] for r in adjacent),
         "jitter_ps": jitter["total"] * 1e12,
         "jitter_pump_ps": jitter["pump"] * 1e12,
         "jitter_filter_ps": jitter["filter"] * 1e12,
@@ -169,6 +183,7 @@ def evaluate(parameters):
         "jitter_fixed_code4_ps": jitter_fixed["total"] * 1e12,
         "relock_us": wake["relock"] * 1e6,
         "drift_relock_us": wake["drift_relock"] * 1e6,
+        "relock_steady_us": wake["relock_steady"] * 1e6,
         "relock_fixed_code4_us": wake_fixed["relock"] * 1e6,
         "relock_settled": int(wake["settled"]),
         "cold_start_us": start * 1e6,

@@ -172,6 +172,10 @@ def check(parameters):
                              f"{vctrl[0]:g} to {vctrl[-1]:g} V")
     p["lock_vctrl"] = (low, high)
 
+    # the oscillator's own move after a wake, from the wake runs
+    p["wake_offset_hz"] = _number(parameters, "wake_offset_hz", -100e6, 100e6)
+    p["wake_slope_hz_s"] = _number(parameters, "wake_slope_hz_s", -1e14, 1e14)
+
     # check the drift and tracking inputs
     p.update(_tracking(parameters))
     return p

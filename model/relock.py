@@ -42,16 +42,21 @@ def settle_time(times, errors, bound=BOUND, hold=HOLD):
     return float(times[last + 1])
 
 
-def relock(loop, phase_error, frequency_error, cycles=CYCLES):
+def relock(loop, phase_error, frequency_error, cycles=CYCLES, slope=0.0):
     """Time from the fall of STANDBY until the phase error stays under 100 ps."""
-    trajectory = transient.run(loop, phase_error, frequency_error, cycles)
+    trajectory = transient.run(loop, phase_error, frequency_error, cycles, slope=slope)
     return PFD_RELEASE + settle_time(trajectory.ref_times, trajectory.errors)
 
 
-def worst(loop, phase_error, frequency_error, cycles=CYCLES):
-    """Longest relock over both signs of the starting phase and frequency errors."""
-    cases = [(a * phase_error, b * frequency_error) for a in (1, -1) for b in (1, -1)]
-    times = [relock(loop, theta, delta, cycles) for theta, delta in cases]
+def worst(loop, phase_error, frequency_error, cycles=CYCLES, wake=None):
+    """Longest relock over both signs of the starting phase and frequency errors.
+
+    WAKE, a dict of offset_hz and slope_hz_s, is the oscillator's own move after a wake, added
+    with its sign to either sign of FREQUENCY_ERROR.
+    """
+    offset, slope = (wake["offset_hz"], wake["slope_hz_s"]) if wake else (0.0, 0.0)
+    cases = [(a * phase_error, b * frequency_error + offset) for a in (1, -1) for b in (1, -1)]
+    times = [relock(loop, theta, delta, cycles, slope) for theta, delta in cases]
     k = int(np.argmax(times))
     return {"time": times[k], "phase_error": cases[k][0], "frequency_error": cases[k][1]}
 

@@ -56,14 +56,14 @@ class Loop:
         b = np.array([0.0, 1 / self.cp, 0.0])
         return a, b
 
-    def propagator(self, frequency_error):
-        """Exact step of the state over a time h with the pump current held.
+    def propagator(self, frequency_error, slope=0.0):
+        """Exact step of the state over a time h from time t with the pump current held.
 
         In the modes y = V^-1 v of A (eigenvalues lambda, one of them zero):
         y(h) = e^(lambda h) y0 + h phi1(lambda h) beta I and
         integral of y = h phi1(lambda h) y0 + h^2 phi2(lambda h) beta I,
         with phi1(z) = (e^z - 1) / z and phi2(z) = (e^z - 1 - z) / z^2.
-        DIV advances by f_ref + (Kv VCTRL + frequency error) / N.
+        DIV advances by f_ref + (Kv VCTRL + frequency error + SLOPE t) / N.
         """
         a, b = self.filter_matrix()
         values, vectors = np.linalg.eig(a)
@@ -73,6 +73,7 @@ class Loop:
         inverse = np.linalg.inv(vectors)
         beta = inverse @ b
         rate = self.f_ref + frequency_error / self.n
+        ramp = slope / self.n
         gain = self.kv / self.n
 
         def phi(z):
@@ -82,7 +83,7 @@ class Loop:
             second = np.where(small, 0.5 + z / 6, (np.expm1(safe) - safe) / safe ** 2)
             return first, second
 
-        def advance(state, h):
+        def advance(state, h, t=0.0):
             first, second = phi(values * h)
             y0 = inverse @ state[:3]
             drive = beta * state[CURRENT]
@@ -90,11 +91,11 @@ class Loop:
             area = h * first * y0 + h * h * second * drive
             out = state.copy()
             out[:3] = vectors @ y
-            out[PHASE] = state[PHASE] + rate * h + gain * (vectors[VC] @ area)
+            out[PHASE] = state[PHASE] + rate * h + ramp * (t + h / 2) * h + gain * (vectors[VC] @ area)
             return out
 
-        def div_rate(state):
-            return rate + gain * state[VC]
+        def div_rate(state, t=0.0):
+            return rate + ramp * t + gain * state[VC]
 
         return advance, div_rate
 
@@ -112,18 +113,19 @@ def _wrap(error, period):
     return (error + period / 2) % period - period / 2
 
 
-def run(loop, phase_error, frequency_error, cycles, v0=0.0):
+def run(loop, phase_error, frequency_error, cycles, v0=0.0, slope=0.0):
     """Loop from PFD release at t = 0, a falling REF edge, over CYCLES rising REF edges.
 
     REF rises at T/2 + k T and the first DIV edge at T/2 + PHASE_ERROR (positive when DIV lags).
-    The oscillator runs FREQUENCY_ERROR above N f_ref with every capacitor at the lock point V0.
+    The oscillator runs FREQUENCY_ERROR above N f_ref, moving by SLOPE in Hz/s from t = 0, with
+    every capacitor at the lock point V0.
     The errors are DIV edge k minus REF edge k, wrapped into one REF period, so a slipped cycle
     counts from the edge that the detector pairs next. VCTRL is not held to the control window.
     """
     period = 1 / loop.f_ref
     if not abs(phase_error) < period / 2:
         raise TransientError(f"starting phase error {phase_error:g} s is not within half a REF period")
-    advance, div_rate = loop.propagator(frequency_error)
+    advance, div_rate = loop.propagator(frequency_error, slope)
     state = np.zeros(5)
     state[PHASE] = -(period / 2 + phase_error) / period
     rate = loop.gain_large * loop.icp
@@ -136,17 +138,17 @@ def run(loop, phase_error, frequency_error, cycles, v0=0.0):
         limit -= 1
         if limit < 0:
             raise TransientError("event loop ran past its limit")
-        at_ref = advance(state, next_ref - t)
+        at_ref = advance(state, next_ref - t, t)
         if at_ref[PHASE] >= next_div:
 
             # DIV edge first: find it on the exact trajectory
-            h = (next_div - state[PHASE]) / div_rate(state)
+            h = (next_div - state[PHASE]) / div_rate(state, t)
             for _ in range(20):
-                x = advance(state, h)
+                x = advance(state, h, t)
                 miss = next_div - x[PHASE]
                 if abs(miss) < 1e-10:
                     break
-                h = min(max(h + miss / div_rate(x), 0.0), next_ref - t)
+                h = min(max(h + miss / div_rate(x, t + h), 0.0), next_ref - t)
             else:
                 raise TransientError(f"DIV edge {next_div} did not converge")
             state, t = x, t + h

@@ -4,14 +4,20 @@
 * Only the excess phase over fnom/32 is integrated, so the node stays small and keeps its precision.
 * Feed the integrator only after time zero, because at the operating point its current
 * would set the phase to that current times the leak resistance.
-* While RSTN is low DIV is held low and the excess phase is frozen, so DIV restarts on the
+* While RSTN is low DIV is held high and the excess phase is frozen, so DIV restarts on the
 * fnom/32 grid at release whatever VCTRL did before, as div8 restarts from its reset state.
 .subckt oscdiv_behav VCTRL RSTN DIV VDD VSS f0=4e9 kv=110e6 v0=0.85 kv2=0 fnom=4e9 ratio=32 phase0=0 rout=200
 bfreq VSS phx i = time > 1e-15 ? (v(RSTN) > 0.5*v(VDD) ? 6.283185307*(({f0}+{kv}*(v(VCTRL)-{v0})+{kv2}*(v(VCTRL)-{v0})^2)-{fnom})/{ratio} : 0) : 0
 cphx phx VSS 1
 rleak phx VSS 1e12
-bgate gate VSS v = min(max(2*v(RSTN)/v(VDD)-0.5, 0), 1)
-bdiv divi VSS v = 0.5*v(VDD)*(1+tanh(8*sin(6.283185307*{fnom}/{ratio}*time+v(phx)+{phase0})))*v(gate)
+* hold DIV high through the release
+* The gate opens 1 to 2 ns after the release, so a release on a REF edge, where the grid is about
+* to rise, leaves DIV high until the grid falls half a period later, as in div8.
+bheld heldi VSS v = v(RSTN)
+rheld heldi held 2k
+cheld held VSS 1p
+bgate gate VSS v = min(max(4*v(held)/v(VDD)-1.5, 0), 1)
+bdiv divi VSS v = v(VDD)-0.5*v(VDD)*(1-tanh(8*sin(6.283185307*{fnom}/{ratio}*time+v(phx)+{phase0})))*v(gate)
 rout divi DIV {rout}
 .ends oscdiv_behav
 

@@ -48,7 +48,7 @@ module midrune_ctrl (
   logic [6:0]  trk_override;
   logic [7:0]  trk_windows;
   logic [3:0]  track_code;
-  logic        acquiring, asleep, calibrating, window_end, search_start;
+  logic        acquiring, asleep, waking, calibrating, window_end, search_start, bias_entry;
 
   // Assert reset at once, release it on REF
   midrune_sync #(.WIDTH(1)) reset_sync (.clk(REF), .rst_n(RST_N), .d(1'b1), .q(rst_n));
@@ -89,8 +89,9 @@ module midrune_ctrl (
     .icp_load(icp_load), .icp_value(icp_value), .count_load(count_load), .count_value(count_value),
     .lol_set(lol_set), .lock(LOCK), .cal_fail(CAL_FAIL), .cal_done(cal_done),
     .in_standby(in_standby), .state_code(state_code),
-    .track_code(track_code), .acquiring(acquiring), .asleep(asleep), .calibrating(calibrating),
-    .window_end(window_end), .search_start(search_start),
+    .track_code(track_code), .acquiring(acquiring), .asleep(asleep), .waking(waking),
+    .calibrating(calibrating), .window_end(window_end), .search_start(search_start),
+    .bias_entry(bias_entry),
     .bank(BANK), .dac(DAC), .icp(ICP), .bias_en(BIAS_EN), .vco_en(VCO_EN), .cp_en(CP_EN),
     .dac_en(DAC_EN), .div_rstn(DIV_RSTN), .dac_drive(DAC_DRIVE), .cp_hiz(CP_HIZ),
     .pfd_rstn(PFD_RSTN)
@@ -98,8 +99,10 @@ module midrune_ctrl (
 
   midrune_track track (
     .clk(REF), .rst_n(rst_n),
-    .acquiring(acquiring), .asleep(asleep), .calibrating(calibrating), .lock(LOCK), .track_en(track_en),
-    .window_end(window_end), .search_start(search_start), .track_code(track_code),
+    .acquiring(acquiring), .asleep(asleep), .waking(waking), .calibrating(calibrating), .lock(LOCK),
+    .track_en(track_en),
+    .window_end(window_end), .search_start(search_start), .bias_entry(bias_entry),
+    .track_code(track_code),
     .trk_ovr(trk_ovr), .trk_override(trk_override), .trk_written(trk_written), .trk_windows(trk_windows),
     .trk(TRK), .trk_bypass(TRK_BYPASS), .holding(trk_holding), .limit_set(trk_limit_set)
   );

@@ -40,9 +40,11 @@ module midrune_seq (
   output logic [3:0]  track_code,
   output logic        acquiring,
   output logic        asleep,
+  output logic        waking,
   output logic        calibrating,
   output logic        window_end,
   output logic        search_start,
+  output logic        bias_entry,
 
   output logic [3:0]  bank,
   output logic [3:0]  dac,
@@ -141,6 +143,11 @@ module midrune_seq (
   logic        release_early;
 
   logic powered, counting, driving;
+
+  // Enter bias, from off or from a standby with no calibration to wake into
+  // The tracker starts its bypass hold on the edge that enters bias, so that every cold start,
+  // reset included, runs the same hold before its first count.
+  assign bias_entry = en && !standby_req && (state == OFF || (state == STANDBY && !cal_done));
 
   assign measure_enable = state == SEARCH || state == GAIN;
   assign powered  = state == PRECHARGE || state == SEARCH || state == GAIN || state == PRESET
@@ -478,6 +485,7 @@ module midrune_seq (
   assign state_code  = state;
   assign acquiring   = state == ACQUIRE;
   assign asleep      = state == SLEEP || state == STANDBY;
+  assign waking      = state == WAKE;
   assign calibrating = state == SEARCH || state == GAIN;
   assign window_end  = state == ACQUIRE && window_timer == WINDOW_CYCLES;
   assign dac_load   = !dac_ovr && (state == PRESET || state == ACQUIRE);

@@ -5,11 +5,13 @@ module midrune_track (
 
   input  logic       acquiring,
   input  logic       asleep,
+  input  logic       waking,
   input  logic       calibrating,
   input  logic       lock,
   input  logic       track_en,
   input  logic       window_end,
   input  logic       search_start,
+  input  logic       bias_entry,
   input  logic [3:0] track_code,
 
   input  logic       trk_ovr,
@@ -30,6 +32,7 @@ module midrune_track (
   localparam logic [3:0] LOWER_TAP   = 4'd7;
 
   logic [7:0] hold;
+  logic       hold_bypass;
   logic       override_seen;
   logic       load_pending;
 
@@ -41,7 +44,7 @@ module midrune_track (
   // Find jumps of the code
   // An override written in standby or during a count waits until the state allows it, so that no
   // count sees the tank move. With TRK_OVR set, a search start leaves TRK at the register's value.
-  logic       load_request, override_jump, search_jump, jump;
+  logic       load_request, override_jump, search_jump, jump, hold_start;
   logic [6:0] jump_code;
 
   always_comb begin
@@ -50,6 +53,7 @@ module midrune_track (
     search_jump   = search_start && !trk_ovr && trk != MID_CODE;
     jump          = override_jump || search_jump;
     jump_code     = override_jump ? trk_override : MID_CODE;
+    hold_start    = jump || bias_entry;
   end
 
   // Judge the window
@@ -73,6 +77,7 @@ module midrune_track (
       trk           <= MID_CODE;
       trk_bypass    <= 1'b1;
       hold          <= HOLD_CYCLES - 8'd1;
+      hold_bypass   <= 1'b1;
       override_seen <= 1'b0;
       load_pending  <= 1'b0;
       code_low      <= 4'd15;
@@ -118,22 +123,31 @@ module midrune_track (
         code_high <= high_seen;
       end
 
-      // Close the bypass on a jump and hold it
+      // Close the bypass on a jump or a cold start and hold it
       // A hold cut short by standby is reloaded and runs in full from the wake. With the bypass
       // open in standby VTRK only crawls through the slow RC, so the rest of the old hold would
       // leave most of the jump still in flight. The reload is one count above a jump's, because
       // the bypass then closes on the first count instead of with the load.
-      if (jump) begin
-        trk  <= jump_code;
+      // A cold start closes the bypass on its bias entry even with TRK unchanged, because VCO_EN,
+      // 64 cycles later, pulls VTRK down through the varactor much as a jump would.
+      if (jump) trk <= jump_code;
+
+      if (hold_start) begin
         hold <= HOLD_CYCLES - 8'd1;
       end else if (asleep) begin
         if (holding) hold <= HOLD_CYCLES;
       end else if (hold != 8'd0) begin
         hold <= hold - 8'd1;
       end
-      trk_bypass <= (jump || hold != 8'd0) && !asleep;
+      hold_bypass <= hold_start || (hold != 8'd0 && !asleep);
+
+      // Close the bypass through the wake as well
+      // VCO_EN pulls the tank's wells down and couples about 0.1 V off VTRK, which the filter alone
+      // takes some 60 us to restore. The wake's bypass is not a hold, so it neither pauses the
+      // tracker nor is reloaded by standby during the wake.
+      trk_bypass <= hold_start || ((hold != 8'd0 || waking) && !asleep);
     end
 
-  assign holding = hold != 8'd0 || trk_bypass;
+  assign holding = hold != 8'd0 || hold_bypass;
 
 endmodule

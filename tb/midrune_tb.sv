@@ -32,7 +32,7 @@ module midrune_tb;
   logic       REG_WE = 1'b0;
   logic       REG_RE = 1'b0;
   logic       CMP = 1'b0;
-  logic       DIV = 1'b0;
+  logic       DIV = 1'b1;
 
   wire [7:0] REG_RDATA;
   wire       LOCK, CAL_FAIL, DAC_EN, DAC_DRIVE, CP_EN, CP_HIZ, PFD_RSTN, VCO_EN, DIV_RSTN, BIAS_EN;
@@ -67,11 +67,12 @@ module midrune_tb;
   real gain_scale = 1.0;
   real rail_low = 0.1;
   real rail_high = 1.7;
+  real well_kick_hz = 0.0;
 
   // Model state
   real     vctrl = 0.2;
   real     trk_hz = 0.0;
-  real     theta = -0.125;
+  real     theta = 0.0;
   real     kick = 0.0;
   int      pump_state = 0;
   realtime charged_to = 0;
@@ -155,6 +156,9 @@ module midrune_tb;
     if (epoch == div_epoch) DIV = edge_level;
   end
 
+  // Pull VTRK down as VCO_EN drops the tank's wells
+  always @(posedge VCO_EN) trk_hz = trk_hz - well_kick_hz;
+
   // Advance the filter, comparator, oscillator and divider by one tick
   always begin : model_tick
     real step, next, boundary, trk_target;
@@ -187,9 +191,10 @@ module midrune_tb;
       theta = next;
       if (theta >= 1.0) theta = theta - 1.0;
     end else begin
+      // div8 holds DIV high in reset and first raises it about a REF period after the release
       div_epoch = div_epoch + 1;
-      DIV = 1'b0;
-      theta = -0.125;
+      DIV = 1'b1;
+      theta = 0.0;
       kick = 0.0;
     end
   end
@@ -242,9 +247,17 @@ module midrune_tb;
       trk_before = TRK;
     end
 
+  int      bypass_changes = 0;
+
   always @(posedge TRK_BYPASS) bypass_rose = $realtime;
   always @(negedge TRK_BYPASS) bypass_fell = $realtime;
-  always @(posedge dut.seq.measure_start) count_started = $realtime;
+  always @(TRK_BYPASS) bypass_changes = bypass_changes + 1;
+  real     trk_error_at_count;
+
+  always @(posedge dut.seq.measure_start) begin
+    count_started = $realtime;
+    trk_error_at_count = trk_hz - (TRK - TRK_MID) * TRK_HZ_PER_CODE;
+  end
   // Icarus shows the sequencer's default and final assignments to LOCK as a zero-width pulse,
   // so a fall counts only if LOCK is still low a moment later
   always @(negedge LOCK) begin
@@ -362,6 +375,16 @@ module midrune_tb;
     #0.1;
   endtask
 
+  // Watch TRK and TRK_BYPASS through COUNT cycles of standby
+  task automatic watch_standby(input int count, input logic [6:0] code, output bit changed);
+    changed = 1'b0;
+    repeat (count) begin
+      @(posedge REF);
+      #0.1;
+      if (TRK != code || TRK_BYPASS) changed = 1'b1;
+    end
+  endtask
+
   // Reset the logic and the model
   task automatic restart(input int corner_index);
     corner = corner_index;
@@ -372,6 +395,7 @@ module midrune_tb;
     gain_scale = 1.0;
     rail_low = 0.1;
     rail_high = 1.7;
+    well_kick_hz = 0.0;
     STANDBY = 1'b0;
     REG_WE = 1'b0;
     @(posedge REF);
@@ -494,6 +518,136 @@ module midrune_tb;
       $display("  band %0d, ICP %0d, DAC %0d, VCTRL %0.3f V, lock %0.2f us after release", BANK, ICP, DAC,
                vctrl, (lock_rose - released) / 1000.0);
     end
+    end_case();
+  endtask
+
+  // Rising REF edges, counted from a start, on which a cold start's states and TRK_BYPASS change
+  int bias_edge, precharge_edge, search_edge, count_edge, hold_close_edge, hold_open_edge, hold_changes;
+  int hold_trk_low, hold_trk_high;
+  bit bypass_at_start;
+
+  task automatic follow_cold_start(input int edges);
+    int changes_before;
+    bias_edge = 0;
+    precharge_edge = 0;
+    search_edge = 0;
+    count_edge = 0;
+    hold_close_edge = 0;
+    hold_open_edge = 0;
+    hold_trk_low = TRK;
+    hold_trk_high = TRK;
+    bypass_at_start = TRK_BYPASS;
+    changes_before = bypass_changes;
+    for (int k = 1; k <= edges && search_edge == 0; k++) begin
+      @(posedge REF);
+      #0.1;
+      if (state_now() == BIAS && bias_edge == 0) bias_edge = k;
+      if (state_now() == PRECHARGE && precharge_edge == 0) precharge_edge = k;
+      if (state_now() == SEARCH && search_edge == 0) search_edge = k;
+      if (dut.seq.measure_start && count_edge == 0) count_edge = k;
+      if (TRK_BYPASS && hold_close_edge == 0) hold_close_edge = k;
+      if (!TRK_BYPASS && hold_close_edge != 0 && hold_open_edge == 0) hold_open_edge = k;
+      if (TRK < hold_trk_low) hold_trk_low = TRK;
+      if (TRK > hold_trk_high) hold_trk_high = TRK;
+    end
+    hold_changes = bypass_changes - changes_before;
+    $display("  BIAS on edge %0d, TRK_BYPASS closed on edge %0d and opened on edge %0d, PRECHARGE on edge %0d for %0d cycles, first count on edge %0d",
+             bias_edge, hold_close_edge, hold_open_edge, precharge_edge, search_edge - precharge_edge, count_edge);
+    $display("  VTRK %0.3f MHz off its code as the first count began", trk_error_at_count / 1e6);
+  endtask
+
+  // Check a cold start whose bypass hold runs from its bias entry
+  // The search starts one edge after the bypass opens, because the sequencer sees the registered
+  // end of the hold.
+  localparam int COLD_PRECHARGE = HOLD_CYCLES - 64 + 1;
+
+  task automatic expect_bias_hold(input string label);
+    expect_that(bias_edge != 0 && hold_close_edge == bias_edge && hold_open_edge == bias_edge + HOLD_CYCLES,
+                $sformatf("%s bypass closed on edge %0d and opened on edge %0d, bias on edge %0d", label,
+                          hold_close_edge, hold_open_edge, bias_edge));
+    expect_that(precharge_edge == bias_edge + 64 && search_edge - precharge_edge == COLD_PRECHARGE,
+                $sformatf("%s precharge of %0d cycles from edge %0d", label, search_edge - precharge_edge, precharge_edge));
+    expect_that(count_edge > hold_open_edge, $sformatf("%s first count on edge %0d, bypass opened on edge %0d", label,
+                count_edge, hold_open_edge));
+    expect_that(near(trk_error_at_count, 0.0, 0.25e6),
+                $sformatf("%s VTRK %0.3f MHz off its code at the first count", label, trk_error_at_count / 1e6));
+    expect_that(hold_trk_low == TRK_MID && hold_trk_high == TRK_MID,
+                $sformatf("%s TRK moved to %0d..%0d in the hold", label, hold_trk_low, hold_trk_high));
+  endtask
+
+  // Wake with CAL_DONE low and TRK already at 64, so no jump starts a hold
+  task automatic case_cold_start_after_standby();
+    bit locked, reached;
+    int status;
+    begin_case("cold_start_after_standby_bypass_hold");
+    restart(TT);
+    well_kick_hz = 10e6;
+    wait_state(SEARCH, 4000.0, reached);
+    wait_cycles(300);
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(2);
+    read_reg(1, status);
+    expect_that(reached && !status[3] && !TRK_BYPASS && dut.track.hold == 0 && TRK == TRK_MID,
+                $sformatf("standby with CAL_DONE %b, bypass %b, hold %0d, TRK %0d", status[3], TRK_BYPASS,
+                          dut.track.hold, TRK));
+    wait_cycles(100);
+
+    // Wake into bias and follow the hold to the search
+    @(posedge REF);
+    #3.3;
+    STANDBY = 1'b0;
+    follow_cold_start(400);
+    expect_bias_hold("wake");
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock after the wake");
+    if (locked) check_locked("");
+    well_kick_hz = 0.0;
+    end_case();
+  endtask
+
+  // Clear EN in lock and set it again, TRK at 64 throughout
+  task automatic case_cold_start_after_enable();
+    bit locked, reached;
+    begin_case("cold_start_after_enable_bypass_hold");
+    cold_start(TT, locked);
+    expect_that(locked && TRK == TRK_MID, $sformatf("first lock %b with TRK %0d", locked, TRK));
+    well_kick_hz = 10e6;
+    write_reg(0, 8'h10);
+    wait_state(OFF, 100.0, reached);
+    wait_cycles(20);
+    expect_that(reached && gated() && !TRK_BYPASS && dut.track.hold == 0,
+                $sformatf("EN clear left state %0d, bypass %b, hold %0d", state_now(), TRK_BYPASS, dut.track.hold));
+
+    // Set EN and follow the hold to the search
+    write_reg(0, 8'h11);
+    follow_cold_start(400);
+    expect_bias_hold("restart");
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock after EN was set again");
+    if (locked) check_locked("");
+    well_kick_hz = 0.0;
+    end_case();
+  endtask
+
+  // The reset's hold restarts on its bias entry, so the precharge matches the other cold starts
+  task automatic case_cold_start_reset_precharge();
+    bit locked;
+    begin_case("cold_start_reset_precharge");
+    restart(TT);
+    follow_cold_start(400);
+    expect_that(bypass_at_start && hold_close_edge == 1 && hold_changes == 1,
+                $sformatf("bypass %b at release, closed on edge %0d, %0d changes", bypass_at_start, hold_close_edge,
+                          hold_changes));
+    expect_that(hold_open_edge == bias_edge + HOLD_CYCLES,
+                $sformatf("bypass opened on edge %0d, bias on edge %0d", hold_open_edge, bias_edge));
+    expect_that(precharge_edge == bias_edge + 64 && search_edge - precharge_edge == COLD_PRECHARGE,
+                $sformatf("precharge of %0d cycles from edge %0d", search_edge - precharge_edge, precharge_edge));
+    expect_that(count_edge > hold_open_edge, $sformatf("first count on edge %0d, bypass opened on edge %0d",
+                count_edge, hold_open_edge));
+    wait_lock(45000.0, locked);
+    expect_that(locked, "no lock after reset");
+    if (locked) check_locked("");
     end_case();
   endtask
 
@@ -783,7 +937,7 @@ module midrune_tb;
     wait_state(BIAS, 100.0, reached);
     expect_that(reached, "wake did not restart from bias");
     bank_change_count = 0;
-    wait_state(SEARCH, 2000.0, reached);
+    wait_state(SEARCH, 4000.0, reached);
     expect_that(reached, "no new search on wake");
     wait_cycles(2);
     expect_that(BANK == 8, $sformatf("new search began at band %0d", BANK));
@@ -1242,12 +1396,7 @@ module midrune_tb;
 
     // Drift further while asleep
     drift_hz = -12e6;
-    moved_in_standby = 1'b0;
-    repeat (300) begin
-      @(posedge REF);
-      #0.1;
-      if (TRK != held || TRK_BYPASS) moved_in_standby = 1'b1;
-    end
+    watch_standby(300, held, moved_in_standby);
     expect_that(!moved_in_standby, "TRK moved or the bypass closed in standby");
 
     // Wake, relock, then re-centre with a count started afresh
@@ -1297,12 +1446,7 @@ module midrune_tb;
     wait_state(IN_STANDBY, 100.0, reached);
     wait_cycles(2);
     expect_that(reached && !TRK_BYPASS && TRK == 66, "bypass still closed in standby");
-    moved_in_standby = 1'b0;
-    repeat (100) begin
-      @(posedge REF);
-      #0.1;
-      if (TRK != 66 || TRK_BYPASS) moved_in_standby = 1'b1;
-    end
+    watch_standby(100, 7'd66, moved_in_standby);
     expect_that(!moved_in_standby, "TRK moved or the bypass closed in standby");
 
     // The whole hold runs again from the wake
@@ -1394,6 +1538,185 @@ module midrune_tb;
     end_case();
   endtask
 
+  // Rising REF edges, counted from STANDBY's fall, on which the wake's pins change. The release
+  // edge is the rising edge whose following falling edge raised PFD_RSTN.
+  int wake_vco_edge, wake_div_edge, wake_release_edge, bypass_close_edge, bypass_open_edge, wake_bypass_changes;
+  bit bypass_at_release;
+
+  task automatic follow_wake(input int edges);
+    int changes_before;
+    wake_vco_edge = 0;
+    wake_div_edge = 0;
+    wake_release_edge = 0;
+    bypass_close_edge = 0;
+    bypass_open_edge = 0;
+    bypass_at_release = 1'b0;
+    changes_before = bypass_changes;
+    for (int k = 1; k <= edges; k++) begin
+      @(posedge REF);
+      #0.1;
+      if (VCO_EN && wake_vco_edge == 0) wake_vco_edge = k;
+      if (DIV_RSTN && wake_div_edge == 0) wake_div_edge = k;
+      if (TRK_BYPASS && bypass_close_edge == 0) bypass_close_edge = k;
+      if (!TRK_BYPASS && bypass_close_edge != 0 && bypass_open_edge == 0) bypass_open_edge = k;
+      @(negedge REF);
+      #0.1;
+      if (PFD_RSTN && wake_release_edge == 0) begin
+        wake_release_edge = k;
+        bypass_at_release = TRK_BYPASS;
+      end
+    end
+    wake_bypass_changes = bypass_changes - changes_before;
+    $display("  VCO_EN on edge %0d, TRK_BYPASS closed on edge %0d and opened on edge %0d, div8 on edge %0d, PFD after edge %0d",
+             wake_vco_edge, bypass_close_edge, bypass_open_edge, wake_div_edge, wake_release_edge);
+  endtask
+
+  // Check a wake whose bypass closes with the enables and opens with div8
+  task automatic expect_wake_bypass(input string label);
+    expect_that(wake_vco_edge == 4 && bypass_close_edge == 4,
+                $sformatf("%s VCO_EN on edge %0d, bypass closed on edge %0d", label, wake_vco_edge, bypass_close_edge));
+    expect_that(wake_div_edge == 48 && wake_release_edge == 48,
+                $sformatf("%s div8 on edge %0d, PFD after edge %0d", label, wake_div_edge, wake_release_edge));
+    expect_that(bypass_open_edge == 48 && wake_bypass_changes == 2,
+                $sformatf("%s bypass opened on edge %0d after %0d changes", label, bypass_open_edge, wake_bypass_changes));
+    expect_that(!bypass_at_release, {label, " bypass closed at the PFD release"});
+    expect_that(near(bypass_fell, div_released, 0.01),
+                $sformatf("%s bypass opened %0.3f ns from div8", label, bypass_fell - div_released));
+    expect_that(dut.track.hold == 0, {label, " the wake left a hold running"});
+  endtask
+
+  // TRK_BYPASS through a wake with no hold running
+  task automatic case_wake_bypass(input real offset);
+    bit      locked, reached;
+    int      held_bank, held_dac, held_trk;
+    realtime fell;
+    begin_case($sformatf("standby_wake_trk_bypass_%0.1f_ns_after_ref", offset));
+    cold_start(TT, locked);
+    expect_that(locked, "no first lock");
+    held_bank = BANK;
+    held_dac = DAC;
+    held_trk = TRK;
+    expect_that(!TRK_BYPASS && dut.track.hold == 0, "a hold still running in lock");
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(50);
+    expect_that(reached && !TRK_BYPASS, "bypass closed in standby");
+
+    // Wake at the given offset from a rising REF edge
+    @(posedge REF);
+    #(offset);
+    STANDBY = 1'b0;
+    fell = $realtime;
+    follow_wake(52);
+    expect_wake_bypass("wake");
+    expect_that(TRK == held_trk, $sformatf("TRK %0d after wake, %0d held", TRK, held_trk));
+    check_wake("wake", fell, held_bank, held_dac);
+    expect_that(bypass_rose < div_released, $sformatf("bypass closed again %0.1f ns after the release", bypass_rose - div_released));
+    end_case();
+  endtask
+
+  // A hold cut short by standby runs in full from the wake, across the wake's own bypass
+  task automatic case_wake_after_cut_hold();
+    bit      locked, reached;
+    realtime fell;
+    begin_case("standby_wake_after_cut_hold");
+    lock_centred(TRK_MID, locked);
+    expect_that(locked, "no first lock");
+    write_reg(10, 66);
+    write_reg(0, 8'h51);
+    wait_cycles(100);
+    expect_that(TRK == 66 && TRK_BYPASS, "no override jump");
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(50);
+    expect_that(reached && !TRK_BYPASS, "bypass closed in standby");
+
+    // Wake and follow the bypass to the end of the reloaded hold
+    @(posedge REF);
+    #2.6;
+    STANDBY = 1'b0;
+    fell = $realtime;
+    follow_wake(4 + HOLD_CYCLES + 6);
+    expect_that(wake_vco_edge == 4 && bypass_close_edge == 4,
+                $sformatf("VCO_EN on edge %0d, bypass closed on edge %0d", wake_vco_edge, bypass_close_edge));
+    expect_that(wake_div_edge == 48 && wake_release_edge == 48,
+                $sformatf("div8 on edge %0d, PFD after edge %0d", wake_div_edge, wake_release_edge));
+    expect_that(bypass_at_release, "bypass open at the PFD release with the hold running");
+    expect_that(bypass_open_edge == 4 + HOLD_CYCLES && wake_bypass_changes == 2,
+                $sformatf("bypass opened on edge %0d after %0d changes", bypass_open_edge, wake_bypass_changes));
+    expect_that(TRK == 66, $sformatf("TRK %0d after wake", TRK));
+    wait_lock(10000.0, locked);
+    expect_that(locked, "no lock after wake");
+    end_case();
+  endtask
+
+  // Standby in the wake, with and without a reloaded hold
+  task automatic case_standby_during_wake();
+    bit      locked, reached, changed;
+    int      held_bank, held_dac;
+    realtime fell;
+    begin_case("standby_during_wake");
+    lock_centred(TRK_MID, locked);
+    expect_that(locked, "no first lock");
+    held_bank = BANK;
+    held_dac = DAC;
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(20);
+
+    // Sleep again 20 cycles into the wake
+    @(posedge REF);
+    #1.4;
+    STANDBY = 1'b0;
+    wait_state(WAKE, 100.0, reached);
+    wait_cycles(20);
+    expect_that(reached && state_now() == WAKE && TRK_BYPASS, "bypass open in the wake");
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(2);
+    expect_that(reached && gated() && !TRK_BYPASS, "bypass still closed in standby");
+    expect_that(dut.track.hold == 0, $sformatf("standby in the wake loaded a hold of %0d", dut.track.hold));
+    watch_standby(100, TRK_MID, changed);
+    expect_that(!changed, "TRK moved or the bypass closed in standby");
+
+    // The next wake closes the bypass for the wake alone
+    @(posedge REF);
+    #5.0;
+    STANDBY = 1'b0;
+    fell = $realtime;
+    follow_wake(52);
+    expect_wake_bypass("second wake");
+    check_wake("second wake", fell, held_bank, held_dac);
+
+    // Cut a hold short, then sleep again in the wake, and the hold still runs in full
+    write_reg(10, 66);
+    write_reg(0, 8'h51);
+    wait_cycles(100);
+    expect_that(TRK == 66 && TRK_BYPASS, "no override jump");
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(20);
+    @(posedge REF);
+    #3.7;
+    STANDBY = 1'b0;
+    wait_state(WAKE, 100.0, reached);
+    wait_cycles(20);
+    STANDBY = 1'b1;
+    wait_state(IN_STANDBY, 100.0, reached);
+    wait_cycles(2);
+    expect_that(reached && !TRK_BYPASS && dut.track.hold == HOLD_CYCLES,
+                $sformatf("bypass %b, hold %0d in standby after a cut hold", TRK_BYPASS, dut.track.hold));
+    @(posedge REF);
+    #6.1;
+    STANDBY = 1'b0;
+    follow_wake(4 + HOLD_CYCLES + 6);
+    expect_that(bypass_close_edge == 4 && bypass_open_edge == 4 + HOLD_CYCLES && bypass_at_release,
+                $sformatf("hold ran from edge %0d to edge %0d after the last wake", bypass_close_edge, bypass_open_edge));
+    wait_lock(10000.0, locked);
+    expect_that(locked, "no lock after the last wake");
+    end_case();
+  endtask
+
   task automatic case_override_during_tracking();
     bit      locked, centred, counted;
     int      low, high, code_read, control;
@@ -1456,7 +1779,7 @@ module midrune_tb;
   endtask
 
   // Reset in each tracker situation
-  localparam int TRACK_IDLE = 0, TRACK_ABOVE = 1, TRACK_BELOW = 2, TRACK_HOLD = 3, TRACK_LIMIT = 4;
+  localparam int TRACK_IDLE = 0, TRACK_ABOVE = 1, TRACK_BELOW = 2, TRACK_HOLD = 3, TRACK_LIMIT = 4, TRACK_WAKE = 5;
 
   task automatic case_reset_tracker(input int situation);
     bit      locked, reached, limited;
@@ -1465,7 +1788,7 @@ module midrune_tb;
     string   name;
     case (situation)
       TRACK_IDLE: name = "idle"; TRACK_ABOVE: name = "counting_above"; TRACK_BELOW: name = "counting_below";
-      TRACK_HOLD: name = "bypass_hold"; default: name = "at_limit";
+      TRACK_HOLD: name = "bypass_hold"; TRACK_WAKE: name = "wake_bypass"; default: name = "at_limit";
     endcase
     begin_case({"reset_tracker_", name});
     case (situation)
@@ -1490,6 +1813,16 @@ module midrune_tb;
         write_reg(0, 8'h51);
         wait_cycles(60);
         reached = locked && TRK_BYPASS && TRK == 70;
+      end
+      TRACK_WAKE: begin
+        lock_centred(TRK_MID, locked);
+        STANDBY = 1'b1;
+        wait_state(IN_STANDBY, 100.0, reached);
+        wait_cycles(20);
+        STANDBY = 1'b0;
+        wait_state(WAKE, 100.0, reached);
+        wait_cycles(20);
+        reached = locked && reached && state_now() == WAKE && TRK_BYPASS && dut.track.hold == 0;
       end
       default: begin
         lock_centred(127, locked);
@@ -1625,6 +1958,9 @@ module midrune_tb;
       case_cold_start(TT);
       case_cold_start(SS_HOT);
       case_cold_start(FF_COLD);
+      case_cold_start_after_standby();
+      case_cold_start_after_enable();
+      case_cold_start_reset_precharge();
     end
     if (selected("target")) begin
       case_out_of_range(1'b1);
@@ -1646,6 +1982,10 @@ module midrune_tb;
       case_standby_during_count();
       case_standby_during_hold();
       case_standby_during_reset_hold();
+      case_wake_bypass(0.4);
+      case_wake_bypass(7.6);
+      case_wake_after_cut_hold();
+      case_standby_during_wake();
     end
     if (selected("register")) begin
       case_writes_during_search();
@@ -1672,7 +2012,7 @@ module midrune_tb;
     if (selected("override")) case_override_during_tracking();
     if (selected("reset")) begin
       for (int target = OFF; target <= WAKE; target++) case_reset_in(target);
-      for (int situation = TRACK_IDLE; situation <= TRACK_LIMIT; situation++) case_reset_tracker(situation);
+      for (int situation = TRACK_IDLE; situation <= TRACK_WAKE; situation++) case_reset_tracker(situation);
     end
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

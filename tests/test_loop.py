@@ -331,3 +331,82 @@ def test_free_run_top_swaps_only_the_tracking_dac():
     assert stand[0][1:-1] == xtrk[0][1:-1] and stand[0][-1] == "trk_behav"
     rest = [line for line in whole if line.split()[:1] != ["xtrk"]]
     assert [line for line in free if line.split()[:1] != ["xtrkb"] and line != "* stand-ins"] == rest
+
+
+def ramp_record(stop=150e-9, ramp=-2.5e13, step=5e-12):
+    """Tank and DIV of an oscillator whose frequency falls linearly from 4 GHz, and one settling node."""
+    t = np.arange(0.0, stop, step)
+    cycles = 4.0e9 * t + ramp * t ** 2 / 2
+    tank = 0.5 * np.sin(2 * np.pi * cycles)
+    div = 0.9 * (1 + np.tanh(20 * np.sin(2 * np.pi * (cycles / loop.RATIO - 0.01))))
+    node = 0.8 + 0.05 * (1 - np.exp(-t / 60e-9))
+    return t, div, tank, {"vwell5": node}
+
+
+def test_free_trajectory_follows_a_known_ramp():
+    print("long free run: 4 GHz falling 25 kHz a ns gives each DIV period's offset from the preset window")
+    ramp = -2.5e13
+    t, div, tank, nodes = ramp_record(ramp=ramp)
+    found = loop.free_trajectory(t, div, tank, 1.8, 20e-9, nodes)
+    edges = found["edges"]
+    middle = (edges[0] + edges[loop.FREE_PERIODS]) / 2
+    assert found["reference"] == pytest.approx(4.0e9 + ramp * middle, abs=2e3)
+    expected = ramp * ((found["start"] + found["end"]) / 2 - middle)
+    assert np.max(np.abs(found["offset"] - expected)) < 2e3
+    assert np.all(found["start"] > 20e-9) and found["frequency"].size == edges.size - 1
+    assert found["amplitude"] == pytest.approx(np.full(found["frequency"].size, 0.5), abs=1e-3)
+
+    # the node's mean over each period against its integral
+    a, b = found["start"], found["end"]
+    mean = 0.85 - 0.05 * 60e-9 * (np.exp(-a / 60e-9) - np.exp(-b / 60e-9)) / (b - a)
+    assert np.max(np.abs(found["nodes"]["vwell5"] - mean)) < 1e-6
+
+
+def test_trajectory_at_a_moment_reads_three_periods():
+    print("long free run: the offset at 100 ns spans three DIV periods centred there; 1000 ns is past the run")
+    ramp = -2.5e13
+    t, div, tank, nodes = ramp_record(ramp=ramp)
+    found = loop.free_trajectory(t, div, tank, 1.8, 20e-9, nodes)
+    point = loop.trajectory_at(found, 100e-9)
+    assert abs((point["start"] + point["end"]) / 2 - 100e-9) <= loop.T_REF / 2
+    assert point["end"] - point["start"] == pytest.approx(loop.FREE_PERIODS * loop.T_REF, rel=1e-3)
+    middle = (found["edges"][0] + found["edges"][loop.FREE_PERIODS]) / 2
+    assert point["offset"] == pytest.approx(ramp * ((point["start"] + point["end"]) / 2 - middle), abs=2e3)
+    assert point["nodes"]["vwell5"] == pytest.approx(0.85 - 0.05 * np.exp(-100e-9 / 60e-9), abs=2e-4)
+    assert loop.trajectory_at(found, 1000e-9) is None
+
+
+def test_exponential_fit_finds_the_time_constant():
+    print("exponential fit: 60 ns settling node and a 400 ns frequency sag")
+    times = np.arange(100e-9, 1000e-9, 8e-9)
+    fit = loop.exponential_fit(times, 0.85 - 0.05 * np.exp(-times / 60e-9))
+    assert fit["tau"] == pytest.approx(60e-9, rel=0.02)
+    assert fit["final"] == pytest.approx(0.85, abs=1e-5)
+    sag = loop.exponential_fit(times, -3.0 * (1 - np.exp(-times / 400e-9)))
+    assert sag["tau"] == pytest.approx(400e-9, rel=0.02) and sag["final"] == pytest.approx(-3.0, rel=0.01)
+    assert not sag["at_limit"]
+    with pytest.raises(spice.SimulationError):
+        loop.exponential_fit(times[:3], times[:3])
+
+
+def test_free_trajectory_rejects_short_or_garbled_records():
+    print("long free run: a record that ends in the preset window, holds a NaN, runs back or drops tank cycles must fail")
+    t, div, tank, nodes = ramp_record()
+    errors = (spice.SimulationError, ValueError)
+    with pytest.raises(errors):
+        short = t < 45e-9
+        loop.free_trajectory(t[short], div[short], tank[short], 1.8, 20e-9)
+    with pytest.raises(errors):
+        broken = tank.copy()
+        broken[5000] = np.nan
+        loop.free_trajectory(t, div, broken, 1.8, 20e-9)
+    with pytest.raises(errors):
+        backwards = t.copy()
+        backwards[[6000, 6001]] = backwards[[6001, 6000]]
+        loop.free_trajectory(backwards, div, tank, 1.8, 20e-9)
+    with pytest.raises(errors):
+        stalled = tank.copy()
+        stalled[(t > 60e-9) & (t < 61e-9)] = 0.3
+        loop.free_trajectory(t, div, stalled, 1.8, 20e-9)
+    with pytest.raises(errors):
+        loop.free_trajectory(t, div[:-1], tank, 1.8, 20e-9)

@@ -111,3 +111,21 @@ def test_unsettled_relock_gives_a_bound_not_a_crash():
     assert result["pm_deg"] < 20
     assert result["relock_settled"] == 0
     assert result["relock_us"] == pytest.approx(0.388 + 1500 * 8e-3)
+
+
+def test_wake_offset_adds_to_both_signs():
+    print("a wake offset of -10 MHz adds to +7 MHz and -7 MHz alike, with its slope")
+    model = loop_at()
+    wake = {"offset_hz": -10e6, "slope_hz_s": 0.2e12}
+    times = [relock.relock(model, a * 1e-9, b * 7e6 - 10e6, slope=0.2e12) for a in (1, -1) for b in (1, -1)]
+    found = relock.worst(model, 1e-9, 7e6, wake=wake)
+    assert found["time"] == pytest.approx(max(times))
+    assert found["frequency_error"] in (-3e6, -17e6)
+
+
+def test_larger_wake_offset_relocks_later():
+    print("the loop takes longer from 17 MHz off than from 7 MHz off")
+    model = loop_at()
+    steady = relock.worst(model, 1e-9, 7e6)["time"]
+    moved = relock.worst(model, 1e-9, 7e6, wake={"offset_hz": -10e6, "slope_hz_s": 0.0})["time"]
+    assert moved > steady

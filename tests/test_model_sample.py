@@ -45,7 +45,7 @@ def test_time_rows(result):
     print(f"relock {result['relock_us']:.2f} us, drift {result['drift_relock_us']:.2f} us, "
           f"cold start {result['cold_start_us']:.1f} us")
     assert 0.388 < result["relock_us"] < result["drift_relock_us"] < 5
-    assert result["cold_start_us"] > (3520 + 0.5 + 256) * 8e-3 - 1e-6
+    assert result["cold_start_us"] > (3523 + 0.5 + 256) * 8e-3 - 1e-6
 
 
 def test_tracking_rows(result):

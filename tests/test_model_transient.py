@@ -102,18 +102,38 @@ def test_start_beyond_half_a_period_raises():
 
 
 def test_cold_start_sequence_of_a_locked_loop():
-    print("cold start: 3520 cycles of sequence (2 + 64 + 184 + 4 x (8 + 256) + 2 x (63 + 1024) + 40), "
+    print("cold start: 3523 cycles of sequence (2 + 64 + 187 + 4 x (8 + 256) + 2 x (63 + 1024) + 40), "
           "half a cycle, then four windows")
     total, steps = coldstart.cold_start(loop_at(), 256, False, 0.0, 0.0)
-    assert sum(c for _, c in steps) == 3520
-    assert total == pytest.approx((3520 + 0.5 + 0.5 + 256) * T_REF)
+    assert sum(c for _, c in steps) == 3523
+    assert total == pytest.approx((3523 + 0.5 + 0.5 + 256) * T_REF)
     with_zero, steps = coldstart.cold_start(loop_at(), 256, True, 0.0, 0.0)
     assert with_zero - total == pytest.approx(264 * T_REF)
 
 
-@pytest.mark.parametrize("hold, precharge", [(250, 184), (300, 234), (106, 40), (60, 40)])
+@pytest.mark.parametrize("hold, precharge", [(250, 187), (300, 237), (103, 40), (60, 40)])
 def test_search_waits_for_the_tracking_bypass(hold, precharge):
-    print(f"a bypass hold of {hold} cycles from reset leaves a first precharge of {precharge}")
+    print(f"a bypass hold of {hold} cycles from the bias entry leaves a first precharge of {precharge}, counting from the edge after it")
     steps = dict(coldstart.sequence(256, False, hold))
     assert steps["precharge"] == precharge
-    assert steps["reset release"] + steps["bias"] + steps["precharge"] == max(hold, 106)
+    assert steps["bias"] + steps["precharge"] == max(hold + 1, 104)
+
+
+def test_oscillator_integrates_its_ramp():
+    print("a 0.2 MHz/us ramp from t = 400 ns advances DIV by (f0 h + s (t h + h^2 / 2)) / N over h = 1 us")
+    model = loop_at()
+    advance, rate = model.propagator(-10e6, 0.2e12)
+    state = advance(np.zeros(5), 1e-6, 0.4e-6)
+    expected = 1e-6 * 125e6 + (-10e6 * 1e-6 + 0.2e12 * (0.4e-6 * 1e-6 + 0.5e-12)) / 32
+    assert state[transient.PHASE] == pytest.approx(expected, rel=1e-12)
+    assert rate(np.zeros(5), 1.4e-6) == pytest.approx(125e6 + (-10e6 + 0.2e12 * 1.4e-6) / 32, rel=1e-12)
+
+
+def test_ramp_in_two_steps_matches_one():
+    print("two steps of 0.5 us from their own start times give the one step of 1 us")
+    advance, _ = loop_at().propagator(3e6, -0.5e12)
+    state = np.zeros(5)
+    state[:3] = 0.002
+    once = advance(state, 1e-6, 0.1e-6)
+    twice = advance(advance(state, 0.5e-6, 0.1e-6), 0.5e-6, 0.6e-6)
+    assert twice == pytest.approx(once, rel=1e-10, abs=1e-15)

@@ -36,6 +36,8 @@ The logic runs on REF. After reset it turns the bias on, starts the oscillator w
 | ICP code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 | Pump current at 1.8 V | 155 uA | 195 uA | 235 uA | 275 uA | 315 uA | 355 uA | 395 uA | 435 uA |
 
+The counters run free on DIV and each window takes the difference of two snapshots on REF edges, so each count reads the floor or the ceiling of its exact value and the difference d can lie one count either side of the rounded value. The model bench takes every code that those differences reach at the corner and prints the lowest and highest bandwidth over them at the lowest and highest lock-point gain (bw_calibrated_low_mhz and bw_calibrated_high_mhz), with pm_deg the worst margin over the same codes. A part whose d lies next to a threshold can take the code on either side, and bw_adjacent_low_mhz and bw_adjacent_high_mhz give the bandwidth over the chosen code and both neighbours.
+
 LOCK is set after the number of exact 64-cycle windows in LOCKCFG (falling DIV edges counted against REF) with the tracked code inside 1 to 14. Any window that is not exact sets LOL and clears LOCK. A tracked code that reaches 0 or 15 reruns the search. A target outside every band raises CAL_FAIL and parks the loop with the pump high-impedance. A write of CTRL with EN set then starts a new search, and clearing EN returns the logic to its off state from any state.
 
 ### Registers
@@ -65,9 +67,9 @@ In lock the drift tracker keeps VCTRL between DAC taps 7 and 8 while the tempera
 | Window | 64 REF cycles (512 ns) |
 | Step | one code after TRKCFG windows on one side: 49.2 us at 96, 65.5 us at the reset value, 130.6 us at 255 |
 | Active | in lock, with TRACK_EN set, TRK_OVR clear and no bypass hold running. The count restarts after standby |
-| Bypass hold | TRK_BYPASS high for 250 REF cycles (2 us) after reset, a search start that moves TRK, and an override that moves it. An override written in standby or during a count waits for the wake or the count's end |
-| Standby | TRK held, bypass open. A hold cut short by standby restarts in full at wake, with TRK_BYPASS rising on the fourth REF edge after STANDBY falls |
-| Search and gain counts | the precharge before them lasts at least 40 cycles and until the hold has ended. With BANK_OVR and ICP_OVR both set it lasts 40 cycles |
+| Bypass hold | TRK_BYPASS high for 250 REF cycles (2 us) from every entry into BIAS, and after a search start that moves TRK or an override that moves it. BIAS is entered after reset, when you set EN again and at a wake with CAL_DONE low, and the hold starts on that REF edge, 65 edges before VCO_EN rises. An override written in standby or during a count waits for the wake or the count's end |
+| Standby | TRK held, bypass open. At a wake into lock TRK_BYPASS is high from the fourth REF rising edge after STANDBY falls, with the enables, to the 48th, where div8 is released, so it is low when the PFD and pump are released. A hold cut short by standby restarts in full on that fourth edge instead and keeps TRK_BYPASS high through the release for its 250 cycles. The wake's own bypass is not a hold and delays no count |
+| Search and gain counts | the precharge before them lasts at least 40 cycles and until the hold has ended. On a cold start the first count therefore begins 187 cycles into the precharge, one edge after TRK_BYPASS opens. With BANK_OVR and ICP_OVR both set it lasts 40 cycles |
 | Search start | TRK returns to 64 (it keeps its value with TRK_OVR set, and when BANK_OVR skips the search). TRK_LIMIT is kept |
 | End of range | no step past 0 or 127, TRK_LIMIT set, lock kept while the tracked DAC code stays inside 1 to 14 |
 
@@ -79,10 +81,12 @@ Before each gain count the DAC holds the new tap for 63 cycles. The model bench'
 
 STANDBY (the pin or the CTRL bit) freezes the bank, tracked DAC and pump codes, sets the pump high-impedance, clears the PFD, and then turns off the oscillator, dividers, pump, bias and DAC. On wake, the bias and oscillator start, the DAC precharges the filter to the held tracked code, div8 is released on the 48th REF rising edge after STANDBY falls (384 ns), and PFD_RSTN, CP_HIZ and DAC_DRIVE follow on the next falling REF edge. If the search had not finished before standby (CAL_DONE low), wake runs the whole cold-start sequence instead.
 
+TRK_BYPASS closes with the enables on the fourth REF rising edge after STANDBY falls and opens on the 48th, together with the release of div8, half a cycle before the pump is released. While it is closed, the DAC string restores VTRK to the tap of the held code as the oscillator's wells settle. Without it, the charge that the wells couple onto VTRK as VCO_EN rises leaves VTRK 81 to 100 mV below its tap, and the oscillator starts 7.0 to 13.9 MHz low at the pump's release (wake runs of the osc bench on the extracted core, commit 0dfdf85, described in the note Oscillator frequency after a wake). If a bypass hold was cut short by standby, it restarts in full on the same fourth edge and keeps the bypass closed beyond the release until its 250 cycles are over. If you enter standby during the wake, the bypass opens, and the next wake closes it again for its own 44 cycles only.
+
 | Wake step | Time after STANDBY falls |
 |---|---|
-| STANDBY synchronised, bias and oscillator on, DAC precharge | 16 ns |
-| div8 released on a REF rising edge | 384 ns |
+| STANDBY synchronised, bias and oscillator on, DAC precharge, TRK_BYPASS closed (fourth REF rising edge) | 32 ns |
+| div8 released and TRK_BYPASS opened on a REF rising edge (48th) | 384 ns |
 | PFD and pump released on the next falling REF edge | 388 ns |
 | phase error under 100 ps | see the relock row |
 
@@ -98,7 +102,7 @@ DAC_DRIVE is separate from DAC_EN, so the string can feed the comparator in lock
 | Bank search | 1 | 1 | 1 | 0 | 1 | 1 | 1 | 1 |
 | Acquisition and lock | 1 | 1 | 1 | 1 | 1 | 0 | 1 | 0 |
 
-On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are released together with DAC_DRIVE on the next falling REF edge. div8 resets to state 3, so DIV first rises on the first 1 GHz edge that samples DIV_RSTN high. The loop bench drives the acquisition and lock row.
+On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are released together with DAC_DRIVE on the next falling REF edge. div8 resets to state 5 with DIV high and samples DIV_RSTN on a rising 1 GHz edge. DIV falls three counts later and first rises seven counts later, within about 0.7 ns of the next REF rising edge. The loop bench drives the acquisition and lock row.
 
 ## Logic implementation
 
@@ -167,7 +171,7 @@ The rows of the specification are met in the sign-off run named above, except th
 - The tracking range on each side of mid-code, judged at the temperature end where it is spent, is 0.68 to 0.82 of its budget (osc bench `trk_margin`). TRK then reaches code 0 or 127 in the model's sweep at ss_hot and ff_cold, and VCTRL carries the rest, inside taps 5 to 10.
 - The bank search can leave VCTRL at taps 2 to 14 at ff_cold before the tracker centres it, within 1.4 ms.
 - Crossed corners that the three sign-off corners do not cover, from the crossing runs listed in the note on the crossing-corner runs: the ratio at ss, -40 C, 1.71 V, the gain spread at the same crossing, a band span of 1.45 bank steps at ff, -40 C, 1.89 V with passives high, and the static phase offset at ss, -40 C, 1.71 V.
-- Budgets of the plan that are missed while the rows hold: the div8 release error (up to 1.89 ns against 1 ns), the PFD reset pulse (124 to 221 ps against 150 to 200 ps), the oscillator gain spread and the start-up gain target of 3 (2.67 at ss_hot).
+- Budgets of the plan that are missed while the rows hold: the div8 release error (up to 1.89 ns against 1 ns; since that run div8 has been changed, and its release deck gives -0.71 to +0.42 ns on the schematic, note on centring the divider release), the PFD reset pulse (124 to 221 ps against 150 to 200 ps), the oscillator gain spread and the start-up gain target of 3 (2.67 at ss_hot).
 - The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time, and the model follows it within 32.7, 65.0 and 1.4 percent at tt, ss_hot and ff_cold, because the run starts from an oscillator that has not settled.
 - The whole CI run took 347.1 core-minutes against the budget of about 240 (note "Sign-off run time").
 

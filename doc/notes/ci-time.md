@@ -164,3 +164,10 @@ The whole `.ci/run` of commit 5fc929b, which adds the drift tracker, the drift a
 | logic and its two faults | 63 | 423 |
 
 What the change adds is small against what the machine added. The model bench gains eleven free runs and one trk_dac deck a corner (65 s a corner in a development run at tt) and a temperature sweep of 6 to 14 s. The osc bench gains five free runs a corner (about 25 s), and the tank bench six runs of about 80 s. Together that is about 1300 s in both the sign-off and the fault steps. The spur and pn benches, whose decks did not change at all, took 1.9 and 1.7 times their CPU of the run of 1d58cfe. The model bench did the same work in the crowded sign-off step (1433 to 1481 s a corner) as under the fault, which ran with fewer benches beside it (794 to 955 s a corner). One simulation's CPU time on this machine therefore depends on what runs beside it far more than the 7% that the pn deck showed eight at a time in the run of 30de5a2. The pn bench's settling deck of the run at tt took 99.0 s of CPU there and 76.2 s when the same deck was run again by plain ngspice (SKY130's library load included) with two or three other simulations on the machine. Its wall time, 56 minutes, is inside the 60-minute limit. No cut was made in this run, and `ci_cpu_time` in `signoff/pending` stands until one brings the whole run inside the budget again.
+
+## Cuts after the drift tracker's run
+
+Two runs of that sign-off step were repeated work, and both are gone. Neither change moves a figure.
+
+- The model bench starts its oscillator-noise estimate at the band table's lock point and keeps it only where the tuned lock point lies within 5 mV. The table (`model/bands.py`) still came from osc runs made before the free runs' VTRK source was moved half a code down (note "Drift inside the range"), so at every corner the tuned point lay 8 to 12 mV away (0.8553 against 0.8459 V at tt) and the estimate ran twice, in the sign-off step and again under the filter fault. The table is now generated from the osc bench's logs of the sign-off run of commit 5fc929b, whose lock points are 0.8550, 0.8509 and 0.6516 V against the tuned 0.8553, 0.8511 and 0.6514 V. A development run of the model bench at tt (build/dev/model_tt, beside one logic bench run) kept its first estimate and took 830 s of CPU, against 1433 s in that sign-off step, with every figure equal except the oscillator's noise estimate at the 0.3 mV nearer point (-118.708 against -118.725 dBc/Hz) and the jitter that follows it (0.3998 against 0.3998 ps).
+- The tank and core benches ran one ngspice process for each bank code, tracking code and VCTRL, 96 runs a corner, and loading the kit's models took about 0.45 s of each 1.1 s run. Each pair of tracking code and VCTRL is now one run that steps the 16 codes inside its control block. At tt every printed figure and every response file is identical. The tank bench took 70.7, 79.6 and 68.8 s at 27, -40 and 125 C against 120.0, 137.9 and 123.3 s, and the core bench 14.2 s against 55.8 s (development runs build/dev/tankloop/tt and build/dev/coreloop/tt, one process at a time).

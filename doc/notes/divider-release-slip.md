@@ -4,4 +4,6 @@ The model bench measures the first DIV edge after div8's reset is released at ei
 
 RSTN reached the three next-state gates directly, and reached the third through an inverter. A release that fell just before a rising CLK edge was seen by two gates and missed by the third, so the counter left reset in a state four counts away from 011.
 
-RSTN is now retimed by one flip-flop on the falling CLK edge, and a NAND of RSTN and the retimed copy drives every next-state gate, so reset is still asserted at once and released half a cycle before one rising edge for all three bits. Over the same eight moments the first edge now follows REF by 0.98 to 1.85 ns at tt, 1.02 to 1.89 ns at ss_hot and 0.86 to 1.73 ns at ff_cold (release deck of the model bench, schematic, `build/dev/div8fix`). The half cycle of retiming adds about 0.5 ns to the worst case, which the relock model takes at each corner.
+RSTN is now retimed by one flip-flop, and a NAND of RSTN and the retimed copy drives every next-state gate, so reset is still asserted at once and released to all three bits in the same cycle. The flip-flop first sampled on the falling CLK edge, which released the bits half a cycle before a rising edge. Over the same eight moments the first edge then followed REF by 0.98 to 1.85 ns at tt, 1.02 to 1.89 ns at ss_hot and 0.86 to 1.73 ns at ff_cold (release deck of the model bench, schematic, `build/dev/div8fix`).
+
+The flip-flop now samples on the rising CLK edge, which releases the bits just after one rising edge and a whole cycle before the edge that loads them. With the reset state 101 this centres the first edge on REF, and a sweep of 32 release moments shows no slip at tt, ss_hot or ff_cold (`divider-release-centring.md`).

@@ -23,3 +23,19 @@ The model was run on the parameters of the sign-off run of commit 4605fe6 and of
 ## Conclusion
 
 No choice of window or table makes the worst case hold. That needs the bandwidth at one code to span less than the row's 1.75 to 3.25 MHz divided by one code step: about 1.55 to 1 for a 20% step, instead of the 1.63 to 1 at ss_hot, that is, a flatter oscillator gain over the control window (pending kv_spread). Nothing was changed in the logic, and `gain_count_quantisation` stays listed with the model's figures.
+
+## Every outcome at each corner
+
+The rows bandwidth_calibrated_low and _high take the lowest and highest bandwidth over every pump code that the calibration can choose at the corner, at the lowest and highest lock-point gain, and `pm_deg` is the worst margin over the same codes. The model finds those codes from the unrounded counts at taps 3 and 12 on the corner's tuning curve (`gain_count_exact` is their difference). The logic's counters run free in the DIV domain and the window takes the difference of two Gray-coded snapshots on REF edges, so each count reads the floor or the ceiling of its exact value, and the two counts err independently. A count of both edges reads one further only where DIV's duty is off 50%, so the model widens each count by 0.02 of a count and by the tap's settling error (`gain_tap_count_error`). The difference can therefore take three values, not the five that "two either side" assumed.
+
+Figures from the model on the parameter files of the sign-off run of commit 5fc929b (extracted core, schematic blocks):
+
+| Corner | Exact difference | Differences reachable | Codes | bw_calibrated_low and _high | pm_deg |
+|---|---|---|---|---|---|
+| tt | 25.99 | 25 to 27 | 3 | 2.38 and 2.80 MHz | 58.3 |
+| ss_hot | 29.64 | 28 to 30 | 2 | 2.18 and 2.49 MHz | 58.2 |
+| ff_cold | 20.04 | 19 to 21 | 5 | 2.09 and 3.03 MHz | 57.3 |
+
+No corner's difference lies within a count of a threshold, so each takes one code, and both rows hold. The transistor loop bench read differences of 26, 28 and 20 in the same run, inside these sets. At ss_hot 28 is the threshold of code 2, so a count 1.6 below the model's exact value would reach code 3. The loop bench's free runs read the frequency in their first tens of nanoseconds, before the oscillator settles, which can explain part of that gap.
+
+A part whose difference lies next to a threshold still takes the code on either side. The model prints that case as `bw_adjacent_low_mhz` and `bw_adjacent_high_mhz`, over the chosen code and both neighbours: 2.02 to 3.24 MHz at tt, 1.79 to 2.92 MHz at ss_hot and 1.86 to 3.39 MHz at ff_cold. The high end at ff_cold misses 3.25 MHz, because the lock-point gain there spans 52.8 to 76.0 MHz/V, 1.44 to 1, and code 6 is 10% above code 5. `gain_count_quantisation` stays in the pending list with these figures. Measuring the gain where the loop runs once the tracker has centred VCTRL (taps 7 and 8) would narrow the gain span at one code, but the lock point sits anywhere in the band for the first 1.1 to 1.4 ms after calibration, so that needs the lock point centred before the count. That change has not been tried.

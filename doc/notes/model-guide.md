@@ -48,7 +48,7 @@ so its slope is `pfd_gain_small` near lock and `pfd_gain_large` for large steps.
 |---|---|
 | `relock_us` | STANDBY falls at 0, div8 is released at 384 ns and the PFD and pump at 388 ns, from ± the worst div8 release error and ± one DAC step in frequency (`lsb_hz`), until the error stays under 100 ps. Worst of the four signs and both gains |
 | `drift_relock_us` | the same with a frequency error of the worst 40 K segment of the drift curve plus one DAC step |
-| `cold_start_us` | reset release (2 cycles), bias (64), precharge (40, and until the tracking DAC's 250-cycle bypass hold from reset has ended, so 184), four decisions of `search_window` cycles, band 0 counted when the search ends at code 0 (or when `band_code` is absent), two gain precharges of 40 and counts of 1024, the final precharge (40), release half a cycle later, then acquisition from the chosen band's error at tap 8 until four 64-cycle windows have counted exactly 64 falling DIV edges |
+| `cold_start_us` | reset release (2 cycles), bias (64), precharge (40, and until the edge after the tracking DAC's 250-cycle bypass hold, restarted as the sequence enters bias, has ended, so 187), four decisions of `search_window` cycles, band 0 counted when the search ends at code 0 (or when `band_code` is absent), two gain precharges of 40 and counts of 1024, the final precharge (40), release half a cycle later, then acquisition from the chosen band's error at tap 8 until four 64-cycle windows have counted exactly 64 falling DIV edges |
 | `temp_tap_min`, `temp_tap_max` | calibrated at −40, −25, … 110 and 125 °C with VCTRL at either end of `lock_vctrl` and TRK at 64, then slewed at 10 K/ms to one end of the range, to the other and back, both first directions (48 cases). Window by window (64 REF cycles), VCTRL solves f(V) = f(V_cal) − [drift(T) − drift(T_cal)] − [g_T(c) − g_T(64)], with the drift curve, the tracking curves g at −40 and 125 °C interpolated in temperature, and VTRK's code c following TRK through trk_dac's measured step. The tracker steps TRK as the logic does. The taps are the lowest and highest of the dithering pair from the first window in which the tracker has brought VCTRL between taps 7 and 8 (the whole case when it never does). `temp_tap_cal_min` and `temp_tap_cal_max` include the calibration points, and `temp_centre_us` is the longest time to centre |
 | `track_step_ps` | one TRK step of the largest per-code change of the tracking curves, shaped by trk_dac's measured step, through the loop's error 1/(1 + L) with the half-period delay, at the lower and higher lock-point gain; `track_step_bypass_ps` is the same step over the bypass's settling time, for information |
 | `model_error_pct` | the loop bench's settling run less its settled offset (mean of the last 20 errors) against the model from the same first error and the measured frequency error, largest gap over the run as a share of 400 ps |
