@@ -242,7 +242,7 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
 Review of the calibrated loop
 -----------------------------
 
-A clean-clone sign-off run of the calibrated loop with the drawn core was read as at a design review: the leaves, the model, the phase-noise grouping, the notes, the lock and phase-noise plots and the loop bench's logs. Codes V1 to V8 are that review's. The circuits of V1 and the fixes of V3, V6 and V8 are built with the drift-tracking change below. V2, V4 and V5 belong to the logic and model of the drift tracking, and V7 to the bench folder's reorganisation, which are not built yet; their rows and cases stand in ``signoff/pending`` until they are.
+A clean-clone sign-off run of the calibrated loop with the drawn core was read as at a design review: the leaves, the model, the phase-noise grouping, the notes, the lock and phase-noise plots and the loop bench's logs. Codes V1 to V8 are that review's. The circuits of V1 and the fixes of V3, V6 and V8 are built with the drift-tracking change below. V2 and V5 are built with the calibration-outcome and release changes (review R1 to R9 below). V4 and V7, the settled start of the check run and the bench folder's reorganisation, are not built yet, and their cases stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -276,8 +276,8 @@ A clean-clone sign-off run of the calibrated loop with the drawn core was read a
    * - V5
      - The first DIV edge after div8's release follows REF by 1.02 to 1.89 ns, against the plan's 1 ns, and relock is 1.82 us at ss_hot.
      - Minor
-     - Built. div8 resets to state 5 and samples its release on the rising CLK edge, and its release deck gives -0.71 to +0.42 ns over the three corners on the schematic (note on centring the divider release). Not yet through a sign-off run.
-     - Row relock and the listed case ``div8_release_error``.
+     - Built. div8 resets to state 5 and samples its release on the rising CLK edge, and its release deck gives -0.71 to +0.42 ns over the three corners on the schematic (note on centring the divider release). In the sign-off run of commit b511039 the worst of the model bench's eight moments is -649, -487 and -643 ps at tt, ss_hot and ff_cold, and relock is 1.248, 1.360 and 1.248 us.
+     - Row relock and the model bench's ``div8_release_error_ps`` at every corner.
    * - V6
      - The oscillator's reference spread 12 to 39 uA over crossed corners. Phase noise at the lowest-current crossing was -106.9 dBc/Hz and the check run drew 39.5 mW at the highest.
      - Minor

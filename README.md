@@ -32,7 +32,7 @@ In lock the logic's drift tracker keeps VCTRL between DAC taps 7 and 8 as the te
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on commit 5fc929b on a clean clone with an empty HOME (2026-12-23, 3375 s of wall time and 20823 s of CPU time, 347.1 core-minutes, on 8 cores). That is over the budget of about 240 core-minutes, and the note "Sign-off run time" says where it went. The run signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio`, over tracking codes 0, 64 and 127, gave 2.160, 2.142 and 2.175 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL ended with SIGNOFF OPEN: 27 of its 30 rows were met (the stretch rows gate nothing). The three that failed are pending: `cm_ratio_high_temperature`, which the tank bench misses at -40 C at tt and ss_hot, and the two rows of the calibrated bandwidth, whose sweep over every calibration outcome is not built. Its sign-off step took 2345 s, its four faults were caught in 887 s, and the lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined). The other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to free runs of the transistor deck with the extracted core and trk_dac as its static stand-in, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt, and a row run at -40 and 125 C gives the worse end. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
+The figures below come from one whole run of `.ci/run` on commit b511039 on a clean clone with an empty HOME (2026-12-23, 2442 s of wall time and 16081 s of CPU time, 268.0 core-minutes, on 8 cores). That is still over the budget of about 240 core-minutes, and the note "Sign-off run time" says where it went. The run signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio`, over tracking codes 0, 64 and 127, gave 2.160, 2.142 and 2.175 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL ended with SIGNOFF OPEN: 29 of its 30 rows were met (the stretch rows gate nothing). The one that failed is pending: `cm_ratio_high_temperature`, which the tank bench misses at -40 C at tt and ss_hot. Its sign-off step took 1898 s, its four faults were caught in 435 s, and the lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined). The other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to free runs of the transistor deck with the extracted core and trk_dac as its static stand-in, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt, and a row run at -40 and 125 C gives the worse end. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -44,36 +44,36 @@ The figures below come from one whole run of `.ci/run` on commit 5fc929b on a cl
 | cm_ratio_high | at most 2.2 | 2.167 | 2.148 | 2.173 | tank, extracted core, other blocks schematic |
 | cm_ratio_low_temperature | at least 1.8 | 2.072 | 2.073 | 2.078 | tank, extracted core, other blocks schematic |
 | cm_ratio_high_temperature | at most 2.2 | 2.21 | 2.334 | 2.173 | tank, extracted core, other blocks schematic |
-| phase_noise | at most -108 dBc/Hz | -116.1 | -111.8 | -120.1 | pn, extracted core, other blocks schematic |
-| jitter | at most 1.5 ps | 0.3998 | 0.608 | 0.2537 | model bench (model on the extracted core and schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.3998 | 0.608 | 0.2537 | model bench (model on the extracted core and schematic blocks) |
+| phase_noise | at most -108 dBc/Hz | -116.1 | -111.8 | -120.4 | pn, extracted core, other blocks schematic |
+| jitter | at most 1.5 ps | 0.3998 | 0.608 | 0.2515 | model bench (model on the extracted core and schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.3998 | 0.608 | 0.2515 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth | 1.75 to 3.25 MHz | 2.805 | 2.178 | 3.03 | model bench (model on the extracted core and schematic blocks) |
 | phase_margin | at least 55 deg | 58.32 | 58.22 | 57.25 | model bench (model on the extracted core and schematic blocks) |
-| relock | at most 2.0 us | 1.472 | 1.696 | 1.432 | model bench (model on the extracted core and schematic blocks) |
-| cold_start (stretch) | at most 12 us | 30.22 | 30.22 | 30.22 | model bench (model on the extracted core and schematic blocks) |
-| drift_relock (stretch) | at most 2.0 us | 1.528 | 1.864 | 1.448 | model bench (model on the extracted core and schematic blocks) |
-| bandwidth_calibrated_low | at least 1.75 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
-| bandwidth_calibrated_high | at most 3.25 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
+| relock | at most 2.0 us | 1.248 | 1.36 | 1.248 | model bench (model on the extracted core and schematic blocks) |
+| cold_start (stretch) | at most 12 us | 30.24 | 30.24 | 30.24 | model bench (model on the extracted core and schematic blocks) |
+| drift_relock (stretch) | at most 2.0 us | 1.376 | 1.68 | 1.304 | model bench (model on the extracted core and schematic blocks) |
+| bandwidth_calibrated_low | at least 1.75 MHz | 2.38 | 2.178 | 2.085 | model bench (model on the extracted core and schematic blocks) |
+| bandwidth_calibrated_high | at most 3.25 MHz | 2.805 | 2.486 | 3.03 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_low | at least 3 | 6 | 5 | 6 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_high | at most 12 | 9 | 10 | 9 | model bench (model on the extracted core and schematic blocks) |
 | track_step | at most 2 ps | 0.4027 | 0.5283 | 0.3772 | model bench (model on the extracted core and schematic blocks) |
 | ref_spur | at most -42 dBc | -101.2 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
 | out_swing | at least 600 mVpp | 990.5 | 982.6 | 928.8 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 49.99 | 50 | 49.99 | out, extracted core, other blocks schematic |
-| standby_current (stretch) | at most 10 uA | 2.547 | 2.367 | 3.088 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 8.843 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 8.843 | 11.33 | 10.65 | loop bench, extracted core, other blocks schematic |
+| standby_current (stretch) | at most 10 uA | 2.547 | 2.365 | 3.088 | standby, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 8.636 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 8.636 | 10.59 | 10.63 | loop bench, extracted core, other blocks schematic |
 | power | at most 36 mW | 27.57 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 4.761 | 6.867 | 3.822 | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 4.19 | 5.617 | 3.89 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
-| setup_slack | at least 0 ns | 0.1424 | - | - | flow bench (OpenROAD, routed, 5% derate) |
-| hold_slack | at least 0 ns | 0.0943 | - | - | flow bench (OpenROAD, routed, 5% derate) |
+| setup_slack | at least 0 ns | 0.1596 | - | - | flow bench (OpenROAD, routed, 5% derate) |
+| hold_slack | at least 0 ns | 0.092 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 
-The ten spur samples give -101.2 to -110.7 dBc and static offsets of -11.4 to +9.5 ps. The logic bench ran 51 cases with no failure and no unknown output after reset. The temperature rows are taken once the tracker has first brought VCTRL between taps 7 and 8, within 1.12, 1.33 and 1.39 ms of the calibration. The calibration itself can leave VCTRL at taps 4 to 12, 3 to 13 and 2 to 14, inside the lock rule's 1 to 14 (`temp_tap_cal_min`, `temp_tap_cal_max`). TRK travels over 8 to 104, 0 to 127 and 0 to 105 in the sweep, and reaches an end at ss_hot and ff_cold, where the tracking range is short of its budget (`trk_margin` 0.757, 0.678 and 0.817, osc bench). The tank drifts -146 and -209 kHz/K, -292 and -245 kHz/K and -74 and -204 kHz/K over the cold and hot segments of the range, 29.4, 44.1 and 23.2 MHz in all.
+The ten spur samples give -101.2 to -110.6 dBc and static offsets of -11.4 to +9.5 ps. The logic bench ran 59 cases with no failure and no unknown output after reset. The calibrated bandwidth rows take every pump code that the gain counts can reach at the corner (count differences 25 to 27, 28 to 30 and 19 to 21, one code each), and a part whose difference lies next to a threshold would span 2.02 to 3.24, 1.79 to 2.92 and 1.86 to 3.39 MHz over the chosen code and both neighbours (`bw_adjacent_*`, listed as `gain_count_quantisation`). The relock rows take the oscillator's measured move after a wake, -0.06, -0.32 and +0.01 MHz at the pump's release with TRK_BYPASS closed through the wake, and equal the relock on a steady tank. div8's first DIV edge lies -649, -487 and -643 ps from REF at the worst of the model bench's eight release moments. The temperature rows are taken once the tracker has first brought VCTRL between taps 7 and 8, within 1.12, 1.33 and 1.39 ms of the calibration. The calibration itself can leave VCTRL at taps 4 to 12, 3 to 13 and 2 to 14, inside the lock rule's 1 to 14 (`temp_tap_cal_min`, `temp_tap_cal_max`). TRK travels over 8 to 104, 0 to 127 and 0 to 105 in the sweep, and reaches an end at ss_hot and ff_cold, where the tracking range is short of its budget (`trk_margin` 0.757, 0.678 and 0.817, osc bench). The tank drifts -146 and -209 kHz/K, -292 and -245 kHz/K and -74 and -204 kHz/K over the cold and hot segments of the range, 29.4, 44.1 and 23.2 MHz in all.
 
-Other figures of the same run, at tt, ss_hot and ff_cold in that order: the loop's free runs put 4.000 GHz at codes 10, 12, 8 and 0.995, 0.986, 0.710 V, with oscillator gains of 98, 117, 64 MHz/V and free-run errors of -0.05, -0.11, +0.16 MHz. The logic's gain calibration chose pump codes 3, 2, 5 from count differences of 26, 28, 20. The settling run settled with static offsets of -8.6, -10.9, +10.6 ps, and the logic raised LOCK 2.56 us after the PFD's release at every corner and held its tracked DAC code at 11, 10, 4, with LOL 0 and TRK at 64 with its bypass open at the end. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 35.8, 31.8, 35.1 mV from a 100 ps REF lead, and the model followed it within 32.7, 65.0, 1.4 percent of its first error. The check run draws 27.6, 23.0 and 34.3 mW.
+Other figures of the same run, at tt, ss_hot and ff_cold in that order: the loop's free runs put 4.000 GHz at codes 10, 12, 8 and 1.001, 0.995, 0.710 V, with oscillator gains of 98, 117, 63 MHz/V and free-run errors of -0.03, -0.12, +0.08 MHz. The logic's gain calibration chose pump codes 3, 2, 5 from count differences of 26, 29, 20. The settling run settled with static offsets of -8.4, -10.3, +10.6 ps (note "Static offset of the settling run"), and the logic raised LOCK 2.56 us after the PFD's release at every corner and held its tracked DAC code at 11, 10, 4, with LOL 0 and TRK at 64 with its bypass open at the end. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 34.8, 30.0, 36.2 mV from a 100 ps REF lead, and the model followed it within 27.2, 55.7, 2.9 percent of its first error, because the check run starts from an oscillator that has not settled (listed as `check_run_settled_start`). The check run draws 27.6, 23.0 and 34.3 mW.
 
 Outside CI, the whole loop was also run on transistors alone at tt for 0.8 us from a 400 ps step (`make loop-step-none`, schematic). It locked with 28.7 ps over the last 20 cycles and a settled offset of -27.0 ps, in 2113 s of CPU time. The note "Closing the loop one block group at a time" in `doc/notes/` records this and the runs with one group of blocks as a stand-in.
 
@@ -81,9 +81,9 @@ The oscillator core's figures are from its extracted netlist, and the other anal
 
 ## Layout
 
-The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 326.6 um (29,030 um2, signoff's figure `vco_core.area_um2` in the sign-off run of 5fc929b named above, and the bounding box of its GDS); an earlier text gave 88.9 by 115.1 um, the cell before the tracking varactor and trk_dac's rows were drawn.
+The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 326.6 um (29,030 um2, signoff's figure `vco_core.area_um2` in the sign-off run of b511039 named above, and the bounding box of its GDS); an earlier text gave 88.9 by 115.1 um, the cell before the tracking varactor and trk_dac's rows were drawn.
 
-Magic's capacitance-only extraction gives 2468 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of 5fc929b named above). Of the core as redrawn for the flat varactor, each tank node carries 129 fF to VSS, 60 fF to the other tank node and 47 fF to the bank's plate nets, and the varactor plate nets behind the coupling MIMs add 218 to 242 fF a side to their gates, wells and VSS (comparison deck of the note on the extracted capacitance, tt); the core before that redraw carried 219 fF a tank node. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
+Magic's capacitance-only extraction gives 2468 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of b511039 named above). Of the core as redrawn for the flat varactor, each tank node carries 129 fF to VSS, 60 fF to the other tank node and 47 fF to the bank's plate nets, and the varactor plate nets behind the coupling MIMs add 218 to 242 fF a side to their gates, wells and VSS (comparison deck of the note on the extracted capacitance, tt); the core before that redraw carried 219 fF a tank node. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
 
 `doc/layout_vco_core.png` shows the cell (`make layout-plot`).
 

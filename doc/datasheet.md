@@ -19,8 +19,8 @@ Midrune multiplies a 125 MHz reference by 32 to a 4.000 GHz differential CML clo
 | VCO_EN | in | oscillator, dividers and output buffer on |
 | DIV_RSTN | in | synchronous reset of div8, released on a REF edge |
 | BIAS_EN | in | bias generator on |
-| TRK0 to TRK6 | in | tracking code, VTRK = VDD x code / 128 onto the tracking varactor through a filter of 52.8 us at tt, 68.2 us at ss_hot and 40.8 us at ff_cold (63% time of one code, model bench, schematic trk_dac, sign-off run of 5fc929b); held in standby |
-| TRK_BYPASS | in | high shorts the tracking filter, so VTRK follows a jump of the code (a 64-code jump settles within one code in 278 to 861 ns at the three corners, model bench, schematic trk_dac, sign-off run of 5fc929b) |
+| TRK0 to TRK6 | in | tracking code, VTRK = VDD x code / 128 onto the tracking varactor through a filter of 52.8 us at tt, 68.2 us at ss_hot and 40.8 us at ff_cold (63% time of one code, model bench, schematic trk_dac, sign-off run of b511039); held in standby |
+| TRK_BYPASS | in | high shorts the tracking filter, so VTRK follows a jump of the code (a 64-code jump settles within one code in 278 to 861 ns at the three corners, model bench, schematic trk_dac, sign-off run of b511039) |
 | CMP | out | high when VCTRL is above the selected tap |
 | DIV | out | divided clock, 125 MHz in lock |
 | VCTRL | out | control voltage, for test only |
@@ -73,7 +73,7 @@ In lock the drift tracker keeps VCTRL between DAC taps 7 and 8 while the tempera
 | Search start | TRK returns to 64 (it keeps its value with TRK_OVR set, and when BANK_OVR skips the search). TRK_LIMIT is kept |
 | End of range | no step past 0 or 127, TRK_LIMIT set, lock kept while the tracked DAC code stays inside 1 to 14 |
 
-The tank drifts by -73 to -292 kHz/K over the segments from -40 to 40 C and 40 to 125 C at the three corners, 23 to 44 MHz over the range (osc and model benches, extracted core). The model sweeps the temperature at 10 K/ms from a calibration at any temperature and any lock point the search can leave, to both ends and back. Once the tracker has centred VCTRL (within 1.4 ms), the tracked code stays in taps 5 to 10 at every corner. A part calibrated with VCTRL at the edge of its lock range starts at taps 2 to 14, inside the lock rule's 1 to 14. One tracking step moves the phase by at most 0.53 ps. These figures are from the sign-off run of 5fc929b named under Performance (drift from the osc bench on the extracted core, the sweep and the step from the model).
+The tank drifts by -73 to -292 kHz/K over the segments from -40 to 40 C and 40 to 125 C at the three corners, 23 to 44 MHz over the range (osc and model benches, extracted core). The model sweeps the temperature at 10 K/ms from a calibration at any temperature and any lock point the search can leave, to both ends and back. Once the tracker has centred VCTRL (within 1.4 ms), the tracked code stays in taps 5 to 10 at every corner. A part calibrated with VCTRL at the edge of its lock range starts at taps 2 to 14, inside the lock rule's 1 to 14. One tracking step moves the phase by at most 0.53 ps. These figures are from the sign-off run of b511039 named under Performance (drift from the osc bench on the extracted core, the sweep and the step from the model).
 
 Before each gain count the DAC holds the new tap for 63 cycles. The model bench's transistor run of the tap steps (code 8 to 3 and 3 to 12) prints what is left of the step when the count starts (gain_tap_residue_mv) and the counts it adds (gain_tap_count_error), at every corner. In the sign-off run named under Performance these are 0.019, 0.40 and 0.0016 mV, and 0.00005, 0.0003 and 0.00007 counts, at tt, ss_hot and ff_cold, against a quarter count.
 
@@ -110,20 +110,20 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 
 | Figure | Value |
 |---|---|
-| Standard-cell area | 25,122 um2 |
+| Standard-cell area | 25,555 um2 |
 | Routing DRC, antenna and KLayout DRC violations | 0 |
 | Slew, capacitance and fanout violators, both corners | 0 |
-| Setup slack, slow / fast | +0.14 / +1.93 ns |
-| Hold slack, slow / fast | +0.45 / +0.09 ns |
-| Power, the flow's estimate at its default switching activity | 6.48 mW |
+| Setup slack, slow / fast | +0.16 / +1.97 ns |
+| Hold slack, slow / fast | +0.46 / +0.09 ns |
+| Power, the flow's estimate at its default switching activity | 6.35 mW |
 
-These figures are from the flow bench in the sign-off run named under Performance (commit 5fc929b), with the drift tracker in the logic. The flow's RC extraction is nominal only. The note on the flow's timing records the setup miss that the tracker first caused and its fix.
+These figures are from the flow bench in the sign-off run named under Performance (commit b511039), with the drift tracker, the wake bypass and the hold at every bias entry in the logic. The flow's RC extraction is nominal only. The note on the flow's timing records the setup miss that the tracker first caused and its fix.
 
-The power row's 27.6 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 6.48 mW from the flow, the IP draws about 34.1 mW against the 36 mW row. That sum is not a simulated figure.
+The power row's 27.6 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 6.35 mW from the flow, the IP draws about 33.9 mW against the 36 mW row. That sum is not a simulated figure.
 
 ## Performance
 
-Figures are from the `signoff run` of commit 5fc929b by `.ci/run` on a clean clone (2026-12-23): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
+Figures are from the `signoff run` of commit b511039 by `.ci/run` on a clean clone (2026-12-23): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -135,45 +135,45 @@ Figures are from the `signoff run` of commit 5fc929b by `.ci/run` on a clean clo
 | cm_ratio_high | at most 2.2 | 2.167 | 2.148 | 2.173 | tank, extracted core, other blocks schematic |
 | cm_ratio_low_temperature | at least 1.8 | 2.072 | 2.073 | 2.078 | tank, extracted core, other blocks schematic |
 | cm_ratio_high_temperature | at most 2.2 | 2.21 | 2.334 | 2.173 | tank, extracted core, other blocks schematic |
-| phase_noise | at most -108 dBc/Hz | -116.1 | -111.8 | -120.1 | pn, extracted core, other blocks schematic |
-| jitter | at most 1.5 ps | 0.3998 | 0.608 | 0.2537 | model bench (model on the extracted core and schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.3998 | 0.608 | 0.2537 | model bench (model on the extracted core and schematic blocks) |
+| phase_noise | at most -108 dBc/Hz | -116.1 | -111.8 | -120.4 | pn, extracted core, other blocks schematic |
+| jitter | at most 1.5 ps | 0.3998 | 0.608 | 0.2515 | model bench (model on the extracted core and schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.3998 | 0.608 | 0.2515 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth | 1.75 to 3.25 MHz | 2.805 | 2.178 | 3.03 | model bench (model on the extracted core and schematic blocks) |
 | phase_margin | at least 55 deg | 58.32 | 58.22 | 57.25 | model bench (model on the extracted core and schematic blocks) |
-| relock | at most 2.0 us | 1.472 | 1.696 | 1.432 | model bench (model on the extracted core and schematic blocks) |
-| cold_start (stretch) | at most 12 us | 30.22 | 30.22 | 30.22 | model bench (model on the extracted core and schematic blocks) |
-| drift_relock (stretch) | at most 2.0 us | 1.528 | 1.864 | 1.448 | model bench (model on the extracted core and schematic blocks) |
-| bandwidth_calibrated_low | at least 1.75 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
-| bandwidth_calibrated_high | at most 3.25 MHz | - | - | - | model bench (model on the extracted core and schematic blocks) |
+| relock | at most 2.0 us | 1.248 | 1.36 | 1.248 | model bench (model on the extracted core and schematic blocks) |
+| cold_start (stretch) | at most 12 us | 30.24 | 30.24 | 30.24 | model bench (model on the extracted core and schematic blocks) |
+| drift_relock (stretch) | at most 2.0 us | 1.376 | 1.68 | 1.304 | model bench (model on the extracted core and schematic blocks) |
+| bandwidth_calibrated_low | at least 1.75 MHz | 2.38 | 2.178 | 2.085 | model bench (model on the extracted core and schematic blocks) |
+| bandwidth_calibrated_high | at most 3.25 MHz | 2.805 | 2.486 | 3.03 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_low | at least 3 | 6 | 5 | 6 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_high | at most 12 | 9 | 10 | 9 | model bench (model on the extracted core and schematic blocks) |
 | track_step | at most 2 ps | 0.4027 | 0.5283 | 0.3772 | model bench (model on the extracted core and schematic blocks) |
 | ref_spur | at most -42 dBc | -101.2 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
 | out_swing | at least 600 mVpp | 990.5 | 982.6 | 928.8 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 49.99 | 50 | 49.99 | out, extracted core, other blocks schematic |
-| standby_current (stretch) | at most 10 uA | 2.547 | 2.367 | 3.088 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 8.843 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 8.843 | 11.33 | 10.65 | loop bench, extracted core, other blocks schematic |
+| standby_current (stretch) | at most 10 uA | 2.547 | 2.365 | 3.088 | standby, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 8.636 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 8.636 | 10.59 | 10.63 | loop bench, extracted core, other blocks schematic |
 | power | at most 36 mW | 27.57 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 4.761 | 6.867 | 3.822 | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 4.19 | 5.617 | 3.89 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
-| setup_slack | at least 0 ns | 0.1424 | - | - | flow bench (OpenROAD, routed, 5% derate) |
-| hold_slack | at least 0 ns | 0.0943 | - | - | flow bench (OpenROAD, routed, 5% derate) |
+| setup_slack | at least 0 ns | 0.1596 | - | - | flow bench (OpenROAD, routed, 5% derate) |
+| hold_slack | at least 0 ns | 0.092 | - | - | flow bench (OpenROAD, routed, 5% derate) |
 
 ## Open items
 
-The rows of the specification are met in the sign-off run named above, except three that are listed in `signoff/pending` with their figures. The stretch row for cold start is missed and gates nothing. In short (figures of that run, on the extracted core, unless a development run is named):
+The rows of the specification are met in the sign-off run named above, except one that is listed in `signoff/pending` with its figures. The stretch row for cold start is missed and gates nothing. In short (figures of that run, on the extracted core, unless a development run is named):
 
 - The common-mode ratio at -40 C reaches 2.210 at tt and 2.334 at ss_hot against 2.2 (row cm_ratio_high_temperature, tank bench). The centre-tap capacitor, a pfet_01v8 from CT to VDD, falls to about 10 pF at ss and -40 C.
-- The bandwidth over every pump code that the gain calibration can choose (rows bandwidth_calibrated_low and _high) is not computed yet. With the gain count two counts off, the bandwidth spans 1.86 to 3.38 MHz at ff_cold (model bench, earlier run).
+- The bandwidth rows over every pump code that the gain calibration can choose hold at the three corners, each of which reaches one code. A part whose count difference lies next to a threshold can take the neighbouring code, and over the chosen code and both neighbours the bandwidth spans 1.86 to 3.39 MHz at ff_cold (model bench `bw_adjacent_*`, listed as `gain_count_quantisation`).
 - The tracking range on each side of mid-code, judged at the temperature end where it is spent, is 0.68 to 0.82 of its budget (osc bench `trk_margin`). TRK then reaches code 0 or 127 in the model's sweep at ss_hot and ff_cold, and VCTRL carries the rest, inside taps 5 to 10.
 - The bank search can leave VCTRL at taps 2 to 14 at ff_cold before the tracker centres it, within 1.4 ms.
 - Crossed corners that the three sign-off corners do not cover, from the crossing runs listed in the note on the crossing-corner runs: the ratio at ss, -40 C, 1.71 V, the gain spread at the same crossing, a band span of 1.45 bank steps at ff, -40 C, 1.89 V with passives high, and the static phase offset at ss, -40 C, 1.71 V.
-- Budgets of the plan that are missed while the rows hold: the div8 release error (up to 1.89 ns against 1 ns; since that run div8 has been changed, and its release deck gives -0.71 to +0.42 ns on the schematic, note on centring the divider release), the PFD reset pulse (124 to 221 ps against 150 to 200 ps), the oscillator gain spread and the start-up gain target of 3 (2.67 at ss_hot).
-- The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time, and the model follows it within 32.7, 65.0 and 1.4 percent at tt, ss_hot and ff_cold, because the run starts from an oscillator that has not settled.
-- The whole CI run took 347.1 core-minutes against the budget of about 240 (note "Sign-off run time").
+- Budgets of the plan that are missed while the rows hold: the PFD reset pulse (124 to 221 ps against 150 to 200 ps), the oscillator gain spread and the start-up gain target of 3 (2.67 at ss_hot).
+- The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time, and the model follows it within 27.2, 55.7 and 2.9 percent at tt, ss_hot and ff_cold, because the run starts from an oscillator that has not settled (`check_run_settled_start`).
+- The whole CI run took 268.0 core-minutes against the budget of about 240 (note "Sign-off run time").
 
 ## Figure sources
 
@@ -195,9 +195,9 @@ These figures come from the pn bench in the sign-off run named above (dBc/Hz). `
 
 ## Layout
 
-The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 326.6 um (29,030 um2, signoff's figure `vco_core.area_um2` in the sign-off run of 5fc929b named above, and the bounding box of its GDS); an earlier text gave 88.9 by 115.1 um, the cell before the tracking varactor and trk_dac's rows were drawn.
+The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 326.6 um (29,030 um2, signoff's figure `vco_core.area_um2` in the sign-off run of b511039 named above, and the bounding box of its GDS); an earlier text gave 88.9 by 115.1 um, the cell before the tracking varactor and trk_dac's rows were drawn.
 
-Magic's capacitance-only extraction gives 2468 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of 5fc929b named above). Of the core as redrawn for the flat varactor, each tank node carries 129 fF to VSS, 60 fF to the other tank node and 47 fF to the bank's plate nets, and the varactor plate nets behind the coupling MIMs add 218 to 242 fF a side to their gates, wells and VSS (comparison deck of the note on the extracted capacitance, tt); the core before that redraw carried 219 fF a tank node. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
+Magic's capacitance-only extraction gives 2468 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of b511039 named above). Of the core as redrawn for the flat varactor, each tank node carries 129 fF to VSS, 60 fF to the other tank node and 47 fF to the bank's plate nets, and the varactor plate nets behind the coupling MIMs add 218 to 242 fF a side to their gates, wells and VSS (comparison deck of the note on the extracted capacitance, tt); the core before that redraw carried 219 fF a tank node. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
 
 `doc/layout_vco_core.png` shows the cell (`make layout-plot`).
 

@@ -171,3 +171,21 @@ Two runs of that sign-off step were repeated work, and both are gone. Neither ch
 
 - The model bench starts its oscillator-noise estimate at the band table's lock point and keeps it only where the tuned lock point lies within 5 mV. The table (`model/bands.py`) still came from osc runs made before the free runs' VTRK source was moved half a code down (note "Drift inside the range"), so at every corner the tuned point lay 8 to 12 mV away (0.8553 against 0.8459 V at tt) and the estimate ran twice, in the sign-off step and again under the filter fault. The table is now generated from the osc bench's logs of the sign-off run of commit 5fc929b, whose lock points are 0.8550, 0.8509 and 0.6516 V against the tuned 0.8553, 0.8511 and 0.6514 V. A development run of the model bench at tt (build/dev/model_tt, beside one logic bench run) kept its first estimate and took 830 s of CPU, against 1433 s in that sign-off step, with every figure equal except the oscillator's noise estimate at the 0.3 mV nearer point (-118.708 against -118.725 dBc/Hz) and the jitter that follows it (0.3998 against 0.3998 ps).
 - The tank and core benches ran one ngspice process for each bank code, tracking code and VCTRL, 96 runs a corner, and loading the kit's models took about 0.45 s of each 1.1 s run. Each pair of tracking code and VCTRL is now one run that steps the 16 codes inside its control block. At tt every printed figure and every response file is identical. The tank bench took 70.7, 79.6 and 68.8 s at 27, -40 and 125 C against 120.0, 137.9 and 123.3 s, and the core bench 14.2 s against 55.8 s (development runs build/dev/tankloop/tt and build/dev/coreloop/tt, one process at a time).
+
+The whole `.ci/run` of commit b511039, which carries both cuts and also the wake, div8 and calibration changes, took 2442 s of wall time and 16081 s of CPU time, 268.0 core-minutes (user 15896 s, system 185 s), on a clean clone with an empty HOME on this 8-core machine, with exit 0. Its sign-off step took 1898 s against 2345 s, and its faults 435 s against 887 s. It is still over the budget of about 240 core-minutes.
+
+| Bench and part | 5fc929b, CPU s | b511039, CPU s |
+|---|---|---|
+| loop | 4161 | 4135 |
+| model | 4363 | 2688 |
+| spur | 3082 | 2512 |
+| model under the filter fault | 2684 | 1609 |
+| pn | 1551 | 1305 |
+| osc | 1605 | 1280 |
+| tank, at 27, -40 and 125 C | 1237 | 683 |
+| flow | 624 | 597 |
+| standby | 342 | 396 |
+| tank under the tracking-varactor fault | 358 | 180 |
+| logic and its two faults | 423 | 427 |
+
+The model bench took 814 to 955 s a corner in the sign-off step, and its noise estimate ran once at every corner. The spur and pn benches, whose decks did not change, took 1.5 and 1.4 times their CPU of the run of 1d58cfe, so the machine was still slower than in that run, though less than in the run of 5fc929b. The loop bench is now the largest part. Its free runs took 92 to 150 s each, five a corner, and last one REF period longer than before because div8 first raises DIV seven counts after its release (note on centring the divider release). Its settling and check runs took 343 to 407 s each.

@@ -28,7 +28,7 @@ No choice of window or table makes the worst case hold. That needs the bandwidth
 
 The rows bandwidth_calibrated_low and _high take the lowest and highest bandwidth over every pump code that the calibration can choose at the corner, at the lowest and highest lock-point gain, and `pm_deg` is the worst margin over the same codes. The model finds those codes from the unrounded counts at taps 3 and 12 on the corner's tuning curve (`gain_count_exact` is their difference). The logic's counters run free in the DIV domain and the window takes the difference of two Gray-coded snapshots on REF edges, so each count reads the floor or the ceiling of its exact value, and the two counts err independently. A count of both edges reads one further only where DIV's duty is off 50%, so the model widens each count by 0.02 of a count and by the tap's settling error (`gain_tap_count_error`). The difference can therefore take three values, not the five that "two either side" assumed.
 
-Figures from the model on the parameter files of the sign-off run of commit 5fc929b (extracted core, schematic blocks):
+Figures from the model on the parameter files of the sign-off run of commit 5fc929b (extracted core, schematic blocks). The model bench of the sign-off run of commit b511039 printed the same figures:
 
 | Corner | Exact difference | Differences reachable | Codes | bw_calibrated_low and _high | pm_deg |
 |---|---|---|---|---|---|

@@ -107,7 +107,7 @@ The logic now closes trk_dac's bypass from the enables (the fourth REF edge afte
 
 The bypass removes the offset. At the pump's release the oscillator is now within 0.32 MHz of its settled frequency at every corner, against 7.0 to 13.9 MHz low without it. The wells still move as before during the first 300 ns, and the string pulls VTRK back faster than they push it. While the tank swings, VTRK settles 1.7 to 8.9 mV below the ideal tap in these runs, the same with the bypass open after 352 ns, so that part is a property of trk_dac on the running tank and not of the wake. The frequencies at 1 us lie within 0.02 MHz (tt), 1.4 MHz (ss_hot) and 2.1 MHz (ff_cold) of the held fixture runs, which differ in VTRK's tap and in the capacitance that the fixture puts on VTRK.
 
-`model/wake.py` now holds these offsets and the slope from the release to 1.18 us (`make wake-table` with `self` in place of the held runs, `python3 model/wake_from_runs.py build/dev/wake/bypass_direct self "..."`). With them the model's relock equals its relock on a steady tank (relock_steady_us) to the REF cycle at every corner: 1.248, 1.360 and 1.248 us at tt, ss_hot and ff_cold, on the parameters of the sign-off run of commit 5fc929b with the new div8's release errors.
+`model/wake.py` now holds these offsets and the slope from the release to 1.18 us (`make wake-table` with `self` in place of the held runs, `python3 model/wake_from_runs.py build/dev/wake/bypass_direct self "..."`). With them the model's relock equals its relock on a steady tank (relock_steady_us) to the REF cycle at every corner: 1.248, 1.360 and 1.248 us at tt, ss_hot and ff_cold, and the drift relock 1.376, 1.680 and 1.304 us (model bench, sign-off run of commit b511039).
 
 ## What it means for the relock
 
