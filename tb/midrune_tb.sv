@@ -597,10 +597,16 @@ module midrune_tb;
     @(posedge REF);
     #3.3;
     STANDBY = 1'b0;
+    finish_bias_hold("wake", "the wake");
+  endtask
+
+  // Follow a cold start's hold to the search and lock, then end the case
+  task automatic finish_bias_hold(input string label, input string cause);
+    bit locked;
     follow_cold_start(400);
-    expect_bias_hold("wake");
+    expect_bias_hold(label);
     wait_lock(45000.0, locked);
-    expect_that(locked, "no lock after the wake");
+    expect_that(locked, {"no lock after ", cause});
     if (locked) check_locked("");
     well_kick_hz = 0.0;
     end_case();
@@ -621,13 +627,7 @@ module midrune_tb;
 
     // Set EN and follow the hold to the search
     write_reg(0, 8'h11);
-    follow_cold_start(400);
-    expect_bias_hold("restart");
-    wait_lock(45000.0, locked);
-    expect_that(locked, "no lock after EN was set again");
-    if (locked) check_locked("");
-    well_kick_hz = 0.0;
-    end_case();
+    finish_bias_hold("restart", "EN was set again");
   endtask
 
   // The reset's hold restarts on its bias entry, so the precharge matches the other cold starts
