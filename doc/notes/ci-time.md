@@ -190,4 +190,4 @@ The whole `.ci/run` of commit b511039, which carries both cuts and also the wake
 
 The model bench took 814 to 955 s a corner in the sign-off step, and its noise estimate ran once at every corner. The spur and pn benches, whose decks did not change, took 1.5 and 1.4 times their CPU of the run of 1d58cfe, so the machine was still slower than in that run, though less than in the run of 5fc929b. The loop bench is now the largest part. Its free runs took 92 to 150 s each, five a corner, and last one REF period longer than before because div8 first raises DIV seven counts after its release (note on centring the divider release). Its settling and check runs took 343 to 407 s each.
 
-Decks that two benches run alike were found by hashing every deck of that run's spec folder without its include lines. The model bench's oscillator-noise estimate (settling, reference and two kicked runs) is the pn bench's own deck at the same corner, band and VCTRL, now that both start from the same band-table point, so 1093 s of the sign-off step's CPU is the same simulation run twice. The two are separate commands of signoff and share no files. The spur bench's four oscillator free runs repeat in each of its ten samples with the same text, but each sample's header draws its own mismatch, so those are not repeats.
+Decks that two benches run alike were found by hashing every deck of that run's spec folder without its include lines. The model bench's oscillator-noise estimate (settling, reference, two kicked runs and the noise run) is the pn bench's own deck at the same corner, band and VCTRL, now that both start from the same band-table point, so 1205 s of the sign-off step's CPU (the cheaper copy of each pair) is the same simulation run twice. The two are separate commands of signoff and share no files. The spur bench's four oscillator free runs repeat in each of its ten samples with the same text, but each sample's header draws its own mismatch, so those are not repeats.
