@@ -191,3 +191,5 @@ The whole `.ci/run` of commit b511039, which carries both cuts and also the wake
 The model bench took 814 to 955 s a corner in the sign-off step, and its noise estimate ran once at every corner. The spur and pn benches, whose decks did not change, took 1.5 and 1.4 times their CPU of the run of 1d58cfe, so the machine was still slower than in that run, though less than in the run of 5fc929b. The loop bench is now the largest part. Its free runs took 92 to 150 s each, five a corner, and last one REF period longer than before because div8 first raises DIV seven counts after its release (note on centring the divider release). Its settling and check runs took 343 to 407 s each.
 
 Decks that two benches run alike were found by hashing every deck of that run's spec folder without its include lines. The model bench's oscillator-noise estimate (settling, reference, two kicked runs and the noise run) is the pn bench's own deck at the same corner, band and VCTRL, now that both start from the same band-table point, so 1205 s of the sign-off step's CPU (the cheaper copy of each pair) is the same simulation run twice. The two are separate commands of signoff and share no files. The spur bench's four oscillator free runs repeat in each of its ten samples with the same text, but each sample's header draws its own mismatch, so those are not repeats.
+
+A second clean-clone `.ci/run`, of commit 387f38b, which runs the same benches as b511039 (only docs, the pending text and one testbench task changed), took 3040 s of wall time and 20480 s of CPU time, 341.3 core-minutes (user 20261 s, system 219 s), with exit 0 and the same verdicts. The same work cost 27% more CPU than in the run of b511039 on the same machine. The loop bench took 6378 s against 4135 s, the spur bench 3488 s against 2512 s, the model bench under the filter fault 2297 s against 1609 s and the flow 869 s against 597 s, while the model and pn benches took 2535 s and 1220 s against 2688 s and 1305 s. One run's CPU time therefore does not show whether the budget holds. The work itself has to come down well below 240 core-minutes for the measured figure to stay inside it.
