@@ -616,12 +616,6 @@ FREE_MOMENTS_NS = (100, 200, 400, 700, 1000)
 FIT_FROM_NS = 100.0
 
 
-def window_means(t, values, starts, ends):
-    """Time average of VALUES over each window from STARTS to ENDS."""
-    integral = np.concatenate([[0.0], np.cumsum(np.diff(t) * (values[1:] + values[:-1]) / 2)])
-    return (np.interp(ends, t, integral) - np.interp(starts, t, integral)) / (ends - starts)
-
-
 def free_trajectory(t, div, tank, vdd, release, nodes=None):
     """Frequency, offset, amplitude and node averages over each DIV period after RELEASE.
 
@@ -663,7 +657,7 @@ def free_trajectory(t, div, tank, vdd, release, nodes=None):
         "frequency": frequency,
         "offset": frequency - reference,
         "amplitude": (high - low) / 2,
-        "nodes": {name: window_means(t, values, edges[:-1], edges[1:]) for name, values in nodes.items()},
+        "nodes": {name: spice.window_means(t, values, edges[:-1], edges[1:]) for name, values in nodes.items()},
         "t": t,
         "raw": nodes,
     }
@@ -678,7 +672,7 @@ def trajectory_at(trajectory, moment):
     k = int(np.argmin(np.abs(middles - moment)))
     start, end = edges[k], edges[k + FREE_PERIODS]
     frequency = RATIO * FREE_PERIODS / (end - start)
-    nodes = {name: float(window_means(trajectory["t"], values, np.array([start]), np.array([end]))[0])
+    nodes = {name: float(spice.window_means(trajectory["t"], values, np.array([start]), np.array([end]))[0])
              for name, values in trajectory["raw"].items()}
     return {"start": start, "end": end, "frequency": frequency, "offset": frequency - trajectory["reference"],
             "nodes": nodes}

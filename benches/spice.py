@@ -207,6 +207,23 @@ def record(time, values, error=SimulationError, least=2):
     return time, values
 
 
+def window_means(time, values, firsts, lasts, error=SimulationError):
+    """Mean of VALUES from each of FIRSTS to the matching LASTS, by the trapezoid rule; raises ERROR.
+
+    Bounds on crossings of a swing hold whole cycles, so the swing's ripple cancels.
+    """
+    time, values = record(time, values, error)
+    means = np.empty(len(firsts))
+    for k, (first, last) in enumerate(zip(firsts, lasts)):
+        if not (np.isfinite(first) and np.isfinite(last) and time[0] <= first < last <= time[-1]):
+            raise error(f"window {k} has no bounds inside the record")
+        low, high = np.searchsorted(time, [first, last])
+        inside = np.concatenate(([first], time[low:high], [last]))
+        sampled = np.concatenate(([np.interp(first, time, values)], values[low:high], [np.interp(last, time, values)]))
+        means[k] = np.trapezoid(sampled, inside) / (last - first)
+    return means
+
+
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file written with 'set wr_singlescale'; returns time and COLUMNS vectors."""
     path = Path(path)

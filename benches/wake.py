@@ -94,26 +94,6 @@ def windows(time, signal, centres, width=WIDTH):
     return {"frequencies": frequencies, "amplitudes": amplitudes, "firsts": firsts, "lasts": lasts}
 
 
-def window_means(time, values, firsts, lasts):
-    """Mean of VALUES from each of FIRSTS to the matching LASTS.
-
-    Bounds on crossings of the swing hold whole cycles, so the ripple of the swing cancels.
-    """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if values.shape != time.shape or not np.all(np.isfinite(values)):
-        raise MeasureError("node record is garbled")
-    means = np.empty(len(firsts))
-    for k, (first, last) in enumerate(zip(firsts, lasts)):
-        if not (np.isfinite(first) and np.isfinite(last) and time[0] <= first < last <= time[-1]):
-            raise MeasureError(f"window {k} has no bounds inside the record")
-        low, high = np.searchsorted(time, [first, last])
-        inside = np.concatenate(([first], time[low:high], [last]))
-        sampled = np.concatenate(([np.interp(first, time, values)], values[low:high], [np.interp(last, time, values)]))
-        means[k] = np.trapezoid(sampled, inside) / (last - first)
-    return means
-
-
 def trajectory(time, signal, centres, reference, width=WIDTH, share=START_SHARE):
     """Windows from the start of oscillation, with the frequency and amplitude at time REFERENCE.
 
@@ -250,7 +230,7 @@ def measure(time, record):
     """Trajectory of the frequency and the slow nodes from a wake record."""
     result = trajectory(time, record["tp"] - record["tn"], window_centres(), reference=ENABLE + REFERENCE)
     result["offsets"] = result["frequencies"] - result["final"]
-    result["means"] = {name: window_means(time, record[name], result["firsts"], result["lasts"]) * scale
+    result["means"] = {name: spice.window_means(time, record[name], result["firsts"], result["lasts"], MeasureError) * scale
                        for name, _, _, scale in NODES}
     return result
 

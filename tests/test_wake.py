@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import spice  # noqa: E402
 import wake  # noqa: E402
 from osc_measure import MeasureError  # noqa: E402
 
@@ -72,7 +73,7 @@ def test_window_means_cancel_the_ripple():
     found = wake.trajectory(time, signal, wake.window_centres(), reference=wake.ENABLE + wake.REFERENCE)
     swing = ramp_phase(time)
     values = 0.9 + 0.01e6 * time + 0.05 * np.sin(swing + 1.0) + 0.02 * np.sin(2 * swing)
-    means = wake.window_means(time, values, found["firsts"], found["lasts"])
+    means = spice.window_means(time, values, found["firsts"], found["lasts"], MeasureError)
     middles = 0.5 * (found["firsts"] + found["lasts"])
     assert means == pytest.approx(0.9 + 0.01e6 * middles, abs=2e-5)
 
@@ -101,9 +102,9 @@ def test_garbled_records_fail():
         measured(time, np.full_like(time, 0.2))
     found = wake.trajectory(time, signal, wake.window_centres(), reference=wake.ENABLE + wake.REFERENCE)
     with pytest.raises(MeasureError):
-        wake.window_means(time, signal[:-3], found["firsts"], found["lasts"])
+        spice.window_means(time, signal[:-3], found["firsts"], found["lasts"], MeasureError)
     with pytest.raises(MeasureError):
-        wake.window_means(time, signal, found["firsts"] + 1e-6, found["lasts"] + 1e-6)
+        spice.window_means(time, signal, found["firsts"] + 1e-6, found["lasts"] + 1e-6, MeasureError)
 
 
 def test_deck_steps_the_enable(bench_files):
