@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import shutil
 import sys
@@ -29,6 +30,12 @@ CHECK_LEAD_PS = 100.0
 MID_VCTRL = 0.85
 SETTLE_US = 2.2
 WINDOW = (0.3, 1.4)
+# The first DIV edge of a free run that the check run's REF follows. The oscillator starts settled,
+# so the check run need not wait for the three periods that the free run's frequency is read over.
+CHECK_EDGE = 1
+# A free run ends this many DIV periods after the release: div8's first edge comes up to a period
+# and a half after it, and the frequency is read over the FREE_PERIODS periods that follow.
+FREE_SPAN = FREE_PERIODS + 2.0
 
 # logic ports, MSB first, as the cosimulation wrapper packs them
 LOGIC_INPUTS = (["ref", "rst_n", "standby"] + [f"reg_addr{k}" for k in range(3, -1, -1)]
@@ -45,8 +52,8 @@ CTRL_PRESET = 0b111101
 RESET_CYCLES = 2
 FIRST_WRITE = 6
 PREROLL_CYCLES = 160
-# mid-code of the 7-bit tracking DAC, as benches/tank.py drives it; that module is not imported here,
-# because it puts benches/ first on the path, where benches/model.py would shadow the model package
+# mid-code of the 7-bit tracking DAC, as benches/tank.py drives it; that module is imported only in
+# fixture_text(), because it puts benches/ first on the path, where benches/model.py would shadow the model package
 TRK_MID = 64
 
 # The first lock window is never exact because div8 is released one REF cycle into it, so
@@ -114,6 +121,290 @@ def pump_code(f_low, f_high):
     high = counts.count(f_high, calibration.WINDOW, RATIO, F_REF)
     return {"count_low": low, "count_high": high, "difference": high - low,
             "code": calibration.icp_code(high - low)}
+
+
+# settled oscillator
+
+# The core's wells, its coupling nodes and the bank's plates are biased through tens of kohm and
+# settle over about 400 ns once the tank swings (note on the settling of the free-running
+# oscillator), and the free runs read the frequency within 50 ns of the start. The oscillator with
+# its bias and loads alone runs about seven times faster than the loop deck, so one run of it at
+# each searched bank code settles them at mid VCTRL and then at the gain calibration's two taps, and
+# gives the search its three settled frequencies. The loop deck's runs start with those nodes set.
+# VCTRL climbs from the low tap through mid to the high tap, so that each step is a quarter volt;
+# after the step from the low to the high tap the frequency was still 0.5 to 0.8 MHz from its end
+# 150 ns later (tt and ss_hot), and after each quarter-volt step it settles in 200 ns.
+PLATEAUS = (300e-9, 200e-9, 200e-9)
+LOW, MID, HIGH = range(3)
+# The slow nets of the plateaus after the first are not settled: the varactor's gate, behind 31 kohm,
+# and the tracking varactor's floating gate, behind 50 kohm, move for hundreds of ns after a step of
+# VCTRL. So the fixture runs again from its kick, held at the search's 4 GHz point, for the start
+# of the loop deck; at 450 ns its frequency moved by under 0.01 MHz over its last 24 ns (tt, ss_hot).
+LOCK_RUN = 450e-9
+# A start from the settled means still moves: each net on the varactors' and plates' nonlinear
+# capacitance jumps when the swing starts. Short runs from the start read the jumps over
+# PROBE_WINDOW, and the start is moved against them PROBES times.
+PROBE_WINDOW = (3e-9, 8e-9)
+PROBES = 3
+PLATEAU_EDGE = 1e-9
+# tank cycles read at the end of each plateau, and the two halves compared for what still moves
+SETTLED_CYCLES = 96
+# nets coupled to one side of the tank: the varactors' coupling nodes and the bank's plates
+TANK_SIDE = re.compile(r"\.(?:vm|vtg|vtf|f|g)([pn])\d*$")
+# nets of the core and the source that charge through resistors or followers, by their cell's instance
+SLOW_NETS = {
+    "vco_core": ("xcore", re.compile(r"(vwell|vdiv|vmp|vmn|vgate|vtf|vtg|vfoot|vjunc|pref|fp|fn|gp|gn)\w*")),
+    "vco_source": ("xsource", re.compile(r"(gate|middle|line\d+)")),
+    # the dividers' bias and common-mode levels settle over tens of ns too, and set DIV's delay
+    "cml_div2_4g": ("xdiv4", re.compile(r"\w+")),
+    "cml_div2_2g": ("xdiv2", re.compile(r"\w+")),
+}
+# the dividers' outputs, at the top of the fixture and of pll_top alike
+SLOW_TOP = ("ct", "d4p", "d4n", "d2p", "d2n")
+
+
+def subckt_nets(text, cell):
+    """Internal net names of subcircuit CELL in netlist TEXT, lower case."""
+    nets, ports, inside = set(), set(), False
+    for raw in text.lower().splitlines():
+        tokens = raw.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0] == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == cell
+            if inside:
+                ports = {t for t in tokens[2:] if "=" not in t}
+            continue
+        if tokens[0] == ".ends":
+            inside = False
+            continue
+        if inside and tokens[0][0] in "xm":
+            # nodes, then the subcircuit or model name, then parameters
+            nodes = [t for t in tokens[1:] if "=" not in t]
+            nets.update(nodes[:-1])
+        elif inside and tokens[0][0] in "rclvi":
+            nets.update(tokens[1:3])
+    return nets - ports
+
+
+def slow_nets(text):
+    """Nets that the settled start sets, as paths below the oscillator's fixture."""
+    found = list(SLOW_TOP)
+    for cell, (instance, pattern) in SLOW_NETS.items():
+        nets = sorted(n for n in subckt_nets(text, cell) if pattern.fullmatch(n))
+        if not nets:
+            raise spice.SimulationError(f"no slow net of {cell} in the netlist")
+        found += [f"{instance}.{net}" for net in nets]
+    return found
+
+
+def plateau_levels(vdd):
+    """VCTRL of each plateau of the search's run: the gain calibration's low tap, mid, and its high tap."""
+    from model import calibration
+    return (tap_voltage(calibration.LOW_TAP, vdd), MID_VCTRL, tap_voltage(calibration.HIGH_TAP, vdd))
+
+
+def fixture_text():
+    """benches/tank.py's fixture function, imported without leaving benches/ first on the path."""
+    saved = list(sys.path)
+    try:
+        from benches import tank
+    finally:
+        sys.path[:] = saved
+    return tank.fixture
+
+
+def settling_deck(code, plateaus, nets, windows):
+    """The oscillator fixture from its kick, VCTRL held at each (length, level) of PLATEAUS in turn.
+
+    Each net's mean and swing over each of WINDOWS is printed, and the tank's nodes and the coil's
+    currents are written from the first window on.
+    """
+    points = [(0.0, plateaus[0][1])]
+    for end, (_, level) in zip(np.cumsum([length for length, _ in plateaus])[:-1], plateaus[1:]):
+        points += [(end, points[-1][1]), (end + PLATEAU_EDGE, level)]
+    pwl = "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+    meas = []
+    for k, (a, b) in enumerate(windows):
+        for i, net in enumerate(nets + ["tp", "tn"]):
+            meas += [f"meas tran m{k}_{i} avg v({net}) from={a:.6e} to={b:.6e}", f"print m{k}_{i}",
+                     f"meas tran p{k}_{i} pp v({net}) from={a:.6e} to={b:.6e}", f"print p{k}_{i}"]
+    return f"""oscillator of bank code {code} settling at VCTRL {", ".join(f"{v:.4f}" for _, v in plateaus)} V
+{spice.header()}
+{fixture_text()(pwl, code, trk_bypass=True)}
+* start-up kick
+ikick 0 tp pulse(0 1m 50p 20p 20p 60p 1)
+
+.options method=trap klu
+.control
+set wr_singlescale
+save v(tp) v(tn) l.xcoil.ltop#branch l.xcoil.lbot#branch {" ".join(f"v({net})" for net in nets)}
+tran {5e-12:g} {windows[-1][1]:.6e} {windows[0][0]:.6e} {5e-12:g}
+wrdata run.txt v(tp) v(tn) i(l.xcoil.ltop) i(l.xcoil.lbot)
+{chr(10).join(meas)}
+.endc
+.end
+"""
+
+
+def tank_frequency(t, differential, start, stop):
+    """Mean frequency of the tank over its rising zero crossings between START and STOP."""
+    edges = phase.crossings(t, differential, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 10:
+        raise spice.SimulationError(f"only {edges.size} tank cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def settled_oscillator(args, code, plateaus, tag):
+    """Settled frequency, slow-net means and swings of the oscillator alone at the end of each plateau."""
+    nets = slow_nets(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    span = SETTLED_CYCLES / F_TARGET
+    windows = [(end - span, end) for end in np.cumsum([length for length, _ in plateaus])]
+    name = f"settle_osc_{tag}"
+    started = time.time()
+    log = spice.run(settling_deck(code, plateaus, nets, windows), name, Path(args.dir) / name)
+    found = spice.figures(log)
+    t, (tp, tn, itop, ibot) = spice.read_wrdata(Path(args.dir) / name / "run.txt", 4)
+    result = {"vctrl": [v for _, v in plateaus], "frequency": [], "drift": [], "nodes": {net: [] for net in nets},
+              "follow": {net: [] for net in nets}, "tp": [], "tn": [], "start": []}
+    for k, (a, b) in enumerate(windows):
+        middle = (a + b) / 2
+        early, late = tank_frequency(t, tp - tn, a, middle), tank_frequency(t, tp - tn, middle, b)
+        result["frequency"].append(tank_frequency(t, tp - tn, a, b))
+        result["drift"].append(late - early)
+        for key in [f"{kind}{k}_{i}" for kind in "mp" for i in range(len(nets) + 2)]:
+            if key not in found:
+                raise spice.SimulationError(f"{name}: no {key} (mean or swing of a net) at plateau {k}")
+        swings = {"p": found[f"p{k}_{len(nets)}"], "n": found[f"p{k}_{len(nets) + 1}"]}
+        result["tp"].append(found[f"m{k}_{len(nets)}"])
+        result["tn"].append(found[f"m{k}_{len(nets) + 1}"])
+        result["start"].append(tank_start(t, itop, ibot, a, b, found[f"m{k}_{nets.index('ct')}"],
+                                          result["tp"][-1], result["tn"][-1]))
+        for i, net in enumerate(nets):
+            result["nodes"][net].append(found[f"m{k}_{i}"])
+            side = tank_side(net)
+            result["follow"][net].append(found[f"p{k}_{i}"] / swings[side] if side else 0.0)
+    spice.log(f"settled oscillator, code {code}, {time.time() - started:.0f} s: " + ", ".join(
+        f"{v:.4f} V {f / 1e9:.5f} GHz (last halves {d / 1e6:+.3f} MHz)"
+        for v, f, d in zip(result["vctrl"], result["frequency"], result["drift"]))
+              + f"; {len(nets)} slow nets, centre tap {result['nodes']['ct'][-1]:.4f} V, tank start "
+              f"{result['start'][-1] * 1e3:.1f} mV either side")
+    return result
+
+
+def tank_side(net):
+    """'p' or 'n' for a net coupled to TP or TN through a capacitor, else None."""
+    match = TANK_SIDE.search(net)
+    return match.group(1) if match else None
+
+
+def tank_start(t, itop, ibot, start, stop, ct, tp, tn):
+    """Offset of TP from its mean that gives the coil its settled peak differential current at the operating point.
+
+    The loop deck cannot set the coil's current, only node voltages, so its operating point puts
+    the current (TP - CT) / R through each half. With TP that far above its mean and TN as far
+    below, the tank starts near a zero crossing with the settled swing's energy in the coil.
+    """
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 100:
+        raise spice.SimulationError(f"too few points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    # TP to CT through the top half, CT to TN through the bottom: the mean is the DC current from CT
+    direct = (np.mean(itop[window]), np.mean(ibot[window]))
+    if not direct[0] < 0 < direct[1]:
+        raise spice.SimulationError(f"the coil's mean currents {direct[0]:.3g} and {direct[1]:.3g} A do not come from CT")
+    ohms = ((ct - tp) / -direct[0] + (ct - tn) / direct[1]) / 2
+    differential = (itop[window] + ibot[window]) / 2
+    peak = (np.max(differential) - np.min(differential)) / 2
+    return float(peak * ohms)
+
+
+def probe_deck(code, vctrl, start, nets):
+    """The fixture started from START with no kick, each net's mean over PROBE_WINDOW printed."""
+    conditions = "\n".join(f".ic v({net})={value:.6f}" for net, value in start.items())
+    meas = []
+    for i, net in enumerate(nets):
+        meas += [f"meas tran q{i} avg v({net}) from={PROBE_WINDOW[0]:.6e} to={PROBE_WINDOW[1]:.6e}", f"print q{i}"]
+    return f"""oscillator of bank code {code} at VCTRL {vctrl:.4f} V from its settled nets
+{spice.header()}
+{fixture_text()(vctrl, code, trk_bypass=True)}
+{conditions}
+.options method=trap klu
+.control
+set wr_singlescale
+save {" ".join(f"v({net})" for net in nets)}
+tran {5e-12:g} {PROBE_WINDOW[1]:.6e} 0 {5e-12:g}
+{chr(10).join(meas)}
+.endc
+.end
+"""
+
+
+def settled_start(args, code, vctrl, settled, tag):
+    """Initial conditions at VCTRL that put each slow net's mean on its settled level once the tank swings.
+
+    A net on the varactors' and plates' nonlinear capacitance jumps by up to about 20 mV when the
+    swing starts, because its mean charge is not the charge at its mean voltage, and then relaxes
+    back over tens of ns. Short runs of the fixture from the start measure each jump, and the start
+    is moved against it.
+    """
+    start = slow_conditions(settled, vctrl)
+    target = slow_conditions(settled, vctrl, offsets=False)
+    nets = list(settled["nodes"])
+    for probe in range(PROBES):
+        name = f"probe_{tag}_{probe}"
+        found = spice.figures(spice.run(probe_deck(code, vctrl, start, nets), name, Path(args.dir) / name))
+        jumps = {}
+        for i, net in enumerate(nets):
+            if f"q{i}" not in found:
+                raise spice.SimulationError(f"{name}: no mean of {net}")
+            jumps[net] = found[f"q{i}"] - target[net]
+            start[net] -= jumps[net]
+        worst = max(jumps, key=lambda net: abs(jumps[net]))
+        spice.log(f"settled start at {vctrl:.4f} V, probe {probe}: largest jump {jumps[worst] * 1e3:+.2f} mV on {worst}")
+    return start
+
+
+def shifted(lock, search, vctrl):
+    """LOCK's one settled level moved to VCTRL by the change that SEARCH's quadratic gives each net."""
+    volts = np.array(search["vctrl"])
+    v0 = lock["vctrl"][0]
+
+    def moved(now, values):
+        fit = np.polyfit(volts, values, 2)
+        return [now[0] + float(np.polyval(fit, vctrl) - np.polyval(fit, v0))]
+
+    return {**lock, "vctrl": [vctrl], "tp": moved(lock["tp"], search["tp"]), "tn": moved(lock["tn"], search["tn"]),
+            "nodes": {net: moved(values, search["nodes"][net]) for net, values in lock["nodes"].items()}}
+
+
+def slow_conditions(settled, vctrl, offsets=True):
+    """Each slow net at VCTRL, on the quadratic through its three plateau means, and the tank's start.
+
+    TP starts tank_start() above its mean and TN as far below, so a net coupled to one side starts
+    that far times its share of that side's swing from its mean, which puts the charge on its
+    coupling capacitor where the settled oscillator holds it.
+    """
+    volts = np.array(settled["vctrl"])
+    order = np.argsort(volts)
+    if volts.size == 1 and abs(vctrl - volts[0]) > 1e-9:
+        raise spice.SimulationError(f"one settled level at {volts[0]:.4f} V, not {vctrl:.4f} V")
+
+    def level(values):
+        return float(values[0]) if volts.size == 1 else float(np.polyval(np.polyfit(volts, values, 2), vctrl))
+
+    start = float(np.interp(vctrl, volts[order], np.array(settled["start"])[order]))
+    found = {}
+    for net, values in settled["nodes"].items():
+        found[net] = level(values)
+        side = tank_side(net) if offsets else None
+        if side:
+            share = float(np.interp(vctrl, volts[order], np.array(settled["follow"][net])[order]))
+            found[net] += (start if side == "p" else -start) * share
+    if offsets:
+        found["tp"] = level(settled["tp"]) + start
+        found["tn"] = level(settled["tn"]) - start
+    return found
 
 
 # netlists
@@ -262,7 +553,7 @@ def deck(title, top, vdd, state, stop, step, release_div, ref_first, release_pfd
     if not logic:
         trk = state.get("trk", TRK_MID)
         statics.update({f"trk{k}": (trk >> k) & 1 for k in range(7)})
-        statics["trk_bypass"] = 0
+        statics["trk_bypass"] = state.get("trk_bypass", 0)
     for name, level in statics.items():
         lines.append(f"v{name} {name}_s 0 dc {level * vdd}")
         lines.append(f"r{name} {name}_s {name} 1k")
@@ -286,8 +577,13 @@ def deck(title, top, vdd, state, stop, step, release_div, ref_first, release_pfd
     if not drive:
         vctrl = state["vctrl"]
         lines.append(f".ic v(xpll.vcp)={vctrl} v(xpll.vcz)={vctrl} v(vctrl)={vctrl}")
+    slow = state.get("slow")
+    if slow:
+        # the oscillator's slow nets and its tank as the settled fixture left them
+        lines += [f".ic v(xpll.{net})={value:.6f}" for net, value in slow.items()]
+    else:
+        lines.append(".ic v(xpll.tp)=0.65 v(xpll.tn)=0.55")
     lines += [
-        ".ic v(xpll.tp)=0.65 v(xpll.tn)=0.55",
         f".options method={method} klu",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         f".save {save}",
@@ -305,14 +601,13 @@ def deck(title, top, vdd, state, stop, step, release_div, ref_first, release_pfd
 # free runs and preset
 
 def free_run(args, state, tag):
-    """Transistor deck with the pump held; frequency from the first DIV periods.
+    """Transistor deck with the pump held, from the settled slow nets; frequency from the first DIV periods.
 
     The tracking DAC is its static stand-in here (trk_behav), because the code and BYPASS do not
-    move in a free run; the check run keeps trk_dac.
+    move in a free run; the check run, which starts as the last free run does, has it too.
     """
-    # div8 first raises DIV about a REF period after the release
     release = args.release_div_ns * 1e-9
-    stop = release + (FREE_PERIODS + 2.5) * T_REF
+    stop = release + FREE_SPAN * T_REF
     name = f"free_{tag}"
     text = deck(name, args.free_top, args.vdd, state, stop, args.step_ps * 1e-12, release,
                 1e-9, None, "v(div) v(vctrl)")
@@ -331,15 +626,12 @@ def free_run(args, state, tag):
     return {"frequency": frequency, "edges": edges, "vctrl": level}
 
 
-def gain_runs(args, code):
-    """Free runs at the two calibration taps with the DAC driving the filter, as the logic counts them."""
+def gain_counts(settled):
+    """The logic's gain counts at the settled oscillator's two calibration taps, and its pump code."""
     from model import calibration
-    taps = (calibration.LOW_TAP, calibration.HIGH_TAP)
-    runs = spice.parallel([
-        lambda tap=tap: free_run(args, {"code": code, "icp": 4, "tap": tap, "drive": True}, f"c{code}_tap{tap}")
-        for tap in taps])
-    low, high = runs
+    low, high = ({"vctrl": settled["vctrl"][k], "frequency": settled["frequency"][k]} for k in (LOW, HIGH))
     chosen = pump_code(low["frequency"], high["frequency"])
+    taps = (calibration.LOW_TAP, calibration.HIGH_TAP)
     spice.log(f"gain calibration: taps {taps[0]} and {taps[1]} at {low['vctrl']:.4f} and {high['vctrl']:.4f} V, "
               f"counts {chosen['count_low']} and {chosen['count_high']}, difference {chosen['difference']}, "
               f"pump code {chosen['code']}")
@@ -347,31 +639,24 @@ def gain_runs(args, code):
 
 
 def preset(args):
-    """Bank code, pump code and VCTRL for 4.000 GHz from free runs of the same deck at the same step."""
+    """Bank code, pump code and VCTRL for 4.000 GHz: the settled oscillator, then free runs of the loop deck."""
     return refine(args, search(args))
 
 
 def search(args):
-    """Bank code whose mid run lies nearest 4.000 GHz, its gain runs and the quadratic through the three."""
+    """Bank code whose settled mid frequency lies nearest 4.000 GHz, its gain counts and the quadratic."""
     code = args.code
     tried = {}
-    gains = {}
+    plateaus = list(zip(PLATEAUS, plateau_levels(args.vdd)))
     for _ in range(6):
-        # the gain runs go side by side with each mid run, and are kept for the code that holds
-        mid, gains[code] = spice.parallel([
-            lambda: free_run(args, {"code": code, "icp": 4, "vctrl": MID_VCTRL}, f"c{code}_mid"),
-            lambda: gain_runs(args, code)])
-        tried[code] = mid["frequency"]
-        move = int(np.round((F_TARGET - tried[code]) / (args.band_mhz * 1e6)))
+        tried[code] = settled_oscillator(args, code, plateaus, f"c{code}")
+        move = int(np.round((F_TARGET - tried[code]["frequency"][MID]) / (args.band_mhz * 1e6)))
         if move == 0 or not 0 <= code + move <= 15 or code + move in tried:
             break
         code += move
-    gain = gains[code]
-
-    # quadratic through the mid run and both taps, then Newton on the free runs
-    fit = tuning_fit([(MID_VCTRL, tried[code]), (gain["low"]["vctrl"], gain["low"]["frequency"]),
-                      (gain["high"]["vctrl"], gain["high"]["frequency"])])
-    return {"code": code, "gain": gain, "fit": fit}
+    settled = tried[code]
+    fit = tuning_fit(list(zip(settled["vctrl"], settled["frequency"])))
+    return {"code": code, "gain": gain_counts(settled), "fit": fit, "settled": settled}
 
 
 def fitted(found):
@@ -394,9 +679,16 @@ def refine(args, found):
     """Newton steps on free runs from the quadratic's 4.000 GHz point, until within 0.3 MHz."""
     code, fit, gain = found["code"], found["fit"], found["gain"]
     vctrl = fit_vctrl(fit, F_TARGET)
+    lock = settled_oscillator(args, code, [(LOCK_RUN, vctrl)], f"c{code}_lock")
     for attempt in range(3):
-        run = free_run(args, {"code": code, "icp": gain["code"], "vctrl": vctrl}, f"c{code}_v{attempt}")
+        here = lock if attempt == 0 else shifted(lock, found["settled"], vctrl)
+        slow = settled_start(args, code, vctrl, here, f"c{code}_v{attempt}")
+        run = free_run(args, {"code": code, "icp": gain["code"], "vctrl": vctrl, "slow": slow, "trk_bypass": 1},
+                       f"c{code}_v{attempt}")
         error = run["frequency"] - F_TARGET
+        if attempt == 0:
+            # how far the loop deck runs from the fixture's quadratic at the same VCTRL
+            deck_offset = error
         if abs(error) < 0.3e6:
             break
         vctrl -= error / fit_slope(fit, vctrl)
@@ -408,7 +700,9 @@ def refine(args, found):
     spice.log(f"preset: code {code}, VCTRL {vctrl:.4f} V, free-run error {error / 1e6:+.3f} MHz, "
               f"gain {kv / 1e6:.1f} MHz/V, curvature {fit[0] / 1e6:+.1f} MHz/V^2, pump code {gain['code']}")
     return {"code": code, "vctrl": vctrl, "frequency": run["frequency"], "error": error, "edges": run["edges"],
-            "kv": kv, "kv2": fit[0], "icp": gain["code"], "gain": gain}
+            "kv": kv, "kv2": fit[0], "icp": gain["code"], "gain": gain, "slow": slow, "deck_offset": deck_offset,
+            "search_drift": max(abs(d) for d in found["settled"]["drift"]), "lock_drift": lock["drift"][0],
+            "lock_error": lock["frequency"][0] - F_TARGET}
 
 
 # loop runs
@@ -454,6 +748,8 @@ def settling_run(args, start, standin="oscdiv"):
     top = Path(args.dir) / f"pll_top_{standin}.sp"
     top.write_text(top_netlist(standin, fit))
     state = {"code": start["code"], "icp": start["icp"], "vctrl": start["vctrl"]}
+    if standin in ("div", "none"):
+        state["slow"] = start["slow"]
     logic = cosim_library(args) if args.logic else None
     if logic:
         state["tap"] = nearest_tap(start["vctrl"], args.vdd)
@@ -545,18 +841,24 @@ def settling_run(args, start, standin="oscdiv"):
 
 
 def check_run(args, start):
-    """Ten REF cycles on the whole transistor deck, started in lock with REF slightly early."""
+    """Ten REF cycles on the whole transistor deck, started in lock with REF slightly early.
+
+    It starts as the last free run did, from the settled slow nets, so its DIV edges are that run's
+    until the PFD is released.
+    """
     release_div = args.release_div_ns * 1e-9
-    ref_first = start["edges"][FREE_PERIODS] - CHECK_LEAD_PS * 1e-12
+    ref_first = start["edges"][CHECK_EDGE] - CHECK_LEAD_PS * 1e-12
     release = ref_first - T_REF / 2
     stop = ref_first + (CHECK_CYCLES - 0.5) * T_REF
     name = "check"
-    state = {"code": start["code"], "icp": start["icp"], "vctrl": start["vctrl"]}
-    text = deck(name, args.transistor_top, args.vdd, state, stop, args.step_ps * 1e-12,
+    state = {"code": start["code"], "icp": start["icp"], "vctrl": start["vctrl"], "slow": start["slow"],
+             "trk_bypass": 1}
+    text = deck(name, args.free_top, args.vdd, state, stop, args.step_ps * 1e-12,
                 release_div, ref_first, release, "v(ref) v(div) v(vctrl) v(xpll.tp) v(xpll.tn) vsup#branch")
     started = time.time()
     spice.run(text, name, args.dir, timeout=args.timeout_s)
     seconds = time.time() - started
+    tracking = trk_dac_supply(args, TRK_MID)
     spice.log(f"transistor check run: {seconds:.0f} s")
     t, (ref, div, vctrl, tp, tn, supply) = spice.read_wrdata(Path(args.dir) / f"{name}.txt", 6)
 
@@ -574,7 +876,7 @@ def check_run(args, start):
     # pump correction: REF leads, so VCTRL must rise
     before = np.mean(vctrl[(t > release - 2e-9) & (t < release)])
     after = np.mean(vctrl[t > stop - T_REF])
-    power = average_power(t, supply, args.vdd, stop - 4 * T_REF, stop)
+    power = average_power(t, supply, args.vdd, stop - 4 * T_REF, stop) + tracking * args.vdd
     return {
         "div_edges": int(np.count_nonzero(window)),
         "ratio_min": min(counts) if counts else 0,
@@ -582,10 +884,40 @@ def check_run(args, start):
         "initial_ps": errors[0] * 1e12,
         "rise_mv": (after - before) * 1e3,
         "power_mw": power * 1e3,
+        "trk_dac_uw": tracking * args.vdd * 1e6,
         "errors": errors,
         "seconds": seconds,
         "ns_simulated": (stop - release_div) * 1e9,
     }
+
+
+def trk_dac_supply(args, code):
+    """trk_dac's supply current at CODE with its bypass open, from its operating point.
+
+    The check run holds the tracking code still, as the free runs do, so it has trk_behav in the
+    DAC's place, whose idle switch tree took about half of a free run's CPU; its static current,
+    which the stand-in does not draw, is added to the run's power from this.
+    """
+    name = "trk_dac_supply"
+    bits = "\n".join(f"vt{k} t{k} 0 {((code >> k) & 1) * args.vdd}" for k in range(7))
+    text = f"""trk_dac at code {code} with its bypass open: supply current
+{spice.header()}
+vsup vdd 0 {args.vdd}
+{bits}
+vbyp byp 0 0
+xtrk t0 t1 t2 t3 t4 t5 t6 byp vtrk vdd 0 trk_dac
+.control
+op
+let supply = -i(vsup)
+print supply
+.endc
+.end
+"""
+    found = spice.figures(spice.run(text, name, Path(args.dir) / name))
+    if "supply" not in found or not 0 <= found["supply"] < 1e-3:
+        raise spice.SimulationError(f"{name}: no plausible supply current in {found}")
+    spice.log(f"trk_dac at code {code}: {found['supply'] * 1e6:.2f} uA from the supply")
+    return found["supply"]
 
 
 def average_power(t, current, vdd, start, stop):
@@ -708,12 +1040,12 @@ def write_trajectory(path, trajectory):
 
 
 def long_free_run(args):
-    """The loop bench's own preset, then one free run of the whole transistor deck for args.free_us."""
+    """The loop bench's own preset, then one free run of the check run's deck for args.free_us."""
     spice.log(f"loop bench at {args.corner}, {args.vdd} V: a development variant, one free run of "
               f"{args.free_us:g} us from the preset; this is not a sign-off run")
     release = args.release_div_ns * 1e-9
     stop = args.free_us * 1e-6
-    if stop < release + (FREE_PERIODS + 1.5) * T_REF:
+    if stop < release + FREE_SPAN * T_REF:
         raise spice.SimulationError(f"a free run of {args.free_us:g} us ends before the preset's window does")
     args.transistor_top = Path(args.dir) / "pll_top_run.sp"
     args.transistor_top.write_text(top_netlist("none"))
@@ -721,11 +1053,12 @@ def long_free_run(args):
     args.free_top.write_text(top_netlist("trk"))
     start = preset(args)
 
-    # run the whole deck with trk_dac, the pump high-impedance and the PFD held
+    # run the check run's deck from the same settled start, the pump high-impedance and the PFD held
     name = "free_long"
-    state = {"code": start["code"], "icp": start["icp"], "vctrl": start["vctrl"]}
+    state = {"code": start["code"], "icp": start["icp"], "vctrl": start["vctrl"], "slow": start["slow"],
+             "trk_bypass": 1}
     save = ["v(div)", "v(xpll.tp)", "v(xpll.tn)"] + list(SLOW_NODES.values())
-    text = deck(name, args.transistor_top, args.vdd, state, stop, args.step_ps * 1e-12, release, 1e-9, None,
+    text = deck(name, args.free_top, args.vdd, state, stop, args.step_ps * 1e-12, release, 1e-9, None,
                 " ".join(save))
     # The whole deck takes about 3 s of CPU a simulated ns, so the guard grows with the run.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -740,7 +1073,7 @@ def long_free_run(args):
               f"{stop * 1e9:.0f} ns at {args.step_ps:g} ps in {cpu:.0f} s of CPU ({cpu / (stop * 1e9):.2f} s a ns)")
     spice.log(f"preset window {trajectory['edges'][0] * 1e9:.2f} to {trajectory['edges'][FREE_PERIODS] * 1e9:.2f} ns: "
               f"{trajectory['reference'] / 1e9:.6f} GHz here, {start['frequency'] / 1e9:.6f} GHz in the preset's "
-              f"last free run with trk_behav, {(trajectory['reference'] - F_TARGET) / 1e6:+.3f} MHz from target")
+              f"last free run, {(trajectory['reference'] - F_TARGET) / 1e6:+.3f} MHz from target")
 
     # print every DIV period
     for k, frequency in enumerate(trajectory["frequency"]):
@@ -834,7 +1167,8 @@ def settings(argv=None):
     parser.add_argument("--step-ps", type=float, default=5.0)
     # 40 ps gave the phase errors of a 20 ps run within 0.4 ps at tt and ss_hot, in two thirds of the time
     parser.add_argument("--settle-step-ps", type=float, default=40.0)
-    parser.add_argument("--release-div-ns", type=float, default=20.0)
+    # the oscillator starts settled, so div8 is released once the dividers have a few ns of swing
+    parser.add_argument("--release-div-ns", type=float, default=10.0)
     parser.add_argument("--settle-us", type=float, default=float(os.environ.get("LOOP_SETTLE_US", SETTLE_US)))
     parser.add_argument("--no-logic", dest="logic", action="store_false",
                         default=os.environ.get("LOOP_LOGIC", "1") != "0",
@@ -880,6 +1214,10 @@ def loop_figures(start, settle, check):
         "gain_count_low": gain["count_low"],
         "gain_count_high": gain["count_high"],
         "gain_difference": gain["difference"],
+        "search_drift_mhz": start["search_drift"] / 1e6,
+        "lock_run_drift_mhz": start["lock_drift"] / 1e6,
+        "lock_run_error_mhz": start["lock_error"] / 1e6,
+        "deck_offset_mhz": start["deck_offset"] / 1e6,
         "initial_error_ps": settle["initial_ps"],
         "static_offset_ps": settle["offset_ps"],
         "settle_us": settle["settle_us"],
@@ -896,6 +1234,7 @@ def loop_figures(start, settle, check):
         "check_vctrl_rise_mv": check["rise_mv"],
         "check_cpu_s": check["seconds"],
         "power_mw": check["power_mw"],
+        "trk_dac_uw": check["trk_dac_uw"],
     }
 
 
@@ -973,7 +1312,7 @@ def simulate(args, parameters):
     empty_settle = {"initial_ps": 0.0, "lock_ps": -1.0, "offset_ps": 0.0, "settle_us": -1.0, "cycles": 0,
                     "seconds": 0.0}
     empty_check = {"div_edges": 0, "ratio_min": 0, "ratio_max": 0, "initial_ps": 0.0, "rise_mv": 0.0,
-                   "power_mw": -1.0, "seconds": 0.0}
+                   "power_mw": -1.0, "trk_dac_uw": 0.0, "seconds": 0.0}
     figures = loop_figures(start, settle or empty_settle, check or empty_check)
     if settle and settle["logic"]:
         figures.update({f"logic_{name}": value for name, value in settle["logic"].items()})

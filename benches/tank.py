@@ -17,23 +17,24 @@ Q_VCTRL = 0.85
 SWEEPS = {"diff": (2.5e9, 6.5e9, 401), "cm": (5e9, 14e9, 451)}
 
 
-def tracking(code=TRK_MID):
-    """VTRK at a tracking code, behind the tracking DAC's filter."""
+def tracking(code=TRK_MID, bypass=False):
+    """VTRK at a tracking code, behind the tracking DAC's filter, or its 2 kohm bypass with BYPASS."""
     if not 0 <= code < TRK_CODES:
         raise ValueError(f"tracking code {code} is outside 0 to {TRK_CODES - 1}")
     return f"""
-* tracking input at code {code}, behind the tracking DAC's filter
+* tracking input at code {code}, behind the tracking DAC's {"bypass" if bypass else "filter"}
 vtrk vtrkset 0 {{vdd*{code}/{TRK_CODES}}}
-rtrk vtrkset vtrk 20meg
+rtrk vtrkset vtrk {"2k" if bypass else "20meg"}
 ctrk vtrk 0 2p
 """
 
 
-def fixture(vctrl, code, bypass=True, coil=None, trk=TRK_MID, probe=False):
+def fixture(vctrl, code, bypass=True, coil=None, trk=TRK_MID, probe=False, trk_bypass=False):
     """Tank, core, source, bias and the product's loads, with VCTRL, bank and tracking codes set.
 
-    COIL, a dict of the coil's itop and ibot, gives its currents for a transient with uic.
-    PROBE puts a 0 V source, vibp, in the tail reference line between the bias and the source.
+    VCTRL is a level or a source's value text. COIL, a dict of the coil's itop and ibot, gives its
+    currents for a transient with uic. PROBE puts a 0 V source, vibp, in the tail reference line
+    between the bias and the source. TRK_BYPASS drives VTRK through the tracking DAC's bypass.
     """
     bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
     currents = "".join(f" {name}={coil[name]:.9g}" for name in ("itop", "ibot")) if coil else ""
@@ -60,7 +61,7 @@ cctl vctrl 0 0.4p
 
 * bank code
 {bits}
-{tracking(trk)}
+{tracking(trk, trk_bypass)}
 {loads()}
 """
 

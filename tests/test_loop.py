@@ -410,3 +410,130 @@ def test_free_trajectory_rejects_short_or_garbled_records():
         loop.free_trajectory(t, div, stalled, 1.8, 20e-9)
     with pytest.raises(errors):
         loop.free_trajectory(t, div[:-1], tank, 1.8, 20e-9)
+
+
+NETLIST = """* two cells as a netlist hands them over
+.subckt vco_core tp tn vctrl vtrk b0 b1 b2 b3 en VDD VSS
+xmsrc1 vwell1 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xcwell1 vwell1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xr1 vmp1 vwell1 VSS sky130_fd_pr__res_high_po w=0.35 l=30
++ mult=1
+xcc1 tp vmp1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xplate fp0 gp0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends vco_core
+.subckt vco_source ct ibp en bypass VDD VSS
+xm1 ct gate middle VSS sky130_fd_pr__nfet_01v8 w=10 l=1
+xr2 gate line1 VSS sky130_fd_pr__res_high_po w=0.35 l=10
+.ends
+.subckt cml_div2_4g INP INN OUTP OUTN IBN EN VDD VSS
+xm1 hm INP nb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+rl hm VDD 800
+.ends
+.subckt cml_div2_2g INP INN OUTP OUTN IBN EN VDD VSS
+xm1 ss INN nb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends
+"""
+
+
+def test_subckt_nets_are_the_internal_ones():
+    print("slow nets: the internal nets of one subcircuit, its ports and parameters left out")
+    nets = loop.subckt_nets(NETLIST, "vco_core")
+    assert {"vwell1", "pref", "vmp1", "fp0", "gp0"} <= nets
+    assert not {"tp", "vctrl", "vdd", "vss", "w=8"} & nets
+
+
+def test_slow_nets_take_only_the_charging_nets():
+    print("slow nets: the core's wells, coupling nodes and bank nodes, the source's gate line, the dividers' nets, the centre tap")
+    nets = loop.slow_nets(NETLIST)
+    assert nets[0] == "ct"
+    assert set(nets) == {"ct", "d4p", "d4n", "d2p", "d2n", "xcore.vwell1", "xcore.pref", "xcore.vmp1", "xcore.fp0",
+                         "xcore.gp0", "xsource.gate", "xsource.middle", "xsource.line1", "xdiv4.hm", "xdiv4.nb",
+                         "xdiv2.ss", "xdiv2.nb"}
+
+
+def test_slow_nets_of_a_netlist_without_the_core_fail():
+    print("slow nets: a netlist without vco_core must fail")
+    with pytest.raises(spice.SimulationError):
+        loop.slow_nets(NETLIST.replace("vco_core", "other_cell"))
+
+
+def test_slow_conditions_follow_each_nets_quadratic():
+    print("settled start: a net's means at three VCTRL levels, read between and beyond them")
+    settled = {"vctrl": [0.85, 0.58, 1.12], "start": [0.06, 0.06, 0.06], "tp": [0.57] * 3, "tn": [0.57] * 3,
+               "nodes": {"ct": [0.60, 0.60, 0.60], "xcore.vwell1": [0.5 + 0.1 * v ** 2 for v in (0.85, 0.58, 1.12)]}}
+    found = loop.slow_conditions(settled, 1.0)
+    assert found["ct"] == pytest.approx(0.60, abs=1e-9)
+    assert found["xcore.vwell1"] == pytest.approx(0.6, abs=1e-9)
+    assert (found["tp"], found["tn"]) == (pytest.approx(0.63), pytest.approx(0.51))
+
+
+def test_tank_frequency_counts_a_known_sine():
+    print("settled oscillator: a 4.0123 GHz sine read between two moments")
+    t = np.arange(0, 60e-9, 5e-12)
+    differential = np.sin(2 * np.pi * 4.0123e9 * t + 0.3)
+    assert loop.tank_frequency(t, differential, 20e-9, 44e-9) == pytest.approx(4.0123e9, rel=2e-6)
+    with pytest.raises(spice.SimulationError):
+        loop.tank_frequency(t, differential, 58e-9, 59e-9)
+
+
+def test_deck_starts_the_oscillator_from_the_settled_nets(monkeypatch):
+    print("loop deck: the settled nets set below pll_top, and the tank either side of the centre tap")
+    monkeypatch.setattr(loop.spice, "header", lambda: "* corner header")
+    state = {"code": 10, "icp": 3, "vctrl": 1.0, "slow": {"ct": 0.62, "xcore.vwell1": 1.234567, "tp": 0.67, "tn": 0.57}}
+    text = loop.deck("free_x", "top.sp", 1.8, state, 50e-9, 5e-12, 10e-9, 1e-9, None, "v(div)")
+    assert ".ic v(xpll.xcore.vwell1)=1.234567" in text
+    assert ".ic v(xpll.tp)=0.670000" in text and ".ic v(xpll.tn)=0.570000" in text
+    plain = loop.deck("free_y", "top.sp", 1.8, {k: v for k, v in state.items() if k != "slow"}, 50e-9, 5e-12,
+                      10e-9, 1e-9, None, "v(div)")
+    assert ".ic v(xpll.tp)=0.65 v(xpll.tn)=0.55" in plain
+    assert "xcore" not in plain
+
+
+def test_slow_conditions_offset_the_coupled_nets_with_the_tank():
+    print("settled start: a net coupled to TP starts its share of the tank's start above its mean, one on TN below")
+    settled = {"vctrl": [0.58, 0.85, 1.12], "start": [0.04, 0.05, 0.06], "tp": [0.57] * 3, "tn": [0.56] * 3,
+               "nodes": {"xcore.vmp1": [0.9, 0.9, 0.9], "xcore.vmn1": [0.9, 0.9, 0.9], "xcore.vwell1": [0.9] * 3},
+               "follow": {"xcore.vmp1": [0.4, 0.5, 0.6], "xcore.vmn1": [0.5, 0.5, 0.5], "xcore.vwell1": [0.0] * 3}}
+    found = loop.slow_conditions(settled, 0.85)
+    assert found["xcore.vmp1"] == pytest.approx(0.9 + 0.5 * 0.05)
+    assert found["xcore.vmn1"] == pytest.approx(0.9 - 0.5 * 0.05)
+    assert found["xcore.vwell1"] == pytest.approx(0.9)
+    assert (found["tp"], found["tn"]) == (pytest.approx(0.62), pytest.approx(0.51))
+    share, start = 0.5 + 0.1 * 0.15 / 0.27, 0.05 + 0.01 * 0.15 / 0.27
+    assert loop.slow_conditions(settled, 1.0)["xcore.vmp1"] == pytest.approx(0.9 + share * start)
+
+
+def test_tank_start_gives_the_coil_its_peak_current():
+    print("tank start: 2 ohm halves, 3 mA from CT and 30 mA of differential peak give 60 mV")
+    t = np.arange(0, 50e-9, 5e-12)
+    wave = 30e-3 * np.sin(2 * np.pi * 4e9 * t)
+    itop, ibot = -3e-3 + wave, 3e-3 + wave
+    assert loop.tank_start(t, itop, ibot, 10e-9, 40e-9, 0.600, 0.594, 0.594) == pytest.approx(0.060, rel=3e-3)
+    with pytest.raises(spice.SimulationError):
+        loop.tank_start(t, -itop, -ibot, 10e-9, 40e-9, 0.600, 0.594, 0.594)
+    with pytest.raises(spice.SimulationError):
+        loop.tank_start(t, itop, ibot, 49.9e-9, 50e-9, 0.600, 0.594, 0.594)
+
+
+def test_tank_side_of_the_coupled_nets():
+    print("settled start: coupling nodes and plates by their side of the tank; wells and gates on neither")
+    assert [loop.tank_side(n) for n in ("xcore.vmp3", "xcore.vtgn1", "xcore.vtfp2", "xcore.fn0")] == ["p", "n", "p", "n"]
+    assert [loop.tank_side(n) for n in ("xcore.vwell5", "xcore.vtf", "ct", "xsource.gate", "xcore.pref")] == [None] * 5
+
+
+def test_shifted_moves_a_settled_level_along_the_search():
+    print("lock state: one settled level at 1.0 V moved to 1.02 V by the search's quadratic of each net")
+    search = {"vctrl": [0.58, 0.85, 1.12], "tp": [0.5, 0.5, 0.5], "tn": [0.5, 0.5, 0.5],
+              "nodes": {"xcore.vgate": [0.58, 0.85, 1.12], "xcore.vwell1": [0.90, 0.91, 0.92]}}
+    lock = {"vctrl": [1.0], "tp": [0.51], "tn": [0.49], "start": [0.06], "follow": {"xcore.vgate": [0.0]},
+            "nodes": {"xcore.vgate": [0.999], "xcore.vwell1": [0.93]}}
+    moved = loop.shifted(lock, search, 1.02)
+    assert moved["vctrl"] == [1.02]
+    assert moved["nodes"]["xcore.vgate"][0] == pytest.approx(1.019)
+    assert moved["nodes"]["xcore.vwell1"][0] == pytest.approx(0.93 + 0.02 * 0.01 / 0.27)
+    assert moved["tp"][0] == pytest.approx(0.51)
+    found = loop.slow_conditions(moved, 1.02)
+    assert found["xcore.vgate"] == pytest.approx(1.019)
+    assert (found["tp"], found["tn"]) == (pytest.approx(0.57), pytest.approx(0.43))
+    with pytest.raises(spice.SimulationError):
+        loop.slow_conditions(moved, 1.0)

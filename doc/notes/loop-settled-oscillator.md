@@ -1,5 +1,7 @@
 # Settling of the free-running oscillator
 
+The first part of this note measures the drift of the loop deck started from its operating point (commit 0dfdf85). The section "Settled start" below describes how the loop bench now starts the oscillator settled, with the runs that show it.
+
 The varactors of vco_core reach the tank through MIM coupling capacitors. Each coupling node of the main varactor (vmp1 to vmp5 and vmn1 to vmn5) is biased through 33 kohm from a well node (vwell1 to vwell10) that a 4 uA follower holds on xcwell. The tracking varactor shares those wells. Its grounded part has its gates on VTRK, which trk_dac holds through its filter resistor onto its MIM, and its floating part reaches VTRK through 50 kohm (vtf). The operating point that a transient starts from has no swing on the tank, so once the tank oscillates these nodes move, and the free-running frequency moves with them. The loop bench's free runs, which set the bank code and VCTRL and fit the settling run's stand-in, read only the first three DIV periods after div8 is released, about 21 to 45 ns into the run.
 
 ## Long free run
@@ -78,3 +80,41 @@ Nothing in the preset, the stand-in fit or the check run was changed.
 - Runs at another VCTRL or TRK code, so the change of the tuning gain with time is unknown.
 - A trk_behav run longer than 300 ns, or at ss_hot.
 - Any sign-off run. The loop bench's sign-off runs and figures are unchanged.
+
+## Settled start
+
+The loop bench's free runs and its check run now start from a settled oscillator. Every figure in this section is from development runs on the sources of this change (extracted core, every other block its schematic), driven from the netlists of the clean-clone CI run of commit b511039; the run folders are under build/dev/settled.
+
+### What the bench does
+
+1. The search runs the oscillator fixture of the tank and osc benches (core, source, coil, bias, divider chain, buffer and spine load; VCTRL from a source behind the filter's last 8 kohm; VTRK through the tracking DAC's 2 kohm bypass) from its start-up kick, with VCTRL held for 300 ns at DAC tap 3, then 200 ns at 0.85 V, then 200 ns at tap 12. The three settled frequencies, each over the last 96 tank cycles of its plateau, replace the three whole-deck free runs of the bank search and the gain calibration: they give the bank code, the logic's two gain counts, the pump code and the quadratic of the stand-in.
+2. A second fixture run from the kick holds VCTRL at the quadratic's 4 GHz point for 450 ns. Its last 96 cycles give the mean of every slow net (88 at the extracted core: the core's wells, string taps, varactor and plate coupling nodes, bank gates, the varactor gate and the tracking varactor's floating gate, the source's gate line, the centre tap, and every internal net of the two CML dividers and their outputs), each coupled net's share of its tank node's swing, and the coil's DC and peak differential current.
+3. The loop deck cannot set the coil's current, so TP starts R x I_peak above its mean and TN as far below, which puts the settled swing's energy into the coil at the operating point; each net coupled to one side starts its share of that offset from its mean. Started that way the fixture still moved by +1.2 to +1.9 MHz in its first 20 ns, because each net on the varactors' nonlinear capacitance jumps by up to 20 mV when the swing starts (its mean charge is not the charge at its mean voltage). Two 8 ns runs of the fixture from the start read each jump over 3 to 8 ns, and the start is moved against it.
+4. The Newton free runs and the check run take those nets as initial conditions. The check run starts as the last free run does, so it has trk_behav in place of trk_dac, as the free runs always had; the tracking DAC's static supply current (2.53 uA at code 64, tt, from its own operating point) is added to `power_mw`. Both close the DAC's bypass, because at the default tolerance the solver's residual drains the filtered VTRK by 11 to 33 mV/us (note "Oscillator frequency after a wake"). div8 is released at 10 ns instead of 20, a free run ends five DIV periods after it, and the check run's REF follows the second DIV edge instead of the fourth.
+
+### Runs that show it
+
+Fixture started from the means of a 500 ns run at 0.85 V (build/dev/settled/const_ss_hot_500 and const_tt_500), frequency against the settled value by 10 ns window:
+
+| Start | 10-20 ns | 20-30 ns | 30-40 ns | 50-60 ns | 90-100 ns |
+|---|---|---|---|---|---|
+| ss_hot, settled means, tank offset | +1.17 | +0.80 | +0.61 | +0.40 | +0.19 |
+| ss_hot, jumps corrected once | +0.24 | +0.12 | +0.07 | +0.04 | +0.01 |
+| tt, from the operating point with the kick only (build/dev/settled/restart_tt/plain) | +18.95 | +16.85 | +14.25 | +9.64 | +4.13 |
+| tt, settled means, tank offset | +1.85 | +1.24 | +0.91 | +0.53 | +0.20 |
+| tt, jumps corrected once | +0.45 | +0.25 | +0.17 | +0.09 | +0.04 |
+
+The bench corrects three times (twice in the development runs below). The whole loop deck, started that way at ss_hot's preset (code 13, 0.8274 V) and run free for 300 ns with the pump high-impedance (`LOOP_FREE_US=0.3`, build/dev/settled/free_ss_hot, 398 s of CPU at 1.33 s a ns), moved by +0.06, -0.02 and -0.04 MHz over the three DIV periods of the preset window (18 to 42 ns) against their mean, -0.11 MHz by 100 ns and -0.15 MHz by 300 ns. Before, the same deck started from its operating point fell by 4.7 MHz by 100 ns and 7.5 MHz by 400 ns (first part of this note). Over the 300 ns no well or coupling node moved by more than 0.11 mV; VCTRL, floating on the filter, drooped by 0.8 mV and the varactor gate with it by 0.9 mV, which is about -0.1 MHz at the preset's gain.
+
+The loop bench at tt (build/dev/settled/loop_tt, `signoff sim ... loop --corner tt`): the plateaus gave 3.95866, 3.98137 and 4.00772 GHz at 0.58, 0.85 and 1.12 V, counts 2026 and 2051 and pump code 3; the 450 ns run at 1.0446 V gave 4.00047 GHz, moving by 0.006 MHz over its last 24 ns; the first loop-deck free run there gave 4.00117 GHz, and the second, at 1.0336 V, 4.00003 GHz. The check run followed the model within 4.69 percent of its first error (27.19 in the clean-clone run of b511039, 32.7 in that of 5fc929b), the settling run within 6.11 percent (4.19), and `lock_error_ps` was 8.18 (8.64). The check run took 161 s of CPU (366 s), and the loop bench 1206 s (1479 s).
+
+### What it moved
+
+- The settled oscillator runs lower than the early window read: at 0.85 V, 3.98137 against the whole deck's 3.98521 GHz at tt, and at ss_hot the search now moves from the band table's code 12 (3.97781 GHz at 0.85 V) to code 13 (4.00246 GHz), at a preset of 0.827 V instead of 0.995 V.
+- The osc bench reads its band edges 6 to 16 ns after the kick, and its band table feeds the logic's search table and the model bench. The same fixture run for 450 ns (build/dev/settled/edges_*) settles below those readings: code 15 at 1.3 V by 17.2, 22.4 and 6.1 MHz at tt, ss_hot and ff_cold (4.15532, 4.11424, 4.18845 GHz), and code 0 at 0.4 V by 14.3, 13.4 and 5.6 MHz. Row band_high at ss_hot is still met settled (4.1142 against at least 4.10, 14 MHz of room instead of 37), and band_low gains room. This stands in `signoff/pending` as `osc_settled_bands`, because the osc bench's own figures and the band table are not yet from a settled oscillator.
+
+### Not run
+
+- The long free run at tt and ff_cold, and any long run of the check run's deck with trk_dac instead of trk_behav.
+- A loop bench run at ss_hot other than the long free run. At ff_cold (build/dev/settled/loop_ff_cold) the plateaus gave 3.99059, 4.00534 and 4.02924 GHz, pump code 5, the 450 ns run 3.99982 GHz at 0.7673 V, and the first loop-deck free run 4.00233 GHz there, 2.5 MHz above the fixture; the tracking varactor's floating gate still jumped by 14.2 mV after one correction. The check run followed the model within 2.39 percent (2.9 before) and the settling run within 5.10 percent, with `lock_error_ps` 9.97.
+- A settled band table: 32 band runs of 450 ns would cost about 3600 s of CPU a corner.
