@@ -242,7 +242,7 @@ The change of plan for L1 (the gain calibration, the new ICP_OVR and REG_ERR bit
 Review of the calibrated loop
 -----------------------------
 
-A clean-clone sign-off run of the calibrated loop with the drawn core was read as at a design review: the leaves, the model, the phase-noise grouping, the notes, the lock and phase-noise plots and the loop bench's logs. Codes V1 to V8 are that review's. The circuits of V1 and the fixes of V3, V6 and V8 are built with the drift-tracking change below. V2 and V5 are built with the calibration-outcome and release changes (review R1 to R9 below). V4 and V7, the settled start of the check run and the bench folder's reorganisation, are not built yet, and their cases stand in ``signoff/pending``.
+A clean-clone sign-off run of the calibrated loop with the drawn core was read as at a design review: the leaves, the model, the phase-noise grouping, the notes, the lock and phase-noise plots and the loop bench's logs. Codes V1 to V8 are that review's. The circuits of V1 and the fixes of V3, V6 and V8 are built with the drift-tracking change below. V2 and V5 are built with the calibration-outcome and release changes (review R1 to R9 below). V4, the settled start of the free runs and the check run, is built with the settled-start change (note on the settling of the free-running oscillator). V7, the bench folder's reorganisation, is not built yet, and its case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -271,8 +271,8 @@ A clean-clone sign-off run of the calibrated loop with the drawn core was read a
    * - V4
      - The ten-cycle check run follows the model within 20.6, 46.6 and 6.7 percent at tt, ss_hot and ff_cold, because only VCTRL and the tank's nodes get initial conditions and the rest settle during the run.
      - Serious
-     - Not built. The whole transistor deck run free for 1 us from the preset shows the wells and coupling nodes carrying the first 400 ns (note on the settling of the free-running oscillator). A start from settled slow nodes or a 400 ns preroll is not built, because the preroll costs about 1300 s of CPU a corner.
-     - The loop bench's second comparison, printed at every corner, and the listed case ``check_run_settled_start``.
+     - Built. The whole transistor deck run free for 1 us from its operating point showed the wells and coupling nodes carrying the first 400 ns. The bench now reads the search's frequencies from the oscillator fixture after 300 and 200 ns plateaus, runs the fixture 450 ns at the 4 GHz point, and starts the loop deck from its 88 slow nets, with the tank's coil energy and each net's jump at the swing's onset corrected (note on the settling of the free-running oscillator). Started that way at ss_hot the whole deck moved by 0.15 MHz over 300 ns, against 7.5 MHz by 400 ns from the operating point, and the check run followed the model within 4.69 percent at tt and 2.39 at ff_cold in development runs (27.2 and 2.9 before).
+     - The loop bench's second comparison ``model_error_check_pct`` at every corner, and ``lock_run_drift_mhz`` and ``deck_offset_mhz``.
    * - V5
      - The first DIV edge after div8's release follows REF by 1.02 to 1.89 ns, against the plan's 1 ns, and relock is 1.82 us at ss_hot.
      - Minor

@@ -32,7 +32,7 @@ In lock the logic's drift tracker keeps VCTRL between DAC taps 7 and 8 as the te
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on commit b511039 on a clean clone with an empty HOME (2026-12-23, 2442 s of wall time and 16081 s of CPU time, 268.0 core-minutes, on 8 cores). That is still over the budget of about 240 core-minutes, and the note "Sign-off run time" says where it went. The run signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio`, over tracking codes 0, 64 and 127, gave 2.160, 2.142 and 2.175 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL ended with SIGNOFF OPEN: 29 of its 30 rows were met (the stretch rows gate nothing). The one that failed is pending: `cm_ratio_high_temperature`, which the tank bench misses at -40 C at tt and ss_hot. Its sign-off step took 1898 s, its four faults were caught in 435 s, and the lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined). The other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to free runs of the transistor deck with the extracted core and trk_dac as its static stand-in, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck. A spur row gives the worst of its ten mismatch samples at tt, and a row run at -40 and 125 C gives the worse end. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
+The figures below come from one whole run of `.ci/run` on commit 9126d98 on a clean clone with an empty HOME (2026-12-23, 2018 s of wall time and 12631 s of CPU time, 210.5 core-minutes, on 8 cores), within the budget of about 240 core-minutes; the same work has measured up to 27% more CPU time on a busier host (note "Sign-off run time"). The run signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio`, over tracking codes 0, 64 and 127, gave 2.160, 2.142 and 2.175 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL ended with SIGNOFF OPEN: 29 of its 30 rows were met (the stretch rows gate nothing). The one that failed is pending: `cm_ratio_high_temperature`, which the tank bench misses at -40 C at tt and ss_hot. Its sign-off step took 1460 s, its four faults were caught in 482 s, and the lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined). The other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to the settled oscillator fixture with the extracted core, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck, started from the settled oscillator's slow nets with trk_dac as its static stand-in and trk_dac's supply current added. A spur row gives the worst of its ten mismatch samples at tt, and a row run at -40 and 125 C gives the worse end. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -61,10 +61,10 @@ The figures below come from one whole run of `.ci/run` on commit b511039 on a cl
 | out_swing | at least 600 mVpp | 990.5 | 982.6 | 928.8 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 49.99 | 50 | 49.99 | out, extracted core, other blocks schematic |
 | standby_current (stretch) | at most 10 uA | 2.547 | 2.365 | 3.088 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 8.636 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 8.636 | 10.59 | 10.63 | loop bench, extracted core, other blocks schematic |
-| power | at most 36 mW | 27.57 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 4.19 | 5.617 | 3.89 | loop bench, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 8.178 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 8.178 | 8.746 | 9.973 | loop bench, extracted core, other blocks schematic |
+| power | at most 36 mW | 27.53 | - | - | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 6.108 | 6.047 | 5.103 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
@@ -73,11 +73,11 @@ The figures below come from one whole run of `.ci/run` on commit b511039 on a cl
 
 The ten spur samples give -101.2 to -110.6 dBc and static offsets of -11.4 to +9.5 ps. The logic bench ran 59 cases with no failure and no unknown output after reset. The calibrated bandwidth rows take every pump code that the gain counts can reach at the corner (count differences 25 to 27, 28 to 30 and 19 to 21, one code each), and a part whose difference lies next to a threshold would span 2.02 to 3.24, 1.79 to 2.92 and 1.86 to 3.39 MHz over the chosen code and both neighbours (`bw_adjacent_*`, listed as `gain_count_quantisation`). The relock rows take the oscillator's measured move after a wake, -0.06, -0.32 and +0.01 MHz at the pump's release with TRK_BYPASS closed through the wake, and equal the relock on a steady tank. div8's first DIV edge lies -649, -487 and -643 ps from REF at the worst of the model bench's eight release moments. The temperature rows are taken once the tracker has first brought VCTRL between taps 7 and 8, within 1.12, 1.33 and 1.39 ms of the calibration. The calibration itself can leave VCTRL at taps 4 to 12, 3 to 13 and 2 to 14, inside the lock rule's 1 to 14 (`temp_tap_cal_min`, `temp_tap_cal_max`). TRK travels over 8 to 104, 0 to 127 and 0 to 105 in the sweep, and reaches an end at ss_hot and ff_cold, where the tracking range is short of its budget (`trk_margin` 0.757, 0.678 and 0.817, osc bench). The tank drifts -146 and -209 kHz/K, -292 and -245 kHz/K and -74 and -204 kHz/K over the cold and hot segments of the range, 29.4, 44.1 and 23.2 MHz in all.
 
-Other figures of the same run, at tt, ss_hot and ff_cold in that order: the loop's free runs put 4.000 GHz at codes 10, 12, 8 and 1.001, 0.995, 0.710 V, with oscillator gains of 98, 117, 63 MHz/V and free-run errors of -0.03, -0.12, +0.08 MHz. The logic's gain calibration chose pump codes 3, 2, 5 from count differences of 26, 29, 20. The settling run settled with static offsets of -8.4, -10.3, +10.6 ps (note "Static offset of the settling run"), and the logic raised LOCK 2.56 us after the PFD's release at every corner and held its tracked DAC code at 11, 10, 4, with LOL 0 and TRK at 64 with its bypass open at the end. The ten-cycle transistor check run counted 32 tank cycles in every DIV period and raised VCTRL by 34.8, 30.0, 36.2 mV from a 100 ps REF lead, and the model followed it within 27.2, 55.7, 2.9 percent of its first error, because the check run starts from an oscillator that has not settled (listed as `check_run_settled_start`). The check run draws 27.6, 23.0 and 34.3 mW.
+Other figures of the same run, at tt, ss_hot and ff_cold in that order: the settled oscillator fixture put 4.000 GHz at codes 10, 13, 8 and the loop deck's free runs at 1.033, 0.827, 0.731 V, with oscillator gains of 100, 109, 61 MHz/V and free-run errors of +0.01, +0.10, -0.005 MHz; the loop deck ran 1.13, 0.10 and 2.27 MHz above the fixture's quadratic at its first free run (`deck_offset_mhz`). The logic's gain calibration chose pump codes 3, 2, 5 from count differences of 25, 28, 19. The settling run settled with static offsets of -8.0, -8.4, +9.9 ps (note "Static offset of the settling run"), and the logic raised LOCK 2.56 us after the PFD's release at every corner and held its tracked DAC code at 10, 7, 5, with LOL 0 and TRK at 64 with its bypass open at the end. The ten-cycle transistor check run, started from the settled slow nets (note on the settling of the free-running oscillator), counted 32 tank cycles in every DIV period and raised VCTRL by 30.5, 24.0, 37.1 mV from a 100 ps REF lead, and the model followed it within 4.04, 2.74, 2.07 percent of its first error (27.2, 55.7, 2.9 in the run of b511039, which started unsettled). The check run draws 27.5, 22.9 and 34.5 mW, trk_dac's 4.6, 3.6 and 5.8 uW included.
 
 Outside CI, the whole loop was also run on transistors alone at tt for 0.8 us from a 400 ps step (`make loop-step-none`, schematic). It locked with 28.7 ps over the last 20 cycles and a settled offset of -27.0 ps, in 2113 s of CPU time. The note "Closing the loop one block group at a time" in `doc/notes/` records this and the runs with one group of blocks as a stand-in.
 
-The oscillator core's figures are from its extracted netlist, and the other analog blocks' from their transistor netlists with estimated wire loads. The table is written by `doc/results_table.py` from the run's folder. The loop figures come from the two-run scheme described in the note "Loop run time and the two-run scheme": `lock_error_ps` is from the settling run, in which a stand-in fitted to the transistor free runs at the same corner replaces the oscillator and dividers, and `power_mw` is from the ten-cycle check run of the whole transistor deck. Rows not met are listed in `signoff/pending`, which CI prints. signoff labels these rows "met on the schematic", because blocks other than the core are not drawn yet.
+The oscillator core's figures are from its extracted netlist, and the other analog blocks' from their transistor netlists with estimated wire loads. The table is written by `doc/results_table.py` from the run's folder. The loop figures come from the two-run scheme described in the note "Loop run time and the two-run scheme": `lock_error_ps` is from the settling run, in which a stand-in fitted to the settled oscillator fixture at the same corner replaces the oscillator and dividers, and `power_mw` is from the ten-cycle check run of the whole transistor deck. Rows not met are listed in `signoff/pending`, which CI prints. signoff labels these rows "met on the schematic", because blocks other than the core are not drawn yet.
 
 ## Layout
 

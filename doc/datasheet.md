@@ -117,13 +117,13 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 | Hold slack, slow / fast | +0.46 / +0.09 ns |
 | Power, the flow's estimate at its default switching activity | 6.35 mW |
 
-These figures are from the flow bench in the sign-off run named under Performance (commit b511039), with the drift tracker, the wake bypass and the hold at every bias entry in the logic. The flow's RC extraction is nominal only. The note on the flow's timing records the setup miss that the tracker first caused and its fix.
+These figures are from the flow bench in the sign-off run named under Performance (commit 9126d98), with the drift tracker, the wake bypass and the hold at every bias entry in the logic. The flow's RC extraction is nominal only. The note on the flow's timing records the setup miss that the tracker first caused and its fix.
 
-The power row's 27.6 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 6.35 mW from the flow, the IP draws about 33.9 mW against the 36 mW row. That sum is not a simulated figure.
+The power row's 27.5 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 6.35 mW from the flow, the IP draws about 33.9 mW against the 36 mW row. That sum is not a simulated figure.
 
 ## Performance
 
-Figures are from the `signoff run` of commit b511039 by `.ci/run` on a clean clone (2026-12-23): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
+Figures are from the `signoff run` of commit 9126d98 by `.ci/run` on a clean clone (2026-12-23): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -152,10 +152,10 @@ Figures are from the `signoff run` of commit b511039 by `.ci/run` on a clean clo
 | out_swing | at least 600 mVpp | 990.5 | 982.6 | 928.8 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 49.99 | 50 | 49.99 | out, extracted core, other blocks schematic |
 | standby_current (stretch) | at most 10 uA | 2.547 | 2.365 | 3.088 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 8.636 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 8.636 | 10.59 | 10.63 | loop bench, extracted core, other blocks schematic |
-| power | at most 36 mW | 27.57 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 4.19 | 5.617 | 3.89 | loop bench, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 8.178 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 8.178 | 8.746 | 9.973 | loop bench, extracted core, other blocks schematic |
+| power | at most 36 mW | 27.53 | - | - | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 6.108 | 6.047 | 5.103 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
@@ -172,12 +172,13 @@ The rows of the specification are met in the sign-off run named above, except on
 - The bank search can leave VCTRL at taps 2 to 14 at ff_cold before the tracker centres it, within 1.4 ms.
 - Crossed corners that the three sign-off corners do not cover, from the crossing runs listed in the note on the crossing-corner runs: the ratio at ss, -40 C, 1.71 V, the gain spread at the same crossing, a band span of 1.45 bank steps at ff, -40 C, 1.89 V with passives high, and the static phase offset at ss, -40 C, 1.71 V.
 - Budgets of the plan that are missed while the rows hold: the PFD reset pulse (124 to 221 ps against 150 to 200 ps), the oscillator gain spread and the start-up gain target of 3 (2.67 at ss_hot).
-- The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time, and the model follows it within 27.2, 55.7 and 2.9 percent at tt, ss_hot and ff_cold, because the run starts from an oscillator that has not settled (`check_run_settled_start`).
-- The whole CI run took 268.0 core-minutes against the budget of about 240 (note "Sign-off run time").
+- The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time. It starts from the settled oscillator's slow nets, and the model follows it within 4.04, 2.74 and 2.07 percent at tt, ss_hot and ff_cold.
+- The whole CI run took 210.5 core-minutes against the budget of about 240 (note "Sign-off run time"); the same work has measured up to 27% more on a busier host.
+- The osc bench reads its band edges 6 to 16 ns after the start-up kick; the settled oscillator runs 6 to 22 MHz lower at the top band's end (band_high 4.114 GHz settled at ss_hot, still above 4.10; `osc_settled_bands`).
 
 ## Figure sources
 
-Every figure above names its bench. The oscillator core is simulated from its extracted netlist (Magic's capacitance-only extraction, fingers joined), and every other analog block from its schematic netlist (the PDK's devices with estimated wire loads and junction areas). The loop figures use the two-run scheme of the loop bench. `lock_error_ps` comes from the settling run, in which the oscillator and dividers are the `oscdiv_behav` stand-in with the frequency and gain that the transistor free runs measured at that corner, PFD, pump, filter, DAC and bias are transistors, and `midrune_ctrl` drives every control through d_cosim. `power_mw` comes from the check run, ten REF cycles of the whole transistor deck started in lock, with its controls from sources. Jitter, bandwidth, phase margin, relock, drift relock and cold start are the phase-domain model's, which the model bench feeds with pump currents, PFD gain, filter values, tuning curve, noise and div8 release errors that it measures on the transistor blocks at the same corner. Phase noise is an estimate from the impulse sensitivity function and `.noise`, since ngspice has no periodic noise analysis.
+Every figure above names its bench. The oscillator core is simulated from its extracted netlist (Magic's capacitance-only extraction, fingers joined), and every other analog block from its schematic netlist (the PDK's devices with estimated wire loads and junction areas). The loop figures use the two-run scheme of the loop bench. `lock_error_ps` comes from the settling run, in which the oscillator and dividers are the `oscdiv_behav` stand-in with the frequency and gain that the settled oscillator fixture gave at that corner, PFD, pump, filter, DAC and bias are transistors, and `midrune_ctrl` drives every control through d_cosim. `power_mw` comes from the check run, ten REF cycles of the whole transistor deck started in lock from the settled oscillator's slow nets, with its controls from sources and trk_dac's supply current from its own operating point. Jitter, bandwidth, phase margin, relock, drift relock and cold start are the phase-domain model's, which the model bench feeds with pump currents, PFD gain, filter values, tuning curve, noise and div8 release errors that it measures on the transistor blocks at the same corner. Phase noise is an estimate from the impulse sensitivity function and `.noise`, since ngspice has no periodic noise analysis.
 
 ## Phase noise by source
 

@@ -193,3 +193,25 @@ The model bench took 814 to 955 s a corner in the sign-off step, and its noise e
 Decks that two benches run alike were found by hashing every deck of that run's spec folder without its include lines. The model bench's oscillator-noise estimate (settling, reference, two kicked runs and the noise run) is the pn bench's own deck at the same corner, band and VCTRL, now that both start from the same band-table point, so 1205 s of the sign-off step's CPU (the cheaper copy of each pair) is the same simulation run twice. The two are separate commands of signoff and share no files. The spur bench's four oscillator free runs repeat in each of its ten samples with the same text, but each sample's header draws its own mismatch, so those are not repeats.
 
 A second clean-clone `.ci/run`, of commit 387f38b, which runs the same benches as b511039 (only docs, the pending text and one testbench task changed), took 3040 s of wall time and 20480 s of CPU time, 341.3 core-minutes (user 20261 s, system 219 s), with exit 0 and the same verdicts. The same work cost 27% more CPU than in the run of b511039 on the same machine. The loop bench took 6378 s against 4135 s, the spur bench 3488 s against 2512 s, the model bench under the filter fault 2297 s against 1609 s and the flow 869 s against 597 s, while the model and pn benches took 2535 s and 1220 s against 2688 s and 1305 s. One run's CPU time therefore does not show whether the budget holds. The work itself has to come down well below 240 core-minutes for the measured figure to stay inside it.
+
+## The settled start of the loop bench
+
+The loop bench's search and gain calibration now read the oscillator fixture instead of three whole-deck free runs, the free runs and the check run start from the fixture's settled slow nets, and the check run has trk_behav in place of trk_dac, as the free runs do (note on the settling of the free-running oscillator). A loop bench corner now runs one fixture run of 700 ns (156 to 190 s of CPU, and a second at ss_hot, where the search moves from code 12 to 13), one of 450 ns (111 to 125 s), six probes of 8 ns (3 to 5 s each), one or two loop-deck free runs of 50 ns (90 to 123 s each), the settling run (397 to 430 s) and a check run of 102 ns (164 to 194 s, against 343 to 404 s).
+
+The whole `.ci/run` of commit 9126d98 on a clean clone with an empty HOME took 2018 s of wall time and 12631 s of CPU time, 210.5 core-minutes (user 12478 s, system 153 s), on 8 cores. The sign-off step took 1460 s and the four faults 482 s.
+
+| Bench and part | b511039, CPU s | 9126d98, CPU s |
+|---|---|---|
+| loop | 4135 | 3558 |
+| model | 2688 | 1683 |
+| spur | 2512 | 1535 |
+| model under the filter fault | 1609 | 1829 |
+| pn | 1305 | 818 |
+| osc | 1280 | 957 |
+| tank, at 27, -40 and 125 C | 683 | 581 |
+| flow | 597 | 579 |
+| standby | 396 | 267 |
+| tank under the tracking-varactor fault | 180 | 202 |
+| logic and its two faults | 427 | 434 |
+
+Only the loop bench's decks changed. The model, spur and pn benches, whose decks are the same, took 0.61 to 0.63 times their CPU of the run of b511039, so most of the drop from 268.0 to 210.5 core-minutes is the machine and not the work: the loop bench's own cut is about 580 s. On the busier host of the run of 387f38b the same work would measure about 265 core-minutes. The next cut analysed and not made is the model bench's copy of the pn bench's oscillator-noise estimate, which it also runs under the filter fault: with half the kicks its three transients would last 40 ns instead of 72, about 880 s of CPU over the six estimates, at a cost in the estimate's precision that has not been measured.
