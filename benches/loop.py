@@ -129,8 +129,8 @@ def pump_code(f_low, f_high):
 # settle over about 400 ns once the tank swings (note on the settling of the free-running
 # oscillator), and the free runs read the frequency within 50 ns of the start. The oscillator with
 # its bias and loads alone runs about seven times faster than the loop deck, so one run of it at
-# each searched bank code settles them at mid VCTRL and then at the gain calibration's two taps, and
-# gives the search its three settled frequencies. The loop deck's runs start with those nodes set.
+# each searched bank code, at the gain calibration's low tap, then mid VCTRL, then its high tap,
+# gives the search its three settled frequencies and each slow net's change with VCTRL.
 # VCTRL climbs from the low tap through mid to the high tap, so that each step is a quarter volt;
 # after the step from the low to the high tap the frequency was still 0.5 to 0.8 MHz from its end
 # 150 ns later (tt and ss_hot), and after each quarter-volt step it settles in 200 ns.
@@ -138,8 +138,9 @@ PLATEAUS = (300e-9, 200e-9, 200e-9)
 LOW, MID, HIGH = range(3)
 # The slow nets of the plateaus after the first are not settled: the varactor's gate, behind 31 kohm,
 # and the tracking varactor's floating gate, behind 50 kohm, move for hundreds of ns after a step of
-# VCTRL. So the fixture runs again from its kick, held at the search's 4 GHz point, for the start
-# of the loop deck; at 450 ns its frequency moved by under 0.01 MHz over its last 24 ns (tt, ss_hot).
+# VCTRL. So the fixture runs again from its kick, held at the search's 4 GHz point, and the loop
+# deck's runs start from its slow nets; at 450 ns its frequency moved by under 0.03 MHz over its
+# last 24 ns (tt, ss_hot, ff_cold).
 LOCK_RUN = 450e-9
 # A start from the settled means still moves: each net on the varactors' and plates' nonlinear
 # capacitance jumps when the swing starts. Short runs from the start read the jumps over

@@ -174,7 +174,7 @@ The rows of the specification are met in the sign-off run named above, except on
 - Budgets of the plan that are missed while the rows hold: the PFD reset pulse (124 to 221 ps against 150 to 200 ps), the oscillator gain spread and the start-up gain target of 3 (2.67 at ss_hot).
 - The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time. It starts from the settled oscillator's slow nets, and the model follows it within 4.04, 2.74 and 2.07 percent at tt, ss_hot and ff_cold.
 - The whole CI run took 210.5 core-minutes against the budget of about 240 (note "Sign-off run time"); the same work has measured up to 27% more on a busier host.
-- The osc bench reads its band edges 6 to 16 ns after the start-up kick; the settled oscillator runs 6 to 22 MHz lower at the top band's end (band_high 4.114 GHz settled at ss_hot, still above 4.10; `osc_settled_bands`).
+- The osc bench reads its band edges 6 to 16 ns after the start-up kick; the oscillator fixture run for 450 ns settles 6 to 22 MHz lower at the top band's end (band_high 4.114 GHz settled at ss_hot, still above 4.10; development runs of the fixture on the netlists of commit b511039, extracted core, other blocks schematic, note on the settling of the free-running oscillator; `osc_settled_bands`).
 
 ## Figure sources
 
