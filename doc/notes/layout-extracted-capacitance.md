@@ -89,7 +89,7 @@ The smallest overlap is always between codes 7 and 8. Every bank plate net carri
 | Floating bank unit (xcf) | 2.57 um, 15 fF | 2.3 um, 12 fF |
 | xsource in vco_source | 1000 um, nf 100, 250 units | 1060 um, nf 106, 265 units |
 
-Both bank units shrink by the same 19%, so each bit keeps its split between grounded and floating parts. In `layout/vco_core.tcl` only `unit_side` changed, and the columns close up inward. The sizes were chosen on a development deck that edits the extracted netlist (bank MIMs scaled, tail fingers changed) and runs the osc bench's own decks for codes 0, 3, 4, 7, 8 and 15 at both window ends and the start-up deck at code 0 (run folders build/dev/tune/sur_NAME, extracted). On the old sizes it gave the base run's figures for those codes exactly.
+Both bank units shrink by the same 19%, so each bit keeps its split between grounded and floating parts. In `layout/vco_core.tcl` only `unit_side` changed, and the columns close up inward. (The script then placed the columns from the unit sizes; it now takes their centres and the bottom plate sheets as numbers, so a new unit size needs new `bank_columns` and `sheets` too, note "A short layout script".) The sizes were chosen on a development deck that edits the extracted netlist (bank MIMs scaled, tail fingers changed) and runs the osc bench's own decks for codes 0, 3, 4, 7, 8 and 15 at both window ends and the start-up deck at code 0 (run folders build/dev/tune/sur_NAME, extracted). On the old sizes it gave the base run's figures for those codes exactly.
 
 | Point | Bank area | Tail units | ss_hot start-up | ff_cold overlap, 7 to 8 | ff_cold band_low | ff_cold vgd_peak |
 |---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Varactor bands of the drawn core
 
-The varactors now fill two bands under the bank, each drawn from its section sizes by `band_plan` and `varactor_band` in `layout/vco_core.tcl`. The tracking band comes first, in the former spare band, with each section's floating and grounded parts side by side in one cap row, so both parts reach the tank bus through the same metal5 bus and riser. The main band follows, then the six well hold caps and the bias block. Every varactor has its own row, and a section wider than `split_fingers` is drawn as equal parts on consecutive rows. The well lines come down both edges as metal3 spines, and the supply comes down on metal4 at the right edge.
+The varactors now fill two bands under the bank. They were first drawn from their section sizes by a band planner in `layout/vco_core.tcl`; since the note "A short layout script" the script draws them with `band` from tables of fixed positions that hold that planner's results. The tracking band comes first, in the former spare band, with each section's floating and grounded parts side by side in one cap row, so both parts reach the tank bus through the same metal5 bus and riser. The main band follows, then the six well hold caps and the bias block. Every varactor has its own row, and a section wider than 48 fingers is drawn as equal parts on consecutive rows. The well lines come down both edges as metal3 spines, and the supply comes down on metal4 at the right edge.
 
 Three faults were found on the way to a clean sign-off, and one imbalance in the extraction.
 
