@@ -3,7 +3,7 @@ CONFIG := signoff/midrune.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: test signoff sim layout extract layout-plot loop-steps tuning plots drift-split crossings wake-trajectory wake-table loop-free-long clean
+.PHONY: test signoff sim layout extract layout-plot loop-steps tuning plots drift-split crossings ratio-sweep wake-trajectory wake-table loop-free-long clean
 
 test:
 	python3 -m pytest -q tests
@@ -74,6 +74,25 @@ crossing-%: $(CROSSING_CONFIG)
 	signoff sim $(CROSSING_CONFIG) $(word 1,$(subst -, ,$*)) --corner $(subst $(word 1,$(subst -, ,$*))-,,$*) \
 	  --out $(CROSSING_RUN)/$* > $(CROSSING_RUN)/$*.log 2>&1; \
 	  echo "crossings: $* exit $$?"; tail -n 3 $(CROSSING_RUN)/$*.log
+
+# Phase noise against the common-mode ratio, outside CI: make -j8 ratio-sweep
+# The coil's k moves the ratio, and each half is retuned so that the differential inductance stays.
+RATIO_K := 0.31 0.36 0.40 0.44 0.48 0.54
+RATIO_CORNERS := tt ss_hot
+RATIO_RUN := build/ratio
+TEMP_tt := 27
+TEMP_ss_hot := 125
+ratio-sweep: $(foreach k,$(RATIO_K),$(foreach c,$(RATIO_CORNERS),ratio-$(k)-$(c)))
+	python3 doc/plots.py --only ratio --ratio $(RATIO_RUN)
+
+ratio-%:
+	mkdir -p $(RATIO_RUN)
+	k=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
+	  COIL_K=$$k signoff sim $(CONFIG) tank --corner $$corner --at temp=$(TEMP_$(word 2,$(subst -, ,$*))) \
+	    --out $(RATIO_RUN)/$*/tank > $(RATIO_RUN)/$*-tank.log 2>&1; \
+	  echo "ratio sweep: tank at k $$k and $$corner, exit $$? (a missed ratio row exits 1 too)"; \
+	  COIL_K=$$k signoff sim $(CONFIG) pn --corner $$corner --out $(RATIO_RUN)/$*/pn > $(RATIO_RUN)/$*-pn.log 2>&1; \
+	  status=$$?; echo "ratio sweep: pn at k $$k and $$corner, exit $$status"; tail -n 2 $(RATIO_RUN)/$*-tank.log $(RATIO_RUN)/$*-pn.log; exit $$status
 
 # Oscillator frequency for 2.2 us after the enable at each corner, outside CI (about 16 minutes of
 # CPU a run): make -j2 wake-trajectory, then again with WAKE_VTRK=held WAKE_RUN=build/dev/wake/held

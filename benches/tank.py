@@ -14,7 +14,26 @@ TRK_MID = 64
 TRK_SET = (0, TRK_MID, TRK_CODES - 1)
 TARGET = 4.0e9
 Q_VCTRL = 0.85
+C3_FREQUENCY = 1e8
 SWEEPS = {"diff": (2.5e9, 6.5e9, 401), "cm": (5e9, 14e9, 451)}
+COIL_HALF = 0.60e-9
+COIL_K = 0.40
+
+
+def coil_parameters():
+    """Coil parameters of the ratio sweep's variant (COIL_K set), or none for the product's coil.
+
+    Each half is retuned with the coupling so that the differential inductance stays 1.68 nH.
+    """
+    text = os.environ.get("COIL_K", "")
+    if not text:
+        return ""
+    k = float(text)
+    if not 0.1 <= k <= 0.7:
+        raise ValueError(f"COIL_K {k} is outside 0.1 to 0.7")
+    half = COIL_HALF * (1 + COIL_K) / (1 + k)
+    spice.log(f"tank: coil variant with k = {k:.4g} and {half * 1e9:.4f} nH a half")
+    return f" k={k:.6g} lhalf={half:.6g}"
 
 
 def tracking(code=TRK_MID, bypass=False):
@@ -38,6 +57,7 @@ def fixture(vctrl, code, bypass=True, coil=None, trk=TRK_MID, probe=False, trk_b
     """
     bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
     currents = "".join(f" {name}={coil[name]:.9g}" for name in ("itop", "ibot")) if coil else ""
+    currents += coil_parameters()
     return f"""
 * supplies and enables
 vdd vdd 0 {{vdd}}
@@ -189,6 +209,8 @@ def deck(vctrl, trk, vdd):
     def step(code):
         lines = sweep_lines(code)
 
+        lines.extend(centre_tap_lines(code))
+
         # load on the control pin, at a frequency inside the loop's band
         lines.append("alter @ixp[acmag] = 0")
         lines.append("alter @ixn[acmag] = 0")
@@ -207,6 +229,16 @@ def deck(vctrl, trk, vdd):
 {spice.header()}
 {fixture(vctrl, CODES[0], trk=trk)}
 {driven(step, vdd)}"""
+
+
+def centre_tap_lines(code):
+    """Control lines that print c3_CODE, the capacitance vco_source presents at CT through vprobe.
+
+    The deck must drive CT, and vprobe must run from the source's pin to the tank's CT node.
+    """
+    return [f"ac lin 1 {C3_FREQUENCY:g} {C3_FREQUENCY:g}",
+            f"let c3_{code} = imag(-i(vprobe) / v(ct)) / (2 * pi * {C3_FREQUENCY:g})",
+            f"print c3_{code}"]
 
 
 def bank(code, vdd):
@@ -283,15 +315,17 @@ def main():
     devices = pair()
     ratios = []
     pin_loads = []
+    c3_values = []
     ends = {}
     for trk, vctrl, code, run_folder, found in sweep(folder, "tank", deck, vdd):
-        (load,) = spice.need(found, f"cvctrl_{code}")
+        load, c3 = spice.need(found, f"cvctrl_{code}", f"c3_{code}")
         pin_loads.append(load)
+        c3_values.append(c3)
         fd, fc = resonances(run_folder, code)
         ratios.append(fc / fd)
         ends.setdefault((trk, vctrl), []).append(fd)
         spice.log(f"  code {code:2d}: differential {fd / 1e9:.3f} GHz, common mode {fc / 1e9:.3f} GHz, "
-                  f"ratio {fc / fd:.3f}, centre tap {found[f'vct_{code}']:.3f} V")
+                  f"ratio {fc / fd:.3f}, centre tap {found[f'vct_{code}']:.3f} V, C3 {c3 * 1e12:.2f} pF")
     low, _ = worst(ratios, lowest=True)
     high, _ = worst(ratios, lowest=False)
 
@@ -303,6 +337,7 @@ def main():
     print(f"ratio_min = {low:.4f}")
     print(f"ratio_max = {high:.4f}")
     print(f"vctrl_load_ff = {max(pin_loads) * 1e15:.1f}")
+    print(f"c3_min_pf = {min(c3_values) * 1e12:.2f}")
     print(f"q_loaded = {q:.3f}")
     print(f"q_code = {lock}")
     spice.print_cpu()

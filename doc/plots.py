@@ -153,11 +153,90 @@ def tracking(model_run, out):
     print(f"wrote {target}")
 
 
+RATIO_SOURCES = (("pn_tail_dbc", "tail, C3 and bias"), ("pn_coil_dbc", "coil"), ("pn_pair_dbc", "pair"),
+                 ("pn_bank_dbc", "bank"), ("pn_other_dbc", "varactors and rest"), ("pn_1mhz_dbc", "total"))
+DESIGN_K = 0.40
+
+
+def log_figures(path):
+    """Every 'name = value' line of a bench's command.log, the last of each name."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and " " not in name.strip():
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                continue
+    return found
+
+
+def centred_ratio(path, code):
+    """Mean ratio of CODE at mid tracking code over both window ends, from the tank bench's log."""
+    ratios = []
+    tracking = None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("tank: 16 codes at VCTRL"):
+            tracking = int(line.rsplit(" ", 1)[1])
+        elif tracking == 64 and line.startswith(f"  code {code:2d}:"):
+            ratios.append(float(line.split("ratio ")[1].split(",")[0]))
+    if len(ratios) != 2:
+        raise SystemExit(f"{path}: expected code {code} at both window ends at tracking code 64, found {len(ratios)}")
+    return sum(ratios) / 2
+
+
+def ratio_points(run, corner):
+    """(k, ratio at the lock code, pn figures) of every point of the ratio sweep at CORNER."""
+    points = []
+    for folder in sorted(Path(run).glob(f"*-{corner}")):
+        k = float(folder.name.split("-")[0])
+        pn_logs = list(folder.glob(f"pn/spec/pn/{corner}/command.log"))
+        tank_logs = list(folder.glob(f"tank/spec/tank/{corner}*/command.log"))
+        if len(pn_logs) != 1 or len(tank_logs) != 1:
+            raise SystemExit(f"{folder}: expected one pn and one tank log")
+        figures = log_figures(pn_logs[0])
+        missing = [name for name, _ in RATIO_SOURCES + (("code_4g", ""),) if name not in figures]
+        if missing:
+            raise SystemExit(f"{pn_logs[0]}: no {', '.join(missing)}")
+        points.append((k, centred_ratio(tank_logs[0], int(figures["code_4g"])), figures))
+    if len(points) < 5:
+        raise SystemExit(f"{run}: {len(points)} sweep points at {corner}, at least 5 needed")
+    return sorted(points, key=lambda point: point[1])
+
+
+def ratio(run, out, corners=("tt", "ss_hot")):
+    """Phase noise at 1 MHz by source against the common-mode ratio, the design point marked."""
+    figure, panels = plt.subplots(1, len(corners), figsize=(8, 3.6), dpi=100, sharey=True)
+    for axes, corner in zip(panels, corners):
+        points = ratio_points(run, corner)
+        ratios = [point[1] for point in points]
+        for name, label in RATIO_SOURCES:
+            axes.plot(ratios, [point[2][name] for point in points], marker="o", ms=3,
+                      lw=2 if name == "pn_1mhz_dbc" else 1, color="k" if name == "pn_1mhz_dbc" else None, label=label)
+        design = [point[1] for point in points if abs(point[0] - DESIGN_K) < 1e-6]
+        if design:
+            axes.axvline(design[0], color="0.5", ls="--", lw=1)
+            axes.annotate("design", (design[0], axes.get_ylim()[1]), xytext=(3, -10), textcoords="offset points",
+                          fontsize=7, color="0.4")
+        axes.axvspan(1.8, 2.2, color="0.93", zorder=0)
+        axes.set_xlabel("common-mode over differential resonance")
+        axes.set_title(corner, fontsize=10)
+        axes.grid(True, lw=0.3)
+    panels[0].set_ylabel("phase noise at 1 MHz (dBc/Hz)")
+    panels[-1].legend(fontsize=7, loc="lower right")
+    figure.suptitle("Oscillator phase noise by source against the ratio (make ratio-sweep, pn and tank benches, "
+                    "extracted core, estimate)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/midrune/spec", help="spec folder of a sign-off run")
     parser.add_argument("--tuning", default="build/tuning", help="run folder of make tuning")
-    parser.add_argument("--only", choices=["tuning", "lock", "noise", "tracking"])
+    parser.add_argument("--only", choices=["tuning", "lock", "noise", "tracking", "ratio"])
+    parser.add_argument("--ratio", default="build/ratio", help="run folder of make ratio-sweep")
     parser.add_argument("--noise-corner", default="ss_hot", help="corner of the phase-noise plot")
     parser.add_argument("--model", help="model bench folder of the tracking plot (default: the run's tt folder)")
     parser.add_argument("--out", default="doc")
@@ -172,6 +251,8 @@ def main():
                     Path(args.out) / f"phase_noise_{corner}.png")
     if args.only in (None, "tracking"):
         tracking(args.model or Path(args.run) / "model" / "tt", args.out)
+    if args.only in (None, "ratio"):
+        ratio(args.ratio, Path(args.out) / "ratio_phase_noise.png")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@
 Reads each row of signoff/midrune.limits.toml, takes its figure from the bench's command.log at
 tt, ss_hot and ff_cold (the worst sample for a row with samples, and the worse temperature end for
 a row run at -40 and 125 C), and writes the table in place of
-the one in README.md and doc/datasheet.md. The text around the table, which names the run, is not
+the one in README.md and doc/datasheet.md. It also writes the datasheet's phase noise by source
+from the pn bench's logs of the same run. The text around the tables, which names the run, is not
 touched. The tables that this writes are generated: rerun it on the run named above them.
 
     python3 doc/results_table.py build/signoff/midrune/spec
@@ -17,6 +18,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ff_cold")
 HEADER = "| Row | Limit | tt | ss_hot | ff_cold | Bench and source |"
 LAST_ROW = "| hold_slack |"
+PN_HEADER = "| Source | tt | ss_hot | ff_cold |"
+PN_LAST_ROW = "| Total |"
+# pn bench figures, in the order of the datasheet's table
+PN_SOURCES = (("pn_tail_dbc", "Tail current source, centre-tap capacitor and bias"),
+              ("pn_coil_dbc", "Coil"),
+              ("pn_pair_dbc", "Cross-coupled pair"),
+              ("pn_bank_dbc", "Bank switches, inverters and plate resistors"),
+              ("pn_other_dbc", "Varactors, well bias and the rest of the fixture"),
+              ("pn_1mhz_dbc", "Total"))
 # Every analog bench holds vco_core, which is drawn and extracted; the other blocks are schematics.
 SOURCES = {"model": "model bench (model on the extracted core and schematic blocks)",
            "loop": "loop bench, extracted core, other blocks schematic",
@@ -74,10 +84,24 @@ def table(spec):
     return "\n".join(lines) + "\n"
 
 
-def replace(path, block):
+def noise_table(spec):
+    """Phase noise at 1 MHz by source at the three corners, from the pn bench's logs."""
+    lines = [PN_HEADER, "|---|---|---|---|"]
+    for name, label in PN_SOURCES:
+        cells = []
+        for corner in CORNERS:
+            value = figure(spec, "pn", corner, name)
+            if value is None:
+                raise SystemExit(f"no figure {name} in the pn log of {corner} under {spec}")
+            cells.append(f"{value:.1f}")
+        lines.append(f"| {label} | {' | '.join(cells)} |")
+    return "\n".join(lines) + "\n"
+
+
+def replace(path, block, header=HEADER, last=LAST_ROW):
     text = path.read_text()
-    start = text.index(HEADER)
-    end = text.index("\n", text.index(LAST_ROW, start)) + 1
+    start = text.index(header)
+    end = text.index("\n", text.index(last, start)) + 1
     path.write_text(text[:start] + block + text[end:])
 
 
@@ -90,7 +114,10 @@ def main():
     block = table(spec)
     for name in ("README.md", "doc/datasheet.md"):
         replace(ROOT / name, block)
+    noise = noise_table(spec)
+    replace(ROOT / "doc" / "datasheet.md", noise, PN_HEADER, PN_LAST_ROW)
     print(block, end="")
+    print(noise, end="")
 
 
 if __name__ == "__main__":

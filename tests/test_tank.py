@@ -152,11 +152,12 @@ def test_tank_deck_steps_every_bank_code(bench_files):
     assert "alter @vb0[dc] = 1.8" in lines and "alter @vb3[dc] = 0" in lines
 
     # both sweeps at full drive in the right phase, then the pin load with the drive off
-    assert sweeps == [(401, 1.0, 1.0, 180.0, 0.0), (451, 1.0, 1.0, 0.0, 0.0), (1, 0.0, 0.0, 0.0, 1.0)] * 16
+    assert sweeps == [(401, 1.0, 1.0, 180.0, 0.0), (451, 1.0, 1.0, 0.0, 0.0), (1, 1.0, 1.0, 0.0, 0.0),
+                      (1, 0.0, 0.0, 0.0, 1.0)] * 16
 
     for code in range(16):
         for line in (f"wrdata diff_{code}.txt vre vim", f"wrdata cm_{code}.txt vre vim",
-                     f"print vct_{code}", f"print cvctrl_{code}"):
+                     f"print vct_{code}", f"print cvctrl_{code}", f"print c3_{code}"):
             assert lines.count(line) == 1, line
     assert "wrdata diff.txt vre vim" not in lines
 
@@ -220,3 +221,49 @@ def test_resonances_need_the_code_files(tmp_path):
     np.savetxt(tmp_path / "diff_3.txt", np.column_stack([frequency, response.real, response.imag]))
     with pytest.raises(spice.SimulationError, match="cm_3.txt"):
         tank.resonances(tmp_path, 3)
+
+
+def centre_tap_deck(capacitance, probe="vprobe ctsource ct 0"):
+    return f"""centre-tap capacitance of a known source
+{probe}
+csource ctsource 0 {capacitance}
+rsource ctsource 0 1meg
+ccoil ct 0 1p
+ixp 0 ct dc 0 ac 1
+.control
+{chr(10).join(tank.centre_tap_lines(5))}
+.endc
+.end
+"""
+
+
+def test_centre_tap_capacitance_of_a_known_source(tmp_path):
+    print("centre tap: 40 pF behind the probe reads 40 pF, the tank's own 1 pF left out")
+    found = spice.figures(spice.run(centre_tap_deck("40p"), "c3", tmp_path))
+    assert spice.need(found, "c3_5")[0] == pytest.approx(40e-12, rel=1e-3)
+
+
+def test_centre_tap_capacitance_sign_follows_the_probe(tmp_path):
+    print("centre tap: a probe turned round reads -40 pF")
+    found = spice.figures(spice.run(centre_tap_deck("40p", "vprobe ct ctsource 0"), "c3", tmp_path))
+    assert spice.need(found, "c3_5")[0] == pytest.approx(-40e-12, rel=1e-3)
+
+
+def test_coil_variant_keeps_the_differential_inductance(monkeypatch):
+    print("coil variant: k = 0.30 retunes each half to 0.6462 nH")
+    monkeypatch.delenv("COIL_K", raising=False)
+    assert tank.coil_parameters() == ""
+    monkeypatch.setenv("COIL_K", "0.30")
+    text = tank.coil_parameters()
+    values = dict(item.split("=") for item in text.split())
+    assert float(values["k"]) == pytest.approx(0.30)
+    assert float(values["lhalf"]) * 1.30 == pytest.approx(0.60e-9 * 1.40, rel=1e-6)
+    assert "k=0.3 lhalf=" in tank.fixture(0.8, 3)
+
+
+@pytest.mark.parametrize("text", ["0.05", "0.9", "k4", "nan"])
+def test_coil_variant_rejects_a_bad_coupling(monkeypatch, text):
+    print(f"coil variant: COIL_K {text} fails")
+    monkeypatch.setenv("COIL_K", text)
+    with pytest.raises(ValueError):
+        tank.coil_parameters()
