@@ -196,6 +196,10 @@ def ratio_points(run, corner):
             raise SystemExit(f"{folder}: expected one pn and one tank log")
         figures = log_figures(pn_logs[0])
         missing = [name for name, _ in RATIO_SOURCES + (("code_4g", ""),) if name not in figures]
+        if len(missing) == len(RATIO_SOURCES) + 1:
+            # a pn run that stopped on its own check is left out of the plot and named
+            print(f"ratio: k {k} at {corner} left out, its pn run gave no figure ({pn_logs[0]})")
+            continue
         if missing:
             raise SystemExit(f"{pn_logs[0]}: no {', '.join(missing)}")
         points.append((k, centred_ratio(tank_logs[0], int(figures["code_4g"])), figures))
