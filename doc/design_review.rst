@@ -352,7 +352,7 @@ The change of plan for V1 (a steady reference, a threshold-following varactor bi
 Review of the tuning rework
 ---------------------------
 
-A clean-clone sign-off run of commit a54a03e was read as at a design review, and the changed plan was reviewed by a reviewer who had only the specification, the plan and the recorded figures. Codes T1 to T10 are that review's. T1 and T5 are built with the drift tracker. T2 to T4 and T6 to T8 belong to the common-mode ratio over temperature, which is not built yet; its rows and cases stand in ``signoff/pending``. T9 and T10 are built with the relock change below.
+A clean-clone sign-off run of commit a54a03e was read as at a design review, and the changed plan was reviewed by a reviewer who had only the specification, the plan and the recorded figures. Codes T1 to T10 are that review's. T1 and T5 are built with the drift tracker, T2 to T4 and T6 to T8 with the centre-tap capacitor, the ratio sweep and the short layout script, and T9 and T10 with the relock change below.
 
 .. list-table::
    :header-rows: 1
@@ -368,11 +368,41 @@ A clean-clone sign-off run of commit a54a03e was read as at a design review, and
      - Serious
      - Free runs at -40, 40 and 125 C at the corner's process and supply, at the lock band with TRK at 64 and VCTRL between taps 7 and 8 scaled by VDD, and a quadratic through the three (``model/drift.py``). The tracking-range budget takes the curve's span, the temperature sweep the whole curve and the drift relock its worst 40 K segment. No bench runs outside -40 to 125 C. Development runs give -73 and -204 kHz/K for the cold and hot segments at ff_cold (note on the drift inside the range).
      - The osc and model benches' ``drift_cold_khz_k``, ``drift_hot_khz_k`` and ``drift_span_mhz``, rows temperature_tracking_low and _high, the stretch row drift_relock, and known-answer tests of the curve (``tests/test_model_drift.py``).
+   * - T2
+     - At ss, 1.71 V and -40 C the centre-tap capacitor, a pfet_01v8 from CT to VDD with its gate on the tap, is below threshold and gives 11.2 pF, and the ratio reaches 2.230 to 2.334 against 2.2.
+     - Serious
+     - C3 is an nfet_01v8_lvt of 3360 fingers of 5 by 0.5 um with its gate on VDD and its channel on the tap, so it stays in strong inversion. The tank bench prints it (``c3_min_pf``): 79.3 to 83.6 pF over the corners, the crossings and both temperature ends. The ratio at ss, -40 C falls to 1.996 to 2.100, and the rise from 125 C to -40 C in the highest ratio from 0.186 to 0.013 (note on the centre-tap capacitor). The kit's accumulation varactor was tried first and dropped for its series resistance at 8 GHz.
+     - Rows cm_ratio_low_temperature and cm_ratio_high_temperature (tank bench at -40 and 125 C at each corner), the tank bench's ``c3_min_pf``, and known-answer tests of the C3 reading (``tests/test_tank.py``).
+   * - T3
+     - Centring the ratio by one corner's phase noise would put ss at -40 C above 2.2.
+     - Serious
+     - The centre is judged from the whole set: every band, TRK 0, 64 and 127, both window ends, each corner at its own temperature and at -40 and 125 C, and the four crossings. With the new C3 that set spans 1.996 to 2.122 (development runs on the sources of commit f924579), inside the rows with 3.7% of room at the top, but centred at 2.06. It was not moved further, for the reason in T4, and ``cm_ratio_centre`` lists it. Phase noise is recorded against the ratio and was not used to pick it.
+     - Rows cm_ratio_low, cm_ratio_high and the two temperature rows, ``cm_ratio_centre`` in ``signoff/pending``, and the ratio sweep (T8).
+   * - T4
+     - A lower k costs the start-up gain at ss_hot, and more grounded capacitance costs the top band.
+     - Serious
+     - k stays 0.40 and Q 10. C3 was mended first, and a larger C3 (80 instead of 40 pF) took the set down by 1.5% without touching the tank's differential capacitance. Moving floating capacitance to ground in every band would need the main varactor's gate grounded at the common mode, which loads VCTRL behind its 5.5 kohm feed and costs phase margin by estimate, or a second gate feed in a redrawn core. Neither was built. band_high, startup_gain and the VCTRL load are unchanged by the C3 change (osc bench at ss_hot 4.137 GHz and 2.67, tank bench 732 to 780 fF).
+     - Rows startup_gain, band_high and the ratio rows at every corner, and ``cm_ratio_centre``.
    * - T5
      - Each side of the tracking range was measured at the corner's own temperature, although warming spends the side that raises the frequency at 125 C and cooling the other at -40 C, where each is 12 to 15 percent smaller.
      - Serious
      - The tracking codes 0, 32, 64, 96 and 127 run at -40 and 125 C. The side above mid-code is judged at 125 C and the side below at -40 C, and the model interpolates the two curves in temperature.
      - The osc bench's ``trk_range_up_hot_mhz``, ``trk_range_down_cold_mhz`` and ``trk_margin`` (under 1 at ss_hot and ff_cold, listed as ``trk_range``), and rows temperature_tracking_low and _high.
+   * - T6
+     - The datasheet's phase-noise table did not match the run that it named.
+     - Minor
+     - ``doc/results_table.py`` writes the table by source from the pn bench's logs of the same run as the results table, and fails on a missing figure.
+     - ``tests/test_results_table.py`` and the datasheet's table.
+   * - T7
+     - The core's layout script had grown to 1073 lines with a band planner and a route-clearance search.
+     - Minor
+     - The script is 598 lines. Positions and routes are typed into its variable block, and the tap string and the reference share one serpentine. The GDS XOR against the former script's is empty on every layer, and the extracted netlist is the same byte for byte (note "A short layout script"). Nothing checks route clearances any more, so a change of a device size needs its positions worked out again.
+     - DRC, LVS and the extraction of ``signoff/vco_core.toml``, and both layout fault patches.
+   * - T8
+     - A ratio sweep in CI would break the CPU budget.
+     - Minor
+     - ``make ratio-sweep`` moves k from 0.31 to 0.54 with each coil half retuned so that the differential inductance stays, and runs the tank and pn benches at tt and ss_hot. It stays out of CI, and its plot is in the datasheet with its run.
+     - ``doc/ratio_phase_noise.png`` and the note "Phase noise against the common-mode ratio".
    * - T9
      - The settling run settles at -8.6 ps at tt and -11.3 ps at ss_hot, while the PFD and pump bench gives -3.4 ps at tt.
      - Minor
