@@ -19,6 +19,10 @@ The fix also moved the drift. The former pfet's capacitance rose with temperatur
 - The kit's accumulation varactor, sky130_fd_pr__cap_var_lvt, with its gate on VDD and its well on the tap. At 100 MHz it gave 40.7 pF for 1035 units of 5 by 1 um, but its model carries about 0.48 ohm of well resistance in series, so at 8 GHz it reads 20.8 pF, and the ratio that it gave (2.001 to 2.128) came partly from that loss. Its charge-defined capacitor also adds an internal node that `.ic` cannot set under KLU, so the pn bench's restart from the settled state failed. When the restart left that node out, the amplitude fell from 2.95 to 1.21 V over the kicks and the bench stopped on its own check.
 - The first nfet netlist had the pins in capacitor order (drain on VDD, gate on the tap, source on VSS). The device then conducted from VDD to VSS, and the tank bench read 25.9 pF and a ratio of 2.057 to 2.153 at ss, -40 C. The pins are now drain and source on CT, gate on VDD and body on VSS.
 
+## Phase-noise settling and the band table
+
+The first clean-clone sign-off run with the new C3 (commit 83536d7) failed at ss_hot in the model bench. `model/bands.py` still held the band table of the former source, whose lock point at ss_hot lay 41 mV above the one that the osc bench now tunes (0.8509 against 0.8102 V), so the model bench ran the oscillator-noise estimate again at the tuned point. There the pn estimate stopped on its own check, because the amplitude fell from 0.8802 to 0.8706 V over the kicks (1.1%). The centre tap sets the amplitude and settles through C3, and at 80 pF its 60 ns settling run was too short. The settling run is now 120 ns, and `model/bands.py` and `tb/bands.svh` were generated again from the osc bench's logs of that run.
+
 ## Not centred
 
 The set sits inside 1.8 to 2.2 with 3.7% of room below 2.2 and 10.9% above 1.8, so its centre, 2.06, is above the window's centre of 1.99. Centring it needs about 3% less ratio, which means moving roughly 70 to 100 fF a side from floating to grounded capacitance in elements present in every band, at constant differential capacitance. In band 0 only the main varactor carries that much floating capacitance. Grounding its gate node at the common mode puts a capacitor on VCTRL behind the 5.5 kohm feed, which moves the filter's last pole in. An estimate from that pole puts the cost at about 4 degrees of phase margin, against 57.3 degrees at ff_cold and the row's 55, and a separate gate feed for part of the varactor needs a redrawn core. Neither was built, and the case is listed as `cm_ratio_centre`.
