@@ -21,10 +21,10 @@ BANDS = _bands.BANDS
 
 # transients, 200 steps a cycle where the phase is read
 STEP = 1.25e-12
-# The centre tap settles through its 80 pF with a time constant of tens of ns, so one settling
-# run goes on until the amplitude is steady to within 0.5%, and its last time point starts the
-# reference and the kicked runs. At 60 ns the amplitude still fell 1.1% over the kicks at ss_hot.
-SETTLE = 120e-9
+# The centre tap settles through its large capacitor with a time constant near 25 ns, so one
+# settling run goes on until the amplitude is steady to within 0.5%, and its last time point
+# starts the reference and the kicked runs.
+SETTLE = 60e-9
 # The restarted runs begin 2 ns before the first kick, so that the restart's own step is over.
 # The transistors' internal body nodes take no initial condition, and the restart lifts the
 # amplitude by about 0.3%, which then decays with the centre tap.

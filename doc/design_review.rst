@@ -352,7 +352,7 @@ The change of plan for V1 (a steady reference, a threshold-following varactor bi
 Review of the tuning rework
 ---------------------------
 
-A clean-clone sign-off run of commit a54a03e was read as at a design review, and the changed plan was reviewed by a reviewer who had only the specification, the plan and the recorded figures. Codes T1 to T10 are that review's. T1 and T5 are built with the drift tracker, T2 to T4 and T6 to T8 with the centre-tap capacitor, the ratio sweep and the short layout script, and T9 and T10 with the relock change below.
+A clean-clone sign-off run of commit a54a03e was read as at a design review, and the changed plan was reviewed by a reviewer who had only the specification, the plan and the recorded figures. Codes T1 to T10 are that review's. T1 and T5 are built with the drift tracker, T6 to T8 with the phase-noise table, the short layout script and the ratio sweep, and T9 and T10 with the relock change below. The fix of T2 to T4 was designed and measured, but it is not in the product, because it moved bandwidth_calibrated_high at ff_cold past its limit; its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -371,17 +371,17 @@ A clean-clone sign-off run of commit a54a03e was read as at a design review, and
    * - T2
      - At ss, 1.71 V and -40 C the centre-tap capacitor, a pfet_01v8 from CT to VDD with its gate on the tap, is below threshold and gives 11.2 pF, and the ratio reaches 2.230 to 2.334 against 2.2.
      - Serious
-     - C3 is an nfet_01v8_lvt of 3360 fingers of 5 by 0.5 um with its gate on VDD and its channel on the tap, so it stays in strong inversion. The tank bench prints it (``c3_min_pf``): 79.3 to 83.6 pF over the corners, the crossings and both temperature ends. The ratio at ss, -40 C falls to 1.996 to 2.100, and the rise from 125 C to -40 C in the highest ratio from 0.186 to 0.013 (note on the centre-tap capacitor). The kit's accumulation varactor was tried first and dropped for its series resistance at 8 GHz.
+     - Designed, not in the product yet: C3 as an nfet_01v8_lvt of 3360 fingers of 5 by 0.5 um with its gate on VDD and its channel on the tap, so it stays in strong inversion. The tank bench prints C3 (``c3_min_pf``): 79.3 to 83.6 pF over the corners, the crossings and both temperature ends. The ratio at ss, -40 C falls to 1.996 to 2.100, and the rise from 125 C to -40 C in the highest ratio from 0.186 to 0.013 (note on the centre-tap capacitor). The kit's accumulation varactor was tried first and dropped for its series resistance at 8 GHz. In a clean-clone run the nfet moved bandwidth_calibrated_high at ff_cold to 3.337 MHz through the gain counts' quantisation, so vco_source keeps the pfet until the gain calibration holds with it.
      - Rows cm_ratio_low_temperature and cm_ratio_high_temperature (tank bench at -40 and 125 C at each corner), the tank bench's ``c3_min_pf``, and known-answer tests of the C3 reading (``tests/test_tank.py``).
    * - T3
      - Centring the ratio by one corner's phase noise would put ss at -40 C above 2.2.
      - Serious
-     - The centre is judged from the whole set: every band, TRK 0, 64 and 127, both window ends, each corner at its own temperature and at -40 and 125 C, and the four crossings. With the new C3 that set spans 1.996 to 2.122 (development runs on the sources of commit f924579), inside the rows with 3.7% of room at the top, but centred at 2.06. It was not moved further, for the reason in T4, and ``cm_ratio_centre`` lists it. Phase noise is recorded against the ratio and was not used to pick it.
+     - The centre is judged from the whole set: every band, TRK 0, 64 and 127, both window ends, each corner at its own temperature and at -40 and 125 C, and the four crossings. With the nfet C3 that set spans 1.996 to 2.122 (development runs on the sources of commit f924579), inside the rows with 3.7% of room at the top, but centred at 2.06. It was not moved further, for the reason in T4, and ``cm_ratio_centre`` lists it. Phase noise is recorded against the ratio and was not used to pick it.
      - Rows cm_ratio_low, cm_ratio_high and the two temperature rows, ``cm_ratio_centre`` in ``signoff/pending``, and the ratio sweep (T8).
    * - T4
      - A lower k costs the start-up gain at ss_hot, and more grounded capacitance costs the top band.
      - Serious
-     - k stays 0.40 and Q 10. C3 was mended first, and a larger C3 (80 instead of 40 pF) took the set down by 1.5% without touching the tank's differential capacitance. Moving floating capacitance to ground in every band would need the main varactor's gate grounded at the common mode, which loads VCTRL behind its 5.5 kohm feed and costs phase margin by estimate, or a second gate feed in a redrawn core. Neither was built. band_high, startup_gain and the VCTRL load are unchanged by the C3 change (osc bench at ss_hot 4.137 GHz and 2.67, tank bench 732 to 780 fF).
+     - k stays 0.40 and Q 10. C3 was mended first, and a larger C3 (80 instead of 40 pF) took the set down by 1.5% without touching the tank's differential capacitance. Moving floating capacitance to ground in every band would need the main varactor's gate grounded at the common mode, which loads VCTRL behind its 5.5 kohm feed and costs phase margin by estimate, or a second gate feed in a redrawn core. Neither was built. With the nfet, band_high, startup_gain and the VCTRL load held (osc bench at ss_hot 4.137 GHz and 2.67, tank bench 732 to 780 fF).
      - Rows startup_gain, band_high and the ratio rows at every corner, and ``cm_ratio_centre``.
    * - T5
      - Each side of the tracking range was measured at the corner's own temperature, although warming spends the side that raises the frequency at 125 C and cooling the other at -40 C, where each is 12 to 15 percent smaller.

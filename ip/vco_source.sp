@@ -33,6 +33,7 @@ xmiddlen IBP BYPASS middle VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xmiddlep IBP bypassb middle VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches xmiddlen
 
 * centre-tap capacitor
-* Gate on VDD and channel on the tap, so the 0.9 V or more between them holds it in strong inversion at every corner and temperature.
-xc3 CT VDD CT VSS sky130_fd_pr__nfet_01v8_lvt w=16800 l=0.5 nf=3360 ad=2436 as=2437.5 pd=974.4 ps=984.2  $ 5 um fingers of 0.5 um for a low channel resistance at 8 GHz, C3 about 80 pF
+* One instance of 760 fingers: 38 instances of 20 gave the same waveform to 1 ppm at 1.5 times the CPU time.
+xc3 VDD CT VDD VDD sky130_fd_pr__pfet_01v8 w=3800 l=1 nf=760 ad=551 as=604.2 pd=220.4 ps=600.4  $ inverted, 5 um fingers, C3 about 32 pF
+
 .ends vco_source

@@ -1,6 +1,6 @@
 # Midrune datasheet
 
-Midrune multiplies a 125 MHz reference by 32 to a 4.000 GHz differential CML clock for a memory PHY's clock spine. The oscillator is an NMOS cross-coupled pair on a centre-tapped coil, topped by a pfet current source with a large centre-tap capacitor (C3, about 80 pF, an nfet in strong inversion from the tap to VDD). The coil's coupling and the common-mode capacitance place the common-mode resonance at twice the oscillation frequency, which blocks second-harmonic current in the pair. A 4-bit MIM bank selects one of 16 overlapping bands and an AC-coupled pfet varactor tunes within the band. Two CML divide-by-2 stages, a CML-to-CMOS converter and a static divide-by-8 return the clock to a tristate PFD and a current-steering charge pump with a third-order passive filter.
+Midrune multiplies a 125 MHz reference by 32 to a 4.000 GHz differential CML clock for a memory PHY's clock spine. The oscillator is an NMOS cross-coupled pair on a centre-tapped coil, topped by a pfet current source with a large centre-tap capacitor. The coil's coupling and the common-mode capacitance place the common-mode resonance at twice the oscillation frequency, which blocks second-harmonic current in the pair. A 4-bit MIM bank selects one of 16 overlapping bands and an AC-coupled pfet varactor tunes within the band. Two CML divide-by-2 stages, a CML-to-CMOS converter and a static divide-by-8 return the clock to a tristate PFD and a current-steering charge pump with a third-order passive filter.
 
 ## Pins
 
@@ -198,7 +198,7 @@ These figures come from the pn bench in the sign-off run named above (dBc/Hz), a
 
 ![Phase noise at 1 MHz by source against the common-mode ratio at tt and ss_hot](ratio_phase_noise.png)
 
-The plot comes from `make ratio-sweep` on the sources of commit f924579 (pn and tank benches, extracted core, other blocks schematic, estimate). The sweep moves the ratio through the coil's k with each half retuned, so that the differential tank stays. The design sits at 2.06 at tt and 2.05 at ss_hot (dashed line). Below it the tail's noise rises quickly, and at a ratio of 1.86 the total is 5.7 dB worse at tt and 3.9 dB worse at ss_hot. Above it the total improves by up to 3.2 dB at tt, but the ratio rows and the ratio's spread over corners and temperature keep the design where it is. The note "Phase noise against the common-mode ratio" gives the points.
+The plot comes from `make ratio-sweep` on the sources of commit f924579 (pn and tank benches, extracted core, other blocks schematic, estimate), whose centre-tap capacitor is the nfet of the note on the centre-tap capacitor, not the pfet that vco_source still holds. The sweep moves the ratio through the coil's k with each half retuned, so that the differential tank stays. That design sits at 2.06 at tt and 2.05 at ss_hot (dashed line). Below it the tail's noise rises quickly, and at a ratio of 1.86 the total is 5.7 dB worse at tt and 3.9 dB worse at ss_hot. Above it the total improves by up to 3.2 dB at tt, but the ratio rows and the ratio's spread over corners and temperature keep the design where it is. The note "Phase noise against the common-mode ratio" gives the points.
 
 ## Layout
 

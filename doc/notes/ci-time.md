@@ -42,7 +42,7 @@ The clean-clone run of 81db8dc was reported at 459 core-minutes on the machine t
 
 ## The cuts
 
-- The centre-tap capacitor of `vco_source` was one pfet of 760 fingers of 5 um instead of 38 instances of 20 fingers (it is now one nfet of 3360 fingers, note on the centre-tap capacitor), with the same total width, length and junction areas. An oscillator transient took 11.2 s against 16.6 s, and the frequency moved by 1 ppm and the amplitude by under 2 ppm (20 ns at tt). Every oscillator, pn, model, spur and loop run holds it. The kit draws a mismatch value for each instance, so one instance instead of 38 shifts the random sequence of every device netlisted after it: the ten spur samples are a new draw from the same seeds. Their worst spur is -100.2 dBc against -101.7, and their static offsets span -8.2 to +18.7 ps against -9.3 to +13.4 ps.
+- The centre-tap capacitor of `vco_source` is one pfet of 760 fingers of 5 um instead of 38 instances of 20 fingers, with the same total width, length and junction areas. An oscillator transient took 11.2 s against 16.6 s, and the frequency moved by 1 ppm and the amplitude by under 2 ppm (20 ns at tt). Every oscillator, pn, model, spur and loop run holds it. The kit draws a mismatch value for each instance, so one instance instead of 38 shifts the random sequence of every device netlisted after it: the ten spur samples are a new draw from the same seeds. Their worst spur is -100.2 dBc against -101.7, and their static offsets span -8.2 to +18.7 ps against -9.3 to +13.4 ps.
 - The pn estimate no longer repeats the oscillator's settling in every run. One settling run of 60 ns writes the state of every node and both coil currents at its last time point, and the reference and the two kicked runs restart from it for 72 ns each, instead of a 64 ns preview and three runs of 130 ns. The kicks are timed from the restarted reference itself, spread over 1.25 cycles as before. The note on kick timing of the pn estimate gives the restart's effect on the amplitude, and the note "Kicks over exactly one cycle" a pattern that failed. Phase noise at 1 MHz moved from -115.87 to -115.95, from -112.39 to -112.58 and from -116.69 to -116.82 dBc/Hz at tt, ss_hot and ff_cold. The estimate's own checks held: tails of 2.02, 1.23 to 1.36 and 2.47 ns, fit residuals up to 75 urad against steps up to 4.8 mrad, and the TN sensitivity within 0.023 to 0.039 rms of the TP one half a cycle on (against 0.033 to 0.048 before). The model bench runs the same estimate.
 - The loop bench measures only what its comparison with the model takes: the pump currents, the detector's gains and the filter with the oscillator's pin at the loop's own lock point. The band search, the tuning curve and the div8 release runs, which the model bench makes at the same corner, are gone from it. The pin load now comes from the quadratic's 4.000 GHz point of the loop's own free runs (0.819 V at tt) instead of the model's tuning (0.759 V), so C3 moved from 0.849 to 0.830 pF at tt and the model error from 5.25 to 5.13%, from 4.34 to 4.18% and from 7.36 to 7.27%.
 - The settling run steps at most 40 ps instead of 20 ps, which is still 200 steps a REF cycle. Its phase errors stayed within 0.25 ps of the 20 ps run over the whole run at tt and within 0.38 ps at ss_hot (the decks of 3f87e67 run again outside the bench), at two thirds of the CPU time. The lock error moved from 4.57 to 4.56 ps, from 9.92 to 9.74 ps and from 4.90 to 4.91 ps.

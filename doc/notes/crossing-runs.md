@@ -87,14 +87,14 @@ Every band, overlap, start-up and phase-noise row holds at the four crossings. T
 
 These cases still fail and stay listed:
 
-- The common-mode ratio reaches 2.334 at ss_cold against 2.2 (`crossing_cm_ratio`). The core before the varactor change gave 2.285 there on the schematic, so the excess is older than the change; only more grounded capacitance brings it down, and that costs the top band, which has 38 MHz of room at ss_hot. It was mended by the centre-tap capacitor (section on the inverted nfet below).
+- The common-mode ratio reaches 2.334 at ss_cold against 2.2 (`crossing_cm_ratio`). The core before the varactor change gave 2.285 there on the schematic, so the excess is older than the change; only more grounded capacitance brings it down, and that costs the top band, which has 38 MHz of room at ss_hot. An nfet centre-tap capacitor mends it in development runs (section on the inverted nfet below).
 - The gain spread is 0.252 at ss_cold in band 0, where the top wells cannot sit above VDD (`crossing_vco_flat_top`).
 - One band spans 62.2 MHz at ff_passive_high, 1.45 bank steps against 1.5 (`crossing_lock_range`).
 - The tracking range misses the D1 budget at ss_cold, ff_hot_low and ss_passive_low (margins 0.57 to 0.64), where the drift left is -286 to -303 kHz/K (`trk_range`).
 
 ## Oscillator benches with the inverted nfet as C3
 
-The osc, tank and pn benches were run again at the four crossings with the centre-tap capacitor of the note on the centre-tap capacitor, and the model bench at ss_cold and ff_hot_low (`make crossings` and `make crossing-model-ss_cold crossing-model-ff_hot_low`, sources of commit f924579, extracted core, other blocks schematic, run folders build/dev/cross_final and build/dev/cross80).
+The osc, tank and pn benches were run again at the four crossings with the nfet centre-tap capacitor of the note on the centre-tap capacitor, which is not in the product yet, and the model bench at ss_cold and ff_hot_low (`make crossings` and `make crossing-model-ss_cold crossing-model-ff_hot_low`, sources of commit f924579, extracted core, other blocks schematic, run folders build/dev/cross_final and build/dev/cross80).
 
 | Figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|
@@ -107,6 +107,6 @@ The osc, tank and pn benches were run again at the four crossings with the centr
 | C3 (tank bench, 100 MHz) | 80.0 pF | 81.0 pF | 79.3 pF | 82.8 pF |
 | phase noise at 1 MHz | -112.1 dBc/Hz | -113.9 dBc/Hz | -113.8 dBc/Hz | -115.3 dBc/Hz |
 
-The ratio now holds at every crossing, so `crossing_cm_ratio` is no longer listed. Every band, overlap, start-up and phase-noise row holds. The gain spread at ss_cold (0.229) and the band span at ff_passive_high (1.38 bank steps) stay listed as `crossing_vco_flat_top` and `crossing_lock_range`. The tracking range misses its budget at ss_passive_low (0.74), which `trk_range` covers.
+With the nfet the ratio holds at every crossing; `crossing_cm_ratio` stays listed while vco_source keeps the pfet. Every band, overlap, start-up and phase-noise row holds. The gain spread at ss_cold (0.229) and the band span at ff_passive_high (1.38 bank steps) stay listed as `crossing_vco_flat_top` and `crossing_lock_range`. The tracking range misses its budget at ss_passive_low (0.74), which `trk_range` covers.
 
 The model bench gave no row at either crossing. At ss_cold the band search did not settle within 4 codes, as before. At ff_hot_low the bench stopped after its noise estimate, because `model/wake.py` holds wake runs only at the three sign-off corners.

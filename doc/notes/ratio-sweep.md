@@ -2,7 +2,7 @@
 
 `make -j8 ratio-sweep` moves the common-mode ratio about the design by the coil's coupling alone. It sets k to 0.31, 0.36, 0.40, 0.44, 0.48 and 0.54 through `COIL_K`, a variant of the tank fixture that only this target sets, and shortens or lengthens each coil half so that L (1 + k) stays at 0.84 nH. The differential resonance and the coil's Q therefore stay, and only the common-mode resonance moves. Each point runs the tank bench at the corner's own temperature and the pn bench, at tt and ss_hot, and `python3 doc/plots.py --only ratio` draws `doc/ratio_phase_noise.png` from the run folder build/ratio. The ratio on the plot is that of the pn bench's lock band at TRK 64, averaged over both window ends.
 
-The run below was made on the sources of commit f924579 (extracted core, other blocks schematic, estimate from the impulse sensitivity function and `.noise`), at about 4000 s of CPU in all. It stays out of CI.
+The run below was made on the sources of commit f924579 (extracted core, other blocks schematic, estimate from the impulse sensitivity function and `.noise`), at about 4000 s of CPU in all. Its centre-tap capacitor is the 80 pF nfet of the note on the centre-tap capacitor, which is not in vco_source yet, so the sweep has not been run on the product's pfet. It stays out of CI.
 
 | k | tt ratio | tt total | tt tail | ss_hot ratio | ss_hot total | ss_hot tail |
 |---|---|---|---|---|---|---|
