@@ -186,13 +186,14 @@ At 1 MHz from 4 GHz the free-running oscillator gives, by source (pn bench, extr
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Tail current source and bias | -119.9 | -117.1 | -118.6 |
-| Tank | -119.9 | -116.1 | -123.7 |
-| Cross-coupled pair | -123.1 | -119.7 | -126.0 |
-| Other | -140.0 | -137.1 | -142.7 |
-| Total | -116.0 | -112.6 | -116.8 |
+| Tail current source, centre-tap capacitor and bias | -119.6 | -116.5 | -123.2 |
+| Coil | -120.5 | -115.6 | -125.7 |
+| Cross-coupled pair | -123.6 | -118.3 | -128.3 |
+| Bank switches, inverters and plate resistors | -139.4 | -134.1 | -146.9 |
+| Varactors, well bias and the rest of the fixture | -137.9 | -133.6 | -141.9 |
+| Total | -116.1 | -111.8 | -120.4 |
 
-These figures come from the pn bench in the sign-off run named above (dBc/Hz), and `doc/results_table.py` writes the table from that run's logs. `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
+These figures come from the pn bench in the clean-clone sign-off run of commit 70386a5 (dBc/Hz), written by `doc/results_table.py` from that run's pn logs. They equal the pn rows of the run named above, because the oscillator is unchanged. `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
 
 ### What the common-mode resonance is worth
 
