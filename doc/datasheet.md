@@ -123,7 +123,7 @@ The power row's 27.5 mW at tt (loop bench, check run) is the analog blocks' alon
 
 ## Performance
 
-Figures are from the `signoff run` of commit 9126d98 by `.ci/run` on a clean clone (2026-12-23): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
+Figures are from the `signoff run` of commit 9126d98 by `.ci/run` on a clean clone (2026-12-23): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. Each resonance is the frequency at which the tank's susceptance crosses zero on the AC bench, with the pair biased at its operating point. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
