@@ -34,7 +34,7 @@ vctl vctrl 0 {vctrl}
 
 * core and coil, the tail as an ideal current into the centre tap
 xcoil tp tn ct coil
-xcore tp tn vctrl vtrk b0 b1 b2 b3 en vdd 0 vco_core
+xcore tp tn vctrl vtrk b0 b1 b2 b3 en 0 vdd 0 vco_core
 itail vdd ct dc {TAIL_CURRENT:g}
 cct ct vdd {TAP_CAPACITANCE:g}
 .nodeset v(tp)=0.7 v(tn)=0.7 v(ct)=0.7

@@ -154,7 +154,7 @@ SETTLED_CYCLES = 96
 TANK_SIDE = re.compile(r"\.(?:vm|vtg|vtf|f|g)([pn])\d*$")
 # nets of the core and the source that charge through resistors or followers, by their cell's instance
 SLOW_NETS = {
-    "vco_core": ("xcore", re.compile(r"(vwell|vdiv|vmp|vmn|vgate|vtf|vtg|vfoot|vjunc|pref|fp|fn|gp|gn)\w*")),
+    "vco_core": ("xcore", re.compile(r"(vwell|vbody|vdiv|vmp|vmn|vgate|vtf|vtg|vfoot|vjunc|pref|fp|fn|gp|gn)\w*")),
     "vco_source": ("xsource", re.compile(r"(gate|middle|line\d+)")),
     # the dividers' bias and common-mode levels settle over tens of ns too, and set DIV's delay
     "cml_div2_4g": ("xdiv4", re.compile(r"\w+")),

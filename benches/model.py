@@ -576,7 +576,7 @@ def early_oscillator_noise(folder, vdd, point):
     return oscillator_noise(folder, vdd, code, vctrl)
 
 
-def tuned_oscillator_noise(folder, vdd, code, vctrl, early=None):
+def tuned_oscillator_noise(folder, vdd, code, vctrl, early=None, gain=None):
     """The early estimate where its point matches the tuned lock point, else a run at the tuned point."""
     if early is not None:
         point = early["point"]
@@ -587,14 +587,14 @@ def tuned_oscillator_noise(folder, vdd, code, vctrl, early=None):
             return {**result, "code": point[0], "vctrl": point[1]}
         spice.log(f"model: the tuned lock point, code {code} at {vctrl:.4f} V, is not the table's, code "
                   f"{point[0]} at {point[1]:.4f} V; oscillator noise again at the tuned point")
-        return {**oscillator_noise(folder, vdd, code, vctrl, "pn_tuned"), "code": code, "vctrl": vctrl}
-    return {**oscillator_noise(folder, vdd, code, vctrl), "code": code, "vctrl": vctrl}
+        return {**oscillator_noise(folder, vdd, code, vctrl, "pn_tuned", gain), "code": code, "vctrl": vctrl}
+    return {**oscillator_noise(folder, vdd, code, vctrl, gain=gain), "code": code, "vctrl": vctrl}
 
 
-def oscillator_noise(folder, vdd, code, vctrl, name="pn"):
+def oscillator_noise(folder, vdd, code, vctrl, name="pn", gain=None):
     spice.log("model: oscillator noise from the pn bench")
     detail = {}
-    result = pn_bench().oscillator_noise(folder / name, vdd, code, vctrl, detail)
+    result = pn_bench().oscillator_noise(folder / name, vdd, code, vctrl, detail, gain)
 
     # drop the tail group, because the bias source carries the tail's noise through the pushing
     sources = detail.get("sources")
@@ -731,7 +731,7 @@ vicp2 icp2 0 {{vdd}}
 {bias_block("bl", "ibcp", "ibdac")}
 
 * core on VCTRL, its tank held at the centre tap's level
-xcore tp tn vctrl vtrk b0 b1 b2 b3 en vdd 0 vco_core
+xcore tp tn vctrl vtrk b0 b1 b2 b3 en 0 vdd 0 vco_core
 {tracking()}vtp tp 0 {CENTRE_TAP_LEVEL}
 vtn tn 0 {CENTRE_TAP_LEVEL}
 
@@ -829,21 +829,21 @@ def measure_blocks(folder, vdd, corner):
         early = {"point": point, "future": background.submit(early_oscillator_noise, folder, vdd, point)}
         background.shutdown(wait=False)
 
-    def noise(code, vctrl):
+    def noise(code, vctrl, gain):
         # noise, drift, tracking and the gain taps need only the lock point
         return spice.parallel([
             lambda: push(folder, vdd, code, vctrl),
             lambda: drift_and_tracking(folder, vdd, code),
             lambda: pump_noise(folder, vdd),
             lambda: bias_noise(folder, vdd, code, vctrl),
-            lambda: tuned_oscillator_noise(folder, vdd, code, vctrl, early),
+            lambda: tuned_oscillator_noise(folder, vdd, code, vctrl, early, gain),
             lambda: gain_tap_settling(folder, vdd, code)])
 
     def oscillator():
         osc = tuning(folder, vdd, corner)
         code, vctrl = osc["code"], osc["vctrl"]
         filtered, noisy = spice.parallel([lambda: filter_values(folder, vdd, code, vctrl),
-                                          lambda: noise(code, vctrl)])
+                                          lambda: noise(code, vctrl, osc["gain"])])
         return osc, filtered, noisy
 
     # the four groups of block runs are independent, so they go side by side

@@ -88,7 +88,7 @@ vam_dac vctrl vctrl_dac 0
 vam_dacz vcz vcz_dac 0
 vam_vco vctrl vctrl_vco 0
 xdac dac0 dac1 dac2 dac3 dac_en dac_drive vcz_dac vctrl_dac cmp ibn_dac vdd 0 dac
-xcore tp tn vctrl_vco vtrk vdd 0 0 vdd vdd vdd 0 vco_core
+xcore tp tn vctrl_vco vtrk vdd 0 0 vdd vdd 0 vdd 0 vco_core
 
 * tracking input at mid-code, behind the tracking DAC's filter
 vtrk vtrkset 0 {vdd*64.5/128}

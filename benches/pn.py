@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import isf  # noqa: E402
 import spice  # noqa: E402
+import tuning  # noqa: E402
 from osc_measure import cell_devices, oscillation_frequency, pair_devices, tuning_point  # noqa: E402
 from tank import fixture, kicked_transient  # noqa: E402
 
@@ -72,7 +73,7 @@ CORE = "xcore"
 # The core's devices are grouped by their nets, because an extracted core renames them: the pair
 # by its cross-coupled nets, the bank's switches, inverters and plate resistors by the bank's own nets.
 BANK_NET = re.compile(r"(gp|gn|fp|fn|bb)[0-3](__\w+)?")
-SOURCES = ("pair", "tail", "coil", "bank", "other")
+SOURCES = ("pair", "tail", "coil", "bank", "other", "tuning")
 PASSIVE = ("coil", "bank", "other")
 
 # The filter's last section belongs to the loop filter, whose noise the loop model counts.
@@ -274,10 +275,15 @@ def group(device, core=None):
 
 def lock_point(corner, vdd, folder):
     """Bank code and VCTRL for 4 GHz, from the band tables or, at another corner, from a short search."""
+    return lock_point_and_gain(corner, vdd, folder)[:2]
+
+
+def lock_point_and_gain(corner, vdd, folder):
+    """Bank code, VCTRL and oscillator gain for 4 GHz, from the band tables or from a short search."""
     if corner in BANDS:
         table = BANDS[corner]
-        vctrl, _ = tuning_point(np.array(table["curve_vctrl"]), np.array(table["curve_hz"]), TARGET)
-        return table["centre_code"], float(vctrl)
+        vctrl, gain = tuning_point(np.array(table["curve_vctrl"]), np.array(table["curve_hz"]), TARGET)
+        return table["centre_code"], float(vctrl), float(gain)
     import osc
     spice.log(f"pn: no band table for {corner}, searching the bank at 0.85 V")
     low, high = 0, 15
@@ -299,8 +305,8 @@ def lock_point(corner, vdd, folder):
     ends = [r[0] for r in osc.transients([(code, v) for v in window], "search", vdd, folder)]
     control = np.array([window[0], 0.85, window[1]])
     tuned = np.array([ends[0], frequency[code], ends[1]])
-    vctrl, _ = tuning_point(control, tuned, TARGET)
-    return code, float(vctrl)
+    vctrl, gain = tuning_point(control, tuned, TARGET)
+    return code, float(vctrl), float(gain)
 
 
 def settle(folder, code, vctrl):
@@ -455,8 +461,11 @@ def source_terms(folder, count, h_tp, h_tn):
             {name: float(np.mean(values)) for name, values in differential.items()})
 
 
-def estimate(folder, vdd, code, vctrl):
-    """Phase-noise estimate at one bank code and VCTRL; every figure is an ISF and .noise estimate."""
+def estimate(folder, vdd, code, vctrl, gain):
+    """Phase-noise estimate at one bank code and VCTRL; every figure is an ISF and .noise estimate.
+
+    GAIN is the oscillator's large-signal gain at the lock point, in Hz/V.
+    """
     folder = Path(folder)
 
     # one settling run, then the reference and the kicked runs from its last state
@@ -508,6 +517,10 @@ def estimate(folder, vdd, code, vctrl):
     hn = isf.periodic(phase_tn, h_tn, points)
     terms, differential = source_terms(folder / "noise", POINTS, hp, hn)
 
+    # baseband noise on the varactor and bank nodes, which moves the tank's capacitance
+    tuned = tuning.estimate(folder / "tuning", code, vctrl, gain, EXCLUDED)
+    terms["tuning"] = tuning.terms(tuned["squared"], tuned["scale"], LOW)
+
     # sum the sources
     each, total = isf.total(terms, SOURCES, OFFSET, LOW)
     corner = isf.flicker_corner(terms, LOW)
@@ -516,7 +529,7 @@ def estimate(folder, vdd, code, vctrl):
     passive = sum(differential.get(s, 0.0) for s in PASSIVE)
     rp = 4 * isf.BOLTZMANN * temperature / passive
     quality = rp / (2 * np.pi * frequency * COIL)
-    white_all = sum(t[0] for t in terms.values())
+    white_all = sum(t[0] for name, t in terms.items() if name != "tuning")
     factor = white_all / sum(terms[s][0] for s in PASSIVE)
     check = isf.leeson(temperature, factor, late, rp, quality, frequency, OFFSET)
 
@@ -548,12 +561,20 @@ def estimate(folder, vdd, code, vctrl):
     }
 
 
-def oscillator_noise(folder, vdd, code, vctrl, detail=None):
+def oscillator_noise(folder, vdd, code, vctrl, detail=None, gain=None):
     """Phase noise at 1 MHz from 4 GHz (dBc/Hz) and flicker corner (Hz), both ISF and .noise estimates.
 
-    When DETAIL is a dict it receives every other figure of the estimate.
+    GAIN is the oscillator's gain at the lock point (Hz/V); without it the band table's is taken,
+    which needs CODE to be the table's lock band. When DETAIL is a dict it receives every other
+    figure of the estimate.
     """
-    result = estimate(folder, vdd, code, vctrl)
+    if gain is None:
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        table = BANDS.get(corner)
+        if table is None or table["centre_code"] != code:
+            raise spice.SimulationError(f"no oscillator gain for code {code} at {corner}")
+        _, gain = tuning_point(np.array(table["curve_vctrl"]), np.array(table["curve_hz"]), TARGET)
+    result = estimate(folder, vdd, code, vctrl, float(gain))
     if detail is not None:
         detail.update(result)
     return {"pn_1mhz": result["pn_1mhz"], "flicker_corner": result["flicker_corner"]}
@@ -565,9 +586,9 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = spice.workdir()
-    code, vctrl = lock_point(corner, vdd, folder)
+    code, vctrl, gain = lock_point_and_gain(corner, vdd, folder)
     detail = {}
-    noise = oscillator_noise(folder, vdd, code, vctrl, detail)
+    noise = oscillator_noise(folder, vdd, code, vctrl, detail, gain)
 
     # every figure below is an estimate from simulated sensitivities and .noise
     print(f"pn_1mhz_dbc = {noise['pn_1mhz']:.2f}")

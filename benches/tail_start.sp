@@ -12,7 +12,7 @@ vbyp byp 0 dc 0 pulse(0 {vdd} 24n 100p 100p 676n 200u)
 
 * oscillator at code 9 near 4 GHz
 xcoil tp tn ct coil
-xcore tp tn vcore vtrk b0 b1 b2 b3 en vdd 0 vco_core
+xcore tp tn vcore vtrk b0 b1 b2 b3 en byp vdd 0 vco_core
 
 * tracking input at mid-code, behind the tracking DAC's filter
 vtrk vtrkset 0 {vdd*64.5/128}

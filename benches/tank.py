@@ -65,7 +65,7 @@ ven en 0 {{vdd}}
 
 * oscillator
 xcoil tp tn ct coil{currents}
-xcore tp tn vcore vtrk b0 b1 b2 b3 en vdd 0 vco_core
+xcore tp tn vcore vtrk b0 b1 b2 b3 en {"en" if bypass else "0"} vdd 0 vco_core
 vctlprobe vctrl vcore 0
 {"vibp ibpsrc ibp 0" if probe else ""}
 xsource ctsource {"ibpsrc" if probe else "ibp"} en {"en" if bypass else "0"} vdd 0 vco_source

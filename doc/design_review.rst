@@ -396,7 +396,7 @@ A clean-clone sign-off run of commit a54a03e was read as at a design review, and
    * - T7
      - The core's layout script had grown to 1073 lines with a band planner and a route-clearance search.
      - Minor
-     - The script is 598 lines. Positions and routes are typed into its variable block, and the tap string and the reference share one serpentine. The GDS XOR against the former script's is empty on every layer, and the extracted netlist is the same byte for byte (note "A short layout script"). Nothing checks route clearances any more, so a change of a device size needs its positions worked out again.
+     - The script was cut to 598 lines (683 with the well filters drawn later). Positions and routes are typed into its variable block, and the tap string and the reference share one serpentine. The GDS XOR against the former script's is empty on every layer, and the extracted netlist is the same byte for byte (note "A short layout script"). Nothing checks route clearances any more, so a change of a device size needs its positions worked out again.
      - DRC, LVS and the extraction of ``signoff/vco_core.toml``, and both layout fault patches.
    * - T8
      - A ratio sweep in CI would break the CPU budget.
@@ -522,3 +522,63 @@ Three changes touched the plan: TRK_BYPASS closed through every wake into lock, 
      - The logic bench's case standby_during_wake.
 
 The reviewer also checked and found sound the wake's edge times (32, 384 and 388 ns, 44 cycles of bypass), div8's count from state 5 (DIV falls at count 3 and first rises at count 7, paired with the REF edge at 392 ns at every release moment), the one-signed wake offset (the long standby is the worst case), the hold restarted after a standby cut, the charge that the bypass injects when it opens (about 0.2 mV), and the product of pump current and count difference over the table (within 11%).
+
+Review of the well filters
+--------------------------
+
+The phase-noise estimate gained the baseband noise of the tuning nodes, and vco_core gained a filter on each varactor well with a pass gate closed by a new pin BYPASS (tied to DAC_DRIVE in pll_top) and smaller gate feeds (note "Baseband noise on the tuning nodes"). The changed plan was reviewed by a reviewer who had only the specification and the changed plan, working concrete cases with numbers. P1 records the fault itself, and codes W1 to W8 are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Code
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The pn bench could not see baseband noise moving the varactor bodies. The well bias network alone gave -103.9 dBc/Hz at ss_hot.
+     - Serious
+     - Tuning-node term in the pn bench, 4 Mohm well filters bypassed outside lock, gate feeds of 2 and 10 kohm.
+     - Row phase_noise at every corner, ``tests/test_tuning.py``.
+   * - W1
+     - If a grounded plate hung on a body, the body would fall through the 4 Mohm filter, and leakage of 1 nA would cost 4 mV.
+     - Note
+     - No grounded element is on a body: the bodies feed only varactor plates, and the bank's plates are biased from the bank bits. At bank codes 0 and 15 the bodies sit 0.066 to 0.075 mV below their wells at ss_hot and within 0.01 mV at ss and -40 C with BYPASS low, and on them with BYPASS high (operating points of the extracted core, development runs).
+     - The operating points named, not in CI.
+   * - W2
+     - At ss and -40 C a minimum regular nfet and pfet pass gate both stay off for wells of 0.8 to 1.1 V.
+     - Serious
+     - Confirmed by DC runs (300 kohm to 1.7 Mohm). The pass gates are nfet_01v8_lvt (W 1 um, L 0.15 um) and pfet_01v8_lvt (W 1 um, L 0.35 um), at most 17 kohm over 0.6 to 1.8 V at ss at -40 and 125 C.
+     - DC runs of the pass gate, not in CI. The osc bench's band table, read with BYPASS high.
+   * - W3
+     - Above the filter's corner the bodies float, so part of a VCTRL step couples onto them and the gain at the loop's crossover falls.
+     - Risk
+     - Measured at ss_hot on the extracted core: 101.3 MHz/V with 5.3 degrees of lag at 1.5 MHz against 116.0 at DC, where the core before the change gave 112.1 with 9.7 degrees. The model takes the static gain in both cases. Not changed.
+     - Rows bandwidth_calibrated_low and _high keep 2.08 MHz or more against 1.75 before this cut of about 10%; the model's agreement row against the transistor loop.
+   * - W4
+     - Benches that drive DAC_DRIVE high would estimate the noise of the core without its filters.
+     - Risk
+     - The pn bench's noise and tuning decks tie BYPASS low, as in lock, and its transients, the osc and tank benches and the search tie it high, as the search does. The loop bench drives DAC_DRIVE from the logic and starts the bodies from the settled means.
+     - The benches' decks.
+   * - W5
+     - The estimate could be wrong by push size, could count the bias and VTRK twice, and misses coupling onto floating bodies.
+     - Risk
+     - Each push is sized from the node's own impedance for 3 mV, and the moves agree with the linear impedance within 0.25%. The model counts no VTRK noise, and the bias block's share of the term is listed by device in the pn log. Coupling onto the bodies is not in the spur bench.
+     - ``tests/test_tuning.py`` and the pn bench's log.
+   * - W6
+     - The smaller gate feed xriso could load the tank.
+     - Note
+     - The gate node is a virtual ground for the differential mode, so xriso carries no differential current. Start-up gain and Q are read by the osc and tank benches.
+     - Rows startup_gain and the tank bench's q_loaded.
+   * - W7
+     - The gate nodes load VCTRL and add lag at the crossover that the model does not take.
+     - Risk
+     - Measured as in W3. The lag at 1.5 MHz fell from 9.7 to 5.3 degrees with the smaller xriso. Not in the model.
+     - Row phase_margin keeps 57.25 degrees or more against 55; the model's agreement row.
+   * - W8
+     - The pass gates leave charge on the bodies when BYPASS falls.
+     - Note
+     - About 1 fC on 1.3 pF, under 1 mV, or 0.3 MHz if every body moved alike. Not simulated.
+     - Not run.

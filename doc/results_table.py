@@ -25,7 +25,8 @@ PN_SOURCES = (("pn_tail_dbc", "Tail current source, centre-tap capacitor and bia
               ("pn_coil_dbc", "Coil"),
               ("pn_pair_dbc", "Cross-coupled pair"),
               ("pn_bank_dbc", "Bank switches, inverters and plate resistors"),
-              ("pn_other_dbc", "Varactors, well bias and the rest of the fixture"),
+              ("pn_other_dbc", "Varactors, well bias and the rest of the fixture, into the tank nodes"),
+              ("pn_tuning_dbc", "Baseband noise on the varactor and bank nodes"),
               ("pn_1mhz_dbc", "Total"))
 # Every analog bench holds vco_core, which is drawn and extracted; the other blocks are schematics.
 SOURCES = {"model": "model bench (model on the extracted core and schematic blocks)",

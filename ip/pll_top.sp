@@ -6,7 +6,7 @@
 
 * oscillator
 xcoil tp tn ct coil
-xcore tp tn VCTRL vtrk BANK0 BANK1 BANK2 BANK3 VCO_EN VDD VSS vco_core
+xcore tp tn VCTRL vtrk BANK0 BANK1 BANK2 BANK3 VCO_EN DAC_DRIVE VDD VSS vco_core
 xsource ct ibp_vco VCO_EN DAC_DRIVE VDD VSS vco_source
 xtrk TRK0 TRK1 TRK2 TRK3 TRK4 TRK5 TRK6 TRK_BYPASS vtrk VDD VSS trk_dac
 

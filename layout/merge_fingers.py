@@ -5,7 +5,13 @@ vco_core holds about 240 transistors where the schematic holds about 30, and a t
 oscillator runs 2.6 times slower. This joins the fingers that share their gate, body, model, length
 and finger width and whose two diffusions lie on the same pair of nets, into one card with the
 summed width, diffusion areas and perimeters and nf set to the count, as the schematic writes a
-multi-finger device. Every other card, the wiring capacitors among them, is copied unchanged.
+multi-finger device.
+
+The well filters' res_xhigh_po resistors are drawn folded, as pieces in series, and the 84 pieces
+made every transient of the oscillator about four times slower. Pieces of one model and width
+joined at a net that Magic named itself and that nothing else touches but wiring capacitors become
+one card of the summed length. Each joint's capacitors move to the nearer end of the chain, so
+the resistor keeps its capacitance as a pi section. Every other card is copied unchanged.
 
     python3 layout/merge_fingers.py build/extracted/vco_core.spice build/layout/vco_core_merged.spice
 """
@@ -14,6 +20,9 @@ import sys
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+SERIES = re.compile(r"sky130_fd_pr__res_xhigh_po_\w+")
+# nets that Magic names from their position, as against the drawn labels
+UNNAMED = re.compile(r"net_[\w]+")
 
 
 class MergeError(ValueError):
@@ -81,6 +90,81 @@ def merge(text):
     return "\n".join(lines) + "\n", fingers, devices
 
 
+def join_series(text):
+    """TEXT with chains of SERIES resistor pieces joined into one card each; returns (text, pieces, chains)."""
+    lines = text.splitlines()
+    resistors = {}
+    touches = {}
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith((".", "*")):
+            continue
+        kind = words[0][0].lower()
+        if kind == "x" and len(words) > 4 and SERIES.fullmatch(words[4]):
+            values = parameters(words[5:], line)
+            if "l" not in values:
+                raise MergeError(f"a resistor without l: {line}")
+            resistors[number] = (words[1], words[2], words[3], words[4], values)
+            nets = words[1:3]
+        elif kind == "c":
+            continue
+        else:
+            nets = [w for w in words[1:] if "=" not in w][:-1] if kind == "x" else words[1:3]
+        for net in nets:
+            touches.setdefault(net, []).append(number)
+
+    # a joint is an unnamed net on exactly two pieces of one model, width and body, and on nothing else
+    def shape(number):
+        _, _, body, model, values = resistors[number]
+        return body, model, values.get("w")
+
+    joints = {net for net, cards in touches.items() if UNNAMED.fullmatch(net) and len(cards) == 2
+              and all(c in resistors for c in cards) and shape(cards[0]) == shape(cards[1])}
+    moved, drop, chains, pieces = {}, set(), [], 0
+    for number in resistors:
+        ends = [n for n in resistors[number][:2] if n not in joints]
+        if number in drop or len(ends) != 1:
+            continue
+
+        # walk from the outer end through every joint
+        chain, nets, net = [], [ends[0]], ends[0]
+        current = number if net in resistors[number][:2] else None
+        while current is not None:
+            chain.append(current)
+            a, b = resistors[current][:2]
+            net = b if net == a else a
+            nets.append(net)
+            current = next((c for c in touches[net] if c != current), None) if net in joints else None
+        drop.update(chain)
+        length = sum(resistors[c][4]["l"] for c in chain)
+        for index, joint in enumerate(nets[1:-1], start=1):
+            moved[joint] = nets[0] if index <= (len(nets) - 1) / 2 else nets[-1]
+        _, _, body, model, values = resistors[chain[0]]
+        width = f" w={values['w']:.6g}" if "w" in values else ""
+        chains.append(f"Xseries{len(chains)} {nets[0]} {nets[-1]} {body} {model} l={length:.6g}{width}")
+        pieces += len(chain)
+
+    stranded = [n for n in resistors if n not in drop and any(net in joints for net in resistors[n][:2])]
+    if stranded:
+        raise MergeError(f"a ring of resistor pieces: {lines[stranded[0]]}")
+    if chains and sum(1 for line in lines if line.lower().startswith(".subckt")) != 1:
+        raise MergeError("resistor pieces to join in a netlist of more than one subcircuit")
+    out = []
+    for number, line in enumerate(lines):
+        if number in drop:
+            continue
+        words = line.split()
+        if words and words[0][0].lower() == "c" and any(w in moved for w in words[1:3]):
+            first, second = (moved.get(w, w) for w in words[1:3])
+            if first == second:
+                continue
+            line = " ".join([words[0], first, second] + words[3:])
+        if words and words[0].lower() == ".ends":
+            out += chains
+        out.append(line)
+    return "\n".join(out) + "\n", pieces, len(chains)
+
+
 def device_card(index, key, members):
     model, gate, body, _, length, width = key
     drain, source, _ = members[0]
@@ -109,13 +193,15 @@ def main():
         sys.exit(f"no extracted netlist {source}")
     try:
         text, fingers, devices = merge(source.read_text())
+        text, pieces, chains = join_series(text)
     except MergeError as error:
         sys.exit(f"merge_fingers: {error}")
     if fingers == 0:
         sys.exit(f"merge_fingers: {source} holds no transistor")
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
-    print(f"merge_fingers: {fingers} fingers into {devices} devices, written to {target}")
+    print(f"merge_fingers: {fingers} fingers into {devices} devices and {pieces} resistor pieces into "
+          f"{chains} resistors, written to {target}")
 
 
 if __name__ == "__main__":

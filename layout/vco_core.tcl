@@ -13,8 +13,8 @@ proc vars {pairs} {foreach {name value} $pairs {uplevel #0 [list set $name $valu
 vars {
     gate_l 0.15 pair_finger_w 4 pair_fingers 40 fixed_side 2 bank_bits 4 unit_side {float 2.3 ground 2.96}
     ground_switch_w 10.2 series_switch_w 3.8 plate_resistor_l 20 inverter_pfet_w 1 inverter_nfet_w 0.5
-    varactor_finger_w 0.5 varactor_l 0.35 well_resistor_l 33 feed_resistor_l 50 hold_side 5 well_cap_side 10
-    isolation_l 5.5 string_units 12 string_l 7.5 reference_pieces 12 piece_l 25.0 enable_switch_w 4
+    varactor_finger_w 0.5 varactor_l 0.35 well_resistor_l 33 feed_resistor_l 10 hold_side 5 well_cap_side 10
+    isolation_l 2 string_units 12 string_l 7.5 reference_pieces 12 piece_l 25.0 enable_switch_w 4
     mirror {8 1 4} replica {4 0.35 8} junction {4 0.35 8} wells {1 3 5 7 9 10}
 }
 
@@ -42,26 +42,26 @@ vars {series_gates {3 {-3.5 2.2} 2 {-1.16 1.16} 1 {-0.68 2.0} 0 {-0.42 4.4}} ser
 
 # Varactor bands below the bank, tracking then main
 # A section: coupling cap side, centre and row top; route x, and the layer on which the route leaves the plate;
-# fingers of a part, parts on consecutive rows, the first row, and the well.
+# fingers of a part, parts on consecutive rows, the first row, and the body line.
 # Above a band's last cap row a route leaves on metal2 down to the band's turn, because metal3 there would meet a lower plate.
 # Every route keeps 2.5 um off the centre line, where its varactor's gate bar ends, and 0.75 um from the other routes.
 # A section's key names its devices: tf1 gives xctfp1, xvtfp1 and xctfn1, xvtfn1, a part of two or more takes _0, _1.
 set tracking_band {turn -112.39 array -147.235}
 set tracking_sections {
-    tf1 {6.13 3.865 -70.0 2.865 m2 14 1 -113.99 vwell3}
-    tg1 {11.11 15.535 -70.0 12.535 m2 46 1 -117.99 vwell3}
-    tf2 {6.95 4.275 -83.71 6.275 m2 18 1 -121.99 vwell5}
-    tg2 {11.58 16.59 -83.71 13.59 m2 25 2 -125.99 vwell5}
-    tf3 {7.68 4.64 -97.89 4.64 m3 22 1 -133.99 vwell9}
-    tg3 {12.9 17.98 -97.89 17.98 m3 31 2 -137.99 vwell9}
+    tf1 {6.13 3.865 -70.0 2.865 m2 14 1 -113.99 vbody3}
+    tg1 {11.11 15.535 -70.0 12.535 m2 46 1 -117.99 vbody3}
+    tf2 {6.95 4.275 -83.71 6.275 m2 18 1 -121.99 vbody5}
+    tg2 {11.58 16.59 -83.71 13.59 m2 25 2 -125.99 vbody5}
+    tf3 {7.68 4.64 -97.89 4.64 m3 22 1 -133.99 vbody9}
+    tg3 {12.9 17.98 -97.89 17.98 m3 31 2 -137.99 vbody9}
 }
 set main_band {turn -189.395 array -215.825}
 set main_sections {
-    m1 {10.36 5.98 -160.935 2.98 m2 40 1 -190.995 vwell1}
-    m2 {8.67 18.545 -160.935 15.545 m2 28 1 -194.995 vwell3}
-    m3 {8.67 30.265 -160.935 27.265 m2 28 1 -198.995 vwell5}
-    m4 {9.26 5.43 -173.895 5.43 m3 32 1 -202.995 vwell7}
-    m5 {13.9 20.06 -173.895 20.06 m3 36 2 -206.995 vwell10}
+    m1 {10.36 5.98 -160.935 2.98 m2 40 1 -190.995 vbody1}
+    m2 {8.67 18.545 -160.935 15.545 m2 28 1 -194.995 vbody3}
+    m3 {8.67 30.265 -160.935 27.265 m2 28 1 -198.995 vbody5}
+    m4 {9.26 5.43 -173.895 5.43 m3 32 1 -202.995 vbody7}
+    m5 {13.9 20.06 -173.895 20.06 m3 36 2 -206.995 vbody10}
 }
 vars {row_pitch 4.0 riser {40.3 42.0} riser_bottom -173.845 array_centre 21.5 array_pitch 0.83}
 
@@ -71,17 +71,25 @@ vars {gate_x {tf -0.35 tg 0.35 m 0} gate_tops {vtf -113.405 vtrk -117.405 vctrl 
 # One well cap a side on each row: left and right well and the row top
 vars {well_caps {1 7 -220.31 3 9 -232.91 5 10 -245.51} well_cap_x 6.6}
 
-# Well lines run down the edges on metal3 from the top of the tracking array, and the supply comes down on metal4 at the right edge
+# Body lines run down the edges on metal3 from the top of the tracking array to the well filters, and the supply comes down
+# on metal4 at the right edge
 # The supply keeps 1.5 um from the TN metal5 riser, because nearer it couples TN to VDD more than TP.
 # It lands on the VDD line 1.05 um inside the first spine and carries on down to the pin.
-set spine_x {vwell1 39.95 vwell3 40.65 vwell5 41.35 vwell7 42.05 vwell9 42.75 vwell10 43.45}
+set spine_x {vbody1 39.95 vbody3 40.65 vbody5 41.35 vbody7 42.05 vbody9 42.75 vbody10 43.45}
 vars {spine_top -145.16 supply_x {43.5 44.4} supply 43.1 landing 38.9}
 
 # Bias block: the reference, devices above and below a channel of lines, and the tap string
-vars {reference_y -272.92 upper_y -285.33 channel_top -289.33 lower_y -303.73 string_y -308.19 cell_bottom -315.85 channel_pitch 0.7}
+vars {reference_y -272.92 upper_y -285.33 channel_top -289.33 lower_y -303.73 string_y -308.19 cell_bottom -384.4 channel_pitch 0.7}
 set upper_places {xrref -33.5 xmref -24.4 xmsrc1 -16.3 xmsrc3 -8.2 xmsrc5 4.9 xmsrc7 13.0 xmsrc9 21.1 xmsrc10 29.2 xdivsw 36.5}
 set lower_places {xrdiv -32.0 xrep1 -21.7 xrep3 -13.6 xrep5 -5.5 xrep7 2.6 xrep9 10.7 xrep10 18.8 xdiode 26.9}
 set lines {VSS VDD pref vwell1 vwell3 vwell5 vwell7 vwell9 vwell10 vfoot vjunc vdiv1 vdiv3 vdiv5 vdiv7 vdiv9 vdiv10}
+
+# Well filters below the tap string: a channel of body and well lines, a row of pass gates and a row of resistors
+# Each 700 um filter resistor is 14 pieces of 50 um in series. The wells come down from the channel above on metal3 at well_drops.
+vars {filter_l 50.0 filter_pieces 14 pass_w 1 pass_pfet_l 0.35 filter_top -316.6 filter_row -326.5 filter_y -356.1 bypass_x -41.7 bypass_pin -324.5}
+set filter_columns {1 -33.4 3 -20.2 5 -7.0 7 6.2 9 19.4 10 32.6}
+set well_drops {1 30.4 3 31.95 5 32.7 7 34.75 9 35.5 10 36.25}
+set filter_lines {vbody1 vbody3 vbody5 vbody7 vbody9 vbody10 vwell1 vwell3 vwell5 vwell7 vwell9 vwell10}
 
 # Paint a rectangle given in um, and one given by its centre and half sides
 proc grid {v} {return [expr {round($v * 200.0)}]}
@@ -335,7 +343,7 @@ proc bank_bit {side net bit places} {
 }
 
 # Place a 10 um well hold cap at 6.6 um, lift its top plate on metal4 over its own bottom plate contact to a pad at 39.05 um,
-# join the pad to the well spine on metal2, and ground the bottom plate at the edge rail
+# join the pad to the body spine on metal2, and ground the bottom plate at the edge rail
 proc well_cap {side name top well} {
     set y [expr {$top - $::well_cap_side / 2.0}]
     set spine [dict get $::spine_x $well]
@@ -420,6 +428,7 @@ proc tank_half {side net} {
 # Run a metal3 drop from a device pad to its line
 proc line_y {net} {expr {$::channel_top - [lsearch $::lines $net] * $::channel_pitch}}
 proc to_line {x y net} {jump $x $y [line_y $net]}
+proc filter_line {net} {expr {$::filter_top - [lsearch $::filter_lines $net] * $::channel_pitch}}
 
 # Strap a pfet with the source on its ring
 # Sources rise on metal2 to a bar above the ring, drains join on metal3, and the gate leaves from the lower gate bar.
@@ -473,6 +482,44 @@ proc serpentine {name x y l n first taps end ends} {
     to_line [expr {$x - $half + 0.09}] $y VSS
 }
 
+# Draw one well filter: the folded resistor, its ends up to the well and body lines, and the pass gates across it
+# The nfet is on the well side and the pfet on the body side, their gates on the rails below and above the row.
+proc well_filter {k x} {
+    global filter_l filter_pieces filter_row filter_y pass_w pass_pfet_l gate_l
+    set half [expr {($filter_pieces - 1) / 2.0 * 0.83}]
+    set head [expr {$filter_y + $filter_l / 2.0 + 1.0}]
+    place [device sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l $filter_l nx $filter_pieces viagb 100] xrf$k $x $filter_y
+    for {set i 0} {$i < $filter_pieces - 1} {incr i} {
+        set x1 [expr {$x - $half + $i * 0.83}]
+        set jumper [expr {$filter_y + ($i % 2 ? 1 : -1) * ($filter_l / 2.0 + 1.9)}]
+        rect m1 [expr {$x1 - 0.125}] [expr {$jumper - 0.16}] [expr {$x1 + 0.955}] [expr {$jumper + 0.16}]
+    }
+    foreach end [list [expr {$x - $half}] [expr {$x + $half}]] net [list vwell$k vbody$k] {
+        v1 $end $head {0.03 0.06}
+        jump $end $head [filter_line $net]
+        dot via2 $end $filter_row
+    }
+
+    # Place the pass gates, run their sides out on metal2 and their gates to the rails
+    set n [expr {$x - 2.0}]
+    set p [expr {$x + 2.0}]
+    set stripe [expr {$pass_pfet_l / 2.0 + 0.145}]
+    place [device sky130_fd_pr__nfet_01v8_lvt w $pass_w l $gate_l nf 1 viagb 100] xbn$k $n $filter_row
+    place [device sky130_fd_pr__pfet_01v8_lvt w $pass_w l $pass_pfet_l nf 1 viagt 100] xbp$k $p $filter_row
+    foreach d {-1 1} {v1 [expr {$n + $d * 0.22}] $filter_row {0 0.03}; v1 [expr {$p + $d * $stripe}] $filter_row {0 0.03}}
+    foreach {x1 x2} [list [expr {$x - $half}] [expr {$n - 0.09}] [expr {$n + 0.09}] [expr {$x - 1.2}] \
+            [expr {$x + 1.2}] [expr {$p - $stripe + 0.13}] [expr {$p + $stripe - 0.13}] [expr {$x + $half}]] {
+        rect m2 $x1 [expr {$filter_row - 0.16}] $x2 [expr {$filter_row + 0.16}]
+    }
+    jump [expr {$x - 1.4}] $filter_row [filter_line vbody$k]
+    jump [expr {$x + 1.4}] $filter_row [filter_line vwell$k]
+    via via1 [expr {$n - 0.13}] [expr {$filter_row - 0.905}] [expr {$n + 0.13}] [expr {$filter_row - 0.645}] {0.03 0}
+    via via1 [expr {$p - 0.13}] [expr {$filter_row + 0.69}] [expr {$p + 0.13}] [expr {$filter_row + 0.95}] {0.03 0}
+    # Widen the unused gate contacts, which alone are below the metal1 minimum area
+    rect m1 [expr {$n - 0.17}] [expr {$filter_row + 0.66}] [expr {$n + 0.17}] [expr {$filter_row + 0.92}]
+    rect m1 [expr {$p - 0.17}] [expr {$filter_row - 0.95}] [expr {$p + 0.17}] [expr {$filter_row - 0.69}]
+}
+
 load vco_core -silent
 
 # Lay the bit and supply tracks, and draw both tank halves
@@ -492,15 +539,16 @@ shapes 1 0 0 {m1 -5.45 -60.0 -5.15 -33.84 {via1 {0.03 0.06}} -5.43 -60.13 -5.17 
 # Offset the inverter cells, because the generator moves a device with one gate contact inside its cell.
 set inverter_pfet [device sky130_fd_pr__pfet_01v8 w $inverter_pfet_w l $gate_l nf 1 topc 0 viagt 100]
 set inverter_nfet [device sky130_fd_pr__nfet_01v8 w $inverter_nfet_w l $gate_l nf 1 botc 0 viagb 100]
+set inverter_shapes {
+    m1 -0.145 -57.3 0.145 -55.2 m1 -0.5 -56.4 0 -56.08 m2 0.07 -58.06 0.37 -53.92 m2 0.07 -56.0 0.8 -55.6
+    m1 -0.335 -53.8 -0.105 -53.3 m1 -0.335 -58.6 -0.105 -58.15 {via1 {0 0.03}} 0.09 -54.65 0.35 -53.95
+    {via1 {0 0.03}} 0.09 -58.03 0.35 -57.77 via1 -0.63 -56.37 -0.37 -56.11 via2 -0.64 -56.38 -0.36 -56.1 via2 0.36 -55.94 0.64 -55.66
+}
 for {set bit 0} {$bit < $bank_bits} {incr bit} {
     set x [expr {(($bank_bits - 1) / 2.0 - $bit) * $inverter_pitch}]
     place $inverter_pfet xinvp$bit $x -54.48
     place $inverter_nfet xinvn$bit $x -57.745
-    shapes 1 $x 0 {
-        m1 -0.145 -57.3 0.145 -55.2 m1 -0.5 -56.4 0 -56.08 m2 0.07 -58.06 0.37 -53.92 m2 0.07 -56.0 0.8 -55.6
-        m1 -0.335 -53.8 -0.105 -53.3 m1 -0.335 -58.6 -0.105 -58.15 {via1 {0 0.03}} 0.09 -54.65 0.35 -53.95
-        {via1 {0 0.03}} 0.09 -58.03 0.35 -57.77 via1 -0.63 -56.37 -0.37 -56.11 via2 -0.64 -56.38 -0.36 -56.1 via2 0.36 -55.94 0.64 -55.66
-    }
+    shapes 1 $x 0 $inverter_shapes
     drop [expr {$x - 0.5}] -56.3 B$bit
 }
 shapes 1 0 0 {
@@ -513,29 +561,37 @@ drop 5.1 -53.35 VDD
 jump -0.35 [dict get $gate_tops vtf] $feed_y
 route 0.35 [dict get $gate_tops vtrk] $hold_y
 
-# Place the floating gate feed, its heads at 26 um either side and VTRK's to the left, bring VTRK in on metal4 from the left edge
+# Place the floating gate feed, its heads either side and VTRK's to the left, bring VTRK in on metal4 from the left edge
 # and join it to the grounded gates
+set head [expr {$feed_resistor_l / 2.0 + 1.0}]
 place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $feed_resistor_l viagl 100] xrtf 0 $feed_y 90
-shapes 1 0 $feed_y {
-    {via1 {0.06 0.03}} -26.13 -0.13 -25.87 0.13 {via1 {0.06 0.03}} 25.87 -0.13 26.13 0.13 m2 -0.55 -0.2 26.2 0.2
-    m1 -44.33 0.625 -27.0 0.855 {via1 {0.03 0.03}} -44.33 0.61 -44.07 0.87
-}
-edge_pin -26.0 $feed_y 0.25 0.25
-jump -26.0 $feed_y $feed_join
-shapes 1 0 $feed_join {m2 -26.2 -0.2 0.55 0.2 via2 0.21 -0.14 0.49 0.14}
+foreach x [list -$head $head] {v1 $x $feed_y {0.06 0.03}}
+shapes 1 0 $feed_y [list m2 -0.55 -0.2 [expr {$head + 0.2}] 0.2 m1 -44.33 0.625 [expr {-$head - 1.0}] 0.855 {via1 {0.03 0.03}} -44.33 0.61 -44.07 0.87]
+edge_pin -$head $feed_y 0.25 0.25
+jump -$head $feed_y $feed_join
+shapes 1 0 $feed_join [list m2 [expr {-$head - 0.2}] -0.2 0.55 0.2 via2 0.21 -0.14 0.49 0.14]
 
 # Place the VTRK hold cap beside the grounded gate line, its bottom plate contact at 8.41 um run to the edge rail, and the well hold caps
 cap 1 xctg $hold_side [expr {2.0 + $hold_side / 2.0}] $hold_y
 shapes 1 0 $hold_y {m4 0.1 -0.8 2.6 0.8 via3 0.19 -0.16 0.51 0.16 via2 8.27 -0.14 8.55 0.14 m2 8.41 -0.2 44.45 0.2}
-foreach {left right top} $well_caps {well_cap -1 xcwell$left $top vwell$left; well_cap 1 xcwell$right $top vwell$right}
+foreach {left right top} $well_caps {well_cap -1 xcwell$left $top vbody$left; well_cap 1 xcwell$right $top vbody$right}
 
-# Lay the lines, the well lines out to the spines and the ground line to the rails
+# Lay the lines and the ground line out to the rails
 foreach net $lines {
-    set reach [expr {[string match vwell* $net] ? 43.65 : ($net eq "VSS" ? $cell_half : 39.5)}]
+    set reach [expr {$net eq "VSS" ? $cell_half : 39.5}]
     rect m2 -$reach [expr {[line_y $net] - 0.2}] $reach [expr {[line_y $net] + 0.2}]
 }
-foreach {well x} $spine_x {
-    foreach side {-1 1} {route [expr {$side * $x}] $spine_top [line_y $well]; dot via2 [expr {$side * $x}] [line_y $well]}
+
+# Lay the filter lines, take each well down to its own and run the body spines past the channel to theirs
+foreach k $wells {
+    set body [filter_line vbody$k]
+    set well [filter_line vwell$k]
+    rect m2 -43.65 [expr {$body - 0.2}] 43.65 [expr {$body + 0.2}]
+    rect m2 -39.0 [expr {$well - 0.2}] 36.5 [expr {$well + 0.2}]
+    jump [dict get $well_drops $k] [line_y vwell$k] $well
+}
+foreach {body x} $spine_x {
+    foreach side {-1 1} {route [expr {$side * $x}] $spine_top [filter_line $body]; dot via2 [expr {$side * $x}] [filter_line $body]}
 }
 
 # Bring the supply down on metal4 from the VDD track to the VDD line, and on down to the pin on metal3
@@ -581,11 +637,40 @@ foreach k $wells {dict set taps $k vdiv$k}
 serpentine xrdiv [dict get $lower_places xrdiv] $string_y $string_l $string_units 1 $taps -1 {vjunc -1.5 VDD 0}
 serpentine xrref [dict get $upper_places xrref] $reference_y $piece_l $reference_pieces -1 {} 1 {pref 0 vfoot 0}
 
+# Draw the well filters, the resistors under a row of pass gates between the gate rails
+# Both resistor ends sit at the top, so each end and each pass gate side drops straight to its line.
+foreach {k x} $filter_columns {well_filter $k $x}
+
+# Lay the gate rails and the supply bars along the row, and the ground bar under the resistor rings
+set y $filter_row
+shapes 1 0 $y [list m2 -40.4 -1.05 [expr {[lindex $filter_columns end] - 1.8}] -0.75 m2 -41.4 0.75 [expr {[lindex $filter_columns end] + 2.2}] 1.05 \
+    m1 -42.6 1.215 39.1 1.445 m1 -39.9 -1.4 44.36 -1.17 {via1 {0.03 0.03}} 44.07 -1.415 44.33 -1.155]
+v1 $landing [expr {$y + 1.33}] {0.03 0.06}
+dot via2 $landing [expr {$y + 1.33}]
+set ring [expr {$filter_y - $filter_l / 2.0 - 2.73}]
+shapes 1 0 $ring {m1 -44.36 -0.03 44.36 0.2 {via1 {0.03 0.03}} -44.33 -0.045 -44.07 0.215 {via1 {0.03 0.03}} 44.07 -0.045 44.33 0.215}
+
+# Place the bypass inverter at the left end of the row, BYPASS in from the left edge
+# The bit inverters' shapes are reused, moved by dy, and the inverter's supply bar is widened up to the row's.
+set dy [expr {$y + 54.365}]
+place $inverter_pfet xbypassp $bypass_x [expr {$dy - 54.48}]
+place $inverter_nfet xbypassn $bypass_x [expr {$dy - 57.745}]
+shapes 1 $bypass_x $dy $inverter_shapes
+shapes 1 $bypass_x $dy {m1 -0.765 -53.44 0.765 -53.15}
+shapes 1 0 $dy [list m1 -44.36 -58.74 [expr {$bypass_x + 0.77}] -58.51 {via1 {0.03 0.03}} -44.33 -58.755 -44.07 -58.495]
+route [expr {$bypass_x + 0.5}] [expr {$dy - 55.8}] [expr {$y + 0.9}]
+dot via2 [expr {$bypass_x + 0.5}] [expr {$y + 0.9}]
+route [expr {$bypass_x - 0.5}] [expr {$dy - 56.24}] $bypass_pin
+edge_pin [expr {$bypass_x - 0.5}] $bypass_pin
+rect m3 [expr {$bypass_x - 0.7}] [expr {$bypass_pin - 0.2}] [expr {$bypass_x + 1.7}] [expr {$bypass_pin + 0.2}]
+route [expr {$bypass_x + 1.5}] $bypass_pin [expr {$y - 0.9}]
+dot via2 [expr {$bypass_x + 1.5}] [expr {$y - 0.9}]
+
 # Label the ports
 set fixed_x [expr {$fixed_inner + $fixed_side / 2.0}]
 pin TP m5 [expr {-$fixed_x - 2.0}] 9.5 [expr {-$fixed_x + 2.0}] 10.5
 pin TN m5 [expr {$fixed_x - 2.0}] 9.5 [expr {$fixed_x + 2.0}] 10.5
-foreach {name y} [list VTRK $feed_y VCTRL $vctrl_y EN $enable_y] {pin $name m4 -$cell_half [expr {$y - 0.3}] [expr {0.5 - $cell_half}] [expr {$y + 0.3}]}
+foreach {name y} [list VTRK $feed_y VCTRL $vctrl_y EN $enable_y BYPASS $bypass_pin] {pin $name m4 -$cell_half [expr {$y - 0.3}] [expr {0.5 - $cell_half}] [expr {$y + 0.3}]}
 foreach bit {0 1 2 3} {pin B$bit m2 -$cell_half [expr {[dict get $tracks B$bit] - 0.2}] -43.6 [expr {[dict get $tracks B$bit] + 0.2}]}
 pin VDD m3 [expr {$landing - 0.2}] $cell_bottom [expr {$landing + 0.2}] [expr {$cell_bottom + 0.5}]
 pin VSS m2 -$cell_half $cell_bottom [expr {0.5 - $cell_half}] [expr {$cell_bottom + 0.5}]

@@ -60,3 +60,41 @@ def test_garbled_input_fails():
         mf.merge(".subckt c A B\nX0 A B A A sky130_fd_pr__nfet_01v8 w=5 l=0.15\n")
     with pytest.raises(mf.MergeError):
         mf.merge("+ l=0.15\n")
+
+
+FOLDED = """* extracted
+.subckt core VWELL VBODY VSS
+X0 VWELL net_1_0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+X1 net_2_0 net_1_0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+X2 net_2_0 net_3_0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+X3 net_3_0 VBODY VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+X4 VBODY net_9_0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+X5 net_9_0 tap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X6 VWELL vdiv VSS sky130_fd_pr__res_high_po_0p35 l=20
+Cw0 net_1_0 VSS 1e-15
+Cw1 net_3_0 VSS 2e-15
+Cw2 net_1_0 net_2_0 3e-15
+Cw3 net_2_0 VBODY 4e-15
+.ends
+"""
+
+
+def test_folded_resistor_pieces_join_into_one_card():
+    print("merge: four pieces of a folded resistor become one card, their joints' capacitors move to the ends")
+    text, pieces, chains = mf.join_series(FOLDED)
+    cards = [line for line in text.splitlines() if line.startswith("Xseries")]
+    assert (pieces, chains) == (4, 1)
+    assert cards == ["Xseries0 VWELL VBODY VSS sky130_fd_pr__res_xhigh_po_0p35 l=200"]
+    lines = text.splitlines()
+    assert "Cw0 VWELL VSS 1e-15" in lines and "Cw1 VBODY VSS 2e-15" in lines
+    # a capacitor between two joints that move to one end lies inside the resistor and goes
+    assert not any(line.startswith("Cw2") for line in lines)
+    assert "Cw3 VWELL VBODY 4e-15" in lines
+
+
+def test_pieces_on_a_named_or_shared_net_stay_apart():
+    print("merge: a piece whose far net also feeds a transistor, and a plain resistor, are kept")
+    text, _, _ = mf.join_series(FOLDED)
+    lines = text.splitlines()
+    assert any(line.startswith("X4 VBODY net_9_0") for line in lines)
+    assert any(line.startswith("X6 VWELL vdiv") for line in lines)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
 import results_table  # noqa: E402
 
 FIGURES = {"pn_tail_dbc": -120.0, "pn_coil_dbc": -121.0, "pn_pair_dbc": -123.0, "pn_bank_dbc": -135.0,
-           "pn_other_dbc": -140.0, "pn_1mhz_dbc": -116.04}
+           "pn_other_dbc": -140.0, "pn_tuning_dbc": -125.0, "pn_1mhz_dbc": -116.04}
 
 
 def write_logs(spec, skip=None):

@@ -92,7 +92,7 @@ TRK_BYPASS closes with the enables on the fourth REF rising edge after STANDBY f
 
 ## Enables by state
 
-DAC_DRIVE is separate from DAC_EN, so the string can feed the comparator in lock while the tap switch stays open and the pump alone steers VCTRL. DAC_DRIVE also closes the bypass of the oscillator's tail-bias filter, so the tail current settles within 250 ns at wake and the filter (a 4 Mohm line into the tail's gate) is active only in lock, where it removes the reference current's noise.
+DAC_DRIVE is separate from DAC_EN, so the string can feed the comparator in lock while the tap switch stays open and the pump alone steers VCTRL. DAC_DRIVE also closes the bypass of the oscillator's tail-bias filter and of its six well filters, so the tail current settles within 250 ns at wake, the varactor bodies follow their wells through every start, search and wake, and the filters (a 4 Mohm line into the tail's gate, and 4 Mohm from each well to its varactor bodies) are active only in lock, where they remove the reference current's and the well bias network's noise.
 
 | State | BIAS_EN | VCO_EN | DIV_RSTN | PFD_RSTN | CP_EN | CP_HIZ | DAC_EN | DAC_DRIVE |
 |---|---|---|---|---|---|---|---|---|
@@ -182,7 +182,7 @@ Every figure above names its bench. The oscillator core is simulated from its ex
 
 ## Phase noise by source
 
-At 1 MHz from 4 GHz the free-running oscillator gives, by source (pn bench, extracted core, estimate):
+At 1 MHz from 4 GHz the free-running oscillator gives, by source (pn bench, extracted core, estimate). The first five groups are each device's noise injected into the tank nodes through the impulse sensitivity function. The last is the baseband noise on every node that sets a tuning capacitance (varactor bodies and gates, VTRK and the bank's plates), each weighted by its frequency sensitivity with every other node held, summed by `.noise` as one output so that correlated sources add, with the bias network's filters in their lock state (note "Baseband noise on the tuning nodes").
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -203,7 +203,7 @@ The plot comes from `make ratio-sweep` on the sources of commit f924579 (pn and 
 
 ## Layout
 
-The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators at positions typed into the script and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, and the varactor sections, the bias string and the isolation resistor in the bottom rows. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 326.6 um (29,030 um2, signoff's figure `vco_core.area_um2` in the sign-off run of b511039 named above, and the bounding box of its GDS); an earlier text gave 88.9 by 115.1 um, the cell before the tracking varactor and trk_dac's rows were drawn.
+The oscillator core `vco_core` is the one drawn block. `layout/vco_core.tcl` places the kit's device generators at positions typed into the script and wires them in Magic: the cross-coupled pair as a cross quad of four 40-finger halves at the top, the fixed capacitors beside it, the 4-bit bank below with each bit's units in columns over their own switches and bias resistors, the TN half a mirror image of the TP half, the varactor sections, the bias string and the isolation resistor in the rows below, and the six well filters (folded res_xhigh_po resistors under a row of pass gates) at the bottom. TP and TN reach pins on the top edge, where the coil, which stays a pi model outside the cell, connects. The cell is 88.9 by 395.1 um (35,124 um2, signoff's figure `vco_core.area_um2` from `signoff run signoff/vco_core.toml --only drc,lvs,pex` on the drawn well filters, note "Well filters in the core layout"); before the well filters it was 88.9 by 326.6 um.
 
 Magic's capacitance-only extraction gives 2468 fF of wiring capacitance in all (`vco_core.wiring_fF`, extracted, in the sign-off run of b511039 named above). Of the core as redrawn for the flat varactor, each tank node carries 129 fF to VSS, 60 fF to the other tank node and 47 fF to the bank's plate nets, and the varactor plate nets behind the coupling MIMs add 218 to 242 fF a side to their gates, wells and VSS (comparison deck of the note on the extracted capacitance, tt); the core before that redraw carried 219 fF a tank node. That moved the bands about 10% down against the schematic, so the fixed capacitors shrank from 14.63 to 9.5 um a side and the drawing was reworked to cut the coupling (notes "Bands of the extracted core" and "Tank wiring capacitance"). `signoff/vco_core.toml` checks the core alone: Magic's full DRC rules and the kit's KLayout deck, LVS against `ip/vco_core.sp`, the extraction, the row `core_cm_ratio` (bench `core`, the core and the coil alone) and a layout fault. Every bench of `signoff/midrune.toml` that holds the core simulates its extracted netlist with the fingers joined. The estimated wire loads in `pll_top.sp` are the runs from the core to the divider and the buffer, which stay until those blocks are drawn.
 

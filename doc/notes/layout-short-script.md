@@ -1,6 +1,6 @@
 # A short layout script
 
-`layout/vco_core.tcl` is now 598 lines, down from 1073. It draws the same cell: the XOR of the new GDS against the one from the former script is empty on every layer, and the extracted netlist is the same byte for byte.
+The rewrite took `layout/vco_core.tcl` from 1073 lines to 598 (the well filters added later are in note "Well filters in the core layout"). The rewritten script drew the same cell: the XOR of the new GDS against the one from the former script is empty on every layer, and the extracted netlist is the same byte for byte.
 
 ## What changed
 
