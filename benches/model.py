@@ -549,7 +549,9 @@ def bias_noise(folder, vdd, code, vctrl):
 
 # The oscillator-noise estimate starts at the band table's lock point beside the tuning runs, and
 # is kept where the tuned lock point has the same code and lies within this of the table's VCTRL.
-NOISE_POINT_TOLERANCE = 5e-3
+# Estimates 5.5 and 9.5 mV apart in one band differed by 0.05 and 0.00 dB (tt and ss_hot, clean-clone
+# run of 3c4e632), and each rerun costs about 1000 s of CPU in the model, fault and loop benches.
+NOISE_POINT_TOLERANCE = 12e-3
 
 
 def pn_bench():

@@ -215,3 +215,11 @@ The whole `.ci/run` of commit 9126d98 on a clean clone with an empty HOME took 2
 | logic and its two faults | 427 | 434 |
 
 Only the loop bench's decks changed. The model, spur and pn benches, whose decks are the same, took 0.61 to 0.63 times their CPU of the run of b511039, so most of the drop from 268.0 to 210.5 core-minutes is the machine and not the work: the loop bench's own cut is about 580 s. On the busier host of the run of 387f38b the same work would measure about 265 core-minutes. The next cut analysed and not made is the model bench's copy of the pn bench's oscillator-noise estimate, which it also runs under the filter fault: with half the kicks its three transients would last 40 ns instead of 72, about 880 s of CPU over the six estimates, at a cost in the estimate's precision that has not been measured.
+
+## The well filters
+
+The clean-clone run of commit 3c4e632, which added the well filters and the tuning-node term of the phase-noise estimate, was over the budget. Its sign-off step of the PLL took 5286 s of wall time against 1460 s in the run of 9126d98, and the run was stopped during its fault checks at about 110 minutes, so it gives no CPU total. Three things added to it:
+
+- Every transient of the oscillator fixture runs about 1.4 times slower. A 4 ns cut of the pn bench's settling deck at ss_hot took 8.4 s of CPU on the core before the filters and 12.0 s on the redrawn core, run side by side. The twelve pass gates and the inverter add 14 transistors to the 59 of the core, and the six res_xhigh_po resistors, whose model has voltage-dependent end resistances, took 10.0 s of the 12.0 when they were replaced by plain resistors.
+- The tuning-node term adds 30 to 65 s of CPU to each oscillator-noise estimate.
+- The model bench's early noise estimate at the band table's lock point was kept only within 5 mV of the tuned lock point, which lay 5.5 mV away at tt and 9.5 mV away at ss_hot, so the estimate ran again there, in the model bench, under the filter fault and in the loop bench. The two estimates differed by 0.05 and 0.00 dB, so the tolerance is now 12 mV.
