@@ -155,28 +155,30 @@ xcwell10 vbody10 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ holds the bodies ag
 xdivsw vfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ opens the string in standby
 
 * well filters
-* In lock each well reaches its varactor bodies through 4 Mohm, which with the bodies' own
-* capacitance takes the bias network's noise at 1 MHz down by about 30 dB. BYPASS shorts the
+* In lock each well reaches its varactor bodies through about 0.78 Mohm, which with the bodies' own
+* capacitance (a corner near 150 kHz) takes the bias network's noise at 1 MHz down by about 16 dB.
+* It is res_high_po: res_xhigh_po would give 4 Mohm in the same column, but its model's end
+* resistance is a sum of exponentials that cost every transient of the oscillator 11% more work. BYPASS shorts the
 * resistors through every start, search and wake, so the bodies follow the wells as quickly as before.
 * The well capacitors sit on the bodies, where the swing arrives through the plate resistors.
 xbypassp bypassb BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter
 xbypassn bypassb BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverter
-xrf1 vwell1 vbody1 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=700  $ 4 Mohm
+xrf1 vwell1 vbody1 VSS sky130_fd_pr__res_high_po w=0.35 l=700  $ about 0.78 Mohm, as long as the drawn column allows
 xbn1 vwell1 BYPASS vbody1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, with xbp under 17 kohm for wells of 0.6 to 1.9 V at every corner
 xbp1 vwell1 bypassb vbody1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, because regular devices both stay off for wells of 0.8 to 1.1 V at ss and -40 C
-xrf3 vwell3 vbody3 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=700  $ 4 Mohm
+xrf3 vwell3 vbody3 VSS sky130_fd_pr__res_high_po w=0.35 l=700  $ about 0.78 Mohm, as long as the drawn column allows
 xbn3 vwell3 BYPASS vbody3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, with xbp under 17 kohm for wells of 0.6 to 1.9 V at every corner
 xbp3 vwell3 bypassb vbody3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, because regular devices both stay off for wells of 0.8 to 1.1 V at ss and -40 C
-xrf5 vwell5 vbody5 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=700  $ 4 Mohm
+xrf5 vwell5 vbody5 VSS sky130_fd_pr__res_high_po w=0.35 l=700  $ about 0.78 Mohm, as long as the drawn column allows
 xbn5 vwell5 BYPASS vbody5 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, with xbp under 17 kohm for wells of 0.6 to 1.9 V at every corner
 xbp5 vwell5 bypassb vbody5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, because regular devices both stay off for wells of 0.8 to 1.1 V at ss and -40 C
-xrf7 vwell7 vbody7 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=700  $ 4 Mohm
+xrf7 vwell7 vbody7 VSS sky130_fd_pr__res_high_po w=0.35 l=700  $ about 0.78 Mohm, as long as the drawn column allows
 xbn7 vwell7 BYPASS vbody7 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, with xbp under 17 kohm for wells of 0.6 to 1.9 V at every corner
 xbp7 vwell7 bypassb vbody7 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, because regular devices both stay off for wells of 0.8 to 1.1 V at ss and -40 C
-xrf9 vwell9 vbody9 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=700  $ 4 Mohm
+xrf9 vwell9 vbody9 VSS sky130_fd_pr__res_high_po w=0.35 l=700  $ about 0.78 Mohm, as long as the drawn column allows
 xbn9 vwell9 BYPASS vbody9 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, with xbp under 17 kohm for wells of 0.6 to 1.9 V at every corner
 xbp9 vwell9 bypassb vbody9 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, because regular devices both stay off for wells of 0.8 to 1.1 V at ss and -40 C
-xrf10 vwell10 vbody10 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=700  $ 4 Mohm
+xrf10 vwell10 vbody10 VSS sky130_fd_pr__res_high_po w=0.35 l=700  $ about 0.78 Mohm, as long as the drawn column allows
 xbn10 vwell10 BYPASS vbody10 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, with xbp under 17 kohm for wells of 0.6 to 1.9 V at every corner
 xbp10 vwell10 bypassb vbody10 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, because regular devices both stay off for wells of 0.8 to 1.1 V at ss and -40 C
 

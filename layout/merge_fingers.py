@@ -7,11 +7,14 @@ and finger width and whose two diffusions lie on the same pair of nets, into one
 summed width, diffusion areas and perimeters and nf set to the count, as the schematic writes a
 multi-finger device.
 
-The well filters' res_xhigh_po resistors are drawn folded, as pieces in series, and the 84 pieces
-made every transient of the oscillator about four times slower. Pieces of one model and width
-joined at a net that Magic named itself and that nothing else touches but wiring capacitors become
-one card of the summed length. Each joint's capacitors move to the nearer end of the chain, so
-the resistor keeps its capacitance as a pi section. Every other card is copied unchanged.
+The well filters' resistors are drawn folded, 14 pieces in series each, and the 84 pieces made
+every transient of the oscillator about four times slower. Pieces of one model and width joined at
+a net that Magic named itself and that nothing else touches but wiring capacitors become one card
+of the summed length, where every piece is at least MIN_PIECE_L long. Each joint's capacitors move
+to the nearer end of the chain, so the resistor keeps its capacitance as a pi section. The joined
+card has the contact resistance of one piece, so it loses the others' contacts: about 1% of the
+resistance with pieces of 50 um (the well filters), and 2% with pieces of 25 um, so the reference
+resistor's twelve 25 um pieces stay as drawn. Every other card is copied unchanged.
 
     python3 layout/merge_fingers.py build/extracted/vco_core.spice build/layout/vco_core_merged.spice
 """
@@ -20,7 +23,9 @@ import sys
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
-SERIES = re.compile(r"sky130_fd_pr__res_xhigh_po_\w+")
+SERIES = re.compile(r"sky130_fd_pr__res_x?high_po_\w+")
+# the shortest piece, in um, of a chain that is joined
+MIN_PIECE_L = 50
 # nets that Magic names from their position, as against the drawn labels
 UNNAMED = re.compile(r"net_[\w]+")
 
@@ -120,10 +125,10 @@ def join_series(text):
 
     joints = {net for net, cards in touches.items() if UNNAMED.fullmatch(net) and len(cards) == 2
               and all(c in resistors for c in cards) and shape(cards[0]) == shape(cards[1])}
-    moved, drop, chains, pieces = {}, set(), [], 0
+    moved, walked, drop, chains, pieces = {}, set(), set(), [], 0
     for number in resistors:
         ends = [n for n in resistors[number][:2] if n not in joints]
-        if number in drop or len(ends) != 1:
+        if number in walked or len(ends) != 1:
             continue
 
         # walk from the outer end through every joint
@@ -135,6 +140,9 @@ def join_series(text):
             net = b if net == a else a
             nets.append(net)
             current = next((c for c in touches[net] if c != current), None) if net in joints else None
+        walked.update(chain)
+        if min(resistors[c][4]["l"] for c in chain) < MIN_PIECE_L:
+            continue
         drop.update(chain)
         length = sum(resistors[c][4]["l"] for c in chain)
         for index, joint in enumerate(nets[1:-1], start=1):
@@ -144,7 +152,7 @@ def join_series(text):
         chains.append(f"Xseries{len(chains)} {nets[0]} {nets[-1]} {body} {model} l={length:.6g}{width}")
         pieces += len(chain)
 
-    stranded = [n for n in resistors if n not in drop and any(net in joints for net in resistors[n][:2])]
+    stranded = [n for n in resistors if n not in walked and any(net in joints for net in resistors[n][:2])]
     if stranded:
         raise MergeError(f"a ring of resistor pieces: {lines[stranded[0]]}")
     if chains and sum(1 for line in lines if line.lower().startswith(".subckt")) != 1:

@@ -488,7 +488,7 @@ proc well_filter {k x} {
     global filter_l filter_pieces filter_row filter_y pass_w pass_pfet_l gate_l
     set half [expr {($filter_pieces - 1) / 2.0 * 0.83}]
     set head [expr {$filter_y + $filter_l / 2.0 + 1.0}]
-    place [device sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l $filter_l nx $filter_pieces viagb 100] xrf$k $x $filter_y
+    place [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $filter_l nx $filter_pieces viagb 100] xrf$k $x $filter_y
     for {set i 0} {$i < $filter_pieces - 1} {incr i} {
         set x1 [expr {$x - $half + $i * 0.83}]
         set jumper [expr {$filter_y + ($i % 2 ? 1 : -1) * ($filter_l / 2.0 + 1.9)}]

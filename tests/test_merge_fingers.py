@@ -64,27 +64,36 @@ def test_garbled_input_fails():
 
 FOLDED = """* extracted
 .subckt core VWELL VBODY VSS
-X0 VWELL net_1_0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
-X1 net_2_0 net_1_0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
-X2 net_2_0 net_3_0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
-X3 net_3_0 VBODY VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
-X4 VBODY net_9_0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+X0 VWELL net_1_0 VSS sky130_fd_pr__res_high_po_0p35 l=50
+X1 net_2_0 net_1_0 VSS sky130_fd_pr__res_high_po_0p35 l=50
+X2 net_2_0 net_3_0 VSS sky130_fd_pr__res_high_po_0p35 l=50
+X3 net_3_0 net_4_0 VSS sky130_fd_pr__res_high_po_0p35 l=50
+X7 net_4_0 net_5_0 VSS sky130_fd_pr__res_high_po_0p35 l=50
+X8 net_5_0 net_6_0 VSS sky130_fd_pr__res_high_po_0p35 l=50
+X9 net_6_0 net_7_0 VSS sky130_fd_pr__res_high_po_0p35 l=50
+X10 net_7_0 VBODY VSS sky130_fd_pr__res_high_po_0p35 l=50
+X4 VBODY net_9_0 VSS sky130_fd_pr__res_high_po_0p35 l=50
 X5 net_9_0 tap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X6 VWELL vdiv VSS sky130_fd_pr__res_high_po_0p35 l=20
+X11 pref net_20_0 VSS sky130_fd_pr__res_high_po_0p35 l=25
+X12 net_20_0 net_21_0 VSS sky130_fd_pr__res_high_po_0p35 l=25
+X13 net_21_0 net_22_0 VSS sky130_fd_pr__res_high_po_0p35 l=25
+X14 net_22_0 vref1 VSS sky130_fd_pr__res_high_po_0p35 l=25
 Cw0 net_1_0 VSS 1e-15
-Cw1 net_3_0 VSS 2e-15
+Cw1 net_7_0 VSS 2e-15
 Cw2 net_1_0 net_2_0 3e-15
-Cw3 net_2_0 VBODY 4e-15
+Cw3 net_3_0 VBODY 4e-15
+Cw4 net_21_0 VSS 5e-15
 .ends
 """
 
 
 def test_folded_resistor_pieces_join_into_one_card():
-    print("merge: four pieces of a folded resistor become one card, their joints' capacitors move to the ends")
+    print("merge: eight pieces of a folded resistor become one card, their joints' capacitors move to the ends")
     text, pieces, chains = mf.join_series(FOLDED)
     cards = [line for line in text.splitlines() if line.startswith("Xseries")]
-    assert (pieces, chains) == (4, 1)
-    assert cards == ["Xseries0 VWELL VBODY VSS sky130_fd_pr__res_xhigh_po_0p35 l=200"]
+    assert (pieces, chains) == (8, 1)
+    assert cards == ["Xseries0 VWELL VBODY VSS sky130_fd_pr__res_high_po_0p35 l=400"]
     lines = text.splitlines()
     assert "Cw0 VWELL VSS 1e-15" in lines and "Cw1 VBODY VSS 2e-15" in lines
     # a capacitor between two joints that move to one end lies inside the resistor and goes
@@ -98,3 +107,14 @@ def test_pieces_on_a_named_or_shared_net_stay_apart():
     lines = text.splitlines()
     assert any(line.startswith("X4 VBODY net_9_0") for line in lines)
     assert any(line.startswith("X6 VWELL vdiv") for line in lines)
+
+
+def test_a_chain_of_short_pieces_stays_as_drawn():
+    print("merge: four pieces of 25 um in series, shorter than MIN_PIECE_L, keep their cards, contacts and joints")
+    assert mf.MIN_PIECE_L > 25
+    text, pieces, chains = mf.join_series(FOLDED)
+    lines = text.splitlines()
+    for card in ("X11 pref net_20_0", "X12 net_20_0 net_21_0", "X13 net_21_0 net_22_0", "X14 net_22_0 vref1"):
+        assert any(line.startswith(card) for line in lines)
+    assert "Cw4 net_21_0 VSS 5e-15" in lines
+    assert (pieces, chains) == (8, 1)

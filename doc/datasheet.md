@@ -92,7 +92,7 @@ TRK_BYPASS closes with the enables on the fourth REF rising edge after STANDBY f
 
 ## Enables by state
 
-DAC_DRIVE is separate from DAC_EN, so the string can feed the comparator in lock while the tap switch stays open and the pump alone steers VCTRL. DAC_DRIVE also closes the bypass of the oscillator's tail-bias filter and of its six well filters, so the tail current settles within 250 ns at wake, the varactor bodies follow their wells through every start, search and wake, and the filters (a 4 Mohm line into the tail's gate, and 4 Mohm from each well to its varactor bodies) are active only in lock, where they remove the reference current's and the well bias network's noise.
+DAC_DRIVE is separate from DAC_EN, so the string can feed the comparator in lock while the tap switch stays open and the pump alone steers VCTRL. DAC_DRIVE also closes the bypass of the oscillator's tail-bias filter and of its six well filters, so the tail current settles within 250 ns at wake, the varactor bodies follow their wells through every start, search and wake, and the filters (a 4 Mohm line into the tail's gate, and about 0.78 Mohm from each well to its varactor bodies) are active only in lock, where they remove the reference current's and the well bias network's noise.
 
 | State | BIAS_EN | VCO_EN | DIV_RSTN | PFD_RSTN | CP_EN | CP_HIZ | DAC_EN | DAC_DRIVE |
 |---|---|---|---|---|---|---|---|---|

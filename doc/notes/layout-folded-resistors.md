@@ -11,3 +11,5 @@ The kit's res_xhigh_po model has behavioural end resistances whose value depends
 ## Fix
 
 `layout/merge_fingers.py`, which already joins the fingers of the extracted transistors, now also joins pieces of res_xhigh_po of one width and body that meet at a net Magic named itself and that nothing else touches but wiring capacitors. Each joint's capacitors move to the nearer end of the chain, so the resistor keeps its capacitance as a pi section. A capacitor between two joints that move to the same end lies inside the resistor and is dropped, 20 fF of the 2755 fF in all. LVS and the extraction check are untouched, since they read the netlist that `signoff extract` writes. `tests/test_merge_fingers.py` covers a folded resistor and a piece that must stay apart.
+
+The filters are now res_high_po in the same pieces (note on the well filters' resistor), so the join takes res_high_po as well, but only chains whose pieces are all at least 50 um long: the joined card keeps one piece's contact resistance, which is about 1% of a filter and would be 2% of the reference resistor, whose twelve 25 um pieces stay as drawn.

@@ -1,6 +1,6 @@
 # Well filters in the core layout
 
-Each varactor well (vwell1, 3, 5, 7, 9 and 10) reaches its plate resistors and its well capacitor through a filter, the 4 Mohm resistor xrfN from vwellN to vbodyN. The pass gates xbnN and xbpN across it are closed by BYPASS through the inverter xbypassp and xbypassn. They are low-threshold devices, nfet_01v8_lvt with W = 1 um and L = 0.15 um and pfet_01v8_lvt with W = 1 um and L = 0.35 um, because at ss and -40 C regular devices both stay off for wells between 0.8 and 1.1 V. In `layout/vco_core.tcl` the metal3 spines at the cell edges, which collect the plate resistor ends and the well capacitors, now carry vbodyN. They pass over the bias channel without a via and end on a second channel of lines below the tap string, where the filters are drawn.
+Each varactor well (vwell1, 3, 5, 7, 9 and 10) reaches its plate resistors and its well capacitor through a filter, the resistor xrfN from vwellN to vbodyN (about 0.78 Mohm of res_high_po; it was 4 Mohm of res_xhigh_po in the same column until the note on the well filters' resistor). The pass gates xbnN and xbpN across it are closed by BYPASS through the inverter xbypassp and xbypassn. They are low-threshold devices, nfet_01v8_lvt with W = 1 um and L = 0.15 um and pfet_01v8_lvt with W = 1 um and L = 0.35 um, because at ss and -40 C regular devices both stay off for wells between 0.8 and 1.1 V. In `layout/vco_core.tcl` the metal3 spines at the cell edges, which collect the plate resistor ends and the well capacitors, now carry vbodyN. They pass over the bias channel without a via and end on a second channel of lines below the tap string, where the filters are drawn.
 
 ## Placement
 
@@ -12,7 +12,7 @@ Each varactor well (vwell1, 3, 5, 7, 9 and 10) reaches its plate resistors and i
 | xbn and xbp | A row at y = -326.5 um, 2 um either side of their column, between the BYPASS rail below and the bypassb rail above |
 | xbypassp, xbypassn | The left end of that row at x = -41.7 um, BYPASS in on metal4 from the left edge at y = -324.5 um |
 
-Each xrfN is drawn as 14 pieces of res_xhigh_po_0p35 with l = 50 um, joined in series by metal1 at alternate ends. netgen adds up series resistors of the same width, so the schematic keeps one device of l = 700 um and was not split.
+Each xrfN is drawn as 14 pieces of res_high_po_0p35 with l = 50 um, joined in series by metal1 at alternate ends. netgen adds up series resistors of the same width, so the schematic keeps one device of l = 700 um and was not split.
 
 The six resistors take about 3,500 um2 at the kit's 0.83 um piece pitch, while the free area above the mirrors is about 65 by 24 um. The filters are therefore placed in a block added below the tap string, and the cell grows from 88.9 by 326.6 um (29,030 um2) to 88.9 by 395.1 um (35,124 um2, signoff's `vco_core.area_um2`). The tank, the bank and the varactor parts did not move. The feed resistor xrtf is now 10 um long and the isolation resistor xriso 2 um, as in the schematic. The script is 683 lines.
 

@@ -30,11 +30,11 @@ At ss_hot the well bias network gave 8.6 of the 9.0 Hz/sqrt(Hz). By device: the 
 
 ## The mend
 
-Each well now reaches its varactor bodies through a 4 Mohm res_xhigh_po_0p35 resistor. The bodies' own capacitance, the plates through their resistors and the well capacitor now on the body node, makes a low-pass near 30 kHz. A pass gate across each resistor is closed while the new vco_core pin BYPASS is high. In pll_top it is tied to DAC_DRIVE, so the filters are bypassed through every start, search, gain count and wake, and active in lock. The pass gates are low-threshold devices, because at ss and -40 C a regular nfet and pfet both stay off for wells of 0.8 to 1.1 V (300 kohm to 1.7 Mohm, against 17 kohm at most for the low-threshold pair with W = 1 um, DC runs at ss at -40 and 125 C).
+Each well now reaches its varactor bodies through a filter resistor, first 4 Mohm of res_xhigh_po_0p35 and now about 0.78 Mohm of res_high_po drawn in the same column (note on the well filters' resistor). The bodies' own capacitance, the plates through their resistors and the well capacitor now on the body node, makes a low-pass near 30 kHz with 4 Mohm and near 150 kHz with 0.78 Mohm. A pass gate across each resistor is closed while the new vco_core pin BYPASS is high. In pll_top it is tied to DAC_DRIVE, so the filters are bypassed through every start, search, gain count and wake, and active in lock. The pass gates are low-threshold devices, because at ss and -40 C a regular nfet and pfet both stay off for wells of 0.8 to 1.1 V (300 kohm to 1.7 Mohm, against 17 kohm at most for the low-threshold pair with W = 1 um, DC runs at ss at -40 and 125 C).
 
 With the well network filtered, the gate feeds set the floor, because their thermal noise sits directly on the varactor gates. xriso fell from 5.5 to 2 kohm and xrtf from 50 to 10 kohm. Both stay far above their nodes' reactance at the 8 GHz common-mode resonance, and the ratio rows did not move.
 
-The same bench on the redrawn core (development run build/dev/wf3, `signoff sim signoff/midrune.toml osc pn` at the three corners, extracted core, other blocks schematic, estimate):
+The same bench on the redrawn core with the 4 Mohm resistors (development run build/dev/wf3, `signoff sim signoff/midrune.toml osc pn` at the three corners, extracted core, other blocks schematic, estimate):
 
 | Corner | Tuning nodes at 1 MHz | Tuning group | Total | Total before the change, without this group |
 |---|---|---|---|---|
