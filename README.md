@@ -32,21 +32,21 @@ In lock the logic's drift tracker keeps VCTRL between DAC taps 7 and 8 as the te
 
 ## Results
 
-The figures below come from the sign-off step of a run of `.ci/run` on commit 3c4e632 on a clean clone with an empty HOME (2026-12-24, on 8 cores). The run signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio`, over tracking codes 0, 64 and 127, gave 2.160, 2.143 and 2.175 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL's sign-off step gave 29 of its 30 rows (the stretch rows gate nothing). The one that failed is pending: `cm_ratio_high_temperature`, which the tank bench misses at -40 C at tt and ss_hot. That sign-off step took 5286 s of wall time, against 1460 s in the run of 9126d98, because the well filters made every transient of the oscillator fixture about 1.4 times slower and the model bench estimated the oscillator's noise twice at tt and ss_hot. The run was stopped during its fault checks, so it gives no CPU total, and it was over the budget of 60 minutes and about 240 core-minutes (note "Sign-off run time"). The lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined). The other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to the settled oscillator fixture with the extracted core, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck, started from the settled oscillator's slow nets with trk_dac as its static stand-in and trk_dac's supply current added. A spur row gives the worst of its ten mismatch samples at tt, and a row run at -40 and 125 C gives the worse end. The ratio rows read each resonance as the datasheet's Performance section describes, where the tank's susceptance crosses zero. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
+The figures below come from the sign-off step of a run of `.ci/run` on commit b4990d9 on a clean clone with an empty HOME (2026-12-24, on 8 cores). The run signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio`, over tracking codes 0, 64 and 127, gave 2.160, 2.143 and 2.175 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL's sign-off step gave 29 of its 30 rows (the stretch rows gate nothing). The one that failed is pending: `cm_ratio_high_temperature`, which the tank bench misses at -40 C at tt and ss_hot. That whole run took 5471 s of wall time and 568.2 core-minutes, with exit 0, over the budget of 60 minutes and about 240 core-minutes (note "Sign-off run time", `ci_time` in `signoff/pending`). The lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined). The other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to the settled oscillator fixture with the extracted core, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck, started from the settled oscillator's slow nets with trk_dac as its static stand-in and trk_dac's supply current added. A spur row gives the worst of its ten mismatch samples at tt, and a row run at -40 and 125 C gives the worse end. The ratio rows read each resonance as the datasheet's Performance section describes, where the tank's susceptance crosses zero. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
 | band_low | at most 3.9 GHz | 3.733 | 3.625 | 3.828 | osc, extracted core, other blocks schematic |
-| band_high | at least 4.1 GHz | 4.173 | 4.138 | 4.195 | osc, extracted core, other blocks schematic |
+| band_high | at least 4.1 GHz | 4.173 | 4.137 | 4.195 | osc, extracted core, other blocks schematic |
 | band_overlap | at least 0.333 | 0.5022 | 0.5108 | 0.4212 | osc, extracted core, other blocks schematic |
 | startup_gain | at least 2.5 | 4.338 | 2.67 | 6.084 | osc, extracted core, other blocks schematic |
 | cm_ratio_low | at least 1.8 | 2.088 | 2.074 | 2.094 | tank, extracted core, other blocks schematic |
 | cm_ratio_high | at most 2.2 | 2.168 | 2.148 | 2.173 | tank, extracted core, other blocks schematic |
 | cm_ratio_low_temperature | at least 1.8 | 2.072 | 2.074 | 2.079 | tank, extracted core, other blocks schematic |
 | cm_ratio_high_temperature | at most 2.2 | 2.21 | 2.334 | 2.173 | tank, extracted core, other blocks schematic |
-| phase_noise | at most -108 dBc/Hz | -115 | -111.2 | -119.3 | pn, extracted core, other blocks schematic |
-| jitter | at most 1.5 ps | 0.4049 | 0.6143 | 0.2547 | model bench (model on the extracted core and schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4049 | 0.6143 | 0.2547 | model bench (model on the extracted core and schematic blocks) |
+| phase_noise | at most -108 dBc/Hz | -111.9 | -109.8 | -115.7 | pn, extracted core, other blocks schematic |
+| jitter | at most 1.5 ps | 0.4546 | 0.6424 | 0.292 | model bench (model on the extracted core and schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4546 | 0.6424 | 0.292 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth | 1.75 to 3.25 MHz | 2.792 | 2.185 | 3.025 | model bench (model on the extracted core and schematic blocks) |
 | phase_margin | at least 55 deg | 58.35 | 58.25 | 57.25 | model bench (model on the extracted core and schematic blocks) |
 | relock | at most 2.0 us | 1.248 | 1.36 | 1.248 | model bench (model on the extracted core and schematic blocks) |
@@ -56,15 +56,15 @@ The figures below come from the sign-off step of a run of `.ci/run` on commit 3c
 | bandwidth_calibrated_high | at most 3.25 MHz | 2.792 | 2.474 | 3.025 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_low | at least 3 | 6 | 5 | 6 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_high | at most 12 | 9 | 10 | 9 | model bench (model on the extracted core and schematic blocks) |
-| track_step | at most 2 ps | 0.4015 | 0.5265 | 0.3776 | model bench (model on the extracted core and schematic blocks) |
-| ref_spur | at most -42 dBc | -103.8 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
-| out_swing | at least 600 mVpp | 990.7 | 982.6 | 928.6 | out, extracted core, other blocks schematic |
+| track_step | at most 2 ps | 0.4015 | 0.5267 | 0.3776 | model bench (model on the extracted core and schematic blocks) |
+| ref_spur | at most -42 dBc | -103.3 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
+| out_swing | at least 600 mVpp | 990.7 | 982.7 | 928.6 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 49.99 | 50 | 49.99 | out, extracted core, other blocks schematic |
 | standby_current (stretch) | at most 10 uA | 2.547 | 2.365 | 3.088 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 8.122 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 8.122 | 8.741 | 10.02 | loop bench, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 8.153 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 8.153 | 8.731 | 10.03 | loop bench, extracted core, other blocks schematic |
 | power | at most 36 mW | 27.52 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 6.087 | 5.926 | 3.524 | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 6.084 | 5.943 | 3.526 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |

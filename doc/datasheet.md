@@ -117,27 +117,27 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 | Hold slack, slow / fast | +0.46 / +0.09 ns |
 | Power, the flow's estimate at its default switching activity | 6.35 mW |
 
-These figures are from the flow bench in the sign-off run named under Performance (commit 3c4e632), with the drift tracker, the wake bypass and the hold at every bias entry in the logic. The flow's RC extraction is nominal only. The note on the flow's timing records the setup miss that the tracker first caused and its fix.
+These figures are from the flow bench in the sign-off run named under Performance (commit b4990d9), with the drift tracker, the wake bypass and the hold at every bias entry in the logic. The flow's RC extraction is nominal only. The note on the flow's timing records the setup miss that the tracker first caused and its fix.
 
 The power row's 27.5 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 6.35 mW from the flow, the IP draws about 33.9 mW against the 36 mW row. That sum is not a simulated figure.
 
 ## Performance
 
-Figures are from the `signoff run` of commit 3c4e632 by `.ci/run` on a clean clone (2026-12-24): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. Each resonance is the frequency at which the tank's susceptance crosses zero on the AC bench, with the pair biased at its operating point. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
+Figures are from the `signoff run` of commit b4990d9 by `.ci/run` on a clean clone (2026-12-24): the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. Each resonance is the frequency at which the tank's susceptance crosses zero on the AC bench, with the pair biased at its operating point. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
 | band_low | at most 3.9 GHz | 3.733 | 3.625 | 3.828 | osc, extracted core, other blocks schematic |
-| band_high | at least 4.1 GHz | 4.173 | 4.138 | 4.195 | osc, extracted core, other blocks schematic |
+| band_high | at least 4.1 GHz | 4.173 | 4.137 | 4.195 | osc, extracted core, other blocks schematic |
 | band_overlap | at least 0.333 | 0.5022 | 0.5108 | 0.4212 | osc, extracted core, other blocks schematic |
 | startup_gain | at least 2.5 | 4.338 | 2.67 | 6.084 | osc, extracted core, other blocks schematic |
 | cm_ratio_low | at least 1.8 | 2.088 | 2.074 | 2.094 | tank, extracted core, other blocks schematic |
 | cm_ratio_high | at most 2.2 | 2.168 | 2.148 | 2.173 | tank, extracted core, other blocks schematic |
 | cm_ratio_low_temperature | at least 1.8 | 2.072 | 2.074 | 2.079 | tank, extracted core, other blocks schematic |
 | cm_ratio_high_temperature | at most 2.2 | 2.21 | 2.334 | 2.173 | tank, extracted core, other blocks schematic |
-| phase_noise | at most -108 dBc/Hz | -115 | -111.2 | -119.3 | pn, extracted core, other blocks schematic |
-| jitter | at most 1.5 ps | 0.4049 | 0.6143 | 0.2547 | model bench (model on the extracted core and schematic blocks) |
-| jitter_stretch (stretch) | at most 1.2 ps | 0.4049 | 0.6143 | 0.2547 | model bench (model on the extracted core and schematic blocks) |
+| phase_noise | at most -108 dBc/Hz | -111.9 | -109.8 | -115.7 | pn, extracted core, other blocks schematic |
+| jitter | at most 1.5 ps | 0.4546 | 0.6424 | 0.292 | model bench (model on the extracted core and schematic blocks) |
+| jitter_stretch (stretch) | at most 1.2 ps | 0.4546 | 0.6424 | 0.292 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth | 1.75 to 3.25 MHz | 2.792 | 2.185 | 3.025 | model bench (model on the extracted core and schematic blocks) |
 | phase_margin | at least 55 deg | 58.35 | 58.25 | 57.25 | model bench (model on the extracted core and schematic blocks) |
 | relock | at most 2.0 us | 1.248 | 1.36 | 1.248 | model bench (model on the extracted core and schematic blocks) |
@@ -147,15 +147,15 @@ Figures are from the `signoff run` of commit 3c4e632 by `.ci/run` on a clean clo
 | bandwidth_calibrated_high | at most 3.25 MHz | 2.792 | 2.474 | 3.025 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_low | at least 3 | 6 | 5 | 6 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_high | at most 12 | 9 | 10 | 9 | model bench (model on the extracted core and schematic blocks) |
-| track_step | at most 2 ps | 0.4015 | 0.5265 | 0.3776 | model bench (model on the extracted core and schematic blocks) |
-| ref_spur | at most -42 dBc | -103.8 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
-| out_swing | at least 600 mVpp | 990.7 | 982.6 | 928.6 | out, extracted core, other blocks schematic |
+| track_step | at most 2 ps | 0.4015 | 0.5267 | 0.3776 | model bench (model on the extracted core and schematic blocks) |
+| ref_spur | at most -42 dBc | -103.3 (worst of 10) | - | - | spur, extracted core, other blocks schematic |
+| out_swing | at least 600 mVpp | 990.7 | 982.7 | 928.6 | out, extracted core, other blocks schematic |
 | out_duty | 45 to 55 % | 49.99 | 50 | 49.99 | out, extracted core, other blocks schematic |
 | standby_current (stretch) | at most 10 uA | 2.547 | 2.365 | 3.088 | standby, extracted core, other blocks schematic |
-| lock_typical | at most 50 ps | 8.122 | - | - | loop bench, extracted core, other blocks schematic |
-| lock_corners | at most 50 ps | 8.122 | 8.741 | 10.02 | loop bench, extracted core, other blocks schematic |
+| lock_typical | at most 50 ps | 8.153 | - | - | loop bench, extracted core, other blocks schematic |
+| lock_corners | at most 50 ps | 8.153 | 8.731 | 10.03 | loop bench, extracted core, other blocks schematic |
 | power | at most 36 mW | 27.52 | - | - | loop bench, extracted core, other blocks schematic |
-| model_agreement | at most 20 % | 6.087 | 5.926 | 3.524 | loop bench, extracted core, other blocks schematic |
+| model_agreement | at most 20 % | 6.084 | 5.943 | 3.526 | loop bench, extracted core, other blocks schematic |
 | logic_bench | at most 0 | 0 | - | - | logic bench (RTL) |
 | logic_reset | at most 0 | 0 | - | - | logic bench (RTL) |
 | flow_violations | at most 0 | 0 | - | - | flow bench (OpenROAD, routed, 5% derate) |
@@ -173,7 +173,7 @@ The rows of the specification are met in the sign-off run named above, except on
 - Crossed corners that the three sign-off corners do not cover, from the crossing runs listed in the note on the crossing-corner runs: the ratio at ss, -40 C, 1.71 V, the gain spread at the same crossing, a band span of 1.45 bank steps at ff, -40 C, 1.89 V with passives high, and the static phase offset at ss, -40 C, 1.71 V.
 - Budgets of the plan that are missed while the rows hold: the PFD reset pulse (124 to 221 ps against 150 to 200 ps), the oscillator gain spread and the start-up gain target of 3 (2.67 at ss_hot).
 - The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time. It starts from the settled oscillator's slow nets, and the model follows it within 4.04, 2.74 and 2.07 percent at tt, ss_hot and ff_cold.
-- The run named above was over the CI budget: its sign-off step alone took 5286 s of wall time, because the well filters made the oscillator's transients about 1.4 times slower and the model bench estimated the oscillator's noise twice at tt and ss_hot (note "Sign-off run time").
+- The run named above was over the CI budget of 60 minutes and about 240 core-minutes: it took 5471 s of wall time and 568.2 core-minutes (note "Sign-off run time").
 - The relock rows take the oscillator's move after a wake measured on the core before the well filters (`wake_well_filters` in `signoff/pending`).
 - The osc bench reads its band edges 6 to 16 ns after the start-up kick; the oscillator fixture run for 450 ns settles 6 to 22 MHz lower at the top band's end (band_high 4.114 GHz settled at ss_hot, still above 4.10; development runs of the fixture on the netlists of commit b511039, extracted core, other blocks schematic, note on the settling of the free-running oscillator; `osc_settled_bands`).
 
@@ -187,15 +187,15 @@ At 1 MHz from 4 GHz the free-running oscillator gives, by source (pn bench, extr
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Tail current source, centre-tap capacitor and bias | -119.3 | -116.4 | -123.0 |
+| Tail current source, centre-tap capacitor and bias | -119.4 | -116.4 | -122.9 |
 | Coil | -120.5 | -115.6 | -125.6 |
-| Cross-coupled pair | -123.7 | -118.4 | -129.8 |
-| Bank switches, inverters and plate resistors | -139.4 | -134.1 | -147.0 |
+| Cross-coupled pair | -123.9 | -118.4 | -130.6 |
+| Bank switches, inverters and plate resistors | -139.4 | -134.1 | -147.1 |
 | Varactors, well bias and the rest of the fixture, into the tank nodes | -137.6 | -133.4 | -141.7 |
-| Baseband noise on the varactor and bank nodes | -122.1 | -120.2 | -125.6 |
-| Total | -115.0 | -111.2 | -119.3 |
+| Baseband noise on the varactor and bank nodes | -114.0 | -114.0 | -117.5 |
+| Total | -111.9 | -109.8 | -115.7 |
 
-These figures come from the pn bench in the clean-clone sign-off run of commit 3c4e632 named above (dBc/Hz), written by `doc/results_table.py` from that run's pn logs. Before the well filters the last group alone was -105.7, -103.9 and -111.8 dBc/Hz (note "Baseband noise on the tuning nodes"). `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
+These figures come from the pn bench in the clean-clone sign-off run of commit b4990d9 named above (dBc/Hz), written by `doc/results_table.py` from that run's pn logs. Before the well filters the last group alone was -105.7, -103.9 and -111.8 dBc/Hz (note "Baseband noise on the tuning nodes"). With 4 Mohm filters, whose resistor model made the runs too slow, it was -122.1, -120.2 and -125.6 (clean-clone run of 3c4e632, note on the well filters' resistor). `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
 
 ### What the common-mode resonance is worth
 

@@ -223,3 +223,30 @@ The clean-clone run of commit 3c4e632, which added the well filters and the tuni
 - Every transient of the oscillator fixture runs about 1.4 times slower. A 4 ns cut of the pn bench's settling deck at ss_hot took 8.4 s of CPU on the core before the filters and 12.0 s on the redrawn core, run side by side. The twelve pass gates and the inverter add 14 transistors to the 59 of the core, and the six res_xhigh_po resistors, whose model has voltage-dependent end resistances, took 10.0 s of the 12.0 when they were replaced by plain resistors.
 - The tuning-node term adds 30 to 65 s of CPU to each oscillator-noise estimate.
 - The model bench's early noise estimate at the band table's lock point was kept only within 5 mV of the tuned lock point, which lay 5.5 mV away at tt and 9.5 mV away at ss_hot, so the estimate ran again there, in the model bench, under the filter fault and in the loop bench. The two estimates differed by 0.05 and 0.00 dB, so the tolerance is now 12 mV.
+
+## The well filters' resistor
+
+The clean-clone run of 02b9ed7 on the machine that checks each submission took 6358 s of wall time and 638.9 core-minutes and failed: the osc bench at ff_cold had not finished after its 30-minute time-out. The filters' res_xhigh_po resistors are now res_high_po (note on the well filters' resistor), which takes an oscillator transient's work from 1.262 to 1.115 times that of the core before the filters, counted in instructions. The osc bench now has a time-out of 20 minutes times signoff's patience of 3, in place of the default 10: its 80 short runs a corner take a slot only when the model and loop benches leave one, and in the run below it ended 29.3 minutes after it started, at tt.
+
+The whole `.ci/run` of commit b4990d9 on a clean clone with an empty HOME took 5471 s of wall time and 34094 s of CPU time, 568.2 core-minutes (user 33639 s, system 455 s), on this 8-core machine, with exit 0: SIGNOFF PASS for the core, and SIGNOFF OPEN for the PLL with 29 of 30 rows (only the pending cm_ratio_high_temperature failed) and 4 of 4 faults caught in 1323 s. Its sign-off step took 3925 s. That is still over the budget of 60 minutes and about 240 core-minutes (`ci_time` in `signoff/pending`).
+
+| Bench | 3c4e632, CPU s (sign-off step) | b4990d9, CPU s |
+|---|---|---|
+| loop | 12415 | 7870 |
+| model | 7018 | 5564 |
+| spur | 4603 | 3918 |
+| osc | 2756 | 3184 |
+| pn | 2876 | 3183 |
+| tank, at 27, -40 and 125 C | 1632 | 2016 |
+| flow | not summed | 1341 |
+| standby | 649 | 458 |
+| model under the filter fault | not reached | 4473 |
+| tank under the tracking-varactor fault | not reached | 535 |
+| logic and its two faults | not summed | 1022 |
+
+The loop and model benches fell, the loop's by a third and the model's because its noise estimate ran once a corner. The osc, pn and tank benches rose, though their decks now do less work than in the run of 3c4e632. One deck's CPU time on this machine depends on what runs beside it far more than on the deck: the tank bench's first deck at tt took 13.3 s of CPU alone and 49.4 s in this run, and the pn bench's settling deck at tt 142.3 s in a development run of the osc and pn benches at three corners (build/dev/hp) and 215.1 s here. The same benches, less the filters, took 228.4 core-minutes in the clean-clone run of 70386a5 on 2026-12-23; the work those filters now add is about 11.5% of an oscillator transient. So most of the rise from 228.4 to 568.2 is how fast this machine ran the same work on the two days, and no run of one day shows what another day's run will take.
+
+What would cut the work itself, analysed and not made:
+
+- The oscillator-noise estimate, about 1000 s of CPU a corner, runs nine times in a run: in the pn bench, in the model bench and in the model bench under the filter fault, at three corners each, with the same deck text but for its folders. Sharing one result between them would save about 6000 s.
+- The loop bench's settling run of 4 us with the stand-in took 916 s of CPU at tt, and its two fixture runs of the settled oscillator 840 s.

@@ -39,3 +39,5 @@ The filter's own thermal noise reaches the bodies as 1/sqrt(R) above its corner,
 | ss_hot | 2.81 Hz/sqrt(Hz) | -114.02 dBc/Hz | -109.78 dBc/Hz | -111.2 dBc/Hz |
 
 The row is at most -108 dBc/Hz, so the margin at ss_hot falls from 3.2 to 1.8 dB. At ss_hot the three largest terms are the filter resistors of wells 7, 1 and 3 themselves (1.70, 1.16 and 0.71 Hz/sqrt(Hz)). A longer resistor would buy part of it back: 1.56 Mohm, in pieces of 100 um and a cell about 50 um taller, would take the resistors' own terms down by 3 dB and the network's by 6 dB. That has not been drawn.
+
+The clean-clone `.ci/run` of commit b4990d9 (exit 0, 5471 s, 568.2 core-minutes; note "Sign-off run time") gave, from the pn bench on the extracted core with the other blocks as schematics: phase noise -111.9, -109.8 and -115.7 dBc/Hz at tt, ss_hot and ff_cold, of which the tuning group -114.0, -114.0 and -117.5; jitter 0.455, 0.642 and 0.292 ps (model bench). vco_core signed off with SIGNOFF PASS and the PLL's sign-off step met 29 of 30 rows, as before the change.
