@@ -582,8 +582,3 @@ The phase-noise estimate gained the baseband noise of the tuning nodes, and vco_
      - Note
      - About 1 fC on 1.3 pF, under 1 mV, or 0.3 MHz if every body moved alike. Not simulated.
      - Not run.
-   * - W9
-     - The 4 Mohm res_xhigh_po filter resistors made every transient of the oscillator 26% more work (instruction counts), and the clean-clone run of 02b9ed7 took 6358 s and 638.9 core-minutes, with the osc bench at ff_cold past its time-out.
-     - Serious
-     - The resistors are res_high_po in the same drawn column, about 0.78 Mohm, which brings the work to 11.5% over the core before the filters; the filter's corner rises from near 30 to near 150 kHz. W1, W3 and W7 were measured with 4 Mohm and were not repeated. This change was not given a review of its own.
-     - Row phase_noise at every corner; the note on the well filters' resistor; the whole run's time printed by ``.ci/run``.

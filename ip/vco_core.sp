@@ -158,7 +158,7 @@ xdivsw vfoot EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 
 * In lock each well reaches its varactor bodies through about 0.78 Mohm, which with the bodies' own
 * capacitance (a corner near 150 kHz) takes the bias network's noise at 1 MHz down by about 16 dB.
 * It is res_high_po: res_xhigh_po would give 4 Mohm in the same column, but its model's end
-* resistance is a sum of exponentials that cost every transient of the oscillator 11% more work. BYPASS shorts the
+* resistance is a sum of exponentials that costs every transient of the oscillator 13% more work. BYPASS shorts the
 * resistors through every start, search and wake, so the bodies follow the wells as quickly as before.
 * The well capacitors sit on the bodies, where the swing arrives through the plate resistors.
 xbypassp bypassb BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter

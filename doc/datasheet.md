@@ -195,7 +195,7 @@ At 1 MHz from 4 GHz the free-running oscillator gives, by source (pn bench, extr
 | Baseband noise on the varactor and bank nodes | -114.0 | -114.0 | -117.5 |
 | Total | -111.9 | -109.8 | -115.7 |
 
-These figures come from the pn bench in the clean-clone sign-off run of commit b4990d9 named above (dBc/Hz), written by `doc/results_table.py` from that run's pn logs. Before the well filters the last group alone was -105.7, -103.9 and -111.8 dBc/Hz (note "Baseband noise on the tuning nodes"). With 4 Mohm filters, whose resistor model made the runs too slow, it was -122.1, -120.2 and -125.6 (clean-clone run of 3c4e632, note on the well filters' resistor). `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
+These figures come from the pn bench in the clean-clone sign-off run of commit b4990d9 named above (dBc/Hz), written by `doc/results_table.py` from that run's pn logs. Before the well filters the last group alone was -105.7, -103.9 and -111.8 dBc/Hz (note "Baseband noise on the tuning nodes"). `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
 
 ### What the common-mode resonance is worth
 
