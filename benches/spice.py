@@ -14,6 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
+try:
+    from benches import share
+except ImportError:  # a bench started as a script has its own folder on the path
+    import share
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FATAL = re.compile(r"(?im)^.*(error|singular matrix|timestep too small|could not find|no such|aborted).*$")
 
@@ -42,8 +47,9 @@ SLOT_DIR = Path(os.environ.get("BENCH_SLOT_DIR", Path(tempfile.gettempdir()) / f
 def machine_slot():
     """Hold one of MACHINE_SLOTS lock files while a simulation runs; the lock goes with the process."""
     SLOT_DIR.mkdir(parents=True, exist_ok=True)
-    # benches that end the run look again sooner, so they take most freed slots
-    pause = 0.05 if NICE <= 0 else 0.2
+    # every bench looks as often: when the model and loop benches looked four times as often, the osc
+    # bench's short runs waited so long between slots that it passed its time-out
+    pause = 0.05
     while True:
         for index in range(MACHINE_SLOTS):
             handle = os.open(SLOT_DIR / f"slot{index}", os.O_CREAT | os.O_RDWR, 0o600)
@@ -127,6 +133,25 @@ def run(deck_text, name, folder=None, timeout=3600):
         scratch = folder / f".spiceinit.{threading.get_ident()}"
         scratch.write_text(content)
         os.replace(scratch, init)
+    if share.folder() is None or "d_cosim" in deck_text:
+        return _simulate(folder, deck, name, timeout)
+    key = share.Keyed(deck_text + content, folder).key
+    with share.claimed(key) as entry, share.watched(folder) as record:
+        found = share.fetch(entry, folder)
+        if found is not None:
+            text, source = found
+            log(f"cpu: {name} in {folder.name}, 0.0 s CPU, 0.0 s wall, the same run as in {source}")
+            (folder / f"{name}.log").write_text(text)
+            return text
+        before = share.snapshot(folder)
+        text = _simulate(folder, deck, name, timeout)
+        if record["alone"]:
+            share.store(entry, folder, before, {deck.name, f"{name}.log"}, text)
+        return text
+
+
+def _simulate(folder, deck, name, timeout):
+    """Run ngspice on DECK in FOLDER, write NAME.log, and return the log text unless it failed."""
     with _slots, machine_slot():
         returncode, cpu, wall, stdout, stderr = _ngspice(folder, deck.name, name, timeout)
     log(f"cpu: {name} in {folder.name}, {cpu:.1f} s CPU, {wall:.1f} s wall")
