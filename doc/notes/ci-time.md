@@ -250,3 +250,29 @@ What would cut the work itself, analysed and not made:
 
 - The oscillator-noise estimate, about 1000 s of CPU a corner, runs nine times in a run: in the pn bench, in the model bench and in the model bench under the filter fault, at three corners each, with the same deck text but for its folders. Sharing one result between them would save about 6000 s.
 - The loop bench's settling run of 4 us with the stand-in took 916 s of CPU at tt, and its two fixture runs of the settled oscillator 840 s.
+
+## Runs shared within one sign-off run
+
+`.ci/run` now gives the whole run one folder, `MIDRUNE_SHARE`, in which a deck that another bench or an earlier check of the same run already simulated is copied instead of simulated again, and every bench looks for a free slot as often as the others (note on runs shared within one sign-off run). Hashing the decks of the run of b4990d9 had found 9398 s of its CPU in such repeats.
+
+The whole `.ci/run` of commit 3808cc3 on a clean clone with an empty HOME took 3831 s of wall time and 24162 s of CPU time, 402.7 core-minutes (user 23828 s, system 334 s), on this 8-core machine, with exit 0: SIGNOFF PASS for the core, SIGNOFF OPEN for the PLL with 29 of 30 rows (only the pending cm_ratio_high_temperature failed), and 4 of 4 faults caught in 476 s against 1323 s. Its sign-off step took 3177 s against 3925 s. Its `spec/values.csv` is identical to that of the run of b4990d9. The benches' `cpu_s`, summed over corners and samples:
+
+| Bench | b4990d9, CPU s | 3808cc3, CPU s |
+|---|---|---|
+| loop | 7870 | 6782 |
+| spur | 3918 | 4726 |
+| model | 5564 | 2254 |
+| pn | 3182 | 2058 |
+| osc | 3184 | 1907 |
+| tank, at 27, -40 and 125 C | 2016 | 1490 |
+| flow | 1341 | 1234 |
+| model under the filter fault | 4473 | 1028 |
+| tank under the tracking-varactor fault | 535 | 577 |
+| standby | 458 | 561 |
+| logic and its two faults | 1022 | 1081 |
+| out | 85 | 124 |
+| sum | 33648 | 23823 |
+
+The model, pn and osc benches copied 39, 7 and 42 runs, the loop bench 16 (its detector runs), and the filter fault reran only the decks that hold the filter (the detector and gain-tap runs). The spur bench, which shares nothing, took 21% more CPU than in the run of b4990d9 for the same decks.
+
+The run is still over the budget of 60 minutes and about 240 core-minutes. The logic bench, whose RTL and testbench have not changed since 2026-12-23, took 278.5 s of CPU run alone on this machine on 2026-12-25, against about 145 s a run in the clean-clone run of 9126d98, so this machine now does the same work about 1.9 times more slowly than then. The sign-off step now ends with the loop bench: signoff starts it about 1330 s in, after the rows before it, and its three corners then take 1428 to 1574 s, of which the plateau run of the oscillator fixture, the run at the lock point and the settling run follow one another (about 470, 290 and 760 s of CPU at tt).
