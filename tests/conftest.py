@@ -1,4 +1,6 @@
 """Shared fixtures"""
+import os
+
 import pytest
 
 
@@ -10,3 +12,17 @@ def bench_files(tmp_path, monkeypatch):
         path.write_text(text)
         monkeypatch.setenv(key, str(path))
     return tmp_path
+
+
+@pytest.fixture
+def install_ngspice(tmp_path, monkeypatch):
+    """A function that puts a script of the given text first on PATH as ngspice; returns its path."""
+    def install(text):
+        tools = tmp_path / "tools"
+        tools.mkdir(exist_ok=True)
+        script = tools / "ngspice"
+        script.write_text(text)
+        script.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+        return script
+    return install

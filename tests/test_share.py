@@ -1,5 +1,4 @@
 """Tests of the runs shared between the benches of one sign-off run"""
-import os
 import threading
 
 import pytest
@@ -114,13 +113,8 @@ print("swing = 0.5")
 
 
 @pytest.fixture
-def fake(bench, tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+def fake(bench, tmp_path, monkeypatch, install_ngspice):
+    install_ngspice(FAKE_NGSPICE)
     monkeypatch.setenv("FAKE_CALLS", str(tmp_path / "calls.txt"))
     monkeypatch.setattr(spice, "SLOT_DIR", tmp_path / "slots")
     return tmp_path / "calls.txt"
@@ -171,9 +165,8 @@ def test_runs_side_by_side_in_one_folder_are_not_stored(bench, fake):
     assert len(fake.read_text().splitlines()) == 3
 
 
-def test_a_failed_run_is_not_stored(bench, fake, monkeypatch):
-    script = fake.parent / "tools" / "ngspice"
-    script.write_text(FAKE_NGSPICE + "sys.exit(1)\n")
+def test_a_failed_run_is_not_stored(bench, fake, install_ngspice):
+    install_ngspice(FAKE_NGSPICE + "sys.exit(1)\n")
     with pytest.raises(spice.SimulationError):
         spice.run(deck(bench), "osc", bench / "a")
     with pytest.raises(spice.SimulationError):

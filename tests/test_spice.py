@@ -55,13 +55,8 @@ sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
 
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
+def fake_ngspice(tmp_path, install_ngspice):
+    install_ngspice(FAKE_NGSPICE)
     return tmp_path
 
 
