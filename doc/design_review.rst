@@ -411,7 +411,7 @@ A clean-clone sign-off run of commit a54a03e was read as at a design review, and
    * - T10
      - The oscillator's frequency moves after VCO_EN rises, and the relock model took the tank as steady.
      - Serious
-     - Measured on the osc bench's deck over 2.2 us at each corner (note "Oscillator frequency after a wake"). The wells settle within about 400 ns, before the pump's release, but VTRK was left 81 to 100 mV low behind its filter, 7 to 14 MHz. TRK_BYPASS is now closed through the wake, which brings the tank within 0.32 MHz of its settled frequency at the release, and the relock and drift relock take the measured offset and slope (``model/wake.py``). The wells' followers were not changed, because they settle before the release.
+     - Measured on the osc bench's deck over 2.2 us at each corner (note "Oscillator frequency after a wake"). The wells settle within about 400 ns, before the pump's release, but VTRK was left 81 to 100 mV low behind its filter, 7 to 14 MHz. TRK_BYPASS is now closed through the wake, which brings the tank within 1.32 MHz of its settled frequency at the release (ss_hot, on the core with the well filters), and the relock and drift relock take the measured offset and slope (``model/wake.py``). The wells' followers were not changed, because they settle before the release.
      - Rows relock and drift_relock with the wake offsets, ``relock_steady_us`` beside them, and ``make wake-trajectory``.
 
 Review of the drift tracker in the logic
@@ -478,7 +478,7 @@ Three changes touched the plan: TRK_BYPASS closed through every wake into lock, 
    * - R1
      - With the string's 180 kohm at mid-code into about 1.7 pF and the tracking varactor, a bypass closed for 352 ns would restore only a third to two thirds of VTRK's dip, leaving the tank 2 to 10 MHz low.
      - Serious
-     - Not borne out on transistors. The wake runs with trk_dac's schematic and the bypass closed from the enable to div8's release bring VTRK back within 0.5 mV of its settled value by 400 ns, and the oscillator is within 0.32 MHz of its settled frequency at the pump's release at every corner (note "Oscillator frequency after a wake", development runs build/dev/wake/bypass_direct). The model's relock takes those offsets.
+     - Not borne out on transistors. The wake runs with trk_dac's schematic and the bypass closed from the enable to div8's release bring VTRK back within 1.1 mV of its settled value by 400 ns, and the oscillator is within 1.32 MHz of its settled frequency at the pump's release at every corner, 0.25 MHz at tt (note "Oscillator frequency after a wake", development runs build/dev/wake3 on the core with the well filters). The model's relock takes those offsets.
      - ``model/wake.py`` from those runs, and the rows relock and drift_relock.
    * - R2
      - A wake with CAL_DONE low, or EN set again, with TRK already at 64 started no hold, so the band search and the gain counts would see a tank 7 to 14 MHz low.

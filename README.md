@@ -107,6 +107,6 @@ python3 -m pip install -r requirements.txt && make test
 
 `.ci/run` does both, signing off the core's own configuration before the whole PLL, then prints `signoff/pending` and, as its last line, its wall time and the CPU time (user plus system) of every process that it ran. One bench at one corner, while designing, is `make sim BENCH=osc CORNER=ss_hot`.
 
-Two tables that the benches read are generated from development runs outside CI and committed with their generators. `model/bands.py` (the band table that starts the model bench's oscillator-noise estimate and the loop bench's search, and feeds `tb/bands.svh` through `tb/gen_bands.py`) comes from the osc bench's logs of a sign-off run (`python3 model/bands_from_osc.py RUN/build/signoff/midrune/spec "..."`). `model/wake.py` (the oscillator's frequency offset and slope after a wake, which the relock rows take) comes from the wake runs: `make -j2 wake-trajectory`, `make -j2 wake-trajectory WAKE_VTRK=held WAKE_RUN=build/dev/wake/held`, then `make wake-table` (about 16 minutes of CPU a run, note "Oscillator frequency after a wake"). `make -j8 ratio-sweep` runs the tank and pn benches at tt and ss_hot with the coil's k moved from 0.31 to 0.54 and draws `doc/ratio_phase_noise.png` (about 4000 s of CPU, note "Phase noise against the common-mode ratio"). `make loop-free-long CORNER=ss_hot` runs the whole transistor deck free for 1 us from the loop bench's preset (about an hour of CPU, note "Settling of the free-running oscillator").
+Two tables that the benches read are generated from development runs outside CI and committed with their generators. `model/bands.py` (the band table that starts the model bench's oscillator-noise estimate and the loop bench's search, and feeds `tb/bands.svh` through `tb/gen_bands.py`) comes from the osc bench's logs of a sign-off run (`python3 model/bands_from_osc.py RUN/build/signoff/midrune/spec "..."`). `model/wake.py` (the oscillator's frequency offset and slope after a wake, which the relock rows take) comes from the wake runs with trk_dac's bypass closed (`OSC_SWEEP=wake WAKE_VTRK=bypass WAKE_LENGTH_US=1.2` on `benches/osc.py`, run with a sign-off run's corner files outside `signoff sim`, whose time limit they pass: about 4000 s of CPU a corner), then `python3 model/wake_from_runs.py RUN self "..."` (note "Oscillator frequency after a wake"). `make wake-trajectory` runs the same deck under `signoff sim` with VTRK behind the fixture's filter. `make -j8 ratio-sweep` runs the tank and pn benches at tt and ss_hot with the coil's k moved from 0.31 to 0.54 and draws `doc/ratio_phase_noise.png` (about 4000 s of CPU, note "Phase noise against the common-mode ratio"). `make loop-free-long CORNER=ss_hot` runs the whole transistor deck free for 1 us from the loop bench's preset (about an hour of CPU, note "Settling of the free-running oscillator").
 
 Every command bench prints its own CPU time as the figure `cpu_s` (its process and every simulation it ran), and its log gives the CPU time of each ngspice run on a line that starts with `cpu:`. Each ngspice run waits for one of as many machine-wide slots as the machine has cores (lock files in the temporary folder), because signoff runs several benches at once and more simulations than cores cost CPU time; `BENCH_SLOTS` sets another count. Where `MIDRUNE_SHARE` names a folder, as `.ci/run` sets it for the whole run, a deck that a bench or an earlier check of the same run already simulated is not simulated again: its log and the files it wrote are copied, and its `cpu:` line says where it ran (`benches/share.py`, which says what the key holds). The note "Sign-off run time" in `doc/notes/` says where the CPU time of a whole run goes.

@@ -174,7 +174,7 @@ The rows of the specification are met in the sign-off run named above, except on
 - Budgets of the plan that are missed while the rows hold: the PFD reset pulse (124 to 221 ps against 150 to 200 ps), the oscillator gain spread and the start-up gain target of 3 (2.67 at ss_hot).
 - The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time. It starts from the settled oscillator's slow nets, and the model follows it within 4.04, 2.74 and 2.07 percent at tt, ss_hot and ff_cold.
 - The run named above was over the CI budget of 60 minutes and about 240 core-minutes: it took 3831 s of wall time and 402.7 core-minutes (note "Sign-off run time").
-- The relock rows take the oscillator's move after a wake measured on the core before the well filters (`wake_well_filters` in `signoff/pending`).
+- The relock rows take the oscillator's move after a wake from development runs of the osc bench's wake deck on the core with the well filters, outside CI: 1.32 MHz low at the pump release at ss_hot, 0.25 MHz at tt (note "Oscillator frequency after a wake").
 - The osc bench reads its band edges 6 to 16 ns after the start-up kick; the oscillator fixture run for 450 ns settles 6 to 22 MHz lower at the top band's end (band_high 4.114 GHz settled at ss_hot, still above 4.10; development runs of the fixture on the netlists of commit b511039, extracted core, other blocks schematic, note on the settling of the free-running oscillator; `osc_settled_bands`).
 
 ## Figure sources

@@ -226,7 +226,7 @@ The clean-clone run of commit 3c4e632, which added the well filters and the tuni
 
 ## The well filters' resistor
 
-The clean-clone run of 02b9ed7 on the machine that checks each submission took 6358 s of wall time and 638.9 core-minutes and failed: the osc bench at ff_cold had not finished after its 30-minute time-out. The filters' res_xhigh_po resistors are now res_high_po (note on the well filters' resistor), which takes an oscillator transient's work from 1.262 to 1.115 times that of the core before the filters, counted in instructions. The osc bench now has a time-out of 20 minutes times signoff's patience of 3, in place of the default 10: its 80 short runs a corner take a slot only when the model and loop benches leave one, and in the run below it ended 29.3 minutes after it started, at tt.
+The clean-clone run of 02b9ed7 on the machine that checks each submission took 6358 s of wall time and 638.9 core-minutes and failed: the osc bench at ff_cold had not finished after its 30-minute time-out. The filters' res_xhigh_po resistors are now res_high_po (note on the well filters' resistor), which takes an oscillator transient's work from 1.262 to 1.115 times that of the core before the filters, counted in instructions. The osc bench's 80 short runs a corner took a slot only when the model and loop benches left one, and in the run below it ended 29.3 minutes after it started, at tt, against signoff's default time-out of 30 minutes. Its time-out is now 60 minutes; the 20 minutes first set here, on the wrong belief that signoff's patience triples it in CI, cut the bench off at ff_cold (note on runs shared within one sign-off run).
 
 The whole `.ci/run` of commit b4990d9 on a clean clone with an empty HOME took 5471 s of wall time and 34094 s of CPU time, 568.2 core-minutes (user 33639 s, system 455 s), on this 8-core machine, with exit 0: SIGNOFF PASS for the core, and SIGNOFF OPEN for the PLL with 29 of 30 rows (only the pending cm_ratio_high_temperature failed) and 4 of 4 faults caught in 1323 s. Its sign-off step took 3925 s. That is still over the budget of 60 minutes and about 240 core-minutes (`ci_time` in `signoff/pending`).
 

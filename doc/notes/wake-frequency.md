@@ -105,9 +105,23 @@ The logic now closes trk_dac's bypass from the enables (the fourth REF edge afte
 | ss_hot | 3.977016 GHz | 0.8461 V (0.855 V) | -26.8, -15.2, +0.5 mV | -0.321 MHz | 0.296 MHz |
 | ff_cold | 3.995169 GHz | 0.9433 V (0.945 V) | -7.8, -2.0, +0.3 mV | +0.012 MHz | 0.027 MHz |
 
-The bypass removes the offset. At the pump's release the oscillator is now within 0.32 MHz of its settled frequency at every corner, against 7.0 to 13.9 MHz low without it. The wells still move as before during the first 300 ns, and the string pulls VTRK back faster than they push it. While the tank swings, VTRK settles 1.7 to 8.9 mV below the ideal tap in these runs, the same with the bypass open after 352 ns, so that part is a property of trk_dac on the running tank and not of the wake. The frequencies at 1 us lie within 0.02 MHz (tt), 1.4 MHz (ss_hot) and 2.1 MHz (ff_cold) of the held fixture runs, which differ in VTRK's tap and in the capacitance that the fixture puts on VTRK.
+The bypass removes the offset. At the pump's release the oscillator of the core before the well filters was within 0.32 MHz of its settled frequency at every corner, against 7.0 to 13.9 MHz low without it. The wells still move as before during the first 300 ns, and the string pulls VTRK back faster than they push it. While the tank swings, VTRK settles 1.7 to 8.9 mV below the ideal tap in these runs, the same with the bypass open after 352 ns, so that part is a property of trk_dac on the running tank and not of the wake. The frequencies at 1 us lie within 0.02 MHz (tt), 1.4 MHz (ss_hot) and 2.1 MHz (ff_cold) of the held fixture runs, which differ in VTRK's tap and in the capacitance that the fixture puts on VTRK.
 
-`model/wake.py` now holds these offsets and the slope from the release to 1.18 us (`make wake-table` with `self` in place of the held runs, `python3 model/wake_from_runs.py build/dev/wake/bypass_direct self "..."`). With them the model's relock equals its relock on a steady tank (relock_steady_us) to the REF cycle at every corner: 1.248, 1.360 and 1.248 us at tt, ss_hot and ff_cold, and the drift relock 1.376, 1.680 and 1.304 us (model bench, sign-off run of commit b511039).
+These offsets held until the well filters were drawn into the core; the section below gives the runs that `model/wake.py` now holds.
+
+## On the core with the well filters
+
+The same bypass runs were repeated on the redrawn core, whose filters' pass gates BYPASS closes through the wake (1.2 us, `WAKE_VTRK=bypass`, the bench's own run function outside signoff with the header and cell netlist of the osc bench in the clean-clone run of commit 3808cc3, build/dev/wake3/CORNER, 3903 to 3992 s of CPU each on 2026-12-25). The band table's runs of those runs were copied from that run's shared folder.
+
+| Corner | Frequency at 1 us | At 100, 200 ns against 1 us | At the pump release | Movement after the release | Within 0.5 MHz from |
+|---|---|---|---|---|---|
+| tt | 3.981709 GHz | -18.44, -5.24 MHz | -0.247 MHz | 0.229 MHz | 340 ns |
+| ss_hot | 3.975537 GHz | -52.61, -11.88 MHz | -1.317 MHz | 1.226 MHz | 440 ns |
+| ff_cold | 3.995165 GHz | -7.66, -1.40 MHz | +0.002 MHz | 0.028 MHz | 260 ns |
+
+At ss_hot the wells now settle more slowly: vwell3 and vwell5 are still 32 mV above their level at 1 us after 200 ns and 2.6 to 3.0 mV after 400 ns, and the plates with them, so the oscillator is 1.32 MHz low at the release, against 0.32 MHz on the core before the filters, and climbs 0.73 MHz/us after it. VTRK is back within 1.1 mV of its level at 1 us by 400 ns.
+
+`model/wake.py` now holds these offsets and the slope from the release to 1.18 us (`python3 model/wake_from_runs.py build/dev/wake3 self "..."`). With them a development run of the model bench on the runs of commit 3808cc3 (build/dev/wake_model, every simulation copied from that run's shared folder) gave relock 1.248, 1.368 and 1.248 us and drift relock 1.376, 1.712 and 1.304 us at tt, ss_hot and ff_cold, against 1.248, 1.360 and 1.248 us and 1.376, 1.664 and 1.304 us with the offsets of the core before the filters; no other row moved.
 
 ## What it means for the relock
 
