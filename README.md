@@ -32,7 +32,7 @@ In lock the logic's drift tracker keeps VCTRL between DAC taps 7 and 8 as the te
 
 ## Results
 
-The figures below come from the sign-off step of a run of `.ci/run` on commit 3808cc3 on a clean clone with an empty HOME (2026-12-25, on 8 cores), whose figures equal those of the run of b4990d9 to the last printed digit. The run signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio`, over tracking codes 0, 64 and 127, gave 2.160, 2.143 and 2.175 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL's sign-off step gave 29 of its 30 rows (the stretch rows gate nothing). The one that failed is pending: `cm_ratio_high_temperature`, which the tank bench misses at -40 C at tt and ss_hot. That whole run took 3831 s of wall time and 402.7 core-minutes, with exit 0, over the budget of 60 minutes and about 240 core-minutes (note "Sign-off run time", `ci_time` in `signoff/pending`). The lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined). The other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to the settled oscillator fixture with the extracted core, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck, started from the settled oscillator's slow nets with trk_dac as its static stand-in and trk_dac's supply current added. A spur row gives the worst of its ten mismatch samples at tt, and a row run at -40 and 125 C gives the worse end. The ratio rows read each resonance as the datasheet's Performance section describes, where the tank's susceptance crosses zero. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
+The figures below come from the sign-off step of a run of `.ci/run` on commit ed4a523 on a clean clone with an empty HOME (2026-12-25, on 8 cores), but for the osc bench at ff_cold, which passed the 20-minute time-out then set for it and whose figures come from the run of 3808cc3 the same day, on the same decks and files. The two runs differ only in the relock rows at ss_hot, which take the wake runs of the redrawn core since ed4a523 (note "Oscillator frequency after a wake"). The run signed off the oscillator core's own configuration with SIGNOFF PASS: its row `core_cm_ratio`, over tracking codes 0, 64 and 127, gave 2.160, 2.143 and 2.175 at tt, ss_hot and ff_cold, and its two faults were caught by LVS. The whole PLL's sign-off step gave 29 of its 30 rows (the stretch rows gate nothing). The one that failed is pending: `cm_ratio_high_temperature`, which the tank bench misses at -40 C at tt and ss_hot. The whole run of 3808cc3 took 3831 s of wall time and 402.7 core-minutes, with exit 0, over the budget of 60 minutes and about 240 core-minutes (note "Sign-off run time", `ci_time` in `signoff/pending`). The lock check, which compares the project's copies with the locked originals beside the clone, passed. Every bench that holds the oscillator core simulates its extracted netlist (Magic's capacitance-only extraction of `layout/vco_core.tcl`, fingers joined). The other analog blocks are still schematics with estimated wire loads, and the flow rows come from the routed logic. Rows of bench `model` are the phase-domain model, whose parameters the same bench measures on the transistor blocks at that corner. The loop rows come from the two-run scheme: `lock_error_ps` and `model_error_pct` from the settling run (oscillator and dividers as a stand-in fitted to the settled oscillator fixture with the extracted core, the logic cosimulated), `power_mw` from the ten-cycle check run of the whole transistor deck, started from the settled oscillator's slow nets with trk_dac as its static stand-in and trk_dac's supply current added. A spur row gives the worst of its ten mismatch samples at tt, and a row run at -40 and 125 C gives the worse end. The ratio rows read each resonance as the datasheet's Performance section describes, where the tank's susceptance crosses zero. A dash marks a row that is not judged at that corner. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -49,9 +49,9 @@ The figures below come from the sign-off step of a run of `.ci/run` on commit 38
 | jitter_stretch (stretch) | at most 1.2 ps | 0.4546 | 0.6424 | 0.292 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth | 1.75 to 3.25 MHz | 2.792 | 2.185 | 3.025 | model bench (model on the extracted core and schematic blocks) |
 | phase_margin | at least 55 deg | 58.35 | 58.25 | 57.25 | model bench (model on the extracted core and schematic blocks) |
-| relock | at most 2.0 us | 1.248 | 1.36 | 1.248 | model bench (model on the extracted core and schematic blocks) |
+| relock | at most 2.0 us | 1.248 | 1.368 | 1.248 | model bench (model on the extracted core and schematic blocks) |
 | cold_start (stretch) | at most 12 us | 30.24 | 30.24 | 30.24 | model bench (model on the extracted core and schematic blocks) |
-| drift_relock (stretch) | at most 2.0 us | 1.376 | 1.664 | 1.304 | model bench (model on the extracted core and schematic blocks) |
+| drift_relock (stretch) | at most 2.0 us | 1.376 | 1.712 | 1.304 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth_calibrated_low | at least 1.75 MHz | 2.386 | 2.185 | 2.086 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth_calibrated_high | at most 3.25 MHz | 2.792 | 2.474 | 3.025 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_low | at least 3 | 6 | 5 | 6 | model bench (model on the extracted core and schematic blocks) |

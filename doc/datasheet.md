@@ -117,13 +117,13 @@ On wake, div8 is released on a REF rising edge, and PFD_RSTN and CP_HIZ are rele
 | Hold slack, slow / fast | +0.46 / +0.09 ns |
 | Power, the flow's estimate at its default switching activity | 6.35 mW |
 
-These figures are from the flow bench in the sign-off run named under Performance (commit 3808cc3), with the drift tracker, the wake bypass and the hold at every bias entry in the logic. The flow's RC extraction is nominal only. The note on the flow's timing records the setup miss that the tracker first caused and its fix.
+These figures are from the flow bench in the sign-off run named under Performance (commit ed4a523), with the drift tracker, the wake bypass and the hold at every bias entry in the logic. The flow's RC extraction is nominal only. The note on the flow's timing records the setup miss that the tracker first caused and its fix.
 
 The power row's 27.5 mW at tt (loop bench, check run) is the analog blocks' alone, because that run takes its controls from sources. With the logic's 6.35 mW from the flow, the IP draws about 33.9 mW against the 36 mW row. That sum is not a simulated figure.
 
 ## Performance
 
-Figures are from the `signoff run` of commit 3808cc3 by `.ci/run` on a clean clone (2026-12-25), whose figures equal those of the run of b4990d9 to the last printed digit: the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. Each resonance is the frequency at which the tank's susceptance crosses zero on the AC bench, with the pair biased at its operating point. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
+Figures are from the `signoff run` of commit ed4a523 by `.ci/run` on a clean clone (2026-12-25), but for the osc bench at ff_cold, which passed the 20-minute time-out then set for it and whose figures come from the run of 3808cc3 the same day on the same decks and files: the extracted oscillator core with the other analog blocks as schematics, and the routed logic for the flow rows. The temperature-tracking rows are taken once the tracker has first centred VCTRL, and the ratio rows at -40 and 125 C give the worse end. Each resonance is the frequency at which the tank's susceptance crosses zero on the AC bench, with the pair biased at its operating point. The README gives the same table with the sources. The table is written by `doc/results_table.py` from that run's folder.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -140,9 +140,9 @@ Figures are from the `signoff run` of commit 3808cc3 by `.ci/run` on a clean clo
 | jitter_stretch (stretch) | at most 1.2 ps | 0.4546 | 0.6424 | 0.292 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth | 1.75 to 3.25 MHz | 2.792 | 2.185 | 3.025 | model bench (model on the extracted core and schematic blocks) |
 | phase_margin | at least 55 deg | 58.35 | 58.25 | 57.25 | model bench (model on the extracted core and schematic blocks) |
-| relock | at most 2.0 us | 1.248 | 1.36 | 1.248 | model bench (model on the extracted core and schematic blocks) |
+| relock | at most 2.0 us | 1.248 | 1.368 | 1.248 | model bench (model on the extracted core and schematic blocks) |
 | cold_start (stretch) | at most 12 us | 30.24 | 30.24 | 30.24 | model bench (model on the extracted core and schematic blocks) |
-| drift_relock (stretch) | at most 2.0 us | 1.376 | 1.664 | 1.304 | model bench (model on the extracted core and schematic blocks) |
+| drift_relock (stretch) | at most 2.0 us | 1.376 | 1.712 | 1.304 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth_calibrated_low | at least 1.75 MHz | 2.386 | 2.185 | 2.086 | model bench (model on the extracted core and schematic blocks) |
 | bandwidth_calibrated_high | at most 3.25 MHz | 2.792 | 2.474 | 3.025 | model bench (model on the extracted core and schematic blocks) |
 | temperature_tracking_low | at least 3 | 6 | 5 | 6 | model bench (model on the extracted core and schematic blocks) |
@@ -173,7 +173,7 @@ The rows of the specification are met in the sign-off run named above, except on
 - Crossed corners that the three sign-off corners do not cover, from the crossing runs listed in the note on the crossing-corner runs: the ratio at ss, -40 C, 1.71 V, the gain spread at the same crossing, a band span of 1.45 bank steps at ff, -40 C, 1.89 V with passives high, and the static phase offset at ss, -40 C, 1.71 V.
 - Budgets of the plan that are missed while the rows hold: the PFD reset pulse (124 to 221 ps against 150 to 200 ps), the oscillator gain spread and the start-up gain target of 3 (2.67 at ss_hot).
 - The loop bench's ten-cycle check run takes its controls from sources, not from the logic, because of its run time. It starts from the settled oscillator's slow nets, and the model follows it within 4.04, 2.74 and 2.07 percent at tt, ss_hot and ff_cold.
-- The run named above was over the CI budget of 60 minutes and about 240 core-minutes: it took 3831 s of wall time and 402.7 core-minutes (note "Sign-off run time").
+- The runs named above were over the CI budget of 60 minutes and about 240 core-minutes: the whole run of 3808cc3 took 3831 s of wall time and 402.7 core-minutes (note "Sign-off run time").
 - The relock rows take the oscillator's move after a wake from development runs of the osc bench's wake deck on the core with the well filters, outside CI: 1.32 MHz low at the pump release at ss_hot, 0.25 MHz at tt (note "Oscillator frequency after a wake").
 - The osc bench reads its band edges 6 to 16 ns after the start-up kick; the oscillator fixture run for 450 ns settles 6 to 22 MHz lower at the top band's end (band_high 4.114 GHz settled at ss_hot, still above 4.10; development runs of the fixture on the netlists of commit b511039, extracted core, other blocks schematic, note on the settling of the free-running oscillator; `osc_settled_bands`).
 
@@ -195,7 +195,7 @@ At 1 MHz from 4 GHz the free-running oscillator gives, by source (pn bench, extr
 | Baseband noise on the varactor and bank nodes | -114.0 | -114.0 | -117.5 |
 | Total | -111.9 | -109.8 | -115.7 |
 
-These figures come from the pn bench in the clean-clone sign-off run of commit 3808cc3 named above (dBc/Hz), written by `doc/results_table.py` from that run's pn logs. Before the well filters the last group alone was -105.7, -103.9 and -111.8 dBc/Hz (note "Baseband noise on the tuning nodes"). `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
+These figures come from the pn bench in the clean-clone sign-off run of commit ed4a523 named above (dBc/Hz), written by `doc/results_table.py` from that run's pn logs. Before the well filters the last group alone was -105.7, -103.9 and -111.8 dBc/Hz (note "Baseband noise on the tuning nodes"). `phase_noise_ss_hot.png` shows the closed loop's output phase noise by source at ss_hot, the worst corner, from the model.
 
 ### What the common-mode resonance is worth
 

@@ -276,3 +276,5 @@ The whole `.ci/run` of commit 3808cc3 on a clean clone with an empty HOME took 3
 The model, pn and osc benches copied 39, 7 and 42 runs, the loop bench 16 (its detector runs), and the filter fault reran only the decks that hold the filter (the detector and gain-tap runs). The spur bench, which shares nothing, took 21% more CPU than in the run of b4990d9 for the same decks.
 
 The run is still over the budget of 60 minutes and about 240 core-minutes. The logic bench, whose RTL and testbench have not changed since 2026-12-23, took 278.5 s of CPU run alone on this machine on 2026-12-25, against about 145 s a run in the clean-clone run of 9126d98, so this machine now does the same work about 1.9 times more slowly than then. The sign-off step now ends with the loop bench: signoff starts it about 1330 s in, after the rows before it, and its three corners then take 1428 to 1574 s, of which the plateau run of the oscillator fixture, the run at the lock point and the settling run follow one another (about 470, 290 and 760 s of CPU at tt).
+
+The clean-clone run of commit ed4a523, which adds the wake offsets of the redrawn core, ran its sign-off step in 3129 s on this machine, with every bench but the osc bench at ff_cold, which passed the 20-minute time-out then set for it after 56 of its runs. It was stopped in its fault step, so it gives no CPU total. The osc bench's time-out is now 60 minutes.
